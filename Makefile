@@ -1,0 +1,41 @@
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all build channel check-channel test lane lane-corners lane-split benches signoff clean
+
+all: build test
+
+build: check-channel
+
+# the channel subcircuit and its loss plot are generated and committed
+channel:
+	$(PYTHON) tools/channel/gen_channel.py --out spice/channel.sp --plot doc/channel_loss.png
+
+check-channel:
+	mkdir -p build/channel
+	$(PYTHON) tools/channel/gen_channel.py --out build/channel/channel.sp
+	diff -u spice/channel.sp build/channel/channel.sp
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the whole transistor lane at one corner
+lane:
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+lane-corners:
+	for corner in tt ss ff; do signoff sim signoff/lane.toml lane --corner $$corner || exit 1; done
+
+# transmitter die at 1.89 V, receiver die at 1.71 V
+lane-split:
+	LANE_VDD_TX=1.89 LANE_VDD_RX=1.71 signoff sim signoff/lane.toml lane --corner tt
+
+benches:
+	for bench in tx rxfront dline pdstep mdll sampler deser; do \
+	  for corner in tt ss ff; do signoff sim signoff/lane.toml $$bench --corner $$corner || exit 1; done; done
+
+signoff:
+	signoff run signoff/lane.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,151 @@
+phase detector and charge pump step at middle and clk_b coincidence
+
+.param ui=625p edge=40p start=500p slot={3*ui}
+.param offset=0 sweep=1 cut=0 ncut=1
+
+* clock
+vclk clk_s 0 pulse(0 {vdd} {start-edge/2} {edge} {edge} {ui/2-edge} {ui})
+rclk clk_s clk_b 150
+vdd vdd 0 {vdd}
+
+* sweep pattern
+* six slots of 3 ui, with middle before the clock edge, after it, then at the offset under test
+* (rising slots drive pd_rise, falling slots pd_fall)
+.param e1={start+1*slot} e2={start+2*slot} e3={start+3*slot} e4={start+4*slot} e5={start+5*slot} e6={start+6*slot}
+.param m1={e1-100p} m2={e2-100p} m3={e3+100p} m4={e4+100p} m5={e5+offset} m6={e6+offset}
+.param d1={e1+ui/2+offset} d2={e2+ui/2+offset} d3={e3+ui/2+offset} d4={e4+ui/2+offset} d5={e5+ui/2+offset} d6={e6+ui/2+offset}
+vmid_sweep mid_a 0 pwl(0 0 {m1-edge/2} 0 {m1+edge/2} {vdd*sweep} {m2-edge/2} {vdd*sweep} {m2+edge/2} 0
++ {m3-edge/2} 0 {m3+edge/2} {vdd*sweep} {m4-edge/2} {vdd*sweep} {m4+edge/2} 0
++ {m5-edge/2} 0 {m5+edge/2} {vdd*sweep} {m6-edge/2} {vdd*sweep} {m6+edge/2} 0)
+vdat_sweep dat_a 0 pwl(0 0 {d1-edge/2} 0 {d1+edge/2} {vdd*sweep} {d2-edge/2} {vdd*sweep} {d2+edge/2} 0
++ {d3-edge/2} 0 {d3+edge/2} {vdd*sweep} {d4-edge/2} {vdd*sweep} {d4+edge/2} 0
++ {d5-edge/2} 0 {d5+edge/2} {vdd*sweep} {d6-edge/2} {vdd*sweep} {d6+edge/2} 0)
+
+* cut cycle pattern
+* middle arms the detector, the line is switched off before data arrives, and a chatter pulse
+* reaches middle while reset is held; release is ncut ui before the next data edge, which lands on a clk_b edge
+.param ec={start+3*ui} er={ec+16*ui} rel={er-ncut*ui}
+vmid_cut mid_s mid_a pwl(0 0 {ec-150p-edge/2} 0 {ec-150p+edge/2} {vdd*cut} {ec+300p-edge/2} {vdd*cut} {ec+300p+edge/2} 0
++ {ec+2*ui} 0 {ec+2*ui+edge} {vdd*cut} {ec+2*ui+100p} {vdd*cut} {ec+2*ui+100p+edge} 0
++ {er-ui/2-edge/2} 0 {er-ui/2+edge/2} {vdd*cut})
+vdat_cut dat_s dat_a pwl(0 0 {er-edge/2} 0 {er+edge/2} {vdd*cut})
+vrst_cut rst_a 0 pwl(0 0 {ec+200p-edge/2} 0 {ec+200p+edge/2} {vdd*cut} {rel-edge/2} {vdd*cut} {rel+edge/2} 0)
+
+* reset and park at power-up
+vrst_start rst_s rst_a pwl(0 {vdd} 300p {vdd} {300p+edge} 0)
+rrst rst_s rst 150
+rpark rst_s park 150
+
+* complements for the falling-edge detector
+bmidb midb_s 0 v = {vdd} - v(mid_s)
+bdatb datb_s 0 v = {vdd} - v(dat_s)
+rmid mid_s middle 150
+rmidb midb_s middleb 150
+rdat dat_s data 150
+rdatb datb_s datab 150
+
+* stand-in for dl_bias
+* a 30 ua reference through an nmos diode, mirrored 1:1 out of icp as dl_bias sinks it
+iref vdd bias_n 30u
+xbias_d bias_n bias_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias_m icp bias_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vpark vpark_s 0 0.9
+rvpark vpark_s vpark 1k
+
+* detectors and pump
+xpd_rise clk_b data middle rst up_r dn_r vdd 0 pd
+xpd_fall clk_b datab middleb rst up_f dn_f vdd 0 pd
+xpump up_r dn_r up_f dn_f icp park vpark vctl vdd 0 cp
+
+.control
+* vectors made after a tran vanish with its plot, so every accumulator is made here first
+let worst = 0
+let failed = 0
+let runs = 0
+let offset = -20e-12
+let ncut = 1
+let cut_short = 0
+let cut_worst = 0
+while offset < 20.5e-12
+  alterparam offset = $&offset
+  reset
+  tran 5p 13.2n 0 5p
+  let steps = vector(6)
+  let k = 0
+  while k < 6
+    let before = 500e-12 + (k + 1) * 1875e-12 - 300e-12
+    let after = before + 1500e-12
+    let vb = 1e6
+    let va = 1e6
+    meas tran vb find v(vctl) at=$&before
+    meas tran va find v(vctl) at=$&after
+    if vb > 1e5 | va > 1e5
+      let failed = failed + 1
+    end
+    let steps[k] = va - vb
+    let k = k + 1
+  end
+
+  * each test step against the nearer of its own two clean steps
+  let p = 0
+  while p < 2
+    let up_ref = steps[p]
+    let dn_ref = steps[p + 2]
+    let test = steps[p + 4]
+    if abs(test - up_ref) < abs(test - dn_ref)
+      let error = abs(test - up_ref) / abs(up_ref) * 100
+    else
+      let error = abs(test - dn_ref) / abs(dn_ref) * 100
+    end
+    if error > worst
+      let worst = error
+    end
+    let p = p + 1
+  end
+  let up_mv = steps[0] * 1000
+  let dn_mv = steps[2] * 1000
+  let rise_mv = steps[4] * 1000
+  let fall_mv = steps[5] * 1000
+  echo offset $&offset rise_mv $&rise_mv fall_mv $&fall_mv clean_up_mv $&up_mv clean_dn_mv $&dn_mv
+  let runs = runs + 1
+  let offset = offset + 1e-12
+end
+if failed > 0
+  let worst = 1000
+end
+echo step_error_pct = $&worst
+echo coincidence_runs = $&runs
+
+* cut cycle, released 1 ui and 8 ui before data
+alterparam sweep = 0
+alterparam cut = 1
+while ncut < 9
+  alterparam ncut = $&ncut
+  reset
+  tran 5p 13.8n 0 5p
+  let before = 500e-12 + (19 - ncut) * 625e-12 - 50e-12
+  let after = 500e-12 + 19 * 625e-12 + 1200e-12
+  let vb = 1e6
+  let va = 1e6
+  meas tran vb find v(vctl) at=$&before
+  meas tran va find v(vctl) at=$&after
+  let step = (va - vb) * 1000
+  if vb > 1e5 | va > 1e5
+    let step = 1000
+  end
+  if ncut = 1
+    let cut_short = step
+    echo cut_cycle_1ui_mv = $&step
+  else
+    let cut_long = step
+    echo cut_cycle_8ui_mv = $&step
+  end
+  let ncut = ncut + 7
+end
+let cut_worst = abs(step)
+if abs(cut_short) > cut_worst
+  let cut_worst = abs(cut_short)
+end
+echo cut_cycle_step_mv = $&cut_worst
+.endc
+.end

@@ -1,0 +1,142 @@
+Design review
+=============
+
+The lane plan was reviewed before design work against concrete failing cases, and fixed. The table keeps
+each finding, the fix now in the design, and the run or test that covers it. "Not yet covered" names
+the part of the design that will cover it. The second table holds the cases of a later read of the plan
+and the specification.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The detector acted on rising edges only. A pull-up 15 % weak moves the data midpoint 34 mV, so
+       falling edges sit about 67 ps off the Clk falling edge while the rising mean is nulled.
+     - blocker
+     - Two detectors (pd_rise on data and middle, pd_fall on datab and middleb) drive one pump (cp).
+       tx_drv matches pull-up and pull-down within 5 %.
+     - Lane bench at tt: phase_rising_ps and phase_falling_ps printed apart, first and last 64 bits too.
+       The run with a weak pull-up is not yet covered (a make target of the lane, to come with the
+       split-supply runs).
+   * - DR-2
+     - clk_b as an inverted copy of clk puts one inverter delay (50 to 75 ps) between the detector's
+       reference and the sampler's clock.
+     - blocker
+     - clk and clk_b leave one complementary stage in clk_dist. The line's out, outb, data and middle
+       leave matched buffers.
+     - Lane bench at tt: clk_b_skew_ps (clk_b rising at the detectors against Clk falling at the
+       sampler). bench/rxfront.sp: clk_skew_ps at each corner.
+   * - DR-3
+     - A flop in the forwarded clock path can only toggle, so the trace carried an 800 MHz clock.
+     - blocker
+     - clk_drv passes the clock's own edges through a stage matched to the serialiser's output path.
+     - Lane bench at tt: clk_pad_period_ps at the transmitter's clock pad. bench/tx.sp: clk_pad_period_ps.
+   * - DR-4
+     - The receiver's dividers start at any of 16 phases, and a 1010 preamble carries only parity, so
+       framing was fixed only modulo two bits.
+     - blocker
+     - tx_ser makes clk_word. A framing word follows the training preamble, and align searches all 16
+       positions at cold training, then slips by parity and lock_side.
+     - Not yet covered: the logic bench (16 divider phases, words compared, wraps both ways).
+   * - DR-5
+     - A fixed park voltage gives 1.45 UI at ss and 0.67 UI at ff, moving the detector's window.
+     - major
+     - master_dll locks a replica line to 1 UI and gives vpark to every lane.
+     - bench/master_dll.sp at each corner: mdll_delay_ui and vpark_v. The lane bench starts each lane's
+       vctl on the master's vpark. The model's relock from every phase is not yet covered.
+   * - DR-6
+     - A starved stage's gain changes 7 to 13 times over the lock span, so a fixed pump current leaves
+       the loop gain window.
+     - major
+     - dl_bias sinks the pump current from icp in proportion to the stage current, so g goes as
+       D^(1/alpha).
+     - bench/dline.sp: kdl at 0.5, 1 and 1.5 UI at each corner. The model's g at both ends and the delay
+       wander on PRBS15 are not yet covered.
+   * - DR-7
+     - A detector cycle cut by sleep pumps at park release.
+     - major
+     - pd has a reset that clears iEdge, up and dn, held with park.
+     - bench/pdstep.sp: cut_cycle_step_mv, reset and park released 1 UI and 8 UI before data rises.
+   * - DR-8
+     - 127 PRBS bits right after the preamble measure acquisition, not lock.
+     - major
+     - The lane runs 255 PRBS7 bits. The phase error is taken over the last 127 after 128 of settling.
+     - Lane bench at tt: phase_error_ps, with phase_error_first64_ps and phase_error_last64_ps beside it.
+   * - DR-9
+     - One res_high_po unit an arm gives a 10.4 mV sigma midpoint that calibration never sees.
+     - major
+     - rx_term arms are four or more parallel units.
+     - Not yet covered: the offset bench with its midpoint against vref for each mismatch sample.
+   * - DR-10
+     - On the 0.33 Vpp clock each millivolt of threshold error moves the high time by 1.33 ps.
+     - major
+     - Driver match of 5 %, a clock amplifier sized for 3 mV sigma, and vref taken from the clock pad
+       itself, so the clock is sliced at its own mean.
+     - bench/rxfront.sp: clk_duty_error_ps at each corner. The offset bench's duty error for each sample
+       is not yet covered.
+   * - DR-11
+     - An eye compared on the full-swing sampler inputs agrees whatever the channel.
+     - major
+     - The model is linear up to the data amplifier's input, and pad_eye_agreement compares there.
+     - Not yet covered: the model, and its test with the channel loss scaled by 1.4.
+   * - DR-12
+     - An offset DAC at the sampler's input moves no threshold at the pad.
+     - major
+     - The DAC is in rx_amp, where the data is sliced.
+     - bench/rxfront.sp: dac_step_mv and the range at the pad. The offset bench's trimmed_mv is not yet
+       covered.
+
+Specification review
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - Counting every matching PRBS bit passes a lane stuck at 1, since 255 PRBS7 bits hold at least 128
+       ones.
+     - blocker
+     - errorfree_bits counts consecutive correct bits from the first bit after the preamble to the first
+       error, at one latency. A bit missing from the received stream is an error.
+     - tests/test_lanemeasure.py: stuck receivers at 0 and 1 give runs under 8 bits.
+   * - SR-2
+     - With a 22 ps split between polarities near the detector's wrap, pd_rise and pd_fall can push in
+       turn and hold the loop 0.5 UI from lock.
+     - major
+     - Open. The intended fix holds pd_fall in reset until pd_rise has made four updates in the burst.
+     - Not yet covered: the model with offset at every start phase, and the lane from a start at the wrap.
+   * - SR-3
+     - Wake is not tied to the preamble. A late release leaves too few updates, an early one lets the
+       detectors pump on crosstalk with the pad at vref.
+     - major
+     - A static 0 of at least two word clocks precedes each preamble, and the receiver releases reset
+       and park inside it. The lane bench sends 32 UI of 0 and releases park 24 UI into them.
+     - Lane bench. The sequencer's wake timing is not yet built.
+   * - SR-4
+     - Dies at opposite supply limits put the data 45 mV off a vref taken from the receiver's supply.
+     - major
+     - vref_gen low-pass filters the clock pad, whose driver and termination match the lane's, so vref
+       follows the midpoint that the two dies really give.
+     - make lane-split (transmitter at 1.89 V, receiver at 1.71 V).
+   * - SR-5
+     - With 31 bits of history, a slip of +1 from position 15 (or -1 from 0) has no window, and the words
+       move by a word clock.
+     - major
+     - rx_gear keeps 33 bits, cold training picks among the middle 16 of 18 positions, and a slip beyond
+       them is flagged.
+     - Not yet covered: the logic bench, both wraps at all 16 divider phases with word latency checked.

@@ -1,0 +1,120 @@
+.subckt cp up_r dn_r up_f dn_f icp park vpark vctl vdd vss
+
+* bias mirrors
+xdiode icp icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low threshold leaves dl_bias about 0.8 v at icp; long for the up to down match
+xmirror nbias icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+cw_icp icp vss 2f $ wire estimate
+cw_nbias nbias vss 2f $ wire estimate
+
+* park control
+xparkinv_p parkb park vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xparkinv_n parkb park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpark_n vctl park vpark vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpark_p vctl parkb vpark vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_parkb parkb vss 1f $ wire estimate
+
+* rising-edge pump
+xupnand_r_p upx_r up_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupnand_r_pk upx_r parkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupnand_r_n upx_r up_r upnand_r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupnand_r_nk upnand_r parkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupinv_r_p upi_r upx_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupinv_r_n upi_r upx_r vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xuppass_r_n upt_r vdd upx_r vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xuppass_r_p upt_r vss upx_r vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupmain_r_p upn_r upi_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, so the dump closes before the main switch opens
+xupmain_r_n upn_r upi_r vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupdrv_r_p upa_r upt_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, so the main switch closes before the dump opens
+xupdrv_r_n upa_r upt_r vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnnand_r_p dnx_r dn_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnnand_r_pk dnx_r parkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnnand_r_n dnx_r dn_r dnnand_r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnnand_r_nk dnnand_r parkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdninv_r_p dni_r dnx_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdninv_r_n dni_r dnx_r vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdnpass_r_n dnt_r vdd dnx_r vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdnpass_r_p dnt_r vss dnx_r vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnmain_r_p dna_r dnt_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdnmain_r_n dna_r dnt_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, so the dump closes before the main switch opens
+xdndrv_r_p dnn_r dni_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdndrv_r_n dnn_r dni_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, so the main switch closes before the dump opens
+xsource_r source_r icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xupsw_r vctl upn_r source_r vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xupdump_r dump upa_r source_r vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_r sink_r nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdnsw_r vctl dna_r sink_r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdndump_r dump dnn_r sink_r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cw_upx_r upx_r vss 0.5f $ wire estimate
+cw_upi_r upi_r vss 0.5f $ wire estimate
+cw_upt_r upt_r vss 0.5f $ wire estimate
+cw_upn_r upn_r vss 0.5f $ wire estimate
+cw_upa_r upa_r vss 0.5f $ wire estimate
+cw_dnx_r dnx_r vss 0.5f $ wire estimate
+cw_dni_r dni_r vss 0.5f $ wire estimate
+cw_dnt_r dnt_r vss 0.5f $ wire estimate
+cw_dnn_r dnn_r vss 0.5f $ wire estimate
+cw_dna_r dna_r vss 0.5f $ wire estimate
+cw_source_r source_r vss 1f $ wire estimate
+cw_sink_r sink_r vss 1f $ wire estimate
+
+* falling-edge pump
+xupnand_f_p upx_f up_f vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupnand_f_pk upx_f parkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupnand_f_n upx_f up_f upnand_f vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupnand_f_nk upnand_f parkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupinv_f_p upi_f upx_f vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupinv_f_n upi_f upx_f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xuppass_f_n upt_f vdd upx_f vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xuppass_f_p upt_f vss upx_f vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupmain_f_p upn_f upi_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, so the dump closes before the main switch opens
+xupmain_f_n upn_f upi_f vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupdrv_f_p upa_f upt_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, so the main switch closes before the dump opens
+xupdrv_f_n upa_f upt_f vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnnand_f_p dnx_f dn_f vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnnand_f_pk dnx_f parkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnnand_f_n dnx_f dn_f dnnand_f vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnnand_f_nk dnnand_f parkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdninv_f_p dni_f dnx_f vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdninv_f_n dni_f dnx_f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdnpass_f_n dnt_f vdd dnx_f vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdnpass_f_p dnt_f vss dnx_f vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnmain_f_p dna_f dnt_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdnmain_f_n dna_f dnt_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, so the dump closes before the main switch opens
+xdndrv_f_p dnn_f dni_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdndrv_f_n dnn_f dni_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, so the main switch closes before the dump opens
+xsource_f source_f icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xupsw_f vctl upn_f source_f vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xupdump_f dump upa_f source_f vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_f sink_f nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdnsw_f vctl dna_f sink_f vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdndump_f dump dnn_f sink_f vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cw_upx_f upx_f vss 0.5f $ wire estimate
+cw_upi_f upi_f vss 0.5f $ wire estimate
+cw_upt_f upt_f vss 0.5f $ wire estimate
+cw_upn_f upn_f vss 0.5f $ wire estimate
+cw_upa_f upa_f vss 0.5f $ wire estimate
+cw_dnx_f dnx_f vss 0.5f $ wire estimate
+cw_dni_f dni_f vss 0.5f $ wire estimate
+cw_dnt_f dnt_f vss 0.5f $ wire estimate
+cw_dnn_f dnn_f vss 0.5f $ wire estimate
+cw_dna_f dna_f vss 0.5f $ wire estimate
+cw_source_f source_f vss 1f $ wire estimate
+cw_sink_f sink_f vss 1f $ wire estimate
+
+* dump follower
+* the idle currents are dumped at a copy of vctl, so the source and sink drains sit at the same
+* voltage whether steered or not and no charge is shared onto vctl when the switches change over
+xfollow_tail follow_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the pump current so the follower can supply a whole unbalanced pump
+xfollow_inp follow_d vctl follow_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfollow_inn dump dump follow_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfollow_loadd follow_d follow_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfollow_load dump follow_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdumpcap dump vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ holds the dump node while one pump is steered to vctl
+cw_follow_d follow_d vss 1f $ wire estimate
+cw_dump dump vss 2f $ wire estimate
+
+* loop filter
+xcap vctl vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 520 ff, for a per-edge gain near 0.23 at 37 ua and 3.3 ns/v
+cw_vctl vctl vss 2f $ wire estimate
+.ends

@@ -1,0 +1,62 @@
+.subckt dline in vctl en out outb data datab middle middleb icp vdd vss
+xbias vctl en vn vp icp vdd vss dl_bias
+
+* input split
+* The true chain starts through a pass gate and the complement chain through an inverter, so
+* both see one gate of delay from in.
+xsplit_p inb in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one stage input
+xsplit_n inb in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pmos for equal edges
+xpass_n intrue vdd in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the inverter delay at tt
+xpass_p intrue vss in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the inverter delay at tt
+cw_intrue intrue vss 1f $ wire estimate
+cw_inb inb vss 1f $ wire estimate
+
+* true chain
+xtrue1 intrue true1 vn vp vdd vss dl_stage
+xtrue2 true1 truetap vn vp vdd vss dl_stage
+xtrue3 truetap true3 vn vp vdd vss dl_stage
+xtrue4 true3 true4 vn vp vdd vss dl_stage
+xtrue5 true4 trueend vn vp vdd vss dl_stage
+
+* complement chain
+xcomp1 inb comp1 vn vp vdd vss dl_stage
+xcomp2 comp1 comptap vn vp vdd vss dl_stage
+xcomp3 comptap comp3 vn vp vdd vss dl_stage
+xcomp4 comp3 comp4 vn vp vdd vss dl_stage
+xcomp5 comp4 compend vn vp vdd vss dl_stage
+
+cw_vn vn vss 4f $ wire estimate
+cw_vp vp vss 4f $ wire estimate
+
+* output buffers
+* Every output leaves through the same small inverter, so out, data and middle share one delay
+* after their chain node.
+xout_p out trueend vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
+xout_n out trueend vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
+xoutb_p outb compend vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
+xoutb_n outb compend vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
+xdata_p data trueend vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
+xdata_n data trueend vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
+xdatab_p datab compend vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
+xdatab_n datab compend vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
+xmiddle_p middle comptap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
+xmiddle_n middle comptap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
+xmiddleb_p middleb truetap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
+xmiddleb_n middleb truetap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
+cw_out out vss 1f $ wire estimate
+cw_outb outb vss 1f $ wire estimate
+cw_data data vss 1f $ wire estimate
+cw_datab datab vss 1f $ wire estimate
+cw_middle middle vss 1f $ wire estimate
+cw_middleb middleb vss 1f $ wire estimate
+
+* off clamps
+* With en low the starvers float every chain node, so the nodes that feed buffers are pulled low
+* to keep the buffers out of crowbar current.
+xenable_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static
+xenable_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xclamptruetap truetap enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the starved stage is off
+xclamptrueend trueend enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the starved stage is off
+xclampcomptap comptap enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the starved stage is off
+xclampcompend compend enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the starved stage is off
+.ends

@@ -1,0 +1,55 @@
+# Sampler and deserialiser
+
+## Design
+
+The sampler is a StrongARM latch on an lvt input pair, followed by a NAND set-reset latch and an output inverter. It evaluates on the rising edge of clk and precharges while clk is low, and q holds the decision until the next rising edge. With full-swing inputs from the line it acts as a retiming flop. A second instance on clk_word compares vctl (inp) with vpark (inn), so lock_side is high when vctl is above vpark.
+
+The deserialiser shifts din through eight tspc_dff on the rising edge of clk. Two Johnson rings on the same edge divide clk by 8 (four flops) and by 16 (eight flops). Each ring is cleared through a NOR on its first flop. clk_byte and clk_word are buffered from the fourth flop of their rings, and eight more tspc_dff capture the shift register on the rising edge of clk_byte. The capture edge comes about 250 ps (tt) after the shift edge, which is after the shift data have settled and long before they change again.
+
+## Interface
+
+| Item | Value |
+|---|---|
+| sampler clk to q, full-swing input | 132 ps tt, 161 ps ss, 113 ps ff (resolve_time_ps) |
+| sampler input capacitance, inp or inn | about 3 fF while clk is low, 5 fF while it is high |
+| sampler sampling instant | 25 to 35 ps after the clk rising 50 % point |
+| sampler setup and hold, clk to q pushed out by under 10 % | setup -10 ps and hold 40 ps against the clk rising 50 % point (data may settle up to 10 ps after it) |
+| load on clk, sampler and deserialiser | about 110 fF (tt) |
+| supply power, sampler and deserialiser | 0.92 mW at tt, clock load excluded |
+| byte order | byte7 is the earliest bit received, byte0 the latest |
+| latency | byte7's bit is sampled 8 clk rising edges before the last shift edge ahead of its capture |
+| byte outputs | change one tspc clock-to-q after the clk_byte rising edge and hold for the whole 5 ns period, so the logic takes them on the next rising edge of clk_byte |
+| rst | active high, must stay high for at least 8 clk rising edges, after which clk_byte and clk_word stay low until it falls |
+| divider phase | clk_byte and clk_word first rise after the 4th clk rising edge from the fall of rst, then clk_byte every 8 and clk_word every 16 edges; clk_word rises with every second clk_byte edge, 29 to 42 ps ahead of it |
+
+## Results
+
+| Bench | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| sampler | resolve_time_ps | 131.9 | 161.3 | 113.3 |
+| sampler | sampler_ok | 1 | 1 | 1 |
+| sampler | cmp_ok | 1 | 1 | 1 |
+| deser | deser_ok | 1 | 1 | 1 |
+| deser | latency_bits | 8 | 8 | 8 |
+| deser | capture_setup_ps | 139.1 | 177.3 | 115.5 |
+| deser | capture_hold_ps | 482.4 | 438.1 | 503.0 |
+
+capture_setup_ps is the time from the slowest shift-register output change to the clk_byte rising edge, and capture_hold_ps the time from that edge to the fastest next change.
+
+## Limitations
+
+The side comparator resolves 20 mV either way from 0.65 V to 1.2 V of common mode at every corner, and from 0.6 V at tt and ff. At ss it reads high for both signs at 0.6 V, where the lvt pair hardly conducts at -40 C.
+
+## Design failures
+
+**Slow set path.** The first latch resolved in 237 ps at tt and 310 ps at ss. The latch nodes carried a balancing dummy inverter and wide drains, and setb pulled qhold up through a 0.84 um device, with the set path three stages long. The set path now has the wide devices (3 um pull-up on setb, 3 um series pull-down into qbhold, 2 um output pull-up), the holding devices are minimum, and the dummy is gone.
+
+**Offset from latch loading.** After the resizing, ±20 mV at 0.9 V common mode always read high at tt. setb and resetb saw 1 um and 3 um of nfet gate, and the unequal load gave more than 20 mV of systematic offset. Both nodes now drive a 3 um pfet and a 2 um nfet at the bottom of their NAND stack. This cost about 10 ps at ss.
+
+**Half-charged resetb after a late input edge.** With the data edge 60 ps before clk rose, ss resolved in 315 ps. The tail recharges through the on input device and the latch, and with 0.84 um and 0.5 um precharge devices resetb was still near 1.0 V when evaluation began. All four precharge devices are now 1.5 um, and the same case resolves in 162 ps.
+
+**Capture after the next shift edge.** The first deserialiser ran its dividers on an inverted clk to put the capture half a UI after the shift edge. The inverter, the divider's clock-to-q and the clk_byte buffer added 343 ps at tt, so the capture landed 30 ps after the next shift edge and would have lost data at ss. The dividers now run on clk itself with a stronger buffer, and the inverter is gone.
+
+**Bench read the previous byte at ss.** The rings start in an arbitrary state, and at ss clk_byte fell once during reset, so bytes read at the n-th falling edge belonged to the capture before. Captures are now counted from the fall of rst and bytes are read 4 UI after each capture.
+
+**Redirect in the control script.** A `>` comparison inside a `let` in the ngspice control section was taken as output redirection. The benches use gt, ge and le.
