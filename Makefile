@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all build channel check-channel test lane lane-corners lane-split benches signoff clean
+.PHONY: all build channel check-channel test lane lane-corners lane-split benches signoff plot-lane clean
 
 all: build test
 
@@ -39,3 +39,8 @@ signoff:
 
 clean:
 	rm -rf build
+
+# loop trace of the last tt lane run, committed as doc/lane_tt_trace.png
+plot-lane:
+	$(PYTHON) flows/plot_lane.py --waves build/signoff/lane.sim.lane/spec/lane/tt/waves.txt --vdd 1.8 \
+	  --title "lane at tt: vctl and data edges at the sampler" --out doc/lane_tt_trace.png

@@ -292,7 +292,7 @@ set folder [need_env SIGNOFF_DIR]
 set vdd [need_env SIGNOFF_VDD]
 file mkdir $folder
 
-set vpark [master_step $folder $vdd]
+set vpark [master_step $folder [setting LANE_VDD_RX $vdd]]
 lassign [lane_step $folder $vdd $vpark] seconds simulated_ui
 
 if {[catch {exec python3 $root/flows/lanemeasure.py lane --waves $folder/waves.txt --bytes $folder/bytes.txt \

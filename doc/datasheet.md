@@ -57,7 +57,31 @@ the 8.5 to 11 dB of the budget.
 
 ## Receiver front end
 
-RXFRONT_SECTION
+Bench `rxfront` (bench/rxfront.sp), with the transmitter source at 1.8 V at every corner.
+
+| Figure | tt | ss | ff | Target |
+|---|---|---|---|---|
+| termination (term_ohm) | 49.9 | 55.1 | 45.0 | 50 |
+| termination midpoint (term_mid_v) | 0.898 | 0.848 | 0.956 | vdd/2 |
+| vref against the midpoint (vref_error_mv) | 1.03 | 2.59 | 5.95 | 2 |
+| vref ripple (vref_ripple_mv) | 0.94 | 0.84 | 1.09 | under 1 |
+| rx_amp delay, data copy (amp_delay_ps) | 336 | 406 | 290 | |
+| rx_amp duty error, data copy (amp_duty_error_ps) | 27.6 | 57.7 | 30.5 | under 15 |
+| clk_b against the Clk falling edge (clk_skew_ps) | 15.8 | 31.5 | 9.5 | under 10 |
+| clock duty error after clk_dist (clk_duty_error_ps) | 1.2 | 0.4 | 10.9 | |
+| offset DAC step at the pad (dac_step_mv) | 2.80 | 2.66 | 3.43 | under 3 |
+| offset DAC range at the pad, positive and negative (mV) | 80.6, 96.1 | 66.1, 101.3 | 102.2, 114.0 | at least 60 |
+
+rx_term has four 372 ohm res_high_po units an arm behind 7 ohm switches at the rail ends, ESD diodes
+and a calibration switch to vref. vref_gen filters the clock pad in two RC sections (21 kohm with
+0.29 pF, then 5 kohm with 5 pF), so vref is the clock pad's own mean and follows the midpoint that the
+two dies' supplies really give. The 5 pF swallows the kickback of both amplifiers' input pairs. Note
+that the filter's time constant is about 25 ns, so the lane bench starts vref near the clock pad's mean
+by an initial condition, and the ff figure above is the bench's unsettled start. rx_amp is an nfet
+pair against vref with 1.2 kohm loads, a resistor-loaded gain stage and a converter to complementary
+CMOS outputs. Its offset DAC steers 64 units of 1.8 uA between the first-stage loads, and a positive
+code raises the pad threshold. clk_dist is three stages of cross-coupled inverter pairs carrying the
+clock load of 16 lanes. The duty error of rx_amp and the clk_b skew at tt and ss are open.
 
 ## Delay line
 

@@ -29,8 +29,30 @@ clk_dist is three stages of cross-coupled inverter pairs. The other 15 lanes are
 | DAC step at the major carry (-1 to 0) was 1.9 mV against 3.5 mV for 0 to +1 | one switch served all 32 units of the sign bit, so those units ran at a lower drain voltage | one switch a unit |
 | DAC step 3.4 mV | unit current 2.5 uA against a first-stage gm of about 1.5 mS | 1.8 uA units |
 | vref ripple 3.2 mV with a 1.25 pF second capacitor | kickback of the two input pairs, not the clock feedthrough (the filter attenuates that by more than 80 dB) | 5 pF, 5 kohm second section |
-| first testbench ran for more than 25 minutes | 1 ps time step over 26 ns | 2 ps step, 12 ns run, DAC ramp over 8 ns |
+| first testbench ran for more than 25 minutes, and at ss the sign-off run timed out at 30 minutes | 1 ps and then 2 ps maximum step over nine rx_amp copies | 5 ps step, 12 ns run, DAC ramp over 8 ns, five codes (0, +1, -1, +31, -32) |
+
+## Results
+
+Figures from bench/rxfront.sp through `signoff sim signoff/lane.toml rxfront`. The transmitter source runs from 1.8 V at every corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| term_ohm | 49.9 | 55.1 | 45.0 |
+| term_mid_v | 0.898 | 0.848 | 0.956 |
+| vref_error_mv | 1.03 | 2.59 | 5.95 |
+| vref_ripple_mv | 0.94 | 0.84 | 1.09 |
+| amp_delay_ps | 336 | 406 | 290 |
+| amp_duty_error_ps | 27.6 | 57.7 | 30.5 |
+| clk_skew_ps | 15.8 | 31.5 | 9.5 |
+| clk_duty_error_ps | 1.2 | 0.4 | 10.9 |
+| dac_step_mv (larger of the mean step and the steps either side of 0) | 2.80 | 2.66 | 3.43 |
+| dac_range_pos_mv | 80.6 | 66.1 | 102.2 |
+| dac_range_neg_mv | 96.1 | 101.3 | 114.0 |
 
 ## Open problems
 
-The rx_amp duty error on a 0.33 Vpp sine is still above 15 ps at tt and ss (see the testbench figures). Its sources are the rising and falling crossings of the single-ended first stage and the converter, whose pull-up goes through one mirror and pull-down through two.
+The rx_amp duty error is above 15 ps at every corner, and the clk_b to clk skew is above 10 ps at tt and ss. The sources are the rising and falling crossings of the single-ended first stage and the converter, whose pull-up goes through one mirror and pull-down through two. The clk output duty itself is within 11 ps because clk_dist's cross-coupled stages average the two paths, but the offset between the paths reaches clk_b.
+
+The DAC step is 3.4 mV at ff, because the resistor-fed bias current rises 1.5 times from tt to ff and the unit current divided by the pair's gm follows it. A bias that holds the pair's overdrive constant would hold the step.
+
+vref_error_mv at ss and ff is mostly the testbench's starting condition. The .ic sets vref to the mean of the source midpoint and vdd/2, but the termination's own midpoint sits 7 mV low at ss and 11 mV high at ff (the switch resistances track differently), and vref settles with a time constant of about 140 ns against a 12 ns run. The termination midpoint shift itself is common to the data and clock pads, so vref follows it.
