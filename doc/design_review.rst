@@ -24,9 +24,8 @@ Plan review
      - blocker
      - Two detectors (pd_rise on data and middle, pd_fall on datab and middleb) drive one pump (cp).
        tx_drv matches pull-up and pull-down within 5 %.
-     - Lane bench at tt: phase_rising_ps and phase_falling_ps printed apart, first and last 64 bits too.
-       The run with a weak pull-up is not yet covered (a make target of the lane, to come with the
-       split-supply runs).
+     - Lane bench at every corner: phase_rising_ps and phase_falling_ps printed apart, first and last 64
+       bits too (45.1 and 108.6 ps at tt). The lane run with the pull-up 15 % weak is not yet covered.
    * - DR-2
      - clk_b as an inverted copy of clk puts one inverter delay (50 to 75 ps) between the detector's
        reference and the sampler's clock.
@@ -132,7 +131,8 @@ Specification review
      - major
      - vref_gen low-pass filters the clock pad, whose driver and termination match the lane's, so vref
        follows the midpoint that the two dies really give.
-     - make lane-split (transmitter at 1.89 V, receiver at 1.71 V).
+     - make lane-split (transmitter at 1.89 V, receiver at 1.71 V): 255 of 255 bits error-free, and the
+       worse polarity moved from 108.6 ps to 117.8 ps against the same lane at 1.8 V.
    * - SR-5
      - With 31 bits of history, a slip of +1 from position 15 (or -1 from 0) has no window, and the words
        move by a word clock.

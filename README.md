@@ -18,7 +18,29 @@ clk 1.6 GHz --+-> clk_drv ====================== clock trace ===================
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic (hand-written SPICE with junction areas and estimated wire loads,
+ngspice 45, the PDK's combined models). Nothing is drawn or extracted yet, and the model is not built.
+The lane figures come from the deck that `flows/lane.tcl` writes for `signoff sim signoff/lane.toml lane
+--corner C` (`make lane`), run to completion by ngspice in this form. The offset code is zero in
+every lane run, since the logic that calibrates it does not exist yet. The block figures come from the
+benches named in [doc/datasheet.md](doc/datasheet.md).
+
+| Figure | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| errorfree_bits, PRBS7 after the preamble (bits) | 255 of 255 | 127 of 255 | 255 of 255 | at least 127 |
+| phase_error_ps, worse polarity, last 127 bits | 108.6 | 97.8 | 83.0 | at most 50 |
+| rising and falling mean offsets from the Clk falling edge (ps) | 45.1, 108.6 | 0.9, 97.8 | 29.2, 83.0 | |
+| worse polarity over the first and last 64 bits (ps) | 92.7, 115.5 | 168.1, 142.0 | 69.3, 90.2 | |
+| clk_b against the Clk falling edge (clk_b_skew_ps) | 11.1 | 26.5 | 4.5 | under 10 (budget) |
+| forwarded clock period at the pad (clk_pad_period_ps) | 625.0 | 625.0 | 625.0 | 625 |
+| energy_pj_per_bit, transmitter, receiver and 1/16 of the clock path | 20.2 | | | at most 36 at tt |
+| CPU time of the lane (s a simulated UI) | 10.2 | 10.9 | 10.4 | |
+
+The lane runs 32 UI of static 0, the 32 UI 1010 preamble and 255 PRBS7 bits, then 17 bits to fill the
+last byte, with both aggressors driven by their own PRBS7. errorfree_bits is the run of correct bits from
+the first PRBS bit to the first error, at the one latency that gives the longest run. At ss one bit is
+wrong, the 128th PRBS bit, so the figure meets the row with no margin. A short transistor run proves no
+low error rate: each corner simulates 255 compared bits.
 
 ## Blocks
 

@@ -8,7 +8,42 @@ The corners are tt (1.8 V, 25 C), ss (1.71 V, -40 C, high R and C) and ff (1.89 
 
 ## Lane
 
-LANE_SECTION
+The lane bench (`flows/lane.tcl`, bench `lane`) first locks the master DLL alone for the corner's vpark,
+then simulates the whole transistor lane with the channel and both aggressors, and compares the
+deserialised bytes with those sent. The figures below come from its decks run to completion by ngspice
+in this session. The offset code is zero in every run, since the calibration logic does not exist yet.
+Each run compares 255 PRBS7 bits, which proves no low error rate.
+
+| Figure | tt | ss | ff | tt, split supplies |
+|---|---|---|---|---|
+| errorfree_bits | 255 | 127 | 255 | 255 |
+| bit errors in the 255 bits | 0 | 1 | 0 | 0 |
+| phase_error_ps (last 127 bits) | 108.6 | 97.8 | 83.0 | 117.8 |
+| rising and falling means (ps) | 45.1, 108.6 | 0.9, 97.8 | 29.2, 83.0 | 50.2, 117.8 |
+| worse polarity, first and last 64 bits (ps) | 92.7, 115.5 | 168.1, 142.0 | 69.3, 90.2 | 102.5, 123.8 |
+| clk_b_skew_ps | 11.1 | 26.5 | 4.5 | 13.5 |
+| clk_pad_period_ps | 625.0 | 625.0 | 625.0 | 625.0 |
+| energy_pj_per_bit | 20.2 | 16.6 | 24.8 | 19.6 |
+| energy of transmitter, receiver (pJ/bit) | 5.5, 12.7 | 4.7, 10.3 | 6.7, 15.6 | 6.7, 10.9 |
+| energy of the whole clock path, transmitter and receiver side (pJ/bit) | 12.2, 20.1 | 10.0, 16.2 | 15.1, 24.5 | 14.2, 17.5 |
+| vpark from the master DLL (V) | 0.863 | 0.957 | 0.761 | 0.880 |
+| ngspice analysis time (s a simulated UI) | 10.2 | 10.9 | 10.4 | 10.4 |
+
+The split-supply run puts the transmitter's die at 1.89 V and the receiver's at 1.71 V (`make
+lane-split`). energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock
+path, from the four supplies over the last 127 bits. Power that the bench's byte and clock sources put
+into the serialiser's inputs is not counted.
+
+![lane trace at tt](lane_tt_trace.png)
+
+At ss the 128th PRBS bit is wrong, with the falling transitions 142 to 168 ps late, so errorfree_bits
+meets its row with no margin there. The loop locks within about 20 UI of the preamble and holds every
+bit at tt and ff, but it settles with the data's
+transitions late against the Clk falling edge, by about 45 ps for rising and 109 ps for falling
+transitions at tt. The 64 ps split between the polarities comes from the duty error of the data copy of
+rx_amp (27.6 ps in its own bench) and of the line, and the common 77 ps is the detector and pump's
+static offset (unequal up and down steering times in cp, and the detector's decision point at -18.5 ps)
+with the clk_b skew. The phase_error row stays open on these figures.
 
 ## Transmitter
 
