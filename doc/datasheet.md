@@ -45,6 +45,32 @@ rx_amp (27.6 ps in its own bench) and of the line, and the common 77 ps is the d
 static offset (unequal up and down steering times in cp, and the detector's decision point at -18.5 ps)
 with the clk_b skew. The phase_error row stays open on these figures.
 
+## Ports
+
+Every block has vdd and vss as its last two ports. Enables, resets, park and cal_en are active high.
+
+| Block | Ports before vdd and vss |
+|---|---|
+| tspc_dff | d clk q |
+| tx_ser | byte0 to byte7, clk, rst, en, sout, clk_byte, clk_word |
+| tx_drv | in en pad |
+| clk_drv | clk en pad |
+| channel | tx rx agg_a_tx agg_a_rx agg_b_tx agg_b_rx clk_tx clk_rx (vss last) |
+| rx_term | pad vref term_en cal_en |
+| vref_gen | clk_pad vref |
+| rx_amp | in vref en ofs0 to ofs5 (two's complement, ofs5 the sign) out outb |
+| clk_dist | clk_p clk_n clk clk_b |
+| dl_stage | in out vn vp |
+| dl_bias | vctl en vn vp icp (icp sinks the pump's current) |
+| dline | in vctl en out outb data datab middle middleb icp |
+| pd | clk_b data middle rst up dn |
+| cp | up_r dn_r up_f dn_f icp park vpark vctl |
+| sampler | inp inn clk q |
+| deser | din clk rst byte0 to byte7 clk_byte clk_word (byte7 the earliest bit) |
+| master_dll | clk clk_b rst vpark |
+| tx_lane | byte0 to byte7, clk, clk_fwd, rst, en, pad, clk_pad, clk_byte, clk_word, then vdd, vdd_clk, vss |
+| rx_lane | pad, clk_pad, rst, park, pdrst, mdll_rst, en, term_en, cal_en, ofs0 to ofs5, byte0 to byte7, clk_byte, clk_word, lock_side, then vdd, vdd_clk, vss |
+
 ## Transmitter
 
 Bench `tx` (bench/tx.sp), run by `signoff sim signoff/lane.toml tx --corner C`.
