@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh flows/lane.tcl lane
+# usage: tclsh flows/lane.tcl model|lane
 # Runs under the sign-off tool as a command bench. Only figures go to standard output; every log stays in
 # $SIGNOFF_DIR, and any failure exits non-zero.
 
@@ -285,12 +285,21 @@ rusage all
 }
 
 set bench [lindex $argv 0]
-if {$bench ni {lane}} {
-    fail "usage: tclsh flows/lane.tcl lane"
+if {$bench ni {model lane}} {
+    fail "usage: tclsh flows/lane.tcl model|lane"
 }
 set folder [need_env SIGNOFF_DIR]
 set vdd [need_env SIGNOFF_VDD]
 file mkdir $folder
+
+# block measurements at the corner, the model built from them, and the logic closed around it
+if {[catch {exec python3 $root/flows/model_bench.py --folder $folder/model 2>@1} model_figures]} {
+    fail "the model step failed: $model_figures"
+}
+puts $model_figures
+if {$bench eq "model"} {
+    exit 0
+}
 
 set vpark [master_step $folder [setting LANE_VDD_RX $vdd]]
 lassign [lane_step $folder $vdd $vpark] seconds simulated_ui
