@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all build channel check-channel test lane lane-corners lane-split benches signoff plot-lane clean
+.PHONY: all build channel check-channel test lane lane-corners lane-split benches crossed logic model signoff plot-lane clean
 
 all: build test
 
@@ -31,8 +31,22 @@ lane-split:
 	LANE_VDD_TX=1.89 LANE_VDD_RX=1.71 signoff sim signoff/lane.toml lane --corner tt
 
 benches:
-	for bench in tx rxfront dline pdstep mdll sampler deser; do \
+	for bench in tx rxfront dline pdstep loop mdll sampler deser offset; do \
 	  for corner in tt ss ff; do signoff sim signoff/lane.toml $$bench --corner $$corner || exit 1; done; done
+
+# each block's shortest bench at the crossed corners, outside CI; every failure is recorded, so go on past one
+crossed:
+	for bench in tx rxfront dline pdstep loop mdll sampler deser; do \
+	  for corner in ss_hot ff_hot_low ff_cold tt_rc_high ss_rc_low ff_rc_high; do \
+	    signoff sim flows/crossed.toml $$bench --corner $$corner || echo "crossed: $$bench failed at $$corner"; done; done
+
+# the logic's self-checking bench around the model at its nominal parameters
+logic:
+	signoff sim signoff/lane.toml logic
+
+# block measurements, the model and the logic's training at one corner
+model:
+	signoff sim signoff/lane.toml model --corner $(CORNER)
 
 signoff:
 	signoff run signoff/lane.toml

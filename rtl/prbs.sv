@@ -1,0 +1,80 @@
+module prbs (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [1:0]  mode,
+    input  logic        gen_restart,
+    input  logic        gen_advance,
+    output logic [15:0] gen_word,
+    input  logic        check_seed,
+    input  logic        check_enable,
+    input  logic        check_clear,
+    input  logic [15:0] check_word,
+    output logic [15:0] error_count
+);
+
+    localparam logic [1:0] PRBS7  = 2'd1;
+    localparam logic [1:0] PRBS15 = 2'd2;
+
+    // sixteen steps of x^7 + x^6 + 1 or x^15 + x^14 + 1, first bit in word[15]
+    function automatic logic [30:0] advance(input logic [14:0] state, input logic [1:0] sel);
+        logic [14:0] s;
+        logic [15:0] w;
+        logic        b;
+        s = state;
+        for (int i = 0; i < 16; i++) begin
+            b = (sel == PRBS7) ? (s[6] ^ s[5]) : (s[14] ^ s[13]);
+            s = {s[13:0], b};
+            w[15 - i] = b;
+        end
+        return {s, w};
+    endfunction
+
+    // generator
+    logic [14:0] gen_state;
+    logic [30:0] gen_next;
+
+    assign gen_next = advance(gen_state, mode);
+    assign gen_word = gen_next[15:0];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            gen_state <= 15'h7fff;
+        else if (gen_restart)
+            gen_state <= 15'h7fff;
+        else if (gen_advance)
+            gen_state <= gen_next[30:16];
+    end
+
+    // checker, free-running once seeded so that each wrong bit counts once
+    logic [14:0] check_state;
+    logic [30:0] check_next;
+    logic [15:0] mismatch;
+    logic [4:0]  wrong;
+
+    assign check_next = advance(check_state, mode);
+    assign mismatch   = check_next[15:0] ^ check_word;
+
+    always_comb begin
+        wrong = 5'd0;
+        for (int i = 0; i < 16; i++)
+            wrong = wrong + {4'd0, mismatch[i]};
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            check_state <= 15'h0;
+            error_count <= 16'h0;
+        end else begin
+            if (check_seed)
+                check_state <= check_word[14:0];
+            else if (check_enable)
+                check_state <= check_next[30:16];
+
+            if (check_clear)
+                error_count <= 16'h0;
+            else if (check_enable && !check_seed && mode != 2'd0)
+                error_count <= (error_count > 16'hffff - {11'd0, wrong}) ? 16'hffff : error_count + {11'd0, wrong};
+        end
+    end
+
+endmodule

@@ -1,0 +1,64 @@
+# Logic design notes
+
+## Design
+
+The logic is one top, `lane_logic`, holding both halves of the lane. Words and control run on clk_word
+(100 MHz) and the two gears on clk_byte (200 MHz). The clocks come from one divider and their rising
+edges coincide, so the crossings between them are ordinary synchronous paths of 5 ns. Every flop has an
+asynchronous active-low reset, and there is no initial block or latch in rtl/.
+
+`tx_gear` marks the first byte of a word with a toggle flop from the word side, which the byte side sees
+one byte clock after each word edge. `rx_gear` shifts two bytes a word clock into 33 bits of history, so
+a 16-bit window fits at 18 positions. The window at position p is `history[32-p -: 16]`, so the position
+rises by one when the data arrives one UI later. `align` searches positions 1 to 16 for the framing word
+(F628) at cold training. In each warm burst it judges the last preamble word at the stored word latency,
+takes the parity from its last byte, and slips by lock_side as in the table below.
+
+| Parity of the last preamble byte | lock_side against the last burst | Action |
+|---|---|---|
+| unchanged (AA) | any | none |
+| changed (55) | short side to long side | position + 1 |
+| changed (55) | long side to short side | position - 1 |
+| changed (55) | unchanged | alignment error, no slip |
+| any, slip past position 0 or 17 | | alignment error, no slip |
+
+`offset_cal` runs the search of the shared contract. A trial is held five word clocks: two to settle, one
+for the word in flight through the deserialiser and the gear, one counted word, and the vote. Thirty
+word clocks cover the six bits. When the search ends at either end of the range the failure flag is set
+and cold training goes on with the rail code, so that the lane still comes up and the flag tells the
+host.
+
+The sequencer starts every burst with four words of static 0 and two of preamble. The front end and
+termination are enabled on the word clock that loads the first 0, and park and the detector reset are
+released two word clocks later. A training burst then sends the framing word and a zero word before the
+payload, and its search sets the position and the word latency. A warm burst judges the preamble at that
+latency and starts the PRBS checker on the next word.
+
+## Testbench
+
+The testbench (`tests/logic`, run by `flows/logic_bench.py`) is cocotb 2.1 on Icarus 13. A small wrapper
+makes both clocks in one process step, so a word-side flop never sees a byte-side flop's new value at a
+shared edge. The testbench stands in for the lane's transistors as a bit stream. The receiver's divider
+phase is a delay of 0 to 15 UI added to the line. Each burst locks the model's loop
+(`LaneModel.lock`) at that burst's arrival phase, which gives the burst's latency and lock_side, and the
+calibration reads `LaneModel.sample_at_vref` at the code that the logic drives. An undriven pad reads
+the same chatter as a pad on vref.
+
+The sampler edge is taken as floor(arrival + delay + 0.5) UI after launch, half a UI after the locked
+transition. The shared contract writes round(arrival + delay + 0.5), whose rounding point lies on the
+locked transition itself, so the sign of the loop's residual would pick the bit. With the nominal
+parameters the model's pump offset keeps arrival + delay 0.025 UI past the integer at all 64 start
+phases (residual at most 0.012 UI), where the two forms differ by exactly one bit and change together at
+the detector's wrap (0.48 UI). A corner whose residual passes -0.025 UI would move the contract's form by
+a bit with no change of lock_side.
+
+## Failures met
+
+| What failed | Cause | Fix |
+|---|---|---|
+| A warm burst after a one-bit-earlier lock failed its lock test | the preamble's last bit is followed by a payload bit, so the window reads 5554 or 5555 | lock_detect and align ignore bit 0 of the preamble word |
+| Chatter on an undriven pad could slip the word boundary | a parity test on 7 bits of the last byte matches random bits 2 times in 128 | align acts only on a whole preamble word of alternating bits, and takes the parity from its last byte |
+| The enable-to-release check saw no enable in training bursts | the front end is already on through calibration | the testbench times the burst's opening from term_en, which rises on the wake word clock in every burst |
+| The training time register read one word clock less than the testbench | the register counted from the first power-up cycle, not from the edge that took the request | the register counts both edges, as the testbench does |
+| A majority of 8 in place of 9 passed every case | with the model's 0.6 mV of noise against a 2.8 mV step, a vote of 8 or 9 rarely differs | the calibration_votes case feeds words of exactly 8 and 9 ones and checks every trial code of the search |
+| The register case powered the lane up in the middle of the read-back | the pattern A5A5 sets the control register's power bit | the case masks it and writes the control register back to 0 |
