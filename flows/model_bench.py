@@ -1,0 +1,278 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from model import blocks  # noqa: E402
+from model.channel import Channel  # noqa: E402
+from model.params import UI_PS, Params, ParamsError  # noqa: E402
+from model.port import PortModel  # noqa: E402
+
+DECKS = ROOT / "flows" / "model_decks"
+LOGIC = ROOT / "flows" / "logic_bench.py"
+EDGE_PS = 30.0
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+FAILURES = [r"(?m)^\s*Error", r"Timestep too small", r"simulation\(s\) aborted", r"(?mi)^\s*fatal",
+            r"no such vector", r"(?m)^Warning: .*IC on non-existent node"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def need_env(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"${name} is not set; run this under the sign-off tool")
+    return value
+
+
+def seconds(ps):
+    return f"{ps * 1e-12:.6e}"
+
+
+def pwl(changes, high, initial=0):
+    """Piecewise-linear source from (time in ps, level 0 or 1) changes, edges centred on the change."""
+    points = [f"0 {initial * high:g}"]
+    level = initial
+    for when, value in changes:
+        if value == level:
+            continue
+        points.append(f"{seconds(when - EDGE_PS / 2)} {level * high:g}")
+        points.append(f"{seconds(when + EDGE_PS / 2)} {value * high:g}")
+        level = value
+    return "pwl(" + " ".join(points) + ")"
+
+
+def run_deck(folder, name, values, output=None):
+    template = (DECKS / f"{name}.sp").read_text()
+    for key, value in values.items():
+        template = template.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", template)
+    if left:
+        raise BenchError(f"deck {name}: no value for {', '.join(sorted(set(left)))}")
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(template)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    if output:
+        (folder / output).unlink(missing_ok=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
+    for pattern in FAILURES:
+        match = re.search(pattern, text)
+        if match:
+            raise BenchError(f"ngspice reported '{match.group(0).strip()}' in {log}")
+    if output and not (folder / output).is_file():
+        raise BenchError(f"ngspice wrote no {output} from {deck}, see {log}")
+    return text
+
+
+def common(vdd, corner):
+    return {"HEADER": need_env("SIGNOFF_HEADER"), "NETLIST": need_env("SIGNOFF_NETLIST"),
+            "ROOT": ROOT, "VDD": f"{vdd:g}", "HALF": f"{vdd / 2:.4f}", "CORNER": corner}
+
+
+def measure_blocks(folder, vdd, corner):
+    base = common(vdd, corner)
+    found = {}
+
+    # driver, channel and termination
+    run_deck(folder, "pad", dict(base, BITS=pwl(blocks.pad_bits(), vdd), STOP=seconds(blocks.PAD_TIMING["stop"]),
+                                 FORCE_HIGH=f"{vdd / 2 + 0.1:.4f}", FORCE_LOW=f"{vdd / 2 - 0.1:.4f}"), "pad.txt")
+    pad = blocks.measure_pad(blocks.read_table(folder / "pad.txt", ["pad", "open", "sense"]), vdd)
+    channel = Channel()
+    design = channel.gen.Design()
+    dc_resistance = design.dc_resistance_per_mm * design.length_mm
+    found.update(blocks.fit_driver(pad, vdd, channel, dc_resistance))
+    found["termination_ohm"] = pad["termination_ohm"]
+    step = 2.5
+    grid = np.arange(pad["pulse_time_ps"][0], pad["pulse_time_ps"][-1], step)
+    found["pad_pulse_mv"] = np.interp(grid, pad["pulse_time_ps"], pad["pulse_mv"]).round(4).tolist()
+    found["pad_pulse_step_ps"] = step
+    found["pad_midpoint_v"] = pad["midpoint_v"]
+
+    # data amplifier
+    ramp = 0.26
+    run_deck(folder, "amp", dict(base, RAMP_LOW=f"{vdd / 2 - ramp:.4f}", RAMP_HIGH=f"{vdd / 2 + ramp:.4f}",
+                                 DATA_LOW=f"{vdd / 2 - 0.45:.4f}", DATA_HIGH=f"{vdd / 2 + 0.45:.4f}"), "amp.txt")
+    columns = ["pad", "midpoint", "ref", "zero", "plus", "minus", "data_pad", "dout"]
+    found.update(blocks.measure_amp(blocks.read_table(folder / "amp.txt", columns), vdd))
+    log = run_deck(folder, "noise", dict(base, INPUT=f"{vdd / 2 + found['amp_offset_mv'] * 1e-3:.5f}"))
+    found.update(blocks.measure_noise(log))
+
+    # line against vctl
+    controls = blocks.line_controls(vdd)
+    steps, changes = [f"0 {controls[0]}"], []
+    for k, vctl in enumerate(controls):
+        start = k * blocks.LINE_SEGMENT_PS
+        if k:
+            steps += [f"{seconds(start)} {controls[k - 1]}", f"{seconds(start + 20)} {vctl}"]
+        changes += [(start + blocks.LINE_RISE_PS, 1), (start + blocks.LINE_FALL_PS, 0)]
+    stop = len(controls) * blocks.LINE_SEGMENT_PS
+    run_deck(folder, "line", dict(base, VCTL="pwl(" + " ".join(steps) + ")", PATTERN=pwl(changes, vdd),
+                                  STOP=seconds(stop)), "line.txt")
+    table = blocks.read_table(folder / "line.txt", ["line_in", "out", "data", "middle", "control", "icp"])
+    points = blocks.measure_line(table, vdd, controls)
+    line = blocks.line_table(points)
+    vpark = blocks.vctl_at_delay(line, UI_PS)
+    nearest = min(line, key=lambda p: abs(p["delay_ps"] - UI_PS))
+    found["line"] = line
+    found["vpark_v"] = vpark
+    found["line_rise_fall_ps"] = nearest["rise_fall_ps"]
+    found["line_edge_ps"] = nearest["edge_ps"]
+
+    # pump step against phase, at park
+    clock_delay = 100.0
+    edges = blocks.pump_edges(clock_delay)
+    data, middle = [], []
+    for edge, error in zip(edges, blocks.PUMP_ERRORS_PS):
+        middle += [(edge + error - 0.5 * UI_PS, 1), (edge + 1.5 * UI_PS, 0)]
+        data += [(edge + error, 1), (edge + 1.5 * UI_PS, 0)]
+    stop = edges[-1] + blocks.PUMP_CYCLE_UI * UI_PS
+    run_deck(folder, "pump", dict(base, VPARK=f"{vpark:.4f}", CLK_DELAY=seconds(clock_delay - EDGE_PS / 2),
+                                  DATA=pwl(data, vdd), MIDDLE=pwl(middle, vdd), STOP=seconds(stop)), "pump.txt")
+    pump = blocks.measure_pump(blocks.read_table(folder / "pump.txt", ["clock", "data", "middle", "control"]),
+                               vdd, edges)
+    icp = float(np.interp(vpark, [p["vctl_v"] for p in line], [p["icp_ua"] for p in line]))
+    found["pump_cap_ff"] = 1e15 * icp * 1e-6 / (pump["pump_slope_mv_per_ps"] * 1e9)
+    found["pump_offset_ps"] = pump["detector_offset_ps"]
+    found["pump"] = pump
+
+    # sampler
+    clock_delay = 100.0
+    edges = blocks.sampler_edges(clock_delay)
+    changes = [(edge + offset, (k + 1) % 2) for k, (edge, offset) in enumerate(zip(edges, blocks.sampler_changes()))]
+    stop = edges[-1] + 2 * UI_PS
+    run_deck(folder, "sampler", dict(base, CLK_DELAY=seconds(clock_delay - EDGE_PS / 2), DATA=pwl(changes, vdd),
+                                     STOP=seconds(stop)), "sampler.txt")
+    found.update(blocks.measure_sampler(blocks.read_table(folder / "sampler.txt", ["clock", "inp", "inn", "q"]),
+                                        vdd, edges))
+    return found
+
+
+def build_params(found, corner, vdd, temperature):
+    params = Params.nominal()
+    line = found["line"]
+    values = dict(
+        corner=corner, vdd_v=vdd, temperature_c=temperature, pad_swing_v=vdd,
+        driver_ohm=found["driver_ohm"], termination_ohm=found["termination_ohm"],
+        driver_edge_ps=found["driver_edge_ps"],
+        pad_pulse_mv=found["pad_pulse_mv"], pad_pulse_step_ps=found["pad_pulse_step_ps"],
+        amp_delay_ps=found["amp_delay_ps"], amp_duty_error_ps=found["amp_duty_error_ps"],
+        amp_offset_mv=found["amp_offset_mv"], amp_noise_mv=found["amp_noise_mv"],
+        dac_step_mv=found["dac_step_mv"], dac_range_positive_mv=found["dac_range_positive_mv"],
+        dac_range_negative_mv=found["dac_range_negative_mv"],
+        line_vctl_v=[p["vctl_v"] for p in line], line_delay_ps=[p["delay_ps"] for p in line],
+        line_dhalf_ps=[p["dhalf_ps"] for p in line], line_icp_ua=[p["icp_ua"] for p in line],
+        line_rise_fall_ps=found["line_rise_fall_ps"], line_edge_ps=found["line_edge_ps"],
+        vpark_v=found["vpark_v"], pump_cap_ff=found["pump_cap_ff"], pump_scale=1.0,
+        pump_offset_ps=found["pump_offset_ps"],
+        sampler_aperture_ps=found["sampler_aperture_ps"], sampler_resolve_ps=found["sampler_resolve_ps"],
+        sampler_decision_ps=found["sampler_decision_ps"],
+    )
+    for key, value in values.items():
+        setattr(params, key, value)
+    params.check("measured parameters")
+    return params
+
+
+def run_logic(folder, params_path, offset_mv):
+    if not LOGIC.is_file():
+        raise BenchError(f"{LOGIC} is missing, so cold training around the model cannot run")
+    logic_folder = folder / "logic"
+    logic_folder.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable, str(LOGIC), "--params", str(params_path), "--offset-mv", f"{offset_mv:.3f}",
+               "--folder", str(logic_folder)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (logic_folder / "logic_bench.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"the logic bench exited with {result.returncode}, see {logic_folder / 'logic_bench.log'}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            figures[match.group(1)] = match.group(2)
+    wanted = {}
+    for name in ("offset_code", "offset_cal_failed", "training_word_clocks"):
+        if name not in figures:
+            raise BenchError(f"the logic bench printed no {name}")
+        try:
+            wanted[name] = int(float(figures[name]))
+        except ValueError:
+            raise BenchError(f"the logic bench printed a garbled {name}: {figures[name]!r}") from None
+    return wanted
+
+
+def model_figures(params, offset_mv, folder):
+    port = PortModel(params)
+    relock, locks = port.relock()
+    starts = port.loop.start_phases()
+    details = {"relock": [{"arrival_ui": a, "residual_ui": r.residual_ui, "delay_ui": r.delay_ui,
+                           "long_side": r.long_side} for a, r in zip(starts, locks)]}
+    short, long = port.loop_gains()
+    eye = port.eye_width()
+    lanes = port.lanes(offset_mv)
+    details["lanes"] = lanes
+    (folder / "model_details.json").write_text(json.dumps(details, indent=1, default=float) + "\n")
+    return {
+        "relock_ui": relock,
+        "eye_width_ui": eye["eye_width_ui"],
+        "eye_rj_ps": eye["eye_rj_ps"],
+        "eye_noise_mv": eye["eye_noise_mv"],
+        "eye_dj_pp_ps": eye["eye_dj_pp_ps"],
+        "model_eye_height_mv": port.sampler_eye_mv(),
+        "model_pad_eye_mv": port.pad_eye_mv(),
+        "loop_gain_short": short,
+        "loop_gain_long": long,
+        "line_reach_short_ui": port.loop.reach()[0],
+        "line_reach_long_ui": port.loop.reach()[1],
+        "lanes_locked": sum(row["locks"] for row in lanes),
+        "lanes_same_word_phase": int(all(row["locks"] and row["same_word_phase"] for row in lanes)),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="block measurements at the corner, the model and the logic around it")
+    parser.add_argument("--folder", required=True)
+    args = parser.parse_args(argv)
+    folder = Path(args.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        corner = need_env("SIGNOFF_CORNER")
+        vdd = float(need_env("SIGNOFF_VDD"))
+        temperature = float(need_env("SIGNOFF_TEMP"))
+        found = measure_blocks(folder, vdd, corner)
+        params = build_params(found, corner, vdd, temperature)
+        params_path = folder / "params.json"
+        params.save(params_path)
+        figures = model_figures(params, found["amp_offset_mv"], folder)
+        figures["frontend_offset_mv"] = found["amp_offset_mv"]
+        figures["pad_pulse_rms_pct"] = found["pad_pulse_rms_pct"]
+        for name, value in figures.items():
+            print(f"{name} = {value:.4g}")
+        sys.stdout.flush()
+        logic = run_logic(folder, params_path, found["amp_offset_mv"])
+        for name, value in logic.items():
+            print(f"{name} = {value}")
+    except (BenchError, blocks.BlockError, ParamsError, ValueError, OSError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,365 @@
+import math
+
+import numpy as np
+
+from model.params import UI_PS
+
+
+class BlockError(ValueError):
+    pass
+
+
+def read_table(path, columns):
+    """An ngspice wrdata table (wr_singlescale, wr_vecnames) as time in ps and the named columns."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise BlockError(f"cannot read {path}: {error}") from None
+    if not header or not rows:
+        raise BlockError(f"{path} holds no table")
+    names = [name.lower() for name in header]
+    for number, row in enumerate(rows, 2):
+        if len(row) != len(names):
+            raise BlockError(f"{path}:{number}: {len(row)} fields where the header has {len(names)}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise BlockError(f"{path}: a field is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise BlockError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BlockError(f"{path}: time does not rise on every row")
+    table = {"time": data[:, 0] * 1e12}
+    for column in columns:
+        if column.lower() not in names:
+            raise BlockError(f"{path} has no column {column}")
+        table[column] = data[:, names.index(column.lower())]
+    return table
+
+
+def crossings(time, value, level, direction):
+    above = np.asarray(value) > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    v0, v1 = value[index], value[index + 1]
+    times = time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
+    rising = above[index + 1]
+    return times[rising] if direction == "rise" else times[~rising]
+
+
+def first_crossing(time, value, level, direction, start, stop, what):
+    found = crossings(time, value, level, direction)
+    found = found[(found >= start) & (found <= stop)]
+    if found.size == 0:
+        raise BlockError(f"no {direction} of {what} through {level:.4g} between {start:.0f} and {stop:.0f} ps")
+    return float(found[0])
+
+
+def window_mean(table, column, start, stop):
+    keep = (table["time"] >= start) & (table["time"] <= stop)
+    if not np.any(keep):
+        raise BlockError(f"no samples of {column} between {start:.0f} and {stop:.0f} ps")
+    return float(np.mean(table[column][keep]))
+
+
+# pad pulse of tx_drv, channel and rx_term
+
+PAD_TIMING = {"pulse": 1000.0, "stop": 7000.0}
+
+
+def pad_bits():
+    """Source changes (ps, level) of the pad deck: one single-UI pulse from a settled low level.
+
+    The pad settles over several nanoseconds after a long run, so the pulse starts from the operating point.
+    """
+    t = PAD_TIMING
+    return [(t["pulse"], 1), (t["pulse"] + UI_PS, 0)]
+
+
+def measure_pad(table, vdd):
+    t = PAD_TIMING
+    low = window_mean(table, "pad", 200, t["pulse"] - 100)
+    current_high = window_mean(table, "sense", 1500, 1950)
+    current_low = window_mean(table, "sense", 2600, 3900)
+    midpoint = window_mean(table, "open", 500, t["stop"] - 100)
+    if abs(current_high - current_low) < 1e-4:
+        raise BlockError("the forced termination drew no current")
+    termination = 0.2 / abs(current_high - current_low)
+    keep = (table["time"] >= t["pulse"] - 200) & (table["time"] <= t["stop"])
+    time = table["time"][keep]
+    pulse = table["pad"][keep] - low
+
+    # a step is the sum of its bits' pulses, so the pulse's area per UI is the swing of long runs
+    swing = float(np.sum(0.5 * (pulse[1:] + pulse[:-1]) * np.diff(time))) / UI_PS
+    if swing < 0.1 * vdd:
+        raise BlockError(f"the pad pulse gives a swing of only {1e3 * swing:.1f} mV")
+    return {
+        "pad_high_v": low + swing,
+        "pad_low_v": low,
+        "termination_ohm": termination,
+        "midpoint_v": midpoint,
+        "pulse_time_ps": time - t["pulse"],
+        "pulse_mv": 1e3 * pulse,
+    }
+
+
+def fit_driver(pad, vdd, channel, dc_resistance_ohm):
+    """Driver resistance from the pad's levels and the source edge that best matches the pulse."""
+    termination = pad["termination_ohm"]
+    driver = vdd * termination / (pad["pad_high_v"] - pad["pad_low_v"]) - termination - dc_resistance_ohm
+    if not 10.0 < driver < 200.0:
+        raise BlockError(f"driver resistance {driver:.1f} ohm from the pad levels is not plausible")
+    victim = channel.transfers(driver, termination)[0]
+    from model.channel import PULSE_START_PS, time_axis
+    time = time_axis() - PULSE_START_PS
+    measured = np.interp(time, pad["pulse_time_ps"], pad["pulse_mv"], left=0.0, right=np.nan)
+    use = np.isfinite(measured) & (time <= pad["pulse_time_ps"][-1])
+    best = None
+    for edge in np.arange(20.0, 200.0, 5.0):
+        model = channel.pulse(victim, edge, vdd * 1e3)
+        for shift in np.arange(-100.0, 300.0, 2.5):
+            shifted = np.interp(time - shift, time, model)
+            error = math.sqrt(np.mean((shifted[use] - measured[use]) ** 2))
+            if best is None or error < best[0]:
+                best = (error, edge, shift, shifted)
+    error, edge, shift, shifted = best
+    peak = float(np.max(measured[use]))
+    return {
+        "driver_ohm": float(driver),
+        "driver_edge_ps": float(edge),
+        "launch_ps": float(shift),
+        "pad_pulse_rms_pct": 100 * error / peak,
+        "pad_pulse_peak_pct": 100 * abs(float(np.max(shifted[use])) - peak) / peak,
+        "pad_pulse_peak_mv": peak,
+    }
+
+
+# data amplifier
+
+AMP_RAMP = {"up": (500.0, 6500.0), "down": (7000.0, 13000.0)}
+
+
+def measure_amp(table, vdd):
+    half = vdd / 2
+    midpoint = window_mean(table, "midpoint", 500, 13000)
+    thresholds = {}
+    for column in ("zero", "plus", "minus"):
+        levels = []
+        for name, (start, stop) in AMP_RAMP.items():
+            found = np.concatenate([crossings(table["time"], table[column], half, "rise"),
+                                    crossings(table["time"], table[column], half, "fall")])
+            found = np.sort(found[(found >= start) & (found <= stop)])
+            if found.size != 1:
+                raise BlockError(f"rx_amp at code {column} switched {found.size} times on the {name} ramp")
+            levels.append(float(np.interp(found[0], table["time"], table["pad"])))
+        thresholds[column] = 1e3 * (0.5 * (levels[0] + levels[1]) - midpoint)
+    step = (thresholds["plus"] - thresholds["minus"]) / 63.0
+    if step <= 0:
+        raise BlockError(f"a positive offset code lowers the pad threshold ({step:.2f} mV a code)")
+
+    # delay and split on 1010 at 800 mhz
+    reference = window_mean(table, "ref", 500, 13000)
+    rises, falls = [], []
+    for start in np.arange(1250.0, 5000.0, 1250.0):
+        into = first_crossing(table["time"], table["data_pad"], reference, "rise", start, start + 1250, "the data pad")
+        out = first_crossing(table["time"], table["dout"], half, "rise", into, into + 1000, "dout")
+        rises.append(out - into)
+        into = first_crossing(table["time"], table["data_pad"], reference, "fall", start, start + 1250, "the data pad")
+        out = first_crossing(table["time"], table["dout"], half, "fall", into, into + 1000, "dout")
+        falls.append(out - into)
+    return {
+        "amp_offset_mv": thresholds["zero"],
+        "dac_step_mv": step,
+        "dac_range_positive_mv": thresholds["plus"] - thresholds["zero"],
+        "dac_range_negative_mv": thresholds["zero"] - thresholds["minus"],
+        "amp_delay_ps": float(np.mean(rises + falls)),
+        "amp_duty_error_ps": float(np.mean(rises) - np.mean(falls)),
+    }
+
+
+def measure_noise(log):
+    values = {}
+    for name in ("noise_gain", "noise_output_rms"):
+        for line in log.splitlines():
+            if line.startswith(name + " = "):
+                try:
+                    values[name] = float(line.split("=")[1])
+                except ValueError:
+                    raise BlockError(f"garbled figure in the noise log: {line!r}") from None
+        if name not in values:
+            raise BlockError(f"the noise run printed no {name}")
+    if not values["noise_gain"] > 0.5:
+        raise BlockError(f"the first stage's gain {values['noise_gain']:.3g} is too low for a noise figure")
+    return {"amp_noise_mv": 1e3 * values["noise_output_rms"] / values["noise_gain"],
+            "amp_first_gain": values["noise_gain"]}
+
+
+# delay line against vctl
+
+LINE_SEGMENT_PS = 5000.0
+LINE_RISE_PS = 1000.0
+LINE_FALL_PS = 2500.0
+
+
+def line_controls(vdd, count=25):
+    return [round(x, 4) for x in np.linspace(0.15 * vdd, 0.95 * vdd, count)]
+
+
+def measure_line(table, vdd, controls):
+    half = vdd / 2
+    time = table["time"]
+    points = []
+    for k, vctl in enumerate(controls):
+        start = k * LINE_SEGMENT_PS
+        end = start + LINE_SEGMENT_PS
+        try:
+            in_rise = first_crossing(time, table["line_in"], half, "rise", start + LINE_RISE_PS - 200,
+                                     start + LINE_RISE_PS + 300, "the line input")
+            in_fall = first_crossing(time, table["line_in"], half, "fall", start + LINE_FALL_PS - 200,
+                                     start + LINE_FALL_PS + 300, "the line input")
+            out_rise = first_crossing(time, table["out"], half, "rise", in_rise, in_fall, "out")
+            out_fall = first_crossing(time, table["out"], half, "fall", in_fall, end, "out")
+            data_rise = first_crossing(time, table["data"], half, "rise", in_rise, in_fall, "data")
+            data_fall = first_crossing(time, table["data"], half, "fall", in_fall, end, "data")
+            middle_rise = first_crossing(time, table["middle"], half, "rise", in_rise, data_rise, "middle")
+            middle_fall = first_crossing(time, table["middle"], half, "fall", in_fall, data_fall, "middle")
+        except BlockError:
+            points.append(None)
+            continue
+        low = first_crossing(time, table["out"], 0.2 * vdd, "rise", in_rise, in_fall, "out")
+        high = first_crossing(time, table["out"], 0.8 * vdd, "rise", low, in_fall, "out")
+        points.append({
+            "vctl_v": float(window_mean(table, "control", start + 500, end - 100)),
+            "delay_ps": 0.5 * (out_rise - in_rise + out_fall - in_fall),
+            "rise_fall_ps": (out_rise - in_rise) - (out_fall - in_fall),
+            "dhalf_ps": 0.5 * (data_rise - middle_rise + data_fall - middle_fall),
+            "icp_ua": 1e6 * abs(window_mean(table, "icp", end - 700, end - 100)),
+            "edge_ps": high - low,
+        })
+    return points
+
+
+def line_table(points, flat_ps=0.5):
+    """The longest run of measured points with the delay falling as vctl rises; it must hold 1 UI.
+
+    A point that shortens the delay by less than flat_ps is left out, as at the line's floor, and a
+    point that lengthens it by more starts a new run.
+    """
+    runs, run = [], []
+    for point in points:
+        if point is not None and (not run or point["delay_ps"] < run[-1]["delay_ps"] - flat_ps):
+            run.append(point)
+            continue
+        if point is not None and point["delay_ps"] <= run[-1]["delay_ps"] + flat_ps:
+            continue
+        if run:
+            runs.append(run)
+        run = [point] if point is not None else []
+    if run:
+        runs.append(run)
+    runs = [r for r in runs if len(r) >= 3 and r[-1]["delay_ps"] <= UI_PS <= r[0]["delay_ps"]]
+    if not runs:
+        delays = [None if p is None else round(p["delay_ps"], 1) for p in points]
+        raise BlockError(f"no monotonic stretch of the line sweep holds 1 UI (delays {delays} ps)")
+    return max(runs, key=len)
+
+
+def vctl_at_delay(table, delay_ps):
+    delay = np.array([p["delay_ps"] for p in table])[::-1]
+    vctl = np.array([p["vctl_v"] for p in table])[::-1]
+    return float(np.interp(delay_ps, delay, vctl))
+
+
+# pump step against phase
+
+PUMP_ERRORS_PS = (-150.0, -80.0, -40.0, -20.0, -10.0, 0.0, 10.0, 20.0, 40.0, 80.0, 150.0)
+PUMP_CYCLE_UI = 4
+PUMP_FIRST_EDGE_PS = 3000.0
+
+
+def pump_edges(clock_delay_ps):
+    """Target clk_b rising edge of each cycle (source time), middle half a UI ahead of data."""
+    return [PUMP_FIRST_EDGE_PS + clock_delay_ps + k * PUMP_CYCLE_UI * UI_PS for k in range(len(PUMP_ERRORS_PS))]
+
+
+def measure_pump(table, vdd, clock_edges):
+    half = vdd / 2
+    time = table["time"]
+    errors, steps = [], []
+    for edge in clock_edges:
+        clock = first_crossing(time, table["clock"], half, "rise", edge - 200, edge + 300, "clk_b")
+        data = first_crossing(time, table["data"], half, "rise", edge - 400, edge + 500, "data")
+        before = window_mean(table, "control", edge - 0.9 * UI_PS, edge - 0.7 * UI_PS)
+        after = window_mean(table, "control", edge + 2.5 * UI_PS, edge + 2.8 * UI_PS)
+        errors.append(data - clock)
+        steps.append(1e3 * (after - before))
+    errors, steps = np.array(errors), np.array(steps)
+    slope, intercept = np.polyfit(errors, steps, 1)
+    if slope <= 0:
+        raise BlockError(f"the pump step falls as data comes later ({slope:.4f} mV/ps)")
+    return {"pump_errors_ps": errors.tolist(), "pump_steps_mv": steps.tolist(),
+            "pump_slope_mv_per_ps": float(slope), "detector_offset_ps": float(-intercept / slope)}
+
+
+# sampler
+
+SAMPLER_OFFSETS_PS = tuple(float(x) for x in range(-60, 130, 10))
+SAMPLER_FIRST_EDGE = 4
+
+
+def sampler_changes():
+    """Each offset twice, so that both polarities of the data meet it."""
+    return [offset for offset in SAMPLER_OFFSETS_PS for _ in range(2)]
+
+
+def sampler_edges(clock_delay_ps):
+    return [clock_delay_ps + (SAMPLER_FIRST_EDGE + 2 * k) * UI_PS for k in range(len(sampler_changes()))]
+
+
+def measure_sampler(table, vdd, clock_edges):
+    """Decision point of a data change against the clk rising edge for each polarity, resolve time, aperture."""
+    half = vdd / 2
+    time = table["time"]
+    difference = table["inp"] - table["inn"]
+    changes = np.sort(np.concatenate([crossings(time, difference, 0.0, "rise"),
+                                      crossings(time, difference, 0.0, "fall")]))
+    q_moves = np.sort(np.concatenate([crossings(time, table["q"], half, "rise"),
+                                      crossings(time, table["q"], half, "fall")]))
+    cases = []
+    for edge in clock_edges:
+        clock = first_crossing(time, table["clock"], half, "rise", edge - 200, edge + 200, "clk")
+        near = changes[(changes > clock - 1.5 * UI_PS) & (changes < clock + 1.5 * UI_PS)]
+        if near.size != 1:
+            raise BlockError(f"{near.size} data changes near the clk edge at {clock:.0f} ps")
+        rising = float(np.interp(near[0] + 150, time, difference)) > 0
+        q_after = float(np.interp(clock + UI_PS - 20, time, table["q"])) > half
+        moved = q_moves[(q_moves > clock) & (q_moves < clock + UI_PS - 20)]
+        cases.append((near[0] - clock, rising, q_after == rising, float(moved[0] - clock) if moved.size else None))
+    if not all(case[2] for case in cases if case[0] < -40):
+        if not any(case[2] for case in cases if case[0] < -40):
+            cases = [(o, r, not t, d) for o, r, t, d in cases]
+        else:
+            raise BlockError("the sampler does not take data that changed well before its edge")
+
+    decisions, slowest = [], []
+    clean = [d for o, r, t, d in cases if t and d is not None and o < -40]
+    if not clean:
+        raise BlockError("no clean clk to q delay in the sampler run")
+    resolve = float(np.mean(clean))
+    for polarity in (True, False):
+        rows = sorted((o, t, d) for o, r, t, d in cases if r == polarity)
+        missed = [o for o, t, d in rows if not t]
+        if not missed:
+            raise BlockError("the sampler took data that changed 120 ps after its edge")
+        first_missed = min(missed)
+        taken = [o for o, t, d in rows if t and o < first_missed]
+        if not taken:
+            raise BlockError("the sampler missed data that changed well before its edge")
+        decisions.append(0.5 * (first_missed + max(taken)))
+        # changes that still resolve but take half as long again lie inside the aperture
+        slow = [o for o, t, d in rows if t and d is not None and d > 1.5 * resolve and o < first_missed]
+        slowest.append(decisions[-1] - min(slow) if slow else 0.5 * (first_missed - max(taken)))
+    split = decisions[0] - decisions[1]
+    return {"sampler_decision_ps": float(np.mean(decisions)), "sampler_split_ps": float(split),
+            "sampler_resolve_ps": resolve, "sampler_aperture_ps": float(abs(split) + max(slowest))}
