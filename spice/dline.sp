@@ -4,10 +4,10 @@ xbias vctl en vn vp icp vdd vss dl_bias
 * input split
 * The true chain starts through a pass gate and the complement chain through an inverter, so
 * both see one gate of delay from in.
-xsplit_p inb in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one stage input
-xsplit_n inb in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pmos for equal edges
-xpass_n intrue vdd in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the inverter delay at tt
-xpass_p intrue vss in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the inverter delay at tt
+xsplit_p inb in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives one stage input, wide enough for the falling edge to match the pass gate at ss
+xsplit_n inb in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the rising edge of the complement chain
+xpass_n intrue vdd in vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ matches the inverter delay
+xpass_p intrue vss in vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the inverter delay
 cw_intrue intrue vss 1f $ wire estimate
 cw_inb inb vss 1f $ wire estimate
 
@@ -16,29 +16,32 @@ xtrue1 intrue true1 vn vp vdd vss dl_stage
 xtrue2 true1 truetap vn vp vdd vss dl_stage
 xtrue3 truetap true3 vn vp vdd vss dl_stage
 xtrue4 true3 true4 vn vp vdd vss dl_stage
-xtrue5 true4 trueend vn vp vdd vss dl_stage
+xtrue5 true4 true5 vn vp vdd vss dl_stage
+xtrue6 true5 trueend vn vp vdd vss dl_stage
 
 * complement chain
 xcomp1 inb comp1 vn vp vdd vss dl_stage
 xcomp2 comp1 comptap vn vp vdd vss dl_stage
 xcomp3 comptap comp3 vn vp vdd vss dl_stage
 xcomp4 comp3 comp4 vn vp vdd vss dl_stage
-xcomp5 comp4 compend vn vp vdd vss dl_stage
+xcomp5 comp4 comp5 vn vp vdd vss dl_stage
+xcomp6 comp5 compend vn vp vdd vss dl_stage
 
 cw_vn vn vss 4f $ wire estimate
 cw_vp vp vss 4f $ wire estimate
 
 * output buffers
 * Every output leaves through the same small inverter, so out, data and middle share one delay
-* after their chain node.
-xout_p out trueend vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
-xout_n out trueend vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
-xoutb_p outb compend vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
-xoutb_n outb compend vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
-xdata_p data trueend vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
-xdata_n data trueend vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
-xdatab_p datab compend vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
-xdatab_n datab compend vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
+* after their chain node. Six stages make every edge cross three n-starved and three p-starved
+* nodes, so a mismatch of the two mirrors does not split rising and falling delays.
+xout_p out compend vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
+xout_n out compend vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
+xoutb_p outb trueend vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
+xoutb_n outb trueend vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
+xdata_p data compend vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
+xdata_n data compend vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
+xdatab_p datab trueend vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
+xdatab_n datab trueend vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
 xmiddle_p middle comptap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
 xmiddle_n middle comptap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
 xmiddleb_p middleb truetap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
