@@ -39,7 +39,7 @@ ccontrol vctl 0 200f
 vpark park_source 0 0.9
 rpark park_source vpark 1k
 cpark vpark 0 200f
-xside vctl vpark clk_word lock_side vdd 0 sampler
+xside vctl vpark clk_word lock_side vdd 0 sampler_core
 cside lock_side 0 5f
 
 .tran 5p 90n

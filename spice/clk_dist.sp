@@ -27,7 +27,7 @@ cw_b2 b2 vss 2f $ wire estimate
 * output stage
 xa3_p clk a2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 0.9 pf on each output
 xa3_n clk a2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xb3_p clk_b b2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb3_p clk_b b2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stronger than xa3_p: clk_b rises on a pmos, clk falls on an nmos, and the detectors time clk_b rising against data
 xb3_n clk_b b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk3a_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xk3a_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

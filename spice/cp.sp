@@ -1,9 +1,9 @@
 .subckt cp up_r dn_r up_f dn_f icp park vpark vctl vdd vss
 
 * bias mirrors
-xdiode icp icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low threshold leaves dl_bias about 0.8 v at icp; long for the up to down match
-xmirror nbias icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdiode icp icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low threshold leaves dl_bias about 0.8 v at icp; long for the up to down match
+xmirror nbias icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cw_icp icp vss 2f $ wire estimate
 cw_nbias nbias vss 2f $ wire estimate
 
@@ -23,7 +23,7 @@ xupinv_r_p upi_r upx_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xupinv_r_n upi_r upx_r vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xuppass_r_n upt_r vdd upx_r vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xuppass_r_p upt_r vss upx_r vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xupmain_r_p upn_r upi_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, so the dump closes before the main switch opens
+xupmain_r_p upn_r upi_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, so the dump closes before the main switch opens; its length evens the up and down charge at lock
 xupmain_r_n upn_r upi_r vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xupdrv_r_p upa_r upt_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, so the main switch closes before the dump opens
 xupdrv_r_n upa_r upt_r vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -39,10 +39,10 @@ xdnmain_r_p dna_r dnt_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 xdnmain_r_n dna_r dnt_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, so the dump closes before the main switch opens
 xdndrv_r_p dnn_r dni_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdndrv_r_n dnn_r dni_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, so the main switch closes before the dump opens
-xsource_r source_r icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsource_r source_r icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two fingers keep the saturation voltage low enough for vctl near 1 v at ss
 xupsw_r vctl upn_r source_r vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xupdump_r dump upa_r source_r vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_r sink_r nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsink_r sink_r nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two fingers for the low end of vctl
 xdnsw_r vctl dna_r sink_r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdndump_r dump dnn_r sink_r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_upx_r upx_r vss 0.5f $ wire estimate
@@ -67,7 +67,7 @@ xupinv_f_p upi_f upx_f vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xupinv_f_n upi_f upx_f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xuppass_f_n upt_f vdd upx_f vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xuppass_f_p upt_f vss upx_f vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xupmain_f_p upn_f upi_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, so the dump closes before the main switch opens
+xupmain_f_p upn_f upi_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, so the dump closes before the main switch opens; its length evens the up and down charge at lock
 xupmain_f_n upn_f upi_f vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xupdrv_f_p upa_f upt_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, so the main switch closes before the dump opens
 xupdrv_f_n upa_f upt_f vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -83,10 +83,10 @@ xdnmain_f_p dna_f dnt_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 xdnmain_f_n dna_f dnt_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, so the dump closes before the main switch opens
 xdndrv_f_p dnn_f dni_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdndrv_f_n dnn_f dni_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, so the main switch closes before the dump opens
-xsource_f source_f icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsource_f source_f icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xsource_r
 xupsw_f vctl upn_f source_f vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xupdump_f dump upa_f source_f vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_f sink_f nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsink_f sink_f nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xsink_r
 xdnsw_f vctl dna_f sink_f vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdndump_f dump dnn_f sink_f vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_upx_f upx_f vss 0.5f $ wire estimate
@@ -105,11 +105,11 @@ cw_sink_f sink_f vss 1f $ wire estimate
 * dump follower
 * the idle currents are dumped at a copy of vctl, so the source and sink drains sit at the same
 * voltage whether steered or not and no charge is shared onto vctl when the switches change over
-xfollow_tail follow_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the pump current so the follower can supply a whole unbalanced pump
-xfollow_inp follow_d vctl follow_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfollow_inn dump dump follow_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfollow_loadd follow_d follow_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfollow_load dump follow_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfollow_tail follow_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the pump current so the follower can supply a whole unbalanced pump
+xfollow_inp follow_d vctl follow_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the tail keeps its headroom at the low end of vctl
+xfollow_inn dump dump follow_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xfollow_inp
+xfollow_loadd follow_d follow_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and long, so the input pair stays saturated and dump follows vctl to the top of its range at ss
+xfollow_load dump follow_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xfollow_loadd
 xdumpcap dump vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ holds the dump node while one pump is steered to vctl
 cw_follow_d follow_d vss 1f $ wire estimate
 cw_dump dump vss 2f $ wire estimate

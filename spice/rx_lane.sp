@@ -15,11 +15,12 @@ xline sliced vctl en out outb data datab middle middleb icp vdd vss dline
 
 * loop
 xpd_rise clk_b data middle pdrst up_r dn_r vdd vss pd
-xpd_fall clk_b datab middleb pdrst up_f dn_f vdd vss pd
+xhold up_r dn_r pdrst pdrst_f vdd vss pd_hold
+xpd_fall clk_b datab middleb pdrst_f up_f dn_f vdd vss pd
 xpump up_r dn_r up_f dn_f icp park vpark vctl vdd vss cp
 
 * retiming and bytes
 xsampler out outb clk q vdd vss sampler
 xdeser q clk rst byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 clk_byte clk_word vdd vss deser
-xside vctl vpark clk_word lock_side vdd vss sampler
+xside vctl vpark clk_word lock_side vdd vss sampler_core
 .ends rx_lane

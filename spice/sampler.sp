@@ -1,5 +1,28 @@
 .subckt sampler inp inn clk q vdd vss
 
+* input buffers
+* The line's outputs see the same first inverter and load as the detector's data input, so
+* out and data keep one delay. The core's precharge kicks its input pair up through the gate-drain
+* capacitance at every clk falling edge, which is when data changes, and the buffers keep that
+* kick off the line.
+xbufp1_p inp_1 inp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the detector's first data inverter
+xbufp1_n inp_1 inp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the detector's first data inverter
+xbufp2_p inp_2 inp_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the detector's second inverter, the same load on inp_1
+xbufp2_n inp_2 inp_1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the detector's second inverter
+xbufn1_p inn_1 inn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xbufp1_p
+xbufn1_n inn_1 inn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xbufp1_n
+xbufn2_p inn_2 inn_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xbufp2_p
+xbufn2_n inn_2 inn_1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xbufp2_n
+cw_inp_1 inp_1 vss 0.5f $ wire estimate
+cw_inn_1 inn_1 vss 0.5f $ wire estimate
+cw_inp_2 inp_2 vss 1f $ wire estimate
+cw_inn_2 inn_2 vss 1f $ wire estimate
+xcore inp_2 inn_2 clk q vdd vss sampler_core
+.ends sampler
+
+* strongarm latch without buffers, also the lock-side comparator on vctl and vpark
+.subckt sampler_core inp inn clk q vdd vss
+
 * strongarm core
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the pair, the stack resolves in about 40 ps at ss
 xinp xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps gm at the 0.6 v common mode of the side comparator
@@ -42,4 +65,4 @@ cw_qbhold qbhold vss 1f $ wire estimate
 cw_nq nq vss 0.3f $ wire estimate
 cw_nqb nqb vss 0.3f $ wire estimate
 cw_q q vss 2f $ wire estimate
-.ends
+.ends sampler_core

@@ -1,0 +1,282 @@
+loop: clk_dist, line, pd_hold, detectors, pump and sampler locking on the preamble and PRBS7
+.include spice/dline.sp
+
+.param ui=625p edge=40p start=0.5n arrival=0 split=0 vpark=0.9 release=1
+
+vsupply vdd 0 {vdd}
+
+* received clock
+* two complementary sources, each through 50 ohm and an inverter, stand in for the clock amplifier
+vclock_p clock_a 0 pulse({vdd} 0 {start+ui/2-edge/2} {edge} {edge} {ui/2-edge} {ui})
+vclock_n clock_b 0 pulse(0 {vdd} {start+ui/2-edge/2} {edge} {edge} {ui/2-edge} {ui})
+rclock_p clock_a clock_pin 50
+rclock_n clock_b clock_nin 50
+xclockp_p clk_p clock_pin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclockp_n clk_p clock_pin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclockn_p clk_n clock_nin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclockn_n clk_n clock_nin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdist clk_p clk_n clk clk_b vdd 0 clk_dist
+
+* data: 4 UI of static 0, the 32-UI 1010 preamble and 48 bits of PRBS7
+* rising edges move split/2 early and falling edges split/2 late, as a threshold offset at the pad does
+vpattern pattern 0 pwl(0 0 {start+4*ui+arrival-split/2-edge/2} 0 {start+4*ui+arrival-split/2+edge/2} {vdd}
++ {start+5*ui+arrival+split/2-edge/2} {vdd} {start+5*ui+arrival+split/2+edge/2} 0
++ {start+6*ui+arrival-split/2-edge/2} 0 {start+6*ui+arrival-split/2+edge/2} {vdd}
++ {start+7*ui+arrival+split/2-edge/2} {vdd} {start+7*ui+arrival+split/2+edge/2} 0
++ {start+8*ui+arrival-split/2-edge/2} 0 {start+8*ui+arrival-split/2+edge/2} {vdd}
++ {start+9*ui+arrival+split/2-edge/2} {vdd} {start+9*ui+arrival+split/2+edge/2} 0
++ {start+10*ui+arrival-split/2-edge/2} 0 {start+10*ui+arrival-split/2+edge/2} {vdd}
++ {start+11*ui+arrival+split/2-edge/2} {vdd} {start+11*ui+arrival+split/2+edge/2} 0
++ {start+12*ui+arrival-split/2-edge/2} 0 {start+12*ui+arrival-split/2+edge/2} {vdd}
++ {start+13*ui+arrival+split/2-edge/2} {vdd} {start+13*ui+arrival+split/2+edge/2} 0
++ {start+14*ui+arrival-split/2-edge/2} 0 {start+14*ui+arrival-split/2+edge/2} {vdd}
++ {start+15*ui+arrival+split/2-edge/2} {vdd} {start+15*ui+arrival+split/2+edge/2} 0
++ {start+16*ui+arrival-split/2-edge/2} 0 {start+16*ui+arrival-split/2+edge/2} {vdd}
++ {start+17*ui+arrival+split/2-edge/2} {vdd} {start+17*ui+arrival+split/2+edge/2} 0
++ {start+18*ui+arrival-split/2-edge/2} 0 {start+18*ui+arrival-split/2+edge/2} {vdd}
++ {start+19*ui+arrival+split/2-edge/2} {vdd} {start+19*ui+arrival+split/2+edge/2} 0
++ {start+20*ui+arrival-split/2-edge/2} 0 {start+20*ui+arrival-split/2+edge/2} {vdd}
++ {start+21*ui+arrival+split/2-edge/2} {vdd} {start+21*ui+arrival+split/2+edge/2} 0
++ {start+22*ui+arrival-split/2-edge/2} 0 {start+22*ui+arrival-split/2+edge/2} {vdd}
++ {start+23*ui+arrival+split/2-edge/2} {vdd} {start+23*ui+arrival+split/2+edge/2} 0
++ {start+24*ui+arrival-split/2-edge/2} 0 {start+24*ui+arrival-split/2+edge/2} {vdd}
++ {start+25*ui+arrival+split/2-edge/2} {vdd} {start+25*ui+arrival+split/2+edge/2} 0
++ {start+26*ui+arrival-split/2-edge/2} 0 {start+26*ui+arrival-split/2+edge/2} {vdd}
++ {start+27*ui+arrival+split/2-edge/2} {vdd} {start+27*ui+arrival+split/2+edge/2} 0
++ {start+28*ui+arrival-split/2-edge/2} 0 {start+28*ui+arrival-split/2+edge/2} {vdd}
++ {start+29*ui+arrival+split/2-edge/2} {vdd} {start+29*ui+arrival+split/2+edge/2} 0
++ {start+30*ui+arrival-split/2-edge/2} 0 {start+30*ui+arrival-split/2+edge/2} {vdd}
++ {start+31*ui+arrival+split/2-edge/2} {vdd} {start+31*ui+arrival+split/2+edge/2} 0
++ {start+32*ui+arrival-split/2-edge/2} 0 {start+32*ui+arrival-split/2+edge/2} {vdd}
++ {start+33*ui+arrival+split/2-edge/2} {vdd} {start+33*ui+arrival+split/2+edge/2} 0
++ {start+34*ui+arrival-split/2-edge/2} 0 {start+34*ui+arrival-split/2+edge/2} {vdd}
++ {start+35*ui+arrival+split/2-edge/2} {vdd} {start+35*ui+arrival+split/2+edge/2} 0
++ {start+42*ui+arrival-split/2-edge/2} 0 {start+42*ui+arrival-split/2+edge/2} {vdd}
++ {start+43*ui+arrival+split/2-edge/2} {vdd} {start+43*ui+arrival+split/2+edge/2} 0
++ {start+48*ui+arrival-split/2-edge/2} 0 {start+48*ui+arrival-split/2+edge/2} {vdd}
++ {start+50*ui+arrival+split/2-edge/2} {vdd} {start+50*ui+arrival+split/2+edge/2} 0
++ {start+54*ui+arrival-split/2-edge/2} 0 {start+54*ui+arrival-split/2+edge/2} {vdd}
++ {start+55*ui+arrival+split/2-edge/2} {vdd} {start+55*ui+arrival+split/2+edge/2} 0
++ {start+56*ui+arrival-split/2-edge/2} 0 {start+56*ui+arrival-split/2+edge/2} {vdd}
++ {start+57*ui+arrival+split/2-edge/2} {vdd} {start+57*ui+arrival+split/2+edge/2} 0
++ {start+60*ui+arrival-split/2-edge/2} 0 {start+60*ui+arrival-split/2+edge/2} {vdd}
++ {start+64*ui+arrival+split/2-edge/2} {vdd} {start+64*ui+arrival+split/2+edge/2} 0
++ {start+66*ui+arrival-split/2-edge/2} 0 {start+66*ui+arrival-split/2+edge/2} {vdd}
++ {start+67*ui+arrival+split/2-edge/2} {vdd} {start+67*ui+arrival+split/2+edge/2} 0
++ {start+70*ui+arrival-split/2-edge/2} 0 {start+70*ui+arrival-split/2+edge/2} {vdd}
++ {start+71*ui+arrival+split/2-edge/2} {vdd} {start+71*ui+arrival+split/2+edge/2} 0
++ {start+72*ui+arrival-split/2-edge/2} 0 {start+72*ui+arrival-split/2+edge/2} {vdd}
++ {start+74*ui+arrival+split/2-edge/2} {vdd} {start+74*ui+arrival+split/2+edge/2} 0
++ {start+76*ui+arrival-split/2-edge/2} 0 {start+76*ui+arrival-split/2+edge/2} {vdd}
++ {start+79*ui+arrival+split/2-edge/2} {vdd} {start+79*ui+arrival+split/2+edge/2} 0
++ {start+80*ui+arrival-split/2-edge/2} 0 {start+80*ui+arrival-split/2+edge/2} {vdd}
++ {start+81*ui+arrival+split/2-edge/2} {vdd} {start+81*ui+arrival+split/2+edge/2} 0
++ {start+82*ui+arrival-split/2-edge/2} 0 {start+82*ui+arrival-split/2+edge/2} {vdd}
++ {start+83*ui+arrival+split/2-edge/2} {vdd} {start+83*ui+arrival+split/2+edge/2} 0)
+rpattern pattern pattern_in 50
+xdrive_p drive pattern_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrive_n drive pattern_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer_p in drive vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbuffer_n in drive 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* park and detector reset, released together
+vrelease release_source 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0)
+rreset release_source pdrst 150
+rpark release_source park 150
+vpark vpark_source 0 {vpark}
+rvpark vpark_source vpark 1k
+cvpark vpark 0 50f
+
+* loop as in rx_lane
+venable enable_source 0 {vdd}
+renable enable_source en 1k
+xline in vctl en out outb data datab middle middleb icp vdd 0 dline
+xhold up_r dn_r pdrst pdrst_f vdd 0 pd_hold
+xpd_rise clk_b data middle pdrst up_r dn_r vdd 0 pd
+xpd_fall clk_b datab middleb pdrst_f up_f dn_f vdd 0 pd
+xpump up_r dn_r up_f dn_f icp park vpark vctl vdd 0 cp
+xsampler out outb clk q vdd 0 sampler
+
+* deserialiser loads: clk gates of its 20 flops, and the first flop's d
+xdeserclk_n 0 clk 0 0 sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 m=20 ad=0.51 as=0.51 pd=4.08 ps=4.08
+xdeserclk_p vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.04 l=0.15 m=20 ad=0.59 as=0.59 pd=4.66 ps=4.66
+xdeserd_n 0 q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdeserd_p vdd q vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+.option method=gear chgtol=1e-16
+.save v(in) v(out) v(outb) v(data) v(middle) v(clk) v(clk_b) v(vctl) v(vdd)
+.save v(xpd_rise.data_d) v(xpd_rise.clk_d) v(up_r) v(pdrst_f)
+
+.control
+set num_threads=1
+
+* accumulators, made before the first tran
+let ui = 625e-12
+let release_time = 0.5e-9 + 1.5 * 625e-12
+let stop_time = 0.5e-9 + 86 * 625e-12
+let low = 0.3
+let high = 1.5
+let pass = 0
+let vpark_line = 0
+let wrap = 0
+let case = 0
+let step = 0
+let arrival_now = 0
+let worst = 0
+let end_worst = 0
+let rising_total = 0
+let falling_total = 0
+let bad_edges = 0
+
+* control voltage for 1 UI from in to data, by bisection with the loop parked
+while pass lt 8
+  let trial = (low + high) / 2
+  alterparam vpark = $&trial
+  reset
+  tran 5p 4.5n
+  let half = v(vdd)[0] / 2
+  meas tran input_edge when v(in)=$&half rise=1
+  let probe = input_edge + ui
+  meas tran level find v(data) at=$&probe
+  if level gt half
+    let high = trial
+  else
+    let low = trial
+  end
+  let pass = pass + 1
+end
+let vpark_line = (low + high) / 2
+echo vpark_v = $&vpark_line
+
+* arrival phase that puts middle on a clk_b rising edge
+alterparam vpark = $&vpark_line
+reset
+tran 5p 4.5n
+let half = v(vdd)[0] / 2
+meas tran input_edge when v(in)=$&half rise=1
+meas tran middle_edge when v(middle)=$&half rise=1 td=$&input_edge
+let from = middle_edge - ui / 2
+meas tran clock_edge when v(clk_b)=$&half rise=1 td=$&from
+let wrap = clock_edge - middle_edge
+let wrap = wrap - ui * floor(wrap / ui)
+let wrap_ps = wrap / 1e-12
+echo wrap_arrival_ps = $&wrap_ps
+
+* the wrap with a 12 mV threshold offset, then eight arrival phases spread over the UI
+alterparam release = $&release_time
+let step = 0
+while step lt 9
+  let case = step - 1
+  if step eq 0
+    let case = 8
+  end
+  if case lt 8
+    let arrival = wrap + (case + 0.5) * ui / 8
+    alterparam split = 0
+  else
+    let arrival = wrap
+    alterparam split = 21.8e-12
+  end
+  let arrival = arrival - ui * floor(arrival / ui)
+  alterparam arrival = $&arrival
+  let arrival_now = arrival / ui
+  reset
+  tran 5p $&stop_time 0 5p
+  let half = v(vdd)[0] / 2
+  let dif = v(out) - v(outb)
+
+  * crossings 29 to 32 end the preamble, 37 to 54 are the PRBS's after its first four
+  let end_sum = 0
+  let rising_sum = 0
+  let falling_sum = 0
+  let kick_rising = 0
+  let kick_falling = 0
+  let skew_sum = 0
+  let chain_sum = 0
+  let n = 29
+  while n le 54
+    meas tran crossing when dif=0 cross=$&n td=$&release_time
+    let from = crossing - ui / 2
+    meas tran clock_fall when v(clk)=$&half fall=1 td=$&from
+    let offset = crossing - clock_fall
+    let probe = crossing + 30e-12
+    meas tran after find dif at=$&probe
+    let rising = (n - 2 * floor(n / 2)) eq 1
+    if (after gt 0) ne rising
+      let bad_edges = bad_edges + 1
+    end
+    if n le 32
+      let end_sum = end_sum + offset
+    end
+    if n ge 37
+      meas tran out_edge when v(out)=$&half cross=1 td=$&from
+      meas tran data_edge when v(data)=$&half cross=1 td=$&from
+      meas tran clockb_rise when v(clk_b)=$&half rise=1 td=$&from
+      let skew_sum = skew_sum + clockb_rise - clock_fall
+      if rising
+        let rising_sum = rising_sum + offset
+        let kick_rising = kick_rising + out_edge - data_edge
+        meas tran data_late when v(xpd_rise.data_d)=$&half rise=1 td=$&from
+        meas tran clock_late when v(xpd_rise.clk_d)=$&half rise=1 td=$&from
+        let chain_sum = chain_sum + (data_late - data_edge) - (clock_late - clockb_rise)
+      else
+        let falling_sum = falling_sum + offset
+        let kick_falling = kick_falling + out_edge - data_edge
+      end
+    end
+    let n = n + 1
+  end
+  let end_ps = end_sum / 4 / 1e-12
+  let rising_ps = rising_sum / 9 / 1e-12
+  let falling_ps = falling_sum / 9 / 1e-12
+  let worse_ps = max(abs(rising_ps), abs(falling_ps))
+  let kick_rising_ps = kick_rising / 9 / 1e-12
+  let kick_falling_ps = kick_falling / 9 / 1e-12
+  let skew_ps = skew_sum / 18 / 1e-12
+  let chain_ps = chain_sum / 9 / 1e-12
+  meas tran vctl_end find v(vctl) at=$&stop_time
+  echo case $&case arrival_ui $&arrival_now preamble_end_ps $&end_ps rising_ps $&rising_ps falling_ps $&falling_ps vctl $&vctl_end
+  echo case $&case out_minus_data_rising_ps $&kick_rising_ps out_minus_data_falling_ps $&kick_falling_ps clk_b_skew_ps $&skew_ps chain_ps $&chain_ps
+  if case lt 8
+    echo phase_end_{$&case}_ps = $&end_ps
+    let rising_total = rising_total + rising_ps / 8
+    let falling_total = falling_total + falling_ps / 8
+    if worse_ps gt worst
+      let worst = worse_ps
+    end
+    if abs(end_ps) gt end_worst
+      let end_worst = abs(end_ps)
+    end
+  else
+    * pd_rise's updates that start before pd_fall leaves reset
+    meas tran fall_release when v(pdrst_f)=$&half fall=1 td=$&release_time
+    let updates = 0
+    let u = 1
+    while u le 6
+      meas tran update_start when v(up_r)=$&half rise=$&u td=$&release_time
+      if update_start lt fall_release
+        let updates = updates + 1
+      end
+      let u = u + 1
+    end
+    meas tran held_at_end find v(pdrst_f) at=$&stop_time
+    echo hold_updates = $&updates
+    echo hold_reset_at_end_v = $&held_at_end
+    echo hold_phase_end_ps = $&end_ps
+    echo hold_rising_ps = $&rising_ps
+    echo hold_falling_ps = $&falling_ps
+  end
+  let step = step + 1
+end
+
+* a lost or extra edge would shift the polarity count
+if bad_edges gt 0
+  let worst = 1000
+end
+echo polarity_errors = $&bad_edges
+echo static_rising_ps = $&rising_total
+echo static_falling_ps = $&falling_total
+echo phase_end_worst_ps = $&end_worst
+echo static_offset_ps = $&worst
+.endc
+.end

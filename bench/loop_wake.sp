@@ -1,0 +1,191 @@
+loop wake: front end enabled at the wake word clock, park and detector reset released 20 ns later
+.include spice/dline.sp
+
+.param ui=625p edge=40p arrival=0 vpark=0.9 wake=2n latency=0 zeros=64 awake=0 release=1
+
+vsupply vdd 0 {vdd}
+
+* received clock
+* two complementary sources, each through 50 ohm and an inverter, stand in for the clock amplifier
+vclock_p clock_a 0 pulse({vdd} 0 {start+ui/2-edge/2} {edge} {edge} {ui/2-edge} {ui})
+vclock_n clock_b 0 pulse(0 {vdd} {start+ui/2-edge/2} {edge} {edge} {ui/2-edge} {ui})
+rclock_p clock_a clock_pin 50
+rclock_n clock_b clock_nin 50
+xclockp_p clk_p clock_pin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclockp_n clk_p clock_pin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclockn_p clk_n clock_nin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclockn_n clk_n clock_nin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdist clk_p clk_n clk clk_b vdd 0 clk_dist
+
+* pad: the transmitter is high-impedance until its static 0, here a source at the midpoint
+* through the driver's 50 ohm; 64 UI of static 0 and the 32-UI preamble follow
+vpattern pattern 0 pwl(0 {vdd/2} {wake+latency*ui} {vdd/2} {wake+latency*ui+edge} 0
++ {wake+(latency+zeros+0)*ui+arrival-edge/2} 0 {wake+(latency+zeros+0)*ui+arrival+edge/2} {vdd}
++ {wake+(latency+zeros+1)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+1)*ui+arrival+edge/2} 0
++ {wake+(latency+zeros+2)*ui+arrival-edge/2} 0 {wake+(latency+zeros+2)*ui+arrival+edge/2} {vdd}
++ {wake+(latency+zeros+3)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+3)*ui+arrival+edge/2} 0
++ {wake+(latency+zeros+4)*ui+arrival-edge/2} 0 {wake+(latency+zeros+4)*ui+arrival+edge/2} {vdd}
++ {wake+(latency+zeros+5)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+5)*ui+arrival+edge/2} 0
++ {wake+(latency+zeros+6)*ui+arrival-edge/2} 0 {wake+(latency+zeros+6)*ui+arrival+edge/2} {vdd}
++ {wake+(latency+zeros+7)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+7)*ui+arrival+edge/2} 0
++ {wake+(latency+zeros+8)*ui+arrival-edge/2} 0 {wake+(latency+zeros+8)*ui+arrival+edge/2} {vdd}
++ {wake+(latency+zeros+9)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+9)*ui+arrival+edge/2} 0
++ {wake+(latency+zeros+10)*ui+arrival-edge/2} 0 {wake+(latency+zeros+10)*ui+arrival+edge/2} {vdd}
++ {wake+(latency+zeros+11)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+11)*ui+arrival+edge/2} 0
++ {wake+(latency+zeros+12)*ui+arrival-edge/2} 0 {wake+(latency+zeros+12)*ui+arrival+edge/2} {vdd}
++ {wake+(latency+zeros+13)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+13)*ui+arrival+edge/2} 0
++ {wake+(latency+zeros+14)*ui+arrival-edge/2} 0 {wake+(latency+zeros+14)*ui+arrival+edge/2} {vdd}
++ {wake+(latency+zeros+15)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+15)*ui+arrival+edge/2} 0
++ {wake+(latency+zeros+16)*ui+arrival-edge/2} 0 {wake+(latency+zeros+16)*ui+arrival+edge/2} {vdd}
++ {wake+(latency+zeros+17)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+17)*ui+arrival+edge/2} 0
++ {wake+(latency+zeros+18)*ui+arrival-edge/2} 0 {wake+(latency+zeros+18)*ui+arrival+edge/2} {vdd}
++ {wake+(latency+zeros+19)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+19)*ui+arrival+edge/2} 0
++ {wake+(latency+zeros+20)*ui+arrival-edge/2} 0 {wake+(latency+zeros+20)*ui+arrival+edge/2} {vdd}
++ {wake+(latency+zeros+21)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+21)*ui+arrival+edge/2} 0
++ {wake+(latency+zeros+22)*ui+arrival-edge/2} 0 {wake+(latency+zeros+22)*ui+arrival+edge/2} {vdd}
++ {wake+(latency+zeros+23)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+23)*ui+arrival+edge/2} 0
++ {wake+(latency+zeros+24)*ui+arrival-edge/2} 0 {wake+(latency+zeros+24)*ui+arrival+edge/2} {vdd}
++ {wake+(latency+zeros+25)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+25)*ui+arrival+edge/2} 0
++ {wake+(latency+zeros+26)*ui+arrival-edge/2} 0 {wake+(latency+zeros+26)*ui+arrival+edge/2} {vdd}
++ {wake+(latency+zeros+27)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+27)*ui+arrival+edge/2} 0
++ {wake+(latency+zeros+28)*ui+arrival-edge/2} 0 {wake+(latency+zeros+28)*ui+arrival+edge/2} {vdd}
++ {wake+(latency+zeros+29)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+29)*ui+arrival+edge/2} 0
++ {wake+(latency+zeros+30)*ui+arrival-edge/2} 0 {wake+(latency+zeros+30)*ui+arrival+edge/2} {vdd}
++ {wake+(latency+zeros+31)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+31)*ui+arrival+edge/2} 0)
+rpattern pattern pad 50
+vreference reference_source 0 {vdd/2}
+rreference reference_source vref 1k
+creference vref 0 1p
+vcode code_source 0 0
+rcode code_source code 1k
+vcal cal_source 0 0
+rcal cal_source cal_en 1k
+
+* sequencer: front end and line on at the wake word clock, park and reset two word clocks later
+vwake enable_source 0 pwl(0 {vdd*awake} {wake} {vdd*awake} {wake+edge} {vdd})
+renable enable_source en 1k
+vrelease release_source 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0)
+rreset release_source pdrst 150
+rpark release_source park 150
+vpark vpark_source 0 {vpark}
+rvpark vpark_source vpark 1k
+cvpark vpark 0 50f
+
+* front end and loop as in rx_lane
+xterm pad vref en cal_en vdd 0 rx_term
+xamp pad vref en code code code code code code sliced sliced_b vdd 0 rx_amp
+xline sliced vctl en out outb data datab middle middleb icp vdd 0 dline
+xhold up_r dn_r pdrst pdrst_f vdd 0 pd_hold
+xpd_rise clk_b data middle pdrst up_r dn_r vdd 0 pd
+xpd_fall clk_b datab middleb pdrst_f up_f dn_f vdd 0 pd
+xpump up_r dn_r up_f dn_f icp park vpark vctl vdd 0 cp
+xsampler out outb clk q vdd 0 sampler
+
+* deserialiser loads: clk gates of its 20 flops, and the first flop's d
+xdeserclk_n 0 clk 0 0 sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 m=20 ad=0.51 as=0.51 pd=4.08 ps=4.08
+xdeserclk_p vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.04 l=0.15 m=20 ad=0.59 as=0.59 pd=4.66 ps=4.66
+xdeserd_n 0 q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdeserd_p vdd q vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+.option method=gear chgtol=1e-16
+.save v(pad) v(sliced) v(out) v(outb) v(data) v(middle) v(clk) v(clk_b) v(vctl) v(vdd)
+
+.control
+set num_threads=1
+
+* accumulators, made before the first tran
+let ui = 625e-12
+let low = 0.3
+let high = 1.5
+let pass = 0
+let vpark_line = 0
+let wrap = 0
+let case = 0
+let worst = 0
+let bad_edges = 0
+
+* control voltage for 1 UI from the amplifier's output to data, by bisection with the front end on
+* from the start and the preamble after 4 UI
+alterparam awake = 1
+alterparam zeros = 4
+alterparam wake = 0.5n
+while pass lt 8
+  let trial = (low + high) / 2
+  alterparam vpark = $&trial
+  reset
+  tran 5p 4.5n
+  let half = v(vdd)[0] / 2
+  meas tran input_edge when v(sliced)=$&half rise=1 td=2.5n
+  let probe = input_edge + ui
+  meas tran level find v(data) at=$&probe
+  if level gt half
+    let high = trial
+  else
+    let low = trial
+  end
+  let pass = pass + 1
+end
+let vpark_line = (low + high) / 2
+echo vpark_v = $&vpark_line
+
+* arrival phase that puts middle on a clk_b rising edge
+alterparam vpark = $&vpark_line
+reset
+tran 5p 4.5n
+let half = v(vdd)[0] / 2
+meas tran input_edge when v(sliced)=$&half rise=1 td=2.5n
+meas tran middle_edge when v(middle)=$&half rise=1 td=$&input_edge
+let from = middle_edge - ui / 2
+meas tran clock_edge when v(clk_b)=$&half rise=1 td=$&from
+let wrap = clock_edge - middle_edge
+let wrap = wrap - ui * floor(wrap / ui)
+
+* wake at the two extreme divider phases, data a quarter UI from the lock point at park
+alterparam awake = 0
+alterparam zeros = 64
+alterparam wake = 2n
+let release_time = 2e-9 + 20e-9
+alterparam release = $&release_time
+let arrival = wrap + 0.75 * ui
+let arrival = arrival - ui * floor(arrival / ui)
+alterparam arrival = $&arrival
+compose latencies values 0 15
+while case lt 2
+  let latency = latencies[case]
+  alterparam latency = $&latency
+  let stop_time = 2e-9 + (latency + 64 + 32 + 2) * ui
+  reset
+  tran 5p $&stop_time 0 5p
+  let half = v(vdd)[0] / 2
+  let dif = v(out) - v(outb)
+
+  * crossings 29 to 32 end the preamble
+  let end_sum = 0
+  let n = 29
+  while n le 32
+    meas tran crossing when dif=0 cross=$&n td=$&release_time
+    let from = crossing - ui / 2
+    meas tran clock_fall when v(clk)=$&half fall=1 td=$&from
+    let probe = crossing + 30e-12
+    meas tran after find dif at=$&probe
+    let rising = (n - 2 * floor(n / 2)) eq 1
+    if (after gt 0) ne rising
+      let bad_edges = bad_edges + 1
+    end
+    let end_sum = end_sum + crossing - clock_fall
+    let n = n + 1
+  end
+  let end_ps = end_sum / 4 / 1e-12
+  echo wake_phase_end_{$&latency}ui_ps = $&end_ps
+  if abs(end_ps) gt worst
+    let worst = abs(end_ps)
+  end
+  let case = case + 1
+end
+if bad_edges gt 0
+  let worst = 1000
+end
+echo polarity_errors = $&bad_edges
+echo wake_phase_end_worst_ps = $&worst
+.endc
+.end

@@ -2,16 +2,18 @@
 
 ## Design
 
-The sampler is a StrongARM latch on an lvt input pair, followed by a NAND set-reset latch and an output inverter. It evaluates on the rising edge of clk and precharges while clk is low, and q holds the decision until the next rising edge. With full-swing inputs from the line it acts as a retiming flop. A second instance on clk_word compares vctl (inp) with vpark (inn), so lock_side is high when vctl is above vpark.
+The sampler is a StrongARM latch on an lvt input pair, followed by a NAND set-reset latch and an output inverter. It evaluates on the rising edge of clk and precharges while clk is low, and q holds the decision until the next rising edge. With full-swing inputs from the line it acts as a retiming flop.
 
-The deserialiser shifts din through eight tspc_dff on the rising edge of clk. Two Johnson rings on the same edge divide clk by 8 (four flops) and by 16 (eight flops). Each ring is cleared through a NOR on its first flop. clk_byte and clk_word are buffered from the fourth flop of their rings, and eight more tspc_dff capture the shift register on the rising edge of clk_byte. The capture edge comes about 250 ps (tt) after the shift edge, which is after the shift data have settled and long before they change again.
+Each input passes through two small inverters before the latch. The first is a copy of the phase detector's first data inverter with the same load, so out and outb load the line exactly as data and datab do. The buffers keep the latch's precharge kickback off the line's outputs. The latch itself is the subcircuit sampler_core, and a second instance of it on clk_word compares vctl (inp) with vpark (inn), so lock_side is high when vctl is above vpark. The side comparator has no buffers because its inputs are analog levels.
+
+The deserialiser shifts din through eight tspc_dff on the rising edge of clk, and eight more tspc_dff capture the shift register on the rising edge of clk_byte. The dividers are described under Deserialiser dividers. The capture edge comes about 250 ps (tt) after the shift edge, which is after the shift data have settled and long before they change again.
 
 ## Interface
 
 | Item | Value |
 |---|---|
 | sampler clk to q, full-swing input | 132 ps tt, 161 ps ss, 113 ps ff (resolve_time_ps) |
-| sampler input capacitance, inp or inn | about 3 fF while clk is low, 5 fF while it is high |
+| sampler input capacitance, inp or inn | one 1/0.5 um inverter, the same as the detector's data input |
 | sampler sampling instant | 25 to 35 ps after the clk rising 50 % point |
 | sampler setup and hold, clk to q pushed out by under 10 % | setup -10 ps and hold 40 ps against the clk rising 50 % point (data may settle up to 10 ps after it) |
 | load on clk, sampler and deserialiser | about 110 fF (tt) |
@@ -19,20 +21,28 @@ The deserialiser shifts din through eight tspc_dff on the rising edge of clk. Tw
 | byte order | byte7 is the earliest bit received, byte0 the latest |
 | latency | byte7's bit is sampled 8 clk rising edges before the last shift edge ahead of its capture |
 | byte outputs | change one tspc clock-to-q after the clk_byte rising edge and hold for the whole 5 ns period, so the logic takes them on the next rising edge of clk_byte |
-| rst | active high, must stay high for at least 8 clk rising edges, after which clk_byte and clk_word stay low until it falls |
-| divider phase | clk_byte and clk_word first rise after the 4th clk rising edge from the fall of rst, then clk_byte every 8 and clk_word every 16 edges; clk_word rises with every second clk_byte edge, 29 to 42 ps ahead of it |
+| rst | active high, must stay high for at least 4 clk rising edges, after which clk_byte and clk_word stay low until it falls |
+| divider phase | clk_byte and clk_word first rise after the 4th clk rising edge from the fall of rst, then clk_byte every 8 and clk_word every 16 edges; clk_word rises with every second clk_byte edge, within 16 to 23 ps of it (deser bench, word_to_byte_ps) |
+
+The sampling instant and the setup and hold figures were measured before the input buffers were added. Referred to inp and inn they now come earlier by the buffers' delay, which has not been measured yet.
+
+## Deserialiser dividers
+
+A Johnson ring of four tspc_dff on clk divides by 8, cleared through a NOR of rst and its last flop into its first, and clk_byte is buffered from its fourth flop. clk_word comes from one more tspc_dff on clk that toggles on the edge after the ring's state 1110, which is the edge that raises the fourth flop. The toggle enable is a NAND of the third flop and the inverted fourth flop (the first stage of the clk_byte buffer), and a pass-gate multiplexer picks the flop's output or its complement into a NOR with rst. clk_word then leaves through buffers equal to clk_byte's and rises with every second clk_byte edge. The first cut used a second Johnson ring of eight flops for clk_word, and the divider now has 5 flops instead of 12 (259 devices in the deserialiser instead of 324), which shortens the lane's simulation.
 
 ## Results
 
 | Bench | Figure | tt | ss | ff |
 |---|---|---|---|---|
-| sampler | resolve_time_ps | 131.9 | 161.3 | 113.3 |
+| sampler | resolve_time_ps | 139.1 | 168.8 | 118.7 |
 | sampler | sampler_ok | 1 | 1 | 1 |
 | sampler | cmp_ok | 1 | 1 | 1 |
 | deser | deser_ok | 1 | 1 | 1 |
 | deser | latency_bits | 8 | 8 | 8 |
-| deser | capture_setup_ps | 139.1 | 177.3 | 115.5 |
-| deser | capture_hold_ps | 482.4 | 438.1 | 503.0 |
+| deser | capture_setup_ps | 146.2 | 185.5 | 121.7 |
+| deser | capture_hold_ps | 475.3 | 430.1 | 496.7 |
+| deser | word_period_ui | | 16 | 16 |
+| deser | word_to_byte_ps | 17.7 | 22.8 | 16.4 |
 
 capture_setup_ps is the time from the slowest shift-register output change to the clk_byte rising edge, and capture_hold_ps the time from that edge to the fastest next change.
 
@@ -53,3 +63,6 @@ The side comparator resolves 20 mV either way from 0.65 V to 1.2 V of common mod
 **Bench read the previous byte at ss.** The rings start in an arbitrary state, and at ss clk_byte fell once during reset, so bytes read at the n-th falling edge belonged to the capture before. Captures are now counted from the fall of rst and bytes are read 4 UI after each capture.
 
 **Redirect in the control script.** A `>` comparison inside a `let` in the ngspice control section was taken as output redirection. The benches use gt, ge and le.
+
+**Kickback delayed the line's outputs.** out and outb drove the lvt input pair directly. At every clk falling edge the precharge pulls the pair's drains to vdd and kicks the gates up through the gate-drain capacitance, and that edge is where the data changes. Falling edges of out and outb came 34 to 56 ps after those of data and datab, which leave the line through identical inverters, so the loop locked data to the clock while the sampler's inputs sat 29 ps late (tt). Two small inverters now buffer each input, the first a copy of the detector's first data inverter and its load. out against data is now within 0.02 ps for both edges (loop bench, schematic, tt and ss). Resolve time grew from 131.9, 161.3 and 113.3 ps to 139.1, 168.8 and 118.7 ps (tt, ss, ff), within the 200 ps target.
+
