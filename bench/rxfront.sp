@@ -1,7 +1,6 @@
 rxfront: termination, vref, data and clock amplifiers, clock distribution
 
 .param vtx=1.8
-.param pad_mean={(vtx/2+vdd/2)/2}
 .param ramp_lo={vdd/2-0.15}
 .param ramp_hi={vdd/2+0.15}
 
@@ -61,12 +60,31 @@ cload_minus1 q_minus1 0 5f
 cload_plus31 q_plus31 0 5f
 cload_minus32 q_minus32 0 5f
 
-* vref starts settled
-.ic v(vref)={pad_mean} v(xvref.filter)={pad_mean}
+* start-up after enable, 1010 at the data pad from its thevenin source
+* This copy has its own reference, so its kickback stays out of the vref ripple figure.
+vstart_data start_source 0 pulse({vtx/4+vdd/4-0.225} {vtx/4+vdd/4+0.225} 0 410p 410p 215p 1250p)
+rstart_data start_source start_pad 25
+cstart_pad start_pad 0 400f
+venable enable_source 0 pwl(0 0 1n 0 1.05n {vdd})
+renable enable_source enable 1k
+vstart_vref start_vref_source 0 {vtx/4+vdd/4}
+rstart_vref start_vref_source start_vref 5k
+cstart_vref start_vref 0 5p
+xamp_start start_pad start_vref enable 0 0 0 0 0 0 start_out start_outb vdd 0 rx_amp
+xload_start_n 0 start_out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xload_start_p vdd start_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+cload_start start_out 0 3f
 
-.tran 5p 12n
+* The clock source starts at its mean, so the operating point puts vref on the clock pad's mean
+* and no initial condition is needed.
+.option method=gear
+.save v(vdd) v(data_pad) v(vref) v(dout) v(clk_pad) v(pad_open) v(clk) v(clk_b) v(ramp)
++ v(q_zero) v(q_plus1) v(q_minus1) v(q_plus31) v(q_minus32) v(start_pad) v(start_vref) v(start_out) v(enable)
++ i(vterm_sense)
+.tran 5p 36n
 
 .control
+set num_threads=1
 run
 let sentinel = -1
 let supply = sentinel
@@ -110,7 +128,7 @@ meas tran dout_rise when v(dout)=$&half rise=1 td=6.25n
 meas tran dout_fall when v(dout)=$&half fall=1 td=6.87n
 meas tran dout_next when v(dout)=$&half rise=1 td=7.5n
 let amp_delay_ps = 1e12*((dout_rise-din_rise)+(dout_fall-din_fall))/2
-let amp_duty_error_ps = 1e12*abs((dout_fall-dout_rise)-(dout_next-dout_rise)/2)
+let amp_duty_error_ps = 1e12*abs((dout_fall-din_fall)-(dout_rise-din_rise))
 if (din_rise < 0) or (din_fall < 0) or (dout_rise < 0) or (dout_fall < 0) or (dout_next < 0)
   let amp_delay_ps = 9999
   let amp_duty_error_ps = 9999
@@ -178,6 +196,52 @@ end
 echo "dac_step_mv = $&dac_step_mv"
 echo "dac_range_pos_mv = $&dac_range_pos_mv"
 echo "dac_range_neg_mv = $&dac_range_neg_mv"
+
+* start-up, first output edge from which every edge is within 10 ps of the settled delay
+let start_in = v(start_pad)-v(start_vref)
+let edge_count = 44
+let delays = vector(edge_count)
+let times = vector(edge_count)
+let k = 0
+let start_bad = 0
+while k lt edge_count
+  let number = floor(k/2)+1
+  let t_in = sentinel
+  let t_out = sentinel
+  if k - 2*floor(k/2) eq 0
+    meas tran t_in when start_in=0 rise=$&number td=1n
+    meas tran t_out when v(start_out)=$&half rise=1 td=$&t_in
+  else
+    meas tran t_in when start_in=0 fall=$&number td=1n
+    meas tran t_out when v(start_out)=$&half fall=1 td=$&t_in
+  end
+  if (t_in lt 0) or (t_out lt 0)
+    let start_bad = 1
+  end
+  let delays[k] = t_out-t_in
+  let times[k] = t_out
+  let k = k+1
+end
+let settled_rise = delays[edge_count-2]
+let settled_fall = delays[edge_count-1]
+let k = edge_count-1
+let first = edge_count-1
+while k ge 0
+  let settled = settled_rise
+  if k - 2*floor(k/2) eq 1
+    let settled = settled_fall
+  end
+  if abs(delays[k]-settled) gt 10e-12
+    break
+  end
+  let first = k
+  let k = k-1
+end
+let amp_startup_ns = 1e9*(times[first]-1.05e-9)
+if (start_bad eq 1) or (first ge edge_count-4)
+  let amp_startup_ns = 9999
+end
+echo "amp_startup_ns = $&amp_startup_ns"
 .endc
 
 .end

@@ -20,3 +20,6 @@ Released 65 ps before a clk rising edge through the bench's 1 kohm source, rst s
 
 ## Comparison in the ngspice control block
 A `>` in a `let` line of the control block is taken as output redirection, so the vector was never made and files named after the right-hand side appeared in the run folder. The bench uses gt and lt.
+
+## Clock pad mean below the data midpoint
+vref is the clock pad's low-pass mean, so it sits on the data pad's midpoint only when the clock pad spends equal time above and below it. In a scratch transient at tt with the channel (clk_drv fed by a 50 ohm source with 30 ps edges and 312.5 ps high time), the clock pad was high for 306 ps at the transmitter and its mean sat 12 to 15 mV below the data pad's midpoint, which changes the split between falling and rising crossings of vref by about 0.8 ps a millivolt. This is open. The replica stage's pull-up (xpr1) sets the clock pad's falling edge and is the knob for it, and each corner needs checking because the edge shapes of the pull-up and pull-down differ.
