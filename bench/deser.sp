@@ -153,9 +153,13 @@ end
 * divider phase after reset
 meas tran word_rise when v(clk_word)=$&half rise=1 td=$&reset_fall > /dev/null
 let reset_to_byte_edges = floor((first_capture - first_edge)/ui) - ceil((reset_fall - first_edge)/ui) + 1
+meas tran word_last when v(clk_word)=$&half rise=3 td=$&reset_fall > /dev/null
+meas tran byte_last when v(clk_byte)=$&half rise=5 td=$&reset_fall > /dev/null
 let word_to_byte_ps = abs(word_rise - first_capture)/1p
+let word_period_ui = (word_last - word_rise)/(2*ui)
+let word_last_to_byte_ps = abs(word_last - byte_last)/1p
 
-let deser_ok = (latency_bits = 8) & (captures ge 8)
+let deser_ok = (latency_bits = 8) & (captures ge 8) & (abs(word_period_ui - 16) lt 0.1)
 let capture_setup_ps = setup/1p
 let capture_hold_ps = hold/1p
 echo deser_ok = $&deser_ok
@@ -165,6 +169,8 @@ echo capture_setup_ps = $&capture_setup_ps
 echo capture_hold_ps = $&capture_hold_ps
 echo reset_to_byte_edges = $&reset_to_byte_edges
 echo word_to_byte_ps = $&word_to_byte_ps
+echo word_period_ui = $&word_period_ui
+echo word_last_to_byte_ps = $&word_last_to_byte_ps
 .endc
 
 .end

@@ -1,6 +1,6 @@
 dline delay, range, pulse width and rise-fall difference over the pump's reach
 .include spice/dline.sp
-.param tpark=1n upon=0 downon=0 vsweep=0.9
+.param tpark=1n upon=0 downon=0 vsweep=0.9 vparkset=0.9
 
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
@@ -13,7 +13,14 @@ xdriven drive source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xampp in drive vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
 xampn in drive 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
 
-xline in vctl en out outb data datab middle middleb icp vdd 0 dline
+* park voltage
+* The line's floor follows vpark, so vpark is found first as the vctl at which the line gives
+* exactly 1 UI with vpark equal to vctl, as the master DLL holds it, and is then fed to the line
+* through the routing resistance of the shared net.
+vparkref parkref 0 {vparkset}
+rparkline parkref vparkline 2k
+
+xline in vctl en out outb data datab middle middleb icp vparkline vdd 0 dline
 
 * sampler and detector inputs
 * out and outb see the sampler's first input inverters, data and datab the detector's first data
@@ -52,6 +59,38 @@ let half = vsup / 2
 set halfvalue = "$&half"
 let ui = 625e-12
 let cloop = 520e-15
+
+* park search
+* Bisection on vctl = vpark with the park switch held, from the first isolated pulse.
+let bounds = vector(2)
+let bounds[0] = 0.55
+let bounds[1] = vsup
+alterparam tpark = 1
+let n = 0
+while n lt 14
+  let mid = (bounds[0] + bounds[1]) / 2
+  set midvalue = "$&mid"
+  alterparam vsweep = $midvalue
+  alterparam vparkset = $midvalue
+  reset
+  tran 10p 10n 0 10p
+  meas tran pr trig v(in) val=$halfvalue rise=1 targ v(out) val=$halfvalue rise=1
+  meas tran pf trig v(in) val=$halfvalue fall=1 targ v(out) val=$halfvalue fall=1
+  if (pr + pf) / 2 gt ui
+    let bounds[0] = mid
+  else
+    let bounds[1] = mid
+  end
+  destroy
+  setplot const
+  let n = n + 1
+end
+setplot const
+let vparkline = (bounds[0] + bounds[1]) / 2
+set parkvalue = "$&vparkline"
+alterparam vparkset = $parkvalue
+echo "vpark_v = $&vparkline"
+alterparam tpark = 1n
 
 * pump limits
 let limits = vector(4)

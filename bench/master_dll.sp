@@ -5,8 +5,9 @@ master dll lock from minimum delay
 .param ui=625p edge=40p release=2n
 
 * clock from a complementary pair of inverters
-vclkp clkp_s 0 pulse(0 {vdd} {1n-edge/2} {edge} {edge} {ui/2-edge} {ui})
-vclkn clkn_s 0 pulse({vdd} 0 {1n-edge/2} {edge} {edge} {ui/2-edge} {ui})
+* B sources of time set no breakpoints, which would cut the step after every edge
+bclkp clkp_s 0 v={vdd/2}*(1+tanh(7*sin(6.283185307*(time-1e-9)/{ui})))
+bclkn clkn_s 0 v={vdd/2}*(1-tanh(7*sin(6.283185307*(time-1e-9)/{ui})))
 rclkp clkp_s clkp_in 100
 rclkn clkn_s clkn_in 100
 xclk_p clk clkn_in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -27,7 +28,7 @@ xlane_pump 0 0 0 0 lane_icp vdd vpark lane_vctl vdd 0 cp
 xlane_caps vpark 0 sky130_fd_pr__cap_mim_m3_1 w=62 l=62
 
 .control
-tran 4p 400n 0 4p
+tran 10p 400n 0 10p
 let half = v(vdd)[0] / 2
 
 * replica delay, start to out, every 2 ns after release

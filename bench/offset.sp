@@ -45,7 +45,7 @@ rcontrol control_source vctl 1k
 ccontrol vctl 0 200f
 vicp vdd icp_source 0
 xicp_diode icp icp icp_source vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1
-xline sliced vctl vdd out outb data datab middle middleb icp vdd 0 dline
+xline sliced vctl vdd out outb data datab middle middleb icp vctl vdd 0 dline
 xdata_load_n 0 data 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xdata_load_p vdd data vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xdatab_load_n 0 datab 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15

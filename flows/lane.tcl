@@ -43,17 +43,26 @@ proc read_file {path} {
 # timing of the burst, in seconds
 set ui 625e-12
 set edge 30e-12
-set burst(zeros) 32
+set burst(zeros) 64
 set burst(preamble) 32
 set burst(prbs) 255
-set burst(tail) 17
+set burst(tail) 25
+set word_clock [expr {16 * $ui}]
+
+# solver settings, the same at every corner, chosen in notes/lane.md
+set lane_step_limit 20p
+set lane_options "klu reltol=2e-3"
 
 proc spice_time {seconds} {
     return [format %.6e $seconds]
 }
 
-# piecewise-linear source for a bit sequence, one value every step, edges centred on the change times
-proc pwl {values first_change step high} {
+# Clock and data sources are B sources of time. A PWL or PULSE source sets a breakpoint at every corner,
+# and ngspice cuts the step after each one to a tenth and restarts at first order, which cost more than a
+# third of the lane's time points. Edges stay 30 ps linear ramps (data) or about 24 ps from 10 to 90 % (clocks).
+
+# data source for a bit sequence, one value every step, edges centred on the change times
+proc data_source {name node values first_change step high} {
     global edge
     set points [list 0 [expr {[lindex $values 0] * $high}]]
     set previous [lindex $values 0]
@@ -66,7 +75,13 @@ proc pwl {values first_change step high} {
             set previous $value
         }
     }
-    return "pwl([join $points { }])"
+    return "$name $node 0 v=pwl(time, [join $points {, }])"
+}
+
+# clock source rising through the midpoint at first_rise + n UI
+proc clock_source {name node high first_rise} {
+    global ui
+    return "$name $node 0 v=[expr {$high / 2}]*(1+tanh(9*sin(6.283185307*(time-[spice_time $first_rise])/$ui)))"
 }
 
 proc run_ngspice {deck log} {
@@ -83,35 +98,45 @@ proc run_ngspice {deck log} {
             fail "ngspice reported '[string trim $line]' in $log"
         }
     }
-    if {![regexp {Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
-        fail "ngspice ran no analysis in $deck"
+    if {![regexp {(?m)^Transient analysis time = (\S+)} $text -> seconds]} {
+        fail "ngspice ran no transient analysis in $deck"
     }
     return $seconds
 }
 
-proc includes {} {
+proc includes {{channel ""}} {
     global root
     set lines [list ".include [need_env SIGNOFF_HEADER]" ".include [need_env SIGNOFF_NETLIST]"]
-    foreach parent {tx_ser clk_drv dline deser master_dll channel tx_lane rx_lane} {
+    foreach parent {tx_ser clk_drv dline deser master_dll tx_lane rx_lane} {
         lappend lines ".include $root/spice/$parent.sp"
+    }
+    if {$channel ne ""} {
+        lappend lines ".include $channel"
     }
     return [join $lines \n]
 }
 
-# block step: the master DLL alone, for the corner's park voltage. It starts near the delay line's 1 UI
-# control voltage of the corner, since the master is locked long before any burst and only its settled
-# vpark matters here. Its lock from minimum delay is bench/master_dll.sp's.
+# block step: the master DLL alone, for the corner's park voltage. The master is locked long before any
+# burst, so only its settled vpark matters here, and its lock from minimum delay is bench/master_dll.sp's.
+# It runs in pieces from a warm start near the line's 1 UI control voltage, each piece starting where
+# the last one ended, until vpark moves less than master_settle over the last 15 ns of a piece.
 array set warm_start {tt 0.86 ss 0.95 ff 0.77}
+set master_piece 50e-9
+set master_pieces 6
+set master_settle 0.002
 
 proc master_step {folder vdd} {
-    global ui edge warm_start
+    global ui warm_start master_piece master_pieces master_settle lane_step_limit lane_options
     set corner [need_env SIGNOFF_CORNER]
-    set start [expr {[info exists warm_start($corner)] ? $warm_start($corner) : 0.47 * $vdd}]
-    set half [expr {$ui / 2}]
-    set deck "* master dll lock at [need_env SIGNOFF_CORNER]
+    set vpark [expr {[info exists warm_start($corner)] ? $warm_start($corner) : 0.47 * $vdd}]
+    set late [spice_time [expr {$master_piece - 10e-9}]]
+    set early_end [spice_time [expr {$master_piece - 15e-9}]]
+    set early_start [spice_time [expr {$master_piece - 25e-9}]]
+    for {set piece 1} {$piece <= $master_pieces} {incr piece} {
+        set deck "* master dll lock at $corner, piece $piece
 [includes]
 vsupply vdd 0 $vdd
-vclock source 0 pulse(0 $vdd 100p $edge $edge [spice_time [expr {$half - $edge}]] [spice_time $ui])
+[clock_source bclock source $vdd 115e-12]
 rclock source clk_in 50
 xbuffer_n clk_in clock_n vdd 0 bench_inverter
 xbuffer_p clock_n clock_p vdd 0 bench_inverter
@@ -119,42 +144,54 @@ xdist clock_p clock_n clk clk_b vdd 0 clk_dist
 vreset rst_source 0 0
 rreset rst_source rst 1k
 xmaster clk clk_b rst vpark vdd 0 master_dll
-.ic v(vpark)=$start
-.option klu
+.ic v(vpark)=$vpark
+.option $lane_options
+.save v(vpark) v(xmaster.start) v(xmaster.out)
 
 .subckt bench_inverter a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
 .control
-tran 5p 200n
-meas tran vpark_final avg v(vpark) from=180n to=200n
-meas tran vpark_early avg v(vpark) from=150n to=170n
+tran $lane_step_limit [spice_time $master_piece]
+meas tran vpark_final avg v(vpark) from=$late to=[spice_time $master_piece]
+meas tran vpark_early avg v(vpark) from=$early_start to=$early_end
 echo vpark_final = \$&vpark_final
 echo vpark_early = \$&vpark_early
+meas tran edge_in when v(xmaster.start)=[expr {$vdd / 2}] rise=1 td=$late
+let window = edge_in + [expr {$ui / 2}]
+meas tran edge_out when v(xmaster.out)=[expr {$vdd / 2}] rise=1 td=\$&window
+let delay_ui = (edge_out - edge_in) / $ui
+echo master_delay_ui = \$&delay_ui
 rusage all
 .endc
 .end
 "
-    write_file $folder/master.sp $deck
-    run_ngspice $folder/master.sp $folder/master.log
-    set text [read_file $folder/master.log]
-    if {![regexp {(?m)^vpark_final = (\S+)} $text -> final] || ![regexp {(?m)^vpark_early = (\S+)} $text -> early]} {
-        fail "the master DLL run printed no park voltage"
+        write_file $folder/master$piece.sp $deck
+        run_ngspice $folder/master$piece.sp $folder/master$piece.log
+        set text [read_file $folder/master$piece.log]
+        if {![regexp {(?m)^vpark_final = (\S+)} $text -> final] || ![regexp {(?m)^vpark_early = (\S+)} $text -> early]} {
+            fail "the master DLL run printed no park voltage, see $folder/master$piece.log"
+        }
+        set vpark $final
+        if {abs($final - $early) < $master_settle} {
+            if {![regexp {(?m)^master_delay_ui = (\S+)} $text -> delay]} {
+                fail "the master DLL run printed no replica delay, see $folder/master$piece.log"
+            }
+            return [list $final $delay]
+        }
     }
-    if {abs($final - $early) > 0.005} {
-        fail "the master DLL has not settled: vpark moved [format %.3f [expr {$final - $early}]] V in 30 ns"
-    }
-    return $final
+    fail "the master DLL has not settled: vpark moved [format %.4f [expr {$final - $early}]] V in 15 ns of piece $master_pieces"
 }
 
 # lane step: the whole transistor lane with the bench around it
-proc lane_step {folder vdd vpark} {
-    global ui edge burst root
+proc lane_step {folder vdd vpark levels} {
+    global ui edge burst root word_clock lane_step_limit lane_options
     set supply(tx) [setting LANE_VDD_TX $vdd]
     set supply(rx) [setting LANE_VDD_RX $vdd]
     set phase [setting LANE_PHASE_UI 0.3]
+    set channel [setting LANE_CHANNEL $root/spice/channel.sp]
     set half [expr {$ui / 2}]
 
     set bits [exec python3 $root/flows/lanemeasure.py burst --zeros $burst(zeros) --preamble $burst(preamble) \
@@ -166,8 +203,6 @@ proc lane_step {folder vdd vpark} {
 
     # transmitter clocks: serialiser clock edges at 1 ns + n UI, the forwarded clock at the arrival phase
     set start 1e-9
-    set clock_delay [expr {$start - $edge / 2}]
-    set forward_delay [expr {$clock_delay + $phase * $ui}]
     # the serialiser needs four clocks in reset, and loads on the first rising edge after rst falls
     set release [expr {$start + 6 * $ui + $half}]
     set first_load [expr {$release + $half}]
@@ -181,7 +216,7 @@ proc lane_step {folder vdd vpark} {
             lappend values [lindex $bits [expr {8 * $word + 7 - $bit}]]
         }
         set values [linsert $values 0 [lindex $values 0]]
-        lappend sources "vbyte$bit byte_source$bit 0 [pwl $values [expr {$first_load - 4 * $ui}] [expr {8 * $ui}] $supply(tx)]"
+        lappend sources [data_source bbyte$bit byte_source$bit $values [expr {$first_load - 4 * $ui}] [expr {8 * $ui}] $supply(tx)]
         lappend sources "rbyte$bit byte_source$bit byte$bit 1k"
     }
 
@@ -194,18 +229,31 @@ proc lane_step {folder vdd vpark} {
             set state [expr {(($state << 1) | $new) & 0x7F}]
             lappend pattern $new
         }
-        lappend sources "vagg_$name agg_source_$name 0 [pwl $pattern [expr {$start + $offset * $ui}] $ui $supply(tx)]"
+        lappend sources [data_source bagg_$name agg_source_$name $pattern [expr {$start + $offset * $ui}] $ui $supply(tx)]
         lappend sources "ragg_${name}_source agg_source_$name agg_${name}_tx 50"
         lappend sources "ragg_${name}_end agg_${name}_rx agg_mid 50"
     }
 
+    # offset code from the logic, through the code sources
+    foreach level $levels n {0 1 2 3 4 5} {
+        lappend sources "vofs$n ofs_source$n 0 [expr {$level * $supply(rx)}]"
+        lappend sources "rofs$n ofs_source$n ofs$n 1k"
+    }
+
+    # wake: the front end is enabled on the wake word clock, where the static 0 starts. Park and the
+    # detector reset are released two word clocks later, and the preamble follows two more.
+    set wake $first_load
+    set unpark [expr {$wake + 2 * $word_clock}]
     set stop [expr {$first_load + ([llength $bits] + 10) * $ui}]
-    set wake [expr {$first_load + ($burst(zeros) / 2 + 8) * $ui}]
+    set stop_ui [setting LANE_STOP_UI 0]
+    if {$stop_ui > 0} {
+        set stop [expr {$stop_ui * $ui}]
+    }
 
     # vref's filter starts near the clock pad's mean, so it has settled before the preamble
     set midpoint [format %.4f [expr {0.97 * ($supply(tx) + $supply(rx)) / 4}]]
     set deck "* flodly lane at [need_env SIGNOFF_CORNER]
-[includes]
+[includes $channel]
 
 * supplies
 vtx vdd_tx 0 $supply(tx)
@@ -215,9 +263,9 @@ vrxclk vdd_rxclk 0 $supply(rx)
 vagg agg_mid 0 [expr {$supply(rx) / 2}]
 
 * transmitter clocks and control
-vclock clock_source 0 pulse(0 $supply(tx) [spice_time $clock_delay] $edge $edge [spice_time [expr {$half - $edge}]] [spice_time $ui])
+[clock_source bclock clock_source $supply(tx) $start]
 rclock clock_source clk_tx 50
-vforward forward_source 0 pulse(0 $supply(tx) [spice_time $forward_delay] $edge $edge [spice_time [expr {$half - $edge}]] [spice_time $ui])
+[clock_source bforward forward_source $supply(tx) [expr {$start + $phase * $ui}]]
 rforward forward_source clk_fwd 50
 vtx_reset tx_reset_source 0 pwl(0 $supply(tx) [spice_time $release] $supply(tx) [spice_time [expr {$release + $edge}]] 0)
 rtx_reset tx_reset_source tx_rst 1k
@@ -228,34 +276,39 @@ rtx_enable tx_enable_source tx_en 1k
 * receiver control, held by the logic in the product
 vrx_reset rx_reset_source 0 pwl(0 $supply(rx) 10n $supply(rx) [spice_time [expr {10e-9 + $edge}]] 0)
 rrx_reset rx_reset_source rx_rst 1k
-vwake wake_source 0 pwl(0 $supply(rx) [spice_time $wake] $supply(rx) [spice_time [expr {$wake + $edge}]] 0)
-rwake wake_source park 1k
-vrx_enable rx_enable_source 0 $supply(rx)
+vrx_enable rx_enable_source 0 pwl(0 0 [spice_time $wake] 0 [spice_time [expr {$wake + $edge}]] $supply(rx))
 rrx_enable rx_enable_source rx_en 1k
+vpark park_source 0 pwl(0 $supply(rx) [spice_time $unpark] $supply(rx) [spice_time [expr {$unpark + $edge}]] 0)
+rpark park_source park 1k
 vcal cal_source 0 0
 rcal cal_source cal_en 1k
-vcode code_source 0 0
-rcode code_source code 1k
 
 xtx byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 clk_tx clk_fwd tx_rst tx_en pad_tx clk_pad_tx tx_byte tx_word vdd_tx vdd_txclk 0 tx_lane
 xchannel pad_tx pad_rx agg_a_tx agg_a_rx agg_b_tx agg_b_rx clk_pad_tx clk_pad_rx 0 channel
-xrx pad_rx clk_pad_rx rx_rst park park 0 rx_en rx_en cal_en code code code code code code rx_byte0 rx_byte1 rx_byte2 rx_byte3 rx_byte4 rx_byte5 rx_byte6 rx_byte7 rx_clk_byte rx_clk_word lock_side vdd_rx vdd_rxclk 0 rx_lane
+xrx pad_rx clk_pad_rx rx_rst park park 0 rx_en rx_en cal_en ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 rx_byte0 rx_byte1 rx_byte2 rx_byte3 rx_byte4 rx_byte5 rx_byte6 rx_byte7 rx_clk_byte rx_clk_word lock_side vdd_rx vdd_rxclk 0 rx_lane
 
 .ic v(xrx.vpark)=$vpark v(xrx.vctl)=$vpark
 .ic v(xrx.vref)=$midpoint v(xrx.xvref.filter)=$midpoint
-.option klu
+.option $lane_options
+
+* only what the measurement reads
+.save v(xrx.out) v(xrx.outb) v(xrx.clk) v(xrx.clk_b) v(clk_pad_tx) v(xrx.vctl) v(pad_rx) v(xrx.vref)
+.save v(rx_byte0) v(rx_byte1) v(rx_byte2) v(rx_byte3) v(rx_byte4) v(rx_byte5) v(rx_byte6) v(rx_byte7) v(rx_clk_byte)
+.save v(vdd_tx) v(vdd_txclk) v(vdd_rx) v(vdd_rxclk) vtx#branch vtxclk#branch vrx#branch vrxclk#branch
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p [spice_time $stop]
+tran $lane_step_limit [spice_time $stop]
 let out = v(xrx.out)
 let outb = v(xrx.outb)
 let clk = v(xrx.clk)
 let clk_b = v(xrx.clk_b)
 let clk_pad = v(clk_pad_tx)
 let vctl = v(xrx.vctl)
-wrdata waves.txt out outb clk clk_b clk_pad vctl
+let pad = v(pad_rx)
+let vref = v(xrx.vref)
+wrdata waves.txt out outb clk clk_b clk_pad vctl pad vref
 let byte0 = v(rx_byte0)
 let byte1 = v(rx_byte1)
 let byte2 = v(rx_byte2)
@@ -300,16 +353,21 @@ puts $model_figures
 if {$bench eq "model"} {
     exit 0
 }
+write_file $folder/model_figures.txt $model_figures
+if {[catch {exec python3 $root/flows/lanemeasure.py code --model $folder/model_figures.txt 2>@1} code]} {
+    fail "no offset code from the model step: $code"
+}
+set levels [lrange $code 1 end]
 
-set vpark [master_step $folder [setting LANE_VDD_RX $vdd]]
-lassign [lane_step $folder $vdd $vpark] seconds simulated_ui
+lassign [master_step $folder [setting LANE_VDD_RX $vdd]] vpark master_delay
+lassign [lane_step $folder $vdd $vpark $levels] seconds simulated_ui
 
 if {[catch {exec python3 $root/flows/lanemeasure.py lane --waves $folder/waves.txt --bytes $folder/bytes.txt \
-        --supplies $folder/supplies.txt --vdd [setting LANE_VDD_RX $vdd] --zeros $burst(zeros) --preamble $burst(preamble) \
-        --prbs $burst(prbs) --tail $burst(tail) 2>@1} figures]} {
+        --supplies $folder/supplies.txt --model $folder/model_figures.txt --vdd [setting LANE_VDD_RX $vdd] \
+        --zeros $burst(zeros) --preamble $burst(preamble) --prbs $burst(prbs) --tail $burst(tail) 2>@1} figures]} {
     fail "the lane figures could not be taken: $figures"
 }
 puts $figures
 puts "vpark_v = $vpark"
+puts "master_delay_ui = [format %.4f $master_delay]"
 puts "cpu_seconds_per_bit = [format %.4g [expr {$seconds / $simulated_ui}]]"
-puts "offset_code = 0"

@@ -2,9 +2,14 @@
 """Measurements of the transistor lane: bit comparison, edge timing and energy."""
 
 import argparse
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.eye import EyeError, eye_height  # noqa: E402
 
 UI = 625e-12
 
@@ -136,18 +141,78 @@ def nearest_offsets(times, reference):
     return np.where(times - before < after - times, times - before, times - after)
 
 
-def phase_means(edge_times, edge_sense, clock_falls, start, stop):
-    """Mean offsets of rising and of falling data edges from the Clk falling edge, in a time window."""
-    chosen = (edge_times >= start) & (edge_times < stop)
-    offsets = nearest_offsets(edge_times[chosen], clock_falls)
-    sense = edge_sense[chosen]
-    if not np.any(sense > 0) or not np.any(sense < 0):
+def transitions(bits, first, stop):
+    """Bit indices n in [first, stop) where bits[n] differs from bits[n - 1], with +1 for a rise."""
+    index = np.array([n for n in range(max(first, 1), stop) if bits[n] != bits[n - 1]], dtype=int)
+    sense = np.array([1 if bits[n] else -1 for n in index], dtype=int)
+    return index, sense
+
+
+def match_edges(edge_times, edge_sense, references, senses, reach=UI):
+    """For each reference, the edge of its polarity nearest to it within reach, or nan."""
+    found = np.full(len(references), np.nan)
+    for polarity in (1, -1):
+        times = np.sort(edge_times[edge_sense == polarity])
+        chosen = np.nonzero(senses == polarity)[0]
+        if len(times) == 0 or len(chosen) == 0:
+            continue
+        place = np.clip(np.searchsorted(times, references[chosen]), 1, max(len(times) - 1, 1))
+        before = times[np.minimum(place - 1, len(times) - 1)]
+        after = times[np.minimum(place, len(times) - 1)]
+        best = np.where(np.abs(references[chosen] - before) <= np.abs(after - references[chosen]), before, after)
+        near = np.abs(best - references[chosen]) < reach
+        found[chosen[near]] = best[near]
+    return found
+
+
+def locked_offsets(edge_times, edge_sense, falls, boundaries, senses, anchor, anchor_time):
+    """Offset of every data edge from the Clk falling edge that the loop locked to.
+
+    The edge of boundaries[anchor] is found near anchor_time, and the falling edge nearest to it is
+    the lock. Every other boundary n is then held against the falling edge n - boundaries[anchor]
+    UI away from that one, never against its own nearest edge, so an edge that drifts past half a
+    UI reads as more than half a UI. An edge not found within a UI of its falling edge is nan.
+    """
+    falls = np.sort(falls)
+    if len(falls) < 2:
+        raise MeasureError("too few Clk falling edges")
+    start = match_edges(edge_times, edge_sense, np.array([anchor_time]), senses[anchor:anchor + 1], UI / 2)[0]
+    if np.isnan(start):
+        raise MeasureError("no data edge at the start of the settled window")
+    lock = int(np.argmin(np.abs(falls - start)))
+    place = lock + boundaries - boundaries[anchor]
+    if place.min() < 0 or place.max() >= len(falls):
+        raise MeasureError("the compared bits run past the Clk edges")
+    if np.any(np.abs(np.diff(falls[place.min():place.max() + 1]) - UI) > 0.25 * UI):
+        raise MeasureError("the Clk falling edges are not one a UI")
+    references = falls[place]
+    return match_edges(edge_times, edge_sense, references, senses) - references
+
+
+def slips(offsets):
+    """Edges more than half a UI from their locked falling edge, or lost."""
+    offsets = np.asarray(offsets, dtype=float)
+    return int(np.sum(np.isnan(offsets) | (np.abs(offsets) > UI / 2)))
+
+
+def polarity_means(offsets, senses):
+    """Mean offsets of rising and of falling edges, lost edges left out."""
+    kept = ~np.isnan(offsets)
+    if not np.any(kept & (senses > 0)) or not np.any(kept & (senses < 0)):
         raise MeasureError("the window holds no edge of one polarity")
-    return float(np.mean(offsets[sense > 0])), float(np.mean(offsets[sense < 0]))
+    return float(np.mean(offsets[kept & (senses > 0)])), float(np.mean(offsets[kept & (senses < 0)]))
 
 
 def worse(rising, falling):
     return max(abs(rising), abs(falling))
+
+
+def sampling_margin(edge_times, rises, start, stop):
+    """Smallest distance of a data edge in [start, stop) from a Clk rising edge."""
+    chosen = edge_times[(edge_times >= start) & (edge_times < stop)]
+    if len(chosen) == 0:
+        raise MeasureError("no data edge in the margin window")
+    return float(np.min(np.abs(nearest_offsets(chosen, rises))))
 
 
 def mean_period(times, start, stop):
@@ -163,6 +228,22 @@ def mean_skew(late, early, start, stop):
     if len(chosen) == 0:
         raise MeasureError("no clock edge in the window")
     return float(np.mean(nearest_offsets(chosen, early)))
+
+
+def path_delay(time, early, late, start, stop, longest, step=1e-12):
+    """Delay of late behind early, from the peak of the correlation of their signs over [start, stop)."""
+    if stop - start <= longest or start < time[0] or stop + longest > time[-1]:
+        raise MeasureError("the delay window lies outside the run")
+    grid = np.arange(start, stop + longest, step)
+    first = np.sign(np.interp(grid, time, early))
+    second = np.sign(np.interp(grid, time, late))
+    count = int((stop - start) / step)
+    size = 1 << int(np.ceil(np.log2(2 * len(grid))))
+    spectrum = np.conj(np.fft.rfft(first[:count], size)) * np.fft.rfft(second, size)
+    correlation = np.fft.irfft(spectrum, size)[:int(longest / step)] / count
+    if np.max(correlation) < 0.5:
+        raise MeasureError("the two signals do not follow each other")
+    return float(np.argmax(correlation) * step)
 
 
 # energy
@@ -183,6 +264,53 @@ def energy_per_bit(time, supplies, start, stop, bit_time=UI):
     return total / ((stop - start) / bit_time)
 
 
+# model comparison
+
+def read_figures(path, names):
+    """Named figures from lines 'name = number'."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    found = {}
+    for line in lines:
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} is not a number: {text!r}") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"{path}: {name} is not finite")
+        if name in found and found[name] != value:
+            raise MeasureError(f"{path}: {name} is given twice, as {found[name]:g} and {value:g}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path} gives no {', '.join(missing)}")
+    return found
+
+
+def offset_levels(code):
+    """The offset code as ofs0 to ofs5, six-bit two's complement with ofs5 the sign."""
+    if code != int(code) or not -32 <= code <= 31:
+        raise MeasureError(f"offset code {code} is not a six-bit signed integer")
+    word = int(code) & 0x3F
+    return [(word >> n) & 1 for n in range(6)]
+
+
+def eye_error_pct(model, lane):
+    """Model against transistors on an eye height, in percent of the transistors' figure."""
+    if not (np.isfinite(model) and np.isfinite(lane)):
+        raise MeasureError("an eye height is not finite")
+    if lane <= 0:
+        raise MeasureError(f"the transistor eye is closed ({lane:.4g} mV), so no agreement can be taken")
+    return 100.0 * abs(model - lane) / lane
+
+
 # lane figures
 
 def sampler_bits(table, clock, plus, minus, level):
@@ -192,52 +320,87 @@ def sampler_bits(table, clock, plus, minus, level):
     return edges, [int(value > 0) for value in sample(table["time"], difference, edges)]
 
 
+COMPARED = 127
+
+
 def lane_figures(table, byte_table, sent, first, count, vdd, latency_limit):
     figures = {}
     level = vdd / 2
+    time = table["time"]
 
     strobe, _ = crossings(byte_table["time"], byte_table["clk_byte"], level, "fall")
     words = read_bytes(byte_table, [f"byte{n}" for n in range(8)], strobe, level)
     latency, run, errors = align(bytes_to_bits(words), sent, first, count, latency_limit)
     figures |= {"errorfree_bits": run, "bits_simulated": count, "bit_errors": errors, "byte_latency_bits": latency}
 
-    edges, decided = sampler_bits(table, "clk", "out", "outb", level)
+    rises, decided = sampler_bits(table, "clk", "out", "outb", level)
     at_sampler, run_sampler, _ = align(decided, sent, first, count, latency_limit)
     figures["sampler_errorfree_bits"] = run_sampler
+    if first + at_sampler < 0 or first + count + at_sampler > len(rises):
+        raise MeasureError("the sampler's Clk edges do not cover the compared bits")
+    instants = rises[first + at_sampler:first + count + at_sampler]
 
-    def edge_time(bit):
-        return edges[min(first + at_sampler + bit, len(edges) - 1)] - UI / 2
-
-    data_times, data_sense = crossings(table["time"], table["out"] - table["outb"], 0.0)
-    falls, _ = crossings(table["time"], table["clk"], level, "fall")
-    windows = {"": (count - 127, count), "_first64": (1, 65), "_last64": (count - 64, count)}
+    # every data edge against the falling edge locked at the settled window's start
+    data_times, data_sense = crossings(time, table["out"] - table["outb"], 0.0)
+    falls, _ = crossings(time, table["clk"], level, "fall")
+    boundaries, senses = transitions(sent, first, first + count)
+    settled = first + count - COMPARED
+    anchor = int(np.searchsorted(boundaries, settled))
+    if anchor >= len(boundaries):
+        raise MeasureError("the settled window holds no data edge")
+    offsets = locked_offsets(data_times, data_sense, falls, boundaries, senses, anchor,
+                             instants[boundaries[anchor] - first] - UI / 2)
+    figures["cycle_slips"] = slips(offsets)
+    windows = {"": (count - COMPARED, count), "_first64": (1, 65), "_last64": (count - 64, count)}
     for suffix, (low, high) in windows.items():
-        rising, falling = phase_means(data_times, data_sense, falls, edge_time(low) - UI / 2, edge_time(high) - UI / 2)
+        chosen = (boundaries >= first + low) & (boundaries < first + high)
+        rising, falling = polarity_means(offsets[chosen], senses[chosen])
         figures[f"phase_error{suffix}_ps"] = worse(rising, falling) * 1e12
         figures[f"phase_rising{suffix}_ps"] = rising * 1e12
         figures[f"phase_falling{suffix}_ps"] = falling * 1e12
 
-    start, stop = edge_time(count - 127) - UI / 2, edge_time(count) - UI / 2
-    clock_b_rises, _ = crossings(table["time"], table["clk_b"], level, "rise")
+    start, stop = instants[count - COMPARED] - UI, instants[count - 1]
+    figures["sampling_margin_ps"] = sampling_margin(data_times, rises, start, stop) * 1e12
+
+    # eye heights at the sampler's inputs and the pad, on the compared bits
+    bits = sent[first + count - COMPARED:first + count]
+    at = instants[count - COMPARED:]
+    difference = (table["out"] - table["outb"]) * 1e3
+    pad = (table["pad"] - table["vref"]) * 1e3
+    delay = path_delay(time, pad, difference, start - 4 * UI, stop, 8 * UI)
+    figures["pad_to_sampler_ps"] = delay * 1e12
+    try:
+        figures["eye_height_mv"] = eye_height(time, difference, at, bits)
+        figures["pad_eye_mv"] = eye_height(time, pad, at - delay, bits)
+    except EyeError as error:
+        raise MeasureError(f"eye height: {error}") from None
+
+    clock_b_rises, _ = crossings(time, table["clk_b"], level, "rise")
     figures["clk_b_skew_ps"] = mean_skew(clock_b_rises, falls, start, stop) * 1e12
-    pad = table["clk_pad"]
-    pad_rises, _ = crossings(table["time"], pad, float(np.mean(pad[table["time"] >= start])), "rise")
+    clock_pad = table["clk_pad"]
+    pad_rises, _ = crossings(time, clock_pad, float(np.mean(clock_pad[time >= start])), "rise")
     figures["clk_pad_period_ps"] = mean_period(pad_rises, start, stop) * 1e12
     return figures, (start, stop)
+
+
+MODEL_FIGURES = ["offset_code", "frontend_offset_mv", "model_eye_height_mv", "model_pad_eye_mv"]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lanemeasure")
     verbs = parser.add_subparsers(dest="verb", required=True)
     pattern = verbs.add_parser("burst", help="print the transmitted burst, one bit a line")
-    for name, default in (("zeros", 32), ("preamble", 32), ("prbs", 255), ("tail", 64)):
+    for name, default in (("zeros", 64), ("preamble", 32), ("prbs", 255), ("tail", 64)):
         pattern.add_argument(f"--{name}", type=int, default=default)
+    code = verbs.add_parser("code", help="print the model bench's offset code and its ofs0 to ofs5 levels")
+    code.add_argument("--model", required=True)
     lane = verbs.add_parser("lane", help="figures of a lane run")
     lane.add_argument("--waves", required=True)
     lane.add_argument("--bytes", required=True)
     lane.add_argument("--supplies", required=True)
+    lane.add_argument("--model", required=True)
     lane.add_argument("--vdd", type=float, required=True)
-    lane.add_argument("--zeros", type=int, default=32)
+    lane.add_argument("--zeros", type=int, default=64)
     lane.add_argument("--preamble", type=int, default=32)
     lane.add_argument("--prbs", type=int, default=255)
     lane.add_argument("--tail", type=int, default=64)
@@ -248,11 +411,19 @@ def main(argv=None):
         print("\n".join(map(str, burst(arguments.zeros, arguments.preamble, arguments.prbs, arguments.tail))))
         return 0
 
+    model = read_figures(arguments.model, MODEL_FIGURES)
+    if arguments.verb == "code":
+        levels = offset_levels(model["offset_code"])
+        print(f"{int(model['offset_code'])} {' '.join(map(str, levels))}")
+        return 0
+
     sent = burst(arguments.zeros, arguments.preamble, arguments.prbs, arguments.tail)
     first = arguments.zeros + arguments.preamble
-    waves = read_table(arguments.waves, ["out", "outb", "clk", "clk_b", "clk_pad"])
+    waves = read_table(arguments.waves, ["out", "outb", "clk", "clk_b", "clk_pad", "pad", "vref"])
     words = read_table(arguments.bytes, [f"byte{n}" for n in range(8)] + ["clk_byte"])
     figures, (start, stop) = lane_figures(waves, words, sent, first, arguments.prbs, arguments.vdd, arguments.latency_limit)
+    figures["eye_height_error_pct"] = eye_error_pct(model["model_eye_height_mv"], figures["eye_height_mv"])
+    figures["pad_eye_error_pct"] = eye_error_pct(model["model_pad_eye_mv"], figures["pad_eye_mv"])
     names = ["tx", "txclk", "rx", "rxclk"]
     power = read_table(arguments.supplies, [f"v_{name}" for name in names] + [f"i_{name}" for name in names])
     shares = {"tx": 1, "rx": 1, "txclk": 1 / 16, "rxclk": 1 / 16}

@@ -123,12 +123,16 @@ def measure_blocks(folder, vdd, corner):
             steps += [f"{seconds(start)} {controls[k - 1]}", f"{seconds(start + 20)} {vctl}"]
         changes += [(start + blocks.LINE_RISE_PS, 1), (start + blocks.LINE_FALL_PS, 0)]
     stop = len(controls) * blocks.LINE_SEGMENT_PS
-    run_deck(folder, "line", dict(base, VCTL="pwl(" + " ".join(steps) + ")", PATTERN=pwl(changes, vdd),
-                                  STOP=seconds(stop)), "line.txt")
+    # The line's floor follows vpark, so park is found first with vpark on the control itself, as in
+    # the master's replica, and the sweep is then repeated with vpark held there.
+    line_values = dict(base, VCTL="pwl(" + " ".join(steps) + ")", PATTERN=pwl(changes, vdd), STOP=seconds(stop))
+    run_deck(folder, "line", dict(line_values, PARK_NODE="vctl", VPARK=f"{vdd / 2:.4f}"), "line.txt")
+    table = blocks.read_table(folder / "line.txt", ["line_in", "out", "data", "middle", "control", "icp"])
+    vpark = blocks.vctl_at_delay(blocks.line_table(blocks.measure_line(table, vdd, controls)), UI_PS)
+    run_deck(folder, "line", dict(line_values, PARK_NODE="vpark", VPARK=f"{vpark:.4f}"), "line.txt")
     table = blocks.read_table(folder / "line.txt", ["line_in", "out", "data", "middle", "control", "icp"])
     points = blocks.measure_line(table, vdd, controls)
     line = blocks.line_table(points)
-    vpark = blocks.vctl_at_delay(line, UI_PS)
     nearest = min(line, key=lambda p: abs(p["delay_ps"] - UI_PS))
     found["line"] = line
     found["vpark_v"] = vpark

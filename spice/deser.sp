@@ -32,36 +32,46 @@ xbytenorpb byte_next bytephase3 byte_nor vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.
 xbytenorna byte_next rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, parallel pull-downs
 xbytenornb byte_next bytephase3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, parallel pull-downs
 
-* word divider, johnson ring of eight
-* rst only clears the first flop of each ring, so it must stay high for at least 8 clk edges.
-xworddiv0 word_next clk wordphase0 vdd vss tspc_dff
-xworddiv1 wordphase0 clk wordphase1 vdd vss tspc_dff
-xworddiv2 wordphase1 clk wordphase2 vdd vss tspc_dff
-xworddiv3 wordphase2 clk wordphase3 vdd vss tspc_dff
-xworddiv4 wordphase3 clk wordphase4 vdd vss tspc_dff
-xworddiv5 wordphase4 clk wordphase5 vdd vss tspc_dff
-xworddiv6 wordphase5 clk wordphase6 vdd vss tspc_dff
-xworddiv7 wordphase6 clk wordphase7 vdd vss tspc_dff
+* word divider, one flop toggled by the byte ring
+* w toggles on the clk edge after the ring's state 1110, which is the edge that raises bytephase3,
+* so clk_word leaves w through the same buffers as clk_byte and rises with every second clk_byte edge.
+xtognandp1 toggle_b bytephase2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, a full UI to settle
+xtognandp2 toggle_b byte_tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as xtognandp1
+xtognandn1 toggle_b bytephase2 toggle_a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair, twice the single width
+xtognandn2 toggle_a byte_tap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as xtognandn1
+xtoginvp toggle toggle_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, drives two pass gates
+xtoginvn toggle toggle_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the pmos
+xwinvp word_b word vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, drives two pass gates
+xwinvn word_b word vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the pmos
+xmuxan word_mux toggle word vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate, word through while toggle is high
+xmuxap word_mux toggle_b word vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate, same size as xmuxan
+xmuxbn word_mux toggle_b word_b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate, word_b through while toggle is low
+xmuxbp word_mux toggle word_b vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate, same size as xmuxbn
 xwordnorpa word_nor rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same as xbytenorpa
-xwordnorpb word_next wordphase7 word_nor vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same as xbytenorpa
+xwordnorpb word_next word_mux word_nor vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same as xbytenorpa
 xwordnorna word_next rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, parallel pull-downs
-xwordnornb word_next wordphase7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, parallel pull-downs
+xwordnornb word_next word_mux vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, parallel pull-downs
+xworddiv word_next clk word vdd vss tspc_dff
 
 * clock buffers
-* both clocks leave the fourth stage of their ring, so clk_word rises with every second
-* rising edge of clk_byte.
 xbytebuf1p byte_tap bytephase3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on the ring, a fanout of three into the driver
 xbytebuf1n byte_tap bytephase3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pull-up for equal edges
 xbytebuf2p clk_byte byte_tap vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ eight capture clocks and the route to the logic
 xbytebuf2n clk_byte byte_tap vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the pull-up for equal edges
-xwordbuf1p word_tap wordphase3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the clk_byte buffer
-xwordbuf1n word_tap wordphase3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pull-up for equal edges
+xwordbuf1p word_tap word vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the clk_byte buffer
+xwordbuf1n word_tap word vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pull-up for equal edges
 xwordbuf2p clk_word word_tap vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xbytebuf2p so the two clocks rise together
 xwordbuf2n clk_word word_tap vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the pull-up for equal edges
 
 cw_byte_nor byte_nor vss 0.3f $ wire estimate
 cw_byte_next byte_next vss 0.5f $ wire estimate
 cw_word_nor word_nor vss 0.3f $ wire estimate
+cw_toggle_a toggle_a vss 0.3f $ wire estimate
+cw_toggle_b toggle_b vss 0.5f $ wire estimate
+cw_toggle toggle vss 1f $ wire estimate
+cw_word word vss 1f $ wire estimate
+cw_word_b word_b vss 1f $ wire estimate
+cw_word_mux word_mux vss 0.5f $ wire estimate
 cw_word_next word_next vss 0.5f $ wire estimate
 cw_byte_tap byte_tap vss 1f $ wire estimate
 cw_word_tap word_tap vss 1f $ wire estimate
@@ -87,12 +97,4 @@ cw_bytephase0 bytephase0 vss 1f $ wire estimate
 cw_bytephase1 bytephase1 vss 1f $ wire estimate
 cw_bytephase2 bytephase2 vss 1f $ wire estimate
 cw_bytephase3 bytephase3 vss 1f $ wire estimate
-cw_wordphase0 wordphase0 vss 1f $ wire estimate
-cw_wordphase1 wordphase1 vss 1f $ wire estimate
-cw_wordphase2 wordphase2 vss 1f $ wire estimate
-cw_wordphase3 wordphase3 vss 1f $ wire estimate
-cw_wordphase4 wordphase4 vss 1f $ wire estimate
-cw_wordphase5 wordphase5 vss 1f $ wire estimate
-cw_wordphase6 wordphase6 vss 1f $ wire estimate
-cw_wordphase7 wordphase7 vss 1f $ wire estimate
 .ends

@@ -1,4 +1,4 @@
-.subckt dl_bias vctl en vn vp icp vdd vss
+.subckt dl_bias vctl en vn vp icp vpark vdd vss
 * enable inverter
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
@@ -8,19 +8,16 @@ xctl vp vctl tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 
 xtail tail en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few millivolts at full current
 
 * floor
-* The floor current is the sense device's threshold over xfloorres, so it rises where the stages
-* are slow (cold, slow corner) and falls where they are fast, and bounds the longest delay that
-* the pump can reach near the delay at which a single-UI pulse is still kept.
-xfloorpull floorgate vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few microamps, so the sense device sits near its threshold
-xfloorsense floorgate floor tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so it runs below threshold and its gate-source voltage falls with temperature
-xfloorpass vp floorgate floor vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for a low gate drive, so it stays saturated with vp low at ss
-xfloorres floor tail vss sky130_fd_pr__res_high_po w=0.35 l=22 $ sets the floor
-cw_floor floor vss 1f $ wire estimate
-cw_floorgate floorgate vss 1f $ wire estimate
+* The floor device is a small copy of xctl with its gate on vpark, so the smallest stage current
+* is a fixed part of the park current at every corner and the longest delay sits near a fixed
+* multiple of the park delay. Its width stays inside one model bin (0.6 to 0.61 um at l 0.25
+* to 0.5 um), because the ss model of the 0.42 to 0.52 um bin at l 0.3 um carries almost no
+* current.
+xfloor vp vpark tail vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.32 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ longest delay about 2.1 UI, under the pulse limit and 1.25 UI past the shortest
 
 * mirrors
 xpdiode vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of the stage p starver
-xpmirror vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the control and floor current 1:1 to the n side
+xpmirror vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ narrower than the diode: its drain sits far lower than the starvers', and at full width the n side outran the p side and rising outputs came 11 ps late at long delay
 xndiode vn vn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ one finger of the stage n starver
 xncp icp vn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 $ two fingers, so icp is two thirds of a stage's current
 

@@ -21,16 +21,20 @@ xtoggleinv_n toggle toggle_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 
 xtoggle_load toggle toggle_load vss vdd vdd vss dl_stage $ unbiased copy of the first line stage, to match the start load
 
 * replica line
-xline start vpark vdd out outb data datab middle middleb icp vdd vss dline
+xline start vpark vdd out outb data datab middle middleb icp vpark vdd vss dline
 
 * detector and pump
 * both pump pairs take the detector outputs, to double the current into the large vpark net
 xpd toggle data middle rst up dn vdd vss pd
 xpump up dn up dn icp rst vdd vpark vdd vss cp
 
-* dummy falling-edge detector
-* held in reset, it gives datab and middleb the same loads as in a lane
-xpd_dummy clk_b datab middleb vdd up_dummy dn_dummy vdd vss pd
+* falling-edge detector's input gates
+* datab and middleb feed nothing here, so they carry only the gates that a lane's pd_fall puts on them,
+* held as in its reset, to keep the line's buffers loaded as in a lane
+xdummy_data_p dummy_data datab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pd's data inverter
+xdummy_data_n dummy_data datab vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pd's data inverter
+xdummy_mid_p vss middleb dummy_arm vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pd's middle pfet, drain on the reset-low node
+xdummy_mid_n vdd middleb dummy_edge vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pd's middle nfet, drain on the reset-high node
 
 cw_select select vss 1f $ wire estimate
 cw_select_b select_b vss 1f $ wire estimate
@@ -43,4 +47,7 @@ cw_up up vss 1f $ wire estimate
 cw_dn dn vss 1f $ wire estimate
 cw_icp icp vss 2f $ wire estimate
 cw_vpark vpark vss 50f $ wire estimate, routed to 16 lanes
+cw_dummy_data dummy_data vss 0.5f $ wire estimate
+cw_dummy_arm dummy_arm vss 0.5f $ wire estimate
+cw_dummy_edge dummy_edge vss 0.5f $ wire estimate
 .ends

@@ -11,7 +11,7 @@ xmaster clk clk_b mdll_rst vpark vdd_clk vss master_dll
 * data path
 xterm pad vref term_en cal_en vdd vss rx_term
 xamp pad vref en ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 sliced sliced_b vdd vss rx_amp
-xline sliced vctl en out outb data datab middle middleb icp vdd vss dline
+xline sliced vctl en out outb data datab middle middleb icp vpark vdd vss dline
 
 * loop
 xpd_rise clk_b data middle pdrst up_r dn_r vdd vss pd

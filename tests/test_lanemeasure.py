@@ -102,13 +102,37 @@ def clock_falls(count=400):
     return np.arange(count) * UI + UI / 2
 
 
-def test_phase_means_by_polarity():
-    falls = clock_falls()
-    times = falls[10:300] + np.where(np.arange(290) % 2 == 0, 20e-12, -30e-12)
-    sense = np.where(np.arange(290) % 2 == 0, 1, -1)
-    rising, falling = lm.phase_means(times, sense, falls, 0, 1)
+def pattern_edges(bits, offset_rise, offset_fall, drift=0.0):
+    """Data edges of a bit pattern placed on the Clk falling edges, each polarity at its own offset."""
+    boundaries, senses = lm.transitions(bits, 1, len(bits))
+    falls = clock_falls(len(bits) + 10)
+    times = falls[boundaries] + np.where(senses > 0, offset_rise, offset_fall) + drift * (boundaries - boundaries[0])
+    return boundaries, senses, times, falls
+
+
+def test_transitions_of_a_pattern():
+    boundaries, senses = lm.transitions([0, 1, 1, 0, 0, 0, 1], 1, 7)
+    assert list(boundaries) == [1, 3, 6]
+    assert list(senses) == [1, -1, 1]
+
+
+def test_locked_offsets_by_polarity():
+    bits = lm.prbs7(300)
+    boundaries, senses, times, falls = pattern_edges(bits, 20e-12, -30e-12)
+    offsets = lm.locked_offsets(times, senses, falls, boundaries, senses, 40, falls[boundaries[40]] + 100e-12)
+    rising, falling = lm.polarity_means(offsets, senses)
     assert rising == pytest.approx(20e-12, abs=1e-15)
     assert falling == pytest.approx(-30e-12, abs=1e-15)
+    assert lm.slips(offsets) == 0
+
+
+def test_polarities_in_either_order():
+    bits = lm.prbs7(300)
+    boundaries, senses, times, falls = pattern_edges(bits, -45e-12, 12e-12)
+    offsets = lm.locked_offsets(times, senses, falls, boundaries, senses, 0, falls[boundaries[0]])
+    rising, falling = lm.polarity_means(offsets, senses)
+    assert (rising, falling) == (pytest.approx(-45e-12, abs=1e-15), pytest.approx(12e-12, abs=1e-15))
+    assert lm.worse(rising, falling) == pytest.approx(45e-12)
 
 
 def test_worse_polarity_in_either_order():
@@ -117,10 +141,128 @@ def test_worse_polarity_in_either_order():
     assert lm.worse(40e-12, -5e-12) == pytest.approx(40e-12)
 
 
-def test_phase_window_without_one_polarity_fails():
-    falls = clock_falls()
+def test_slipping_signal_fails_phase_error_and_counts_slips():
+    # edges drift 1.2 UI over the pattern, so the later ones sit nearer the next falling edge
+    bits = lm.prbs7(254)
+    boundaries, senses = lm.transitions(bits, 1, len(bits))
+    span = boundaries[-1] - boundaries[0]
+    drift = 1.2 * UI / span
+    _, _, times, falls = pattern_edges(bits, 0.0, 0.0, drift)
+    offsets = lm.locked_offsets(times, senses, falls, boundaries, senses, 0, falls[boundaries[0]])
+    late = (boundaries - boundaries[0]) * drift
+    expected = int(np.sum((late > UI / 2) & (late < UI)) + np.sum(late >= UI))
+    assert lm.slips(offsets) == expected
+    assert expected > 40
+    rising, falling = lm.polarity_means(offsets, senses)
+    assert lm.worse(rising, falling) > 0.4 * UI
+    # the nearest falling edge would have hidden it
+    nearest = lm.nearest_offsets(times, falls)
+    assert abs(np.mean(nearest)) < 0.25 * UI
+
+
+def test_lost_edge_counts_as_slip():
+    bits = lm.prbs7(200)
+    boundaries, senses, times, falls = pattern_edges(bits, 5e-12, 5e-12)
+    keep = np.ones(len(times), dtype=bool)
+    keep[30] = False
+    offsets = lm.locked_offsets(times[keep], senses[keep], falls, boundaries, senses, 0, falls[boundaries[0]])
+    assert np.isnan(offsets[30])
+    assert lm.slips(offsets) == 1
+
+
+def test_lock_without_a_data_edge_fails():
+    bits = lm.prbs7(200)
+    boundaries, senses, times, falls = pattern_edges(bits, 0.0, 0.0)
     with pytest.raises(lm.MeasureError):
-        lm.phase_means(falls[:50] + 1e-12, np.ones(50, dtype=int), falls, 0, 1)
+        lm.locked_offsets(times, senses, falls, boundaries, senses, 10, falls[boundaries[10]] + 20 * UI)
+
+
+def test_broken_clock_fails():
+    bits = lm.prbs7(200)
+    boundaries, senses, times, falls = pattern_edges(bits, 0.0, 0.0)
+    with pytest.raises(lm.MeasureError):
+        lm.locked_offsets(times, senses, np.delete(falls, 50), boundaries, senses, 0, falls[boundaries[0]])
+
+
+def test_phase_window_without_one_polarity_fails():
+    with pytest.raises(lm.MeasureError):
+        lm.polarity_means(np.full(5, 1e-12), np.ones(5, dtype=int))
+
+
+def test_sampling_margin_in_either_order():
+    rises = np.arange(100) * UI
+    edges = np.array([10 * UI + 250e-12, 20 * UI - 280e-12, 30 * UI + 300e-12])
+    assert lm.sampling_margin(edges, rises, 0, 100 * UI) == pytest.approx(250e-12, abs=1e-15)
+    assert lm.sampling_margin(edges[::-1], rises, 0, 100 * UI) == pytest.approx(250e-12, abs=1e-15)
+    edges[0] = 10 * UI + 290e-12
+    assert lm.sampling_margin(edges, rises, 0, 100 * UI) == pytest.approx(280e-12, abs=1e-15)
+    with pytest.raises(lm.MeasureError):
+        lm.sampling_margin(edges, rises, 50 * UI, 60 * UI)
+
+
+def test_path_delay_of_a_shifted_pattern():
+    bits = lm.prbs7(200)
+    time = np.arange(0, 200 * UI, 1e-12)
+    early = np.array([1.0 if bits[int(t / UI)] else -1.0 for t in time])
+    for delay in (987e-12, 140e-12):
+        late = np.interp(time - delay, time, early)
+        assert lm.path_delay(time, early, late, 20 * UI, 150 * UI, 8 * UI) == pytest.approx(delay, abs=1.5e-12)
+    with pytest.raises(lm.MeasureError):
+        lm.path_delay(time, early, -early, 20 * UI, 150 * UI, 8 * UI)
+    with pytest.raises(lm.MeasureError):
+        lm.path_delay(time, early, early, 20 * UI, 199 * UI, 8 * UI)
+
+
+# model comparison
+
+def test_eye_error_against_the_transistors():
+    assert lm.eye_error_pct(240.0, 200.0) == pytest.approx(20.0)
+    assert lm.eye_error_pct(200.0, 240.0) == pytest.approx(100 * 40 / 240)
+    assert lm.eye_error_pct(100.0, 200.0) == pytest.approx(50.0)
+    for model, lane in ((100.0, 0.0), (100.0, -20.0), (float("nan"), 100.0)):
+        with pytest.raises(lm.MeasureError):
+            lm.eye_error_pct(model, lane)
+
+
+def test_eye_height_is_the_model_definition():
+    time = np.arange(10) * UI
+    wave = np.array([300, -250, 280, -200, 320, -260, 310, -240, 290, -230], dtype=float)
+    bits = [1, 0] * 5
+    assert lm.eye_height(time, wave, time, bits) == pytest.approx(280 + 200)
+
+
+def test_offset_levels_are_twos_complement():
+    assert lm.offset_levels(5) == [1, 0, 1, 0, 0, 0]
+    assert lm.offset_levels(-1) == [1, 1, 1, 1, 1, 1]
+    assert lm.offset_levels(-2) == [0, 1, 1, 1, 1, 1]
+    assert lm.offset_levels(-32) == [0, 0, 0, 0, 0, 1]
+    assert lm.offset_levels(31) == [1, 1, 1, 1, 1, 0]
+    assert lm.offset_levels(0) == [0] * 6
+    for code in (32, -33, 2.5):
+        with pytest.raises(lm.MeasureError):
+            lm.offset_levels(code)
+
+
+def test_model_figures_read():
+    figures = lm.read_figures(CASES / "model_figures.txt", lm.MODEL_FIGURES)
+    assert figures == {"offset_code": -3, "frontend_offset_mv": 1.2, "model_eye_height_mv": 3410, "model_pad_eye_mv": 212.5}
+
+
+@pytest.mark.parametrize("case", ["model_figures_missing.txt", "model_figures_garbled.txt", "model_figures_twice.txt", "absent.txt"])
+def test_bad_model_figures_fail(case):
+    with pytest.raises(lm.MeasureError):
+        lm.read_figures(CASES / case, lm.MODEL_FIGURES)
+
+
+def test_code_command():
+    done = subprocess.run([sys.executable, str(ROOT / "flows" / "lanemeasure.py"), "code", "--model", str(CASES / "model_figures.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    assert done.stdout.split() == ["-3", "1", "0", "1", "1", "1", "1"]
+    done = subprocess.run([sys.executable, str(ROOT / "flows" / "lanemeasure.py"), "code", "--model", str(CASES / "model_figures_garbled.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "lanemeasure:" in done.stderr
 
 
 def test_period_and_skew():
@@ -175,7 +317,71 @@ def test_missing_table_and_column_fail(tmp_path):
 
 def test_command_fails_on_garbled_input():
     done = subprocess.run([sys.executable, str(ROOT / "flows" / "lanemeasure.py"), "lane", "--waves", str(CASES / "garbled_table.txt"),
-                           "--bytes", str(CASES / "garbled_table.txt"), "--supplies", str(CASES / "garbled_table.txt"), "--vdd", "1.8"],
+                           "--bytes", str(CASES / "garbled_table.txt"), "--supplies", str(CASES / "garbled_table.txt"), "--model", str(CASES / "model_figures.txt"), "--vdd", "1.8"],
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "lanemeasure:" in done.stderr
+
+
+# a whole lane on synthetic waveforms
+
+def ramp(time, edges, senses, width, low, high, start):
+    """A logic waveform from its edge times, each edge a linear ramp of the given width."""
+    level = np.full(time.shape, float(start))
+    for when, sense in zip(edges, senses):
+        level += sense * np.clip((time - when) / width + 0.5, 0.0, 1.0)
+    return low + (high - low) * level
+
+
+def synthetic_lane(offset_rise, offset_fall, delay, pad_swing):
+    vdd, zeros, preamble, prbs, tail = 1.8, 64, 32, 255, 25
+    sent = lm.burst(zeros, preamble, prbs, tail)
+    first = zeros + preamble
+    latency = 3
+    count = len(sent) + 10
+    time = np.arange(0, count * UI, 1e-12)
+    # clk rises at n UI + UI/2, so bit n - latency sits on rising edge n
+    rises = np.arange(count) * UI + UI / 2
+    clock = ramp(time, np.sort(np.concatenate([rises, rises + UI / 2])), np.tile([1, -1], count), 20e-12, 0, vdd, 0)
+    boundaries, senses = lm.transitions(sent, 1, len(sent))
+    data_edges = rises[boundaries + latency] - UI / 2 + np.where(senses > 0, offset_rise, offset_fall)
+    out = ramp(time, data_edges, senses, 40e-12, 0, vdd, sent[0])
+    pad_level = ramp(time, data_edges - delay, senses, 150e-12, -pad_swing / 2, pad_swing / 2, sent[0])
+    waves = {"time": time, "out": out, "outb": vdd - out, "clk": clock, "clk_b": vdd - clock,
+             "clk_pad": clock, "pad": 0.9 + pad_level, "vref": np.full(time.shape, 0.9)}
+    # bytes: byte7 holds the earliest bit, read on the falling edges of clk_byte
+    strobes = np.arange(12, count - 8, 8)
+    byte_clock = ramp(time, np.sort(np.concatenate([rises[strobes] - UI, rises[strobes]])),
+                      np.tile([1, -1], len(strobes)), 20e-12, 0, vdd, 0)
+    byte_table = {"time": time, "clk_byte": byte_clock}
+    for n in range(8):
+        level = np.zeros(time.shape)
+        for k, strobe in enumerate(strobes):
+            bit = strobe - 8 - latency + (7 - n)
+            window = (time >= rises[strobe] - 4 * UI) & (time < rises[strobe] + 4 * UI)
+            level[window] = sent[bit] if 0 <= bit < len(sent) else 0
+        byte_table[f"byte{n}"] = level * vdd
+    return waves, byte_table, sent, first, prbs, vdd
+
+
+def test_lane_figures_of_a_known_lane():
+    waves, byte_table, sent, first, prbs, vdd = synthetic_lane(15e-12, -25e-12, 900e-12, 0.3)
+    figures, _ = lm.lane_figures(waves, byte_table, sent, first, prbs, vdd, 96)
+    assert figures["bit_errors"] == 0
+    assert figures["errorfree_bits"] == 255
+    assert figures["cycle_slips"] == 0
+    assert figures["phase_rising_ps"] == pytest.approx(15, abs=0.5)
+    assert figures["phase_falling_ps"] == pytest.approx(-25, abs=0.5)
+    assert figures["phase_error_ps"] == pytest.approx(25, abs=0.5)
+    assert figures["sampling_margin_ps"] == pytest.approx(UI / 2 * 1e12 - 25, abs=0.5)
+    assert figures["pad_to_sampler_ps"] == pytest.approx(900, abs=3)
+    assert figures["eye_height_mv"] == pytest.approx(2 * vdd * 1e3, rel=1e-3)
+    assert figures["pad_eye_mv"] == pytest.approx(300, rel=0.02)
+
+
+def test_lane_figures_of_a_smaller_pad_eye():
+    waves, byte_table, sent, first, prbs, vdd = synthetic_lane(-20e-12, 10e-12, 1100e-12, 0.15)
+    figures, _ = lm.lane_figures(waves, byte_table, sent, first, prbs, vdd, 96)
+    assert figures["phase_error_ps"] == pytest.approx(20, abs=0.5)
+    assert figures["pad_to_sampler_ps"] == pytest.approx(1100, abs=3)
+    assert figures["pad_eye_mv"] == pytest.approx(150, rel=0.02)

@@ -6,6 +6,8 @@
 vsupply vdd 0 @VDD@
 ven en 0 @VDD@
 vctl vctl 0 @VCTL@
+vpark park_source 0 @VPARK@
+rpark park_source vpark 1k
 
 * pattern through a cmos driver, as rx_amp drives the line
 vpattern pattern 0 @PATTERN@
@@ -15,7 +17,7 @@ xdriven drive source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xampp in drive vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
 xampn in drive 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
 
-xline in vctl en out outb data datab middle middleb icp_line vdd 0 dline
+xline in vctl en out outb data datab middle middleb icp_line @PARK_NODE@ vdd 0 dline
 
 * sampler, detector and pump inputs as loads
 xsamplerp 0 out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15

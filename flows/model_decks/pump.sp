@@ -34,7 +34,7 @@ xmiddle2_n middle middle_mid 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 
 * rising detector into the pump, the falling one held in reset, the pump current from dl_bias
 xpd clk_b data middle rst up dn vdd 0 pd
-xbias vctl en vn vp icp vdd 0 dl_bias
+xbias vctl en vn vp icp vpark vdd 0 dl_bias
 xcp up dn 0 0 icp park vpark vctl vdd 0 cp
 
 .option method=gear chgtol=1e-16

@@ -2,37 +2,55 @@
 
 ## Design
 
-The line splits its input into a true chain, which starts through a pass gate, and a complement chain, which starts through an inverter. Each chain has six current-starved inverters (dl_stage). out and data leave the end of the complement chain through equal small inverters, outb and datab the end of the true chain, and middle and middleb the second node of each chain, so Dhalf is four stages of the six. Six stages make every edge cross three n-starved and three p-starved nodes, so a mismatch between the n and p sides of the bias does not split the rising and falling delays.
+The line splits its input into a true chain, which starts through a pass gate, and a complement chain, which starts through an inverter. Each chain has eight current-starved inverters (dl_stage). out and data leave the end of the complement chain through equal small inverters, outb and datab the end of the true chain. middle is taken after the third stage of the true chain and middleb after the third stage of the complement chain, which gives both taps the polarity of their outputs, so Dhalf is five stages of eight. Eight stages make every edge cross four n-starved and four p-starved nodes, so a mismatch between the n and p sides of the bias does not split the rising and falling delays to first order.
 
-dl_bias turns vctl into the stage current through one nmos into the p diode, which is mirrored 1:1 to the n diode. Every starver is three fingers of its diode's width. The third branch (icp) is two fingers of the n diode, so the pump current is two thirds of a stage's current and the loop gain g = Icp Kdl / C varies much less than Kdl.
+dl_bias turns vctl into the stage current through one nmos into the p diode, which is mirrored to the n diode. Every starver is three fingers of its diode's width. The mirror into the n diode is 1.6 um against the 2 um diode (see Rise-fall difference at long delay). The third branch (icp) is two fingers of the n diode.
 
-A floor current is added to the p diode at every vctl. It is the gate-source voltage of a wide lvt sense device, run below threshold, divided by a res_high_po resistor (a threshold-referenced source). It rises at the slow, cold corner and falls at the fast, hot corner, which is the way the stages' delay at a given current moves, so the longest delay that the pump can reach stays near the delay at which a single-UI pulse is still kept. The pump reaches vctl from within a microvolt of vss to vdd (bench dline, Up or Down held for 150 ns), and the bench sweeps that whole span.
+The floor is a small copy of the control device (0.6 um by 0.32 um against 2 um by 0.3 um) with its gate on vpark, the master DLL's park voltage shared by all lanes. The smallest stage current is then a fixed part of the park current at every corner, and the longest delay sits near a fixed multiple of the park delay (2.1 to 2.2 UI), below the delay at which a single-UI pulse is lost and more than 1.25 UI past the shortest delay. The pump reaches vctl from within a microvolt of vss to vdd (bench dline, Up or Down held for 150 ns), and the bench sweeps that whole span.
+
+| Port | Direction | Use |
+|---|---|---|
+| in | input | data from rx_amp |
+| vctl | input | control voltage from the pump |
+| en | input | line enable |
+| out, outb | output | sampler inputs |
+| data, datab, middle, middleb | output | detector inputs |
+| icp | output | pump current, two thirds of a stage's n-side current |
+| vpark | input | park voltage from the master DLL, sets the floor |
+| vdd, vss | supply | |
+
+dl_bias has the ports vctl, en, vn, vp, icp, vpark, vdd and vss in that order. The master DLL ties its replica's vpark port to its own vpark net, so the replica sees vctl equal to vpark.
 
 ## Figures
 
-Bench dline, schematic, 21 points over the pump's reach, 10 ps step limit.
+Bench dline, schematic, 21 points over the pump's reach, 10 ps step limit. The bench first finds vpark by bisection on vctl = vpark with the park switch held (the point at which the line gives 1 UI, as the master DLL holds it) and then drives the line's vpark port from that value through 2 kohm for the sweep.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| range_ui | 1.106 | 1.289 | 0.960 | at least 1.25 |
+| range_ui | 1.583 | 1.294 | 1.558 | at least 1.25 |
 | reversals | 0 | 0 | 0 | 0 |
-| pulse_width_ui | 0.930 | 0.875 | 0.964 | at least 0.8 |
-| rise_fall_ps | 5.96 | 6.81 | 8.09 | at most 12 |
-| output_alignment_ps (out against outb, data) | 6.3 | 10.7 | 7.2 | |
-| reach_low_ui | 0.512 | 0.660 | 0.430 | 0.4 or less |
-| reach_high_ui | 1.618 | 1.949 | 1.390 | 1.6 or more |
-| dhalf_park_ui | 0.527 | 0.512 | 0.549 | about 0.5 |
-| vctl_1ui_v | 0.836 | 0.945 | 0.729 | |
-| kdl_0p5ui_ns_per_v, g | out of reach | out of reach | 0.266, 0.123 | g 0.08 to 0.5 |
-| kdl_1ui_ns_per_v, g | 1.713, 0.295 | 1.286, 0.224 | 1.669, 0.314 | g 0.08 to 0.5 |
-| kdl_1p5ui_ns_per_v, g | 1.276, 0.141 | 2.870, 0.308 | out of reach | g 0.08 to 0.5 |
-| vctl_pump_low_v, vctl_pump_high_v | 0.0000002, 1.800 | 0.0000002, 1.710 | 0.0000005, 1.890 | |
+| pulse_width_ui | 0.883 | 0.975 | 0.895 | at least 0.8 |
+| rise_fall_ps | 5.34 | 6.19 | 8.40 | at most 12 |
+| output_alignment_ps (out against outb, data) | 12.9 | 8.8 | 6.9 | |
+| reach_low_ui | 0.656 | 0.849 | 0.550 | 0.4 or less |
+| reach_high_ui | 2.239 | 2.143 | 2.108 | 1.6 or more |
+| dhalf_park_ui | 0.514 | 0.492 | 0.530 | about 0.5 |
+| vpark_v (search), vctl_1ui_v (sweep) | 0.957, 0.962 | 1.079, 1.085 | 0.862, 0.864 | |
+| kdl_0p5ui_ns_per_v, g | out of reach | out of reach | out of reach | g 0.08 to 0.5 |
+| kdl_1ui_ns_per_v, g | 1.466, 0.316 | 0.835, 0.202 | 1.288, 0.285 | g 0.08 to 0.5 |
+| kdl_1p5ui_ns_per_v, g | 3.002, 0.394 | 2.464, 0.326 | 2.691, 0.407 | g 0.08 to 0.5 |
 
-The line does not cover the detector's window around park with 0.1 UI to spare at each end. The short end misses by 0.11 UI at tt and 0.26 UI at ss, and the long end by 0.21 UI at ff. The range row is met at ss only. The loop gain falls towards zero where the delay curve flattens, at the floor and at full vctl, so loop_gain_min over 0.5 to 1.5 UI is below 0.08 wherever that span reaches a flat end.
+The range row is met at every corner, with the pulse kept over the whole reach. The long end covers the detector's window around park with 0.5 UI or more to spare. The short end misses it by 0.16 UI at tt, 0.35 UI at ss and 0.05 UI at ff, because eight stages at full current are slower than six. The loop gain falls towards zero on the flat ends of the delay curve (loop_gain_min about 0.009), as before.
+
+The vpark search and the sweep use different pulses of the pattern (the first isolated pulse against the tail), so vctl_1ui_v reads 2 to 6 mV above the vpark that the search found.
+
+## Master DLL with this line
+
+bench/master_dll.sp, schematic, 400 ns from minimum delay, run from a scratch copy of master_dll whose replica has its vpark port on the master's own vpark net. The replica settles at 0.960 UI at tt (vpark 0.963 V, lock_time_ns 155), 1.025 UI at ss (1.052 V, 211 ns) and 0.960 UI at ff (0.868 V, 129 ns), so the floor on vpark does not stop the master from locking. The static offset of the master loop stays, and the line's vpark search in bench dline finds 0.957, 1.079 and 0.862 V.
 
 ## Crossed corners
 
-Bench dline, schematic, run once outside CI from build/scratch/dline/crossed.toml (vdd, temperature, and res and cap as named). ss_rc_low first printed one reversal, a 1 fs step on the flat floor, which the bench now ignores below 0.5 ps.
+Bench dline, schematic, run once outside CI from build/scratch/dline/crossed.toml (vdd, temperature, and res and cap as named), on the six-stage line with the threshold-referenced floor. They have not been rerun on the present line. ss_rc_low first printed one reversal, a 1 fs step on the flat floor, which the bench now ignores below 0.5 ps.
 
 | Corner | range_ui | reversals | pulse_width_ui | rise_fall_ps | reach (UI) | dhalf_park_ui | g at 0.5, 1, 1.5 UI |
 |---|---|---|---|---|---|---|---|
@@ -46,9 +64,9 @@ Bench dline, schematic, run once outside CI from build/scratch/dline/crossed.tom
 
 The pulse is kept and rise_fall_ps holds at every crossed corner. The range row is missed at all but tt with high rc, and the floor moves with the resistor corner by about 0.3 UI either way.
 
-## Master DLL with this line
+## Master DLL with the six-stage line
 
-bench/master_dll.sp, schematic, 400 ns from minimum delay. The replica settles at 0.948 UI at tt (vpark 0.843 V), 0.979 UI at ss (0.944 V, settled in 205 ns) and 0.945 UI at ff (0.745 V). The bench wants 1 UI within 0.05 UI, so tt and ff print lock_time_ns = 1e6. With the first-cut line the same bench settles at 0.908 UI at tt (vpark 0.868 V), so the short lock is the master loop's static offset and not the line's.
+bench/master_dll.sp, schematic, 400 ns from minimum delay, on the six-stage line with the threshold-referenced floor. The replica settles at 0.948 UI at tt (vpark 0.843 V), 0.979 UI at ss (0.944 V, settled in 205 ns) and 0.945 UI at ff (0.745 V). The bench wants 1 UI within 0.05 UI, so tt and ff print lock_time_ns = 1e6. With the first-cut line the same bench settles at 0.908 UI at tt (vpark 0.868 V), so the short lock is the master loop's static offset and not the line's.
 
 ## Chain length against speed at ss
 
@@ -72,11 +90,25 @@ A restoring inverter after each starved inverter sharpened the edges, but every 
 
 ## Floor current does not track the corner
 
-The first floor resistor from vp set the delay at vctl = 0. Its current is vp/R with vp = vdd - Vsg, and it came out five times larger at ff than at ss, so the longest delay at ss was several UI when ff reached only 2 UI. A resistor from vdd into an lvt diode, mirrored into vp, gave a floor current whose ratio to tt was 0.81 at ss and 1.22 at ff, but at equal current the ss stages are slower than the tt ones and the ff stages faster, so the line needed the opposite trend. The floor is now referred to an lvt threshold (see Design), with ratios to tt near 0.93 at ss and 0.99 at ff at the p diode. It still leaves the ff floor 0.23 UI shorter than the tt floor.
+The first floor resistor from vp set the delay at vctl = 0. Its current is vp/R with vp = vdd - Vsg, and it came out five times larger at ff than at ss, so the longest delay at ss was several UI when ff reached only 2 UI. A resistor from vdd into an lvt diode, mirrored into vp, gave a floor current whose ratio to tt was 0.81 at ss and 1.22 at ff, but at equal current the ss stages are slower than the tt ones and the ff stages faster, so the line needed the opposite trend. A floor referred to an lvt threshold over a res_high_po resistor came next, with ratios to tt near 0.93 at ss and 0.99 at ff at the p diode. It still left the ff floor 0.23 UI shorter than the tt floor, and it was replaced by the vpark floor (see Range row, second attempt).
 
 ## Pulse loss at long delay
 
 A single-UI pulse loses width once a stage's delay passes about 170 ps at every corner (width 0.8 UI at about 1.74 UI of delay with six stages at ff, 1.8 UI at tt, 2.0 UI at ss). A starved node takes about twice its stage delay to swing fully, so beyond that the node turns before it reaches the rail. Larger bias decoupling (1.8 pF) did not change it. The limit is a fixed time per stage, so a floor that tracks the corner without a time reference cannot hold the long end between 1.6 UI and the pulse limit at every corner. The fix that would is a floor referred to the master DLL's vpark, which needs a vpark port on dl_bias and dline.
+
+## Range row, second attempt
+
+The six-stage line with the threshold-referenced floor read range_ui 1.106 (tt), 1.289 (ss) and 0.960 (ff), with reach 0.512 to 1.618, 0.660 to 1.949 and 0.430 to 1.390 UI (bench dline, schematic). The range row asks for a longest delay between the shortest plus 1.25 UI and the pulse limit, which with six stages is 1.76 to 1.80 UI at tt, 1.91 to 2.0 UI at ss and 1.68 to 1.74 UI at ff. From the same sweeps, those windows need a floor current of 0.53, 0.46 and 0.60 of the park current, each within about 2 %. A floor that is a fixed part of the park current therefore cannot meet the row on six stages, because the fixed part of the line (split, buffers and the stages at full current) is a larger part of 1 UI at ss than at ff.
+
+With eight stages the pulse limit moves out by two stage delays of about 170 ps and the shortest delay by two stage delays at full current, so the window for the longest delay widens to about 0.4 UI at each corner. A floor copied from the control device with its gate on vpark then meets the row at every corner (see Figures). The cost is the short end, which moves from 0.51 to 0.66 UI at tt and from 0.66 to 0.85 UI at ss.
+
+Three failures were met on the way, all in bench dline, schematic, in scratch form:
+
+- Rise-fall difference at long delay. With the n-side mirror at the diode's 2 um, rise_fall_ps reached 10.8 at ss and 11.6 at ff at the floor (rising outputs late). The mirror's drain sits at vn, far below the p diode's drain, so its channel-length modulation makes the n side stronger than the p side, and the slow p-side edges then cost the n-starved stages more than the reverse. At 1.8 um the figure fell to 10.0 at ff, and at 1.6 um to 8.4 at ff and 6.2 at ss, with tt at 5.3.
+- Floor device in a poor model bin. A 0.5 um floor device at l = 0.3 um carried almost no current at ss (icp 0.13 uA at vctl = 0), the park search failed and the run was void, while the same device at ff behaved. The floor device stays at 0.6 um, inside one bin of the ss model, and its length sets the floor.
+- Floor current against width. The floor current changed far less than the width (at ss, 46.0 uA of icp at 0.6 um against 48.0 uA at 0.66 um), most likely because each width lands in another model bin. The floor was trimmed by length (0.32 um) inside the 0.6 um bin.
+
+The loop gain at 1 UI is 0.32, 0.20 and 0.29 (tt, ss, ff), against 0.30, 0.22 and 0.31 on the six-stage line. The short end can only return by a faster stage at full current, since fewer stages give back the pulse limit.
 
 ## Stage count against the two ends of the reach
 
@@ -87,7 +119,7 @@ A single-UI pulse loses width once a stage's delay passes about 170 ps at every 
 | 5 (first cut) | 0.45, 0.58 | 1.49, 1.71 | odd count |
 | 6 | 0.52, 0.66 | 1.8, 2.0 | 5 to 8 ps |
 
-Schematic, bench dline in scratch form at tt and ss. The short end needs at most four stages at ss and the long end at least six, so no chain of this stage gives the whole window. Six stages were chosen for the range row and Dhalf at park.
+Schematic, bench dline in scratch form at tt and ss. The short end needs at most four stages at ss and the long end at least six, so no chain of this stage gives the whole window. Six stages were chosen first, and eight in the second attempt at the range row (above).
 
 ## Stages with their inner and outer devices swapped
 

@@ -1,33 +1,137 @@
 # Lane bench design notes
 
-## Clock and data stuck at the receiver
-The first lane run had no clock edge at the receiver and the sliced data stuck high. vref started from
-the operating point, where the clock pad sits at one level, and its filter (about 25 ns in the second
-section) had only reached 0.55 V by 45 ns, so both amplifiers saw their inputs far above vref. The
-bench now starts both filter nodes near the clock pad's mean by an initial condition, and vref read
-0.864 V against a clock pad mean of 0.871 V within the first 40 ns.
+## Bench
 
-## Master DLL not settled at ff
-From a start at minimum delay, the master's vpark still moved 38 mV in the last 40 ns of a 300 ns run
-at ff. A warm start at mid-range did not help, because the 0.3 ns reset that cleared the detector also
-closed the park switch and pulled vpark to vdd. The block step now holds reset low and starts vpark at
-the delay line's 1 UI control voltage of the corner, and it fails unless vpark moves under 5 mV over its
-last 30 ns. The lock from minimum delay stays with bench/master_dll.sp.
+`flows/lane.tcl` runs the model step first (`flows/model_bench.py`), takes the offset code that the
+logic found on the model, locks the master DLL alone for the corner's vpark, and then simulates the
+whole transistor lane with the channel and both aggressors. The burst is 64 UI of static 0, the 32-UI
+1010 preamble, 255 PRBS7 bits and 25 bits that fill the last byte and cover the receiver's latency.
 
-## Deserialiser latency came out negative
-The receiver's dividers leave reset about 10 ns into the run, after the first transmitted bits have
-reached the sampler, so the received stream starts later than the sent one. The bit comparison searches
-negative latencies too, from minus the preamble's end, and a bit outside the received stream counts as
-an error.
+The receiver's control follows the sequencer's wake timing. The static 0 starts on the wake word clock,
+where the bench enables the front end, the termination and the line (en and term_en). Park and the
+detector reset are released two word clocks (32 UI) later, and the preamble follows two word clocks
+after that. The deserialiser's reset falls at 10 ns, before the wake.
 
-## Lane runs cut at 40 minutes
-A whole transistor lane costs far more than the plan's one CPU second a bit: 9282 circuit equations,
-about 60 ms a time point and 5 ps steps, so about 45 CPU minutes at tt for 346 UI. The first complete
-runs were stopped by the bench's 40 minute limit and lost every figure. The limit is now 100 minutes,
-and the burst's tail was cut to the 17 bits that fill its last byte. The sky130 MOS models carry body
-resistor networks (rbodymod 1), which add internal nodes to every device.
+Three settings serve design runs and default to the lane above: LANE_PHASE_UI (arrival phase of the
+forwarded clock, 0.3 UI), LANE_CHANNEL (another channel subcircuit) and LANE_STOP_UI (stops the run
+early for cost work, which leaves no figures). LANE_VDD_TX and LANE_VDD_RX split the supplies.
 
-## Reset of the serialiser too short
-The serialiser needs four clk cycles in reset with clk running, and the first draft released rst 2.5
-cycles after the clock started. The bench now releases it on the falling edge after the sixth cycle and
-loads the first byte on the next rising edge.
+The offset code drives ofs0 to ofs5 through 1 kohm sources as six-bit two's complement, ofs5 being the
+sign. The model step prints the code (offset_code) and the nominal front end's measured offset
+(frontend_offset_mv), and the lane passes both through with its own figures.
+
+## Figures
+
+Every figure is taken by `flows/lanemeasure.py` from the saved waveforms (schematic). The compared bits
+are the last 127 of the 255 PRBS7 bits, after 128 bits of settling.
+
+| Figure | Definition |
+|---|---|
+| errorfree_bits | correct deserialised bits from the first PRBS7 bit to the first error, at the latency that gives the longest run |
+| bit_errors | wrong deserialised bits among the 255, at that latency |
+| phase_error_ps | the larger magnitude of the mean offsets of rising and of falling data edges at the sampler's inputs (out against outb) from their Clk falling edge, over the compared bits; also over the first and the last 64 bits |
+| cycle_slips | data edges of the 255 PRBS bits that lie more than half a UI from their Clk falling edge, or that are missing |
+| sampling_margin_ps | the smallest distance of a data edge at the sampler's inputs from a Clk rising edge, over the compared bits |
+| eye_height_mv | smallest sampled out - outb among ones minus the largest among zeros, at the Clk rising edges that sample the compared bits |
+| pad_eye_mv | the same for pad - vref at the data amplifier's input, at those instants moved back by pad_to_sampler_ps |
+| eye_height_error_pct, pad_eye_error_pct | the model's eye height against the lane's, in percent of the lane's |
+| energy_pj_per_bit | the transmitter and receiver supplies and one sixteenth of each clock supply, over the compared bits |
+| cpu_seconds_per_bit | ngspice's CPU time of the lane's transient divided by the simulated UI |
+
+The Clk falling edge of each data edge is fixed once. The first data edge of the compared bits is
+matched to its nearest Clk falling edge, and every other edge is held against the falling edge that
+lies the same whole number of UI away as in the sent pattern. An edge that drifts past half a UI
+therefore counts as a slip and keeps its large offset in the mean, which a nearest-edge offset would
+fold back to a small one. pad_to_sampler_ps is the lag at the peak of the correlation of the signs of
+pad - vref and out - outb. Both eye heights use `model/eye.py`, the model's own definition.
+
+## Simulation cost
+
+The lane's cost is set by device evaluation, not by the matrix. On the first 60 UI of the first cut at
+a 5 ps step limit, 76 % of the transient time was spent loading devices, 10 % factoring and 3 %
+solving. Turning off the body resistor networks of the PDK's MOS models (a scratch copy of the models,
+only to find the cause) cut the circuit equations from 9227 to 5240 and left the time unchanged.
+
+The measurements below come from ngspice's `rusage all` on the lane at tt, a 40-UI stretch of the
+deck with the static 0 cut to 8 UI so that it reaches the preamble, with the master DLL's vpark given.
+Each pair that shares a block snapshot is comparable. CPU time per Newton iteration moved between 7.6
+and 9.4 ms from run to run on the shared machine, so time points and iterations are the steadier
+measure.
+
+| Run | Step limit | Options | Sources | s a UI | Time points | Mean step (ps) | Iterations a point | Rejected |
+|---|---|---|---|---|---|---|---|---|
+| first cut, 60 UI | 5 ps | klu | PWL and pulse | 13.15 | 10181 | 3.68 | 6.21 | 2.8 % |
+| A | 20 ps | klu | PWL and pulse | 6.16 | 3508 | 7.13 | 5.58 | 8.8 % |
+| A | 20 ps | klu | B-source clocks | 4.61 | 2492 | 10.03 | 5.93 | 14.6 % |
+| A | 20 ps | klu method=gear | B-source clocks | 6.62 | 3706 | 6.75 | 5.80 | 20.1 % |
+| A | 20 ps | klu | all B-source | 3.54 | 2131 | 11.73 | 5.82 | 19.2 % |
+| A | 20 ps | klu, MOS body networks off | all B-source | 3.48 | 2071 | 12.07 | 5.94 | 18.5 % |
+| B | 20 ps | klu | all B-source | 3.27 | 2173 | 11.50 | 6.04 | 19.6 % |
+| B | 20 ps | klu, ESD diodes removed | all B-source | 2.29 | 2033 | 12.30 | 4.53 | 18.9 % |
+| B | 20 ps | klu reltol=2e-3 | all B-source | 2.24 | 1528 | 16.36 | 6.03 | 8.2 % |
+
+The step limit, the sources and reltol are the levers:
+
+- A PWL or PULSE source sets a breakpoint at every corner, and ngspice cuts the step after a
+  breakpoint to a tenth and restarts at first order. The two clock sources alone gave eight corners a
+  UI. The bench now drives clocks, bytes and aggressors from B sources of time (a tanh of a sine for
+  the clocks, `pwl(time, ...)` for the data) with the same edges, through the same resistors, and the
+  time points fell by 39 %.
+- The four ESD diodes of the two rx_term instances raise the Newton iterations by a third. Removing
+  them (a scratch copy, only to find the cause) took the iterations from 6.04 to 4.53 a point. The
+  PDK's diodes carry a series resistance of about a nanoohm. A likely cause, not yet checked, is that
+  in transient the junction's charging current enters the diode's convergence test, so the pad nodes
+  must settle far tighter than reltol of their voltage. The diodes stay in the deck.
+- reltol=2e-3 loosens the local truncation error as well as Newton's test. The rejected steps fell
+  from 20 % to 8 % and the time points by 30 %.
+- method=gear took more time points and rejected more steps than the trapezoidal rule.
+
+The master DLL's step runs in 50 ns pieces from a warm start, each piece starting at the vpark that
+the last one ended on, until vpark moves under 2 mV between the averages over 25 to 35 ns and 40 to
+50 ns. At tt one piece was enough (vpark 0.8443 V, 21.7 s of CPU), against 200 ns at 5 ps before.
+
+The step limit and reltol were chosen by running the whole lane at tt twice on the same block snapshot,
+with the same vpark (0.8443 V) and offset code 0 (schematic). The two runs agree on every figure within
+2.4 ps and 1 mV, and the faster one is the bench's setting.
+
+| Figure | 20 ps, reltol 2e-3 | 10 ps, reltol 1e-3 |
+|---|---|---|
+| errorfree_bits, bit_errors, cycle_slips | 255, 0, 0 | 255, 0, 0 |
+| phase_error_ps (rising, falling) | 10.82 (10.82, -6.92) | 10.71 (10.71, -7.07) |
+| phase_error_first64_ps, phase_error_last64_ps | 32.02, 2.78 | 32.34, 2.87 |
+| sampling_margin_ps | 233.9 | 231.6 |
+| eye_height_mv, pad_eye_mv | 3596.2, 345.1 | 3595.9, 344.3 |
+| pad_to_sampler_ps | 1042 | 1040 |
+| clk_b_skew_ps | -2.67 | -2.95 |
+| energy_pj_per_bit | 20.568 | 20.569 |
+| time points, mean step | 14077, 17.5 ps | 26305, 9.4 ps |
+| iterations a point, rejected | 6.11, 6.8 % | 5.91, 2.1 % |
+| cpu_seconds_per_bit | 2.32 | 4.29 |
+
+The same settings carried a perturbed lane through without a 'Timestep too small': the forwarded clock
+at 0.75 UI instead of 0.3 UI and a channel generated for 7.5 dB of loss at 800 MHz instead of 6 dB
+(tt, schematic, same snapshot). It gave 255 error-free bits, no slip, phase_error_ps 36.2 (rising
+29.6, falling 36.2), sampling_margin_ps 192.0, pad_eye_mv 233.2 and 2.85 CPU seconds a UI (14186 time
+points, 6.29 iterations a point).
+
+The 20 ps run simulated 394.6 UI in 909 s of transient CPU time, 15.8 minutes of wall time with the
+master step, against about 10 CPU seconds a UI for the first cut.
+
+## Open
+
+The master step settled at vpark 0.8443 V at tt with a replica delay of 0.940 UI (master_delay_ui,
+start to out), so the master loop locks about 37 ps short of 1 UI, as bench/master_dll.sp showed for
+the first-cut and the reworked line alike. The short lock belongs to the master's detector and pump
+and not to the line, and it is not fixed yet. With the line of the six-stage commit, bench/master_dll.sp
+(B-source clocks and a 10 ps step limit) settles at 0.931 UI at tt (vpark 0.848 V, lock_time_ns 1e6).
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| No clock edge at the receiver and the sliced data stuck high in the first run | vref started from the operating point, where the clock pad sits at one level, and its filter (about 25 ns in the second section) had only reached 0.55 V by 45 ns | both filter nodes start near the clock pad's mean by an initial condition, and vref read 0.864 V against a clock pad mean of 0.871 V within 40 ns |
+| Master DLL not settled at ff, vpark still moving 38 mV in the last 40 ns of 300 ns | a 0.3 ns reset that cleared the detector also closed the park switch and pulled vpark to vdd | reset held low, vpark started near the line's 1 UI control voltage, and the step now runs until vpark settles |
+| Deserialiser latency came out negative | the receiver's dividers leave reset at 10 ns, after the first transmitted bits have reached the sampler | the comparison searches negative latencies too, and a bit outside the received stream counts as an error |
+| Lane runs stopped by the bench's 40-minute limit, every figure lost | 9282 circuit equations, about 60 ms a time point and 5 ps steps | the limit was raised to 100 minutes, then the cost was cut as above |
+| Serialiser reset too short | it needs four clk cycles in reset with clk running, and the first draft released rst after 2.5 | rst falls on the falling edge after the sixth cycle and the first byte loads on the next rising edge |
+| Offsets from the nearest Clk falling edge hid a slip | an edge that drifts past half a UI is taken against the next falling edge and reads small | each edge is held against the falling edge that the loop locked to (Figures) |
