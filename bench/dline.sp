@@ -148,6 +148,12 @@ while k < points
   meas tran odf trig v(out) val=$halfvalue fall=1 td=21.25n targ v(data) val=$halfvalue fall=1 td=21.25n
   meas tran obr trig v(out) val=$halfvalue rise=1 td=16.25n targ v(outb) val=$halfvalue fall=1 td=16.25n
   meas tran obf trig v(out) val=$halfvalue fall=1 td=21.25n targ v(outb) val=$halfvalue rise=1 td=21.25n
+* A line far past its reach can lose the isolated pulses and every edge after them, so these four
+* measures may find nothing and start from zero, which scores the pulse as lost.
+  let tr1 = 0
+  let tf1 = 0
+  let tf2 = 0
+  let tr3 = 0
   meas tran tr1 when v(out)=$halfvalue rise=1 td=1.25n
   set after = "$&tr1"
   meas tran tf1 when v(out)=$halfvalue fall=1 td=$after
@@ -162,7 +168,13 @@ while k < points
   if w1 gt 1.5 * ui
     let w1 = 0
   end
+  if w1 lt 0
+    let w1 = 0
+  end
   if w0 gt 1.5 * ui
+    let w0 = 0
+  end
+  if w0 lt 0
     let w0 = 0
   end
   let delay[k] = (dr + df) / 2
