@@ -45,21 +45,25 @@ Plan review
      - blocker
      - tx_ser makes clk_word. A framing word follows the training preamble, and align searches all 16
        positions at cold training, then slips by parity and lock_side.
-     - Not yet covered: the logic bench (16 divider phases, words compared, wraps both ways).
+     - Logic bench (tests/logic/test_lane.py): divider_phase_00 to divider_phase_15 compare every word
+       sent with every word received and cross the wrap both ways, and drift_up and drift_down move 0.2 UI
+       a burst.
    * - DR-5
      - A fixed park voltage gives 1.45 UI at ss and 0.67 UI at ff, moving the detector's window.
      - major
      - master_dll locks a replica line to 1 UI and gives vpark to every lane.
      - bench/master_dll.sp at each corner: mdll_delay_ui and vpark_v. The lane bench starts each lane's
-       vctl on the master's vpark. The model's relock from every phase is not yet covered.
+       vctl on the master's vpark. The model bench's relock_ui from 64 start phases (Middle on a clk_b
+       edge among them) at each corner, and the dline bench's dhalf_park_ui.
    * - DR-6
      - A starved stage's gain changes 7 to 13 times over the lock span, so a fixed pump current leaves
        the loop gain window.
      - major
      - dl_bias sinks the pump current from icp in proportion to the stage current, so g goes as
        D^(1/alpha).
-     - bench/dline.sp: kdl at 0.5, 1 and 1.5 UI at each corner. The model's g at both ends and the delay
-       wander on PRBS15 are not yet covered.
+     - bench/dline.sp: kdl and the gain at 0.5, 1 and 1.5 UI at each corner. The model bench's
+       loop_gain_short and loop_gain_long, with the row loop_gain (at most 0.5). The delay wander on PRBS15
+       is not covered.
    * - DR-7
      - A detector cycle cut by sleep pumps at park release.
      - major
@@ -74,25 +78,83 @@ Plan review
      - One res_high_po unit an arm gives a 10.4 mV sigma midpoint that calibration never sees.
      - major
      - rx_term arms are four or more parallel units.
-     - Not yet covered: the offset bench with its midpoint against vref for each mismatch sample.
+     - bench/offset.sp: midpoint_vref_mv for each of the 30 mismatch samples.
    * - DR-10
      - On the 0.33 Vpp clock each millivolt of threshold error moves the high time by 1.33 ps.
      - major
      - Driver match of 5 %, a clock amplifier sized for 3 mV sigma, and vref taken from the clock pad
        itself, so the clock is sliced at its own mean.
-     - bench/rxfront.sp: clk_duty_error_ps at each corner. The offset bench's duty error for each sample
-       is not yet covered.
+     - bench/rxfront.sp: clk_duty_error_ps at each corner. bench/offset.sp: the clock copy's duty error
+       for each mismatch sample.
    * - DR-11
      - An eye compared on the full-swing sampler inputs agrees whatever the channel.
      - major
      - The model is linear up to the data amplifier's input, and pad_eye_agreement compares there.
-     - Not yet covered: the model, and its test with the channel loss scaled by 1.4.
+     - tests/test_model_channel.py: test_scaled_loss_fails_pad_eye_agreement. The lane bench prints
+       pad_eye_error_pct at each corner.
    * - DR-12
      - An offset DAC at the sampler's input moves no threshold at the pad.
      - major
      - The DAC is in rx_amp, where the data is sliced.
-     - bench/rxfront.sp: dac_step_mv and the range at the pad. The offset bench's trimmed_mv is not yet
-       covered.
+     - bench/rxfront.sp: dac_step_mv and the range at the pad. bench/offset.sp: trimmed_mv referred to
+       the pad for each mismatch sample.
+
+Review of the changed plan
+--------------------------
+
+The first transistor lane measured a locked phase 77 ps late in common with its polarities 64 ps apart,
+a line that lost a single-UI pulse past about 1.5 UI of delay, and about 10 CPU seconds a simulated UI.
+The changed plan was reviewed against these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - Judged over the pump's whole reach with the pulse kept, the first-cut line gave at most 1.04 to
+       1.13 UI of range, and a floor on the delay could not give both the range and the kept pulse.
+     - blocker
+     - Eight starved stages a chain, and a floor device driven by vpark, so the longest reachable delay
+       is a fixed multiple of the park delay at every corner and stays inside the pulse limit.
+     - bench/dline.sp over every control voltage that the pump reaches (its limits found with up and
+       down held on): range_ui, pulse_width_ui, reach_low_ui and reach_high_ui at each corner. The
+       window's short end (0.4 UI) is still out of reach, which the relock row shows at ss.
+   * - DR-14
+     - With every item at its allowance the polarity split came to about 60 ps, and the loop bench's
+       static offset to 35 ps.
+     - major
+     - The budget is rebuilt, and the line's rise-fall difference and rx_amp's duty error are own rows.
+       rx_amp's lvt pair keeps its tail a current source, the sampler's input buffers keep its kickback
+       off the line, and clk_b's driver is stronger.
+     - Rows static_offset (bench loop), line_rise_fall (bench dline), amp_duty (bench rxfront), and
+       phase_error in the lane, at each corner.
+   * - DR-15
+     - rx_amp's bias took about 26 UI to give a first edge at ss, so a preamble 25 UI after enable lost
+       its first edges.
+     - major
+     - Four word clocks of static 0 before each preamble, the front end enabled at the wake word clock,
+       park and the detector reset released two word clocks later. rx_amp's bias was made faster.
+     - bench/rxfront.sp: amp_startup_ns. The logic bench checks the wake timing in every burst, and the
+       lane bench drives it. bench/loop_wake.sp at the two extreme transmitter latencies.
+   * - DR-16
+     - The simulation budget rested on savings that were not there.
+     - major
+     - 20 ps step limit with reltol 2e-3 chosen from two whole lanes at tt that agree within 2.4 ps,
+       breakpoint-free sources, .save of the measured vectors only, a master step cut into 50 ns pieces
+       until it settles, five divider flops in the deserialiser instead of twelve.
+     - The lane bench's cpu_seconds_per_bit at each corner, and the whole CI's CPU time (datasheet).
+   * - DR-17
+     - A model lane seeded to 2 sigma made the logic pick a code that left the nominal transistor lane
+       4.6 mV off.
+     - minor
+     - The model lane that feeds the transistor run carries the offset measured on the nominal transistor
+       front end at that corner, and the seeded offsets go to the other 15 lanes.
+     - The lane bench prints offset_code beside frontend_offset_mv at each corner.
 
 Specification review
 --------------------
@@ -117,15 +179,20 @@ Specification review
      - With a 22 ps split between polarities near the detector's wrap, pd_rise and pd_fall can push in
        turn and hold the loop 0.5 UI from lock.
      - major
-     - Open. The intended fix holds pd_fall in reset until pd_rise has made four updates in the burst.
-     - Not yet covered: the model with offset at every start phase, and the lane from a start at the wrap.
+     - pd_hold holds pd_fall in reset until pd_rise has made four updates after the detector reset
+       falls.
+     - bench/loop.sp: the hold case (Middle on a clk_b edge with the split of a 12 mV offset) and
+       hold_updates. tests/test_model_loop.py: test_hold_lets_the_rising_polarity_choose. The model's
+       relock_ui includes pd_hold.
    * - SR-3
      - Wake is not tied to the preamble. A late release leaves too few updates, an early one lets the
        detectors pump on crosstalk with the pad at vref.
      - major
      - A static 0 of at least two word clocks precedes each preamble, and the receiver releases reset
        and park inside it. The lane bench sends 32 UI of 0 and releases park 24 UI into them.
-     - Lane bench. The sequencer's wake timing is not yet built.
+     - The sequencer (rtl/sequencer.sv) sends four word clocks of static 0, enables the front end at the
+       wake word clock and releases park and the detector reset two word clocks later. The logic bench
+       checks this timing in every burst, and the lane bench drives enable, park and reset the same way.
    * - SR-4
      - Dies at opposite supply limits put the data 45 mV off a vref taken from the receiver's supply.
      - major
@@ -139,4 +206,5 @@ Specification review
      - major
      - rx_gear keeps 33 bits, cold training picks among the middle 16 of 18 positions, and a slip beyond
        them is flagged.
-     - Not yet covered: the logic bench, both wraps at all 16 divider phases with word latency checked.
+     - Logic bench: divider_phase_00 to divider_phase_15 cross both wraps with the word latency checked,
+       and slip_beyond_range flags positions 18 and -1.
