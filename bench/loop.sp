@@ -90,7 +90,7 @@ cvpark vpark 0 50f
 * loop as in rx_lane
 venable enable_source 0 {vdd}
 renable enable_source en 1k
-xline in vctl en out outb data datab middle middleb icp vdd 0 dline
+xline in vctl en out outb data datab middle middleb icp vpark vdd 0 dline
 xhold up_r dn_r pdrst pdrst_f vdd 0 pd_hold
 xpd_rise clk_b data middle pdrst up_r dn_r vdd 0 pd
 xpd_fall clk_b datab middleb pdrst_f up_f dn_f vdd 0 pd
@@ -114,6 +114,11 @@ set num_threads=1
 let ui = 625e-12
 let release_time = 0.5e-9 + 1.5 * 625e-12
 let stop_time = 0.5e-9 + 86 * 625e-12
+* the hold case reads only the preamble's end and pd_hold, so it stops 2 UI after the preamble
+let hold_stop = 0.5e-9 + 38 * 625e-12
+let limit = 10e-12
+let last = 54
+let run_stop = 0
 let low = 0.3
 let high = 1.5
 let pass = 0
@@ -133,7 +138,7 @@ while pass lt 8
   let trial = (low + high) / 2
   alterparam vpark = $&trial
   reset
-  tran 5p 4.5n
+  tran 20p 4.5n 0 20p
   let half = v(vdd)[0] / 2
   meas tran input_edge when v(in)=$&half rise=1
   let probe = input_edge + ui
@@ -151,7 +156,7 @@ echo vpark_v = $&vpark_line
 * arrival phase that puts middle on a clk_b rising edge
 alterparam vpark = $&vpark_line
 reset
-tran 5p 4.5n
+tran $&limit 4.5n 0 $&limit
 let half = v(vdd)[0] / 2
 meas tran input_edge when v(in)=$&half rise=1
 meas tran middle_edge when v(middle)=$&half rise=1 td=$&input_edge
@@ -180,8 +185,14 @@ while step lt 9
   let arrival = arrival - ui * floor(arrival / ui)
   alterparam arrival = $&arrival
   let arrival_now = arrival / ui
+  let last = 54
+  let run_stop = stop_time
+  if case eq 8
+    let last = 32
+    let run_stop = hold_stop
+  end
   reset
-  tran 5p $&stop_time 0 5p
+  tran $&limit $&run_stop 0 $&limit
   let half = v(vdd)[0] / 2
   let dif = v(out) - v(outb)
 
@@ -194,7 +205,7 @@ while step lt 9
   let skew_sum = 0
   let chain_sum = 0
   let n = 29
-  while n le 54
+  while n le last
     meas tran crossing when dif=0 cross=$&n td=$&release_time
     let from = crossing - ui / 2
     meas tran clock_fall when v(clk)=$&half fall=1 td=$&from
@@ -234,10 +245,10 @@ while step lt 9
   let kick_falling_ps = kick_falling / 9 / 1e-12
   let skew_ps = skew_sum / 18 / 1e-12
   let chain_ps = chain_sum / 9 / 1e-12
-  meas tran vctl_end find v(vctl) at=$&stop_time
-  echo case $&case arrival_ui $&arrival_now preamble_end_ps $&end_ps rising_ps $&rising_ps falling_ps $&falling_ps vctl $&vctl_end
-  echo case $&case out_minus_data_rising_ps $&kick_rising_ps out_minus_data_falling_ps $&kick_falling_ps clk_b_skew_ps $&skew_ps chain_ps $&chain_ps
+  meas tran vctl_end find v(vctl) at=$&run_stop
   if case lt 8
+    echo case $&case arrival_ui $&arrival_now preamble_end_ps $&end_ps rising_ps $&rising_ps falling_ps $&falling_ps vctl $&vctl_end
+    echo case $&case out_minus_data_rising_ps $&kick_rising_ps out_minus_data_falling_ps $&kick_falling_ps clk_b_skew_ps $&skew_ps chain_ps $&chain_ps
     echo phase_end_{$&case}_ps = $&end_ps
     let rising_total = rising_total + rising_ps / 8
     let falling_total = falling_total + falling_ps / 8
@@ -259,12 +270,11 @@ while step lt 9
       end
       let u = u + 1
     end
-    meas tran held_at_end find v(pdrst_f) at=$&stop_time
+    echo case $&case arrival_ui $&arrival_now preamble_end_ps $&end_ps vctl $&vctl_end
+    meas tran held_at_end find v(pdrst_f) at=$&run_stop
     echo hold_updates = $&updates
     echo hold_reset_at_end_v = $&held_at_end
     echo hold_phase_end_ps = $&end_ps
-    echo hold_rising_ps = $&rising_ps
-    echo hold_falling_ps = $&falling_ps
   end
   let step = step + 1
 end

@@ -1,7 +1,7 @@
 loop wake: front end enabled at the wake word clock, park and detector reset released 20 ns later
 .include spice/dline.sp
 
-.param ui=625p edge=40p arrival=0 vpark=0.9 wake=2n latency=0 zeros=64 awake=0 release=1
+.param ui=625p edge=40p start=0.5n arrival=0 vpark=0.9 wake=2n latency=0 zeros=64 awake=0 release=1
 
 vsupply vdd 0 {vdd}
 
@@ -74,7 +74,7 @@ cvpark vpark 0 50f
 * front end and loop as in rx_lane
 xterm pad vref en cal_en vdd 0 rx_term
 xamp pad vref en code code code code code code sliced sliced_b vdd 0 rx_amp
-xline sliced vctl en out outb data datab middle middleb icp vdd 0 dline
+xline sliced vctl en out outb data datab middle middleb icp vpark vdd 0 dline
 xhold up_r dn_r pdrst pdrst_f vdd 0 pd_hold
 xpd_rise clk_b data middle pdrst up_r dn_r vdd 0 pd
 xpd_fall clk_b datab middleb pdrst_f up_f dn_f vdd 0 pd
@@ -103,6 +103,14 @@ let wrap = 0
 let case = 0
 let worst = 0
 let bad_edges = 0
+let missing = 0
+let release_time = 3e-9 + 20e-9
+let arrival_now = 0
+let latency = 0
+let stop_time = 0
+let last_crossing = 0
+let crossing = 0
+compose latencies values 0 15
 
 * control voltage for 1 UI from the amplifier's output to data, by bisection with the front end on
 * from the start and the preamble after 4 UI
@@ -141,19 +149,18 @@ let wrap = clock_edge - middle_edge
 let wrap = wrap - ui * floor(wrap / ui)
 
 * wake at the two extreme divider phases, data a quarter UI from the lock point at park
+* wake sits a whole number of UI after the clock's start, so the wrap found above still holds
 alterparam awake = 0
 alterparam zeros = 64
-alterparam wake = 2n
-let release_time = 2e-9 + 20e-9
+alterparam wake = 3n
 alterparam release = $&release_time
-let arrival = wrap + 0.75 * ui
-let arrival = arrival - ui * floor(arrival / ui)
-alterparam arrival = $&arrival
-compose latencies values 0 15
+let arrival_now = wrap + 0.75 * ui
+let arrival_now = arrival_now - ui * floor(arrival_now / ui)
+alterparam arrival = $&arrival_now
 while case lt 2
   let latency = latencies[case]
   alterparam latency = $&latency
-  let stop_time = 2e-9 + (latency + 64 + 32 + 2) * ui
+  let stop_time = 3e-9 + (latency + 64 + 32 + 2) * ui
   reset
   tran 5p $&stop_time 0 5p
   let half = v(vdd)[0] / 2
@@ -161,9 +168,15 @@ while case lt 2
 
   * crossings 29 to 32 end the preamble
   let end_sum = 0
+  let last_crossing = release_time
   let n = 29
   while n le 32
     meas tran crossing when dif=0 cross=$&n td=$&release_time
+    * a crossing that is not found keeps the last value, which cannot be later than the one before
+    if crossing le last_crossing
+      let missing = missing + 1
+    end
+    let last_crossing = crossing
     let from = crossing - ui / 2
     meas tran clock_fall when v(clk)=$&half fall=1 td=$&from
     let probe = crossing + 30e-12
@@ -185,6 +198,10 @@ end
 if bad_edges gt 0
   let worst = 1000
 end
+if missing gt 0
+  let worst = 1000
+end
+echo missing_crossings = $&missing
 echo polarity_errors = $&bad_edges
 echo wake_phase_end_worst_ps = $&worst
 .endc

@@ -1,8 +1,8 @@
 .subckt cp up_r dn_r up_f dn_f icp park vpark vctl vdd vss
 
 * bias mirrors
-xdiode icp icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low threshold leaves dl_bias about 0.8 v at icp; long for the up to down match
-xmirror nbias icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode icp icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the source width, so the pump runs at half of icp and the up source keeps its headroom up to vctl near 1.2 v
+xmirror nbias icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ half of icp, as the up sources
 xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cw_icp icp vss 2f $ wire estimate
 cw_nbias nbias vss 2f $ wire estimate
@@ -39,7 +39,7 @@ xdnmain_r_p dna_r dnt_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 xdnmain_r_n dna_r dnt_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, so the dump closes before the main switch opens
 xdndrv_r_p dnn_r dni_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdndrv_r_n dnn_r dni_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, so the main switch closes before the dump opens
-xsource_r source_r icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two fingers keep the saturation voltage low enough for vctl near 1 v at ss
+xsource_r source_r icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ half the diode, so the source and its switch leave room for vctl up to about 1.2 v at ss
 xupsw_r vctl upn_r source_r vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xupdump_r dump upa_r source_r vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink_r sink_r nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two fingers for the low end of vctl
@@ -115,6 +115,6 @@ cw_follow_d follow_d vss 1f $ wire estimate
 cw_dump dump vss 2f $ wire estimate
 
 * loop filter
-xcap vctl vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 520 ff, for a per-edge gain near 0.23 at 37 ua and 3.3 ns/v
+xcap vctl vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 345 ff, so half of icp still gives a per-edge gain between 0.08 and 0.5
 cw_vctl vctl vss 2f $ wire estimate
 .ends

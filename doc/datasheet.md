@@ -200,3 +200,46 @@ The deserialiser captures on the rising edge of clk_byte, about 250 ps after a s
 its bytes hold for the whole 5 ns. byte7 is the earliest bit. rst must be held for eight clk rising
 edges. The side comparator resolves 20 mV from 0.65 to 1.2 V of common mode at every corner, but not
 at 0.6 V at ss.
+
+## Logic
+
+`lane_logic` (rtl/, SystemVerilog) holds both halves of the lane on clk_word (100 MHz) with the two gears on clk_byte (200 MHz), whose rising edges coincide with clk_word's. Every flop has an asynchronous active-low reset. The figures come from the logic testbench (`flows/logic_bench.py`, bench `logic`, cocotb 2.1 on Icarus 13) closed around the model at `Params.nominal()`: RTL simulation, no transistor corner. 34 cases, 0 failures, 0 unknown outputs after reset, cold training in 174 word clocks (128 of settling, 30 of offset calibration, 16 of the training burst). `yosys read_slang; hierarchy -top lane_logic; proc; check -assert` passes.
+
+| Port | Dir | Width | Clock | Function |
+|---|---|---|---|---|
+| clk_word, clk_byte | in | 1 | | word and byte clocks from the dividers |
+| rst_n | in | 1 | async | reset, active low |
+| power_req, wake_req, sleep_req | in | 1 | clk_word | port requests, ORed with the CONTROL bits; wake and sleep reach both ends on one word clock |
+| tx_data | in | 16 | clk_word | payload when CONTROL selects data |
+| tx_byte, tx_en | out | 8, 1 | clk_byte | to tx_ser, bit 7 first on the line; driver enable aligned with the bytes |
+| rx_byte | in | 8 | clk_byte | from deser, bit 7 the earliest |
+| lock_side | in | 1 | clk_word | side comparator, 0 when vctl is below vpark (long side of park) |
+| rx_en, term_en, cal_en, park, pdrst, mdll_rst | out | 1 | clk_word | front end, termination, pad to vref, park, detector reset, master DLL reset |
+| ofs | out | 6 | clk_word | offset DAC code to rx_amp ofs0 to ofs5, two's complement |
+| rx_data, rx_valid | out | 16, 1 | clk_word | received word (first bit in bit 15) and its valid |
+| lock, done, error | out | 1 | clk_word | lock, cold training done, any ERRORS flag |
+| bus_addr, bus_wdata, bus_we, bus_re | in | 4, 16, 1, 1 | clk_word | register bus |
+| bus_rdata | out | 16 | clk_word | read data, the word clock after bus_re |
+
+| Address | Register | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0x0 | CONTROL | rw | 0x0010 | bit 0 power (1 starts cold training, 0 turns the lane off), bit 1 sleep and bit 2 wake (write 1, read 0), bits 5:4 payload (0 tx_data, 1 PRBS7, 2 PRBS15) |
+| 0x1 | STATUS | ro | 0x0080 | bits 2:0 state (0 off, 1 power-up, 2 calibration, 3 training, 4 burst, 5 sleep, 6 wake, 7 fail), bit 4 done, bit 5 lock, bit 6 long side at the last burst, bits 11:7 word boundary position (0 to 17) |
+| 0x2 | ERRORS | rw1c | 0 | sticky: bit 0 power-up time-out, 1 training time-out, 2 sleep time-out, 3 wake time-out, 4 burst time-out, 5 calibration failed, 6 alignment |
+| 0x3 | TRIM | rw | 0 | bits 5:0 offset code, set by calibration; a write drives ofs when no calibration runs |
+| 0x4 | ALIGNMENT | ro | 0x0001 | bits 4:0 position, bits 15:8 word latency from training |
+| 0x5 | PRBS_ERRORS | ro | 0 | bit errors of the current or last burst, saturating, cleared when a burst opens |
+| 0x6 | LOCK_LIMIT | rw | 8 | lock drops when PRBS_ERRORS exceeds it |
+| 0x7 | SETTLE | rw | 128 | word clocks of power-up settling before calibration |
+| 0x8 | TIMEOUT_POWERUP | rw | 2048 | longest cold training, power request to done; then fail |
+| 0x9 | TIMEOUT_TRAIN | rw | 64 | longest training burst before the framing word; then fail |
+| 0xA | TIMEOUT_SLEEP | rw | 0 | longest sleep; past it the flag is set and the next wake trains again (0 disables) |
+| 0xB | TIMEOUT_WAKE | rw | 32 | longest wake before a clean preamble; then back to sleep |
+| 0xC | TIMEOUT_BURST | rw | 16 | longest time without lock in a burst; then back to sleep |
+| 0xD | TRAIN_TIME | ro | 0 | word clocks of the last cold training |
+
+Every burst opens with four words of static 0 and two of preamble (AAAA). The front end and termination are enabled on the word clock that loads the first 0, and park and the detector reset are released two word clocks (32 UI) later. In the testbench the static 0 reached the receiver at least 7 UI before the release, and the preamble at least 40 UI after it. A training burst follows the preamble with the framing word F628 and a 0 word, and align finds the boundary among positions 1 to 16. A warm burst reads the parity from the preamble's last byte with lock_side, and slips one position up (short side to long side) or down, or flags an alignment error. Offset calibration is the shared successive approximation, five word clocks a bit. A search that ends at code -32 or 31 sets the calibration flag and training goes on with that code.
+
+![cold training trace](training_trace.png)
+
+The trace comes from the testbench's nominal cold_training case (model, RTL).

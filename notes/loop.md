@@ -24,7 +24,7 @@ bench/loop.sp holds clk_dist, the line, pd_hold, both detectors, the pump and th
 | hold_updates | pd_rise's updates that start before pd_fall leaves reset in that case |
 | static_rising_ps, static_falling_ps | the mean offsets of each polarity over the eight phases |
 
-The step limit is 5 ps with `.option method=gear chgtol=1e-16`. On the open-loop null deck (detectors and pump at a fixed line delay, tt) a 2 ps limit moved the pump's charge per UI by 0.015 mV, about 0.2 ps of phase, and the clk_b skew by 0.04 ps, at 0.45 of the 2 ps run's time. bench/loop_wake.sp adds rx_term and rx_amp fed at the pad, enables them at the wake word clock, releases park and the detector reset 20 ns later and starts the preamble after 64 UI of static 0, with a transmitter latency of 0 and 15 UI.
+The cases run with a 10 ps step limit and `.option method=gear chgtol=1e-16`, the bisection with a 20 ps limit, and the hold case stops 2 UI after the preamble, because it reads only the preamble's end and pd_hold. On case 0 at tt a 5 ps limit gave the same 1 UI control voltage (0.9586 V), a wrap 0.19 ps earlier, and a preamble end and PRBS means of both polarities within 0.45 ps of the 10 ps run. The limit bought no measurable time: case 0 took about 2.2 CPU minutes at 5 ps and a case about 2.5 at 10 ps, on a shared machine, and a corner with the eight-stage line costs about 28 CPU minutes (27 with the six-stage line at 5 ps). The step is then probably set by the simulator's error control around the edges, which has not been checked. bench/loop_wake.sp adds rx_term and rx_amp fed at the pad, enables them at the wake word clock, releases park and the detector reset 20 ns later and starts the preamble after 64 UI of static 0, with a transmitter latency of 0 and 15 UI. It keeps the 5 ps limit.
 
 ## Static offset
 
@@ -37,31 +37,42 @@ The first cut locked the sampler's inputs 77 ps late at tt in the lane, of which
 | detector clock chain against data chain, rising edges | -8.0 ps (tt), -17.7 ps (ss), null deck | -3.7 to -8.3 ps (tt), -9.9 to -12.8 ps (ss), loop bench | the sharper clk_b edge |
 | pump, coincident 250 ps pulses alone | -0.99 mV a cycle (tt) | trimmed on the loop | up-switch turn-off pull-up 0.5 to 0.64 um long |
 | pump, dump follower | dump 166 mV below vctl at 1 V (ss, DC) | 24 mV below (ss, DC) | lvt loads, wider pair |
+| pump, up against down current at vctl 1.1 V, DC | -14.3 % (tt), -17.6 % (ss), -14.9 % (ff) | -6.0, -7.7, -5.4 % | pump at half of icp, loop cap 13 by 13 um |
 | common lock offset, open-loop null deck, tt | +23 ps with the sampler fixed | -3.8 ps (m = 12, 0.55 um) | |
 
 A negative chain figure means the clock chain is the slower one, which makes the loop lock data late. The null deck runs the two detectors and the pump against a line held at its 1 UI control voltage on a 1010 pattern, with the data swept across the Clk falling edge, and interpolates the phase at which vctl stops moving. It became unreliable once the pump current doubled, because vctl then moves far within one run.
 
 ### Loop bench results
 
-Schematic, bench/loop.sp with the line then in the tree (six stages a chain, pump current two thirds of a stage's). ff was not run with this design. Offsets are in ps, positive when the data transitions come after the Clk falling edge.
+Schematic, bench/loop.sp with the line now in the tree (eight stages a chain, vpark floor) and the pump at half of icp. Offsets are in ps, positive when the data transitions come after the Clk falling edge.
 
 | Case | Arrival (UI) tt | Preamble end tt | Rising, falling tt | vctl tt (V) | Arrival (UI) ss | Preamble end ss | Rising, falling ss | vctl ss (V) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 0.903 | -16.4 | -10.9, -16.0 | 0.721 | 0.942 | 30.9 | 14.3, 9.0 | 0.836 |
-| 1 | 0.028 | -23.0 | -9.7, -13.6 | 0.760 | 0.067 | 24.7 | 16.7, 11.9 | 0.862 |
-| 2 | 0.153 | -14.7 | -8.8, -12.2 | 0.795 | 0.192 | -143.2 | -34.2, -43.2 | 0.882 |
-| 3 | 0.278 | -9.2 | -7.6, -10.6 | 0.832 | 0.317 | 16.5 | 24.0, 19.2 | 0.927 |
-| 4 | 0.403 | -4.0 | -5.3, -8.2 | 0.876 | 0.442 | 29.8 | 33.5, 28.6 | 0.968 |
-| 5 | 0.528 | 2.9 | -0.2, -3.3 | 0.932 | 0.567 | 49.2 | 52.9, 47.3 | 1.016 |
-| 6 | 0.653 | 14.6 | 13.8, 10.1 | 1.008 | 0.692 | 85.4 | 89.3, 83.3 | 1.066 |
-| 7 | 0.778 | 44.5 | 47.0, 42.7 | 1.107 | 0.817 | 133.3 | 137.2, 130.4 | 1.122 |
-| hold | 0.841 | 7.6 | -22.7, -4.1 | 0.698 | 0.879 | 35.7 | 1.1, 18.5 | 0.823 |
+| 0 | 0.872 | -36.4 | -8.6, -11.2 | 0.829 | 0.899 | 22.2 | 15.0, 11.1 | 0.895 |
+| 1 | 0.997 | -24.9 | -8.1, -10.3 | 0.859 | 0.024 | -26.1 | -23.5, -21.4 | 0.927 |
+| 2 | 0.122 | -15.1 | -7.4, -9.7 | 0.896 | 0.149 | -92.4 | 7.1, 4.9 | 0.968 |
+| 3 | 0.247 | -7.6 | -6.2, -8.5 | 0.941 | 0.274 | 19.5 | 21.9, 17.1 | 1.019 |
+| 4 | 0.372 | -3.8 | -3.5, -6.3 | 1.001 | 0.399 | 26.0 | 29.7, 24.3 | 1.096 |
+| 5 | 0.497 | 0.1 | 2.3, -0.7 | 1.094 | 0.524 | 59.1 | 60.2, 53.6 | 1.222 |
+| 6 | 0.622 | 23.4 | 24.6, 20.2 | 1.248 | 0.649 | 120.8 | 123.5, 116.7 | 1.317 |
+| 7 | 0.747 | 84.2 | 86.0, 81.4 | 1.368 | 0.774 | 192.5 | 196.1, 188.7 | 1.388 |
+| hold | 0.810 | -20.4 | | 0.828 | 0.836 | 27.0 | | 0.874 |
 
-static_offset_ps is 47.0 at tt and 137.2 at ss (case 7), and the phase left at the preamble's end is at worst 44.5 ps (tt) and 143.2 ps (ss). polarity_errors is 0 at both corners.
+| Case | Arrival (UI) ff | Preamble end ff | Rising, falling ff | vctl ff (V) |
+|---|---|---|---|---|
+| 0 | 0.854 | -23.1 | -8.2, -12.0 | 0.743 |
+| 1 | 0.979 | -13.6 | -6.8, -10.1 | 0.773 |
+| 2 | 0.104 | -10.5 | -5.9, -8.9 | 0.811 |
+| 3 | 0.229 | -6.9 | -5.3, -8.1 | 0.852 |
+| 4 | 0.354 | -2.9 | -4.3, -7.1 | 0.904 |
+| 5 | 0.479 | -2.8 | -3.0, -6.0 | 0.981 |
+| 6 | 0.604 | -0.9 | 1.9, -1.4 | 1.112 |
+| 7 | 0.729 | 31.1 | 33.2, 29.1 | 1.303 |
+| hold | 0.792 | -30.2 | | 0.720 |
 
-hold_updates is 4 at tt and ss, and pd_fall's reset is low at the end of the run. With middle on a clk_b edge and the 12 mV split, the preamble ends 7.6 ps (tt) and 35.7 ps (ss) from the Clk falling edge.
+static_offset_ps is 86.0 at tt, 196.1 at ss and 33.2 at ff (case 7). The 1 UI control voltage is 0.959 V at tt, 1.080 V at ss and 0.860 V at ff. polarity_errors is 0 at every corner. hold_updates is 4 and pd_fall's reset is low at the end of the hold case. clk_b against the Clk falling edge is -4.9 ps (tt), +4.1 ps (ss) and -8.1 ps (ff) in every case, out against data stays under 0.02 ps, and the detector's chain figure moves by under 3.2 ps over the whole vctl span at every corner, so the detector and sampler paths do not depend on vctl.
 
-The lock offset still rises with the control voltage of the lock point, by about 280 ps/V at tt and 600 ps/V at ss above 0.93 V, so the phases that lock at a short delay miss the 20 ps row (above about 1 V at tt and 0.9 V at ss). The cause is not yet found. At ss the phase 0.19 UI from the wrap ends the preamble 143 ps early and is still moving after 48 PRBS bits, at vctl 0.88 V. Whether the line's floor bounds the delay there at ss has not been checked.
+Inside the line's reach the lock offset no longer climbs at tt and ff: cases 0 to 5 at tt (vctl 0.83 to 1.09 V) lie between -11.2 and +2.3 ps, and cases 0 to 6 at ff (0.74 to 1.11 V) between -12.0 and +1.9 ps. Case 7 at ff locks 33.2 ps late at 1.30 V, and the line's reach at ff has not been measured with this line. Cases 6 and 7 at tt, and 5 to 7 at ss, ask for a delay shorter than the line can give (see Line too slow for the short lock points), and the rest of the phase error stays on the data. At ss the cases inside the reach still spread from -23.5 ps (case 1) to +29.7 ps (case 4), about +12 ps of it from the detector's clock chain and +4 ps from clk_b. Case 2 at ss ends the preamble 92 ps early and locks within the PRBS.
 
 ## pd reset path too slow
 The first cut took 270 ps (tt) and 350 ps (ss) from the later of up and dn to both falling, because the iEdge pull-up was 1 um wide against four gates and the up-and-dn discharge of rmid was two 0.84 um devices in series. The pull-up was widened to 3 um and the series pair to 1.5 um.
@@ -124,4 +135,44 @@ The first flops had their input transmission gates wired with the clock on a sou
 With 100 ps of up and dn overlap on a bench of pd_hold alone, the ss thermometer lost two of its first four updates. The slave node flipped during the strobe, but the NOR's series pull-up raised q slowly, and once the strobe fell the slave's keeper pulled the slave back before q had turned. The strobe gates and the slave NOR were widened and the slave keeper made 1 um long. With a 150 ps overlap, shorter than the detector's reset path, pd_fall is now released just after the fourth update at ss.
 
 ## Lock offset grew with vctl
-Once the line's pump current was doubled (two fingers of the starver's nmos in dl_bias), the loop bench's lock offset rose with the control voltage at which a phase locks: from -11 ps at 0.72 V to +61 ps at 1.07 V at tt, and from +13 ps at 0.84 V to +158 ps at 1.08 V at ss. Two fingers on every source and sink mirror of cp (m = 2, ratios unchanged) moved ss by only 5 ps. The cause was the dump follower. At twice its old current its standard-threshold pfet loads pulled follow_d down to about 0.14 V at ss, the input pair fell into triode, and dump stopped following vctl above about 0.85 V (166 mV low at vctl = 1 V, DC at ss). Each switch change-over then shared charge between vctl and a source or sink drain far from it. The loads are now lvt pfets 8/1 and the input pair lvt 8/0.5, which keeps dump within 18 to 31 mV of vctl from 0.8 to 1.1 V at ss and 8 to 21 mV at tt (DC, pump alone at 80 uA). The mirrors kept their second finger.
+Once the line's pump current was doubled (two fingers of the starver's nmos in dl_bias), the loop bench's lock offset rose with the control voltage at which a phase locks: from -11 ps at 0.72 V to +61 ps at 1.07 V at tt, and from +13 ps at 0.84 V to +158 ps at 1.08 V at ss. Two fingers on every source and sink mirror of cp (m = 2, ratios unchanged) moved ss by only 5 ps. The cause was the dump follower. At twice its old current its standard-threshold pfet loads pulled follow_d down to about 0.14 V at ss, the input pair fell into triode, and dump stopped following vctl above about 0.85 V (166 mV low at vctl = 1 V, DC at ss). Each switch change-over then shared charge between vctl and a source or sink drain far from it. The loads are now lvt pfets 8/1 and the input pair lvt 8/0.5, which keeps dump within 18 to 31 mV of vctl from 0.8 to 1.1 V at ss and 8 to 21 mV at tt (DC, pump alone at 80 uA). The mirrors kept their second finger. The lock offset still climbed with the new follower (47.0 ps at tt, 137.2 ps at ss, case 7), and the larger part of it is described under Up source out of saturation.
+
+## Up source out of saturation
+The second attempt at the static offset looked at the pump's currents. A DC sweep of cp with dl_bias (one switch held on, vctl forced, scratch deck, schematic) showed Iup falling behind Idn above about 1 V. At vctl = 1.1 V (tt) the up switch, a standard 2/0.15 pfet, dropped about 0.45 V at 146 uA, which left source_r within 0.25 V of vdd, and the lvt source fell into triode. The loop then settled where the up pulse is longer than the down pulse, with the data late. cp's own diode is now four fingers against the two of each source and of the n-side mirror, so the pump runs at half of icp and icp still follows the stage current. The loop cap went from 16 by 16 um to 13 by 13 um (about 345 fF) to hold the per-edge gain.
+
+Up against down current, (Iup - Idn)/Idn in %, DC, dl_bias with its vpark floor at vpark = 0.8 V:
+
+| vctl (V) | tt before | tt now | ss before | ss now | ff before | ff now |
+|---|---|---|---|---|---|---|
+| 0.7 | -4.3 | -5.6 | -9.0 | -11.1 | -2.0 | -2.8 |
+| 0.9 | -4.4 | -5.1 | -6.4 | -7.6 | -3.6 | -3.6 |
+| 1.0 | -6.7 | -5.1 | -8.5 | -6.9 | -7.2 | -4.2 |
+| 1.1 | -14.3 | -6.0 | -17.6 | -7.7 | -14.9 | -5.4 |
+| 1.2 | -25.8 | -9.1 | -29.6 | -11.2 | -24.9 | -8.6 |
+| 1.3 | -37.3 | -16.1 | -40.3 | -18.2 | -35.1 | -15.3 |
+
+At 1.1 V and tt the currents went from 124.9 and 145.8 uA to 73.2 and 77.9 uA. The same sweep with the earlier floor in dl_bias gave -22.3 % at 1.1 V (142.6 against 183.7 uA). The remaining 5 to 11 % is the difference in drain voltage between the diodes and the sources and sinks, and it barely moves between 0.8 and 1.1 V. Above 1.2 V the up switch still runs short of headroom at ss, and wider up and dump switches would be the next step, at the cost of the trimmed switch edges.
+
+The per-edge gain from the loop bench's lock points (vctl against arrival phase near park, pump current from the DC sweep) is about 0.19 at tt and 0.13 at ss at 1 UI, and it falls towards zero where the line's delay curve flattens. notes/dline.md does not yet give Kdl for the eight-stage line, so g has to be checked again against the dline bench.
+
+## Line too slow for the short lock points
+With the pump fixed, the offset still climbs at the last phases, and there the line has run out of range. Its delay from in to data with vctl held (rising edges, scratch deck, schematic, vpark at the bench's 1 UI value) is:
+
+| vctl (V) | 1.0 | 1.1 | 1.2 | 1.3 | 1.4 | 1.5 | 1.71 |
+|---|---|---|---|---|---|---|---|
+| tt (UI) | 0.899 | 0.779 | 0.715 | 0.682 | 0.666 | 0.657 | 0.647 |
+| ss (UI) | 1.110 | 0.959 | 0.894 | 0.867 | 0.854 | 0.845 | 0.836 |
+
+Case 7 asks for about 0.53 UI at both corners (its locked delay less its offset). Where the line cannot get that short, the loop keeps pumping into the flat end of the curve and the data stays late by the delay the line lacks: cases 6 and 7 at tt and 5 to 7 at ss. The eight-stage line's short end (0.65 UI at tt, 0.84 UI at ss) is longer than the six-stage line's (0.51 and 0.66 UI), and its 1 UI point moved up to 1.08 V at ss. These phases cannot meet the static_offset row until the line's short end reaches about 0.5 UI at every corner, which is the line's reach_low row.
+
+## Loop bench cost not cut
+A 10 ps step limit on the cases and 20 ps on the bisection left the figures within 0.45 ps of a 5 ps run but did not measurably shorten the run, and the eight-stage line added devices, so a corner still costs about 28 CPU minutes (tt, ss and ff alike) against the 10 minutes aimed for. Stopping the hold case after the preamble saved about half a case. The remaining levers are a shorter PRBS window or fewer simulated UI before the preamble, and neither has been tried.
+
+## End-of-run vctl lost in the loop bench
+The first run with a per-case stop time read vctl at a stop time made after the first tran, which that tran's plot hid, so the measure failed and the per-case vctl came out empty. The stop time is now made with the other accumulators.
+
+## Wake bench could not start
+bench/loop_wake.sp had never run: its clock sources used a start parameter that the deck did not define, and the cases woke at 2 ns, which is not a whole number of UI after the clock's start, so the wrap found by the bisection would not have held. start is now 0.5 ns and the cases wake at 3 ns.
+
+## pdstep worse at tt with the pump at half of icp
+With the pump at half of icp, bench pdstep gives step_error_pct = 27.3 % at tt and 4.85 % at ss (first cut 25.2 % and 1.43 %), with clean steps of 12.3 mV up and -15.0 mV down at coincidence at tt. The bench's stand-in for dl_bias still sinks 30 uA from icp, so the pump there now runs at 15 uA, while in the loop it carries about 50 uA at park (tt). The switch charge, which does not scale with the current, probably weighs twice as much against the step there. The stand-in should follow dl_bias's icp at park (about 100 uA at tt), which has not been tried yet.
