@@ -1,49 +1,54 @@
 # flodly datasheet
 
 flodly carries one data bit of a 16-bit die-to-die port at 1.6 Gb/s NRZ (UI 625 ps) with a full-rate
-1.6 GHz forwarded clock, in SKY130 at 1.8 V. Every figure below comes from the schematic: hand-written
+1.6 GHz forwarded clock, in SKY130 at 1.8 V. Transistor figures come from the schematic: hand-written
 SPICE with junction areas and estimated wire loads, simulated in ngspice 45 with the PDK's combined
-models. No block is drawn yet, so no figure comes from an extracted layout. The model is not built yet.
-The corners are tt (1.8 V, 25 C), ss (1.71 V, -40 C, high R and C) and ff (1.89 V, 105 C, low R and C).
+models. No block is drawn yet, so no figure comes from an extracted layout. Model figures come from the
+statistical model (`model/`), built at each corner from block runs of the same bench, and logic figures
+from RTL simulation. The corners are tt (1.8 V, 25 C), ss (1.71 V, -40 C, high R and C) and ff (1.89 V,
+105 C, low R and C).
 
 ## Lane
 
-The lane bench (`flows/lane.tcl`, bench `lane`) first locks the master DLL alone for the corner's vpark,
-then simulates the whole transistor lane with the channel and both aggressors, and compares the
-deserialised bytes with those sent. The figures below come from its decks run to completion by ngspice
-in this session. The offset code is zero in every run, since the calibration logic does not exist yet.
-Each run compares 255 PRBS7 bits, which proves no low error rate.
+The lane bench (`flows/lane.tcl`, bench `lane`) first runs the model bench (`flows/model_bench.py`):
+short ngspice runs of the blocks at the corner, the model built from them, and the logic's cold training
+around the model, which gives the offset code. It then locks the master DLL alone for the corner's
+vpark, simulates the whole transistor lane with the channel, both aggressors and that code, and compares
+the deserialised bytes with those sent. The receiver's enable, park and detector reset follow the
+sequencer's wake timing. The figures below come from `signoff sim signoff/lane.toml lane --corner C`,
+schematic, run to completion in this form. Each run compares 255 PRBS7 bits, which proves no low error
+rate.
 
-| Figure | tt | ss | ff | tt, split supplies |
+| Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| errorfree_bits | 255 | 127 | 255 | 255 |
-| bit errors in the 255 bits | 0 | 1 | 0 | 0 |
-| phase_error_ps (last 127 bits) | 108.6 | 97.8 | 83.0 | 117.8 |
-| rising and falling means (ps) | 45.1, 108.6 | 0.9, 97.8 | 29.2, 83.0 | 50.2, 117.8 |
-| worse polarity, first and last 64 bits (ps) | 92.7, 115.5 | 168.1, 142.0 | 69.3, 90.2 | 102.5, 123.8 |
-| clk_b_skew_ps | 11.1 | 26.5 | 4.5 | 13.5 |
-| clk_pad_period_ps | 625.0 | 625.0 | 625.0 | 625.0 |
-| energy_pj_per_bit | 20.2 | 16.6 | 24.8 | 19.6 |
-| energy of transmitter, receiver (pJ/bit) | 5.5, 12.7 | 4.7, 10.3 | 6.7, 15.6 | 6.7, 10.9 |
-| energy of the whole clock path, transmitter and receiver side (pJ/bit) | 12.2, 20.1 | 10.0, 16.2 | 15.1, 24.5 | 14.2, 17.5 |
-| vpark from the master DLL (V) | 0.863 | 0.957 | 0.761 | 0.880 |
-| ngspice analysis time (s a simulated UI) | 10.2 | 10.9 | 10.4 | 10.4 |
+| errorfree_bits | 255 | 255 | 255 | at least 127 |
+| bit_errors | 0 | 0 | 0 | 0 (own row) |
+| cycle_slips | 0 | 0 | 0 | 0 (own row) |
+| phase_error_ps (last 127 bits) | 13.1 | 41.5 | 9.7 | at most 50 |
+| rising and falling means (ps) | 1.3, -13.1 | 41.5, -5.3 | -9.7, -2.5 | |
+| worse polarity, first and last 64 bits (ps) | 27.3, 7.1 | 47.6, 33.3 | 16.2, 17.8 | |
+| sampling_margin_ps | 221 | 210 | 233 | |
+| clk_b_skew_ps | -2.7 | 8.5 | -6.3 | |
+| clk_pad_period_ps | 625.0 | 625.0 | 625.0 | 625 |
+| energy_pj_per_bit | 20.7 | 17.1 | 25.3 | at most 36 at tt |
+| eye_height_mv, sampler inputs (out - outb), lane | 3599 | 3419 | 3779 | |
+| eye_height_error_pct, model against lane | 0.03 | 0.02 | 0.04 | at most 20 |
+| pad_eye_mv, amplifier input, lane | 349.3 | 351.7 | 324.8 | |
+| pad_eye_error_pct, model against lane | 0.07 | 2.47 | 0.45 | at most 20 |
+| offset_code from the logic, frontend_offset_mv | -1, -0.08 | 0, -0.50 | -1, 0.64 | |
+| vpark_v, master_delay_ui | 0.977, 0.936 | 1.104, 0.947 | 0.874, 0.952 | 1 UI |
+| cpu_seconds_per_bit | 2.96 | 2.73 | 2.78 | at most 4 (benchmark) |
 
-The split-supply run puts the transmitter's die at 1.89 V and the receiver's at 1.71 V (`make
-lane-split`). energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock
-path, from the four supplies over the last 127 bits. Power that the bench's byte and clock sources put
-into the serialiser's inputs is not counted.
+energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock path, from the
+four supplies over the last 127 bits. The phase error takes each data transition at the sampler's inputs
+against the Clk falling edge that the loop locked to, so a transition that drifts past half a UI counts
+as a cycle slip and never averages into a small mean. The model's eye at the amplifier's input comes from
+an ngspice pulse of the same driver, channel and termination, which is why it agrees so closely. The
+master DLL locks 0.05 to 0.06 UI short of 1 UI, which the loop absorbs.
 
 ![lane trace at tt](lane_tt_trace.png)
 
-At ss the 128th PRBS bit is wrong, with the falling transitions 142 to 168 ps late, so errorfree_bits
-meets its row with no margin there. The loop locks within about 20 UI of the preamble and holds every
-bit at tt and ff, but it settles with the data's
-transitions late against the Clk falling edge, by about 45 ps for rising and 109 ps for falling
-transitions at tt. The 64 ps split between the polarities comes from the duty error of the data copy of
-rx_amp (27.6 ps in its own bench) and of the line, and the common 77 ps is the detector and pump's
-static offset (unequal up and down steering times in cp, and the detector's decision point at -18.5 ps)
-with the clk_b skew. The phase_error row stays open on these figures.
+The trace comes from the tt lane run above (`make plot-lane` after `make lane`).
 
 ## Ports
 
@@ -61,11 +66,12 @@ Every block has vdd and vss as its last two ports. Enables, resets, park and cal
 | rx_amp | in vref en ofs0 to ofs5 (two's complement, ofs5 the sign) out outb |
 | clk_dist | clk_p clk_n clk clk_b |
 | dl_stage | in out vn vp |
-| dl_bias | vctl en vn vp icp (icp sinks the pump's current) |
-| dline | in vctl en out outb data datab middle middleb icp |
+| dl_bias | vctl en vn vp icp vpark (icp sinks the pump's current, vpark sets the floor) |
+| dline | in vctl en out outb data datab middle middleb icp vpark |
 | pd | clk_b data middle rst up dn |
+| pd_hold | up_r dn_r rst rst_f (rst_f holds pd_fall) |
 | cp | up_r dn_r up_f dn_f icp park vpark vctl |
-| sampler | inp inn clk q |
+| sampler, sampler_core | inp inn clk q (sampler_core is the latch alone) |
 | deser | din clk rst byte0 to byte7 clk_byte clk_word (byte7 the earliest bit) |
 | master_dll | clk clk_b rst vpark |
 | tx_lane | byte0 to byte7, clk, clk_fwd, rst, en, pad, clk_pad, clk_byte, clk_word, then vdd, vdd_clk, vss |
@@ -118,88 +124,136 @@ the 8.5 to 11 dB of the budget.
 
 ## Receiver front end
 
-Bench `rxfront` (bench/rxfront.sp), with the transmitter source at 1.8 V at every corner.
+Bench `rxfront` (bench/rxfront.sp), schematic, with the transmitter source at 1.8 V at every corner.
+amp_duty_error_ps is the falling delay less the rising delay of the data copy, each from the pad's
+crossing of vref, so vref's own error is kept out of it.
 
 | Figure | tt | ss | ff | Target |
 |---|---|---|---|---|
-| termination (term_ohm) | 49.9 | 55.1 | 45.0 | 50 |
-| termination midpoint (term_mid_v) | 0.898 | 0.848 | 0.956 | vdd/2 |
-| vref against the midpoint (vref_error_mv) | 1.03 | 2.59 | 5.95 | 2 |
-| vref ripple (vref_ripple_mv) | 0.94 | 0.84 | 1.09 | under 1 |
-| rx_amp delay, data copy (amp_delay_ps) | 336 | 406 | 290 | |
-| rx_amp duty error, data copy (amp_duty_error_ps) | 27.6 | 57.7 | 30.5 | under 15 |
-| clk_b against the Clk falling edge (clk_skew_ps) | 15.8 | 31.5 | 9.5 | under 10 |
-| clock duty error after clk_dist (clk_duty_error_ps) | 1.2 | 0.4 | 10.9 | |
-| offset DAC step at the pad (dac_step_mv) | 2.80 | 2.66 | 3.43 | under 3 |
-| offset DAC range at the pad, positive and negative (mV) | 80.6, 96.1 | 66.1, 101.3 | 102.2, 114.0 | at least 60 |
+| termination (term_ohm) | 49.7 | 54.5 | 45.3 | 50 |
+| termination midpoint (term_mid_v) | 0.899 | 0.848 | 0.956 | vdd/2 |
+| vref against the clock pad's mean (vref_error_mv) | 0.50 | 0.46 | 0.60 | 2 |
+| vref ripple (vref_ripple_mv) | 2.19 | 2.06 | 2.30 | under 1 |
+| rx_amp delay, data copy (amp_delay_ps) | 339 | 409 | 293 | |
+| rx_amp duty error, data copy (amp_duty_error_ps) | 0.7 | 1.7 | 0.9 | at most 15 (own row) |
+| rx_amp start-up after enable (amp_startup_ns) | 11.4 | 14.0 | 10.1 | under 20 |
+| clk_b against the Clk falling edge (clk_skew_ps) | 0.9 | 10.0 | 2.6 | under 7 |
+| clock duty error after clk_dist (clk_duty_error_ps) | 21.6 | 47.4 | 13.2 | under 31 |
+| offset DAC step at the pad (dac_step_mv) | 2.19 | 1.77 | 2.71 | under 3 |
+| offset DAC range at the pad, positive and negative (mV) | 67.4, 70.7 | 54.3, 57.4 | 83.5, 87.2 | at least 60 |
 
 rx_term has four 372 ohm res_high_po units an arm behind 7 ohm switches at the rail ends, ESD diodes
-and a calibration switch to vref. vref_gen filters the clock pad in two RC sections (21 kohm with
-0.29 pF, then 5 kohm with 5 pF), so vref is the clock pad's own mean and follows the midpoint that the
-two dies' supplies really give. The 5 pF swallows the kickback of both amplifiers' input pairs. Note
-that the filter's time constant is about 25 ns, so the lane bench starts vref near the clock pad's mean
-by an initial condition, and the ff figure above is the bench's unsettled start. rx_amp is an nfet
-pair against vref with 1.2 kohm loads, a resistor-loaded gain stage and a converter to complementary
-CMOS outputs. Its offset DAC steers 64 units of 1.8 uA between the first-stage loads, and a positive
-code raises the pad threshold. clk_dist is three stages of cross-coupled inverter pairs carrying the
-clock load of 16 lanes. The duty error of rx_amp and the clk_b skew at tt and ss are open.
+and a calibration switch of about 100 ohm to vref. vref_gen filters the clock pad in two RC sections,
+so vref is the clock pad's own mean. rx_amp is an lvt nfet pair against vref, whose tail stays a
+current source over the whole pad swing, a resistor-loaded gain stage and a converter to complementary
+CMOS outputs. Its offset DAC steers 64 units of 2.1 uA between the first-stage loads, and a positive
+code raises the pad threshold. The front end's split between polarities from the driver to rx_amp's
+output over PRBS7 through the channel is -17.8 ps at tt, -21.3 ps at ss and 13.1 ps at ff (scratch
+deck, vref not fully settled in its 120 ns), within the 30 ps budget. Open: the DAC range at ss, vref's
+ripple, and the clock duty at ss, of which clk_dist itself gives about -38 ps with ideal inputs.
 
 ## Delay line
 
-Bench `dline` (bench/dline.sp), 91 control voltages from 0 to vdd.
+Bench `dline` (bench/dline.sp), schematic. The bench first finds the pump's vctl limits with up and then
+down held on, finds vpark by bisection with vctl on vpark (the line's 1 UI point), and sweeps 21 control
+voltages over everything the pump reaches, with vpark fed from that point through 2 kohm.
 
-| Figure | tt | ss | ff | Specification |
+| Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| range_ui | 3.36 | 6.53 | 1.86 | at least 1.25 |
+| range_ui | 1.583 | 1.294 | 1.558 | at least 1.25 |
 | reversals | 0 | 0 | 0 | 0 |
-| pulse_width_ui, worst over the sweep | 0 | 0 | 0 | at least 0.8 |
-| shortest and longest delay (UI) | 0.45, 3.80 | 0.58, 7.11 | 0.37, 2.23 | |
-| longest delay that keeps a single-UI pulse of 0.8 UI (UI) | 1.49 | 1.71 | 1.45 | |
-| vctl for 1 UI (vctl_1ui, V) | 0.855 | 0.948 | 0.755 | |
-| middle to data at 1 UI (dhalf_ui) | 0.470 | 0.453 | 0.497 | about 0.5 |
-| kdl at 1 UI (ns/V) | 3.00 | 2.91 | 2.88 | |
+| pulse_width_ui, narrowest over the sweep | 0.883 | 0.975 | 0.895 | at least 0.8 |
+| rise_fall_ps | 5.34 | 6.19 | 8.40 | at most 12 (own row) |
+| reach_low_ui, reach_high_ui | 0.656, 2.239 | 0.849, 2.143 | 0.550, 2.108 | 0.4, 1.6 |
+| dhalf_park_ui | 0.514 | 0.492 | 0.530 | about 0.5 |
+| vpark_v | 0.957 | 1.079 | 0.862 | |
+| kdl at 1 UI and 1.5 UI (ns/V) | 1.47, 3.00 | 0.84, 2.46 | 1.29, 2.69 | |
 
-The line is a true and a complement chain of five starved inverters each, so every output and its
-complement leave identical small inverters. The middle tap follows the second stage. dl_bias sinks the
-pump current from icp through one finger of the starver's nfet, so I_cp is a third of a stage's current
-(about 27 uA at park, tt). The pulse is lost once a stage's delay passes 150 to 190 ps, which limits the
-usable range to about 0.45 to 1.49 UI at tt. This is the open item behind line_pulse.
+The line splits its input into a true chain and a complement chain of eight current-starved inverters
+each, so every output and its complement leave identical small inverters and every edge crosses four
+n-starved and four p-starved nodes. The middle tap gives Dhalf over five of the eight stages. dl_bias
+turns vctl into the stage current, mirrors it to the n side, and sinks two thirds of a stage's current
+as icp for the pump. The floor device is a small copy of the control device with its gate on vpark, so
+the longest reachable delay sits at a fixed multiple of the park delay at every corner, inside the delay
+at which a single-UI pulse is still kept. The shortest delay misses the window's short end of 0.4 UI at
+every corner, which leaves some arrival phases out of reach (rows relock and static_offset).
 
-## Phase detector, pump and master DLL
+## Phase detector, pump, pd_hold and master DLL
 
-Benches `pdstep` (bench/pdstep.sp) and `mdll` (bench/master_dll.sp).
+Benches `loop` (bench/loop.sp), `pdstep` (bench/pdstep.sp) and `mdll` (bench/master_dll.sp),
+schematic. The loop bench runs clk_dist, the line, pd_hold, both detectors, the pump and the sampler at
+eight arrival phases over the UI, each through the preamble and PRBS7, and a ninth case with Middle on
+a clk_b edge and the polarity split of a 12 mV offset.
 
-| Figure | tt | ss | ff | Target |
+| Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| step_error_pct, middle against clk_b over -20 to +20 ps | 25.2 | 1.43 | 19.0 | at most 10 (extracted) |
-| cut_cycle_step_mv, reset and park released 1 UI and 8 UI before data | 0.91 | 1.20 | 1.65 | |
-| replica delay after 396 ns (mdll_delay_ui) | 0.937 | 0.928 | 0.945 | 1 |
-| vpark_v | 0.861 | 0.959 | 0.760 | |
+| static_offset_ps, worse polarity over the eight phases | 86.0 | 196.1 | 33.2 | at most 20 (own row) |
+| mean offsets of the phases inside the line's reach (ps) | -11.2 to 2.3 | -23.5 to 29.7 | -12.0 to 1.9 | |
+| hold_updates (pd_rise updates before pd_fall is released) | 4 | 4 | 4 | 4 |
+| step_error_pct, middle against clk_b over -20 to +20 ps | 27.3 | 4.85 | not run | at most 10 (extracted) |
 
 The detector follows the three-input circuit of "A phase detector for burst-mode data recovery"
-(Circuit description): a middle edge arms iEdge, then clk_b raises up and data raises dn, and both high
-resets it, so the pulses coincide in lock. M1 and M2 give rUp hysteresis, M3 and M4 match the down
-branch, and rst clears the state. Its decision point sits at about -18.5 ps (tt) and -13.5 ps (ff),
-and up pulses start late within a few picoseconds of it, which is the error above 10 %. At ss the
-decision lies outside the sweep, so the 1.43 % is no pass. The pump mirrors I_cp 1:1 onto a 520 fF
-cap_mim_m3_1, with make-before-break steering. The master DLL settles 0.055 to 0.072 UI short of 1 UI.
+(Circuit description), with M1 and M2 on rUp, M3 and M4 on the down branch, and a reset. pd_hold
+counts pd_rise's updates with a thermometer of four static flops after the detector reset falls and
+holds pd_fall in reset until the fourth. The pump runs at half of icp into about 345 fF of
+cap_mim_m3_1, with make-before-break steering and a dump node that follows vctl. Its up source kept its
+headroom to about 1.2 V of vctl once it ran at half of icp: the up-down mismatch at 1.1 V fell from
+-14 % to -6 % at tt. The worst phases of the loop bench need lock points below the line's shortest
+delay, and the offsets inside the reach stay within 12 ps at tt and ff. The master DLL locks its
+replica 0.05 to 0.06 UI short of 1 UI at every corner.
+
+## Offset calibration
+
+Bench `offset` (bench/offset.sp), schematic, with rx_term, vref_gen, both rx_amp copies, the line and
+the sampler. signoff runs it on 30 fixed-seed mismatch samples at tt. Each sample runs the offset_cal
+search inside the deck (successive approximation over the 6-bit code, 16 sampler decisions a trial, a
+vote of 9), then takes the pad threshold at that code from a slow ramp with the termination on, against
+the termination's own midpoint. On the first mismatch samples, seven trimmed to 0.6 to 5.9 mV and one
+to 14.0 mV, above the row's 12 mV, and two did not finish within 15 CPU minutes. The search and the ramp
+disagree by up to 20 mV on some samples, so offset_trimmed stays open. The bench's time-out is
+10 minutes a sample.
 
 ## Sampler and deserialiser
 
-Benches `sampler` (bench/sampler.sp) and `deser` (bench/deser.sp).
+Benches `sampler` (bench/sampler.sp) and `deser` (bench/deser.sp), schematic.
 
 | Figure | tt | ss | ff | Target |
 |---|---|---|---|---|
-| resolve_time_ps, worse of rising and falling | 131.9 | 161.3 | 113.3 | under 200 |
-| sampler_ok, 46 PRBS7 bits | 1 | 1 | 1 | 1 |
-| cmp_ok, 20 mV at 0.9 V common mode, 100 MHz | 1 | 1 | 1 | 1 |
-| deser_ok, 10 bytes | 1 | 1 | 1 | 1 |
-| capture setup and hold margin (ps) | 139 / 482 | 177 / 438 | 116 / 503 | |
+| resolve_time_ps, worse of rising and falling | 139.1 | 168.8 | 118.7 | under 200 |
+| sampler_ok, cmp_ok | 1, 1 | 1, 1 | 1, 1 | 1 |
+| deser_ok, latency_bits | 1, 8 | 1, 8 | 1, 8 | |
+| capture setup and hold margin (ps) | 146 / 475 | 186 / 430 | 122 / 497 | |
+| clk_word ahead of clk_byte (word_to_byte_ps) | 17.7 | 22.8 | 16.4 | |
 
-The deserialiser captures on the rising edge of clk_byte, about 250 ps after a shift edge at tt, and
-its bytes hold for the whole 5 ns. byte7 is the earliest bit. rst must be held for eight clk rising
-edges. The side comparator resolves 20 mV from 0.65 to 1.2 V of common mode at every corner, but not
-at 0.6 V at ss.
+Two small inverters buffer each sampler input, the first a copy of the detector's first data inverter,
+so the latch's precharge kickback stays off the line's outputs (out against data within 0.02 ps). The
+lock-side comparator is the latch alone. The deserialiser's byte and word clocks come from five divider
+flops. The side comparator does not resolve 20 mV at 0.6 V of common mode at ss.
+
+## Model
+
+The statistical model (`model/`, numpy and scikit-rf) is rebuilt at each corner by the model bench (`flows/model_bench.py`, bench `model`). It takes its inputs from six short ngspice runs of the blocks in the same run: the pad pulse of tx_drv, channel and rx_term; rx_amp's thresholds at codes 0, +31 and -32, its delay and its noise; the line swept over vctl; the pump step against phase; and the sampler's decision point. Up to rx_amp's input the model is linear. The pad pulse comes from ngspice and the aggressors' crosstalk from scikit-rf. rx_amp and the line are modelled as a timed limiter. The loop is stepped edge by edge, with pd_hold giving pd_rise the first four updates. The eye width is an estimate that assumes 2 ps rms random jitter and the input-referred noise printed beside it. The parameters are written to `params.json` in the bench's folder, and the definitions and the measurement problems met are in notes/model.md.
+
+The eye heights use one definition, shared with the transistor lane (`model/eye.py`): the smallest sampled one minus the largest sampled zero, over the last 127 of the 255 PRBS7 bits, at the Clk rising edges. They are taken on out - outb and on the pad about its midpoint. Lane 0 of the 16 carries the front end's measured offset. The other 15 carry seeded offsets (2.7 mV sigma) and skews (10 ps sigma).
+
+| Figure (model) | tt | ss | ff | Row |
+|---|---|---|---|---|
+| relock_ui, worst of 64 start phases | 0.107 | 0.326 | 0.024 | at most 0.15 |
+| loop_gain_short, loop_gain_long (per edge) | 0.004, 0.252 | 0.003, 0.194 | 0.004, 0.306 | long end at most 0.5 (own row) |
+| line reach in the model, short and long end (UI) | 0.67, 2.08 | 0.86, 2.01 | 0.56, 1.93 | |
+| eye_width_ui at an estimated 1e-12 | 0.79 | 0.82 | 0.75 | at least 0.45 (stretch) |
+| assumed random jitter (ps rms), input noise (mV rms) | 2, 0.48 | 2, 0.38 | 2, 0.60 | |
+| model_eye_height_mv, model_pad_eye_mv | 3600, 349.1 | 3420, 360.4 | 3780, 326.3 | |
+| lanes of 16 locked, same word phase | 14, no | 0, no | 16, yes | |
+| training_word_clocks (logic around the model) | 174 | 174 | 174 | at most 2048 |
+
+The figures come from the model step of the lane runs above. The loop gain falls to about 0.004 where
+the line's delay curve flattens at its floor, below the 0.08 that the budget asks for. At ss the line's
+short end leaves a third of the start phases unable to reach their lock point, so relock_ui misses its
+row there and no model lane locks, and at tt two of the 16 seeded lanes miss.
+
+
+![model pad eye at tt](eye_model.png) ![bathtub at tt](bathtub.png)
 
 ## Logic
 
@@ -243,3 +297,33 @@ Every burst opens with four words of static 0 and two of preamble (AAAA). The fr
 ![cold training trace](training_trace.png)
 
 The trace comes from the testbench's nominal cold_training case (model, RTL).
+
+## Simulation cost
+
+Benchmarks, not tests. The lane runs at a 20 ps step limit with reltol 2e-3, breakpoint-free sources
+and .save of the measured vectors. Two whole lanes at tt at 20 ps and at 10 ps with the default reltol
+agreed within 2.4 ps and 1 mV on every figure (notes/lane.md), and a perturbed lane (clock at 0.75 UI,
+a 7.5 dB channel) ran without a time-step failure. The lane costs 2.96, 2.73 and 2.78 CPU seconds a
+simulated UI at tt, ss and ff (first cut: about 10). The whole CI's wall and CPU time are given with the
+run that measured them in the project's closing records; the loop bench (about 28 CPU minutes a corner)
+and the offset bench (2 to 15 CPU minutes a sample) now cost more than the lanes.
+
+## Crossed corners
+
+The crossings that the specification's ranges allow were run outside CI on some blocks' shortest
+benches (`make crossed`, flows/crossed.toml). Corners: ss_hot (ss, 1.71 V, 105 C, high R and C),
+ff_hot_low (ff, 1.71 V, 105 C, low R and C), ff_cold (ff, 1.89 V, -40 C, low R and C), tt_rc_high (tt,
+high R and C), ss_rc_low (ss, 1.71 V, -40 C, low R and C), ff_rc_high (ff, 1.89 V, 105 C, high R and C).
+
+| Bench, figure | ss_hot | ff_hot_low | ff_cold | tt_rc_high | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|
+| tx, tspc_toggle_ok and tx_bits_ok | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| tx, pull-up and pull-down (ohm) | 59.3, 61.0 | 45.9, 47.5 | 41.4, 40.9 | 55.1, 55.1 | 44.0, 42.6 | 56.5, 57.8 |
+| tx, drv_mismatch_pct | 2.85 | 3.31 | 1.41 | 0.03 | 3.25 | 2.27 |
+| rxfront, amp_duty_error_ps | 12.6 | | | | | |
+
+The driver's impedance follows res_high_po and reaches 59 to 61 ohm at ss_hot and 41 ohm at ff_cold,
+outside the 50 ohm target by up to 20 %, while its pull-up and pull-down stay matched within 3.3 %. The
+six-stage delay line that preceded the present one met line_pulse, line_rise_fall and reversals at
+every crossing and missed line_range at most of them. The present eight-stage line, the loop, pdstep,
+the master DLL, the sampler and the deserialiser have not been run at the crossed corners.
