@@ -140,3 +140,12 @@ signoff voids a run when any measure finds nothing, and at long delay the isolat
 ## Measure results lost with their plot
 
 The pump limits first came out empty because each meas result lives in its tran plot, which the next destroy removes. The bench copies them into vectors of the const plot before the plot is destroyed.
+
+## Planted fault that voided the bench
+
+The first planted fault on this line typed the vpark floor device as l=3.2 for l=0.32. The floor
+current fell about tenfold, the line's delay at the low end of the sweep passed the whole run, and the
+dline bench stopped on measures that found no edge, which is no catch. l=0.5 still voided the run at
+ss. The isolated-pulse measures now start from zero and score a pulse whose edges never come as lost
+(may_fail in the configuration), and the fault was moved to the n-side mirror width (w=3.2 for 1.6),
+which the bench measures at every corner: line_rise_fall 19.7, 29.6 and 18.7 ps at tt, ss and ff.
