@@ -29,11 +29,8 @@ xesd_up pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=50 pj=30
 xesd_dn vss pad sky130_fd_pr__diode_pw2nd_05v5 area=50 pj=30
 
 * calibration switch
-* The amplifier's input pair kicks the open pad on every clock edge, and through a weak switch the
-* pad then sits off vref by a few millivolts that the search trims into the code. About 100 ohm
-* holds the pad on vref against that kick.
-xcal_n pad cal_en vref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of the 100 ohm pair
-xcal_p pad cal_b vref vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twice the nmos for mobility
+xcal_n pad cal_en vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcal_p pad cal_b vref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_pad pad vss 5f $ wire estimate
 
 .ends rx_term

@@ -98,13 +98,13 @@ vref ripple is 2.1 mV at ss, above the 1 mV target, since the lvt pair kicks mor
 
 The offset search disagrees with the ramp threshold. On the first mismatch samples it ended on codes that left 18 mV and 28 mV at the pad (calibration switch of 2 um and 4 um), and 5.9 mV on a sample whose untrimmed threshold was 12.4 mV. Trials near the threshold gave 2 to 11 ones of 16, so the decision with the pad held on vref is not steady, and the search's threshold differs from the ramp's by up to about 20 mV on some samples. A DC sweep of the nominal amplifier into the line shows no hysteresis and a threshold 1.9 mV below vref. A 100 ohm calibration switch (10 um and 20 um) changed the decisions but did not remove the chatter, and it was not kept. Two causes are still to be told apart: vref ripple from the clock copy's kickback that reaches the pad and vref differently, and rise and fall delays near threshold that differ with mismatch, which biases the mean of the ramp's two crossings at this ramp rate (0.057 mV/ps at the pad).
 
-## Calibration switch of about 100 ohm
+## Calibration switch of about 100 ohm, not kept
 
-The calibration switch is now 10 um and 20 um (about 100 ohm). With the 2 um and 4 um switch the
-amplifier's input pair kicked the open pad on every clock edge, and the first mismatch samples trimmed
-to codes that left 18 mV and 28 mV at the pad. In the 30-sample run with the wider switch, seven of the
-first eight samples trimmed to 0.6 to 5.9 mV, one to 14.0 mV (code -1 on a -0.3 mV untrimmed offset),
-and two samples (3 and 11) had not left their first transient after 15 and 25 CPU minutes, when the
-run was stopped. The wider switch does not remove the disagreement between the search and the ramp,
-and the stalled samples are not understood. The bench runs with a 10 minute time-out a sample in the
-sign-off configuration, so a stalled sample fails the row instead of holding the run.
+A 10 um and 20 um calibration switch (about 100 ohm) was tried against the kick of the amplifier's
+input pair on the open pad. In the 30-sample offset run with it, seven of the first eight samples
+trimmed to 0.6 to 5.9 mV and one to 14.0 mV (code -1 on a -0.3 mV untrimmed offset), but two samples
+(3 and 11) had not left their first transient after 15 and 25 CPU minutes, and the rxfront bench at tt
+had not finished its 36 ns transient after 20 CPU minutes, against about 8 minutes with the 2 um and
+4 um switch. The wider switch was taken out again, and why it stalls the transient is not found. The
+offset bench runs with a 10 minute time-out a sample in the sign-off configuration, so a stalled sample
+fails the row instead of holding the run.
