@@ -208,10 +208,13 @@ Bench `offset` (bench/offset.sp), schematic, with rx_term, vref_gen, both rx_amp
 the sampler. signoff runs it on 30 fixed-seed mismatch samples at tt. Each sample runs the offset_cal
 search inside the deck (successive approximation over the 6-bit code, 16 sampler decisions a trial, a
 vote of 9), then takes the pad threshold at that code from a slow ramp with the termination on, against
-the termination's own midpoint. On the first mismatch samples, seven trimmed to 0.6 to 5.9 mV and one
-to 14.0 mV, above the row's 12 mV, and two did not finish within 15 CPU minutes. The search and the ramp
-disagree by up to 20 mV on some samples, so offset_trimmed stays open. The bench's time-out is
-10 minutes a sample.
+the termination's own midpoint. In the sign-off run of this configuration, 27 samples finished: the
+untrimmed offset has a sigma of 8.2 mV, 17 samples trimmed to 12 mV or less, and the worst trimmed to
+34.4 mV, so the row offset_trimmed is open. Three samples stalled in their first transient and were
+cut by the bench's 10 minute time-out. The code that the search picks with the pad on vref through the
+calibration switch does not null the threshold that the ramp finds with the termination on, and the
+cause is not yet separated between the input pair's kick on the open pad and the sampler's decisions
+near threshold.
 
 ## Sampler and deserialiser
 
