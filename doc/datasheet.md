@@ -307,9 +307,10 @@ Benchmarks, not tests. The lane runs at a 20 ps step limit with reltol 2e-3, bre
 and .save of the measured vectors. Two whole lanes at tt at 20 ps and at 10 ps with the default reltol
 agreed within 2.4 ps and 1 mV on every figure (notes/lane.md), and a perturbed lane (clock at 0.75 UI,
 a 7.5 dB channel) ran without a time-step failure. The lane costs 2.96, 2.73 and 2.78 CPU seconds a
-simulated UI at tt, ss and ff (first cut: about 10). The whole CI's wall and CPU time are given with the
-run that measured them in the project's closing records; the loop bench (about 28 CPU minutes a corner)
-and the offset bench (2 to 15 CPU minutes a sample) now cost more than the lanes.
+simulated UI at tt, ss and ff (first cut: about 10). The whole of `.ci/run` on a fresh clone with
+CI=true and an empty HOME took 59.8 minutes of wall time and 323 CPU minutes on 8 cores (SIGNOFF
+OPEN), against the 30 minutes and 180 CPU minutes aimed at. The loop bench (about 28 CPU minutes a
+corner) and the offset bench (2 to 10 CPU minutes a sample, 30 samples) now cost more than the lanes.
 
 ## Crossed corners
 
