@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.channel import prbs7 as model_prbs7  # noqa: E402
 from model.eye import EyeError, eye_height  # noqa: E402
 
 UI = 625e-12
@@ -74,12 +75,7 @@ def prbs7(count, state=0x7F):
     """PRBS7, x^7 + x^6 + 1, from a nonzero seed."""
     if not 0 < state < 128:
         raise MeasureError("a PRBS7 seed must be 1 to 127")
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
+    return model_prbs7(count, state)
 
 
 def burst(zeros, preamble, prbs, tail):
