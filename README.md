@@ -45,7 +45,7 @@ no low error rate.
 
 The lane sends 64 UI of static 0, the 32-UI 1010 preamble and 255 PRBS7 bits, with both aggressors
 driven by their own PRBS7, and drives the receiver's enable, park and detector reset with the
-sequencer's wake timing. relock_ui misses its row at ss, because the delay line reaches no shorter than
+These lane runs had a 100 ohm calibration switch in rx_term, which is off in the lane and was later taken out. The sign-off run of the final design (.ci/run on a fresh clone) gave the same bits, errors and slips, phase errors of 13.5, 41.5 and 9.6 ps and 2.79, 2.51 and 2.90 CPU seconds a UI at tt, ss and ff. sequencer's wake timing. relock_ui misses its row at ss, because the delay line reaches no shorter than
 0.86 UI there, and the row stands in signoff/pending with the other open items.
 
 ## Blocks

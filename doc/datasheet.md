@@ -39,7 +39,7 @@ rate.
 | vpark_v, master_delay_ui | 0.977, 0.936 | 1.104, 0.947 | 0.874, 0.952 | 1 UI |
 | cpu_seconds_per_bit | 2.96 | 2.73 | 2.78 | at most 4 (benchmark) |
 
-energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock path, from the
+These lane runs had a 100 ohm calibration switch in rx_term, which is off in the lane and was later taken out. The sign-off run of the final design (.ci/run on a fresh clone) gave the same bits, errors and slips, phase errors of 13.5, 41.5 and 9.6 ps and 2.79, 2.51 and 2.90 CPU seconds a UI at tt, ss and ff. energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock path, from the
 four supplies over the last 127 bits. The phase error takes each data transition at the sampler's inputs
 against the Clk falling edge that the loop locked to, so a transition that drifts past half a UI counts
 as a cycle slip and never averages into a small mean. The model's eye at the amplifier's input comes from
