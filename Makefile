@@ -54,7 +54,9 @@ signoff:
 clean:
 	rm -rf build
 
-# loop trace of the last tt lane run, committed as doc/lane_tt_trace.png
+# loop trace and sampler-input eyes of the last tt lane run, committed as doc/lane_tt_trace.png and doc/eye_sampler.png
 plot-lane:
 	$(PYTHON) flows/plot_lane.py --waves build/signoff/lane.sim.lane/spec/lane/tt/waves.txt --vdd 1.8 \
 	  --title "lane at tt: vctl and data edges at the sampler" --out doc/lane_tt_trace.png
+	$(PYTHON) flows/plot_eyes.py --run build/signoff/lane.sim.lane/spec/lane/tt --vdd 1.8 --label "lane at tt" \
+	  --out doc/eye_sampler.png

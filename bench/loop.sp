@@ -103,7 +103,7 @@ xdeserclk_p vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.04 l=0.15 m=20 ad=0.59 a
 xdeserd_n 0 q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdeserd_p vdd q vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-.option method=gear chgtol=1e-16
+.option method=gear chgtol=1e-16 reltol=2e-3
 .save v(in) v(out) v(outb) v(data) v(middle) v(clk) v(clk_b) v(vctl) v(vdd)
 .save v(xpd_rise.data_d) v(xpd_rise.clk_d) v(up_r) v(pdrst_f)
 
@@ -116,7 +116,7 @@ let release_time = 0.5e-9 + 1.5 * 625e-12
 let stop_time = 0.5e-9 + 86 * 625e-12
 * the hold case reads only the preamble's end and pd_hold, so it stops 2 UI after the preamble
 let hold_stop = 0.5e-9 + 38 * 625e-12
-let limit = 10e-12
+let limit = 20e-12
 let last = 54
 let run_stop = 0
 let low = 0.3

@@ -89,12 +89,14 @@ xdeserd_p vdd q vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 p
 
 .option method=gear chgtol=1e-16
 .save v(pad) v(sliced) v(out) v(outb) v(data) v(middle) v(clk) v(clk_b) v(vctl) v(vdd)
+.save v(en) v(park) v(up_r) v(dn_r) v(pdrst_f)
 
 .control
 set num_threads=1
 
 * accumulators, made before the first tran
 let ui = 625e-12
+let limit = 5e-12
 let low = 0.3
 let high = 1.5
 let pass = 0
@@ -104,12 +106,17 @@ let case = 0
 let worst = 0
 let bad_edges = 0
 let missing = 0
+let wake_time = 3e-9
 let release_time = 3e-9 + 20e-9
 let arrival_now = 0
 let latency = 0
+let preamble_start = 0
 let stop_time = 0
-let last_crossing = 0
-let crossing = 0
+let crossings = 0
+let slices = 0
+let end_ps = 0
+let first_ps = 0
+let updates = 0
 compose latencies values 0 15
 
 * control voltage for 1 UI from the amplifier's output to data, by bisection with the front end on
@@ -139,7 +146,7 @@ echo vpark_v = $&vpark_line
 * arrival phase that puts middle on a clk_b rising edge
 alterparam vpark = $&vpark_line
 reset
-tran 5p 4.5n
+tran $&limit 4.5n 0 $&limit
 let half = v(vdd)[0] / 2
 meas tran input_edge when v(sliced)=$&half rise=1 td=2.5n
 meas tran middle_edge when v(middle)=$&half rise=1 td=$&input_edge
@@ -147,6 +154,8 @@ let from = middle_edge - ui / 2
 meas tran clock_edge when v(clk_b)=$&half rise=1 td=$&from
 let wrap = clock_edge - middle_edge
 let wrap = wrap - ui * floor(wrap / ui)
+let wrap_ps = wrap / 1e-12
+echo wrap_arrival_ps = $&wrap_ps
 
 * wake at the two extreme divider phases, data a quarter UI from the lock point at park
 * wake sits a whole number of UI after the clock's start, so the wrap found above still holds
@@ -160,45 +169,93 @@ alterparam arrival = $&arrival_now
 while case lt 2
   let latency = latencies[case]
   alterparam latency = $&latency
-  let stop_time = 3e-9 + (latency + 64 + 32 + 2) * ui
+  let preamble_start = wake_time + (latency + 64) * ui + arrival_now
+  let stop_time = wake_time + (latency + 64 + 32 + 2) * ui
   reset
-  tran 5p $&stop_time 0 5p
+  tran $&limit $&stop_time 0 $&limit
+  * waveforms only when the run sets wake_waves, so sign-off runs leave none
+  if $?wake_waves
+    write wake_{$&latency}ui.raw
+  end
   let half = v(vdd)[0] / 2
   let dif = v(out) - v(outb)
 
-  * crossings 29 to 32 end the preamble
-  let end_sum = 0
-  let last_crossing = release_time
-  let n = 29
-  while n le 32
-    meas tran crossing when dif=0 cross=$&n td=$&release_time
-    * a crossing that is not found keeps the last value, which cannot be later than the one before
-    if crossing le last_crossing
-      let missing = missing + 1
+  * A lost edge would make a cross= measure fail and void the run, so the crossings are
+  * counted on the vectors first and the measures run only when they are all there.
+  let points = length(time)
+  let after_release = time[1,points-1] gt release_time
+  let after_start = time[1,points-1] gt preamble_start
+  let positive = dif gt 0
+  let crossings = floor(mean(abs(positive[1,points-1] - positive[0,points-2]) * after_release) * (points - 1) + 0.5)
+  let sliced_high = v(sliced) gt half
+  let slices = floor(mean(abs(sliced_high[1,points-1] - sliced_high[0,points-2]) * after_start) * (points - 1) + 0.5)
+
+  * pd_rise's updates that start before pd_fall leaves reset
+  let up_high = v(up_r) gt half
+  let up_rises = (up_high[1,points-1] - up_high[0,points-2]) gt 0
+  let fall_held = v(pdrst_f)[1,points-1] gt half
+  let updates = floor(mean(up_rises * after_release * fall_held) * (points - 1) + 0.5)
+  echo wake_hold_updates_{$&latency}ui = $&updates
+
+  * amplifier delay of preamble edges 1 to 4 against edges 29 to 32, the largest difference
+  let first_ps = 1000
+  if slices ge 32
+    let first_ps = 0
+    let n = 1
+    while n le 4
+      meas tran early_edge when v(sliced)=$&half cross=$&n td=$&preamble_start
+      let m = n + 28
+      meas tran settled_edge when v(sliced)=$&half cross=$&m td=$&preamble_start
+      let shift = abs(early_edge - settled_edge + 28 * ui) / 1e-12
+      if shift gt first_ps
+        let first_ps = shift
+      end
+      let n = n + 1
     end
-    let last_crossing = crossing
-    let from = crossing - ui / 2
-    meas tran clock_fall when v(clk)=$&half fall=1 td=$&from
-    let probe = crossing + 30e-12
-    meas tran after find dif at=$&probe
-    let rising = (n - 2 * floor(n / 2)) eq 1
-    if (after gt 0) ne rising
-      let bad_edges = bad_edges + 1
-    end
-    let end_sum = end_sum + crossing - clock_fall
-    let n = n + 1
   end
-  let end_ps = end_sum / 4 / 1e-12
+  echo wake_first_edges_{$&latency}ui_ps = $&first_ps
+
+  * crossings 29 to 32 end the preamble
+  let end_ps = 1000
+  let rising_ps = 1000
+  let falling_ps = 1000
+  if crossings ge 32
+    let end_sum = 0
+    let rising_sum = 0
+    let n = 29
+    while n le 32
+      meas tran crossing when dif=0 cross=$&n td=$&release_time
+      let from = crossing - ui / 2
+      meas tran clock_fall when v(clk)=$&half fall=1 td=$&from
+      let probe = crossing + 30e-12
+      meas tran after find dif at=$&probe
+      let rising = (n - 2 * floor(n / 2)) eq 1
+      if (after gt 0) ne rising
+        let bad_edges = bad_edges + 1
+      end
+      let end_sum = end_sum + crossing - clock_fall
+      if rising
+        let rising_sum = rising_sum + crossing - clock_fall
+      end
+      let n = n + 1
+    end
+    let end_ps = end_sum / 4 / 1e-12
+    let rising_ps = rising_sum / 2 / 1e-12
+    let falling_ps = (end_sum - rising_sum) / 2 / 1e-12
+  else
+    let missing = missing + 32 - crossings
+  end
+  meas tran vctl_end find v(vctl) at=$&stop_time
+  echo latency $&latency crossings $&crossings amplifier_edges $&slices rising_ps $&rising_ps falling_ps $&falling_ps vctl $&vctl_end
   echo wake_phase_end_{$&latency}ui_ps = $&end_ps
   if abs(end_ps) gt worst
     let worst = abs(end_ps)
   end
   let case = case + 1
 end
+
+* a lost or extra edge would shift the polarity count
 if bad_edges gt 0
-  let worst = 1000
-end
-if missing gt 0
   let worst = 1000
 end
 echo missing_crossings = $&missing

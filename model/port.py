@@ -153,20 +153,25 @@ class PortModel:
         instants, bits = self.sampling_instants()
         return eye_height(self.time, self.wave, instants, bits)
 
-    def sampler_eye_mv(self):
+    def sampler_wave_mv(self, times):
         """out - outb from the amplifier and line as a timed limiter with the line's edge."""
         p = self.params
         offsets, rising, _, index = pad_edges(self.time, self.wave, self.bits, lag_ps=self.lag_ps)
         split = np.where(rising, 0.5, -0.5) * (p.amp_duty_error_ps + p.line_rise_fall_ps)
         edges = index * UI_PS + offsets + split
         ramp = p.line_edge_ps / 0.6
-        instants, bits = self.sampling_instants()
-        level = np.full(instants.shape, -1.0 if self.bits[0] == 0 else 1.0)
+        times = np.asarray(times, dtype=float)
+        level = np.full(times.shape, -1.0 if self.bits[0] == 0 else 1.0)
         for when, up in zip(edges, rising):
-            fraction = np.clip((instants - when) / ramp + 0.5, 0.0, 1.0)
+            fraction = np.clip((times - when) / ramp + 0.5, 0.0, 1.0)
             level = level + (2.0 if up else -2.0) * fraction
+        return level * p.vdd_v * 1e3
+
+    def sampler_eye_mv(self):
+        instants, bits = self.sampling_instants()
+        level = self.sampler_wave_mv(instants)
         time = np.concatenate([[instants[0] - 1.0], instants, [instants[-1] + 1.0]])
-        wave = np.concatenate([[level[0]], level, [level[-1]]]) * p.vdd_v * 1e3
+        wave = np.concatenate([[level[0]], level, [level[-1]]])
         return eye_height(time, wave, instants, bits)
 
     # lanes of the port

@@ -25,8 +25,10 @@ xsd bot term_en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12 ad=2.9 as=2.9 p
 cw_bot bot vss 4f $ wire estimate
 
 * esd
-xesd_up pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=50 pj=30
-xesd_dn vss pad sky130_fd_pr__diode_pw2nd_05v5 area=50 pj=30
+* The kit's default series resistance (rs_int) leaves an internal node at about 1e-11 ohm from
+* the pad, whose rounding error drives microamps into the pad, so it is set to zero.
+xesd_up pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=50 perim=30 rs_int=0
+xesd_dn vss pad sky130_fd_pr__diode_pw2nd_05v5 area=50 perim=30 rs_int=0
 
 * calibration switch
 xcal_n pad cal_en vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

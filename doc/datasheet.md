@@ -24,22 +24,22 @@ rate.
 | errorfree_bits | 255 | 255 | 255 | at least 127 |
 | bit_errors | 0 | 0 | 0 | 0 (own row) |
 | cycle_slips | 0 | 0 | 0 | 0 (own row) |
-| phase_error_ps (last 127 bits) | 13.1 | 41.5 | 9.7 | at most 50 |
-| rising and falling means (ps) | 1.3, -13.1 | 41.5, -5.3 | -9.7, -2.5 | |
-| worse polarity, first and last 64 bits (ps) | 27.3, 7.1 | 47.6, 33.3 | 16.2, 17.8 | |
-| sampling_margin_ps | 221 | 210 | 233 | |
-| clk_b_skew_ps | -2.7 | 8.5 | -6.3 | |
+| phase_error_ps (last 127 bits) | 13.1 | 39.9 | 9.7 | at most 50 |
+| rising and falling means (ps) | 1.6, -13.1 | 39.9, -6.5 | -9.7, -2.2 | |
+| worse polarity, first and last 64 bits (ps) | 26.0, 7.3 | 130.8, 31.2 | 18.0, 17.8 | |
+| sampling_margin_ps | 228 | 212 | 232 | |
+| clk_b_skew_ps | -2.7 | 8.6 | -6.3 | |
 | clk_pad_period_ps | 625.0 | 625.0 | 625.0 | 625 |
 | energy_pj_per_bit | 20.7 | 17.1 | 25.3 | at most 36 at tt |
 | eye_height_mv, sampler inputs (out - outb), lane | 3599 | 3419 | 3779 | |
 | eye_height_error_pct, model against lane | 0.03 | 0.02 | 0.04 | at most 20 |
-| pad_eye_mv, amplifier input, lane | 349.3 | 351.7 | 324.8 | |
-| pad_eye_error_pct, model against lane | 0.07 | 2.47 | 0.45 | at most 20 |
-| offset_code from the logic, frontend_offset_mv | -1, -0.08 | 0, -0.50 | -1, 0.64 | |
+| pad_eye_mv, amplifier input, lane | 348.1 | 351.8 | 323.4 | |
+| pad_eye_error_pct, model against lane | 0.03 | 2.65 | 0.90 | at most 20 |
+| offset_code from the logic, frontend_offset_mv | -1, -0.00 | 0, -0.52 | -1, 0.44 | |
 | vpark_v, master_delay_ui | 0.977, 0.936 | 1.104, 0.947 | 0.874, 0.952 | 1 UI |
-| cpu_seconds_per_bit | 2.96 | 2.73 | 2.78 | at most 4 (benchmark) |
+| cpu_seconds_per_bit | 1.96 | 2.10 | 2.07 | at most 4 (benchmark) |
 
-These lane runs had a 100 ohm calibration switch in rx_term, which is off in the lane and was later taken out. The sign-off run of the final design (.ci/run on a fresh clone) gave the same bits, errors and slips, phase errors of 13.5, 41.5 and 9.6 ps and 2.79, 2.51 and 2.90 CPU seconds a UI at tt, ss and ff. energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock path, from the
+These lane runs used the final rx_term, whose ESD diodes set the kit's series resistance (rs_int) to zero, which also cut the lane's time from about 2.8 to about 2 CPU seconds a UI. At ss the first 64 bits still carry the end of the lock (worse polarity 130.8 ps), and the last 127 settle to 39.9 ps. energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock path, from the
 four supplies over the last 127 bits. The phase error takes each data transition at the sampler's inputs
 against the Clk falling edge that the loop locked to, so a transition that drifts past half a UI counts
 as a cycle slip and never averages into a small mean. The model's eye at the amplifier's input comes from
@@ -48,7 +48,11 @@ master DLL locks 0.05 to 0.06 UI short of 1 UI, which the loop absorbs.
 
 ![lane trace at tt](lane_tt_trace.png)
 
-The trace comes from the tt lane run above (`make plot-lane` after `make lane`).
+![eye at the sampler's inputs at tt](eye_sampler.png)
+
+The trace and the eyes come from the tt lane run above (`make plot-lane` after `make lane`). The model's
+eye at the sampler's inputs is its timed limiter, placed on the model's own sampling instants, and the
+transistor eye is out - outb folded on the lane's Clk rising edges over the same 127 bits.
 
 ## Ports
 
@@ -180,17 +184,23 @@ every corner, which leaves some arrival phases out of reach (rows relock and sta
 
 ## Phase detector, pump, pd_hold and master DLL
 
-Benches `loop` (bench/loop.sp), `pdstep` (bench/pdstep.sp) and `mdll` (bench/master_dll.sp),
-schematic. The loop bench runs clk_dist, the line, pd_hold, both detectors, the pump and the sampler at
-eight arrival phases over the UI, each through the preamble and PRBS7, and a ninth case with Middle on
-a clk_b edge and the polarity split of a 12 mV offset.
+Benches `loop` (bench/loop.sp), `pdstep` (bench/pdstep.sp) and `mdll` (bench/master_dll.sp), schematic.
+The loop figures come from `signoff sim signoff/lane.toml loop --corner C` with a 20 ps step limit and
+reltol 2e-3 (about 16.5 CPU minutes a corner, against about 28 at 10 ps). The loop bench runs clk_dist,
+the line, pd_hold, both detectors, the pump and the sampler at eight arrival phases over the UI, each
+through the preamble and PRBS7, and a ninth case with Middle on a clk_b edge and the polarity split of a
+12 mV offset.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| static_offset_ps, worse polarity over the eight phases | 86.0 | 196.1 | 33.2 | at most 20 (own row) |
-| mean offsets of the phases inside the line's reach (ps) | -11.2 to 2.3 | -23.5 to 29.7 | -12.0 to 1.9 | |
+| static_offset_ps, worse polarity over the eight phases | 86.9 | 197.9 | 36.7 | at most 20 (own row) |
+| mean offsets of the phases inside the line's reach (ps) | -12.0 to 2.1 | -24.6 to 29.8 | -12.1 to 2.3 | |
+| preamble end, worst phase (ps) | 85.2 | 194.2 | 34.7 | |
 | hold_updates (pd_rise updates before pd_fall is released) | 4 | 4 | 4 | 4 |
 | step_error_pct, middle against clk_b over -20 to +20 ps | 27.3 | 4.85 | not run | at most 10 (extracted) |
+| wake case: phase left at the preamble's end, worse latency (ps) | 0.57 | 56.70 | 3.55 | at most 93.75 (own row) |
+| wake case: first preamble edges against the settled delay, latency 0 (ps) | 3.89 | 8.91 | 5.81 | at most 10 (own row) |
+| wake case: pd_rise updates before pd_fall is released, latency 15 UI | 4 | 4 | 4 | 4 (own row) |
 
 The detector follows the three-input circuit of "A phase detector for burst-mode data recovery"
 (Circuit description), with M1 and M2 on rUp, M3 and M4 on the down branch, and a reset. pd_hold
@@ -202,19 +212,40 @@ headroom to about 1.2 V of vctl once it ran at half of icp: the up-down mismatch
 delay, and the offsets inside the reach stay within 12 ps at tt and ff. The master DLL locks its
 replica 0.05 to 0.06 UI short of 1 UI at every corner.
 
+The wake case (bench/loop_wake.sp, bench `wake`) adds rx_term and rx_amp fed at the pad to the loop,
+enables the front end on the wake word clock, releases park and the detector reset two word clocks
+(20 ns) later, and starts the preamble after 64 UI of static 0, at transmitter latencies of 0 and 15 UI.
+The data arrives 0.75 UI after the detector's wrap, which at ss asks for a delay below the line's
+shortest, so the ss figure is the line's short end and not the wake. A run takes about 9.5 CPU minutes
+a corner at a 5 ps step.
+
 ## Offset calibration
 
 Bench `offset` (bench/offset.sp), schematic, with rx_term, vref_gen, both rx_amp copies, the line and
 the sampler. signoff runs it on 30 fixed-seed mismatch samples at tt. Each sample runs the offset_cal
-search inside the deck (successive approximation over the 6-bit code, 16 sampler decisions a trial, a
-vote of 9), then takes the pad threshold at that code from a slow ramp with the termination on, against
-the termination's own midpoint. In the sign-off run of this configuration, 27 samples finished: the
-untrimmed offset has a sigma of 8.2 mV, 17 samples trimmed to 12 mV or less, and the worst trimmed to
-34.4 mV, so the row offset_trimmed is open. Three samples stalled in their first transient and were
-cut by the bench's 10 minute time-out. The code that the search picks with the pad on vref through the
-calibration switch does not null the threshold that the ramp finds with the termination on, and the
-cause is not yet separated between the input pair's kick on the open pad and the sampler's decisions
-near threshold.
+search inside the deck (successive approximation over the 6-bit code, the pad switched to vref with the
+termination off, 16 sampler decisions a trial, a vote of 9), then takes the pad threshold at that code
+from a slow ramp with the termination on, against the termination's own midpoint.
+
+| Figure (30 samples at tt) | Value | Row |
+|---|---|---|
+| trimmed_mv, worst sample | 9.19 (sample 11) | at most 12 on every sample |
+| samples within 12 mV | 30 of 30 | |
+| untrimmed_mv, sigma | 8.42 | printed |
+| codes picked | -12 to +8 | -32 to +31 |
+| midpoint_vref_mv, range | -3.70 to +1.67 | |
+| nominal run: code, trimmed, untrimmed (mV) | -1, 0.74, 1.33 | |
+| CPU time a sample | 40 to 66 s | |
+
+The figures come from `signoff sim signoff/lane.toml offset --corner tt --samples 30` on the final
+rx_term. Earlier runs trimmed as badly as 34.4 mV and stalled three samples, because the kit's ESD diode
+subcircuits carry a series resistance of rs_int divided by the area (about 1e-11 ohm here), whose
+rounding error drove microamps of current that does not exist into the open pad during the search.
+Both diodes now set rs_int to zero. What is left comes from the DAC's major carry, which varies widely
+under mismatch (18.7 mV on sample 11), and about 9 mV of static hysteresis at the amplifier's input.
+The kit scales mismatch by the subcircuit parameter mult and not by the instance multiplier m, so the
+project's multiplied devices are simulated with about the square root of m times their mismatch, which
+makes the untrimmed sigma and the carry step pessimistic.
 
 ## Sampler and deserialiser
 
@@ -246,7 +277,7 @@ The eye heights use one definition, shared with the transistor lane (`model/eye.
 | line reach in the model, short and long end (UI) | 0.67, 2.08 | 0.86, 2.01 | 0.56, 1.93 | |
 | eye_width_ui at an estimated 1e-12 | 0.79 | 0.82 | 0.75 | at least 0.45 (stretch) |
 | assumed random jitter (ps rms), input noise (mV rms) | 2, 0.48 | 2, 0.38 | 2, 0.60 | |
-| model_eye_height_mv, model_pad_eye_mv | 3600, 349.1 | 3420, 360.4 | 3780, 326.3 | |
+| model_eye_height_mv, model_pad_eye_mv | 3600, 348.2 | 3420, 361.1 | 3780, 326.3 | |
 | lanes of 16 locked, same word phase | 14, no | 0, no | 16, yes | |
 | training_word_clocks (logic around the model) | 174 | 174 | 174 | at most 2048 |
 
@@ -314,20 +345,63 @@ corner) and the offset bench (2 to 10 CPU minutes a sample, 30 samples) now cost
 
 ## Crossed corners
 
-The crossings that the specification's ranges allow were run outside CI on some blocks' shortest
-benches (`make crossed`, flows/crossed.toml). Corners: ss_hot (ss, 1.71 V, 105 C, high R and C),
+The crossings that the specification's ranges allow were run once outside CI on each block's shortest
+bench (`make crossed`, flows/crossed.toml), schematic. Corners: ss_hot (ss, 1.71 V, 105 C, high R and C),
 ff_hot_low (ff, 1.71 V, 105 C, low R and C), ff_cold (ff, 1.89 V, -40 C, low R and C), tt_rc_high (tt,
-high R and C), ss_rc_low (ss, 1.71 V, -40 C, low R and C), ff_rc_high (ff, 1.89 V, 105 C, high R and C).
+1.8 V, 25 C, high R and C), ss_rc_low (ss, 1.71 V, -40 C, low R and C), ff_rc_high (ff, 1.89 V, 105 C,
+high R and C). The tx rows and the rxfront ss_hot column come from earlier runs, and the rxfront ff_hot_low and ff_cold columns from reruns with the ESD diodes' rs_int at zero (2.0 and 2.4 CPU minutes). The loop bench ran at a
+20 ps step limit with reltol 2e-3. A row or target, where there is one, is given after the figure's name.
 
 | Bench, figure | ss_hot | ff_hot_low | ff_cold | tt_rc_high | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
 | tx, tspc_toggle_ok and tx_bits_ok | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | tx, pull-up and pull-down (ohm) | 59.3, 61.0 | 45.9, 47.5 | 41.4, 40.9 | 55.1, 55.1 | 44.0, 42.6 | 56.5, 57.8 |
 | tx, drv_mismatch_pct | 2.85 | 3.31 | 1.41 | 0.03 | 3.25 | 2.27 |
-| rxfront, amp_duty_error_ps | 12.6 | | | | | |
+| rxfront, amp_duty_error_ps, at most 15 | 12.6 | 2.34 | 5.59 | 2.82 | 7.71 | 1.34 |
+| rxfront, clk_duty_error_ps | 24.0 | 16.49 | 22.44 | 23.30 | 33.75 | 19.01 |
+| rxfront, dac_step_mv, under 3 | 2.36 | 2.55 | 2.08 | 2.10 | 1.95 | 2.45 |
+| rxfront, dac_range_pos_mv, at least 60 | 72.1 | 78.5 | 64.1 | 64.5 | 60.1 | 75.3 |
+| rxfront, dac_range_neg_mv, at least 60 | 76.9 | 82.4 | 66.9 | 67.7 | 62.9 | 78.8 |
+| rxfront, vref_ripple_mv, under 1 | 2.1 | 2.25 | 2.25 | 2.22 | 1.94 | 2.37 |
+| rxfront, amp_startup_ns | 14.0 | 11.37 | 8.82 | 12.66 | 11.41 | 12.64 |
+| dline, range_ui, at least 1.25 | 0.923 | 1.425 | 1.404 | 1.584 | 1.292 | 1.561 |
+| dline, reversals, 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| dline, pulse_width_ui, at least 0.8 | 0.991 | 0.937 | 0.549 | 0.882 | 0.977 | 0.893 |
+| dline, rise_fall_ps, at most 12 | 5.73 | 6.12 | 12.27 | 5.34 | 6.15 | 8.30 |
+| dline, reach_low_ui, 0.4 or less | 0.879 | 0.635 | 0.500 | 0.657 | 0.849 | 0.550 |
+| dline, reach_high_ui, 1.6 or more | 1.802 | 2.060 | 1.904 | 2.240 | 2.141 | 2.111 |
+| dline, dhalf_park_ui | 0.490 | 0.520 | 0.531 | 0.514 | 0.492 | 0.530 |
+| dline, loop_gain_1ui | 0.129 | 0.268 | 0.571 | 0.326 | 0.207 | 0.297 |
+| dline, loop_gain_1p5ui | 0.200 | 0.345 | 0.628 | 0.407 | 0.334 | 0.424 |
+| pdstep, step_error_pct, at most 10 | 39.4 | 36.1 | 20.9 | 26.9 | 5.54 | 20.8 |
+| pdstep, decision point, Middle against clk_b (ps) | -12.5 | -17.5 | -19.5 | -18.5 | before -20 | -13.5 |
+| mdll, mdll_delay_ui | 0.942 | 0.936 | 0.944 | 0.924 | 0.932 | 0.951 |
+| mdll, lock_time_ns | no lock | no lock | no lock | no lock | no lock | 311 |
+| sampler, resolve_time_ps, under 200 | 183.4 | 133.5 | 102.7 | 139.1 | 168.8 | 118.7 |
+| sampler, sampler_ok and cmp_ok | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| deser, deser_ok and latency_bits | 1, 8 | 1, 8 | 1, 8 | 1, 8 | 1, 8 | 1, 8 |
+| deser, capture_setup_ps | 185.8 | 137.6 | 116.8 | 146.2 | 185.5 | 121.7 |
+| deser, capture_hold_ps | 434.3 | 480.3 | 505.2 | 475.3 | 430.1 | 496.7 |
+| loop, static_offset_ps, at most 20 | 214.2 | 81.7 | 14.2 | 86.9 | 196.3 | 36.6 |
+| loop, static_rising_ps | 57.4 | 7.9 | 1.4 | 9.4 | 60.2 | 0.6 |
+| loop, static_falling_ps | 49.2 | 3.7 | 2.1 | 6.4 | 54.9 | -2.5 |
+| loop, phase_end_worst_ps | 209.3 | 79.3 | 14.4 | 85.5 | 192.6 | 37.0 |
+| loop, hold_updates, 4 | 4 | 4 | 4 | 4 | 4 | 4 |
 
 The driver's impedance follows res_high_po and reaches 59 to 61 ohm at ss_hot and 41 ohm at ff_cold,
-outside the 50 ohm target by up to 20 %, while its pull-up and pull-down stay matched within 3.3 %. The
-six-stage delay line that preceded the present one met line_pulse, line_rise_fall and reversals at
-every crossing and missed line_range at most of them. The present eight-stage line, the loop, pdstep,
-the master DLL, the sampler and the deserialiser have not been run at the crossed corners.
+outside the 50 ohm target by up to 20 %, while its pull-up and pull-down stay matched within 3.3 %.
+
+The line misses range_ui at ss_hot and pulse_width_ui and rise_fall_ps at ff_cold. Its floor gives 1.80
+times the park delay at ss_hot and 2.40 times at ff_cold, against 2.06 to 2.24 at the other crossings, so
+the long end falls short at ss_hot and passes the pulse limit at ff_cold. reach_low_ui misses 0.4 UI at
+every crossing, as at tt, ss and ff, and the loop misses static_offset_ps at every crossing but ff_cold,
+the one corner whose line reaches 0.500 UI. step_error_pct misses at five crossings on the late up step
+just before the decision. At ss_rc_low the decision lies outside the sweep, so its 5.54 % does not test
+that region. The master DLL settles 0.049 to 0.077 UI short of 1 UI and its bench reports no lock except
+at ff_rc_high. rxfront first gave no figure at ff_hot_low (signoff's 30 minute time-out) or ff_cold
+(stopped at 25 CPU minutes), both in the 36 ns transient, with the kit's default series resistance in the
+ESD diodes (see Offset calibration). With rs_int at zero both finished in about 2 CPU minutes. The
+sampler, the deserialiser and amp_duty_error_ps met their bars at every crossing. vref ripple stays over
+its 1 mV target everywhere, and the DAC range keeps its 60 mV at every crossing. None of the misses
+is fixed. The figures of each block are in notes/dline.md, notes/loop.md, notes/rxfront.md and
+notes/sampler.md.

@@ -50,19 +50,42 @@ bench/master_dll.sp, schematic, 400 ns from minimum delay, run from a scratch co
 
 ## Crossed corners
 
-Bench dline, schematic, run once outside CI from build/scratch/dline/crossed.toml (vdd, temperature, and res and cap as named), on the six-stage line with the threshold-referenced floor. They have not been rerun on the present line. ss_rc_low first printed one reversal, a 1 fs step on the flat floor, which the bench now ignores below 0.5 ps.
+Bench dline, schematic, on the present eight-stage line with the vpark floor, run once outside CI with `signoff sim flows/crossed.toml dline --corner C` and the same may_fail list as the sign-off configuration. They replace the figures of the six-stage line. A corner took 3.2 to 3.8 CPU minutes.
 
-| Corner | range_ui | reversals | pulse_width_ui | rise_fall_ps | reach (UI) | dhalf_park_ui | g at 0.5, 1, 1.5 UI |
+| Figure | ss_hot | ff_hot_low | ff_cold | tt_rc_high | ss_rc_low | ff_rc_high | Row |
 |---|---|---|---|---|---|---|---|
-| ss, 1.71 V, 105 C, rc high | 1.165 | 0 | 0.868 | 6.93 | 0.688 to 1.853 | 0.508 | -, 0.207, 0.213 |
-| ff, 1.71 V, 105 C, rc low | 1.011 | 0 | 0.957 | 6.44 | 0.494 to 1.505 | 0.536 | 0.013, 0.291, 0.015 |
-| ff, 1.89 V, -40 C, rc low | 1.053 | 0 | 0.933 | 10.25 | 0.388 to 1.441 | 0.549 | 0.154, 0.397, - |
-| tt, 1.8 V, 25 C, rc low | 0.936 | 0 | 0.976 | 5.44 | 0.512 to 1.447 | 0.527 | -, 0.244, - |
-| tt, 1.8 V, 25 C, rc high | 1.263 | 0 | 0.845 | 6.52 | 0.512 to 1.775 | 0.527 | -, 0.316, 0.168 |
-| ss, 1.71 V, -40 C, rc low | 0.922 | 1 (noise) | 0.984 | 5.05 | 0.660 to 1.582 | 0.512 | -, 0.293, 0.081 |
-| ff, 1.89 V, 105 C, rc high | 1.247 | 0 | 0.862 | 11.04 | 0.430 to 1.677 | 0.549 | 0.126, 0.294, 0.197 |
+| range_ui | 0.923 | 1.425 | 1.404 | 1.584 | 1.292 | 1.561 | at least 1.25 |
+| reversals | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| pulse_width_ui | 0.991 | 0.937 | 0.549 | 0.882 | 0.977 | 0.893 | at least 0.8 |
+| rise_fall_ps | 5.73 | 6.12 | 12.27 | 5.34 | 6.15 | 8.30 | at most 12 |
+| output_alignment_ps | 12.3 | 10.5 | 20.2 | 13.0 | 8.8 | 6.7 | |
+| reach_low_ui | 0.879 | 0.635 | 0.500 | 0.657 | 0.849 | 0.550 | 0.4 or less |
+| reach_high_ui | 1.802 | 2.060 | 1.904 | 2.240 | 2.141 | 2.111 | 1.6 or more |
+| delay at the floor (UI) | 1.802 | 2.060 | 2.405 | 2.240 | 2.141 | 2.111 | |
+| dhalf_park_ui | 0.490 | 0.520 | 0.531 | 0.514 | 0.492 | 0.530 | about 0.5 |
+| vpark_v (search), vctl_1ui_v (sweep) | 1.084, 1.088 | 0.886, 0.890 | 0.918, 0.924 | 0.957, 0.962 | 1.079, 1.085 | 0.862, 0.865 | |
+| kdl_0p5ui_ns_per_v, g | out of reach | out of reach | out of reach | out of reach | out of reach | out of reach | g 0.08 to 0.5 |
+| kdl_1ui_ns_per_v, g | 0.485, 0.129 | 1.243, 0.268 | 2.525, 0.571 | 1.468, 0.326 | 0.833, 0.207 | 1.291, 0.297 | g 0.08 to 0.5 |
+| kdl_1p5ui_ns_per_v, g | 1.500, 0.200 | 2.487, 0.345 | 4.017, 0.628 | 3.004, 0.407 | 2.461, 0.334 | 2.696, 0.424 | g 0.08 to 0.5 |
+| loop_gain_min, loop_gain_max | 0.010, 0.218 | 0.011, 0.341 | 0.007, 0.522 | 0.009, 0.388 | 0.009, 0.348 | 0.009, 0.420 | |
 
-The pulse is kept and rise_fall_ps holds at every crossed corner. The range row is missed at all but tt with high rc, and the floor moves with the resistor corner by about 0.3 UI either way.
+The delay at the floor is the first sweep point (vctl = 0), read from the bench's point lines.
+
+Misses:
+
+| Corner | Figure | Value | Row |
+|---|---|---|---|
+| ss_hot | range_ui | 0.923 | at least 1.25 |
+| ff_cold | pulse_width_ui | 0.549 | at least 0.8 |
+| ff_cold | rise_fall_ps | 12.27 | at most 12 |
+| every crossing | reach_low_ui | 0.500 to 0.879 | 0.4 or less |
+| ff_cold | g at 1 UI and 1.5 UI | 0.571, 0.628 | 0.08 to 0.5 |
+
+The floor is a fixed part of the park current, but the delay it gives is not a fixed multiple of the park delay over temperature. It comes to 1.80 times the park delay at ss_hot, 2.06 and 2.11 at the two hot ff corners, 2.24 at tt_rc_high, and 2.14 and 2.40 at the two cold corners. At ss_hot the floor stops at 1.80 UI while the short end is the slowest of all (0.879 UI), so range_ui misses although the pulse is kept over the whole reach. At ff_cold the floor passes the pulse limit. An isolated one leaves the line 0.549 UI wide at the floor, and the rising and falling delays split by 12.3 ps there. The pulse is still kept to 1.904 UI, so range_ui (0.500 to 1.904 UI) meets its row at ff_cold. Neither miss is fixed.
+
+The short end misses 0.4 UI at every crossing, as at tt, ss and ff. ff_cold comes closest (0.500 UI) and ss_hot is farthest (0.879 UI). The loop gain at ff_cold is above 0.5 at 1 UI and 1.5 UI, where Kdl is the largest of all corners (2.525 ns/V at 1 UI). ss_hot has the lowest gain at 1 UI (0.129).
+
+The resistor and capacitor corner hardly moves the present line. tt_rc_high repeats the tt figures and ss_rc_low the ss figures (range_ui 1.584 against 1.583, 1.292 against 1.294), where the six-stage line's floor moved by about 0.3 UI with the resistor corner. No reversal was found at any crossing.
 
 ## Master DLL with the six-stage line
 
@@ -149,3 +172,11 @@ dline bench stopped on measures that found no edge, which is no catch. l=0.5 sti
 ss. The isolated-pulse measures now start from zero and score a pulse whose edges never come as lost
 (may_fail in the configuration), and the fault was moved to the n-side mirror width (w=3.2 for 1.6),
 which the bench measures at every corner: line_rise_fall 19.7, 29.6 and 18.7 ps at tt, ss and ff.
+
+## Input split taken out (short end, third attempt)
+
+The input split costs one gate ahead of both chains. A scratch line without it, whose true chain took in and whose complement chain took a second input driven by an equal inverter from the complementary source (as the amplifier's sliced_b would drive it), ran on bench dline at ss (schematic, build/scratch/nosplit). The short end moved from 0.849 to 0.773 UI and the long end from 2.14 to 2.39 UI (range 1.619 UI, pulse 0.874 UI), but rise_fall_ps rose from 6.2 to 27.6 and out against outb from 8.8 to 20.2 ps, because the pass gate that matched the two chains' first edges was gone. It was not kept. Even with the split gone and the chains matched again, 0.77 UI is far from the 0.4 UI that the window around park needs at ss and from the 0.65 UI that would hold relock_ui to 0.15 UI there.
+
+## Short end out of reach
+
+The detector's window around park runs from about 0.5 to 1.5 UI of delay, so the reach must start at 0.4 UI. The fixed part of the line (split and output buffer) is about 0.18 UI at tt, and at ss a chain of the present stage at full current reaches 0.41 UI with three stages, 0.51 with four and 0.66 with six (table above). The long end needs at least six stages to keep a single-UI pulse to 1.6 UI, and eight to meet the range row with a floor that is a fixed part of the park current. No chain of this stage gives both ends at ss. Three attempts are recorded: the six-stage line (short end 0.66 UI at ss, range missed at tt and ff), the eight-stage line with the vpark floor (range met, short end 0.85 UI at ss), and the input split taken out (0.77 UI at ss, rise-fall difference lost). A line that covers the window at ss needs a different delay element or a coarse stage selection, which the architecture does not hold.

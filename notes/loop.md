@@ -24,7 +24,7 @@ bench/loop.sp holds clk_dist, the line, pd_hold, both detectors, the pump and th
 | hold_updates | pd_rise's updates that start before pd_fall leaves reset in that case |
 | static_rising_ps, static_falling_ps | the mean offsets of each polarity over the eight phases |
 
-The cases run with a 10 ps step limit and `.option method=gear chgtol=1e-16`, the bisection with a 20 ps limit, and the hold case stops 2 UI after the preamble, because it reads only the preamble's end and pd_hold. On case 0 at tt a 5 ps limit gave the same 1 UI control voltage (0.9586 V), a wrap 0.19 ps earlier, and a preamble end and PRBS means of both polarities within 0.45 ps of the 10 ps run. The limit bought no measurable time: case 0 took about 2.2 CPU minutes at 5 ps and a case about 2.5 at 10 ps, on a shared machine, and a corner with the eight-stage line costs about 28 CPU minutes (27 with the six-stage line at 5 ps). The step is then probably set by the simulator's error control around the edges, which has not been checked. bench/loop_wake.sp adds rx_term and rx_amp fed at the pad, enables them at the wake word clock, releases park and the detector reset 20 ns later and starts the preamble after 64 UI of static 0, with a transmitter latency of 0 and 15 UI. It keeps the 5 ps limit.
+The cases run with a 20 ps step limit and `.option method=gear chgtol=1e-16 reltol=2e-3`, as the lane does, and the hold case stops 2 UI after the preamble, because it reads only the preamble's end and pd_hold. On case 0 at tt (bisection, wrap and case, schematic) the 20 ps limit with reltol 2e-3 took 179 CPU seconds against 265 at a 10 ps limit with the default reltol, and it moved the preamble end from -36.4 to -37.0 ps and the PRBS means from -8.6 and -11.2 ps to -9.4 and -12.0 ps (rising, falling). Earlier, a 5 ps limit had given the same 1 UI control voltage (0.9586 V), a wrap 0.19 ps earlier, and figures within 0.45 ps of the 10 ps run. A corner with the eight-stage line cost about 28 CPU minutes at 10 ps. bench/loop_wake.sp adds rx_term and rx_amp fed at the pad, enables them at the wake word clock, releases park and the detector reset 20 ns later and starts the preamble after 64 UI of static 0, with a transmitter latency of 0 and 15 UI. It keeps the 5 ps limit.
 
 ## Static offset
 
@@ -70,7 +70,7 @@ Schematic, bench/loop.sp with the line now in the tree (eight stages a chain, vp
 | 7 | 0.729 | 31.1 | 33.2, 29.1 | 1.303 |
 | hold | 0.792 | -30.2 | | 0.720 |
 
-static_offset_ps is 86.0 at tt, 196.1 at ss and 33.2 at ff (case 7). The 1 UI control voltage is 0.959 V at tt, 1.080 V at ss and 0.860 V at ff. polarity_errors is 0 at every corner. hold_updates is 4 and pd_fall's reset is low at the end of the hold case. clk_b against the Clk falling edge is -4.9 ps (tt), +4.1 ps (ss) and -8.1 ps (ff) in every case, out against data stays under 0.02 ps, and the detector's chain figure moves by under 3.2 ps over the whole vctl span at every corner, so the detector and sampler paths do not depend on vctl.
+static_offset_ps is 86.0 at tt, 196.1 at ss and 33.2 at ff (case 7). The tables above come from runs at a 10 ps step limit. At the 20 ps limit with reltol 2e-3 that the bench now uses, the same benches gave 86.9, 197.9 and 36.7 ps, with every case within 4 ps of its 10 ps figure, hold_updates 4 and polarity_errors 0 at every corner. The 1 UI control voltage is 0.959 V at tt, 1.080 V at ss and 0.860 V at ff. polarity_errors is 0 at every corner. hold_updates is 4 and pd_fall's reset is low at the end of the hold case. clk_b against the Clk falling edge is -4.9 ps (tt), +4.1 ps (ss) and -8.1 ps (ff) in every case, out against data stays under 0.02 ps, and the detector's chain figure moves by under 3.2 ps over the whole vctl span at every corner, so the detector and sampler paths do not depend on vctl.
 
 Inside the line's reach the lock offset no longer climbs at tt and ff: cases 0 to 5 at tt (vctl 0.83 to 1.09 V) lie between -11.2 and +2.3 ps, and cases 0 to 6 at ff (0.74 to 1.11 V) between -12.0 and +1.9 ps. Case 7 at ff locks 33.2 ps late at 1.30 V, and the line's reach at ff has not been measured with this line. Cases 6 and 7 at tt, and 5 to 7 at ss, ask for a delay shorter than the line can give (see Line too slow for the short lock points), and the rest of the phase error stays on the data. At ss the cases inside the reach still spread from -23.5 ps (case 1) to +29.7 ps (case 4), about +12 ps of it from the detector's clock chain and +4 ps from clk_b. Case 2 at ss ends the preamble 92 ps early and locks within the PRBS.
 
@@ -171,8 +171,128 @@ A 10 ps step limit on the cases and 20 ps on the bisection left the figures with
 ## End-of-run vctl lost in the loop bench
 The first run with a per-case stop time read vctl at a stop time made after the first tran, which that tran's plot hid, so the measure failed and the per-case vctl came out empty. The stop time is now made with the other accumulators.
 
-## Wake bench could not start
-bench/loop_wake.sp had never run: its clock sources used a start parameter that the deck did not define, and the cases woke at 2 ns, which is not a whole number of UI after the clock's start, so the wrap found by the bisection would not have held. start is now 0.5 ns and the cases wake at 3 ns.
+## Wake case
+
+bench/loop_wake.sp puts rx_term and rx_amp in front of the loop bench's circuit and feeds the pad from a 50 ohm source. The source sits at the midpoint while the transmitter is high-impedance, drives static 0 from the wake plus the transmitter latency (0 or 15 UI, the two extreme divider phases) and sends the 32-UI preamble after 64 UI of static 0, at 0.9 Vpp with 40 ps edges and without a channel. The front end and the line are enabled at the wake word clock (3 ns), and park and the detector reset are released two word clocks later (23 ns), so the release falls inside the static 0 at both latencies. The 1 UI control voltage, from the amplifier's output to data, and the wrap are found as in the loop bench with the front end on from the start. The data then arrive 0.75 UI after the wrap, a quarter UI on the short-delay side of the lock point at park. The deck runs with a 5 ps step limit and `.option method=gear chgtol=1e-16`, and writes its waveforms only when the ngspice variable wake_waves is set (build/scratch/wake/wake.toml sets it through [spice] init).
+
+| Figure | Meaning |
+|---|---|
+| wake_phase_end_0ui_ps, wake_phase_end_15ui_ps | mean offset of the last four preamble transitions at out and outb from the nearest Clk falling edge, 1000 when a crossing is missing |
+| wake_phase_end_worst_ps | the larger magnitude of the two, 1000 on a missing crossing or a polarity error |
+| missing_crossings | preamble crossings of out and outb not found after the release |
+| polarity_errors | crossings 29 to 32 whose direction is wrong, as a lost or extra edge would make them |
+| wake_hold_updates_0ui, wake_hold_updates_15ui | pd_rise's updates that start before pd_fall leaves reset |
+| wake_first_edges_0ui_ps, wake_first_edges_15ui_ps | the largest difference of rx_amp's delay on preamble edges 1 to 4 from its delay on edges 29 to 32, 1000 when an amplifier edge is missing |
+
+### Wake case results
+
+Schematic, the deck as it now stands in signoff/lane.toml as bench `wake` (run from a scratch configuration of the same corners, `signoff sim ... wake --corner C`), with rx_term's ESD diodes at rs_int = 0. CPU time is for the whole run on a shared machine with six to eight other simulations running.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vpark_v (V) | 0.954 | 1.080 | 0.860 |
+| wake_phase_end_0ui_ps | -0.57 | 56.70 | -3.53 |
+| wake_phase_end_15ui_ps | -0.57 | 56.70 | -3.55 |
+| wake_phase_end_worst_ps | 0.57 | 56.70 | 3.55 |
+| missing_crossings | 0 | 0 | 0 |
+| polarity_errors | 0 | 0 | 0 |
+| wake_hold_updates (0, 15 UI) | 4, 4 | 4, 4 | 4, 4 |
+| wake_first_edges_ps (0, 15 UI) | 3.89, 4.26 | 8.91, 8.91 | 5.81, 6.05 |
+| rising, falling offsets at the preamble's end (ps) | 34.7, -35.8 | 113.1, 0.3 | 17.4, -24.5 |
+| vctl at the release, at the end (V) | 0.947, 1.103 | 1.068, 1.210 | 0.860, 1.006 |
+| CPU minutes | 9.5 | 9.3 | 9.8 |
+
+The two latencies give the same figures within 0.02 ps, because the loop sits idle on the static 0: vctl moves by under 0.5 mV between the release and the preamble, and no amplifier edge comes before the preamble. pd_fall leaves reset 0.43 ns (tt), 0.53 ns (ss) and 0.36 ns (ff) after pd_rise's fourth update starts, and before its fifth. The amplifier's first edges come within 9 ps of its settled delay at every corner. At tt and ff the preamble ends within 4 ps of the Clk falling edge, next to the loop bench's cases 5 and 6 (0.1 and 23.4 ps at tt, -2.8 and -0.9 ps at ff). At ss this arrival asks for about 0.75 UI, below the line's shortest delay there (0.84 UI), and vctl was still climbing at 1.21 V when the preamble ended. The 56.7 ps are the line's reach (see Line too slow for the short lock points) and sit next to the loop bench's case 5 at ss (59.1 ps).
+
+A scratch copy with the data 0.25 UI after the wrap (schematic, present rx_term), a quarter UI on the long-delay side and inside the line's reach at every corner (build/scratch/wake/loop_wake_early.sp), ended the preamble at -22.9 ps (tt), 8.9 ps (ss) and -18.3 ps (ff) at both latencies, with four hold updates and no missing crossing or polarity error.
+
+rx_amp's rising delay is 67 ps (tt), 106 ps (ss) and 39 ps (ff) longer than its falling delay on this deck's pad, so the rising transitions end the preamble late and the falling ones early. The line adds 3 to 7 ps. The front-end bench drives 0.45 Vpp with 410 ps edges and reads 0.7 to 1.7 ps there. On a scratch deck of rx_term and rx_amp alone with a light load (tt, before the ESD change), the split was 33 ps at 0.9 Vpp and 13 ps at 0.45 Vpp, and the first stage's tail node fell to about 6 mV while the pad was low. The wake figures average two rising and two falling transitions, so the split does not reach them, but it is well over the front end's 30 ps share wherever the pad swings this far. It is not fixed.
+
+The line's out and outb both stay high for 4 to 7 ns after enable while its bias comes up. At ff with the 15 UI latency the amplifier's output goes high on the undriven pad, which sits a few millivolts above vref, and falls when the static 0 arrives. Both end before the release, so pd_hold never sees them.
+
+At tt (schematic), a 10 ps step limit with 20 ps in the bisection (loop.sp's earlier setting) moved wake_phase_end from -0.57 to 0.05 ps and vpark_v by one bisection step (0.9539 to 0.9586 V), and kept the other figures within 0.6 ps. It wrote 13 % fewer time points but saved no measurable time (8.7 and 10.0 CPU minutes in two runs, against 9.5 at 5 ps), so the deck keeps 5 ps.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| the deck never started | its clock sources used a start parameter that the deck did not define, and the cases woke at 2 ns, which is not a whole number of UI after the clock's start, so the wrap found by the bisection would not have held | start is 0.5 ns and the cases wake at 3 ns |
+| a lost preamble crossing would have voided the run instead of printing a failing figure | the check for it relied on a failed cross= measure keeping its old value, and signoff voids a run on any failed measure that other lines use | the crossings of out and outb after the release, and of the amplifier's output after the preamble's start, are counted on the vectors first, the measures run only when all 32 are there, and a figure that cannot be measured prints 1000 |
+| pd_hold's release and the front end's settling could not be read | neither up_r, dn_r, pdrst_f nor en was saved | they are saved, and wake_hold_updates and wake_first_edges are printed |
+
+The first runs at each corner, made before rx_term's ESD diodes were changed to rs_int = 0, gave the same figures within 0.08 ps (wake_phase_end_worst_ps 0.49 at tt, 56.66 at ss and 3.50 at ff) and took 14.6 to 14.9 CPU minutes a corner.
 
 ## pdstep worse at tt with the pump at half of icp
 With the pump at half of icp, bench pdstep gives step_error_pct = 27.3 % at tt and 4.85 % at ss (first cut 25.2 % and 1.43 %), with clean steps of 12.3 mV up and -15.0 mV down at coincidence at tt. The bench's stand-in for dl_bias still sinks 30 uA from icp, so the pump there now runs at 15 uA, while in the loop it carries about 50 uA at park (tt). The switch charge, which does not scale with the current, probably weighs twice as much against the step there. The stand-in should follow dl_bias's icp at park (about 100 uA at tt), which has not been tried yet.
+
+## Crossed corners
+
+Benches pdstep, mdll and loop, schematic, run once outside CI with `signoff sim flows/crossed.toml BENCH --corner C`.
+
+### Detector and pump step
+
+Bench pdstep. The decision point is the Middle offset from the clk_b edge at which the test step turns from an up step to a down step. It lies between two sweep points 1 ps apart and is given as their mean. Both polarities turned at the same point wherever the sweep found it. A run took 6.1 to 6.7 CPU minutes.
+
+| Figure | ss_hot | ff_hot_low | ff_cold | tt_rc_high | ss_rc_low | ff_rc_high | Row |
+|---|---|---|---|---|---|---|---|
+| step_error_pct | 39.4 | 36.1 | 20.9 | 26.9 | 5.54 | 20.8 | at most 10 |
+| decision point (ps) | -12.5 | -17.5 | -19.5 | -18.5 | before -20 | -13.5 | |
+| clean up and down steps at coincidence (mV) | 10.98, -11.61 | 13.90, -17.17 | 13.41, -16.21 | 10.97, -13.46 | 13.44, -13.84 | 10.88, -13.02 | |
+| last up step before the decision (mV) | 6.56 | 8.37 | 9.90 | 7.54 | | 8.21 | |
+| cut_cycle_step_mv | 0.09 | 0.10 | 1.29 | 0.18 | 0.22 | 0.74 | |
+
+step_error_pct misses its row at five of the six crossings. In each of them the worst point is the last up step before the decision, which comes out 20 to 39 % short of the clean up step, as described under Late up pulses near the decision point. At ss_rc_low every step of the sweep is a down step, so the decision lies before -20 ps and the sweep never reaches the late up pulses. Its 5.54 % is then the down steps against the clean down step and says nothing about the decision region. At ff_cold the decision point sits 0.5 ps inside the sweep's end. tt_rc_high is close to tt (26.9 against 27.3 %), and the stand-in for dl_bias in this bench still sinks a fixed 30 uA (see pdstep worse at tt with the pump at half of icp), so these figures are not taken at the loop's own pump current. Not fixed.
+
+### Master DLL
+
+Bench mdll, 400 ns from minimum delay. The bench prints lock_time_ns = 1e6 when the replica does not settle within 0.05 UI of 1 UI. The settling time below is read from the bench's own edge measures in its log, as the time after which the replica's delay stays within 0.01 UI of its final value, the bench's own rule for lock_time_ns. A run took 6.6 to 7.4 CPU minutes.
+
+| Figure | ss_hot | ff_hot_low | ff_cold | tt_rc_high | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|
+| mdll_delay_ui | 0.942 | 0.936 | 0.944 | 0.924 | 0.932 | 0.951 |
+| lock_time_ns (bench) | 1e6 | 1e6 | 1e6 | 1e6 | 1e6 | 311 |
+| settling time (ns, from the log) | 305 | 311 | 197 | 353 | 339 | 311 |
+| vpark_v | 1.134 | 0.902 | 0.926 | 0.978 | 1.115 | 0.872 |
+
+The replica settles 0.049 to 0.077 UI short of 1 UI at every crossing. Only ff_rc_high (0.951 UI) comes within the bench's 0.05 UI, so the bench reports no lock at the other five. This is the master loop's static offset (see Master DLL locked short of 1 UI), which the lane runs show as 0.05 to 0.06 UI at tt, ss and ff. It is largest at tt_rc_high (0.924 UI) and ss_rc_low (0.932 UI). Every replica still settled within the 400 ns run, and none stalled. Not fixed.
+
+### Loop bench
+
+Bench loop, with minutes = 60 in flows/crossed.toml. The deck ran as it stands in the tree, with a 20 ps step limit and reltol 2e-3 (see Loop bench), while the tt, ss and ff figures above came from a 10 ps limit. A corner took 13.4 to 21.1 CPU minutes. Offsets are in ps, positive when the data transitions come after the Clk falling edge. Each cell gives the preamble end, then the rising and falling PRBS means, then vctl at the end of the case.
+
+| Case | ss_hot | ff_hot_low | ff_cold |
+|---|---|---|---|
+| 0 | -52.1; -4.9, -11.6; 0.798 V | -39.7; -10.8, -15.0; 0.752 V | 13.2; 1.0, 1.1; 0.826 V |
+| 1 | -47.9; -4.4, -11.2; 0.851 V | -28.7; -10.0, -13.6; 0.786 V | 4.3; 0.1, 0.8; 0.849 V |
+| 2 | -8.2; 4.6, -3.0; 0.914 V | -17.9; -9.3, -13.2; 0.825 V | 1.3; -0.8, 0.1; 0.881 V |
+| 3 | 7.2; 8.5, 0.2; 0.996 V | -9.9; -8.3, -12.1; 0.872 V | -0.8; -1.6, -0.3; 0.913 V |
+| 4 | 21.6; 25.0, 16.2; 1.115 V | -6.1; -5.8, -10.0; 0.935 V | -1.5; -1.4, -0.5; 0.952 V |
+| 5 | 70.9; 75.2, 65.9; 1.219 V | -1.9; 0.6, -3.2; 1.028 V | -1.0; -1.7, -0.7; 1.009 V |
+| 6 | 136.3; 141.4, 132.0; 1.295 V | 22.2; 24.7, 20.1; 1.162 V | 2.5; 1.6, 2.3; 1.096 V |
+| 7 | 209.3; 214.2, 204.9; 1.360 V | 79.3; 81.7, 76.5; 1.264 V | 14.4; 14.2, 13.9; 1.268 V |
+| hold | -52.1; 0.776 V | -35.4; 0.747 V | 28.2; 0.833 V |
+
+| Case | tt_rc_high | ss_rc_low | ff_rc_high |
+|---|---|---|---|
+| 0 | -35.0; -10.2, -12.6; 0.829 V | 28.1; 14.7, 11.1; 0.895 V | -37.0; -8.1, -11.5; 0.743 V |
+| 1 | -24.5; -9.8, -11.7; 0.860 V | 23.1; 16.5, 12.7; 0.928 V | -26.1; -6.9, -9.8; 0.774 V |
+| 2 | -14.1; -8.8, -10.9; 0.897 V | 24.3; 17.8, 13.8; 0.968 V | -14.7; -6.2, -9.0; 0.811 V |
+| 3 | -7.0; -6.8, -9.2; 0.941 V | 16.7; 22.5, 17.6; 1.020 V | -7.2; -5.7, -8.4; 0.853 V |
+| 4 | -5.1; -3.7, -6.7; 1.002 V | 25.8; 29.9, 24.7; 1.097 V | -3.4; -4.1, -7.2; 0.906 V |
+| 5 | -0.8; 2.0, -1.2; 1.096 V | 57.6; 60.0, 53.8; 1.224 V | -6.8; -2.9, -5.8; 0.986 V |
+| 6 | 25.0; 25.2, 20.8; 1.252 V | 120.2; 123.6, 116.7; 1.317 V | -0.2; 2.3, -0.8; 1.122 V |
+| 7 | 85.5; 86.9, 82.5; 1.369 V | 192.6; 196.3, 188.9; 1.387 V | 35.8; 36.6, 32.5; 1.312 V |
+| hold | 0.5; 0.831 V | 29.7; 0.878 V | -40.4; 0.738 V |
+
+| Figure | ss_hot | ff_hot_low | ff_cold | tt_rc_high | ss_rc_low | ff_rc_high | Row |
+|---|---|---|---|---|---|---|---|
+| static_offset_ps | 214.2 | 81.7 | 14.2 | 86.9 | 196.3 | 36.6 | at most 20 |
+| static_rising_ps | 57.4 | 7.9 | 1.4 | 9.4 | 60.2 | 0.6 | |
+| static_falling_ps | 49.2 | 3.7 | 2.1 | 6.4 | 54.9 | -2.5 | |
+| phase_end_worst_ps | 209.3 | 79.3 | 14.4 | 85.5 | 192.6 | 37.0 | |
+| vpark_v (1 UI control voltage) | 1.095 | 0.888 | 0.921 | 0.959 | 1.080 | 0.865 | |
+| hold_updates | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
+| polarity_errors | 0 | 0 | 0 | 0 | 0 | 0 | |
+| clk_b_skew_ps | -9.1 to -9.0 | -8.1 to -7.9 | 1.8 to 1.9 | -4.8 to -4.7 | 4.1 to 4.2 | -8.1 to -7.9 | |
+
+static_offset_ps misses its row at every crossing but ff_cold. The worst case is case 7 everywhere, and the large offsets sit at the late arrival phases, which ask for a delay shorter than the line's short end (bench dline: 0.879 UI at ss_hot, 0.849 at ss_rc_low, 0.635 at ff_hot_low, 0.657 at tt_rc_high, 0.550 at ff_rc_high). ff_cold is the one corner whose line reaches 0.500 UI, and there every phase locks within 15 ps. The cause is the one given under Line too slow for the short lock points, and it is not fixed.
+
+The phases inside the reach stay within -15.0 to 2.3 ps at ff_hot_low, tt_rc_high and ff_rc_high (cases 0 to 5, and case 6 at ff_rc_high). At ss_hot the early phases end the preamble about 50 ps early (cases 0 and 1) and the PRBS means reach 25.0 ps at case 4. At ss_rc_low cases 0 to 4 lock 11 to 30 ps late, as ss does. tt_rc_high and ss_rc_low repeat the tt and ss figures within 1 ps on static_offset_ps. hold_updates is 4 and pd_fall's reset is low at the end of the hold case at every crossing, and no run stalled.

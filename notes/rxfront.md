@@ -36,22 +36,24 @@ clk_dist is three stages of cross-coupled inverter pairs. The other 15 lanes are
 | the testbench at 36 ns took more than 18 CPU minutes at tt and stalled at ss | the ESD diodes in rx_term took about 9 Newton iterations a time point under trapezoidal integration, against 2.5 without them | `.option method=gear`, which took a termination and amplifier deck from 19 s to 7 s at a 2 ps step |
 | an offset bench search trial with the clock source stopped took 264 s against 20 s with it running | the clock copy sat at its own threshold with vref on the clock pad, and its chatter forced short steps | the clock runs during the search as it does in the lane |
 | the first offset bench run started all 30 mismatch samples on every core | `signoff sim` runs the samples of a row with samples = 30 unless told otherwise | single runs use `--samples 0`, sample runs `-j 1` |
+| the offset search ended up to 22 codes away from the ramp's threshold, trimmed offsets reached 34 mV, and three of 30 offset samples stalled | the kit diodes' default series resistance (rs_int) comes to about 1e-11 ohm at area 50, and the rounding error across it drove 10 to 20 uA of current that does not exist into the pad, which became 24 mV between pad and vref across the calibration switch on sample 1 | rs_int=0 on both ESD diodes (see the third attempt below) |
+| the ESD diodes' perimeter was not applied | the kit's diode subcircuits take perim, and pj was ignored without a warning | perim=30 |
 
 ## Results
 
-Figures from bench/rxfront.sp through `signoff sim signoff/lane.toml rxfront`, schematic. The transmitter source runs from 1.8 V at every corner. amp_duty_error_ps is the difference between the falling and rising delays of the data copy, each taken from the pad's crossing of vref, so the reference's own error is kept out of it. amp_startup_ns is the time from enable to the first output edge after which every edge stays within 10 ps of its settled delay.
+Figures from bench/rxfront.sp through `signoff sim signoff/lane.toml rxfront`, schematic, with the ESD diodes' rs_int at zero. The 36 ns transient takes about 2.5 CPU minutes a corner. The transmitter source runs from 1.8 V at every corner. amp_duty_error_ps is the difference between the falling and rising delays of the data copy, each taken from the pad's crossing of vref, so the reference's own error is kept out of it. amp_startup_ns is the time from enable to the first output edge after which every edge stays within 10 ps of its settled delay.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| term_ohm | 49.7 | 54.5 | 45.3 |
-| term_mid_v | 0.899 | 0.848 | 0.956 |
-| vref_error_mv | 0.50 | 0.46 | 0.60 |
-| vref_ripple_mv | 2.19 | 2.06 | 2.30 |
+| term_ohm | 49.9 | 55.1 | 45.0 |
+| term_mid_v | 0.899 | 0.848 | 0.955 |
+| vref_error_mv | 0.54 | 0.46 | 0.61 |
+| vref_ripple_mv | 2.20 | 2.06 | 2.29 |
 | amp_delay_ps | 339 | 409 | 293 |
-| amp_duty_error_ps | 0.7 | 1.7 | 0.9 |
+| amp_duty_error_ps | 0.7 | 1.6 | 1.1 |
 | amp_startup_ns | 11.4 | 14.0 | 10.1 |
-| clk_skew_ps | 0.9 | 10.0 | 2.6 |
-| clk_duty_error_ps | 21.6 | 47.4 | 13.2 |
+| clk_skew_ps | 0.8 | 10.0 | 2.7 |
+| clk_duty_error_ps | 21.6 | 47.7 | 13.2 |
 | dac_step_mv (larger of the mean step and the steps either side of 0) | 2.19 | 1.77 | 2.71 |
 | dac_range_pos_mv | 67.4 | 54.3 | 83.5 |
 | dac_range_neg_mv | 70.7 | 57.4 | 87.2 |
@@ -71,7 +73,7 @@ The pad's own mean sits 3.5 mV above the midpoint because PRBS7 has one more one
 
 ## Offset testbench
 
-bench/offset.sp contains rx_term, vref_gen on a clock pad driven through 50 ohm, both rx_amp copies, dline at a fixed control voltage and the sampler with a flop as its load. It runs the offset_cal search in the control section: for each of the six trials it sets the code, holds the pad on vref through the calibration switch with the termination off, and counts the sampler's decisions on 16 clk rising edges, keeping the bit when 9 or more are ones. The code is applied before each trial's operating point, so the amplifier starts settled and the two word clocks of settling are not simulated. The threshold is then taken with the termination on, from a ramp that runs up and back down through 50 ohm, as the mean of the two pad voltages at which the data copy's output crosses vdd/2. The termination's own midpoint is the pad voltage at which the pad equals its source, because no current then flows in the source resistor. A sample takes about 2 CPU minutes.
+bench/offset.sp contains rx_term, vref_gen on a clock pad driven through 50 ohm, both rx_amp copies, dline at a fixed control voltage and the sampler with a flop as its load. It runs the offset_cal search in the control section: for each of the six trials it sets the code, holds the pad on vref through the calibration switch with the termination off, and counts the sampler's decisions on 16 clk rising edges, keeping the bit when 9 or more are ones. The code is applied before each trial's operating point, so the amplifier starts settled and the two word clocks of settling are not simulated. The threshold is then taken with the termination on, from a ramp that runs up and back down through 50 ohm, as the mean of the two pad voltages at which the data copy's output crosses vdd/2. The termination's own midpoint is the pad voltage at which the pad equals its source, because no current then flows in the source resistor. A sample takes about 1 CPU minute (40 to 66 s at tt).
 
 | Figure | Meaning |
 |---|---|
@@ -82,13 +84,34 @@ bench/offset.sp contains rx_term, vref_gen on a clock pad driven through 50 ohm,
 | midpoint_vref_mv | termination midpoint less vref |
 | clock_duty_error_ps | clock copy's output high time against half the period |
 
-The nominal run at tt (`--samples 0`) ended on code -3 with trimmed_mv 4.76, untrimmed_mv 1.61, midpoint_vref_mv -1.35 and clock_duty_error_ps 6.5. The 30-sample run has not been completed.
+The figures of the nominal and 30-sample runs are given under the third attempt at the trimmed offset below.
 
 ## Crossed corners
 
-build/scratch/frontend/crossed.toml (outside CI) runs bench/rxfront.sp at the crossed corners. Only slow transistors hot (ss, 1.71 V, 105 C, high resistors and capacitors) has been run: amp_duty_error_ps 12.6, amp_delay_ps 426, amp_startup_ns 14.0, clk_duty_error_ps 24.0, clk_skew_ps 6.1, dac_step_mv 2.36, dac_range_pos_mv 72.1, dac_range_neg_mv 76.9, vref_ripple_mv 2.1, schematic. Fast transistors cold (ff, 1.89 V, -40 C) was stopped after 21 CPU minutes without a result, about twice the time of the other corners. Fast transistors hot at 1.71 V and the corners with resistors and capacitors opposite to the transistors are not recorded yet.
+Bench rxfront, schematic. The ss_hot column is the earlier run from build/scratch/frontend/crossed.toml, and the other five were run once outside CI with `signoff sim flows/crossed.toml rxfront --corner C`. The transmitter source runs from 1.8 V at every corner, as at tt, ss and ff. Figures that the ss_hot run did not record are left empty.
+
+| Figure | ss_hot | ff_hot_low | ff_cold | tt_rc_high | ss_rc_low | ff_rc_high | Row or target |
+|---|---|---|---|---|---|---|---|
+| amp_duty_error_ps | 12.6 | 2.34 | 5.59 | 2.82 | 7.71 | 1.34 | at most 15 (own row) |
+| amp_delay_ps | 426 | 319.1 | 268.0 | 362.6 | 356.8 | 334.6 | |
+| amp_startup_ns | 14.0 | 11.37 | 8.82 | 12.66 | 11.41 | 12.64 | |
+| clk_duty_error_ps | 24.0 | 16.49 | 22.44 | 23.30 | 33.75 | 19.01 | 0.05 UI (31.25 ps) in the budget |
+| clk_skew_ps | 6.1 | 2.13 | 7.21 | 0.92 | 9.33 | 2.99 | |
+| dac_step_mv | 2.36 | 2.55 | 2.08 | 2.10 | 1.95 | 2.45 | under 3 |
+| dac_range_pos_mv, dac_range_neg_mv | 72.1, 76.9 | 78.5, 82.4 | 64.1, 66.9 | 64.5, 67.7 | 60.1, 62.9 | 75.3, 78.8 | at least 60 each way |
+| vref_ripple_mv | 2.1 | 2.25 | 2.25 | 2.22 | 1.94 | 2.37 | under 1 |
+| vref_error_mv | | 0.58 | 0.61 | 0.48 | 0.55 | 0.44 | within 2 |
+| term_ohm | | 45.4 | 41.3 | 55.9 | 42.4 | 59.0 | 50 |
+| term_mid_v | | 0.864 | 0.933 | 0.901 | 0.846 | 0.955 | |
+| CPU minutes | | 2.0 (29.6, time-out, before) | 2.4 (25.1, stopped, before) | 15.7 | 2.9 | 5.7 | |
+
+amp_duty_error_ps meets its row at every crossing. The first runs at ff_hot_low and ff_cold gave no figure: signoff's 30 minute time-out ended the first after 29.6 CPU minutes, and the second was stopped by hand at 25.1 CPU minutes, both inside the 36 ns transient. They ran with the kit's default series resistance (rs_int) in both ESD diodes. With rs_int at zero (see Design failures) both crossings were rerun and finished in 2.0 and 2.4 CPU minutes, and their columns above come from those reruns. The other four columns come from runs with the default rs_int.
+
+Against the block targets of the architecture, vref ripple stays above 1 mV at every crossing (1.94 to 2.37 mV), as at tt, ss and ff. The clock duty error at ss_rc_low (33.75 ps) is over the 0.05 UI budget line, as it is at ss. The DAC range meets 60 mV at every crossing, with ss_rc_low at 60.1 mV. term_ohm follows the resistor corner, from 42.4 ohm with low resistors to 59.0 ohm with high ones.
 
 ## Open problems
+
+At full swing the data amplifier splits its edges far more than on the front-end bench. The wake deck drives the pad through 50 ohm from a 0 to 1.8 V square with 40 ps edges and no channel, which gives 0.9 Vpp at the pad, and there the rising delay is 67 ps (tt), 106 ps (ss) and 39 ps (ff) longer than the falling one. A scratch deck of rx_term and rx_amp alone at tt gave 33 ps at 0.9 Vpp and 13 ps at 0.45 Vpp, with the first stage's tail node falling to about 6 mV while the pad is low. The front-end bench (0.45 Vpp, slow edges) reads 0.7 to 1.7 ps and the lane's pad eye is about 350 mV, so the lane does not reach this region, but a shorter channel would. It is not fixed.
 
 clk_duty_error_ps is 47 ps at ss. With ideal complementary square waves at its inputs, clk_dist alone gives clk a high time of 293.6 ps at tt and 274.7 ps at ss, and the first rx_amp's own skew between out and outb had hidden this. On the 1.6 GHz clock sine the clock copy's out is high for 296 ps (tt) and 288 ps (ss).
 
@@ -96,7 +119,13 @@ The DAC range at ss is 54 mV and 57 mV against the 60 mV needed, while the step 
 
 vref ripple is 2.1 mV at ss, above the 1 mV target, since the lvt pair kicks more charge into vref.
 
-The offset search disagrees with the ramp threshold. On the first mismatch samples it ended on codes that left 18 mV and 28 mV at the pad (calibration switch of 2 um and 4 um), and 5.9 mV on a sample whose untrimmed threshold was 12.4 mV. Trials near the threshold gave 2 to 11 ones of 16, so the decision with the pad held on vref is not steady, and the search's threshold differs from the ramp's by up to about 20 mV on some samples. A DC sweep of the nominal amplifier into the line shows no hysteresis and a threshold 1.9 mV below vref. A 100 ohm calibration switch (10 um and 20 um) changed the decisions but did not remove the chatter, and it was not kept. Two causes are still to be told apart: vref ripple from the clock copy's kickback that reaches the pad and vref differently, and rise and fall delays near threshold that differ with mismatch, which biases the mean of the ramp's two crossings at this ramp rate (0.057 mV/ps at the pad).
+The data amplifier has static hysteresis at the pad. On sample 1 at code 0 a ramp 64 times slower than the offset bench's crossed at 15.6 mV going up and 6.8 mV going down. A search trial can therefore resolve either way while the pad lies inside that window, and the trimmed offset carries up to half of it besides the DAC step and the midpoint error. The cross-coupled output inverters are the likely source, which has not been checked.
+
+The DAC's major carry (code -1 to 0) varies widely under mismatch. On sample 11 it is 18.7 mV, so that sample trims to 9.2 mV at best. The search ends on the highest code whose threshold lies below vref, so on sample 20 it leaves 8.5 mV at code -1 where code 0 would leave 3.0 mV.
+
+The kit scales a transistor's mismatch by its subcircuit parameter mult and not by the instance multiplier m, so an instance with m=32 is drawn with the mismatch of one unit. Adding mult=4 to the data amplifier's m=4 input device halved its delvto on sample 1 (-1.70 mV to -0.85 mV). Every multiplied device in the project is thus simulated with about sqrt(m) times its mismatch, which overstates the untrimmed sigma and the carry step, and probably the spread of the clock copy's duty error. The netlists have not been changed, because the convention covers every block.
+
+Under mismatch the clock copy's duty error in the offset bench ranges from 0.2 ps to 90 ps (samples 13 and 14), against 5.9 ps on the nominal run.
 
 ## Calibration switch of about 100 ohm, not kept
 
@@ -107,4 +136,49 @@ trimmed to 0.6 to 5.9 mV and one to 14.0 mV (code -1 on a -0.3 mV untrimmed offs
 had not finished its 36 ns transient after 20 CPU minutes, against about 8 minutes with the 2 um and
 4 um switch. The wider switch was taken out again, and why it stalls the transient is not found. The
 offset bench runs with a 10 minute time-out a sample in the sign-off configuration, so a stalled sample
-fails the row instead of holding the run.
+fails the row instead of holding the run. The spurious diode current found in the third attempt explains
+the better trim, since the wider switch turned the same current into a voltage about 24 times smaller.
+The wider switch has not been tried again with the corrected diodes.
+
+## Trimmed offset, third attempt
+
+The search trials of the offset bench held the pad of sample 1 24 mV above vref, and vref 255 mV above the clock pad, although the termination was off and nothing else loads the pad. The device currents at the pad did not add up. The calibration switch carried 9.7 uA from pad to vref, while the termination, the amplifier's input and the ESD diodes reported less than 2 nA together. A 0 V source in series with the ESD diodes brought the operating point back to pad equal to vref, so the current came from the diodes' internal node. The kit's diode subcircuits place a series resistance of rs_int divided by the area in each junction, about 1e-11 ohm at area 50, and the rounding error across so large a conductance is of the order of microamps. A lone pw2nd diode at 0.6 V forward returned 0 A, against 6.2 uA with rs_int=0. The spurious current differed from sample to sample and from trial to trial, so the search trimmed every sample against a different false reference. This accounts for the codes far from the ramp's threshold, for the trials that gave 2 to 11 ones of 16, and for the better trim of the 100 ohm switch.
+
+With rs_int=0 the two causes suspected before are small. During the search trials of samples 1, 3, 11, 22 and 28 the pad stays within 0.02 mV of vref on average, with a ripple of 0.54 mV either way between them, and every trial gives 0 or 16 ones. The ramp's bias was measured on sample 1 at code 0. At a quarter of the ramp rate the mean of the two crossings moved from 12.4 mV to 11.8 mV, and with the clock stopped it moved from 12.3 mV to 11.3 mV at a sixteenth and 11.2 mV at a sixty-fourth of the rate. The ramp's mean thus lies within about 1 mV of the middle of the amplifier's hysteresis window (see Open problems), and the bench was left as it is.
+
+The fix is rs_int=0 on both ESD diodes in spice/rx_term.sp, with perim=30 in place of pj=30, which the kit's subcircuits ignore. The diodes carry no current in normal operation, and the perimeter adds about 3 fF at the pad (both diodes at 0.9 V reverse). An offset sample now takes 40 to 66 CPU seconds and none stalls. The rxfront bench takes about 2.5 CPU minutes a corner against about 8, and its figures moved by at most 0.6 ohm (term_ohm at ss) and 0.2 ps (amp_duty_error_ps). Its amp_duty_error_ps is 0.7 ps (tt), 1.6 ps (ss) and 1.1 ps (ff).
+
+The 30-sample run of bench/offset.sp at tt (schematic) meets offset_trimmed. The worst trimmed_mv is 9.19 (sample 11), every sample is within 12 mV, the untrimmed sigma is 8.42 mV, and no sample stalled. Before the fix the same run gave 34.4 mV at worst over 27 samples, 17 samples within 12 mV, and samples 11, 22 and 28 timed out. The nominal run (`--samples 0`) ends on code -1 with trimmed_mv 0.74, untrimmed_mv 1.33, midpoint_vref_mv -1.10 and clock_duty_error_ps 5.9.
+
+| Sample | offset_code | trimmed_mv | untrimmed_mv | midpoint_vref_mv | clock_duty_error_ps |
+|---|---|---|---|---|---|
+| 1 | -7 | 4.24 | 12.40 | 0.16 | 13.7 |
+| 2 | -2 | 1.95 | -0.49 | -0.32 | 6.7 |
+| 3 | 2 | 0.29 | -5.09 | -2.43 | 41.6 |
+| 4 | 5 | 0.97 | -11.24 | -1.33 | 45.9 |
+| 5 | 0 | 3.30 | 3.30 | -2.87 | 37.3 |
+| 6 | -3 | 2.34 | 5.68 | 0.02 | 29.4 |
+| 7 | -9 | 5.79 | 9.76 | 0.58 | 13.7 |
+| 8 | 0 | 0.35 | -0.35 | -1.32 | 3.6 |
+| 9 | 4 | 4.42 | -12.00 | 1.49 | 0.2 |
+| 10 | 0 | 1.55 | 1.55 | -2.13 | 1.0 |
+| 11 | -1 | 9.19 | 9.54 | -1.05 | 30.7 |
+| 12 | -8 | 0.72 | 13.20 | -2.74 | 23.5 |
+| 13 | -1 | 0.45 | 6.25 | -1.58 | 89.7 |
+| 14 | 2 | 0.12 | -2.82 | -1.63 | 88.8 |
+| 15 | -12 | 3.18 | 3.77 | 1.67 | 39.8 |
+| 16 | 1 | 1.37 | -3.74 | 0.71 | 5.2 |
+| 17 | -6 | 1.34 | 10.69 | -1.16 | 7.7 |
+| 18 | 3 | 0.18 | -6.53 | -1.43 | 9.7 |
+| 19 | -10 | 0.59 | 7.60 | -2.40 | 20.7 |
+| 20 | -1 | 8.46 | 3.04 | -0.73 | 25.5 |
+| 21 | 2 | 4.33 | -9.82 | 0.70 | 19.8 |
+| 22 | 8 | 1.21 | -15.99 | -3.70 | 20.7 |
+| 23 | 8 | 2.10 | -12.62 | -3.07 | 3.5 |
+| 24 | 3 | 0.29 | -7.87 | -1.21 | 42.4 |
+| 25 | -1 | 2.10 | 5.40 | -1.27 | 52.8 |
+| 26 | 4 | 1.08 | -11.23 | -2.09 | 2.8 |
+| 27 | 0 | 1.97 | -1.97 | 1.66 | 15.5 |
+| 28 | 0 | 3.40 | -3.40 | 0.27 | 2.4 |
+| 29 | -5 | 4.53 | 4.27 | 1.06 | 19.1 |
+| 30 | -5 | 3.82 | 11.87 | 0.17 | 55.5 |

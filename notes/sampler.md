@@ -50,6 +50,23 @@ capture_setup_ps is the time from the slowest shift-register output change to th
 
 The side comparator resolves 20 mV either way from 0.65 V to 1.2 V of common mode at every corner, and from 0.6 V at tt and ff. At ss it reads high for both signs at 0.6 V, where the lvt pair hardly conducts at -40 C.
 
+## Crossed corners
+
+Benches sampler and deser, schematic, run once outside CI with `signoff sim flows/crossed.toml BENCH --corner C`. A sampler run took about 20 CPU seconds and a deser run 84 to 102 CPU seconds.
+
+| Bench | Figure | ss_hot | ff_hot_low | ff_cold | tt_rc_high | ss_rc_low | ff_rc_high | Target |
+|---|---|---|---|---|---|---|---|---|
+| sampler | resolve_time_ps | 183.4 | 133.5 | 102.7 | 139.1 | 168.8 | 118.7 | under 200 |
+| sampler | resolve_rise_ps, resolve_fall_ps | 183.4, 174.4 | 133.5, 128.9 | 102.7, 97.0 | 139.1, 130.8 | 168.8, 162.0 | 118.7, 112.7 | |
+| sampler | sampler_ok, cmp_ok | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1 |
+| deser | deser_ok, latency_bits | 1, 8 | 1, 8 | 1, 8 | 1, 8 | 1, 8 | 1, 8 | |
+| deser | capture_setup_ps | 185.8 | 137.6 | 116.8 | 146.2 | 185.5 | 121.7 | |
+| deser | capture_hold_ps | 434.3 | 480.3 | 505.2 | 475.3 | 430.1 | 496.7 | |
+| deser | word_to_byte_ps | 21.0 | 17.1 | 14.5 | 17.7 | 22.8 | 16.4 | |
+| deser | word_period_ui | 16 | 16 | 16 | 16 | 16 | 16 | 16 |
+
+Nothing failed. ss_hot is the slowest corner of the sampler (183.4 ps), slower than ss at -40 C, and still inside the 200 ps target. Every deser run checked 10 bytes and found the dividers 4 clk edges after reset. The resistor and capacitor corner does not move these benches: tt_rc_high repeats the tt figures and ss_rc_low the ss figures.
+
 ## Design failures
 
 **Slow set path.** The first latch resolved in 237 ps at tt and 310 ps at ss. The latch nodes carried a balancing dummy inverter and wide drains, and setb pulled qhold up through a 0.84 um device, with the set path three stages long. The set path now has the wide devices (3 um pull-up on setb, 3 um series pull-down into qbhold, 2 um output pull-up), the holding devices are minimum, and the dummy is gone.
