@@ -337,11 +337,16 @@ The trace comes from the testbench's nominal cold_training case (model, RTL).
 Benchmarks, not tests. The lane runs at a 20 ps step limit with reltol 2e-3, breakpoint-free sources
 and .save of the measured vectors. Two whole lanes at tt at 20 ps and at 10 ps with the default reltol
 agreed within 2.4 ps and 1 mV on every figure (notes/lane.md), and a perturbed lane (clock at 0.75 UI,
-a 7.5 dB channel) ran without a time-step failure. The lane costs 2.96, 2.73 and 2.78 CPU seconds a
-simulated UI at tt, ss and ff (first cut: about 10). The whole of `.ci/run` on a fresh clone with
-CI=true and an empty HOME took 59.8 minutes of wall time and 323 CPU minutes on 8 cores (SIGNOFF
-OPEN), against the 30 minutes and 180 CPU minutes aimed at. The loop bench (about 28 CPU minutes a
-corner) and the offset bench (2 to 10 CPU minutes a sample, 30 samples) now cost more than the lanes.
+a 7.5 dB channel) ran without a time-step failure. The lane costs 1.96, 2.10 and 2.07 CPU seconds a
+simulated UI at tt, ss and ff (first cut: about 10), and the loop bench about 16.5 CPU minutes a corner
+at the same step (about 28 at 10 ps).
+
+The whole of `.ci/run` on a fresh clone of commit 52d6a52 with CI=true and an empty HOME took 36.2
+minutes of wall time and 208.5 CPU minutes on 8 cores (12426 s user, 84 s system), of which signoff's
+specification check took 28.1 minutes of wall time and its three faults 6.6 minutes. The aim is 30
+minutes and 180 CPU minutes. The run before the ESD diode change and the 20 ps loop step took 59.8
+minutes and 323 CPU minutes. The commit after it only adds the records of the static offset's three
+attempts.
 
 ## Crossed corners
 
