@@ -45,8 +45,9 @@ no low error rate.
 
 The lane sends 64 UI of static 0, the 32-UI 1010 preamble and 255 PRBS7 bits, with both aggressors
 driven by their own PRBS7, and drives the receiver's enable, park and detector reset with the
-sequencer's wake timing. The offset bench trims all 30 mismatch samples to 9.2 mV or less (row 12 mV),
-and the loop's wake case leaves 0.6, 56.7 and 3.6 ps at the preamble's end at tt, ss and ff. relock_ui
+sequencer's wake timing. In the sign-off run of commit c4979b4 (schematic), the offset bench trims all
+30 mismatch samples to 9.2 mV or less (row 12 mV), and the loop's wake case leaves 0.6, 56.7 and 3.6 ps
+at the preamble's end at tt, ss and ff. relock_ui
 and the loop bench's static_offset_ps miss their rows, because the delay line reaches no shorter than
 0.85 UI at ss and 0.66 UI at tt, where the detector's window around park starts at 0.5 UI. Both stand
 in signoff/pending as out of reach after three recorded attempts, with the other open items.

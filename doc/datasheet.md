@@ -186,7 +186,8 @@ every corner, which leaves some arrival phases out of reach (rows relock and sta
 
 Benches `loop` (bench/loop.sp), `pdstep` (bench/pdstep.sp) and `mdll` (bench/master_dll.sp), schematic.
 The loop figures come from `signoff sim signoff/lane.toml loop --corner C` with a 20 ps step limit and
-reltol 2e-3 (about 16.5 CPU minutes a corner, against about 28 at 10 ps). The loop bench runs clk_dist,
+reltol 2e-3 (about 16.5 CPU minutes a corner, against about 28 at 10 ps). The pdstep and wake figures
+come from the sign-off run of commit c4979b4 (.ci/run on a fresh clone). The loop bench runs clk_dist,
 the line, pd_hold, both detectors, the pump and the sampler at eight arrival phases over the UI, each
 through the preamble and PRBS7, and a ninth case with Middle on a clk_b edge and the polarity split of a
 12 mV offset.
@@ -197,7 +198,7 @@ through the preamble and PRBS7, and a ninth case with Middle on a clk_b edge and
 | mean offsets of the phases inside the line's reach (ps) | -12.0 to 2.1 | -24.6 to 29.8 | -12.1 to 2.3 | |
 | preamble end, worst phase (ps) | 85.2 | 194.2 | 34.7 | |
 | hold_updates (pd_rise updates before pd_fall is released) | 4 | 4 | 4 | 4 |
-| step_error_pct, middle against clk_b over -20 to +20 ps | 27.3 | 4.85 | not run | at most 10 (extracted) |
+| step_error_pct, middle against clk_b over -20 to +20 ps | 27.3 | 4.85 | 22.0 | at most 10 (extracted) |
 | wake case: phase left at the preamble's end, worse latency (ps) | 0.57 | 56.70 | 3.55 | at most 93.75 (own row) |
 | wake case: first preamble edges against the settled delay, latency 0 (ps) | 3.89 | 8.91 | 5.81 | at most 10 (own row) |
 | wake case: pd_rise updates before pd_fall is released, latency 15 UI | 4 | 4 | 4 | 4 (own row) |
