@@ -1,11 +1,24 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all build channel check-channel test lane lane-corners lane-split benches crossed logic model signoff plot-lane clean
+PDK_ROOT ?= /opt/pdk
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all build layout plot-layout channel check-channel test lane lane-corners lane-split benches crossed logic model signoff plot-lane clean
 
 all: build test
 
-build: check-channel
+build: check-channel layout
+
+# the phase detector drawn from its script, never committed
+layout:
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pd.tcl
+	test -f build/layout/pd.gds
+
+# picture of the drawn detector, committed as doc/pd_layout.png
+plot-layout: layout
+	$(PYTHON_EXE) flows/plot_layout.py --gds build/layout/pd.gds --out doc/pd_layout.png
 
 # the channel subcircuit and its loss plot are generated and committed
 channel:

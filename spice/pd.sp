@@ -57,21 +57,4 @@ xdn_ndata idn data_d dn_c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xdn_nr dn_c rdn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdn_outp dn idn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdn_outn dn idn vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-
-cw_clk_d1 clk_d1 vss 0.5f $ wire estimate
-cw_clk_d2 clk_d2 vss 0.5f $ wire estimate
-cw_clk_d3 clk_d3 vss 0.5f $ wire estimate
-cw_clk_d clk_d vss 1f $ wire estimate
-cw_data_d1 data_d1 vss 0.5f $ wire estimate
-cw_data_d2 data_d2 vss 0.5f $ wire estimate
-cw_data_d3 data_d3 vss 0.5f $ wire estimate
-cw_data_d data_d vss 1f $ wire estimate
-cw_rmid rmid vss 0.5f $ wire estimate
-cw_iedge iedge vss 1.5f $ wire estimate
-cw_rup rup vss 0.5f $ wire estimate
-cw_iup iup vss 0.5f $ wire estimate
-cw_rdn rdn vss 0.5f $ wire estimate
-cw_idn idn vss 0.5f $ wire estimate
-cw_up up vss 1f $ wire estimate
-cw_dn dn vss 1f $ wire estimate
 .ends

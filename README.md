@@ -19,7 +19,8 @@ clk 1.6 GHz --+-> clk_drv ====================== clock trace ===================
 ## Results
 
 Every transistor figure comes from the schematic (hand-written SPICE with junction areas and estimated
-wire loads, ngspice 45, the PDK's combined models). Nothing is drawn or extracted yet. Model figures come
+wire loads, ngspice 45, the PDK's combined models). Only the phase detector is drawn (layout/pd.tcl,
+signoff/pd.toml), and the lane does not use its extracted netlist yet. Model figures come
 from the statistical model built at the same corner from the block runs of the same bench. The lane
 figures below come from `signoff sim signoff/lane.toml lane --corner C` (`make lane CORNER=C`), which
 measures the blocks, builds the model, trains the offset code with the logic around the model, and then
@@ -87,7 +88,8 @@ in [doc/datasheet.md](doc/datasheet.md), and the review of the plan in
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of
 this repository. `signoff run signoff/lane.toml` judges every row of the specification at the tt, ss and
-ff corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
+ff corners, and `signoff run signoff/pd.toml` judges the drawn phase detector (DRC, LVS, extraction and
+its reset row). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands in `signoff/pending`, the list of rows, cells and faults not yet met, each with its reason and
 best figure. `signoff/lane.limits.toml` is an unchanged copy of the locked limits.
 
@@ -110,11 +112,14 @@ make test               # the tests of the project's own measurements and genera
 trained logic at one corner, `make logic` the logic's self-checking bench, `make crossed` each block's
 shortest bench at the crossed corners (outside CI), `make lane-split` the lane with the transmitter at
 1.89 V and the receiver at 1.71 V, and `make channel` regenerates the channel and its loss plot.
+`make layout` draws the phase detector into build/layout (part of `make build`), and `make plot-layout`
+redraws doc/pd_layout.png from it.
 `flows/plot_model.py --params build/.../params.json` draws the model's eye and bathtub from a model
 bench's parameters.
 
 ## Tools and packages
 
-ngspice 45, Icarus Verilog 13, Yosys and the SKY130 PDK under `$PDK_ROOT` come with the machine.
+ngspice 45, Icarus Verilog 13, Yosys, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT` come
+with the machine.
 `.ci/run` installs make, Tcl and the Python packages of `requirements.txt` (numpy, scikit-rf,
 matplotlib, pytest, cocotb) in `build/venv`. The logic's bench runs cocotb on Icarus.

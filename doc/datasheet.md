@@ -3,7 +3,8 @@
 flodly carries one data bit of a 16-bit die-to-die port at 1.6 Gb/s NRZ (UI 625 ps) with a full-rate
 1.6 GHz forwarded clock, in SKY130 at 1.8 V. Transistor figures come from the schematic: hand-written
 SPICE with junction areas and estimated wire loads, simulated in ngspice 45 with the PDK's combined
-models. No block is drawn yet, so no figure comes from an extracted layout. Model figures come from the
+models. Only the phase detector is drawn, and its extracted figures are given in its own section; every
+other figure comes from the schematic. Model figures come from the
 statistical model (`model/`), built at each corner from block runs of the same bench, and logic figures
 from RTL simulation. The corners are tt (1.8 V, 25 C), ss (1.71 V, -40 C, high R and C) and ff (1.89 V,
 105 C, low R and C).
@@ -219,6 +220,29 @@ enables the front end on the wake word clock, releases park and the detector res
 The data arrives 0.75 UI after the detector's wrap, which at ss asks for a delay below the line's
 shortest, so the ss figure is the line's short end and not the wake. A run takes about 9.5 CPU minutes
 a corner at a 5 ps step.
+
+## Phase detector layout
+
+The detector is drawn by layout/pd.tcl in Magic from the kit's device generators (`make layout`), in
+two rows with metal1 stubs, metal3 tracks shared by nets whose spans do not meet, and metal4 columns
+between channels (notes/pd_layout.md). Its configuration is signoff/pd.toml, kind analog, and the
+figures below come from `signoff run signoff/pd.toml` on the built layout, DRC, LVS and extraction
+being signoff's.
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| area (um2), wiring capacitance (fF) | 664.6, 153.3 | | | |
+| DRC, LVS | pass, match | | | zero errors, match |
+| reset_ps, extracted (schematic) | 481 (235) | 628 (297) | 403 (200) | at most 250 |
+| clk_b to up, extracted (schematic), ps | 588 (243) | 784 (312) | 479 (205) | |
+| data to dn, extracted (schematic), ps | 653 (244) | 875 (312) | 528 (207) | |
+
+![phase detector layout](pd_layout.png)
+
+The extracted detector is about twice as slow as the schematic, and its down path is up to 91 ps
+slower than its up path, so it is not yet used by the lane, loop, pdstep or model benches, which
+still simulate spice/pd.sp. The picture comes from `make plot-layout` (flows/plot_layout.py with the
+klayout module of $PYTHON_EXE).
 
 ## Offset calibration
 
