@@ -25,22 +25,22 @@ rate.
 | errorfree_bits | 255 | 255 | 255 | at least 127 |
 | bit_errors | 0 | 0 | 0 | 0 (own row) |
 | cycle_slips | 0 | 0 | 0 | 0 (own row) |
-| phase_error_ps (last 127 bits) | 13.1 | 39.9 | 9.7 | at most 50 |
-| rising and falling means (ps) | 1.6, -13.1 | 39.9, -6.5 | -9.7, -2.2 | |
-| worse polarity, first and last 64 bits (ps) | 26.0, 7.3 | 130.8, 31.2 | 18.0, 17.8 | |
-| sampling_margin_ps | 228 | 212 | 232 | |
+| phase_error_ps (last 127 bits) | 13.2 | 35.4 | 9.4 | at most 50 |
+| rising and falling means (ps) | 1.1, -13.2 | 35.4, -11.4 | -9.4, -1.8 | |
+| worse polarity, first and last 64 bits (ps) | 28.0, 7.9 | 57.5, 27.2 | 16.7, 17.3 | |
+| sampling_margin_ps | 219 | 204 | 235 | |
 | clk_b_skew_ps | -2.7 | 8.6 | -6.3 | |
 | clk_pad_period_ps | 625.0 | 625.0 | 625.0 | 625 |
-| energy_pj_per_bit | 20.7 | 17.1 | 25.3 | at most 36 at tt |
+| energy_pj_per_bit | 20.6 | 17.0 | 25.3 | at most 36 at tt |
 | eye_height_mv, sampler inputs (out - outb), lane | 3599 | 3419 | 3779 | |
-| eye_height_error_pct, model against lane | 0.03 | 0.02 | 0.04 | at most 20 |
-| pad_eye_mv, amplifier input, lane | 348.1 | 351.8 | 323.4 | |
-| pad_eye_error_pct, model against lane | 0.03 | 2.65 | 0.90 | at most 20 |
+| eye_height_error_pct, model against lane | 0.03 | 0.03 | 0.04 | at most 20 |
+| pad_eye_mv, amplifier input, lane | 348.5 | 354.4 | 324.4 | |
+| pad_eye_error_pct, model against lane | 0.08 | 2.28 | 0.57 | at most 20 |
 | offset_code from the logic, frontend_offset_mv | -1, -0.00 | 0, -0.52 | -1, 0.44 | |
-| vpark_v, master_delay_ui | 0.977, 0.936 | 1.104, 0.947 | 0.874, 0.952 | 1 UI |
-| cpu_seconds_per_bit | 1.96 | 2.10 | 2.07 | at most 4 (benchmark) |
+| vpark_v, master_delay_ui | 0.975, 0.941 | 1.102, 0.950 | 0.874, 0.951 | 1 UI |
+| cpu_seconds_per_bit | 2.05 | 1.97 | 2.04 | at most 4 (benchmark) |
 
-These lane runs used the final rx_term, whose ESD diodes set the kit's series resistance (rs_int) to zero, which also cut the lane's time from about 2.8 to about 2 CPU seconds a UI. At ss the first 64 bits still carry the end of the lock (worse polarity 130.8 ps), and the last 127 settle to 39.9 ps. energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock path, from the
+The lane figures in this table, and the loop's static offsets, the detector step and the wake case in the detector's section, come from the sign-off run of commit cab13b9 (.ci/run on a fresh clone), in which pd.sp has lost its estimated wire loads. With those loads (the signoff sim runs of commit 3d9c489) the lane gave phase errors of 13.1, 39.9 and 9.7 ps, the loop 86.9, 197.9 and 36.7 ps and the step error 27.3, 4.85 and 22.0 %. The ESD diodes' series resistance (rs_int) at zero cut the lane's time from about 2.8 to about 2 CPU seconds a UI. energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock path, from the
 four supplies over the last 127 bits. The phase error takes each data transition at the sampler's inputs
 against the Clk falling edge that the loop locked to, so a transition that drifts past half a UI counts
 as a cycle slip and never averages into a small mean. The model's eye at the amplifier's input comes from
@@ -187,21 +187,21 @@ every corner, which leaves some arrival phases out of reach (rows relock and sta
 
 Benches `loop` (bench/loop.sp), `pdstep` (bench/pdstep.sp) and `mdll` (bench/master_dll.sp), schematic.
 The loop figures come from `signoff sim signoff/lane.toml loop --corner C` with a 20 ps step limit and
-reltol 2e-3 (about 16.5 CPU minutes a corner, against about 28 at 10 ps). The pdstep and wake figures
-come from the sign-off run of commit c4979b4 (.ci/run on a fresh clone). The loop bench runs clk_dist,
+reltol 2e-3 (about 16.5 CPU minutes a corner, against about 28 at 10 ps). The table's static offsets,
+pdstep and wake figures come from the sign-off run of commit cab13b9 (.ci/run on a fresh clone). The loop bench runs clk_dist,
 the line, pd_hold, both detectors, the pump and the sampler at eight arrival phases over the UI, each
 through the preamble and PRBS7, and a ninth case with Middle on a clk_b edge and the polarity split of a
 12 mV offset.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| static_offset_ps, worse polarity over the eight phases | 86.9 | 197.9 | 36.7 | at most 20 (own row) |
-| mean offsets of the phases inside the line's reach (ps) | -12.0 to 2.1 | -24.6 to 29.8 | -12.1 to 2.3 | |
-| preamble end, worst phase (ps) | 85.2 | 194.2 | 34.7 | |
+| static_offset_ps, worse polarity over the eight phases | 86.2 | 123.3 | 36.0 | at most 20 (own row) |
+| mean offsets of the phases inside the line's reach, signoff sim with the wire estimates (ps) | -12.0 to 2.1 | -24.6 to 29.8 | -12.1 to 2.3 | |
+| preamble end, worst phase, signoff sim with the wire estimates (ps) | 85.2 | 194.2 | 34.7 | |
 | hold_updates (pd_rise updates before pd_fall is released) | 4 | 4 | 4 | 4 |
-| step_error_pct, middle against clk_b over -20 to +20 ps | 27.3 | 4.85 | 22.0 | at most 10 (extracted) |
-| wake case: phase left at the preamble's end, worse latency (ps) | 0.57 | 56.70 | 3.55 | at most 93.75 (own row) |
-| wake case: first preamble edges against the settled delay, latency 0 (ps) | 3.89 | 8.91 | 5.81 | at most 10 (own row) |
+| step_error_pct, middle against clk_b over -20 to +20 ps | 4.66 | 4.43 | 16.3 | at most 10 (extracted) |
+| wake case: phase left at the preamble's end, worse latency (ps) | 1.48 | 55.14 | 3.80 | at most 93.75 (own row) |
+| wake case: first preamble edges against the settled delay, latency 0 (ps) | 3.86 | 8.89 | 5.88 | at most 10 (own row) |
 | wake case: pd_rise updates before pd_fall is released, latency 15 UI | 4 | 4 | 4 | 4 (own row) |
 
 The detector follows the three-input circuit of "A phase detector for burst-mode data recovery"
