@@ -51,7 +51,9 @@ master DLL locks 0.05 to 0.06 UI short of 1 UI, which the loop absorbs.
 
 ![eye at the sampler's inputs at tt](eye_sampler.png)
 
-The trace and the eyes come from the tt lane run above (`make plot-lane` after `make lane`). The model's
+The trace and the eyes come from a tt lane run of commit 3d9c489 (`signoff sim`, schematic, with the
+detector's wire estimates still in pd.sp; `make plot-lane` after `make lane`), and the model's eye and
+bathtub below from that run's model step. The model's
 eye at the sampler's inputs is its timed limiter, placed on the model's own sampling instants, and the
 transistor eye is out - outb folded on the lane's Clk rising edges over the same 127 bits.
 
@@ -298,11 +300,11 @@ The eye heights use one definition, shared with the transistor lane (`model/eye.
 | Figure (model) | tt | ss | ff | Row |
 |---|---|---|---|---|
 | relock_ui, worst of 64 start phases | 0.107 | 0.326 | 0.024 | at most 0.15 |
-| loop_gain_short, loop_gain_long (per edge) | 0.004, 0.252 | 0.003, 0.194 | 0.004, 0.306 | long end at most 0.5 (own row) |
+| loop_gain_short, loop_gain_long (per edge) | 0.004, 0.253 | 0.003, 0.193 | 0.004, 0.306 | long end at most 0.5 (own row) |
 | line reach in the model, short and long end (UI) | 0.67, 2.08 | 0.86, 2.01 | 0.56, 1.93 | |
 | eye_width_ui at an estimated 1e-12 | 0.79 | 0.82 | 0.75 | at least 0.45 (stretch) |
 | assumed random jitter (ps rms), input noise (mV rms) | 2, 0.48 | 2, 0.38 | 2, 0.60 | |
-| model_eye_height_mv, model_pad_eye_mv | 3600, 348.2 | 3420, 361.1 | 3780, 326.3 | |
+| model_eye_height_mv, model_pad_eye_mv | 3600, 348.2 | 3420, 362.5 | 3780, 326.2 | |
 | lanes of 16 locked, same word phase | 14, no | 0, no | 16, yes | |
 | training_word_clocks (logic around the model) | 174 | 174 | 174 | at most 2048 |
 
