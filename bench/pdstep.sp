@@ -59,22 +59,32 @@ xpump up_r dn_r up_f dn_f icp park vpark vctl vdd 0 cp
 
 .control
 * vectors made after a tran vanish with its plot, so every accumulator is made here first
+* offsets run from -200 to +200 ps in 1 ps steps, indexed from 0
 let worst = 0
 let failed = 0
 let runs = 0
 let offset = -20e-12
+let direction = 1
+let sweeping = 1
+let errors = vector(2 * 401) * 0
+let upper = vector(2) * 0
+let flipped = vector(2) * 0
+let flip_at = vector(2) * 0
+let classes = vector(2 * 401) * 0 - 1
 let ncut = 1
 let cut_short = 0
 let cut_worst = 0
-while offset < 20.5e-12
+while sweeping > 0
   alterparam offset = $&offset
   reset
-  tran 5p 13.2n 0 5p
+  tran 5p 13.4n 0 5p
+  * vctl is read 300 ps before and 1.5 ns after each clock edge, since at ss the pulses end
+  * up to 1.3 ns after it and the pump settles for another 150 ps
   let steps = vector(6)
   let k = 0
   while k < 6
     let before = 500e-12 + (k + 1) * 1875e-12 - 300e-12
-    let after = before + 1500e-12
+    let after = before + 1800e-12
     let vb = 1e6
     let va = 1e6
     meas tran vb find v(vctl) at=$&before
@@ -85,8 +95,10 @@ while offset < 20.5e-12
     let steps[k] = va - vb
     let k = k + 1
   end
+  let index = floor(offset / 1e-12 + 200.5)
 
   * each test step against the nearer of its own two clean steps
+  * class 1 is a step nearer the clean up step, as middle ahead of the clock gives
   let p = 0
   while p < 2
     let up_ref = steps[p]
@@ -94,11 +106,29 @@ while offset < 20.5e-12
     let test = steps[p + 4]
     if abs(test - up_ref) < abs(test - dn_ref)
       let error = abs(test - up_ref) / abs(up_ref) * 100
+      let class = 1
     else
       let error = abs(test - dn_ref) / abs(dn_ref) * 100
+      let class = 0
     end
-    if error > worst
+    let errors[p * 401 + index] = error
+    if offset > -20.5e-12 & offset < 20.5e-12 & error > worst
       let worst = error
+    end
+
+    * decision point, halfway between the last up-like and the first down-like step
+    let classes[p * 401 + index] = class
+    if flipped[p] = 0 & direction > 0 & index > 0
+      if classes[p * 401 + index - 1] = 1 & class = 0
+        let flipped[p] = 1
+        let flip_at[p] = offset - 0.5e-12
+      end
+    end
+    if flipped[p] = 0 & direction < 0 & index < 400
+      if classes[p * 401 + index + 1] = 0 & class = 1
+        let flipped[p] = 1
+        let flip_at[p] = offset + 0.5e-12
+      end
     end
     let p = p + 1
   end
@@ -108,12 +138,81 @@ while offset < 20.5e-12
   let fall_mv = steps[5] * 1000
   echo offset $&offset rise_mv $&rise_mv fall_mv $&fall_mv clean_up_mv $&up_mv clean_dn_mv $&dn_mv
   let runs = runs + 1
-  let offset = offset + 1e-12
+
+  * next offset: the window first, then outwards until 20 ps beyond each decision point
+  let more = 0
+  let p = 0
+  while p < 2
+    if direction > 0 & flipped[p] = 0 & classes[p * 401 + index] = 1
+      let more = 1
+    end
+    if direction > 0 & flipped[p] = 1 & flip_at[p] + 20e-12 > offset + 0.25e-12
+      let more = 1
+    end
+    if direction < 0 & flipped[p] = 0
+      let more = 1
+    end
+    if direction < 0 & flipped[p] = 1 & flip_at[p] - 20e-12 < offset - 0.25e-12
+      let more = 1
+    end
+    let p = p + 1
+  end
+  if direction > 0 & offset < 19.5e-12
+    let more = 1
+  end
+  if direction > 0 & more = 0
+    let below = 0
+    let p = 0
+    while p < 2
+      if flipped[p] = 0 | flip_at[p] - 20e-12 < -20.25e-12
+        let below = 1
+      end
+      let p = p + 1
+    end
+    if below > 0
+      let direction = -1
+      let offset = -20e-12
+      let more = 1
+    end
+  end
+  if offset > 99.5e-12 | offset < -99.5e-12
+    let more = 0
+  end
+  if more > 0
+    let offset = offset + direction * 1e-12
+  else
+    let sweeping = 0
+  end
 end
+
+* worst step within 20 ps of each decision point
+let near = 0
+let p = 0
+while p < 2
+  if flipped[p] = 0
+    let failed = failed + 1
+  else
+    let index = 0
+    while index < 401
+      let at = (index - 200) * 1e-12
+      if abs(at - flip_at[p]) < 20.25e-12 & errors[p * 401 + index] > near
+        let near = errors[p * 401 + index]
+      end
+      let index = index + 1
+    end
+  end
+  let p = p + 1
+end
+let rise_decision_ps = flip_at[0] / 1e-12
+let fall_decision_ps = flip_at[1] / 1e-12
 if failed > 0
   let worst = 1000
+  let near = 1000
 end
 echo step_error_pct = $&worst
+echo decision_step_error_pct = $&near
+echo rise_decision_ps = $&rise_decision_ps
+echo fall_decision_ps = $&fall_decision_ps
 echo coincidence_runs = $&runs
 
 * cut cycle, released 1 ui and 8 ui before data
@@ -122,9 +221,9 @@ alterparam cut = 1
 while ncut < 9
   alterparam ncut = $&ncut
   reset
-  tran 5p 13.8n 0 5p
+  tran 5p 14n 0 5p
   let before = 500e-12 + (19 - ncut) * 625e-12 - 50e-12
-  let after = 500e-12 + 19 * 625e-12 + 1200e-12
+  let after = 500e-12 + 19 * 625e-12 + 1500e-12
   let vb = 1e6
   let va = 1e6
   meas tran vb find v(vctl) at=$&before

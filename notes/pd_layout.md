@@ -3,49 +3,68 @@
 ## Design
 
 layout/pd.tcl draws pd in Magic from the kit's device generators, one generated device for each
-transistor of spice/pd.sp with its w and l, and wires them with plain rectangles and via stacks
-(`make layout`, into build/layout, never committed). The nmos devices sit in one row over a p-tap
-strip and the pmos devices in one row in a common n-well under an n-tap strip. Each device has its
-own x slot in its row, and the pmos gates sit half a slot from the nmos gates. Every gate leaves
-towards the channel between the rows, and every source and drain towards its row's outer channel,
-on a metal1 stub. Nets run on metal3 tracks, several nets to a track where their spans do not meet
-(left-edge packing), and a net that is in more than one channel changes channel on a metal4 column
-placed near the middle of its stubs. The ports are labelled on their metal3 tracks.
+transistor of spice/pd.sp with its w and l, and wires it with plain rectangles and vias (`make
+layout`, into build/layout, never committed). Each column holds an nmos and the pmos above it that
+shares its gate, in the order of a list in the script: the clock delay chain, the up branch, the
+arming and edge devices, the down branch as a mirror of the up branch, and the data delay chain. The
+nmos devices hang from one line and the pmos devices stand on another, so every gate faces the one
+channel between the rows, and each inverter or gate pair is one straight metal1 line across it.
 
-The script checks that every device and contact sits where its plan put it, and stops otherwise.
+Each device turns its source and drain so that strips on the same net face a neighbour or the
+column partner, where metal1 bridges them. A net still in several pieces takes one metal2 track. A
+net on the sources and drains of one row only (up_a, arm_a, arm_b, arm_c and their twins) runs over
+that row. Only li, metal1 and metal2 are used. The n-well steps with the pmos heights and is tapped
+per column, the vss rail lies on a substrate tap strip, and the ports are labelled on their metal2
+tracks (the supplies on their metal1 rails). The script reads every size from pd.sp and stops with
+exit status 1 when a device of pd.sp has no place in the list, or the list names one that pd.sp
+lacks, or a device or contact is off its planned position.
 
-| Figure (signoff run signoff/pd.toml) | Value |
+## Figures
+
+From `signoff run signoff/pd.toml` and `signoff extract` on the built layout, with the sizes of the
+present pd.sp.
+
+| Figure | Value |
 |---|---|
-| area | 664.6 um2 |
-| wiring capacitance | 153.3 fF in all |
+| area | 538.3 um2 |
+| wiring capacitance | 73.9 fF in all, iedge 7.3 fF, every other signal net 5.2 fF or less |
+| up against down branch (rup/rdn, iup/idn, up/dn, clk_d/data_d) | equal within 2 % |
 | DRC (the kit's KLayout deck and Magic's full rules) | passed |
 | LVS against spice/pd.sp | match |
 
-## Extracted against schematic
-
-Bench pd_reset (bench/pd_reset.sp): Middle arms the detector, clk_b fires up 100 ps later and data
+Bench reset (bench/pd_reset.sp): Middle arms the detector, clk_b fires up 100 ps later and data
 fires dn 100 ps after that, each from a 50 ohm source through two inverters, with 4 fF on each
 output. reset_ps runs from the later of up and dn rising to both low again, and must stay under
 0.4 UI (250 ps) so that the detector is re-armed before the next Middle edge.
 
-| Figure (ps) | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
-|---|---|---|---|---|---|---|
-| up_delay_ps (clk_b to up) | 243 | 588 | 312 | 784 | 205 | 479 |
-| dn_delay_ps (data to dn) | 244 | 653 | 312 | 875 | 207 | 528 |
-| reset_ps | 235 | 481 | 297 | 628 | 200 | 403 |
+| reset bench (ps) | tt | ss | ff |
+|---|---|---|---|
+| first layout, first sizes: reset_ps extracted (schematic) | 481 (235) | 628 (297) | 403 (200) |
+| present layout, first sizes: reset_ps extracted | 321 | 406 | 268 |
+| present layout and sizes: reset_ps extracted | 180 | 233 | 148 |
+| present layout and sizes: clk_b to up, extracted | 397 | 530 | 332 |
 
-The extracted detector is about twice as slow as the schematic, and its down path is 49 to 91 ps
-slower than its up path, where the schematic matches them within 2 ps. The wiring puts 10 to 14 fF on
-rup, iedge, iup, up and dn, against the 0.5 to 1.5 fF that pd.sp estimated, mostly as coupling
-to other nets (on rup, 9.8 of its 12.8 fF). The layout is not yet in the lane, and the
-reset row is open (pd:spec:reset_path) even on the schematic at ss.
+The resized reset path runs through five stages (rmid falls, iedge rises, rup falls, iup rises, up
+falls), which take 57, 51, 36, 54 and 36 ps at ss extracted. The clk_b to up delay is long because
+four inverters delay clk_b and data so that the decision falls near the coincidence of Middle and
+clk_b, and the up and down delays stay equal within 0.6 ps at tt and 3 ps at ff. At ss the reset
+bench's clk_b edge comes 100 ps after Middle, close enough to the decision point to delay up by 17 ps.
 
 ## Design failures
 
 | Failure | Cause | Fix |
 |---|---|---|
-| LVS found every terminal of every device on one net | the script took each device's metal1 to the left or right of its centre as source or drain, and the gate pad's side pieces fell into both, so every stub also touched the gate | terminals are found from the contact layers (diffusion contacts and poly contact) |
-| the first extracted detector never fired an up or dn pulse, and the cell was 4,923 um2 | one track for every net and every metal4 column at the right edge made tracks run the whole width, with up to 20 fF of coupling between neighbours | columns near the middle of each net's stubs, tracks shared by the left-edge rule, and both rows on shared slots: 665 um2 and 153 fF in all |
-| metal3 spacing errors at every via stack | a via pad 0.36 um tall on a 0.3 um track left notches between neighbouring pads | tracks as tall as the pads (0.38 um) |
+| LVS found every terminal of every device on one net | the script took each device's metal1 to the left or right of its centre as source or drain, and the gate pad's side pieces fell into both | terminals are found from the contact layers |
+| the first extracted detector never fired an up or dn pulse, and the cell was 4,923 um2 | one metal3 track for every net and every metal4 column at the right edge made tracks run the whole width, with up to 20 fF of coupling between neighbours | left-edge track sharing and columns near each net's middle (665 um2, 153 fF) |
+| metal3 spacing errors at every via stack | a via pad 0.36 um tall on a 0.3 um track left notches | tracks as tall as the pads |
 | gencell drew empty devices | the script's own proc named snap replaced Magic's snap command, which the generators call | the proc is named ongrid |
-| devices sat off their planned positions | gencell puts a device's lower-left corner on the box, not its origin | the plan places lower-left corners and computes each origin from the generator's half width |
+| devices sat off their planned positions | gencell puts a device's lower-left corner on the box, not its origin | the plan places lower-left corners |
+| the extracted detector was twice as slow as the schematic, with its down path up to 91 ps slower than its up path | nmos sources and drains, gates and pmos sources and drains in three channels joined by full-height metal4 columns put 10 to 14 fF on rup, iedge, iup, up and dn, and the branches were not mirrored | one channel between rows facing each other, columns pairing devices that share a gate, mirrored branches, metal1 and metal2 only (55.8 fF at the first sizes) |
+| LVS found every port shorted to the substrate | the gate pad's side pieces were taken as source and drain strips, so the vss straps crossed the gate pads | metal1 level with the poly contact is taken as the gate pad |
+| rst shorted to vss and metal1 notches under the pmos | the gate pad's top and bottom pieces touch only the poly contact's edge and still fell into the strips | the level test includes the touching edge |
+| the branches differed by up to 18 % in wiring | turning one device at a time stuck where two neighbours had to turn together, and a left-to-right sweep broke the mirror | pair moves, the right half starts mirrored, columns tried from both ends |
+| 69 fF in all with every net in the channel | nets of one row's sources and drains crossed the channel and pushed it to six tracks | such nets run over their own row |
+| 17 fF between vdd and vss | a full-height n-well band over the whole row | the well steps with the pmos heights |
+| Magic DRC licon.7 and diff/tap.10 at the new taps | a 0.4 um tap left 0.115 um around its contact and sat 0.12 um inside the column's well | taps 0.74 um wide, centred in the column |
+| KLayout DRC nsdm/psdm overlap with licon and poly.7 errors at two places | the n implant that Magic grows around a tap beside a taller pmos closed over that pmos's diffusion, which Magic's own DRC of the written GDS did not show | no tap in a column whose neighbour pmos stands taller |
+| reset_ps 250.3 ps at ss extracted with the first resize | rmid (4 um series pull-down) and iup (4 um pmos) under the wider reset devices' gates | arm pull-downs 6 um, rup-to-iup pmos 5 um, output pull-downs 2.5 um: 233 ps |
