@@ -18,41 +18,41 @@ clk 1.6 GHz --+-> clk_drv ====================== clock trace ===================
 
 ## Results
 
-Every transistor figure comes from the schematic (hand-written SPICE with junction areas and estimated
-wire loads, ngspice 45, the PDK's combined models). Only the phase detector is drawn (layout/pd.tcl,
-signoff/pd.toml), and the lane does not use its extracted netlist yet. Model figures come
+Every transistor figure comes from hand-written SPICE with junction areas and estimated wire loads
+(ngspice 45, the PDK's combined models), except the phase detector's, which is drawn (layout/pd.tcl,
+signoff/pd.toml) and simulated from its extracted netlist wherever it is used. Model figures come
 from the statistical model built at the same corner from the block runs of the same bench. The lane
-figures below come from the lane bench of the sign-off run of commit cab13b9 (.ci/run on a fresh clone),
-the same as `signoff sim signoff/lane.toml lane --corner C` (`make lane CORNER=C`), which
-measures the blocks, builds the model, trains the offset code with the logic around the model, and then
-simulates the whole transistor lane with that code. Each lane run compares 255 PRBS7 bits, which proves
-no low error rate.
+figures below come from `signoff sim signoff/lane.toml lane --corner C` (`make lane CORNER=C`) on the
+sources of commit 19a27aa, which measures the blocks, builds the model, trains the offset code with
+the logic around the model, and then simulates the whole transistor lane with that code. Each lane
+run compares 255 PRBS7 bits, which proves no low error rate.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
 | errorfree_bits, PRBS7 after the preamble (bits) | 255 of 255 | 255 of 255 | 255 of 255 | at least 127 |
 | bit_errors, cycle_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 (own rows) |
-| phase_error_ps, worse polarity, last 127 bits | 13.2 | 35.4 | 9.4 | at most 50 |
-| rising and falling mean offsets from the locked Clk falling edge (ps) | 1.1, -13.2 | 35.4, -11.4 | -9.4, -1.8 | |
-| sampling_margin_ps, last 127 bits | 219 | 204 | 235 | |
-| clk_b against the Clk falling edge (clk_b_skew_ps) | -2.7 | 8.6 | -6.3 | |
-| energy_pj_per_bit, transmitter, receiver and 1/16 of the clock path | 20.6 | 17.0 | 25.3 | at most 36 at tt |
-| eye height at the sampler's inputs, lane and model (mV) | 3599, 3600 | 3419, 3420 | 3779, 3780 | within 20 % |
-| eye height at the amplifier's input, lane and model (mV) | 348.5, 348.2 | 354.4, 362.5 | 324.4, 326.2 | within 20 % |
+| phase_error_ps, worse polarity, last 127 bits | 18.7 | 33.8 | 14.8 | at most 50 |
+| rising and falling mean offsets from the locked Clk falling edge (ps) | -4.7, -18.7 | 33.8, -13.7 | -14.8, -6.4 | |
+| sampling_margin_ps, last 127 bits | 212 | 201 | 221 | |
+| clk_b against the Clk falling edge (clk_b_skew_ps) | -2.6 | 8.7 | -6.2 | |
+| energy_pj_per_bit, transmitter, receiver and 1/16 of the clock path | 20.9 | 17.2 | 25.6 | at most 36 at tt |
+| eye height at the sampler's inputs, lane and model (mV) | 3599, 3600 | 3419, 3420 | 3778, 3780 | within 20 % |
+| eye height at the amplifier's input, lane and model (mV) | 351.1, 347.2 | 354.5, 361.2 | 327.0, 325.5 | within 20 % |
 | offset code from the logic, front-end offset (mV) | -1, -0.00 | 0, -0.52 | -1, 0.44 | |
 | relock_ui (model, 64 start phases) | 0.107 | 0.326 | 0.024 | at most 0.15 |
 | training_word_clocks (logic around the model) | 174 | 174 | 174 | at most 2048 |
 | eye_width_ui at an estimated 1e-12 (model, 2 ps rms random jitter) | 0.79 | 0.82 | 0.75 | at least 0.45 (stretch) |
-| CPU time of the lane (cpu_seconds_per_bit) | 2.05 | 1.97 | 2.04 | at most 4 (benchmark) |
+| CPU time of the lane (cpu_seconds_per_bit) | 1.84 | 1.84 | 1.80 | at most 4 (benchmark) |
 
 The lane sends 64 UI of static 0, the 32-UI 1010 preamble and 255 PRBS7 bits, with both aggressors
 driven by their own PRBS7, and drives the receiver's enable, park and detector reset with the
 sequencer's wake timing. In the sign-off run of commit cab13b9 (schematic), the offset bench trims all
-30 mismatch samples to 9.2 mV or less (row 12 mV), and the loop's wake case leaves 1.5, 55.1 and 3.8 ps
-at the preamble's end at tt, ss and ff. relock_ui
-and the loop bench's static_offset_ps miss their rows, because the delay line reaches no shorter than
-0.85 UI at ss and 0.66 UI at tt, where the detector's window around park starts at 0.5 UI. Both stand
-in signoff/pending as out of reach after three recorded attempts, with the other open items.
+30 mismatch samples to 9.2 mV or less (row 12 mV). On the extracted detector the loop's wake case
+leaves 6.8, 37.3 and 7.3 ps at the preamble's end at tt, ss and ff. relock_ui at ss and the loop
+bench's static_offset_ps at ss and ff miss their rows, because the delay line reaches no shorter than
+0.85 UI at ss, where the detector's window around park starts at 0.5 UI, and the detector's own step
+near its decision point misses by far, because rup regenerates too slowly there. The three stand in
+signoff/pending as out of reach after three recorded attempts, with the other open items.
 
 ![eye at the sampler's inputs at tt](doc/eye_sampler.png)
 

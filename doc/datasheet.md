@@ -1,10 +1,10 @@
 # flodly datasheet
 
 flodly carries one data bit of a 16-bit die-to-die port at 1.6 Gb/s NRZ (UI 625 ps) with a full-rate
-1.6 GHz forwarded clock, in SKY130 at 1.8 V. Transistor figures come from the schematic: hand-written
-SPICE with junction areas and estimated wire loads, simulated in ngspice 45 with the PDK's combined
-models. Only the phase detector is drawn, and its extracted figures are given in its own section; every
-other figure comes from the schematic. Model figures come from the
+1.6 GHz forwarded clock, in SKY130 at 1.8 V. Transistor figures come from hand-written SPICE with junction areas
+and estimated wire loads, simulated in ngspice 45 with the PDK's combined models, except for the phase
+detector, which is drawn and simulated from its extracted netlist in every lane, loop, pdstep, wake and
+master DLL figure. Model figures come from the
 statistical model (`model/`), built at each corner from block runs of the same bench, and logic figures
 from RTL simulation. The corners are tt (1.8 V, 25 C), ss (1.71 V, -40 C, high R and C) and ff (1.89 V,
 105 C, low R and C).
@@ -25,35 +25,35 @@ rate.
 | errorfree_bits | 255 | 255 | 255 | at least 127 |
 | bit_errors | 0 | 0 | 0 | 0 (own row) |
 | cycle_slips | 0 | 0 | 0 | 0 (own row) |
-| phase_error_ps (last 127 bits) | 13.2 | 35.4 | 9.4 | at most 50 |
-| rising and falling means (ps) | 1.1, -13.2 | 35.4, -11.4 | -9.4, -1.8 | |
-| worse polarity, first and last 64 bits (ps) | 28.0, 7.9 | 57.5, 27.2 | 16.7, 17.3 | |
-| sampling_margin_ps | 219 | 204 | 235 | |
-| clk_b_skew_ps | -2.7 | 8.6 | -6.3 | |
+| phase_error_ps (last 127 bits) | 18.7 | 33.8 | 14.8 | at most 50 |
+| rising and falling means (ps) | -4.7, -18.7 | 33.8, -13.7 | -14.8, -6.4 | |
+| worse polarity, first and last 64 bits (ps) | 32.6, 12.9 | 54.1, 26.3 | 21.5, 23.3 | |
+| sampling_margin_ps | 212 | 201 | 221 | |
+| clk_b_skew_ps | -2.6 | 8.7 | -6.2 | |
 | clk_pad_period_ps | 625.0 | 625.0 | 625.0 | 625 |
-| energy_pj_per_bit | 20.6 | 17.0 | 25.3 | at most 36 at tt |
-| eye_height_mv, sampler inputs (out - outb), lane | 3599 | 3419 | 3779 | |
-| eye_height_error_pct, model against lane | 0.03 | 0.03 | 0.04 | at most 20 |
-| pad_eye_mv, amplifier input, lane | 348.5 | 354.4 | 324.4 | |
-| pad_eye_error_pct, model against lane | 0.08 | 2.28 | 0.57 | at most 20 |
+| energy_pj_per_bit | 20.9 | 17.2 | 25.6 | at most 36 at tt |
+| eye_height_mv, sampler inputs (out - outb), lane | 3599 | 3419 | 3778 | |
+| eye_height_error_pct, model against lane | 0.03 | 0.04 | 0.04 | at most 20 |
+| pad_eye_mv, amplifier input, lane | 351.1 | 354.5 | 327.0 | |
+| pad_eye_error_pct, model against lane | 1.10 | 1.88 | 0.47 | at most 20 |
 | offset_code from the logic, frontend_offset_mv | -1, -0.00 | 0, -0.52 | -1, 0.44 | |
-| vpark_v, master_delay_ui | 0.975, 0.941 | 1.102, 0.950 | 0.874, 0.951 | 1 UI |
-| cpu_seconds_per_bit | 2.05 | 1.97 | 2.04 | at most 4 (benchmark) |
+| vpark_v, master_delay_ui | 0.978, 0.933 | 1.115, 0.936 | 0.877, 0.945 | 1 UI |
+| cpu_seconds_per_bit | 1.84 | 1.84 | 1.80 | at most 4 (benchmark) |
 
-The lane figures in this table, and the loop's static offsets, the detector step and the wake case in the detector's section, come from the sign-off run of commit cab13b9 (.ci/run on a fresh clone), in which pd.sp has lost its estimated wire loads. With those loads (the signoff sim runs of commit 3d9c489) the lane gave phase errors of 13.1, 39.9 and 9.7 ps, the loop 86.9, 197.9 and 36.7 ps and the step error 27.3, 4.85 and 22.0 %. The ESD diodes' series resistance (rs_int) at zero cut the lane's time from about 2.8 to about 2 CPU seconds a UI. energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock path, from the
+The lane figures in this table come from `signoff sim signoff/lane.toml lane --corner C` on the sources of commit 19a27aa, with the extracted phase detector (the lane's only drawn cell) and every other block from its schematic. The schematic detector of commit cab13b9's sign-off run gave phase errors of 13.2, 35.4 and 9.4 ps. energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock path, from the
 four supplies over the last 127 bits. The phase error takes each data transition at the sampler's inputs
 against the Clk falling edge that the loop locked to, so a transition that drifts past half a UI counts
 as a cycle slip and never averages into a small mean. The model's eye at the amplifier's input comes from
 an ngspice pulse of the same driver, channel and termination, which is why it agrees so closely. The
-master DLL locks 0.05 to 0.06 UI short of 1 UI, which the loop absorbs.
+master DLL locks 0.055 to 0.067 UI short of 1 UI in the lane runs, which the loop absorbs.
 
 ![lane trace at tt](lane_tt_trace.png)
 
 ![eye at the sampler's inputs at tt](eye_sampler.png)
 
-The trace and the eyes come from a tt lane run of commit 3d9c489 (`signoff sim`, schematic, with the
-detector's wire estimates still in pd.sp; `make plot-lane` after `make lane`), and the model's eye and
-bathtub below from that run's model step. The model's
+The trace and the eyes come from the tt lane run of the table above (`signoff sim`, extracted detector;
+`make plot-lane` after `make lane`), and the model's eye and bathtub below from that run's model step
+(flows/plot_model.py on its params.json). The model's
 eye at the sampler's inputs is its timed limiter, placed on the model's own sampling instants, and the
 transistor eye is out - outb folded on the lane's Clk rising edges over the same 127 bits.
 
@@ -187,34 +187,51 @@ every corner, which leaves some arrival phases out of reach (rows relock and sta
 
 ## Phase detector, pump, pd_hold and master DLL
 
-Benches `loop` (bench/loop.sp), `pdstep` (bench/pdstep.sp) and `mdll` (bench/master_dll.sp), schematic.
-The loop figures come from `signoff sim signoff/lane.toml loop --corner C` with a 20 ps step limit and
-reltol 2e-3 (about 16.5 CPU minutes a corner, against about 28 at 10 ps). The table's static offsets,
-pdstep and wake figures come from the sign-off run of commit cab13b9 (.ci/run on a fresh clone). The loop bench runs clk_dist,
-the line, pd_hold, both detectors, the pump and the sampler at eight arrival phases over the UI, each
-through the preamble and PRBS7, and a ninth case with Middle on a clk_b edge and the polarity split of a
-12 mV offset.
+Benches `loop` (bench/loop.sp), `pdstep` (bench/pdstep.sp), `wake` (bench/loop_wake.sp) and `mdll`
+(bench/master_dll.sp) simulate the extracted detector with every other block from its schematic. The
+figures come from `signoff sim signoff/lane.toml BENCH --corner C` on the sources of commit 19a27aa.
+The loop bench runs clk_dist, the line, pd_hold, both detectors, the pump and the sampler at eight
+arrival phases over the UI, each through the preamble and PRBS7, and a ninth case with Middle on a
+clk_b edge and the polarity split of a 12 mV offset, with a 20 ps step limit and reltol 2e-3 (about
+16.5 CPU minutes a corner).
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| static_offset_ps, worse polarity over the eight phases | 86.2 | 123.3 | 36.0 | at most 20 (own row) |
-| mean offsets of the phases inside the line's reach, signoff sim with the wire estimates (ps) | -12.0 to 2.1 | -24.6 to 29.8 | -12.1 to 2.3 | |
-| preamble end, worst phase, signoff sim with the wire estimates (ps) | 85.2 | 194.2 | 34.7 | |
+| static_offset_ps, worse polarity over the eight phases | 19.7 | 92.2 | 21.0 | at most 20 (own row) |
 | hold_updates (pd_rise updates before pd_fall is released) | 4 | 4 | 4 | 4 |
-| step_error_pct, middle against clk_b over -20 to +20 ps | 4.66 | 4.43 | 16.3 | at most 10 (extracted) |
-| wake case: phase left at the preamble's end, worse latency (ps) | 1.48 | 55.14 | 3.80 | at most 93.75 (own row) |
-| wake case: first preamble edges against the settled delay, latency 0 (ps) | 3.86 | 8.89 | 5.88 | at most 10 (own row) |
+| step_error_pct, Middle against clk_b over -20 to +20 ps | 7.72 | 7.52 | 8.29 | at most 10 (extracted) |
+| decision point of both detectors, Middle against clk_b (ps) | -21.5 | -33.5 | -20.5 | |
+| decision_step_error_pct, within 20 ps of each decision point | 77.2 | 105.1 | 55.9 | at most 10 (own row) |
+| wake case: phase left at the preamble's end, worse latency (ps) | 6.75 | 37.3 | 7.34 | at most 93.75 (own row) |
+| wake case: first preamble edges against the settled delay, latency 0 (ps) | 3.87 | 9.00 | 5.97 | at most 10 (own row) |
 | wake case: pd_rise updates before pd_fall is released, latency 15 UI | 4 | 4 | 4 | 4 (own row) |
+| master DLL alone (mdll): delay after 400 ns (UI) | 0.925 | 0.868 | 0.945 | 1 |
 
 The detector follows the three-input circuit of "A phase detector for burst-mode data recovery"
-(Circuit description), with M1 and M2 on rUp, M3 and M4 on the down branch, and a reset. pd_hold
-counts pd_rise's updates with a thermometer of four static flops after the detector reset falls and
-holds pd_fall in reset until the fourth. The pump runs at half of icp into about 345 fF of
-cap_mim_m3_1, with make-before-break steering and a dump node that follows vctl. Its up source kept its
-headroom to about 1.2 V of vctl once it ran at half of icp: the up-down mismatch at 1.1 V fell from
--14 % to -6 % at tt. The worst phases of the loop bench need lock points below the line's shortest
-delay, and the offsets inside the reach stay within 12 ps at tt and ff. The master DLL locks its
-replica 0.05 to 0.06 UI short of 1 UI at every corner.
+(Circuit description), with M1 and M2 on rUp, M3 and M4 on the down branch, and a reset. Its reset
+path (rmid, iedge, rup, iup, up) is sized for 0.4 UI on the extracted netlist at ss, so its devices are
+two to six times the first cut's. pd_hold counts pd_rise's updates with a thermometer of four static
+flops after the detector reset falls and holds pd_fall in reset until the fourth. The pump runs at
+half of icp into about 345 fF of cap_mim_m3_1, with make-before-break steering and a dump node that
+follows vctl.
+
+The pdstep bench reads vctl 300 ps before and 1.5 ns after each clock edge. It sweeps Middle against
+clk_b from -20 to +20 ps in 1 ps steps, then on outwards until it has covered 20 ps either side of
+each detector's decision point (the offset halfway between the last step nearer a clean up step and
+the first nearer a clean down step), and stops at 100 ps. Near the decision point up fires late,
+because rup is only half precharged when clk_d rises and the loop of rup, iup, M1 and M2 regenerates
+with a time constant of about 23 to 45 ps. bench/pd_decide.sp (signoff/pd.toml, bench decide) finds
+that up fires 120, 160 and 80 ps late (tt, ss, ff) when clk_b comes 1 ps after the decision point,
+against the 31 ps that a step within 10 % allows, so the step near the decision point lies anywhere
+between the two clean steps. The row stands as out of reach after three recorded attempts on M1 to
+M4 (notes/attempts/pd_decision_1.md to _3.md). The ±20 ps window of pd_coincidence holds at every
+corner because each decision point lies just outside it, where up is late by less than 31 ps.
+
+The loop's worst phases need lock points near the line's shortest delay. With the faster reset of
+the resized detector the worse polarity fell from 86.2 to 19.7 ps at tt, from 123.3 to 92.2 ps at
+ss and from 36.0 to 21.0 ps at ff (against commit cab13b9's sign-off run, schematic detector). The master DLL alone stands 0.075, 0.132 and
+0.055 UI short of 1 UI after 400 ns and raises no lock flag (0.055 to 0.067 UI short with the lane's
+longer lock), which the loop absorbs.
 
 The wake case (bench/loop_wake.sp, bench `wake`) adds rx_term and rx_amp fed at the pad to the loop,
 enables the front end on the wake word clock, releases park and the detector reset two word clocks
@@ -225,26 +242,29 @@ a corner at a 5 ps step.
 
 ## Phase detector layout
 
-The detector is drawn by layout/pd.tcl in Magic from the kit's device generators (`make layout`), in
-two rows with metal1 stubs, metal3 tracks shared by nets whose spans do not meet, and metal4 columns
-between channels (notes/pd_layout.md). Its configuration is signoff/pd.toml, kind analog, and the
-figures below come from `signoff run signoff/pd.toml` on the built layout, DRC, LVS and extraction
-being signoff's.
+The detector is drawn by layout/pd.tcl in Magic from the kit's device generators (`make layout`). Each
+column holds an nmos and the pmos above it that shares its gate, the rows face one channel between
+them, and the up and down branches mirror each other about the arming devices, wired in li, metal1
+and metal2 (notes/pd_layout.md). Its configuration is signoff/pd.toml, kind analog, and the figures
+below come from `signoff run signoff/pd.toml` and `signoff sim signoff/pd.toml BENCH --corner C` on
+the built layout, DRC, LVS and extraction being signoff's. The lane configuration names the same
+layout, so every bench that instantiates pd simulates its extracted netlist.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| area (um2), wiring capacitance (fF) | 664.6, 153.3 | | | |
+| area (um2), wiring capacitance (fF) | 538.3, 73.9 | | | |
 | DRC, LVS | pass, match | | | zero errors, match |
-| reset_ps, extracted (schematic) | 481 (235) | 628 (297) | 403 (200) | at most 250 |
-| clk_b to up, extracted (schematic), ps | 588 (243) | 784 (312) | 479 (205) | |
-| data to dn, extracted (schematic), ps | 653 (244) | 875 (312) | 528 (207) | |
+| reset_ps, extracted (schematic) | 180 (142) | 233 (186) | 148 (119) | at most 250 |
+| clk_b to up, extracted, ps | 397 | 529 | 331 | |
+| data to dn, extracted, ps | 397 | 514 | 334 | |
+| decision point in bench decide, Middle ahead of clk_b (ps) | 49.6 | 72.2 | 41.8 | |
+| up late at 1 ps past it (ps) | 120 | 160 | 80 | |
 
 ![phase detector layout](pd_layout.png)
 
-The extracted detector is about twice as slow as the schematic, and its down path is up to 91 ps
-slower than its up path, so it is not yet used by the lane, loop, pdstep or model benches, which
-still simulate spice/pd.sp. The picture comes from `make plot-layout` (flows/plot_layout.py with the
-klayout module of $PYTHON_EXE).
+The first layout, with nets on metal3 tracks in three channels joined by metal4 columns, carried
+153 fF of wiring and was twice as slow as the schematic (reset 481, 628 and 403 ps). The picture
+comes from `make plot-layout` (flows/plot_layout.py with the klayout module of $PYTHON_EXE).
 
 ## Offset calibration
 
@@ -300,18 +320,18 @@ The eye heights use one definition, shared with the transistor lane (`model/eye.
 | Figure (model) | tt | ss | ff | Row |
 |---|---|---|---|---|
 | relock_ui, worst of 64 start phases | 0.107 | 0.326 | 0.024 | at most 0.15 |
-| loop_gain_short, loop_gain_long (per edge) | 0.004, 0.253 | 0.003, 0.193 | 0.004, 0.306 | long end at most 0.5 (own row) |
+| loop_gain_short, loop_gain_long (per edge) | 0.004, 0.264 | 0.004, 0.206 | 0.005, 0.324 | long end at most 0.5 (own row) |
 | line reach in the model, short and long end (UI) | 0.67, 2.08 | 0.86, 2.01 | 0.56, 1.93 | |
 | eye_width_ui at an estimated 1e-12 | 0.79 | 0.82 | 0.75 | at least 0.45 (stretch) |
 | assumed random jitter (ps rms), input noise (mV rms) | 2, 0.48 | 2, 0.38 | 2, 0.60 | |
-| model_eye_height_mv, model_pad_eye_mv | 3600, 348.2 | 3420, 362.5 | 3780, 326.2 | |
-| lanes of 16 locked, same word phase | 14, no | 0, no | 16, yes | |
+| model_eye_height_mv, model_pad_eye_mv | 3600, 347.2 | 3420, 361.2 | 3780, 325.5 | |
+| lanes of 16 locked, same word phase | 13, no | 0, no | 16, yes | |
 | training_word_clocks (logic around the model) | 174 | 174 | 174 | at most 2048 |
 
 The figures come from the model step of the lane runs above. The loop gain falls to about 0.004 where
 the line's delay curve flattens at its floor, below the 0.08 that the budget asks for. At ss the line's
 short end leaves a third of the start phases unable to reach their lock point, so relock_ui misses its
-row there and no model lane locks, and at tt two of the 16 seeded lanes miss.
+row there and no model lane locks, and at tt three of the 16 seeded lanes miss.
 
 
 ![model pad eye at tt](eye_model.png) ![bathtub at tt](bathtub.png)
@@ -364,9 +384,10 @@ The trace comes from the testbench's nominal cold_training case (model, RTL).
 Benchmarks, not tests. The lane runs at a 20 ps step limit with reltol 2e-3, breakpoint-free sources
 and .save of the measured vectors. Two whole lanes at tt at 20 ps and at 10 ps with the default reltol
 agreed within 2.4 ps and 1 mV on every figure (notes/lane.md), and a perturbed lane (clock at 0.75 UI,
-a 7.5 dB channel) ran without a time-step failure. The lane costs 1.96, 2.10 and 2.07 CPU seconds a
-simulated UI at tt, ss and ff (first cut: about 10), and the loop bench about 16.5 CPU minutes a corner
-at the same step (about 28 at 10 ps).
+a 7.5 dB channel) ran without a time-step failure. The lane costs 1.84, 1.84 and 1.80 CPU seconds a
+simulated UI at tt, ss and ff with the extracted detector (first cut: about 10), and the loop bench
+about 16.5 CPU minutes a corner at the same step (about 28 at 10 ps). pdstep takes 62 to 75 runs of the
+sweep a corner now that it follows the decision points, 8 to 10 minutes of wall time a corner on a loaded machine.
 
 The whole of `.ci/run` on a fresh clone of commit 52d6a52 with CI=true and an empty HOME took 36.2
 minutes of wall time and 208.5 CPU minutes on 8 cores (12426 s user, 84 s system), of which signoff's
@@ -378,7 +399,7 @@ attempts.
 ## Crossed corners
 
 The crossings that the specification's ranges allow were run once outside CI on each block's shortest
-bench (`make crossed`, flows/crossed.toml), schematic. Corners: ss_hot (ss, 1.71 V, 105 C, high R and C),
+bench (`make crossed`, flows/crossed.toml), schematic, with the first-cut detector before it was drawn and resized. Corners: ss_hot (ss, 1.71 V, 105 C, high R and C),
 ff_hot_low (ff, 1.71 V, 105 C, low R and C), ff_cold (ff, 1.89 V, -40 C, low R and C), tt_rc_high (tt,
 1.8 V, 25 C, high R and C), ss_rc_low (ss, 1.71 V, -40 C, low R and C), ff_rc_high (ff, 1.89 V, 105 C,
 high R and C). The tx rows and the rxfront ss_hot column come from earlier runs, and the rxfront ff_hot_low and ff_cold columns from reruns with the ESD diodes' rs_int at zero (2.0 and 2.4 CPU minutes). The loop bench ran at a
