@@ -1,10 +1,16 @@
 PYTHON ?= python3
+
+# the packages that .ci/run installs, for make run by hand too
+VENV := $(CURDIR)/build/venv/bin
+ifneq ($(wildcard $(VENV)/python),)
+export PATH := $(VENV):$(PATH)
+endif
 CORNER ?= tt
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout plot-layout channel check-channel test lane lane-corners lane-split benches crossed logic model signoff plot-lane clean
+.PHONY: all build layout plot-layout channel check-channel test lane lane-corners lane-split benches crossed sweep logic flow plot-flow model signoff plot-lane clean
 
 all: build test
 
@@ -56,6 +62,26 @@ crossed:
 # the logic's self-checking bench around the model at its nominal parameters
 logic:
 	signoff sim signoff/lane.toml logic
+
+# the five-corner sweep outside CI, every miss recorded in build/sweep, so go on past one
+SWEEP_CORNERS ?= tt ss ff sf_hot fs_hot
+SWEEP_BENCHES ?= tx rxfront dline pdstep mdll loop wake offset sampler deser lane
+SWEEP_JOBS ?= 4
+sweep: layout
+	mkdir -p build/sweep
+	for corner in $(SWEEP_CORNERS); do for bench in $(SWEEP_BENCHES); do echo $$bench $$corner; done; done | \
+	  xargs -P $(SWEEP_JOBS) -n 2 sh -c 'signoff sim flows/sweep.toml $$0 --corner $$1 --out build/sweep/$$0.$$1 \
+	    > build/sweep/$$0.$$1.log 2>&1 || echo "sweep: $$0 stopped at $$1"'
+	grep -h -E "^[a-z]+ [a-z_]+: " build/sweep/*.log > build/sweep/figures.txt
+
+# the logic through the stock OpenROAD flow into build/flow, with its slack and route figures
+flow:
+	$(PYTHON) flows/logic_flow.py
+
+# picture of the routed logic, committed as doc/logic_layout.png
+plot-flow:
+	$(PYTHON_EXE) flows/plot_layout.py --gds build/flow/results/sky130hd/lane_logic/base/6_final.gds \
+	  --out doc/logic_layout.png --pixels 600
 
 # block measurements, the model and the logic's training at one corner
 model:

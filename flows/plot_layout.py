@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-# Generates doc/pd_layout.png from the GDS that `make layout` builds; run with $PYTHON_EXE, whose
-# klayout module draws it:
+# Generates doc/pd_layout.png from the GDS that `make layout` builds and doc/logic_layout.png from the
+# one that `make flow` builds; run with $PYTHON_EXE, whose klayout module draws them:
 #   $PYTHON_EXE flows/plot_layout.py --gds build/layout/pd.gds --out doc/pd_layout.png
+#   $PYTHON_EXE flows/plot_layout.py --gds build/flow/results/sky130hd/lane_logic/base/6_final.gds \
+#     --out doc/logic_layout.png --pixels 600
 import argparse
 import sys
 from pathlib import Path

@@ -25,8 +25,10 @@ module align (
     assign edge_word = window(history, 5'd1);
 
     // framing search over the middle 16 positions, lowest first
+    // the match is registered, so found and the new position come a word clock after the framing word
     logic [4:0] match_position;
     logic       match;
+    logic [4:0] found_position;
 
     always_comb begin
         match          = 1'b0;
@@ -39,7 +41,6 @@ module align (
         end
     end
 
-    assign found = search && match;
 
     // parity from the preamble's last byte, taken only from a clean preamble word so that chatter
     // can never slip the boundary; bit 0 is left out as in lock_detect
@@ -57,28 +58,47 @@ module align (
     assign slip_down      = parity_changed && long_ref && !long_side;
     assign wrong_side     = parity_changed && (long_side == long_ref);
 
+    // both neighbours and the ends are registered from position, which never changes in the word
+    // clock before a judgement, so the judgement's path holds no adder
+    logic [4:0] later;
+    logic [4:0] earlier;
+    logic       at_last;
+    logic       at_first;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            position   <= 5'd1;
-            long_ref   <= 1'b0;
-            slip_error <= 1'b0;
+            position       <= 5'd1;
+            long_ref       <= 1'b0;
+            slip_error     <= 1'b0;
+            found          <= 1'b0;
+            found_position <= 5'd1;
+            later          <= 5'd2;
+            earlier        <= 5'd0;
+            at_last        <= 1'b0;
+            at_first       <= 1'b0;
         end else begin
-            slip_error <= 1'b0;
+            slip_error     <= 1'b0;
+            later          <= position + 5'd1;
+            earlier        <= position - 5'd1;
+            at_last        <= position == 5'(LAST);
+            at_first       <= position == 5'd0;
+            found          <= search && match;
+            found_position <= match_position;
             if (found) begin
-                position <= match_position;
+                position <= found_position;
                 long_ref <= long_side;
             end else if (judge && (parity_same || parity_changed)) begin
                 long_ref <= long_side;
                 if (wrong_side)
                     slip_error <= 1'b1;
-                else if (slip_up && position == 5'(LAST))
+                else if (slip_up && at_last)
                     slip_error <= 1'b1;
-                else if (slip_down && position == 5'd0)
+                else if (slip_down && at_first)
                     slip_error <= 1'b1;
                 else if (slip_up)
-                    position <= position + 5'd1;
+                    position <= later;
                 else if (slip_down)
-                    position <= position - 5'd1;
+                    position <= earlier;
             end
         end
     end

@@ -11,20 +11,22 @@ module offset_cal (
     output logic        failed
 );
 
-    // a step drives its trial, lets two word clocks settle, skips the word in the deserialiser, then votes
-    localparam logic [2:0] VOTE_PHASE = 3'd4;
+    // a step drives its trial, lets two word clocks settle, skips the word in the deserialiser, takes
+    // the next word's count of ones, then votes on it
+    localparam logic [2:0] VOTE_PHASE = 3'd5;
 
     logic [5:0] level;
     logic [5:0] trial;
     logic [2:0] bit_index;
     logic [2:0] phase;
     logic [4:0] ones;
+    logic [4:0] counted;
     logic       vote;
     logic [5:0] kept;
     logic [5:0] next_trial;
 
     assign trial = level | (6'd1 << bit_index);
-    assign vote  = ones >= 5'd9;
+    assign vote  = counted >= 5'd9;
     assign kept  = vote ? trial : level;
     assign next_trial = kept | (6'd1 << (bit_index - 3'd1));
 
@@ -40,12 +42,14 @@ module offset_cal (
             level     <= 6'd0;
             bit_index <= 3'd0;
             phase     <= 3'd0;
+            counted   <= 5'd0;
             code      <= 6'd0;
             busy      <= 1'b0;
             done      <= 1'b0;
             failed    <= 1'b0;
         end else begin
-            done <= 1'b0;
+            done    <= 1'b0;
+            counted <= ones;
             if (load && !busy) begin
                 code <= load_code;
             end else if (start) begin

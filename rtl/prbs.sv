@@ -46,34 +46,49 @@ module prbs (
     end
 
     // checker, free-running once seeded so that each wrong bit counts once
+    // the count runs two word clocks behind the check, as the word, its count and the sum each take one
     logic [14:0] check_state;
     logic [30:0] check_next;
     logic [15:0] mismatch;
+    logic        mismatch_valid;
     logic [4:0]  wrong;
+    logic        wrong_valid;
+    logic [4:0]  ones;
+    logic [16:0] sum;
 
     assign check_next = advance(check_state, mode);
-    assign mismatch   = check_next[15:0] ^ check_word;
 
     always_comb begin
-        wrong = 5'd0;
+        ones = 5'd0;
         for (int i = 0; i < 16; i++)
-            wrong = wrong + {4'd0, mismatch[i]};
+            ones = ones + {4'd0, mismatch[i]};
     end
+
+    assign sum = {1'b0, error_count} + {12'd0, wrong};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            check_state <= 15'h0;
-            error_count <= 16'h0;
+            check_state    <= 15'h0;
+            mismatch       <= 16'h0;
+            mismatch_valid <= 1'b0;
+            wrong          <= 5'd0;
+            wrong_valid    <= 1'b0;
+            error_count    <= 16'h0;
         end else begin
             if (check_seed)
                 check_state <= check_word[14:0];
             else if (check_enable)
                 check_state <= check_next[30:16];
 
+            mismatch       <= check_next[15:0] ^ check_word;
+            mismatch_valid <= check_enable && !check_seed && !check_clear && mode != 2'd0;
+            wrong          <= ones;
+            wrong_valid    <= mismatch_valid && !check_clear;
+
             if (check_clear)
                 error_count <= 16'h0;
-            else if (check_enable && !check_seed && mode != 2'd0)
-                error_count <= (error_count > 16'hffff - {11'd0, wrong}) ? 16'hffff : error_count + {11'd0, wrong};
+            else if (wrong_valid)
+                error_count <= sum[16] ? 16'hffff : sum[15:0];
         end
     end
 

@@ -180,7 +180,7 @@ module sequencer (
                 framed <= 1'b0;
             else if (frame_found) begin
                 framed  <= 1'b1;
-                latency <= 8'(count - 16'd6);
+                latency <= 8'(count - 16'd7);
             end
 
             if (timeout_event[2])

@@ -22,17 +22,22 @@ takes the parity from its last byte, and slips by lock_side as in the table belo
 | changed (55) | unchanged | alignment error, no slip |
 | any, slip past position 0 or 17 | | alignment error, no slip |
 
-`offset_cal` runs the search of the shared contract. A trial is held five word clocks: two to settle, one
-for the word in flight through the deserialiser and the gear, one counted word, and the vote. Thirty
-word clocks cover the six bits. When the search ends at either end of the range the failure flag is set
+`offset_cal` runs the search of the shared contract. A trial is held six word clocks: two to settle, one
+for the word in flight through the deserialiser and the gear, one counted word, one in which its count
+of ones is registered, and the vote. Thirty-six word clocks cover the six bits. The count is
+registered because the count and the vote together took 13 ns at the slow corner. When the search ends at either end of the range the failure flag is set
 and cold training goes on with the rail code, so that the lane still comes up and the flag tells the
 host.
 
 The sequencer starts every burst with four words of static 0 and two of preamble. The front end and
 termination are enabled on the word clock that loads the first 0, and park and the detector reset are
 released two word clocks later. A training burst then sends the framing word and a zero word before the
-payload, and its search sets the position and the word latency. A warm burst judges the preamble at that
-latency and starts the PRBS checker on the next word.
+payload, and its search sets the position and the word latency. The search's match over the sixteen
+positions is registered, so the position and the found flag come one word clock after the framing word
+and the latency is counted from seven rather than six. A warm burst judges the preamble at that latency
+and starts the PRBS checker on the next word. The checker's error count runs two word clocks behind the
+words it checks (the mismatch, its count of ones and the sum each take a register), which the lock
+detector and the bus see only as a later count.
 
 ## Testbench
 
@@ -62,3 +67,7 @@ a bit with no change of lock_side.
 | The training time register read one word clock less than the testbench | the register counted from the first power-up cycle, not from the edge that took the request | the register counts both edges, as the testbench does |
 | A majority of 8 in place of 9 passed every case | with the model's 0.6 mV of noise against a 2.8 mV step, a vote of 8 or 9 rarely differs | the calibration_votes case feeds words of exactly 8 and 9 ones and checks every trial code of the search |
 | The register case powered the lane up in the middle of the read-back | the pattern A5A5 sets the control register's power bit | the case masks it and writes the control register back to 0 |
+| The routed logic missed setup by 7.6 ns at the slow corner | the PRBS checker windowed the word, compared it, counted its wrong bits and added them with saturation in one 10 ns word clock (18.3 ns at ss_n40C_1v60) | mismatch, count and sum each take a register, two word clocks of latency on the count |
+| The offset search missed setup by 3.2 ns | the word's count of ones and the vote fed the next trial code in one word clock | the count is registered every word clock and the vote moved one phase later, six word clocks a bit |
+| align missed setup by 2.4 ns | the framing search over sixteen positions, and the judgement through the word's select, reached position in one word clock | the framing match is registered, the judgement's select path has two cycles in the SDC (position never changes in successive word clocks) |
+| align still missed by 0.67 ns after that | synthesis shared one adder for position + 1 and position - 1, with the slip flag on its carry in | both neighbours and both end tests are registered from position |
