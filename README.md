@@ -40,7 +40,9 @@ run compares 255 PRBS7 bits, which proves no low error rate.
 | eye height at the amplifier's input, lane and model (mV) | 351.1, 347.2 | 354.5, 361.2 | 327.0, 325.5 | within 20 % |
 | offset code from the logic, front-end offset (mV) | -1, -0.00 | 0, -0.52 | -1, 0.44 | |
 | relock_ui (model, 64 start phases) | 0.107 | 0.326 | 0.024 | at most 0.15 |
-| training_word_clocks (logic around the model) | 174 | 174 | 174 | at most 2048 |
+| training_word_clocks (logic around the model) | 180 | 180 | 180 | at most 2048 |
+| routed logic: setup and hold slack at the slow and fast corners, 5 % derate (ns) | 0.064, 0.114 | | | at least 0 |
+| routed logic: violations left after detailed routing | 0 | | | 0 |
 | eye_width_ui at an estimated 1e-12 (model, 2 ps rms random jitter) | 0.79 | 0.82 | 0.75 | at least 0.45 (stretch) |
 | CPU time of the lane (cpu_seconds_per_bit) | 1.84 | 1.84 | 1.80 | at most 4 (benchmark) |
 
@@ -114,13 +116,16 @@ trained logic at one corner, `make logic` the logic's self-checking bench, `make
 shortest bench at the crossed corners (outside CI), `make lane-split` the lane with the transmitter at
 1.89 V and the receiver at 1.71 V, and `make channel` regenerates the channel and its loss plot.
 `make layout` draws the phase detector into build/layout (part of `make build`), and `make plot-layout`
-redraws doc/pd_layout.png from it.
+redraws doc/pd_layout.png from it. `make flow` takes the logic through the stock OpenROAD flow into
+build/flow and prints its slack and route figures, and `make sweep` runs the lane and every block bench
+at the five corners of flows/sweep.toml into build/sweep (outside CI; the two skewed corners took
+45 minutes with three jobs at once).
 `flows/plot_model.py --params build/.../params.json` draws the model's eye and bathtub from a model
 bench's parameters.
 
 ## Tools and packages
 
-ngspice 45, Icarus Verilog 13, Yosys, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT` come
-with the machine.
+ngspice 45, Icarus Verilog 13, Yosys (with read_slang), Magic, Netgen, KLayout, OpenROAD, the
+OpenROAD flow scripts under `$FLOW_HOME` and the SKY130 PDK under `$PDK_ROOT` come with the machine.
 `.ci/run` installs make, Tcl and the Python packages of `requirements.txt` (numpy, scikit-rf,
 matplotlib, pytest, cocotb) in `build/venv`. The logic's bench runs cocotb on Icarus.

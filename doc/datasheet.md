@@ -57,6 +57,47 @@ The trace and the eyes come from the tt lane run of the table above (`signoff si
 eye at the sampler's inputs is its timed limiter, placed on the model's own sampling instants, and the
 transistor eye is out - outb folded on the lane's Clk rising edges over the same 127 bits.
 
+## Rows of the specification
+
+Every row of signoff/lane.limits.toml and the project's own rows of signoff/lane.toml, as the sign-off
+run of commit 14e661b (.ci/run on a fresh clone, extracted detector, every other block from its
+schematic) judged them at each corner, worst value where a row has several. offset rows are the 30
+mismatch samples at tt. The flow's rows come from `make flow` of commit add0b4f, and cold training
+from its logic bench, which gives 180 word clocks since the offset search registers its count (174
+in the sign-off run). Three rows are out of reach after three recorded attempts each and stand in
+signoff/pending.
+
+| Row | tt | ss | ff | Limit | Unit | Status |
+|---|---|---|---|---|---|---|
+| prbs_typical | 255 | | | at least 127 | bits | met |
+| prbs_corners (extracted detector) | 255 | 255 | 255 | at least 127 | bits | met |
+| bit_errors, cycle_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | | met (own rows) |
+| phase_error | 18.7 | 33.8 | 14.8 | at most 50 | ps | met |
+| energy | 20.9 | | | at most 36 | pJ/bit | met |
+| eye_agreement | 0.03 | 0.04 | 0.04 | at most 20 | % | met |
+| pad_eye_agreement | 1.10 | 1.88 | 0.47 | at most 20 | % | met |
+| line_range | 1.58 | 1.29 | 1.56 | at least 1.25 | UI | met |
+| line_monotonic | 0 | 0 | 0 | 0 | steps | met |
+| line_pulse | 0.883 | 0.975 | 0.895 | at least 0.8 | UI | met |
+| line_rise_fall | 5.3 | 6.2 | 8.4 | at most 12 | ps | met |
+| amp_duty | 0.67 | 1.61 | 1.07 | at most 15 | ps | met |
+| offset_trimmed, 30 samples | 9.19 | | | at most 12 | mV | met |
+| offset_untrimmed_sigma | 8.42 | | | none | mV | measured |
+| pd_coincidence (extracted detector) | 7.72 | 7.52 | 8.29 | at most 10 | % | met |
+| pd_decision (extracted detector) | 77.2 | 105.1 | 55.9 | at most 10 | % | out of reach (own row) |
+| relock (model) | 0.107 | 0.326 | 0.023 | at most 0.15 | UI | out of reach |
+| static_offset | 19.7 | 92.2 | 21.0 | at most 20 | ps | out of reach (own row) |
+| training (model and logic) | 180 | 180 | 180 | at most 2048 | word clocks | met |
+| eye_width (model estimate) | 0.79 | 0.82 | 0.75 | at least 0.45 | UI | met (stretch) |
+| loop_gain (model) | 0.264 | 0.206 | 0.324 | at most 0.5 | per edge | met (own row) |
+| wake_relock | 6.75 | 37.3 | 7.33 | at most 93.75 | ps | met (own row) |
+| wake_settled | 3.87 | 9.00 | 5.97 | at most 10 | ps | met (own row) |
+| wake_hold | 4 | 4 | 4 | exactly 4 | updates | met (own row) |
+| logic_failures, logic_cases, logic_reset_unknowns | 0, 34, 0 | | | 0, at least 8, 0 | | met |
+| setup_slack, hold_slack (flow, slow and fast corners) | 0.064, 0.114 | | | at least 0 | ns | met |
+| route_violations (flow) | 0 | | | 0 | violations | met |
+| reset_path (signoff/pd.toml, extracted) | 180 | 233 | 148 | at most 250 | ps | met (own row) |
+
 ## Ports
 
 Every block has vdd and vss as its last two ports. Enables, resets, park and cal_en are active high.
@@ -262,6 +303,31 @@ layout, so every bench that instantiates pd simulates its extracted netlist.
 
 ![phase detector layout](pd_layout.png)
 
+Schematic against extracted detector, on the same sources (`signoff sim ... --schematic` against the
+runs above; every other block from its schematic in both):
+
+| Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---|---|---|---|---|---|
+| lane errorfree_bits | 255 | 255 | 255 | 255 | 255 | 255 |
+| lane phase_error_ps | 20.2 | 18.7 | 32.0 | 33.8 | 8.6 | 14.8 |
+| lane sampling_margin_ps | 212 | 212 | 174 | 201 | 231 | 221 |
+| lane energy_pj_per_bit | 20.6 | 20.9 | 17.0 | 17.2 | 25.2 | 25.6 |
+| loop static_offset_ps (run voided on the schematic, see below) | 69.1 | 19.7 | 100.2 | 92.2 | 19.6 | 21.0 |
+| loop hold_updates | 0 | 4 | 0 | 4 | 0 | 4 |
+| pdstep step_error_pct (-20 to +20 ps) | 7.46 | 7.72 | 6.26 | 7.52 | 8.00 | 8.29 |
+| pdstep decision point (ps) | -32.5 | -21.5 | -47.5 | -33.5 | -28.5 | -20.5 |
+| pdstep decision_step_error_pct | 42.9 | 77.2 | 68.5 | 105.1 | 17.6 | 55.9 |
+| reset_ps | 142 | 180 | 186 | 233 | 119 | 148 |
+
+The wiring moves the decision point 8 to 14 ps towards the window and slows rup's regeneration, so
+the step near the decision point is worse on the extracted detector at every corner. With the
+schematic detector pd_hold never counted an update in the loop bench, so pd_fall stayed in reset and
+signoff voided the runs (the measure fall_release found nothing); the offsets above are the deck's
+own printout. pd_hold strobes its count on the overlap of up and dn, which lasts about the reset
+path, and the schematic's shorter overlap (119 to 186 ps) is too short for it at every corner, where
+the extracted detector's (148 to 233 ps) counts all four. The margin between the two was not
+measured, and pd_hold was not changed.
+
 The first layout, with nets on metal3 tracks in three channels joined by metal4 columns, carried
 153 fF of wiring and was twice as slow as the schematic (reset 481, 628 and 403 ps). The picture
 comes from `make plot-layout` (flows/plot_layout.py with the klayout module of $PYTHON_EXE).
@@ -326,7 +392,7 @@ The eye heights use one definition, shared with the transistor lane (`model/eye.
 | assumed random jitter (ps rms), input noise (mV rms) | 2, 0.48 | 2, 0.38 | 2, 0.60 | |
 | model_eye_height_mv, model_pad_eye_mv | 3600, 347.2 | 3420, 361.2 | 3780, 325.5 | |
 | lanes of 16 locked, same word phase | 13, no | 0, no | 16, yes | |
-| training_word_clocks (logic around the model) | 174 | 174 | 174 | at most 2048 |
+| training_word_clocks (logic around the model) | 180 | 180 | 180 | at most 2048 |
 
 The figures come from the model step of the lane runs above. The loop gain falls to about 0.004 where
 the line's delay curve flattens at its floor, below the 0.08 that the budget asks for. At ss the line's
@@ -338,7 +404,7 @@ row there and no model lane locks, and at tt three of the 16 seeded lanes miss.
 
 ## Logic
 
-`lane_logic` (rtl/, SystemVerilog) holds both halves of the lane on clk_word (100 MHz) with the two gears on clk_byte (200 MHz), whose rising edges coincide with clk_word's. Every flop has an asynchronous active-low reset. The figures come from the logic testbench (`flows/logic_bench.py`, bench `logic`, cocotb 2.1 on Icarus 13) closed around the model at `Params.nominal()`: RTL simulation, no transistor corner. 34 cases, 0 failures, 0 unknown outputs after reset, cold training in 174 word clocks (128 of settling, 30 of offset calibration, 16 of the training burst). `yosys read_slang; hierarchy -top lane_logic; proc; check -assert` passes.
+`lane_logic` (rtl/, SystemVerilog) holds both halves of the lane on clk_word (100 MHz) with the two gears on clk_byte (200 MHz), whose rising edges coincide with clk_word's. Every flop has an asynchronous active-low reset. The figures come from the logic testbench (`flows/logic_bench.py`, bench `logic`, cocotb 2.1 on Icarus 13) closed around the model at `Params.nominal()`: RTL simulation, no transistor corner. 34 cases, 0 failures, 0 unknown outputs after reset, cold training in 180 word clocks (128 of settling, 36 of offset calibration, 16 of the training burst). `yosys read_slang; hierarchy -top lane_logic; proc; check -assert` passes.
 
 | Port | Dir | Width | Clock | Function |
 |---|---|---|---|---|
@@ -373,11 +439,45 @@ row there and no model lane locks, and at tt three of the 16 seeded lanes miss.
 | 0xC | TIMEOUT_BURST | rw | 16 | longest time without lock in a burst; then back to sleep |
 | 0xD | TRAIN_TIME | ro | 0 | word clocks of the last cold training |
 
-Every burst opens with four words of static 0 and two of preamble (AAAA). The front end and termination are enabled on the word clock that loads the first 0, and park and the detector reset are released two word clocks (32 UI) later. In the testbench the static 0 reached the receiver at least 7 UI before the release, and the preamble at least 40 UI after it. A training burst follows the preamble with the framing word F628 and a 0 word, and align finds the boundary among positions 1 to 16. A warm burst reads the parity from the preamble's last byte with lock_side, and slips one position up (short side to long side) or down, or flags an alignment error. Offset calibration is the shared successive approximation, five word clocks a bit. A search that ends at code -32 or 31 sets the calibration flag and training goes on with that code.
+Every burst opens with four words of static 0 and two of preamble (AAAA). The front end and termination are enabled on the word clock that loads the first 0, and park and the detector reset are released two word clocks (32 UI) later. In the testbench the static 0 reached the receiver at least 7 UI before the release, and the preamble at least 40 UI after it. A training burst follows the preamble with the framing word F628 and a 0 word, and align finds the boundary among positions 1 to 16. A warm burst reads the parity from the preamble's last byte with lock_side, and slips one position up (short side to long side) or down, or flags an alignment error. Offset calibration is the shared successive approximation, six word clocks a bit. A search that ends at code -32 or 31 sets the calibration flag and training goes on with that code.
 
 ![cold training trace](training_trace.png)
 
 The trace comes from the testbench's nominal cold_training case (model, RTL).
+
+### Implementation
+
+`make flow` (flows/logic_flow.py, bench `flow`) takes rtl/ through the stock OpenROAD flow in
+$FLOW_HOME for sky130hd, with the design configuration flows/logic_flow.mk and the constraints
+flows/logic.sdc: clk_word at 10 ns, clk_byte at 5 ns with coincident rising edges, 0.1 ns of
+uncertainty, 2 ns of input and output delay on the word side and 1 ns on the byte ports, and a 5 %
+derate (0.95 early, 1.05 late). Yosys reads the SystemVerilog with read_slang. The flow times and
+repairs both corners at once: slow is sky130_fd_sc_hd__ss_n40C_1v60 and fast
+sky130_fd_sc_hd__ff_100C_1v95, the Liberty corners that bound the specification's ss (1.71 V, -40 C)
+and ff (1.89 V, 105 C). It runs on one thread so that every run places and routes alike. The script
+reads the figures from the flow's own metrics (6_report.json and 5_2_route.json) and stops with an
+error if one is missing or unreadable.
+
+| Figure (flow, routed) | Value | Row |
+|---|---|---|
+| setup_slack_ns, worst of both corners | 0.064 | at least 0 |
+| hold_slack_ns, worst of both corners | 0.114 | at least 0 |
+| route_violations | 0 | 0 |
+| standard cells, of which flops | 3630, 429 | |
+| cell area, core area (um2) | 30,258, 70,150 | |
+
+![routed logic](logic_layout.png)
+
+The figures and the picture (`make plot-flow`) come from `make flow` on the sources of commit
+add0b4f. Closing the slow corner took four changes to the RTL, each adding a register and a word clock of
+latency where noted, and the logic bench passes all 34 cases after them. The PRBS checker's error count takes its mismatch, the
+count of ones and the saturating sum in three word clocks (18.3 ns at the slow corner in one). The
+offset search registers each word's count of ones before it votes, so a bit takes six word clocks
+and cold training 180 (13.9 ns in one). align registers the framing match, counting the latency from
+seven, and registers position's neighbours, whose shared adder sat on the judgement's path. One
+timing exception stands in flows/logic.sdc: the path from align's position back through the word's
+select to position, long_ref and slip_error has two word clocks, because position changes only on a
+found frame in training and on the judgement in wake, never in successive word clocks.
 
 ## Simulation cost
 
@@ -389,12 +489,49 @@ simulated UI at tt, ss and ff with the extracted detector (first cut: about 10),
 about 16.5 CPU minutes a corner at the same step (about 28 at 10 ps). pdstep takes 62 to 75 runs of the
 sweep a corner now that it follows the decision points, 8 to 10 minutes of wall time a corner on a loaded machine.
 
-The whole of `.ci/run` on a fresh clone of commit 52d6a52 with CI=true and an empty HOME took 36.2
-minutes of wall time and 208.5 CPU minutes on 8 cores (12426 s user, 84 s system), of which signoff's
-specification check took 28.1 minutes of wall time and its three faults 6.6 minutes. The aim is 30
-minutes and 180 CPU minutes. The run before the ESD diode change and the 20 ps loop step took 59.8
-minutes and 323 CPU minutes. The commit after it only adds the records of the static offset's three
-attempts.
+The whole of `.ci/run` on a fresh clone of commit 14e661b (the extracted detector in the lane) with
+CI=true and an empty HOME took 47.4 minutes of wall time and 250 CPU minutes (14895 s user, 103 s
+system), with signoff's specification check at 38.0 minutes and its three faults at 7.7, while the
+logic flow and schematic lane runs of this datasheet shared the 8 cores. The aim is 30 minutes and
+180 CPU minutes. The run of commit cab13b9, with the schematic detector, took 35.9 minutes and 215 CPU
+minutes on an otherwise idle machine; pdstep now sweeps 62 to 75 offsets a corner where it swept 41.
+
+## Five-corner sweep
+
+`make sweep` runs the lane and every block bench at the five corners of flows/sweep.toml: the three
+locked corners and the skewed process corners sf_hot and fs_hot (sf and fs, 1.71 V, 105 C, high R
+and C), with the extracted detector. It is not part of CI. The tt, ss and ff columns below are the
+sign-off run of commit 14e661b, and the skewed columns come from `make sweep
+SWEEP_CORNERS="sf_hot fs_hot"` on the sources of commit add0b4f, 45 minutes of wall time with three jobs at once on a busy machine.
+The offset figure is the nominal sample only, without mismatch. Misses are in bold.
+
+| Figure | tt | ss | ff | sf_hot | fs_hot | Row |
+|---|---|---|---|---|---|---|
+| lane errorfree_bits | 255 | 255 | 255 | 255 | **stopped** | at least 127 |
+| lane phase_error_ps | 18.7 | 33.8 | 14.8 | 21.9 | **stopped** | at most 50 |
+| lane sampling_margin_ps, energy_pj_per_bit | 212, 20.9 | 201, 17.2 | 221, 25.6 | 199, 17.0 | | |
+| line range_ui | 1.58 | 1.29 | 1.56 | 1.26 | 1.29 | at least 1.25 |
+| line pulse_width_ui, reversals | 0.88, 0 | 0.97, 0 | 0.90, 0 | 0.97, 0 | 0.95, 0 | at least 0.8, 0 |
+| line rise_fall_ps | 5.3 | 6.2 | 8.4 | 8.4 | 3.0 | at most 12 |
+| amp_duty_error_ps | 0.67 | 1.61 | 1.07 | 8.69 | 5.25 | at most 15 |
+| pdstep step_error_pct | 7.72 | 7.52 | 8.29 | 5.93 | **51.3** | at most 10 |
+| pdstep decision point (ps) | -21.5 | -33.5 | -20.5 | -41.5 | 2.5 | |
+| pdstep decision_step_error_pct | **77.2** | **105.1** | **55.9** | **101.4** | **51.3** | at most 10 |
+| loop static_offset_ps | 19.7 | **92.2** | **21.0** | **48.3** | **122.8** | at most 20 |
+| wake phase at the preamble's end (ps) | 6.75 | 37.3 | 7.33 | 5.12 | 2.14 | at most 93.75 |
+| wake first edges, latency 0 (ps) | 3.87 | 9.00 | 5.97 | 6.49 | **18.3** | at most 10 |
+| wake hold updates | 4 | 4 | 4 | 4 | 4 | 4 |
+| master DLL alone after 400 ns (UI) | 0.925 | 0.868 | 0.945 | 0.909 | 0.924 | 1 |
+| offset after trim, nominal sample (mV) | | | | 0.54 | 1.76 | at most 12 |
+| sampler resolve_time_ps | | | | 151 | 158 | |
+| deserialiser capture setup, hold (ps) | | | | 164, 457 | 156, 460 | |
+
+The lane stopped at fs_hot in its first step: the master DLL, locked alone for the corner's vpark,
+showed no output edge after 40.6 ns (master1.log), so no PRBS was run. The master DLL bench at the
+same corner settles at 0.924 UI, so the lane's shorter lock run is the likely cause, not checked.
+At fs_hot the detector's decision point lies at +2.5 ps, inside the coincidence window, so
+pd_coincidence misses there by the same slow regeneration as pd_decision. The first preamble edges
+after a wake are 18.3 ps from their settled delay at fs_hot, against 10. None of these was mended.
 
 ## Crossed corners
 

@@ -68,3 +68,11 @@ bench's clk_b edge comes 100 ps after Middle, close enough to the decision point
 | Magic DRC licon.7 and diff/tap.10 at the new taps | a 0.4 um tap left 0.115 um around its contact and sat 0.12 um inside the column's well | taps 0.74 um wide, centred in the column |
 | KLayout DRC nsdm/psdm overlap with licon and poly.7 errors at two places | the n implant that Magic grows around a tap beside a taller pmos closed over that pmos's diffusion, which Magic's own DRC of the written GDS did not show | no tap in a column whose neighbour pmos stands taller |
 | reset_ps 250.3 ps at ss extracted with the first resize | rmid (4 um series pull-down) and iup (4 um pmos) under the wider reset devices' gates | arm pull-downs 6 um, rup-to-iup pmos 5 um, output pull-downs 2.5 um: 233 ps |
+
+## pd_hold and the shorter reset
+
+pd_hold counts pd_rise's updates on the overlap of up and dn, which lasts about the detector's reset
+path. On the extracted detector (reset 148 to 233 ps) the loop bench counts all four updates at every
+corner and at sf_hot. With the schematic of the same sizes (reset 119 to 186 ps) pd_hold counted none
+at any corner, so pd_fall stayed in reset and the runs were voided. The shortest overlap that pd_hold
+takes was not measured, and it bounds how much faster the reset path may become.
