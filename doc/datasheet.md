@@ -60,12 +60,11 @@ transistor eye is out - outb folded on the lane's Clk rising edges over the same
 ## Rows of the specification
 
 Every row of signoff/lane.limits.toml and the project's own rows of signoff/lane.toml, as the sign-off
-run of commit 14e661b (.ci/run on a fresh clone, extracted detector, every other block from its
-schematic) judged them at each corner, worst value where a row has several. offset rows are the 30
-mismatch samples at tt. The flow's rows come from `make flow` of commit add0b4f, and cold training
-from its logic bench, which gives 180 word clocks since the offset search registers its count (174
-in the sign-off run). Three rows are out of reach after three recorded attempts each and stand in
-signoff/pending.
+run of commit 922b1e4 (.ci/run on a fresh clone, extracted detector, every other block from its
+schematic) judged them at each corner, worst value where a row has several. The offset rows come from
+30 mismatch samples at tt. The run of commit 14e661b gave the same figures, except cold training (174
+word clocks before the offset search registered its count) and the flow's rows, which it did not yet
+have. Three rows are out of reach after three recorded attempts each and stand in signoff/pending.
 
 | Row | tt | ss | ff | Limit | Unit | Status |
 |---|---|---|---|---|---|---|
@@ -489,12 +488,13 @@ simulated UI at tt, ss and ff with the extracted detector (first cut: about 10),
 about 16.5 CPU minutes a corner at the same step (about 28 at 10 ps). pdstep takes 62 to 75 runs of the
 sweep a corner now that it follows the decision points, 8 to 10 minutes of wall time a corner on a loaded machine.
 
-The whole of `.ci/run` on a fresh clone of commit 14e661b (the extracted detector in the lane) with
-CI=true and an empty HOME took 47.4 minutes of wall time and 250 CPU minutes (14895 s user, 103 s
-system), with signoff's specification check at 38.0 minutes and its three faults at 7.7, while the
-logic flow and schematic lane runs of this datasheet shared the 8 cores. The aim is 30 minutes and
-180 CPU minutes. The run of commit cab13b9, with the schematic detector, took 35.9 minutes and 215 CPU
-minutes on an otherwise idle machine; pdstep now sweeps 62 to 75 offsets a corner where it swept 41.
+The whole of `.ci/run` on a fresh clone of commit 922b1e4 with CI=true and an empty HOME took 50.8
+minutes of wall time and 273 CPU minutes (16284 s user, 115 s system) on an otherwise idle machine,
+with signoff's specification check at 41.8 minutes and its three faults at 7.1. The logic flow runs
+on one thread for about 35 minutes (detailed routing alone about 20), and is now the longest bench.
+The run of commit 14e661b, before the flow, took 47.4 minutes and 250 CPU minutes with other runs
+sharing the machine, and that of commit cab13b9, with the schematic detector and pdstep's 41 offsets a
+corner (now 62 to 75), 35.9 minutes and 215 CPU minutes. The aim is 30 minutes and 180 CPU minutes.
 
 ## Five-corner sweep
 
