@@ -25,7 +25,8 @@ from the statistical model built at the same corner from the block runs of the s
 figures below come from `signoff sim signoff/lane.toml lane --corner C` (`make lane CORNER=C`) on the
 sources of commit 19a27aa, which measures the blocks, builds the model, trains the offset code with
 the logic around the model, and then simulates the whole transistor lane with that code. Each lane
-run compares 255 PRBS7 bits, which proves no low error rate.
+run compares 255 PRBS7 bits, which proves no low error rate. The routed logic's rows come from
+`make flow` on commit add0b4f, and the sign-off run of commit 922b1e4 gave the same figures.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|

@@ -16,8 +16,9 @@ short ngspice runs of the blocks at the corner, the model built from them, and t
 around the model, which gives the offset code. It then locks the master DLL alone for the corner's
 vpark, simulates the whole transistor lane with the channel, both aggressors and that code, and compares
 the deserialised bytes with those sent. The receiver's enable, park and detector reset follow the
-sequencer's wake timing. The figures below come from `signoff sim signoff/lane.toml lane --corner C`,
-schematic, run to completion in this form. Each run compares 255 PRBS7 bits, which proves no low error
+sequencer's wake timing. The figures below come from `signoff sim signoff/lane.toml lane --corner C` on
+the sources of commit 19a27aa, with the extracted phase detector and every other block from its
+schematic. Each run compares 255 PRBS7 bits, which proves no low error
 rate.
 
 | Figure | tt | ss | ff | Row |
@@ -287,7 +288,7 @@ column holds an nmos and the pmos above it that shares its gate, the rows face o
 them, and the up and down branches mirror each other about the arming devices, wired in li, metal1
 and metal2 (notes/pd_layout.md). Its configuration is signoff/pd.toml, kind analog, and the figures
 below come from `signoff run signoff/pd.toml` and `signoff sim signoff/pd.toml BENCH --corner C` on
-the built layout, DRC, LVS and extraction being signoff's. The lane configuration names the same
+the built layout of commit 19a27aa (the sign-off run of 922b1e4 gave the same reset figures), DRC, LVS and extraction being signoff's. The lane configuration names the same
 layout, so every bench that instantiates pd simulates its extracted netlist.
 
 | Figure | tt | ss | ff | Row |

@@ -21,8 +21,7 @@ lacks, or a device or contact is off its planned position.
 
 ## Figures
 
-From `signoff run signoff/pd.toml` and `signoff extract` on the built layout, with the sizes of the
-present pd.sp.
+From `signoff run signoff/pd.toml` and `signoff extract` on the layout built at commit 19a27aa.
 
 | Figure | Value |
 |---|---|
@@ -39,10 +38,10 @@ output. reset_ps runs from the later of up and dn rising to both low again, and 
 
 | reset bench (ps) | tt | ss | ff |
 |---|---|---|---|
-| first layout, first sizes: reset_ps extracted (schematic) | 481 (235) | 628 (297) | 403 (200) |
-| present layout, first sizes: reset_ps extracted | 321 | 406 | 268 |
-| present layout and sizes: reset_ps extracted | 180 | 233 | 148 |
-| present layout and sizes: clk_b to up, extracted | 397 | 530 | 332 |
+| first layout, first sizes, commit cab13b9: reset_ps extracted (schematic) | 481 (235) | 628 (297) | 403 (200) |
+| present layout, first sizes, scratch run before the resize: reset_ps extracted | 321 | 406 | 268 |
+| present layout and sizes, commit 19a27aa: reset_ps extracted (schematic) | 180 (142) | 233 (186) | 148 (119) |
+| present layout and sizes, commit 19a27aa: clk_b to up, extracted | 397 | 530 | 332 |
 
 The resized reset path runs through five stages (rmid falls, iedge rises, rup falls, iup rises, up
 falls), which take 57, 51, 36, 54 and 36 ps at ss extracted. The clk_b to up delay is long because
@@ -67,6 +66,7 @@ bench's clk_b edge comes 100 ps after Middle, close enough to the decision point
 | 17 fF between vdd and vss | a full-height n-well band over the whole row | the well steps with the pmos heights |
 | Magic DRC licon.7 and diff/tap.10 at the new taps | a 0.4 um tap left 0.115 um around its contact and sat 0.12 um inside the column's well | taps 0.74 um wide, centred in the column |
 | KLayout DRC nsdm/psdm overlap with licon and poly.7 errors at two places | the n implant that Magic grows around a tap beside a taller pmos closed over that pmos's diffusion, which Magic's own DRC of the written GDS did not show | no tap in a column whose neighbour pmos stands taller |
+| bench pdstep read the clean down step at half its size at ss on the extracted detector | vctl was read 1.2 ns after each clock edge, while the slower extracted pulses ended up to 1.3 ns after it | vctl is read 1.5 ns after the edge, before the next slot's pulses |
 | reset_ps 250.3 ps at ss extracted with the first resize | rmid (4 um series pull-down) and iup (4 um pmos) under the wider reset devices' gates | arm pull-downs 6 um, rup-to-iup pmos 5 um, output pull-downs 2.5 um: 233 ps |
 
 ## pd_hold and the shorter reset
