@@ -15,7 +15,7 @@ xampn in drive 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
 
 * park voltage
 * The line's floor follows vpark, so vpark is found first as the vctl at which the line gives
-* exactly 1 UI with vpark equal to vctl, as the master DLL holds it, and is then fed to the line
+* exactly 1.5 UI with vpark equal to vctl, as the master DLL holds it, and is then fed to the line
 * through the routing resistance of the shared net.
 vparkref parkref 0 {vparkset}
 rparkline parkref vparkline 2k
@@ -58,25 +58,45 @@ let vsup = $supplyvalue
 let half = vsup / 2
 set halfvalue = "$&half"
 let ui = 625e-12
+let parkdelay = 1.5 * ui
 let cloop = 520e-15
 
 * park search
-* Bisection on vctl = vpark with the park switch held, from the first isolated pulse.
+* Bisection on vctl = vpark with the park switch held, on the tail pulses that the sweep measures.
+* Far below park the line may be slower than the tail's 8 UI, so the output levels at the tail's
+* rising edge and 3 UI after each of its edges are read first, and only a line that has switched
+* by then is timed.
 let bounds = vector(2)
-let bounds[0] = 0.55
+let bounds[0] = 0.4
 let bounds[1] = vsup
 alterparam tpark = 1
 let n = 0
-while n lt 14
+while n lt 13
   let mid = (bounds[0] + bounds[1]) / 2
   set midvalue = "$&mid"
   alterparam vsweep = $midvalue
   alterparam vparkset = $midvalue
   reset
-  tran 10p 10n 0 10p
-  meas tran pr trig v(in) val=$halfvalue rise=1 targ v(out) val=$halfvalue rise=1
-  meas tran pf trig v(in) val=$halfvalue fall=1 targ v(out) val=$halfvalue fall=1
-  if (pr + pf) / 2 gt ui
+  tran 10p 26.25n 0 10p
+  meas tran inrise when v(in)=$halfvalue rise=4
+  meas tran infall when v(in)=$halfvalue fall=4
+  set latevalue = "$&inrise"
+  meas tran startlevel find v(out) at=$latevalue
+  let late = inrise + 3 * ui
+  set latevalue = "$&late"
+  meas tran riselevel find v(out) at=$latevalue
+  let late = infall + 3 * ui
+  set latevalue = "$&late"
+  meas tran falllevel find v(out) at=$latevalue
+  let slow = 1
+  if startlevel lt half & riselevel gt half & falllevel lt half
+    meas tran pr trig v(in) val=$halfvalue rise=4 targ v(out) val=$halfvalue rise=1 td=16.25n
+    meas tran pf trig v(in) val=$halfvalue fall=4 targ v(out) val=$halfvalue fall=1 td=21.25n
+    if (pr + pf) / 2 le parkdelay
+      let slow = 0
+    end
+  end
+  if slow
     let bounds[0] = mid
   else
     let bounds[1] = mid
@@ -87,9 +107,36 @@ while n lt 14
 end
 setplot const
 let vparkline = (bounds[0] + bounds[1]) / 2
+if vparkline lt 0.401 | vparkline gt vsup - 0.001
+  echo "error: the park search ended at its bound, the line gives no 1.5 ui with vctl = vpark"
+end
 set parkvalue = "$&vparkline"
 alterparam vparkset = $parkvalue
 echo "vpark_v = $&vparkline"
+
+* park point
+* Delay and Dhalf at vctl = vpark from the tail pulses, as in the sweep, set the detector's
+* window around park.
+let parking = vector(2)
+alterparam vsweep = $parkvalue
+reset
+tran 10p 26.25n 0 10p
+meas tran parkrise trig v(in) val=$halfvalue rise=4 targ v(out) val=$halfvalue rise=1 td=16.25n
+meas tran parkfall trig v(in) val=$halfvalue fall=4 targ v(out) val=$halfvalue fall=1 td=21.25n
+meas tran halfrise trig v(middle) val=$halfvalue rise=1 td=16.25n targ v(data) val=$halfvalue rise=1 td=16.25n
+meas tran halffall trig v(middle) val=$halfvalue fall=1 td=21.25n targ v(data) val=$halfvalue fall=1 td=21.25n
+let parking[0] = (parkrise + parkfall) / 2
+let parking[1] = (halfrise + halffall) / 2
+destroy
+setplot const
+let park = parking[0]
+let hpark = parking[1]
+let windowlow = park - hpark
+let windowhigh = windowlow + ui
+let parkui = park / ui
+let dhalfui = hpark / ui
+echo "park_ui = $&parkui"
+echo "dhalf_park_ui = $&dhalfui"
 alterparam tpark = 1n
 
 * pump limits
@@ -122,7 +169,7 @@ echo "vctl_pump_creep_v = $&creep"
 alterparam downon = 0
 alterparam tpark = 1
 
-let points = 21
+let points = 31
 let vstep = (vhigh - vlow) / (points - 1)
 let control = vlow + vector(points) * vstep
 let delay = vector(points) * 0
@@ -240,18 +287,17 @@ while k lt points
   let k = k + 1
 end
 
-* park, gain and window
+* gain at 1, 1.5 and 2 ui
 * Kdl is taken from the two sweep points either side of each target delay and the pump current
 * is interpolated between them.
 let targets = vector(3)
-let targets[0] = 0.5 * ui
-let targets[1] = ui
-let targets[2] = 1.5 * ui
+let targets[0] = ui
+let targets[1] = 1.5 * ui
+let targets[2] = 2 * ui
 let slopes = vector(3) * 0
 let gains = vector(3) * 0
 let found = vector(3) * 0
-let vpark = 0
-let hpark = 0
+let vsweeppark = 0
 let j = 0
 while j lt 3
   let k = 0
@@ -262,8 +308,7 @@ while j lt 3
       let slopes[j] = (delay[k] - delay[k + 1]) / vstep
       let gains[j] = (icurrent[k] + fraction * (icurrent[k + 1] - icurrent[k])) * slopes[j] / cloop
       if j = 1
-        let vpark = control[k] + fraction * vstep
-        let hpark = dhalf[k] + fraction * (dhalf[k + 1] - dhalf[k])
+        let vsweeppark = control[k] + fraction * vstep
       end
     end
     let k = k + 1
@@ -271,13 +316,13 @@ while j lt 3
   let j = j + 1
 end
 
-* loop gain over the lock span
+* loop gain over the window around park
 let gainlow = 10
 let gainhigh = 0
 let k = 0
 while k lt points - 1
   let middelay = (delay[k] + delay[k + 1]) / 2
-  if middelay ge 0.5 * ui & middelay le 1.5 * ui
+  if middelay ge windowlow & middelay le windowhigh
     let g = (icurrent[k] + icurrent[k + 1]) / 2 * (delay[k] - delay[k + 1]) / vstep / cloop
     if g lt gainlow
       let gainlow = g
@@ -295,8 +340,8 @@ let risefallps = risefall * 1e12
 let alignps = worstalign * 1e12
 let reachlow = mindelay / ui
 let reachhigh = maxkept / ui
-let sparelow = 0.5 - reachlow
-let sparehigh = reachhigh - 1.5
+let marginlow = windowlow / ui - reachlow
+let marginhigh = reachhigh - windowhigh / ui
 echo "range_ui = $&range"
 echo "reversals = $&reversals"
 echo "pulse_width_ui = $&pulseui"
@@ -304,40 +349,42 @@ echo "rise_fall_ps = $&risefallps"
 echo "output_alignment_ps = $&alignps"
 echo "reach_low_ui = $&reachlow"
 echo "reach_high_ui = $&reachhigh"
-echo "window_spare_low_ui = $&sparelow"
-echo "window_spare_high_ui = $&sparehigh"
-echo "loop_gain_min = $&gainlow"
-echo "loop_gain_max = $&gainhigh"
-if found[1] gt 0
-  let dhalfui = hpark / ui
-  echo "vctl_1ui_v = $&vpark"
-  echo "dhalf_park_ui = $&dhalfui"
+echo "reach_low_margin_ui = $&marginlow"
+echo "reach_high_margin_ui = $&marginhigh"
+if gainhigh gt 0
+  echo "loop_gain_min = $&gainlow"
+  echo "loop_gain_max = $&gainhigh"
 else
-  echo "the line does not pass 1 ui, no park point"
+  echo "no sweep step inside the window around park, no loop gain there"
+end
+if found[1] gt 0
+  echo "vctl_1p5ui_v = $&vsweeppark"
+else
+  echo "the line does not pass 1.5 ui, no park point in the sweep"
 end
 if found[0] gt 0
   let kdl = slopes[0] * 1e9
   let g = gains[0]
-  echo "kdl_0p5ui_ns_per_v = $&kdl"
-  echo "loop_gain_0p5ui = $&g"
-else
-  echo "0.5 ui lies outside the reach, no kdl there"
-end
-if found[1] gt 0
-  let kdl = slopes[1] * 1e9
-  let g = gains[1]
   echo "kdl_1ui_ns_per_v = $&kdl"
   echo "loop_gain_1ui = $&g"
 else
   echo "1 ui lies outside the reach, no kdl there"
 end
-if found[2] gt 0
-  let kdl = slopes[2] * 1e9
-  let g = gains[2]
+if found[1] gt 0
+  let kdl = slopes[1] * 1e9
+  let g = gains[1]
   echo "kdl_1p5ui_ns_per_v = $&kdl"
   echo "loop_gain_1p5ui = $&g"
 else
   echo "1.5 ui lies outside the reach, no kdl there"
+end
+if found[2] gt 0
+  let kdl = slopes[2] * 1e9
+  let g = gains[2]
+  echo "kdl_2ui_ns_per_v = $&kdl"
+  echo "loop_gain_2ui = $&g"
+else
+  echo "2 ui lies outside the reach, no kdl there"
 end
 .endc
 .end

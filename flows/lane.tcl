@@ -185,12 +185,33 @@ rusage all
     fail "the master DLL has not settled: vpark moved [format %.4f [expr {$final - $early}]] V in 15 ns of piece $master_pieces"
 }
 
+# serialiser clock edges at 1 ns + n UI; the serialiser needs four clocks in reset, and loads on the
+# first rising edge after rst falls
+proc burst_times {} {
+    global ui
+    set start 1e-9
+    set release [expr {$start + 6 * $ui + $ui / 2}]
+    return [list $start $release [expr {$release + $ui / 2}]]
+}
+
+# mean phase of the preamble's edges at the line input after clk_b, from a lane run's waves.
+# The first twelve UI of the preamble are left out, so the edges after the static zeros have settled.
+proc arrival_step {folder vdd} {
+    global root ui burst
+    set first_load [lindex [burst_times] 2]
+    set after [expr {$first_load + ($burst(zeros) + 12) * $ui}]
+    if {[catch {exec python3 $root/flows/lanemeasure.py arrival --waves $folder/waves.txt --vdd $vdd \
+            --start $after --edges 8 2>@1} text] || ![regexp {arrival_ui = (\S+)} $text -> arrival]} {
+        fail "no arrival phase from $folder/waves.txt: $text"
+    }
+    return $arrival
+}
+
 # lane step: the whole transistor lane with the bench around it
-proc lane_step {folder vdd vpark levels} {
+proc lane_step {folder vdd vpark levels phase {stop_ui 0}} {
     global ui edge burst root word_clock lane_step_limit lane_options
     set supply(tx) [setting LANE_VDD_TX $vdd]
     set supply(rx) [setting LANE_VDD_RX $vdd]
-    set phase [setting LANE_PHASE_UI 0.3]
     set channel [setting LANE_CHANNEL $root/spice/channel.sp]
     set half [expr {$ui / 2}]
 
@@ -202,10 +223,7 @@ proc lane_step {folder vdd vpark levels} {
     }
 
     # transmitter clocks: serialiser clock edges at 1 ns + n UI, the forwarded clock at the arrival phase
-    set start 1e-9
-    # the serialiser needs four clocks in reset, and loads on the first rising edge after rst falls
-    set release [expr {$start + 6 * $ui + $half}]
-    set first_load [expr {$release + $half}]
+    lassign [burst_times] start release first_load
 
     # bytes change half a byte away from each load
     set bytes [expr {[llength $bits] / 8}]
@@ -245,7 +263,6 @@ proc lane_step {folder vdd vpark levels} {
     set wake $first_load
     set unpark [expr {$wake + 2 * $word_clock}]
     set stop [expr {$first_load + ([llength $bits] + 10) * $ui}]
-    set stop_ui [setting LANE_STOP_UI 0]
     if {$stop_ui > 0} {
         set stop [expr {$stop_ui * $ui}]
     }
@@ -292,7 +309,7 @@ xrx pad_rx clk_pad_rx rx_rst park park 0 rx_en rx_en cal_en ofs0 ofs1 ofs2 ofs3 
 .option $lane_options
 
 * only what the measurement reads
-.save v(xrx.out) v(xrx.outb) v(xrx.clk) v(xrx.clk_b) v(clk_pad_tx) v(xrx.vctl) v(pad_rx) v(xrx.vref)
+.save v(xrx.out) v(xrx.outb) v(xrx.clk) v(xrx.clk_b) v(clk_pad_tx) v(xrx.vctl) v(pad_rx) v(xrx.vref) v(xrx.sliced)
 .save v(rx_byte0) v(rx_byte1) v(rx_byte2) v(rx_byte3) v(rx_byte4) v(rx_byte5) v(rx_byte6) v(rx_byte7) v(rx_clk_byte)
 .save v(vdd_tx) v(vdd_txclk) v(vdd_rx) v(vdd_rxclk) vtx#branch vtxclk#branch vrx#branch vrxclk#branch
 
@@ -308,7 +325,8 @@ let clk_pad = v(clk_pad_tx)
 let vctl = v(xrx.vctl)
 let pad = v(pad_rx)
 let vref = v(xrx.vref)
-wrdata waves.txt out outb clk clk_b clk_pad vctl pad vref
+let sliced = v(xrx.sliced)
+wrdata waves.txt out outb clk clk_b clk_pad vctl pad vref sliced
 let byte0 = v(rx_byte0)
 let byte1 = v(rx_byte1)
 let byte2 = v(rx_byte2)
@@ -360,7 +378,21 @@ if {[catch {exec python3 $root/flows/lanemeasure.py code --model $folder/model_f
 set levels [lrange $code 1 end]
 
 lassign [master_step $folder [setting LANE_VDD_RX $vdd]] vpark master_delay
-lassign [lane_step $folder $vdd $vpark $levels] seconds simulated_ui
+
+# the arrival phase that the model finds worst: a short run to the preamble's middle at a first
+# forwarded clock phase gives the arrival there, and the clock is moved by the difference
+set first_phase 0.3
+file mkdir $folder/arrival
+lane_step $folder/arrival $vdd $vpark $levels $first_phase \
+    [expr {[lindex [burst_times] 2] / $ui + $burst(zeros) + 36}]
+set first_arrival [arrival_step $folder/arrival [setting LANE_VDD_RX $vdd]]
+if {[catch {exec python3 $root/flows/lanemeasure.py phase --model $folder/model_figures.txt \
+        --measured-phase $first_phase --measured-arrival $first_arrival 2>@1} phase]} {
+    fail "no forwarded clock phase for the worst arrival: $phase"
+}
+
+lassign [lane_step $folder $vdd $vpark $levels $phase] seconds simulated_ui
+set arrival [arrival_step $folder [setting LANE_VDD_RX $vdd]]
 
 if {[catch {exec python3 $root/flows/lanemeasure.py lane --waves $folder/waves.txt --bytes $folder/bytes.txt \
         --supplies $folder/supplies.txt --model $folder/model_figures.txt --vdd [setting LANE_VDD_RX $vdd] \
@@ -368,6 +400,8 @@ if {[catch {exec python3 $root/flows/lanemeasure.py lane --waves $folder/waves.t
     fail "the lane figures could not be taken: $figures"
 }
 puts $figures
+puts "arrival_ui = [format %.4f $arrival]"
+puts "forwarded_phase_ui = [format %.4f $phase]"
 puts "vpark_v = $vpark"
 puts "master_delay_ui = [format %.4f $master_delay]"
 puts "cpu_seconds_per_bit = [format %.4g [expr {$seconds / $simulated_ui}]]"

@@ -260,6 +260,39 @@ def energy_per_bit(time, supplies, start, stop, bit_time=UI):
     return total / ((stop - start) / bit_time)
 
 
+def arrival_phase(time, data, clock_b, level, start, edges):
+    """Mean phase of data edges after clk_b rising edges, in UI from 0 to 1.
+
+    Each of the first edges data crossings at or after start is taken against the clk_b rising edge
+    before it, and the phases are averaged on the circle, so edges on both sides of a clk_b edge
+    do not average to half a UI.
+    """
+    if edges < 1:
+        raise MeasureError("the arrival needs at least one edge")
+    edge_times, _ = crossings(time, data, level)
+    edge_times = edge_times[edge_times >= start][:edges]
+    if len(edge_times) < edges:
+        raise MeasureError(f"{len(edge_times)} data edges after {start:.4g} s, {edges} wanted")
+    rises, _ = crossings(time, clock_b, level, "rise")
+    if len(rises) < 2 or rises[0] > edge_times[0]:
+        raise MeasureError("no clk_b rising edge before the first data edge")
+    if np.any(np.abs(np.diff(rises[(rises >= rises[0]) & (rises <= edge_times[-1] + UI)]) - UI) > 0.25 * UI):
+        raise MeasureError("the clk_b rising edges are not one a UI")
+    before = rises[np.searchsorted(rises, edge_times, side="right") - 1]
+    angle = 2 * np.pi * (edge_times - before) / UI
+    mean = np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi)
+    return float(mean % 1.0)
+
+
+def forwarded_phase(measured_phase, measured_arrival, wanted_arrival):
+    """Forwarded clock phase that moves the arrival from measured to wanted: a later clock is an earlier arrival."""
+    for name, value in (("measured phase", measured_phase), ("measured arrival", measured_arrival),
+                        ("wanted arrival", wanted_arrival)):
+        if not np.isfinite(value):
+            raise MeasureError(f"the {name} is not finite")
+    return float((measured_phase + measured_arrival - wanted_arrival) % 1.0)
+
+
 # model comparison
 
 def read_figures(path, names):
@@ -401,10 +434,32 @@ def main(argv=None):
     lane.add_argument("--prbs", type=int, default=255)
     lane.add_argument("--tail", type=int, default=64)
     lane.add_argument("--latency-limit", type=int, default=96)
+    arrival = verbs.add_parser("arrival", help="mean phase of the line input's edges after clk_b, in UI")
+    arrival.add_argument("--waves", required=True)
+    arrival.add_argument("--vdd", type=float, required=True)
+    arrival.add_argument("--start", type=float, required=True)
+    arrival.add_argument("--edges", type=int, default=8)
+    phase = verbs.add_parser("phase", help="forwarded clock phase that puts the arrival on the model's worst")
+    phase.add_argument("--model", required=True)
+    phase.add_argument("--measured-phase", type=float, required=True)
+    phase.add_argument("--measured-arrival", type=float, required=True)
     arguments = parser.parse_args(argv)
 
     if arguments.verb == "burst":
         print("\n".join(map(str, burst(arguments.zeros, arguments.preamble, arguments.prbs, arguments.tail))))
+        return 0
+
+    if arguments.verb == "arrival":
+        waves = read_table(arguments.waves, ["sliced", "clk_b"])
+        value = arrival_phase(waves["time"], waves["sliced"], waves["clk_b"], arguments.vdd / 2, arguments.start,
+                              arguments.edges)
+        print(f"arrival_ui = {value:.6g}")
+        return 0
+
+    if arguments.verb == "phase":
+        worst = read_figures(arguments.model, ["relock_worst_arrival_ui"])["relock_worst_arrival_ui"]
+        value = forwarded_phase(arguments.measured_phase, arguments.measured_arrival, worst)
+        print(f"{value:.6f}")
         return 0
 
     model = read_figures(arguments.model, MODEL_FIGURES)

@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 
 from model import blocks  # noqa: E402
 from model.channel import Channel  # noqa: E402
-from model.params import UI_PS, Params, ParamsError  # noqa: E402
+from model.params import PARK_UI, UI_PS, Params, ParamsError  # noqa: E402
 from model.port import PortModel  # noqa: E402
 
 DECKS = ROOT / "flows" / "model_decks"
@@ -81,6 +81,20 @@ def run_deck(folder, name, values, output=None):
     return text
 
 
+def sweep_line(folder, base, vdd, controls, park_node, vpark):
+    steps, changes = [f"0 {controls[0]}"], []
+    for k, vctl in enumerate(controls):
+        start = k * blocks.LINE_SEGMENT_PS
+        if k:
+            steps += [f"{seconds(start)} {controls[k - 1]}", f"{seconds(start + 20)} {vctl}"]
+        changes += [(start + blocks.LINE_RISE_PS, 1), (start + blocks.LINE_FALL_PS, 0)]
+    stop = len(controls) * blocks.LINE_SEGMENT_PS
+    run_deck(folder, "line", dict(base, VCTL="pwl(" + " ".join(steps) + ")", PATTERN=pwl(changes, vdd),
+                                  STOP=seconds(stop), PARK_NODE=park_node, VPARK=f"{vpark:.4f}"), "line.txt")
+    table = blocks.read_table(folder / "line.txt", ["line_in", "out", "data", "middle", "control", "icp"])
+    return blocks.measure_line(table, vdd, controls)
+
+
 def common(vdd, corner):
     return {"HEADER": need_env("SIGNOFF_HEADER"), "NETLIST": need_env("SIGNOFF_NETLIST"),
             "ROOT": ROOT, "VDD": f"{vdd:g}", "HALF": f"{vdd / 2:.4f}", "CORNER": corner}
@@ -115,25 +129,17 @@ def measure_blocks(folder, vdd, corner):
     found.update(blocks.measure_noise(log))
 
     # line against vctl
-    controls = blocks.line_controls(vdd)
-    steps, changes = [f"0 {controls[0]}"], []
-    for k, vctl in enumerate(controls):
-        start = k * blocks.LINE_SEGMENT_PS
-        if k:
-            steps += [f"{seconds(start)} {controls[k - 1]}", f"{seconds(start + 20)} {vctl}"]
-        changes += [(start + blocks.LINE_RISE_PS, 1), (start + blocks.LINE_FALL_PS, 0)]
-    stop = len(controls) * blocks.LINE_SEGMENT_PS
     # The line's floor follows vpark, so park is found first with vpark on the control itself, as in
-    # the master's replica, and the sweep is then repeated with vpark held there.
-    line_values = dict(base, VCTL="pwl(" + " ".join(steps) + ")", PATTERN=pwl(changes, vdd), STOP=seconds(stop))
-    run_deck(folder, "line", dict(line_values, PARK_NODE="vctl", VPARK=f"{vdd / 2:.4f}"), "line.txt")
-    table = blocks.read_table(folder / "line.txt", ["line_in", "out", "data", "middle", "control", "icp"])
-    vpark = blocks.vctl_at_delay(blocks.line_table(blocks.measure_line(table, vdd, controls)), UI_PS)
-    run_deck(folder, "line", dict(line_values, PARK_NODE="vpark", VPARK=f"{vpark:.4f}"), "line.txt")
-    table = blocks.read_table(folder / "line.txt", ["line_in", "out", "data", "middle", "control", "icp"])
-    points = blocks.measure_line(table, vdd, controls)
+    # the master's replica, and the sweep is then repeated with vpark held there. Near park the delay
+    # can change by a UI over one coarse step, so park is taken from a fine sweep across that step.
+    controls = blocks.line_controls(vdd)
+    coarse = sweep_line(folder, base, vdd, controls, "vctl", vdd / 2)
+    low, high = blocks.park_bracket(controls, coarse)
+    fine = [round(x, 5) for x in np.linspace(low, high, 9)]
+    vpark = blocks.line_park_vctl(blocks.line_table(sweep_line(folder, base, vdd, fine, "vctl", vdd / 2)))
+    points = sweep_line(folder, base, vdd, controls, "vpark", vpark)
     line = blocks.line_table(points)
-    nearest = min(line, key=lambda p: abs(p["delay_ps"] - UI_PS))
+    nearest = min(line, key=lambda p: abs(p["delay_ps"] - PARK_UI * UI_PS))
     found["line"] = line
     found["vpark_v"] = vpark
     found["line_rise_fall_ps"] = nearest["rise_fall_ps"]
@@ -223,17 +229,23 @@ def run_logic(folder, params_path, offset_mv):
 
 def model_figures(params, offset_mv, folder):
     port = PortModel(params)
-    relock, locks = port.relock()
-    starts = port.loop.start_phases()
+    starts, locks, (worst_arrival, worst) = port.relock()
     details = {"relock": [{"arrival_ui": a, "residual_ui": r.residual_ui, "delay_ui": r.delay_ui,
                            "long_side": r.long_side} for a, r in zip(starts, locks)]}
     short, long = port.loop_gains()
+    window = port.loop.lock_window()
+    details["park"] = {"park_ui": PARK_UI, "vpark_v": params.vpark_v,
+                       "dhalf_ui": port.loop.line_dhalf(params.vpark_v),
+                       "window_ui": list(window), "reach_ui": list(port.loop.reach())}
     eye = port.eye_width()
     lanes = port.lanes(offset_mv)
     details["lanes"] = lanes
     (folder / "model_details.json").write_text(json.dumps(details, indent=1, default=float) + "\n")
     return {
-        "relock_ui": relock,
+        "relock_ui": worst.residual_ui,
+        "relock_worst_arrival_ui": worst_arrival,
+        "data_flight_ps": port.flight_ps,
+        "data_amp_delay_ps": params.amp_delay_ps,
         "eye_width_ui": eye["eye_width_ui"],
         "eye_rj_ps": eye["eye_rj_ps"],
         "eye_noise_mv": eye["eye_noise_mv"],

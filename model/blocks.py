@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from model.params import UI_PS
+from model.params import PARK_UI, UI_PS, park_vctl
 
 
 class BlockError(ValueError):
@@ -197,13 +197,27 @@ def measure_noise(log):
 
 # delay line against vctl
 
-LINE_SEGMENT_PS = 5000.0
-LINE_RISE_PS = 1000.0
-LINE_FALL_PS = 2500.0
+# The pulse starts 8 ns after each step of vctl, since the line's bias takes several ns to settle: 1 ns
+# after a 60 mV step the delay still read 5 % long at tt. Each edge then has 4 UI to reach the output,
+# enough for the floor with park at 1.5 UI (2.8 UI at tt on the line with its middle tap at five stages).
+LINE_SEGMENT_PS = 13000.0
+LINE_RISE_PS = 8000.0
+LINE_FALL_PS = 10500.0
 
 
 def line_controls(vdd, count=25):
     return [round(x, 4) for x in np.linspace(0.15 * vdd, 0.95 * vdd, count)]
+
+
+def park_bracket(controls, points):
+    """The neighbouring controls between which the measured delay falls through park."""
+    park = PARK_UI * UI_PS
+    for k in range(1, len(points)):
+        here, before = points[k], points[k - 1]
+        if here is not None and here["delay_ps"] <= park and (before is None or before["delay_ps"] > park):
+            return controls[k - 1], controls[k]
+    delays = [None if p is None else round(p["delay_ps"], 1) for p in points]
+    raise BlockError(f"the line sweep never falls through park at {PARK_UI:g} UI (delays {delays} ps)")
 
 
 def measure_line(table, vdd, controls):
@@ -241,11 +255,12 @@ def measure_line(table, vdd, controls):
 
 
 def line_table(points, flat_ps=0.5):
-    """The longest run of measured points with the delay falling as vctl rises; it must hold 1 UI.
+    """The longest run of measured points with the delay falling as vctl rises; it must hold park.
 
     A point that shortens the delay by less than flat_ps is left out, as at the line's floor, and a
     point that lengthens it by more starts a new run.
     """
+    park = PARK_UI * UI_PS
     runs, run = [], []
     for point in points:
         if point is not None and (not run or point["delay_ps"] < run[-1]["delay_ps"] - flat_ps):
@@ -258,17 +273,15 @@ def line_table(points, flat_ps=0.5):
         run = [point] if point is not None else []
     if run:
         runs.append(run)
-    runs = [r for r in runs if len(r) >= 3 and r[-1]["delay_ps"] <= UI_PS <= r[0]["delay_ps"]]
+    runs = [r for r in runs if len(r) >= 3 and r[-1]["delay_ps"] <= park <= r[0]["delay_ps"]]
     if not runs:
         delays = [None if p is None else round(p["delay_ps"], 1) for p in points]
-        raise BlockError(f"no monotonic stretch of the line sweep holds 1 UI (delays {delays} ps)")
+        raise BlockError(f"no monotonic stretch of the line sweep holds park at {PARK_UI:g} UI (delays {delays} ps)")
     return max(runs, key=len)
 
 
-def vctl_at_delay(table, delay_ps):
-    delay = np.array([p["delay_ps"] for p in table])[::-1]
-    vctl = np.array([p["vctl_v"] for p in table])[::-1]
-    return float(np.interp(delay_ps, delay, vctl))
+def line_park_vctl(table):
+    return park_vctl([p["vctl_v"] for p in table], [p["delay_ps"] for p in table])
 
 
 # pump step against phase

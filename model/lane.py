@@ -5,9 +5,13 @@ from model.params import UI_PS, Params
 
 
 class LaneModel:
-    """One lane: the front end's threshold and noise, and its loop."""
+    """One lane: the front end's threshold and noise, its loop and its preamble's edges.
 
-    def __init__(self, params, offset_mv=0.0, skew_ps=0.0, seed=1):
+    edge_offsets_ui places each preamble edge against the steady 1010 (PortModel.lane gives the pad's);
+    without them the pad has no ISI.
+    """
+
+    def __init__(self, params, offset_mv=0.0, skew_ps=0.0, seed=1, edge_offsets_ui=None):
         if not isinstance(params, Params):
             raise TypeError("params must be a model.params.Params")
         self.params = params
@@ -15,6 +19,7 @@ class LaneModel:
         self.skew_ps = float(skew_ps)
         self.random = np.random.default_rng(seed)
         self.loop = Loop(params)
+        self.edge_offsets_ui = None if edge_offsets_ui is None else np.asarray(edge_offsets_ui, dtype=float)
 
     def threshold_mv(self, code):
         if not -32 <= code <= 31:
@@ -31,7 +36,7 @@ class LaneModel:
             arrival = self.loop.wrap_arrival()
         else:
             arrival = (float(arrival_ui) + self.skew_ps / UI_PS) % 1.0
-        return self.loop.lock(arrival)
+        return self.loop.lock(arrival, self.edge_offsets_ui)
 
     def sample_index(self, launch_ui, arrival_abs_ui, lock):
         """Clk rising edge that samples the bit launched in UI launch_ui.

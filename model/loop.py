@@ -65,10 +65,21 @@ class Loop:
         charge = self.pump_current(vctl) * error_ui * UI_PS * 1e-12
         return float(np.clip(vctl + charge / self.cap, self.vctl[0], self.vctl[-1]))
 
+    def lock_window(self):
+        """Line delays at both ends of the detector's window around park, (P - Dhalf, P - Dhalf + 1]."""
+        short = self.line_delay(self.vpark) - self.line_dhalf(self.vpark)
+        return short, short + 1.0
+
     def lock(self, arrival_ui, edge_offsets_ui=None, edges=PREAMBLE_UI):
-        """Step the preamble's edges from park. Edge n is rising for even n, the first edge is rising."""
+        """Step the preamble's edges from park. Edge n is rising for even n, the first edge is rising.
+
+        arrival_ui is the data edge at the line's input against the clk_b rising edge, and edge n
+        comes edge_offsets_ui[n] later than that.
+        """
         if edge_offsets_ui is None:
             edge_offsets_ui = np.zeros(edges)
+        if len(edge_offsets_ui) < edges:
+            raise ValueError(f"{len(edge_offsets_ui)} edge offsets for a preamble of {edges} edges")
         vctl = self.vpark
         errors = []
         rise_updates = 0
@@ -95,3 +106,11 @@ class Loop:
     def start_phases(self, count=64):
         first = self.wrap_arrival()
         return [float((first + n / count) % 1.0) for n in range(count)]
+
+
+def worst_lock(arrivals, locks):
+    """The arrival whose lock leaves the largest residual, and that lock; the first of equals."""
+    if not locks or len(arrivals) != len(locks):
+        raise ValueError(f"{len(arrivals)} arrivals for {len(locks)} locks")
+    index = max(range(len(locks)), key=lambda n: locks[n].residual_ui)
+    return arrivals[index], locks[index]

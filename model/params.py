@@ -3,7 +3,12 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
+
 UI_PS = 625.0
+
+# the master DLL holds every lane's parked line at this delay
+PARK_UI = 1.5
 
 
 class ParamsError(ValueError):
@@ -13,11 +18,22 @@ class ParamsError(ValueError):
 def _line_table():
     # starved-stage shape fitted to the dline bench at tt: 1 UI at 0.855 V, Kdl 3.00 ns/V there
     threshold, alpha = 0.585, 1.3
-    vctl = [round(0.75 + 0.01 * n, 3) for n in range(38)]
+    vctl = [round(0.72 + 0.01 * n, 3) for n in range(41)]
     delay = [UI_PS * (0.27 / (v - threshold)) ** alpha for v in vctl]
-    dhalf = [0.47 * d for d in delay]
+    # middle tap three stages before the output
+    dhalf = [d / 3 for d in delay]
     icp = [27.0 * ((v - threshold) / 0.27) ** 1.5 for v in vctl]
     return vctl, delay, dhalf, icp
+
+
+def park_vctl(vctl, delay_ps):
+    """Control voltage at which a line table, delay falling as vctl rises, gives the park delay."""
+    delay = np.asarray(delay_ps, dtype=float)
+    if delay.size < 2 or np.any(np.diff(delay) >= 0):
+        raise ParamsError("a line table's delay must fall as vctl rises")
+    if not delay[-1] <= PARK_UI * UI_PS <= delay[0]:
+        raise ParamsError(f"the line table ({delay[-1]:.0f} to {delay[0]:.0f} ps) does not hold park at {PARK_UI:g} UI")
+    return float(np.interp(PARK_UI * UI_PS, delay[::-1], np.asarray(vctl, dtype=float)[::-1]))
 
 
 @dataclasses.dataclass
@@ -96,7 +112,7 @@ class Params:
             line_icp_ua=icp,
             line_rise_fall_ps=12.0,  # the line_rise_fall row's limit
             line_edge_ps=60.0,  # out and outb 20-80 % edge at park, estimate
-            vpark_v=0.861,  # bench mdll at tt
+            vpark_v=park_vctl(vctl, delay),
             pump_cap_ff=520.0,  # cp, cap_mim_m3_1
             pump_scale=1.0,
             pump_offset_ps=14.0,  # common static phase error of the timing budget

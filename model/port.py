@@ -6,7 +6,7 @@ from scipy.special import erfc
 from model.channel import SAMPLES_PER_UI, STEP_PS, PadModel, prbs7
 from model.eye import eye_height
 from model.lane import LaneModel
-from model.loop import Loop, wrap
+from model.loop import Loop, worst_lock, wrap
 from model.params import UI_PS
 
 TARGET_BER = 1e-12
@@ -69,18 +69,27 @@ class PortModel:
 
     # loop
 
-    def relock(self, loop=None):
-        loop = loop or self.loop
-        results = [loop.lock(a, self.preamble_offsets_ui) for a in loop.start_phases()]
-        worst = max(results, key=lambda r: r.residual_ui)
-        return worst.residual_ui, results
+    def lane(self, offset_mv=0.0, skew_ps=0.0, seed=1):
+        """A lane of this port, whose loop sees the pad's preamble edges.
+
+        Every lane takes the edges at the midpoint. A trimmed threshold lies within half a DAC step of it,
+        which moves an edge by about a picosecond.
+        """
+        return LaneModel(self.params, offset_mv, skew_ps, seed, edge_offsets_ui=self.preamble_offsets_ui)
+
+    def relock(self):
+        """The nominal lane's lock from each start phase, and the start that leaves the largest residual."""
+        lane = self.lane()
+        starts = lane.loop.start_phases()
+        locks = [lane.lock(arrival) for arrival in starts]
+        return starts, locks, worst_lock(starts, locks)
 
     def lock_range(self, loop=None):
         """Line delays at both ends of the detector's window around park, held inside the reach."""
         loop = loop or self.loop
-        park = loop.line_delay(loop.vpark)
+        short, long = loop.lock_window()
         shortest, longest = loop.reach()
-        return max(park - 0.5, shortest), min(park + 0.5, longest)
+        return max(short, shortest), min(long, longest)
 
     def loop_gains(self, loop=None):
         loop = loop or self.loop
@@ -98,7 +107,7 @@ class PortModel:
         p = self.params
         split = np.where(rising, 0.5, -0.5) * (p.amp_duty_error_ps + p.line_rise_fall_ps)
         edges = (offsets - self.flight_ps + split) / UI_PS
-        lock = self.loop.lock(arrival_ui, self.preamble_offsets_ui)
+        lock = self.lane().lock(arrival_ui)
         vctl = lock.vctl_v
         start_delay = self.loop.line_delay(vctl)
         placed = []
@@ -189,7 +198,7 @@ class PortModel:
             random = np.random.default_rng(1000 + lane)
             offset = nominal_offset_mv if lane == 0 else random.normal(0.0, p.lane_offset_sigma_mv)
             skew = 0.0 if lane == 0 else random.normal(0.0, p.lane_skew_sigma_ps)
-            model = LaneModel(p, offset, skew, seed=lane + 1)
+            model = self.lane(offset, skew, seed=lane + 1)
             worst, kept, slips, history = 0.0, True, 0, []
             for burst in range(bursts):
                 absolute = arrival_ui + drift_ui * burst + skew / UI_PS

@@ -13,6 +13,7 @@ module lane_logic (
 
     input  logic [7:0]  rx_byte,
     input  logic        lock_side,
+    input  logic        mdll_lock,
     output logic        rx_en,
     output logic        term_en,
     output logic        cal_en,
@@ -237,6 +238,7 @@ module lane_logic (
         .timeout_event    (timeout_event),
         .cal_failed_event (cal_done && cal_failed),
         .slip_error       (slip_error),
+        .mdll_lock        (mdll_lock),
         .power            (power),
         .sleep_pulse      (sleep_pulse),
         .wake_pulse       (wake_pulse),

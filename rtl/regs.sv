@@ -19,6 +19,7 @@ module regs (
     input  logic [4:0]  timeout_event,
     input  logic        cal_failed_event,
     input  logic        slip_error,
+    input  logic        mdll_lock,
 
     output logic        power,
     output logic        sleep_pulse,
@@ -54,6 +55,16 @@ module regs (
     logic write;
 
     assign write = bus_we;
+
+    // master DLL lock flag, asynchronous to the word clock
+    logic [1:0] mdll_lock_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            mdll_lock_sync <= 2'b00;
+        else
+            mdll_lock_sync <= {mdll_lock_sync[0], mdll_lock};
+    end
 
     // control and limits
     always_ff @(posedge clk or negedge rst_n) begin
@@ -116,7 +127,7 @@ module regs (
         else if (bus_re) begin
             case (bus_addr)
                 CONTROL:         bus_rdata <= {10'd0, mode, 3'd0, power};
-                STATUS:          bus_rdata <= {4'd0, position, long_ref, lock, done, 1'b0, state};
+                STATUS:          bus_rdata <= {4'd0, position, long_ref, lock, done, mdll_lock_sync[1], state};
                 ERRORS:          bus_rdata <= {9'd0, errors};
                 TRIM:            bus_rdata <= {10'd0, trim};
                 ALIGNMENT:       bus_rdata <= {latency, 3'd0, position};

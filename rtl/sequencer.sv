@@ -57,12 +57,11 @@ module sequencer (
     logic        opening;
     logic        cold_phase;
     logic [15:0] judge_count;
+    logic [15:0] wake_seed_count;
     logic [15:0] train_seed_count;
 
     assign opening          = (state == TRAIN) || (state == WAKE);
     assign cold_phase       = (state == POWERUP) || (state == CAL) || (state == TRAIN);
-    assign judge_count      = 16'd5 + {8'd0, latency};
-    assign train_seed_count = 16'd8 + {8'd0, latency};
 
     // transmitted word: four words of static 0, two of preamble, the framing word and a 0 in training
     always_comb begin
@@ -86,7 +85,7 @@ module sequencer (
     assign seek     = (state == TRAIN) && (count >= 16'd2) && !lock;
     assign search   = (state == TRAIN) && lock && !framed;
     assign judge    = (state == WAKE) && (count == judge_count);
-    assign seed     = ((state == WAKE) && (count == judge_count + 16'd1) && lock)
+    assign seed     = ((state == WAKE) && (count == wake_seed_count) && lock)
                    || ((state == TRAIN) && framed && (count == train_seed_count));
     assign checking = state == BURST;
 
@@ -160,6 +159,9 @@ module sequencer (
             framed     <= 1'b0;
             retrain    <= 1'b0;
             latency    <= 8'd0;
+            judge_count      <= 16'd5;
+            wake_seed_count  <= 16'd6;
+            train_seed_count <= 16'd8;
             done       <= 1'b0;
             train_time <= 16'd0;
         end else begin
@@ -181,6 +183,10 @@ module sequencer (
             else if (frame_found) begin
                 framed  <= 1'b1;
                 latency <= 8'(count - 16'd7);
+                // strobe counts kept beside the latency, so no adder sits between it and the burst count
+                judge_count      <= {8'd0, 8'(count - 16'd7)} + 16'd5;
+                wake_seed_count  <= {8'd0, 8'(count - 16'd7)} + 16'd6;
+                train_seed_count <= {8'd0, 8'(count - 16'd7)} + 16'd8;
             end
 
             if (timeout_event[2])

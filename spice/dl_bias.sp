@@ -8,12 +8,11 @@ xctl vp vctl tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 
 xtail tail en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few millivolts at full current
 
 * floor
-* The floor device is a small copy of xctl with its gate on vpark, so the smallest stage current
-* is a fixed part of the park current at every corner and the longest delay sits near a fixed
-* multiple of the park delay. Its width stays inside one model bin (0.6 to 0.61 um at l 0.25
-* to 0.5 um), because the ss model of the 0.42 to 0.52 um bin at l 0.3 um carries almost no
-* current.
-xfloor vp vpark tail vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.32 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ longest delay about 2.1 UI, under the pulse limit and 1.25 UI past the shortest
+* xctl's gate sits near its threshold, so its current at vpark rises from cold to hot, while an
+* lvt device at 0.75 um sits near its zero-temperature-coefficient point. The floor's share of
+* the park current then falls from cold to hot, which keeps the longest delay under the pulse
+* limit at ff cold and above the detector's window at ss hot.
+xfloor vp vpark tail vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.75 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 1.14 of xctl's current at park at tt, 0.89 at ss hot, 1.52 at ff cold, mid-bin in w and l
 
 * mirrors
 xpdiode vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of the stage p starver

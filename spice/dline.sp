@@ -14,20 +14,20 @@ cw_inb inb vss 1f $ wire estimate
 * true chain
 xtrue1 intrue true1 vn vp vdd vss dl_stage
 xtrue2 true1 true2 vn vp vdd vss dl_stage
-xtrue3 true2 truetap vn vp vdd vss dl_stage
-xtrue4 truetap true4 vn vp vdd vss dl_stage
-xtrue5 true4 true5 vn vp vdd vss dl_stage
-xtrue6 true5 true6 vn vp vdd vss dl_stage
+xtrue3 true2 true3 vn vp vdd vss dl_stage
+xtrue4 true3 true4 vn vp vdd vss dl_stage
+xtrue5 true4 truetap vn vp vdd vss dl_stage
+xtrue6 truetap true6 vn vp vdd vss dl_stage
 xtrue7 true6 true7 vn vp vdd vss dl_stage
 xtrue8 true7 trueend vn vp vdd vss dl_stage
 
 * complement chain
 xcomp1 inb comp1 vn vp vdd vss dl_stage
 xcomp2 comp1 comp2 vn vp vdd vss dl_stage
-xcomp3 comp2 comptap vn vp vdd vss dl_stage
-xcomp4 comptap comp4 vn vp vdd vss dl_stage
-xcomp5 comp4 comp5 vn vp vdd vss dl_stage
-xcomp6 comp5 comp6 vn vp vdd vss dl_stage
+xcomp3 comp2 comp3 vn vp vdd vss dl_stage
+xcomp4 comp3 comp4 vn vp vdd vss dl_stage
+xcomp5 comp4 comptap vn vp vdd vss dl_stage
+xcomp6 comptap comp6 vn vp vdd vss dl_stage
 xcomp7 comp6 comp7 vn vp vdd vss dl_stage
 xcomp8 comp7 compend vn vp vdd vss dl_stage
 
@@ -38,8 +38,8 @@ cw_vp vp vss 4f $ wire estimate
 * Every output leaves through the same small inverter, so out, data and middle share one delay
 * after their chain node. Eight stages make every edge cross four n-starved and four p-starved
 * nodes, so a mismatch of the two mirrors does not split rising and falling delays. middle is
-* taken after the third stage of the other chain, which has the right polarity there, so Dhalf
-* is five stages of eight.
+* taken after the fifth stage of the other chain, which has the right polarity there, so Dhalf
+* is three stages of eight (about 0.5 UI at the 1.5 UI park).
 xout_p out compend vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
 xout_n out compend vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
 xoutb_p outb trueend vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads

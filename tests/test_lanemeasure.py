@@ -385,3 +385,108 @@ def test_lane_figures_of_a_smaller_pad_eye():
     assert figures["phase_error_ps"] == pytest.approx(20, abs=0.5)
     assert figures["pad_to_sampler_ps"] == pytest.approx(1100, abs=3)
     assert figures["pad_eye_mv"] == pytest.approx(150, rel=0.02)
+
+
+# arrival phase at the line's input
+
+def square(time, first_rise, width=UI / 2, period=UI):
+    return np.where(((time - first_rise) % period) < width, 1.8, 0.0)
+
+
+def arrival_waves(phase, clock_first_rise=0.1 * UI, edges=12):
+    time = np.arange(0, 20 * UI, 1e-12)
+    clock_b = square(time, clock_first_rise)
+    data = square(time, clock_first_rise + phase * UI, width=UI, period=2 * UI)
+    return time, data, clock_b
+
+
+def test_arrival_known_phase():
+    time, data, clock_b = arrival_waves(0.3)
+    assert lm.arrival_phase(time, data, clock_b, 0.9, 2 * UI, 8) == pytest.approx(0.3, abs=0.005)
+
+
+def test_arrival_tells_phases_apart():
+    low = lm.arrival_phase(*arrival_waves(0.2), 0.9, 2 * UI, 8)
+    high = lm.arrival_phase(*arrival_waves(0.4), 0.9, 2 * UI, 8)
+    assert low == pytest.approx(0.2, abs=0.005)
+    assert high == pytest.approx(0.4, abs=0.005)
+
+
+def test_arrival_takes_rising_clk_b_edges():
+    time, data, clock_b = arrival_waves(0.3)
+    # the same waves with clk_b inverted put the edges 0.5 UI later after a rising edge
+    assert lm.arrival_phase(time, data, 1.8 - clock_b, 0.9, 2 * UI, 8) == pytest.approx(0.8, abs=0.005)
+
+
+def test_arrival_averages_across_the_clock_edge():
+    time = np.arange(0, 20 * UI, 1e-12)
+    clock_b = square(time, 0.1 * UI)
+    # rising edges 0.02 UI after a clk_b edge, falling edges 0.02 UI before one
+    data = np.zeros_like(time)
+    for k in range(2, 18, 2):
+        rise = (k + 0.12) * UI
+        fall = (k + 1 + 0.08) * UI
+        data[(time >= rise) & (time < fall)] = 1.8
+    value = lm.arrival_phase(time, data, clock_b, 0.9, 2 * UI, 8)
+    assert min(value, 1 - value) < 0.005
+
+
+def test_arrival_fails_on_too_few_edges():
+    time, data, clock_b = arrival_waves(0.3)
+    with pytest.raises(lm.MeasureError):
+        lm.arrival_phase(time, data, clock_b, 0.9, 18 * UI, 8)
+
+
+def test_arrival_fails_without_clock_edges():
+    time, data, _ = arrival_waves(0.3)
+    with pytest.raises(lm.MeasureError):
+        lm.arrival_phase(time, data, np.zeros_like(time), 0.9, 2 * UI, 8)
+
+
+def test_forwarded_phase_moves_the_clock_the_right_way():
+    assert lm.forwarded_phase(0.3, 0.6, 0.2) == pytest.approx(0.7)
+    assert lm.forwarded_phase(0.3, 0.2, 0.6) == pytest.approx(0.9)
+
+
+def test_forwarded_phase_rejects_nan():
+    with pytest.raises(lm.MeasureError):
+        lm.forwarded_phase(0.3, float("nan"), 0.2)
+
+
+def run_measure(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "flows" / "lanemeasure.py"), *arguments],
+                          capture_output=True, text=True)
+
+
+def test_arrival_command_on_a_table(tmp_path):
+    time, data, clock_b = arrival_waves(0.35)
+    table = tmp_path / "waves.txt"
+    rows = ["time sliced clk_b"] + [f"{t:.6e} {d:.3f} {c:.3f}" for t, d, c in zip(time[::5], data[::5], clock_b[::5])]
+    table.write_text("\n".join(rows) + "\n")
+    result = run_measure("arrival", "--waves", str(table), "--vdd", "1.8", "--start", str(2 * UI))
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split("=")[1]) == pytest.approx(0.35, abs=0.01)
+
+
+def test_arrival_command_fails_on_a_missing_column(tmp_path):
+    table = tmp_path / "waves.txt"
+    table.write_text("time sliced\n0 0\n1e-12 1.8\n")
+    result = run_measure("arrival", "--waves", str(table), "--vdd", "1.8", "--start", "0")
+    assert result.returncode != 0
+    assert "no column clk_b" in result.stderr
+
+
+def test_phase_command_fails_without_the_worst_arrival(tmp_path):
+    figures = tmp_path / "model.txt"
+    figures.write_text("relock_ui = 0.1\n")
+    result = run_measure("phase", "--model", str(figures), "--measured-phase", "0.3", "--measured-arrival", "0.5")
+    assert result.returncode != 0
+    assert "relock_worst_arrival_ui" in result.stderr
+
+
+def test_phase_command_reads_the_worst_arrival(tmp_path):
+    figures = tmp_path / "model.txt"
+    figures.write_text("relock_ui = 0.1\nrelock_worst_arrival_ui = 0.25\n")
+    result = run_measure("phase", "--model", str(figures), "--measured-phase", "0.3", "--measured-arrival", "0.5")
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout) == pytest.approx(0.55)

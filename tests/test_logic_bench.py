@@ -2,6 +2,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,6 +11,7 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import logic_bench  # noqa: E402
 import plot_training  # noqa: E402
+import lane_env  # noqa: E402
 from lane_env import line_latency  # noqa: E402
 
 XML = """<testsuites><testsuite name="all">
@@ -76,6 +78,18 @@ def test_line_latency_known_answers():
     assert line_latency(0, 0.0, 0.51, 0) == 1
     with pytest.raises(ValueError, match="negative"):
         line_latency(0, -2.0, 0.5, 0)
+
+
+def test_bench_lane_locks_as_the_port_relocks(monkeypatch):
+    monkeypatch.delenv("LOGIC_PARAMS", raising=False)
+    lane_env.bench_port.cache_clear()
+    env = lane_env.LaneEnv(None, None, offset_mv=1.0)
+    port = lane_env.bench_port()
+    assert np.array_equal(env.model.edge_offsets_ui, port.preamble_offsets_ui)
+    starts, locks, _ = port.relock()
+    assert [env.model.lock(a).residual_ui for a in starts] == [lock.residual_ui for lock in locks]
+    assert not env.model.lock(env.wrap_ui - 0.001).long_side
+    assert env.model.lock(env.wrap_ui + 0.001).long_side
 
 
 def test_trace_read_and_plotted(tmp_path):

@@ -95,15 +95,18 @@ def test_pump_slope_and_offset():
     assert figures["detector_offset_ps"] == pytest.approx(-8.0, abs=1.5)
 
 
-def test_line_table_takes_the_longest_run_holding_one_ui():
+def test_line_table_takes_the_longest_run_holding_park():
     def point(vctl, delay):
         return {"vctl_v": vctl, "delay_ps": delay}
     short = [point(0.5, 900.0), point(0.6, 700.0), point(0.7, 600.0)]
     long = [point(0.9, 1300.0), point(1.0, 800.0), point(1.1, 620.0), point(1.2, 400.0)]
     assert blocks.line_table(short + [None] + long) == long
     assert blocks.line_table(long + [None] + short) == long
-    with pytest.raises(blocks.BlockError, match="1 UI"):
+    with pytest.raises(blocks.BlockError, match="park at 1.5 UI"):
         blocks.line_table([point(0.5, 500.0), point(0.6, 400.0), point(0.7, 300.0)])
+    # a run that holds 1 UI but not 1.5 UI
+    with pytest.raises(blocks.BlockError, match="park at 1.5 UI"):
+        blocks.line_table(short)
     floor = [point(0.8, 1400.0), point(0.85, 1400.2)]
     assert blocks.line_table(floor + long) == [floor[0]] + long
 

@@ -1,3 +1,4 @@
+import functools
 import json
 import math
 import os
@@ -6,8 +7,8 @@ import random
 import cocotb
 from cocotb.triggers import FallingEdge
 
-from model.lane import LaneModel
 from model.params import Params
+from model.port import PortModel
 
 PREAMBLE = 0xAAAA
 FRAME = 0xF628
@@ -33,6 +34,37 @@ def bench_params():
     if path == "nominal":
         return Params.nominal()
     return Params.load(path)
+
+
+@functools.lru_cache(maxsize=1)
+def bench_port():
+    # built once a run, since the pad model behind the preamble's edges takes a second or two
+    return PortModel(bench_params())
+
+
+def detector_wrap(model, points=40):
+    """Arrival at which the lane's lock jumps from the short side of park to the long side.
+
+    The preamble's first edges come late, so the wrap lies a little before Loop.wrap_arrival. The side
+    also turns back to short, with no jump, where the lock delay passes park, so the jump is found on a
+    grid over one UI and then bisected.
+    """
+    first = model.loop.wrap_arrival() - 0.5
+    grid = [first + n / points for n in range(points + 1)]
+    sides = [model.lock(arrival).long_side for arrival in grid]
+    for n in range(points):
+        if sides[n + 1] and not sides[n]:
+            low, high = grid[n], grid[n + 1]
+            break
+    else:
+        raise ValueError("the lock never moves from the short side to the long side")
+    for _ in range(30):
+        middle = 0.5 * (low + high)
+        if model.lock(middle).long_side:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
 
 
 def bench_offset_mv(params):
@@ -127,14 +159,16 @@ class LaneEnv:
     def __init__(self, dut, checks, phase=0, offset_mv=None, seed=1, trace=None):
         self.dut = dut
         self.checks = checks
-        self.params = bench_params()
+        port = bench_port()
+        self.params = port.params
         if offset_mv is None:
             offset_mv = bench_offset_mv(self.params)
         self.offset_mv = offset_mv
-        self.model = LaneModel(self.params, offset_mv=offset_mv, seed=seed)
+        self.model = port.lane(offset_mv, seed=seed)
+        self.wrap_ui = detector_wrap(self.model)
         self.random = random.Random(seed)
         self.phase = phase
-        self.arrival = 0.35
+        self.arrival = self.wrap_ui - 0.14
         self.tx_bits = []
         self.tx_driven = []
         self.bursts = []
@@ -276,6 +310,7 @@ class LaneEnv:
         dut.rx_byte.value = 0
         dut.bus_addr.value = 0
         dut.bus_wdata.value = 0
+        dut.mdll_lock.value = 1
         for _ in range(4):
             await FallingEdge(dut.clk_word)
         dut.rst_n.value = 1
@@ -327,8 +362,8 @@ class LaneEnv:
         return int(self.dut.dut.state.value)
 
     async def power_up(self, arrival, limit=3000):
-        """Cold training from the power request; returns word clocks to done, or None."""
-        self.arrival = arrival
+        """Cold training from the power request, arrival in UI after the wrap; returns word clocks to done, or None."""
+        self.arrival = self.wrap_ui + arrival
         start = self.word_index
         self.dut.power_req.value = 1
         waited = await self.wait_for(lambda: int(self.dut.done.value) == 1, limit)
@@ -341,8 +376,8 @@ class LaneEnv:
         await self.clocks(clocks)
 
     async def wake(self, arrival, words=12, limit=200):
-        """A warm burst at the given arrival; returns after words received words or the limit."""
-        self.arrival = arrival
+        """A warm burst, arrival in UI after the wrap; returns after words received words or the limit."""
+        self.arrival = self.wrap_ui + arrival
         count = len(self.bursts)
         await self.pulse("wake_req")
         waited = await self.wait_for(

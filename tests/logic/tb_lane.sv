@@ -10,6 +10,7 @@ module tb_lane (
     output logic        tx_en,
     input  logic [7:0]  rx_byte,
     input  logic        lock_side,
+    input  logic        mdll_lock,
     output logic        rx_en,
     output logic        term_en,
     output logic        cal_en,

@@ -12,10 +12,10 @@ from lane_env import (ALIGNMENT, CAL, CONTROL, ERR_ALIGN, ERR_BURST, ERR_CAL, ER
 OUTPUTS = ["tx_byte", "tx_en", "rx_en", "term_en", "cal_en", "park", "pdrst", "mdll_rst", "ofs", "rx_data",
            "rx_valid", "lock", "done", "error", "bus_rdata"]
 
-# arrival phases of the first burst, away from the detector's wrap near 0.49 UI
-COLD_ARRIVAL = 0.35
-WRAP_UP = [0.55, 0.35]
-WRAP_DOWN = [0.15, -0.05, -0.25, -0.45, -0.65]
+# arrival phases in UI after the detector's wrap (LaneEnv.wrap_ui), the first burst's away from it
+COLD_ARRIVAL = -0.14
+WRAP_UP = [0.06, -0.14]
+WRAP_DOWN = [-0.34, -0.54, -0.74, -0.94, -1.14]
 
 
 async def start(dut, name, **options):
@@ -62,7 +62,7 @@ def prbs_sequence_errors(bits, order):
 async def reset_unknowns(dut):
     """Every output known once reset is asserted, and after its release with the clocks running."""
     checks = Checks("reset_unknowns", dut._log)
-    for name in ("power_req", "wake_req", "sleep_req", "bus_we", "bus_re", "lock_side"):
+    for name in ("power_req", "wake_req", "sleep_req", "bus_we", "bus_re", "lock_side", "mdll_lock"):
         getattr(dut, name).value = 0
     dut.tx_data.value = 0
     dut.rx_byte.value = 0
@@ -177,7 +177,7 @@ async def drift(dut, name, phase, arrivals):
     checks.finish()
 
 
-UP = [round(0.15 + 0.2 * n, 2) for n in range(9)]
+UP = [round(-0.34 + 0.2 * n, 2) for n in range(9)]
 
 
 @cocotb.test()
@@ -192,39 +192,25 @@ async def drift_down(dut):
     await drift(dut, "drift_down", 7, UP[::-1])
 
 
-def detector_wrap(model, low=0.3, high=0.7):
-    """Arrival at which the model's lock moves to the long side, by bisection on lock_side."""
-    if model.lock(low).long_side or not model.lock(high).long_side:
-        raise ValueError("the lock side does not change between the bisection ends")
-    for _ in range(30):
-        middle = 0.5 * (low + high)
-        if model.lock(middle).long_side:
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
-
-
 @cocotb.test()
 async def bursts_at_wrap(dut):
     """Bursts a hair either side of the detector's wrap, each one crossing it, words and latency held."""
     env, checks = await start(dut, "bursts_at_wrap", phase=9)
-    wrap = detector_wrap(env.model)
-    checks.figures["wrap_ui"] = round(wrap, 4)
-    clocks, training, latency = await cold(env, checks, wrap - 0.004)
+    checks.figures["wrap_ui"] = round(env.wrap_ui, 4)
+    clocks, training, latency = await cold(env, checks, -0.004)
     if latency is None:
         checks.finish()
         return
     position, _ = await alignment(env)
     seen = set()
-    for arrival in (wrap + 0.004, wrap - 0.004, wrap + 0.004, wrap - 0.02, wrap + 0.02):
-        burst = await warm(env, checks, arrival, latency, f"burst at {arrival:.3f} UI")
+    for arrival in (0.004, -0.004, 0.004, -0.02, 0.02):
+        burst = await warm(env, checks, arrival, latency, f"burst at {arrival:+.3f} UI")
         now, _ = await alignment(env)
         expected = position + burst.latency - training.latency
         seen.add(now)
-        checks.check(burst is not None and burst.side == (arrival > wrap),
-                     f"burst at {arrival:.3f} UI locked on the {'long' if arrival > wrap else 'short'} side")
-        checks.check(now == expected, f"burst at {arrival:.3f} UI: position {now}, {expected} expected")
+        checks.check(burst is not None and burst.side == (arrival > 0),
+                     f"burst at {arrival:+.3f} UI locked on the {'long' if arrival > 0 else 'short'} side")
+        checks.check(now == expected, f"burst at {arrival:+.3f} UI: position {now}, {expected} expected")
     checks.check(seen == {position, position + 1}, f"positions {sorted(seen)} seen, {position} and one more wanted")
     checks.check(await env.read(ERRORS) == 0, "no error flag")
     checks.finish()
@@ -239,8 +225,8 @@ async def slip_beyond_range(dut):
     await env.power_up(COLD_ARRIVAL)
     zero_position, _ = await alignment(env)
     env.stop()
-    for end, arrivals in ((16, [0.55, 0.75, 0.95, 1.15, 1.35, 1.55]), (1, [0.15, -0.05, -0.25, -0.45, -0.65,
-                                                                             -0.85, -1.05, -1.25, -1.45, -1.65])):
+    for end, arrivals in ((16, [0.06, 0.26, 0.46, 0.66, 0.86, 1.06]), (1, [-0.34, -0.54, -0.74, -0.94, -1.14,
+                                                                             -1.34, -1.54, -1.74, -1.94, -2.14])):
         env = LaneEnv(dut, checks, phase=(end - zero_position) % 16)
         await env.reset()
         await env.power_up(COLD_ARRIVAL)
@@ -278,7 +264,7 @@ async def wrong_side(dut):
     position, _ = await alignment(env)
     await env.sleep()
     env.pending_side = training.side
-    await env.wake(0.55, words=4)
+    await env.wake(0.06, words=4)
     now, _ = await alignment(env)
     errors = await env.read(ERRORS)
     checks.check(errors & ERR_ALIGN, "alignment error flagged")
@@ -295,7 +281,7 @@ async def calibration_fails(dut):
     for offset, rail in ((150.0, -32), (-150.0, 31)):
         env = LaneEnv(dut, checks, offset_mv=offset)
         await env.reset()
-        env.arrival = COLD_ARRIVAL
+        env.arrival = env.wrap_ui + COLD_ARRIVAL
         dut.power_req.value = 1
         await env.wait_for(lambda: env.state() not in (OFF, POWERUP, CAL), 400)
         code = code_value(await env.read(TRIM))
@@ -471,7 +457,7 @@ async def sleep_wake_keeps_state(dut):
     clocks, training, latency = await cold(env, checks)
     trim = await env.read(TRIM)
     position = await env.read(ALIGNMENT)
-    for arrival, sleep in ((0.40, 50), (0.30, 200), (0.35, 8)):
+    for arrival, sleep in ((-0.09, 50), (-0.19, 200), (-0.14, 8)):
         await env.pulse("sleep_req")
         await env.clocks(4)
         line = [int(getattr(dut, name).value) for name in ("tx_en", "rx_en", "term_en", "cal_en", "park", "pdrst")]
@@ -483,7 +469,7 @@ async def sleep_wake_keeps_state(dut):
         checks.check(await env.read(ALIGNMENT) == position, "boundary and word latency kept")
     await env.write(CONTROL, mode_word(MODE_DATA))
     env.user_data = True
-    burst = await warm(env, checks, 0.35, latency, "user data burst", words=16)
+    burst = await warm(env, checks, COLD_ARRIVAL, latency, "user data burst", words=16)
     checks.finish()
 
 
@@ -493,7 +479,7 @@ async def sleep_wake_keeps_state(dut):
 async def registers(dut):
     """Reset values, read-back of every writable register, read-only and write-one-to-clear registers."""
     env, checks = await start(dut, "registers")
-    defaults = {CONTROL: 0x0010, STATUS: 0x0080, ERRORS: 0, TRIM: 0, ALIGNMENT: 0x0001, PRBS_ERRORS: 0,
+    defaults = {CONTROL: 0x0010, STATUS: 0x0088, ERRORS: 0, TRIM: 0, ALIGNMENT: 0x0001, PRBS_ERRORS: 0,
                 LOCK_LIMIT: 8, SETTLE: 128, TIMEOUT_POWERUP: 2048, TIMEOUT_TRAIN: 64, TIMEOUT_SLEEP: 0,
                 TIMEOUT_WAKE: 32, TIMEOUT_BURST: 16, TRAIN_TIME: 0, 14: 0, 15: 0}
     for address, value in defaults.items():
@@ -531,4 +517,20 @@ async def registers(dut):
     await env.write(CONTROL, mode_word(MODE_PRBS7, power=0))
     await env.clocks(2)
     checks.check(env.state() == OFF, "clearing the power bit turns the lane off")
+    checks.finish()
+
+
+@cocotb.test()
+async def master_lock_flag(dut):
+    """The master DLL's lock flag reaches STATUS bit 3 through two flops, both ways."""
+    env, checks = await start(dut, "master_lock_flag")
+    checks.check(await env.read(STATUS) & 0x8 == 0x8, "a locked master reads 1")
+    dut.mdll_lock.value = 0
+    await env.clocks(1)
+    checks.check(await env.read(STATUS) & 0x8 == 0x8, "the flag is not seen before two word clocks")
+    await env.clocks(2)
+    checks.check(await env.read(STATUS) & 0x8 == 0, "a master out of lock reads 0")
+    dut.mdll_lock.value = 1
+    await env.clocks(3)
+    checks.check(await env.read(STATUS) & 0x8 == 0x8, "the flag returns with the lock")
     checks.finish()

@@ -1,12 +1,47 @@
 # Delay line design notes
 
+## Operating point at 1.5 UI
+
+The lane's line parks at 1.5 UI, the delay that the master DLL locks its replica to, and the middle tap is taken three stages before the output. This section gives the analysis on the figures of the line that parked at 1 UI with the tap after stage 3 (bench dline, schematic), before any size was changed.
+
+### Window
+
+The detector sees errors in [Dhalf - 1, Dhalf), so from park P the loop drives every arrival phase to a lock delay in (P - Dhalf, P - Dhalf + 1]. The line with park at 1 UI gave Dhalf 0.514, 0.492 and 0.530 UI over five stages (tt, ss, ff), which is 0.103, 0.098 and 0.106 UI a stage and leaves 0.18, 0.21 and 0.15 UI for the split and the buffers. With the tap after stage 5, Dhalf is three stages at the park current:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| Dhalf at park (UI) | 0.50 | 0.48 | 0.51 |
+| window (UI) | 1.00 to 2.00 | 1.02 to 2.02 | 0.99 to 1.99 |
+| shortest delay needed (UI) | 0.90 | 0.92 | 0.89 |
+| longest delay needed, pulse kept (UI) | 2.10 | 2.12 | 2.09 |
+
+### Reach
+
+The tap moves no device that sets the short end, so the line still reaches 0.656, 0.849 and 0.550 UI, which leaves 0.35, 0.17 and 0.44 UI below the window. ss_hot, the slowest short end of the crossings (0.879 UI), keeps about 0.14 UI.
+
+The long end must pass the window's top by 0.1 UI and stay under the pulse limit, where a stage's delay passes about 170 ps (see Pulse loss at long delay). The 1 UI line kept its single-UI pulse at 0.883 UI wide to 2.239 UI at tt, 0.975 UI to 2.143 UI at ss and 0.895 UI to 2.108 UI at ff, and lost it at ff_cold between 1.904 UI and its floor at 2.405 UI. The floor must therefore sit at about 2.15 to 2.3 UI at every corner.
+
+### Floor
+
+The floor device (gate on vpark) and xctl share their drain and source, so in the master's replica, where vctl equals vpark, their currents keep a fixed ratio r when they are copies of one device. With a stage delay of F + K/I the floor then lies at P + (P - F)/r. On the 1 UI line the sweep gives 1.496 UI at vctl 0.81 V and 2.239 UI at the floor, where a DC check of the kit devices at tt (drain at 0.9 V) gives 22.5 uA in xctl and 22.8 uA in the floor device at vpark. Halving the stage current from 1.5 UI therefore adds only 0.74 UI, so F is about 0.75 UI at tt and 0.9 to 1.0 UI at ss. That is far more than the 0.18 UI of the split and buffers, because a stage at these currents is far from 1/I. It follows that:
+
+- r of 1.5 to 2 puts the floor at 1.85 to 2.0 UI, below the window's top at every corner, so a large fraction of the park current fails.
+- A floor of 2.2 UI needs r = (1.5 - F)/0.7, about 1.06 at tt and 0.8 at ss, so the floor was made an exact copy of xctl (r = 1). The copy missed at ss_hot and ff_cold and was replaced by an lvt device whose r falls from cold to hot (see Floor at the hot and cold crossings).
+- The floor moves by the change of F divided by r. The old floor device (0.6 um by 0.32 um) carried 0.31 of xctl's current at equal gate voltage, not its geometric 0.28, so it spread F's changes 3.2 times. The copy spreads them once, which on the crossed figures of the 1 UI line (floor 1.80 to 2.41 UI) leaves about 0.2 to 0.3 UI over the corners.
+
+### Gain
+
+Icp follows the stage current I and Kdl is dD/dI times xctl's transconductance, so the per-edge gain goes as (D - F) times that transconductance. At park xctl carries half of the stage current, as it did at 1.5 UI on the 1 UI line, and the copy at tt carries what the old floor did, so at tt the new line is nearly the old one with park moved. The old sweep gives a gain of 0.32 at 1 UI, 0.39 at 1.5 UI and about 0.17 near 2 UI, where the delay curve bends towards the floor. The pump keeps two thirds of a stage's n current.
+
+vpark falls with the operating point, from 0.957, 1.079 and 0.862 V to about 0.81, 0.90 and 0.73 V (tt, ss, ff), which the pump's park follower and the master DLL must accept.
+
 ## Design
 
-The line splits its input into a true chain, which starts through a pass gate, and a complement chain, which starts through an inverter. Each chain has eight current-starved inverters (dl_stage). out and data leave the end of the complement chain through equal small inverters, outb and datab the end of the true chain. middle is taken after the third stage of the true chain and middleb after the third stage of the complement chain, which gives both taps the polarity of their outputs, so Dhalf is five stages of eight. Eight stages make every edge cross four n-starved and four p-starved nodes, so a mismatch between the n and p sides of the bias does not split the rising and falling delays to first order.
+The line splits its input into a true chain, which starts through a pass gate, and a complement chain, which starts through an inverter. Each chain has eight current-starved inverters (dl_stage). out and data leave the end of the complement chain through equal small inverters, outb and datab the end of the true chain. middle is taken after the fifth stage of the true chain and middleb after the fifth stage of the complement chain, which gives both taps the polarity of their outputs, so Dhalf is three stages of eight. Eight stages make every edge cross four n-starved and four p-starved nodes, so a mismatch between the n and p sides of the bias does not split the rising and falling delays to first order.
 
-dl_bias turns vctl into the stage current through one nmos into the p diode, which is mirrored to the n diode. Every starver is three fingers of its diode's width. The mirror into the n diode is 1.6 um against the 2 um diode (see Rise-fall difference at long delay). The third branch (icp) is two fingers of the n diode.
+dl_bias turns vctl into the stage current through one nmos (xctl, 2 um by 0.3 um) into the p diode, which is mirrored to the n diode. Every starver is three fingers of its diode's width. The mirror into the n diode is 1.6 um against the 2 um diode (see Rise-fall difference at long delay). The third branch (icp) is two fingers of the n diode.
 
-The floor is a small copy of the control device (0.6 um by 0.32 um against 2 um by 0.3 um) with its gate on vpark, the master DLL's park voltage shared by all lanes. The smallest stage current is then a fixed part of the park current at every corner, and the longest delay sits near a fixed multiple of the park delay (2.1 to 2.2 UI), below the delay at which a single-UI pulse is lost and more than 1.25 UI past the shortest delay. The pump reaches vctl from within a microvolt of vss to vdd (bench dline, Up or Down held for 150 ns), and the bench sweeps that whole span.
+The floor device (nfet_01v8_lvt, 1.4 um by 0.75 um) has its gate on vpark, the master DLL's park voltage shared by all lanes. In the master's replica vctl equals vpark, so the floor carries a fixed share of the park current at each corner, and the longest delay is the delay at that share. At park it carries 1.14 times xctl's current at tt, 0.89 times at ss_hot and 1.52 times at ff_cold, which puts the longest delay at 2.14 to 2.33 UI over the seven corners. The pump reaches vctl from within a few microvolts of vss to vdd (bench dline, Up or Down held for 150 ns), and the bench sweeps that whole span.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -23,73 +58,86 @@ dl_bias has the ports vctl, en, vn, vp, icp, vpark, vdd and vss in that order. T
 
 ## Figures
 
-Bench dline, schematic, 21 points over the pump's reach, 10 ps step limit. The bench first finds vpark by bisection on vctl = vpark with the park switch held (the point at which the line gives 1 UI, as the master DLL holds it) and then drives the line's vpark port from that value through 2 kohm for the sweep.
+Bench dline, schematic, 31 points over the pump's reach, 10 ps step limit. The bench finds vpark by bisection on vctl = vpark with the park switch held (the point at which the line gives 1.5 UI, as the master DLL holds it), measures the delay and Dhalf there (park_ui, dhalf_park_ui), and then drives the line's vpark port from that value through 2 kohm for the sweep. The window is taken from the bench's own park and Dhalf. tt, ss and ff come from `signoff sim signoff/lane.toml dline --corner C`, ss_hot and ff_cold from flows/crossed.toml, sf_hot and fs_hot from flows/sweep.toml. A corner took 3.4 to 4.3 CPU minutes.
 
-| Figure | tt | ss | ff | Row |
+| Figure | tt | ss | ff | ss_hot | ff_cold | sf_hot | fs_hot | Row |
+|---|---|---|---|---|---|---|---|---|
+| range_ui | 1.581 | 1.392 | 1.627 | 1.378 | 1.640 | 1.581 | 1.454 | at least 1.25 |
+| reversals | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| pulse_width_ui | 0.888 | 0.961 | 0.866 | 0.930 | 0.831 | 0.849 | 0.906 | at least 0.8 |
+| rise_fall_ps | 5.27 | 7.31 | 9.00 | 5.75 | 9.05 | 8.37 | 3.05 | at most 12 |
+| output_alignment_ps | 12.8 | 8.8 | 7.3 | 12.2 | 16.8 | 7.5 | 20.3 | |
+| reach_low_ui | 0.656 | 0.849 | 0.550 | 0.880 | 0.500 | 0.750 | 0.753 | |
+| reach_high_ui | 2.238 | 2.241 | 2.177 | 2.258 | 2.140 | 2.332 | 2.207 | |
+| delay at the floor (UI) | 2.238 | 2.241 | 2.177 | 2.258 | 2.140 | 2.332 | 2.207 | |
+| park_ui | 1.500 | 1.500 | 1.500 | 1.500 | 1.499 | 1.500 | 1.500 | |
+| dhalf_park_ui | 0.471 | 0.457 | 0.491 | 0.456 | 0.489 | 0.472 | 0.462 | about 0.5 |
+| reach_low_margin_ui | 0.373 | 0.194 | 0.460 | 0.164 | 0.510 | 0.278 | 0.285 | at least 0.1 |
+| reach_high_margin_ui | 0.209 | 0.198 | 0.168 | 0.213 | 0.130 | 0.304 | 0.169 | at least 0.1 |
+| vpark_v (search), vctl_1p5ui_v (sweep) | 0.809, 0.810 | 0.890, 0.892 | 0.727, 0.727 | 0.829, 0.831 | 0.801, 0.801 | 0.757, 0.758 | 0.814, 0.815 | |
+| loop_gain_min, loop_gain_max (window) | 0.205, 0.399 | 0.199, 0.365 | 0.192, 0.445 | 0.148, 0.285 | 0.325, 0.537 | 0.237, 0.314 | 0.250, 0.356 | 0.08 to 0.5 |
+| kdl_1ui_ns_per_v, g | 1.593, 0.348 | 0.955, 0.234 | 1.719, 0.394 | 0.443, 0.118 | 2.047, 0.457 | 0.968, 0.208 | 0.944, 0.229 | g 0.08 to 0.5 |
+| kdl_1p5ui_ns_per_v, g | 2.912, 0.399 | 2.799, 0.376 | 2.871, 0.448 | 2.158, 0.289 | 3.492, 0.535 | 2.442, 0.302 | 2.367, 0.345 | g 0.08 to 0.5 |
+| kdl_2ui_ns_per_v, g | 2.023, 0.207 | 2.115, 0.202 | 1.563, 0.191 | 2.159, 0.203 | 2.560, 0.308 | 2.555, 0.229 | 2.175, 0.238 | g 0.08 to 0.5 |
+
+The delay at the floor is the first sweep point (vctl = 0), read from the bench's point lines. loop_gain_min and loop_gain_max take the sweep steps whose mean delay lies in the window, so the steep steps near the window's top, where the curve bends towards the floor, may fall just outside it. The gain at 2 UI shows that end. At tt a step now lands there (0.205 against 0.324 with the copy of xctl), while the gain at 2 UI is unchanged (0.207 against 0.202).
+
+Every corner meets every row of the line and both reach margins. The narrowest long-end margin is 0.130 UI at ff_cold and the narrowest pulse 0.831 UI, also at ff_cold. output_alignment_ps has no row. It reaches 20 ps at fs_hot (outb against out at the floor).
+
+The one miss is the loop gain at ff_cold, 0.537 over the window and 0.535 at 1.5 UI, against the model's 0.5. It was 0.575 and 0.614 with the copy of xctl, and 0.571 and 0.628 on the 1 UI line.
+
+## Floor at the hot and cold crossings
+
+With a copy of xctl (r = 1) tt, ss and ff met every row, but the floor missed at two crossings:
+
+| Corner | Figure | Copy of xctl | lvt floor | Row |
 |---|---|---|---|---|
-| range_ui | 1.583 | 1.294 | 1.558 | at least 1.25 |
-| reversals | 0 | 0 | 0 | 0 |
-| pulse_width_ui | 0.883 | 0.975 | 0.895 | at least 0.8 |
-| rise_fall_ps | 5.34 | 6.19 | 8.40 | at most 12 |
-| output_alignment_ps (out against outb, data) | 12.9 | 8.8 | 6.9 | |
-| reach_low_ui | 0.656 | 0.849 | 0.550 | 0.4 or less |
-| reach_high_ui | 2.239 | 2.143 | 2.108 | 1.6 or more |
-| dhalf_park_ui | 0.514 | 0.492 | 0.530 | about 0.5 |
-| vpark_v (search), vctl_1ui_v (sweep) | 0.957, 0.962 | 1.079, 1.085 | 0.862, 0.864 | |
-| kdl_0p5ui_ns_per_v, g | out of reach | out of reach | out of reach | g 0.08 to 0.5 |
-| kdl_1ui_ns_per_v, g | 1.466, 0.316 | 0.835, 0.202 | 1.288, 0.285 | g 0.08 to 0.5 |
-| kdl_1p5ui_ns_per_v, g | 3.002, 0.394 | 2.464, 0.326 | 2.691, 0.407 | g 0.08 to 0.5 |
+| ss_hot | range_ui | 1.215 | 1.378 | at least 1.25 |
+| ss_hot | reach_high_margin_ui | 0.052 | 0.213 | at least 0.1 |
+| ff_cold | pulse_width_ui | 0.621 | 0.831 | at least 0.8 |
+| ff_cold | reach_high_margin_ui | -0.113 | 0.130 | at least 0.1 |
+| ff_cold | loop_gain_max | 0.575 | 0.537 | at most 0.5 (model) |
 
-The range row is met at every corner, with the pulse kept over the whole reach. The long end covers the detector's window around park with 0.5 UI or more to spare. The short end misses it by 0.16 UI at tt, 0.35 UI at ss and 0.05 UI at ff, because eight stages at full current are slower than six. The loop gain falls towards zero on the flat ends of the delay curve (loop_gain_min about 0.009), as before.
+With a stage delay of F + K/I and r = 1 the floor lies at 2P - F. The copy's floors give F = 0.75, 0.77 and 0.77 UI at tt, ss and ff, 0.80 at sf_hot and 0.84 at fs_hot, but 0.90 at ss_hot and 0.63 at ff_cold. At ff_cold the pulse limit is about 2.18 UI (0.784 UI wide at 2.206 UI, 0.831 at 2.140 UI). Both crossings are met only with r of at most about 0.93 at ss_hot and at least about 1.29 at ff_cold, at nearly the same vpark (0.823 and 0.817 V), so the floor device's current must fall against xctl's by about 40 % from cold to hot.
 
-The vpark search and the sweep use different pulses of the pattern (the first isolated pulse against the tail), so vctl_1ui_v reads 2 to 6 mV above the vpark that the search found.
+A DC check of the two devices at each corner's vpark and drain voltage shows why an lvt device does this. xctl's gate at vpark lies near its threshold, so its current rises steeply with temperature, while the lvt device at the same gate voltage sits near its zero-temperature-coefficient point:
 
-## Master DLL with this line
-
-bench/master_dll.sp, schematic, 400 ns from minimum delay, run from a scratch copy of master_dll whose replica has its vpark port on the master's own vpark net. The replica settles at 0.960 UI at tt (vpark 0.963 V, lock_time_ns 155), 1.025 UI at ss (1.052 V, 211 ns) and 0.960 UI at ff (0.868 V, 129 ns), so the floor on vpark does not stop the master from locking. The static offset of the master loop stays, and the line's vpark search in bench dline finds 0.957, 1.079 and 0.862 V.
-
-## Crossed corners
-
-Bench dline, schematic, on the present eight-stage line with the vpark floor, run once outside CI with `signoff sim flows/crossed.toml dline --corner C` and the same may_fail list as the sign-off configuration. They replace the figures of the six-stage line. A corner took 3.2 to 3.8 CPU minutes.
-
-| Figure | ss_hot | ff_hot_low | ff_cold | tt_rc_high | ss_rc_low | ff_rc_high | Row |
-|---|---|---|---|---|---|---|---|
-| range_ui | 0.923 | 1.425 | 1.404 | 1.584 | 1.292 | 1.561 | at least 1.25 |
-| reversals | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| pulse_width_ui | 0.991 | 0.937 | 0.549 | 0.882 | 0.977 | 0.893 | at least 0.8 |
-| rise_fall_ps | 5.73 | 6.12 | 12.27 | 5.34 | 6.15 | 8.30 | at most 12 |
-| output_alignment_ps | 12.3 | 10.5 | 20.2 | 13.0 | 8.8 | 6.7 | |
-| reach_low_ui | 0.879 | 0.635 | 0.500 | 0.657 | 0.849 | 0.550 | 0.4 or less |
-| reach_high_ui | 1.802 | 2.060 | 1.904 | 2.240 | 2.141 | 2.111 | 1.6 or more |
-| delay at the floor (UI) | 1.802 | 2.060 | 2.405 | 2.240 | 2.141 | 2.111 | |
-| dhalf_park_ui | 0.490 | 0.520 | 0.531 | 0.514 | 0.492 | 0.530 | about 0.5 |
-| vpark_v (search), vctl_1ui_v (sweep) | 1.084, 1.088 | 0.886, 0.890 | 0.918, 0.924 | 0.957, 0.962 | 1.079, 1.085 | 0.862, 0.865 | |
-| kdl_0p5ui_ns_per_v, g | out of reach | out of reach | out of reach | out of reach | out of reach | out of reach | g 0.08 to 0.5 |
-| kdl_1ui_ns_per_v, g | 0.485, 0.129 | 1.243, 0.268 | 2.525, 0.571 | 1.468, 0.326 | 0.833, 0.207 | 1.291, 0.297 | g 0.08 to 0.5 |
-| kdl_1p5ui_ns_per_v, g | 1.500, 0.200 | 2.487, 0.345 | 4.017, 0.628 | 3.004, 0.407 | 2.461, 0.334 | 2.696, 0.424 | g 0.08 to 0.5 |
-| loop_gain_min, loop_gain_max | 0.010, 0.218 | 0.011, 0.341 | 0.007, 0.522 | 0.009, 0.388 | 0.009, 0.348 | 0.009, 0.420 | |
-
-The delay at the floor is the first sweep point (vctl = 0), read from the bench's point lines.
-
-Misses:
-
-| Corner | Figure | Value | Row |
+| Process, vgs 0.82 V, vds 0.85 V | -40 C | 25 C | 105 C |
 |---|---|---|---|
-| ss_hot | range_ui | 0.923 | at least 1.25 |
-| ff_cold | pulse_width_ui | 0.549 | at least 0.8 |
-| ff_cold | rise_fall_ps | 12.27 | at most 12 |
-| every crossing | reach_low_ui | 0.500 to 0.879 | 0.4 or less |
-| ff_cold | g at 1 UI and 1.5 UI | 0.571, 0.628 | 0.08 to 0.5 |
+| ss, xctl (uA) | 13.2 | 19.2 | 24.8 |
+| ss, lvt 2 um by 0.75 um (uA) | 29.1 | 29.6 | 29.8 |
+| ff, xctl (uA) | 24.5 | 31.5 | 37.8 |
+| ff, lvt 2 um by 0.75 um (uA) | 43.3 | 41.9 | 40.6 |
 
-The floor is a fixed part of the park current, but the delay it gives is not a fixed multiple of the park delay over temperature. It comes to 1.80 times the park delay at ss_hot, 2.06 and 2.11 at the two hot ff corners, 2.24 at tt_rc_high, and 2.14 and 2.40 at the two cold corners. At ss_hot the floor stops at 1.80 UI while the short end is the slowest of all (0.879 UI), so range_ui misses although the pulse is kept over the whole reach. At ff_cold the floor passes the pulse limit. An isolated one leaves the line 0.549 UI wide at the floor, and the rising and falling delays split by 12.3 ps there. The pulse is still kept to 1.904 UI, so range_ui (0.500 to 1.904 UI) meets its row at ff_cold. Neither miss is fixed.
+The ratio therefore falls from cold to hot mainly because xctl gains current, not because the lvt device loses it. The ratio also falls with gate voltage (ss at -40 C, 5.2 at 0.73 V and 1.4 at 0.90 V), which adds to the spread in the loop, because a larger floor share at park lowers vpark and so raises the share further.
 
-The short end misses 0.4 UI at every crossing, as at tt, ss and ff. ff_cold comes closest (0.500 UI) and ss_hot is farthest (0.879 UI). The loop gain at ff_cold is above 0.5 at 1 UI and 1.5 UI, where Kdl is the largest of all corners (2.525 ns/V at 1 UI). ss_hot has the lowest gain at 1 UI (0.129).
+The length sets how the ratio spreads over process. Relative to tt, at the copy's vpark values, the lvt device gave:
 
-The resistor and capacitor corner hardly moves the present line. tt_rc_high repeats the tt figures and ss_rc_low the ss figures (range_ui 1.584 against 1.583, 1.292 against 1.294), where the six-stage line's floor moved by about 0.3 UI with the resistor corner. No reversal was found at any crossing.
+| lvt floor | ss | ff | ss_hot | ff_cold | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| 2 um by 0.3 um | 0.90 | 1.09 | 0.80 | 1.24 | 0.92 | 0.89 |
+| 2 um by 0.75 um | 0.99 | 1.02 | 0.81 | 1.22 | 0.85 | 0.92 |
+| 2 um by 3 um | 1.06 | 0.98 | 0.81 | 1.24 | 0.81 | 0.92 |
 
-## Master DLL with the six-stage line
+At 0.3 um the ss and ff floors part by about 0.2 in r, while at 0.75 um tt, ss and ff stay within 3 %, so 0.75 um was chosen (bin 0.5 to 1 um in length, 1 to 3 um in width, away from both edges). A width of 1.5 um gave a floor of 2.168 UI at tt (reach_high_margin_ui 0.139) and 2.076 UI at ff_cold (reach_high_margin_ui 0.066), because in the loop vpark fell by 10 and 21 mV and r at park rose to 1.26 and 1.69. The floor is 0.06 to 0.07 UI longer for every 0.1 um less width, and 1.4 um puts ff_cold in the middle of its 2.11 to 2.18 UI.
 
-bench/master_dll.sp, schematic, 400 ns from minimum delay, on the six-stage line with the threshold-referenced floor. The replica settles at 0.948 UI at tt (vpark 0.843 V), 0.979 UI at ss (0.944 V, settled in 205 ns) and 0.945 UI at ff (0.745 V). The bench wants 1 UI within 0.05 UI, so tt and ff print lock_time_ns = 1e6. With the first-cut line the same bench settles at 0.908 UI at tt (vpark 0.868 V), so the short lock is the master loop's static offset and not the line's.
+Against the copy, tt gives up 0.015 UI of range_ui and reach_high_margin_ui and ff gives up 0.052 UI of both (ff floor 2.177 against 2.230 UI), for 0.007 and 0.026 UI more pulse width. ss gains 0.014 UI of range for 0.002 UI of pulse width and 0.09 ps of rise_fall_ps. The ff floor stays 0.037 UI above the ff_cold floor, and ff_cold's pulse limit holds it under about 2.22 UI. A 3 um device keeps ff closer to tt (0.98 against 1.02 in the table above) but moves ss further from it (1.06 against 0.99) and sf_hot down (0.81 against 0.85), so it would shorten the ss floor and lengthen the sf_hot floor, already the longest (2.332 UI, pulse 0.849 UI). The spread over process also changes between width bins at one length (ff 0.96 at 4.25 um against 0.99 at 2 um, both 3 um long, at the new vpark values), so no mix of lengths was tried on the bench.
+
+The ff_cold loop gain falls with the floor share, because Kdl rests on xctl's part of the park current alone, but not below 0.5. Icp is two of the n diode's 0.75 um fingers, and the next exact ratio below two thirds is one third, which would take the ss_hot gain at 1 UI to about 0.06. Fingers of 0.675 um gave 0.75 to 0.84 of the present icp, spread over the corners by the narrow-width threshold, so icp was left as it is.
+
+## Floor attempts at 1.5 UI
+
+- Two copies of xctl (r = 2, w=2 l=0.3 m=2), bench dline at tt. The floor came to 1.876 UI, range_ui 1.219 and reach_high_margin_ui -0.153, as the analysis above predicts from F of about 0.75 UI. A large fraction of the park current fails.
+- A two-finger floor (w=4 nf=2, 2 um fingers) was dropped before any bench run. A DC check at tt and ss gave 1.58 to 1.80 times the current of a single 2 um device over 0.7 to 0.9 V of gate, not 2, while w=2 nf=2 (1 um fingers) gave exactly twice w=1. A ratio is therefore set with m or with exact copies.
+- The park search on the first isolated pulse converged to its lower bound (0.55 V) at tt. With the floor on vctl = vpark, the line below park lost the isolated pulse, the measure found no edge, and the search read that as fast. The search now times the tail pulses and reads the output levels first (see the bench).
+
+## Rise-fall difference at long delay
+
+With the n-side mirror at the diode's 2 um, rise_fall_ps reached 10.8 at ss and 11.6 at ff at the floor (rising outputs late). The mirror's drain sits at vn, far below the p diode's drain, so its channel-length modulation makes the n side stronger than the p side, and the slow p-side edges then cost the n-starved stages more than the reverse. At 1.8 um the figure fell to 10.0 at ff, and at 1.6 um to 8.4 at ff and 6.2 at ss. The mirror stays at 1.6 um. At ff_cold the sign turns (rising outputs early, -11.7 ps at the floor with a copy of xctl as the floor device, -9.0 ps with the lvt floor, whose floor is shorter).
+
+## Floor device of the 1 UI line
+
+The 1 UI line's floor was a small copy of xctl (0.6 um by 0.32 um) on vpark. A 0.5 um device at l = 0.3 um carried almost no current at ss, and the floor current changed far less than the width (46.0 uA of icp at 0.6 um against 48.0 uA at 0.66 um), because each width lands in another model bin, so the floor was trimmed by length. Its floor wandered from 1.80 to 2.40 times park over the crossed corners.
 
 ## Chain length against speed at ss
 
@@ -113,25 +161,11 @@ A restoring inverter after each starved inverter sharpened the edges, but every 
 
 ## Floor current does not track the corner
 
-The first floor resistor from vp set the delay at vctl = 0. Its current is vp/R with vp = vdd - Vsg, and it came out five times larger at ff than at ss, so the longest delay at ss was several UI when ff reached only 2 UI. A resistor from vdd into an lvt diode, mirrored into vp, gave a floor current whose ratio to tt was 0.81 at ss and 1.22 at ff, but at equal current the ss stages are slower than the tt ones and the ff stages faster, so the line needed the opposite trend. A floor referred to an lvt threshold over a res_high_po resistor came next, with ratios to tt near 0.93 at ss and 0.99 at ff at the p diode. It still left the ff floor 0.23 UI shorter than the tt floor, and it was replaced by the vpark floor (see Range row, second attempt).
+The first floor resistor from vp set the delay at vctl = 0. Its current is vp/R with vp = vdd - Vsg, and it came out five times larger at ff than at ss, so the longest delay at ss was several UI when ff reached only 2 UI. A resistor from vdd into an lvt diode, mirrored into vp, gave a floor current whose ratio to tt was 0.81 at ss and 1.22 at ff, but at equal current the ss stages are slower than the tt ones and the ff stages faster, so the line needed the opposite trend. A floor referred to an lvt threshold over a res_high_po resistor came next, with ratios to tt near 0.93 at ss and 0.99 at ff at the p diode. It still left the ff floor 0.23 UI shorter than the tt floor, and it was replaced by a floor on vpark.
 
 ## Pulse loss at long delay
 
-A single-UI pulse loses width once a stage's delay passes about 170 ps at every corner (width 0.8 UI at about 1.74 UI of delay with six stages at ff, 1.8 UI at tt, 2.0 UI at ss). A starved node takes about twice its stage delay to swing fully, so beyond that the node turns before it reaches the rail. Larger bias decoupling (1.8 pF) did not change it. The limit is a fixed time per stage, so a floor that tracks the corner without a time reference cannot hold the long end between 1.6 UI and the pulse limit at every corner. The fix that would is a floor referred to the master DLL's vpark, which needs a vpark port on dl_bias and dline.
-
-## Range row, second attempt
-
-The six-stage line with the threshold-referenced floor read range_ui 1.106 (tt), 1.289 (ss) and 0.960 (ff), with reach 0.512 to 1.618, 0.660 to 1.949 and 0.430 to 1.390 UI (bench dline, schematic). The range row asks for a longest delay between the shortest plus 1.25 UI and the pulse limit, which with six stages is 1.76 to 1.80 UI at tt, 1.91 to 2.0 UI at ss and 1.68 to 1.74 UI at ff. From the same sweeps, those windows need a floor current of 0.53, 0.46 and 0.60 of the park current, each within about 2 %. A floor that is a fixed part of the park current therefore cannot meet the row on six stages, because the fixed part of the line (split, buffers and the stages at full current) is a larger part of 1 UI at ss than at ff.
-
-With eight stages the pulse limit moves out by two stage delays of about 170 ps and the shortest delay by two stage delays at full current, so the window for the longest delay widens to about 0.4 UI at each corner. A floor copied from the control device with its gate on vpark then meets the row at every corner (see Figures). The cost is the short end, which moves from 0.51 to 0.66 UI at tt and from 0.66 to 0.85 UI at ss.
-
-Three failures were met on the way, all in bench dline, schematic, in scratch form:
-
-- Rise-fall difference at long delay. With the n-side mirror at the diode's 2 um, rise_fall_ps reached 10.8 at ss and 11.6 at ff at the floor (rising outputs late). The mirror's drain sits at vn, far below the p diode's drain, so its channel-length modulation makes the n side stronger than the p side, and the slow p-side edges then cost the n-starved stages more than the reverse. At 1.8 um the figure fell to 10.0 at ff, and at 1.6 um to 8.4 at ff and 6.2 at ss, with tt at 5.3.
-- Floor device in a poor model bin. A 0.5 um floor device at l = 0.3 um carried almost no current at ss (icp 0.13 uA at vctl = 0), the park search failed and the run was void, while the same device at ff behaved. The floor device stays at 0.6 um, inside one bin of the ss model, and its length sets the floor.
-- Floor current against width. The floor current changed far less than the width (at ss, 46.0 uA of icp at 0.6 um against 48.0 uA at 0.66 um), most likely because each width lands in another model bin. The floor was trimmed by length (0.32 um) inside the 0.6 um bin.
-
-The loop gain at 1 UI is 0.32, 0.20 and 0.29 (tt, ss, ff), against 0.30, 0.22 and 0.31 on the six-stage line. The short end can only return by a faster stage at full current, since fewer stages give back the pulse limit.
+A single-UI pulse loses width once a stage's delay passes about 170 ps at every corner (width 0.8 UI at about 1.74 UI of delay with six stages at ff, 1.8 UI at tt, 2.0 UI at ss). A starved node takes about twice its stage delay to swing fully, so beyond that the node turns before it reaches the rail. Larger bias decoupling (1.8 pF) did not change it. The limit is a fixed time per stage, so a floor that tracks the corner without a time reference cannot hold the long end under the pulse limit at every corner. The floor is therefore referred to the master DLL's vpark, which the master sets from a time.
 
 ## Stage count against the two ends of the reach
 
@@ -142,7 +176,7 @@ The loop gain at 1 UI is 0.32, 0.20 and 0.29 (tt, ss, ff), against 0.30, 0.22 an
 | 5 (first cut) | 0.45, 0.58 | 1.49, 1.71 | odd count |
 | 6 | 0.52, 0.66 | 1.8, 2.0 | 5 to 8 ps |
 
-Schematic, bench dline in scratch form at tt and ss. The short end needs at most four stages at ss and the long end at least six, so no chain of this stage gives the whole window. Six stages were chosen first, and eight in the second attempt at the range row (above).
+Schematic, bench dline in scratch form at tt and ss. With park at 1 UI the short end needed at most four stages at ss and the long end at least six, so no chain of this stage gave the whole window. Six stages were chosen first and eight later, which keeps the pulse to about 2.2 UI and led to park at 1.5 UI.
 
 ## Stages with their inner and outer devices swapped
 
@@ -166,17 +200,8 @@ The pump limits first came out empty because each meas result lives in its tran 
 
 ## Planted fault that voided the bench
 
-The first planted fault on this line typed the vpark floor device as l=3.2 for l=0.32. The floor
-current fell about tenfold, the line's delay at the low end of the sweep passed the whole run, and the
-dline bench stopped on measures that found no edge, which is no catch. l=0.5 still voided the run at
-ss. The isolated-pulse measures now start from zero and score a pulse whose edges never come as lost
-(may_fail in the configuration), and the fault was moved to the n-side mirror width (w=3.2 for 1.6),
-which the bench measures at every corner: line_rise_fall 19.7, 29.6 and 18.7 ps at tt, ss and ff.
+The first planted fault on this line typed the vpark floor device as l=3.2 for l=0.32. The floor current fell about tenfold, the line's delay at the low end of the sweep passed the whole run, and the dline bench stopped on measures that found no edge, which is no catch. The isolated-pulse measures now start from zero and score a pulse whose edges never come as lost (may_fail in the configuration), and the fault was moved to the n-side mirror width (w=3.2 for 1.6), which the bench measures at every corner. On the 1.5 UI line it gives rise_fall_ps 20.1 at tt (also range_ui 1.230 and pulse_width_ui 0.513), from a scratch copy with the patch applied.
 
 ## Input split taken out (short end, third attempt)
 
-The input split costs one gate ahead of both chains. A scratch line without it, whose true chain took in and whose complement chain took a second input driven by an equal inverter from the complementary source (as the amplifier's sliced_b would drive it), ran on bench dline at ss (schematic, build/scratch/nosplit). The short end moved from 0.849 to 0.773 UI and the long end from 2.14 to 2.39 UI (range 1.619 UI, pulse 0.874 UI), but rise_fall_ps rose from 6.2 to 27.6 and out against outb from 8.8 to 20.2 ps, because the pass gate that matched the two chains' first edges was gone. It was not kept. Even with the split gone and the chains matched again, 0.77 UI is far from the 0.4 UI that the window around park needs at ss and from the 0.65 UI that would hold relock_ui to 0.15 UI there.
-
-## Short end out of reach
-
-The detector's window around park runs from about 0.5 to 1.5 UI of delay, so the reach must start at 0.4 UI. The fixed part of the line (split and output buffer) is about 0.18 UI at tt, and at ss a chain of the present stage at full current reaches 0.41 UI with three stages, 0.51 with four and 0.66 with six (table above). The long end needs at least six stages to keep a single-UI pulse to 1.6 UI, and eight to meet the range row with a floor that is a fixed part of the park current. No chain of this stage gives both ends at ss. Three attempts are recorded: the six-stage line (short end 0.66 UI at ss, range missed at tt and ff), the eight-stage line with the vpark floor (range met, short end 0.85 UI at ss), and the input split taken out (0.77 UI at ss, rise-fall difference lost). A line that covers the window at ss needs a different delay element or a coarse stage selection, which the architecture does not hold.
+The input split costs one gate ahead of both chains. A scratch line without it, whose true chain took in and whose complement chain took a second input driven by an equal inverter from the complementary source (as the amplifier's sliced_b would drive it), ran on bench dline at ss (schematic, build/scratch/nosplit). The short end moved from 0.849 to 0.773 UI and the long end from 2.14 to 2.39 UI (range 1.619 UI, pulse 0.874 UI), but rise_fall_ps rose from 6.2 to 27.6 and out against outb from 8.8 to 20.2 ps, because the pass gate that matched the two chains' first edges was gone. It was not kept. Even with the split gone and the chains matched again, 0.77 UI was far from the 0.4 UI that the window around a 1 UI park needed at ss, which led to park at 1.5 UI.

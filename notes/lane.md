@@ -12,9 +12,17 @@ where the bench enables the front end, the termination and the line (en and term
 detector reset are released two word clocks (32 UI) later, and the preamble follows two word clocks
 after that. The deserialiser's reset falls at 10 ns, before the wake.
 
-Three settings serve design runs and default to the lane above: LANE_PHASE_UI (arrival phase of the
-forwarded clock, 0.3 UI), LANE_CHANNEL (another channel subcircuit) and LANE_STOP_UI (stops the run
-early for cost work, which leaves no figures). LANE_VDD_TX and LANE_VDD_RX split the supplies.
+The forwarded clock's phase is set so that the preamble arrives at the line input at the phase that
+the model of the same run finds worst (relock_worst_arrival_ui, the start phase with the largest
+residual). The arrival in the model is the data edge at the line input after the clk_b rising edge, in
+UI. A short run of the same deck to the middle of the preamble, at a first phase of 0.3 UI, measures that
+arrival (the circular mean of eight edges of the line input after the first twelve UI of the preamble),
+and the clock is then moved by the difference, a later clock giving an earlier arrival. The whole run
+measures the arrival again the same way and prints it (arrival_ui) beside the phase it used
+(forwarded_phase_ui), so a mapping error shows as a difference from the model's figure.
+
+Two settings serve design runs: LANE_CHANNEL (another channel subcircuit), and LANE_VDD_TX and LANE_VDD_RX,
+which split the supplies.
 
 The offset code drives ofs0 to ofs5 through 1 kohm sources as six-bit two's complement, ofs5 being the
 sign. The model step prints the code (offset_code) and the nominal front end's measured offset
