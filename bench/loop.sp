@@ -1,7 +1,8 @@
 loop: clk_dist, line, pd_hold, detectors, pump and sampler locking on the preamble and PRBS7
 .include spice/dline.sp
+.include spice/master_dll.sp
 
-.param ui=625p edge=40p start=0.5n arrival=0 split=0 vpark=0.9 release=1
+.param ui=625p edge=40p start=0.5n arrival=0 split=0 vpark_start={vdd} release=1
 
 vsupply vdd 0 {vdd}
 
@@ -83,9 +84,14 @@ xbuffer_n in drive 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 vrelease release_source 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0)
 rreset release_source pdrst 150
 rpark release_source park 150
-vpark vpark_source 0 {vpark}
-rvpark vpark_source vpark 1k
-cvpark vpark 0 50f
+
+* master dll on the lane's clocks, as in rx_lane
+* Every run starts vpark at vpark_start, which the control section sets to the settled park voltage,
+* because the master's own lock from a cold start is bench mdll's and would cost a piece each case.
+vmaster_reset master_reset_source 0 0
+rmaster_reset master_reset_source master_reset 1k
+xmaster clk clk_b master_reset vpark master_lock vdd 0 master_dll
+.ic v(vpark)={vpark_start}
 
 * loop as in rx_lane
 venable enable_source 0 {vdd}
@@ -104,7 +110,7 @@ xdeserd_n 0 q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xdeserd_p vdd q vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 .option method=gear chgtol=1e-16 reltol=2e-3
-.save v(in) v(out) v(outb) v(data) v(middle) v(clk) v(clk_b) v(vctl) v(vdd)
+.save v(in) v(out) v(outb) v(data) v(middle) v(clk) v(clk_b) v(vctl) v(vdd) v(vpark)
 .save v(xpd_rise.data_d) v(xpd_rise.clk_d) v(up_r) v(pdrst_f)
 
 .control
@@ -113,16 +119,23 @@ set num_threads=1
 * accumulators, made before the first tran
 let ui = 625e-12
 let release_time = 0.5e-9 + 1.5 * 625e-12
-let stop_time = 0.5e-9 + 86 * 625e-12
-* the hold case reads only the preamble's end and pd_hold, so it stops 2 UI after the preamble
-let hold_stop = 0.5e-9 + 38 * 625e-12
+let stop_time = 0
+let hold_stop = 0
 let limit = 20e-12
 let last = 54
 let run_stop = 0
-let low = 0.3
-let high = 1.5
-let pass = 0
-let vpark_line = 0
+let piece = 20e-9
+let pieces = 0
+let settled = 0
+let vpark_now = 0
+let vpark_late = 0
+let excursion = 0
+let start_now = 0
+let change = 0
+let last_change = 0
+let have_last = 0
+let park_delay = 0
+let park_ui = 0
 let wrap = 0
 let case = 0
 let step = 0
@@ -132,40 +145,66 @@ let end_worst = 0
 let rising_total = 0
 let falling_total = 0
 let bad_edges = 0
+let drift = 0
 
-* control voltage for 1 UI from in to data, by bisection with the loop parked
-while pass lt 8
-  let trial = (low + high) / 2
-  alterparam vpark = $&trial
-  reset
-  tran 20p 4.5n 0 20p
-  let half = v(vdd)[0] / 2
-  meas tran input_edge when v(in)=$&half rise=1
-  let probe = input_edge + ui
-  meas tran level find v(data) at=$&probe
-  if level gt half
-    let high = trial
-  else
-    let low = trial
+* park voltage from the master, loop parked, in pieces of 20 ns until a piece ends within 2 mV
+* of the vpark that it started from
+* The first piece starts at vdd, the master's reset level and its shortest delay, because from
+* vdd/2 at ss the master stayed at 0.855 V with its replica at 2.56 UI. A piece's start and end
+* are compared, not two windows of one piece, because every piece opens with the master's
+* start-up excursion (up to 250 mV for 12 ns at ff).
+while settled eq 0 & pieces lt 12
+  if pieces gt 0
+    alterparam vpark_start = $&vpark_now
   end
-  let pass = pass + 1
-end
-let vpark_line = (low + high) / 2
-echo vpark_v = $&vpark_line
+  reset
+  tran $&limit $&piece 0 $&limit
+  meas tran vpark_late avg v(vpark) from=15n to=20n
+  let start_now = v(vpark)[0]
+  let change = vpark_late - start_now
+  let vpark_now = vpark_late
+  if abs(change) lt 2e-3
+    let settled = 1
+  end
 
-* arrival phase that puts middle on a clk_b rising edge
-alterparam vpark = $&vpark_line
+  * two shrinking moves of one sign are taken as geometric and the next piece starts at their limit
+  if settled eq 0 & have_last eq 1 & change * last_change gt 0 & abs(change) lt 0.9 * abs(last_change)
+    let vpark_now = vpark_late + change * change / (last_change - change)
+    let have_last = 0
+  else
+    let last_change = change
+    let have_last = 1
+  end
+  let pieces = pieces + 1
+end
+echo master_pieces = $&pieces
+echo vpark_v = $&vpark_now
+
+* delay at park and the arrival phase that puts middle on a clk_b rising edge
+alterparam vpark_start = $&vpark_now
 reset
-tran $&limit 4.5n 0 $&limit
+tran $&limit 6n 0 $&limit
 let half = v(vdd)[0] / 2
 meas tran input_edge when v(in)=$&half rise=1
+meas tran data_edge when v(data)=$&half rise=1 td=$&input_edge
 meas tran middle_edge when v(middle)=$&half rise=1 td=$&input_edge
+let park_delay = data_edge - input_edge
+let park_ui = park_delay / ui
+echo park_delay_ui = $&park_ui
 let from = middle_edge - ui / 2
 meas tran clock_edge when v(clk_b)=$&half rise=1 td=$&from
 let wrap = clock_edge - middle_edge
 let wrap = wrap - ui * floor(wrap / ui)
 let wrap_ps = wrap / 1e-12
 echo wrap_arrival_ps = $&wrap_ps
+
+* stop times
+* Each run stops half a UI after the latest point that its last transition can reach, as the
+* arrival adds up to one UI and the lock lies within half a UI of park. The hold case reads only
+* the preamble's end and pd_hold, so it stops after the preamble. End values are read 2 ps before
+* the stop, because a find at the last time point failed as out of the interval.
+let stop_time = 1e-12 * floor((0.5e-9 + (85 + park_ui) * ui) / 1e-12)
+let hold_stop = 1e-12 * floor((0.5e-9 + (37 + park_ui) * ui) / 1e-12)
 
 * the wrap with a 12 mV threshold offset, then eight arrival phases spread over the UI
 alterparam release = $&release_time
@@ -245,9 +284,18 @@ while step lt 9
   let kick_falling_ps = kick_falling / 9 / 1e-12
   let skew_ps = skew_sum / 18 / 1e-12
   let chain_ps = chain_sum / 9 / 1e-12
-  meas tran vctl_end find v(vctl) at=$&run_stop
+  let read_at = run_stop - 2e-12
+  meas tran vctl_end find v(vctl) at=$&read_at
+  meas tran vpark_end find v(vpark) at=$&read_at
+  if abs(vpark_end - vpark_now) gt drift
+    let drift = abs(vpark_end - vpark_now)
+  end
+  let peak = vecmax(abs(v(vpark) - vpark_now))
+  if peak gt excursion
+    let excursion = peak
+  end
   if case lt 8
-    echo case $&case arrival_ui $&arrival_now preamble_end_ps $&end_ps rising_ps $&rising_ps falling_ps $&falling_ps vctl $&vctl_end
+    echo case $&case arrival_ui $&arrival_now preamble_end_ps $&end_ps rising_ps $&rising_ps falling_ps $&falling_ps vctl $&vctl_end vpark $&vpark_end
     echo case $&case out_minus_data_rising_ps $&kick_rising_ps out_minus_data_falling_ps $&kick_falling_ps clk_b_skew_ps $&skew_ps chain_ps $&chain_ps
     echo phase_end_{$&case}_ps = $&end_ps
     let rising_total = rising_total + rising_ps / 8
@@ -271,7 +319,7 @@ while step lt 9
       let u = u + 1
     end
     echo case $&case arrival_ui $&arrival_now preamble_end_ps $&end_ps vctl $&vctl_end
-    meas tran held_at_end find v(pdrst_f) at=$&run_stop
+    meas tran held_at_end find v(pdrst_f) at=$&read_at
     echo hold_updates = $&updates
     echo hold_reset_at_end_v = $&held_at_end
     echo hold_phase_end_ps = $&end_ps
@@ -279,10 +327,15 @@ while step lt 9
   let step = step + 1
 end
 
-* a lost or extra edge would shift the polarity count
-if bad_edges gt 0
+* a lost or extra edge would shift the polarity count, and an unsettled master leaves no park
+if bad_edges gt 0 | settled eq 0
   let worst = 1000
+  let end_worst = 1000
 end
+let drift_mv = drift * 1000
+let excursion_mv = excursion * 1000
+echo vpark_drift_mv = $&drift_mv
+echo vpark_excursion_mv = $&excursion_mv
 echo polarity_errors = $&bad_edges
 echo static_rising_ps = $&rising_total
 echo static_falling_ps = $&falling_total

@@ -1,7 +1,8 @@
 loop wake: front end enabled at the wake word clock, park and detector reset released 20 ns later
 .include spice/dline.sp
+.include spice/master_dll.sp
 
-.param ui=625p edge=40p start=0.5n arrival=0 vpark=0.9 wake=2n latency=0 zeros=64 awake=0 release=1
+.param ui=625p edge=40p start=0.5n arrival=0 vpark_start={vdd} wake=2n latency=0 zeros=64 awake=0 release=1
 
 vsupply vdd 0 {vdd}
 
@@ -67,9 +68,13 @@ renable enable_source en 1k
 vrelease release_source 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0)
 rreset release_source pdrst 150
 rpark release_source park 150
-vpark vpark_source 0 {vpark}
-rvpark vpark_source vpark 1k
-cvpark vpark 0 50f
+
+* master dll on the lane's clocks, on through sleep as in rx_lane
+* Every run starts vpark at vpark_start, which the control section sets to the settled park voltage.
+vmaster_reset master_reset_source 0 0
+rmaster_reset master_reset_source master_reset 1k
+xmaster clk clk_b master_reset vpark master_lock vdd 0 master_dll
+.ic v(vpark)={vpark_start}
 
 * front end and loop as in rx_lane
 xterm pad vref en cal_en vdd 0 rx_term
@@ -89,7 +94,7 @@ xdeserd_p vdd q vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 p
 
 .option method=gear chgtol=1e-16
 .save v(pad) v(sliced) v(out) v(outb) v(data) v(middle) v(clk) v(clk_b) v(vctl) v(vdd)
-.save v(en) v(park) v(up_r) v(dn_r) v(pdrst_f)
+.save v(en) v(park) v(up_r) v(dn_r) v(pdrst_f) v(vpark)
 
 .control
 set num_threads=1
@@ -97,10 +102,18 @@ set num_threads=1
 * accumulators, made before the first tran
 let ui = 625e-12
 let limit = 5e-12
-let low = 0.3
-let high = 1.5
-let pass = 0
-let vpark_line = 0
+let piece = 20e-9
+let pieces = 0
+let settled = 0
+let vpark_now = 0
+let vpark_late = 0
+let excursion = 0
+let start_now = 0
+let change = 0
+let last_change = 0
+let have_last = 0
+let park_ui = 0
+let drift = 0
 let wrap = 0
 let case = 0
 let worst = 0
@@ -119,37 +132,48 @@ let first_ps = 0
 let updates = 0
 compose latencies values 0 15
 
-* control voltage for 1 UI from the amplifier's output to data, by bisection with the front end on
-* from the start and the preamble after 4 UI
+* park voltage from the master with the front end on and the loop parked, in pieces of 20 ns until
+* a piece ends within 2 mV of the vpark that it started from, as in the loop bench
 alterparam awake = 1
 alterparam zeros = 4
 alterparam wake = 0.5n
-while pass lt 8
-  let trial = (low + high) / 2
-  alterparam vpark = $&trial
-  reset
-  tran 5p 4.5n
-  let half = v(vdd)[0] / 2
-  meas tran input_edge when v(sliced)=$&half rise=1 td=2.5n
-  let probe = input_edge + ui
-  meas tran level find v(data) at=$&probe
-  if level gt half
-    let high = trial
-  else
-    let low = trial
+while settled eq 0 & pieces lt 12
+  if pieces gt 0
+    alterparam vpark_start = $&vpark_now
   end
-  let pass = pass + 1
-end
-let vpark_line = (low + high) / 2
-echo vpark_v = $&vpark_line
+  reset
+  tran 20p $&piece 0 20p
+  meas tran vpark_late avg v(vpark) from=15n to=20n
+  let start_now = v(vpark)[0]
+  let change = vpark_late - start_now
+  let vpark_now = vpark_late
+  if abs(change) lt 2e-3
+    let settled = 1
+  end
 
-* arrival phase that puts middle on a clk_b rising edge
-alterparam vpark = $&vpark_line
+  * two shrinking moves of one sign are taken as geometric and the next piece starts at their limit
+  if settled eq 0 & have_last eq 1 & change * last_change gt 0 & abs(change) lt 0.9 * abs(last_change)
+    let vpark_now = vpark_late + change * change / (last_change - change)
+    let have_last = 0
+  else
+    let last_change = change
+    let have_last = 1
+  end
+  let pieces = pieces + 1
+end
+echo master_pieces = $&pieces
+echo vpark_v = $&vpark_now
+
+* delay at park and the arrival phase that puts middle on a clk_b rising edge
+alterparam vpark_start = $&vpark_now
 reset
-tran $&limit 4.5n 0 $&limit
+tran $&limit 6n 0 $&limit
 let half = v(vdd)[0] / 2
 meas tran input_edge when v(sliced)=$&half rise=1 td=2.5n
+meas tran data_edge when v(data)=$&half rise=1 td=$&input_edge
 meas tran middle_edge when v(middle)=$&half rise=1 td=$&input_edge
+let park_ui = (data_edge - input_edge) / ui
+echo park_delay_ui = $&park_ui
 let from = middle_edge - ui / 2
 meas tran clock_edge when v(clk_b)=$&half rise=1 td=$&from
 let wrap = clock_edge - middle_edge
@@ -170,7 +194,9 @@ while case lt 2
   let latency = latencies[case]
   alterparam latency = $&latency
   let preamble_start = wake_time + (latency + 64) * ui + arrival_now
-  let stop_time = wake_time + (latency + 64 + 32 + 2) * ui
+  * The arrival adds up to one UI and the lock lies within half a UI of park. Stop times are whole
+  * picoseconds and the end values are read 2 ps before them, where a find cannot miss.
+  let stop_time = 1e-12 * floor((wake_time + (latency + 64 + 32 + 1 + park_ui) * ui) / 1e-12)
   reset
   tran $&limit $&stop_time 0 $&limit
   * waveforms only when the run sets wake_waves, so sign-off runs leave none
@@ -245,8 +271,17 @@ while case lt 2
   else
     let missing = missing + 32 - crossings
   end
-  meas tran vctl_end find v(vctl) at=$&stop_time
-  echo latency $&latency crossings $&crossings amplifier_edges $&slices rising_ps $&rising_ps falling_ps $&falling_ps vctl $&vctl_end
+  let read_at = stop_time - 2e-12
+  meas tran vctl_end find v(vctl) at=$&read_at
+  meas tran vpark_end find v(vpark) at=$&read_at
+  if abs(vpark_end - vpark_now) gt drift
+    let drift = abs(vpark_end - vpark_now)
+  end
+  let peak = vecmax(abs(v(vpark) - vpark_now))
+  if peak gt excursion
+    let excursion = peak
+  end
+  echo latency $&latency crossings $&crossings amplifier_edges $&slices rising_ps $&rising_ps falling_ps $&falling_ps vctl $&vctl_end vpark $&vpark_end
   echo wake_phase_end_{$&latency}ui_ps = $&end_ps
   if abs(end_ps) gt worst
     let worst = abs(end_ps)
@@ -254,10 +289,14 @@ while case lt 2
   let case = case + 1
 end
 
-* a lost or extra edge would shift the polarity count
-if bad_edges gt 0
+* a lost or extra edge would shift the polarity count, and an unsettled master leaves no park
+if bad_edges gt 0 | settled eq 0
   let worst = 1000
 end
+let drift_mv = drift * 1000
+let excursion_mv = excursion * 1000
+echo vpark_drift_mv = $&drift_mv
+echo vpark_excursion_mv = $&excursion_mv
 echo missing_crossings = $&missing
 echo polarity_errors = $&bad_edges
 echo wake_phase_end_worst_ps = $&worst

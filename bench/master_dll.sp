@@ -1,8 +1,7 @@
-master dll lock from minimum delay
-
+master dll lock from both ends and around lock, and its lock flag
 .include spice/master_dll.sp
 .include spice/dline.sp
-.param ui=625p edge=40p release=2n
+.param ui=625p edge=40p release=10n vstart=0.9 reset_level=0 runtime=250n
 
 * clock from a complementary pair of inverters
 * B sources of time set no breakpoints, which would cut the step after every edge
@@ -16,53 +15,158 @@ xclkb_p clk_b clkp_in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74
 xclkb_n clk_b clkp_in 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 vdd vdd 0 {vdd}
 
-* reset, released at 2 ns
-vrst rst_s 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0)
+* reset, held for the short-end start only
+vrst rst_s 0 pwl(0 {reset_level} {release} {reset_level} {release+edge} 0)
 rrst rst_s rst 150
 
-xdut clk clk_b rst vpark vdd 0 master_dll
+xdut clk clk_b rst vpark lock vdd 0 master_dll
 
-* lane loads on vpark
-* one parked lane pump, and its loop capacitor 15 times over for the other parked lanes
-xlane_pump 0 0 0 0 lane_icp vdd vpark lane_vctl vdd 0 cp
-xlane_caps vpark 0 sky130_fd_pr__cap_mim_m3_1 w=62 l=62
+* lane load
+* one released lane's pump, so vpark sees its follower's input gates
+xlane 0 0 0 0 lane_icp 0 vpark lane_vctl vdd 0 cp
+.ic v(vpark)={vstart}
+.option method=gear chgtol=1e-16
+.csparam supply_level={vdd}
+.save v(vpark) v(lock) v(xdut.start) v(xdut.data)
 
 .control
-tran 10p 400n 0 10p
-let half = v(vdd)[0] / 2
+set num_threads=1
+let supply = supply_level
+let ui = 625e-12
+let period = 4 * ui
+let updates = 30
+let starts = 4
+let results = 0 * vector(starts)
+let locked = 0 * vector(starts)
+let lock_times = 0 * vector(starts)
+let flag_high = 0 * vector(starts)
+let flag_low = 0 * vector(starts)
+let finals = 0 * vector(starts)
+let delays = 0 * vector(updates)
+let vlock_kept = 0 * vector(2)
+let k = 0
 
-* replica delay, start to out, every 2 ns after release
-let count = 197
-let delays = vector(count)
-let failed = 0
-let i = 0
-while i < count
-  let t = 3e-9 + i * 2e-9
-  let edge_in = -1
-  let edge_out = -1
-  meas tran edge_in when v(xdut.start)=$&half rise=1 td=$&t
-  let window = edge_in + 312.5e-12
-  meas tran edge_out when v(xdut.out)=$&half rise=1 td=$&window
-  if edge_in < 0 | edge_out < 0
-    let failed = failed + 1
+* starts: the short end by reset, the long end (vpark at vss), and the lock point plus and minus 0.3 v
+while k lt starts
+  if k eq 0
+    alterparam reset_level = $&supply
+    alterparam vstart = 0
   end
-  let delays[i] = (edge_out - edge_in) / 625e-12
+  if k eq 1
+    alterparam reset_level = 0
+    alterparam vstart = 0
+  end
+  if k eq 2
+    let trial = vlock_kept[0] + 0.3
+    alterparam vstart = $&trial
+  end
+  if k eq 3
+    let trial = vlock_kept[0] - 0.3
+    alterparam vstart = $&trial
+  end
+  reset
+  tran 20p 250n 0 20p
+  let half = supply / 2
+  let i = 0
+  let missing = 0
+  while i lt updates
+    let t = 250e-9 - (updates - i + 1) * period
+    let edge_in = -1
+    let edge_out = -1
+    meas tran edge_in when v(xdut.start)=$&half rise=1 td=$&t
+    meas tran edge_out when v(xdut.data)=$&half rise=1 td=$&edge_in
+    if edge_in lt 0 | edge_out lt 0 | edge_out gt edge_in + 4 * ui
+      let missing = missing + 1
+      let delays[i] = 1e3
+    else
+      let delays[i] = (edge_out - edge_in) / ui
+    end
+    let i = i + 1
+  end
+
+  * settled: the last ten updates within 0.01 ui of their mean
+  let final = mean(delays[updates - 10, updates - 1])
+  let spread = vecmax(abs(delays[updates - 10, updates - 1] - final))
+  let finals[k] = final
+  let results[k] = abs(final - 1.5)
+  if missing eq 0 & spread lt 0.01 & abs(final - 1.5) lt 0.1
+    let locked[k] = 1
+  end
+
+  * lock time: after the start, the first update from which the delay stays within 0.02 ui of final
+  let lock_time = 1e6
+  let t_start = 0
+  if k eq 0
+    let t_start = 10e-9
+  end
+  let scan = 250e-9 - 2 * period
+  let last_bad = -1
+  while scan gt t_start
+    let edge_in = -1
+    let edge_out = -1
+    meas tran edge_in when v(xdut.start)=$&half rise=1 td=$&scan
+    meas tran edge_out when v(xdut.data)=$&half rise=1 td=$&edge_in
+    if edge_in lt 0 | edge_out lt 0 | edge_out gt edge_in + 4 * ui
+      let last_bad = scan
+      let scan = 0
+    else
+      if abs((edge_out - edge_in) / ui - final) gt 0.02
+        let last_bad = scan
+        let scan = 0
+      end
+    end
+    let scan = scan - 4 * period
+  end
+  if locked[k] eq 1 & last_bad gt 0
+    let lock_time = (last_bad - t_start) * 1e9
+  end
+  let lock_times[k] = lock_time
+
+  * flag: high at the end, low 5 ns after a start at an end
+  let flag_end = -1
+  let flag_early = 2
+  let t_early = t_start + 5e-9
+  meas tran flag_end avg v(lock) from=245n to=250n
+  meas tran flag_early find v(lock) at=$&t_early
+  if flag_end gt half
+    let flag_high[k] = 1
+  end
+  if flag_early lt half
+    let flag_low[k] = 1
+  end
+  if k eq 0
+    let vlock_found = -1
+    meas tran vlock_found avg v(vpark) from=230n to=250n
+    let vlock_kept[0] = vlock_found
+  end
+  echo "start $&k: vstart, final delay (ui), missing, spread, lock time (ns), flag end, flag early = $&final $&missing $&spread $&lock_time $&flag_end $&flag_early"
+  destroy all
+  setplot const
+  let k = k + 1
+end
+
+let error_ui = vecmax(results)
+let starts_locked = 0
+let flag_correct = 1
+let i = 0
+while i lt starts
+  let starts_locked = starts_locked + locked[i]
+  if locked[i] eq 1 & flag_high[i] eq 0
+    let flag_correct = 0
+  end
+  if i lt 2 & flag_low[i] eq 0
+    let flag_correct = 0
+  end
   let i = i + 1
 end
+let worst_lock_ns = vecmax(lock_times)
+echo mdll_park_error_ui = $&error_ui
+echo mdll_starts_locked = $&starts_locked
+echo mdll_starts = $&starts
+echo mdll_lock_flag = $&flag_correct
+echo mdll_lock_time_ns = $&worst_lock_ns
+let vpark_found = vlock_kept[0]
+echo mdll_vpark_v = $&vpark_found
 
-* settled within 0.01 ui of the final delay, which must be within 0.05 ui of 1 ui
-let final = delays[count - 1]
-let i = count - 1
-while i > 0 & abs(delays[i - 1] - final) < 0.01
-  let i = i - 1
-end
-let lock_time_ns = (3e-9 + i * 2e-9 - 2e-9) * 1e9
-if abs(final - 1) > 0.05 | failed > 0
-  let lock_time_ns = 1e6
-end
-meas tran vpark_v find v(vpark) at=398n
-echo lock_time_ns = $&lock_time_ns
-echo mdll_delay_ui = $&final
-echo vpark_v = $&vpark_v
 .endc
 .end

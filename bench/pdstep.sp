@@ -1,7 +1,7 @@
 phase detector and charge pump step at middle and clk_b coincidence
 
 .param ui=625p edge=40p start=500p slot={3*ui}
-.param offset=0 sweep=1 cut=0 ncut=1
+.param offset=0 sweep=1 cut=0 ncut=1 lead=0
 
 * clock
 vclk clk_s 0 pulse(0 {vdd} {start-edge/2} {edge} {edge} {ui/2-edge} {ui})
@@ -11,9 +11,11 @@ vdd vdd 0 {vdd}
 * sweep pattern
 * six slots of 3 ui, with middle before the clock edge, after it, then at the offset under test
 * (rising slots drive pd_rise, falling slots pd_fall)
+* middle and data leave lead early, the delay of their buffers, so every time is taken at the pins
 .param e1={start+1*slot} e2={start+2*slot} e3={start+3*slot} e4={start+4*slot} e5={start+5*slot} e6={start+6*slot}
-.param m1={e1-100p} m2={e2-100p} m3={e3+100p} m4={e4+100p} m5={e5+offset} m6={e6+offset}
-.param d1={e1+ui/2+offset} d2={e2+ui/2+offset} d3={e3+ui/2+offset} d4={e4+ui/2+offset} d5={e5+ui/2+offset} d6={e6+ui/2+offset}
+.param m1={e1-100p-lead} m2={e2-100p-lead} m3={e3+100p-lead} m4={e4+100p-lead} m5={e5+offset-lead} m6={e6+offset-lead}
+.param d1={e1+ui/2+offset-lead} d2={e2+ui/2+offset-lead} d3={e3+ui/2+offset-lead} d4={e4+ui/2+offset-lead}
++ d5={e5+ui/2+offset-lead} d6={e6+ui/2+offset-lead}
 vmid_sweep mid_a 0 pwl(0 0 {m1-edge/2} 0 {m1+edge/2} {vdd*sweep} {m2-edge/2} {vdd*sweep} {m2+edge/2} 0
 + {m3-edge/2} 0 {m3+edge/2} {vdd*sweep} {m4-edge/2} {vdd*sweep} {m4+edge/2} 0
 + {m5-edge/2} 0 {m5+edge/2} {vdd*sweep} {m6-edge/2} {vdd*sweep} {m6+edge/2} 0)
@@ -24,11 +26,11 @@ vdat_sweep dat_a 0 pwl(0 0 {d1-edge/2} 0 {d1+edge/2} {vdd*sweep} {d2-edge/2} {vd
 * cut cycle pattern
 * middle arms the detector, the line is switched off before data arrives, and a chatter pulse
 * reaches middle while reset is held; release is ncut ui before the next data edge, which lands on a clk_b edge
-.param ec={start+3*ui} er={ec+16*ui} rel={er-ncut*ui}
-vmid_cut mid_s mid_a pwl(0 0 {ec-150p-edge/2} 0 {ec-150p+edge/2} {vdd*cut} {ec+300p-edge/2} {vdd*cut} {ec+300p+edge/2} 0
-+ {ec+2*ui} 0 {ec+2*ui+edge} {vdd*cut} {ec+2*ui+100p} {vdd*cut} {ec+2*ui+100p+edge} 0
-+ {er-ui/2-edge/2} 0 {er-ui/2+edge/2} {vdd*cut})
-vdat_cut dat_s dat_a pwl(0 0 {er-edge/2} 0 {er+edge/2} {vdd*cut})
+.param ec={start+3*ui} er={ec+16*ui} rel={er-ncut*ui} ecl={ec-lead} erl={er-lead}
+vmid_cut mid_s mid_a pwl(0 0 {ecl-150p-edge/2} 0 {ecl-150p+edge/2} {vdd*cut} {ecl+300p-edge/2} {vdd*cut} {ecl+300p+edge/2} 0
++ {ecl+2*ui} 0 {ecl+2*ui+edge} {vdd*cut} {ecl+2*ui+100p} {vdd*cut} {ecl+2*ui+100p+edge} 0
++ {erl-ui/2-edge/2} 0 {erl-ui/2+edge/2} {vdd*cut})
+vdat_cut dat_s dat_a pwl(0 0 {erl-edge/2} 0 {erl+edge/2} {vdd*cut})
 vrst_cut rst_a 0 pwl(0 0 {ec+200p-edge/2} 0 {ec+200p+edge/2} {vdd*cut} {rel-edge/2} {vdd*cut} {rel+edge/2} 0)
 
 * reset and park at power-up
@@ -36,19 +38,43 @@ vrst_start rst_s rst_a pwl(0 {vdd} 300p {vdd} {300p+edge} 0)
 rrst rst_s rst 150
 rpark rst_s park 150
 
-* complements for the falling-edge detector
-bmidb midb_s 0 v = {vdd} - v(mid_s)
-bdatb datb_s 0 v = {vdd} - v(dat_s)
-rmid mid_s middle 150
-rmidb midb_s middleb 150
-rdat dat_s data 150
-rdatb datb_s datab 150
+* true and complement inputs as the line makes them
+* A pass gate and an inverter split each source, as at the line's input, and each detector input
+* is driven by an inverter of the line's output buffer size.
+rmid mid_s mid_in 150
+rdat dat_s dat_in 150
+xmidsplit_p mid_n mid_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ the line's input split
+xmidsplit_n mid_n mid_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the line's input split
+xmidpass_n mid_t vdd mid_in 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ the line's input pass gate
+xmidpass_p mid_t 0 mid_in vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the line's input pass gate
+xmiddle_p middle mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the line's output buffer
+xmiddle_n middle mid_n 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the line's output buffer
+xmiddleb_p middleb mid_t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the line's output buffer
+xmiddleb_n middleb mid_t 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the line's output buffer
+xdatsplit_p dat_n dat_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ the line's input split
+xdatsplit_n dat_n dat_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the line's input split
+xdatpass_n dat_t vdd dat_in 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ the line's input pass gate
+xdatpass_p dat_t 0 dat_in vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the line's input pass gate
+xdata_p data dat_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the line's output buffer
+xdata_n data dat_n 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the line's output buffer
+xdatab_p datab dat_t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the line's output buffer
+xdatab_n datab dat_t 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the line's output buffer
+cw_mid_n mid_n 0 1f $ wire estimate
+cw_mid_t mid_t 0 1f $ wire estimate
+cw_dat_n dat_n 0 1f $ wire estimate
+cw_dat_t dat_t 0 1f $ wire estimate
+cw_middle middle 0 1f $ wire estimate
+cw_middleb middleb 0 1f $ wire estimate
+cw_data data 0 1f $ wire estimate
+cw_datab datab 0 1f $ wire estimate
 
-* stand-in for dl_bias
-* a 30 ua reference through an nmos diode, mirrored 1:1 out of icp as dl_bias sinks it
-iref vdd bias_n 30u
-xbias_d bias_n bias_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbias_m icp bias_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* line bias at park
+* dl_bias takes vpark as its control voltage too, so the pump current stays at its park value while
+* vctl walks with the steps. On vctl the current followed every step, and the test steps at tt came
+* out 18 % off reference steps taken one to four slots earlier.
+venable enable_source 0 {vdd}
+renable enable_source en 1k
+xbias vpark en vn vp icp vpark vdd 0 dl_bias
 vpark vpark_s 0 0.9
 rvpark vpark_s vpark 1k
 
@@ -74,6 +100,37 @@ let classes = vector(2 * 401) * 0 - 1
 let ncut = 1
 let cut_short = 0
 let cut_worst = 0
+let lead = 0
+let skew = 0
+
+* buffer delay of middle against clk_b at the pins, with middle on the clock at the sources
+alterparam offset = 0
+reset
+tran 5p 12.5n 0 5p
+let half = v(vdd)[0] / 2
+let mid_rise = 1
+let mid_fall = 1
+let midb_rise = 1
+let midb_fall = 1
+let clock_5 = 1
+let clock_6 = 1
+meas tran clock_5 when v(clk_b)=$&half rise=1 td=9.5n
+meas tran mid_rise when v(middle)=$&half rise=1 td=9.5n
+meas tran midb_fall when v(middleb)=$&half fall=1 td=9.5n
+meas tran clock_6 when v(clk_b)=$&half rise=1 td=11.4n
+meas tran mid_fall when v(middle)=$&half fall=1 td=11.4n
+meas tran midb_rise when v(middleb)=$&half rise=1 td=11.4n
+if mid_rise > 0.5 | mid_fall > 0.5 | midb_rise > 0.5 | midb_fall > 0.5 | clock_5 > 0.5 | clock_6 > 0.5
+  let failed = failed + 1
+end
+let lead = (mid_rise + midb_fall - 2 * clock_5 + mid_fall + midb_rise - 2 * clock_6) / 4
+let skew = (midb_fall - mid_rise + midb_rise - mid_fall) / 2
+alterparam lead = $&lead
+let lead_ps = lead / 1e-12
+let skew_ps = skew / 1e-12
+echo buffer_lead_ps = $&lead_ps
+echo middleb_minus_middle_ps = $&skew_ps
+
 while sweeping > 0
   alterparam offset = $&offset
   reset

@@ -155,6 +155,63 @@ The changed plan was reviewed against these figures.
      - The model lane that feeds the transistor run carries the offset measured on the nominal transistor
        front end at that corner, and the seeded offsets go to the other 15 lanes.
      - The lane bench prints offset_code beside frontend_offset_mv at each corner.
+   * - DR-18
+     - The detector's window around park ran from 0.49 to about 1.5 UI of delay (park at 1 UI, middle
+       tap five stages before the output), while the line reached no shorter than 0.66, 0.85 and
+       0.55 UI. At ss 12 of the model's 64 start phases ended above 0.15 UI (relock 0.326 UI).
+     - blocker
+     - Park at 1.5 UI (the master DLL locks its replica there), the middle tap three stages before the
+       output, and a floor device on vpark sized as a share of the park current that falls from cold
+       to hot (nfet_01v8_lvt), so the window (about 1.0 to 2.0 UI) lies inside the reach with 0.16 UI
+       or more to spare at each end at all seven corners (notes/dline.md).
+     - Own rows line_reach_short and line_reach_long (bench dline, at least 0.1 UI): 0.373 / 0.194 /
+       0.460 and 0.209 / 0.198 / 0.168 UI at tt / ss / ff, and at least 0.13 UI at ss_hot, ff_cold,
+       sf_hot and fs_hot. relock (model) 0.005 / 0.010 / 0.006 UI. The lane runs at the model's worst
+       arrival phase at each corner.
+   * - DR-19
+     - The master DLL's replica saw clk gated high for half a UI every 2 UI, which the starved stages
+       swallow once vpark is about 80 mV below lock, so the master stayed out of lock until mdll_rst.
+       It locked 0.055 to 0.13 UI short and had no lock flag.
+     - blocker
+     - A one-UI pulse every four UI on the replica, the detector armed at the launch so it has no
+       wrap in the reach, a no-edge sample that re-triggers the detector's reset and kicks vpark up,
+       launch and reference through matched gates and loads, and a lock flag (four updates in a window
+       around 1.5 UI) read in STATUS bit 3 through two flops (notes/master_dll.md).
+     - Bench mdll prints the park error, the starts that lock from both ends and from the lock point
+       plus and minus 0.3 V, and the flag; it has no row yet, because the master in the tree does not
+       lock from vpark at vss at ss (signoff/pending, mdll_rows). The logic bench's master_lock_flag
+       case. The lane prints master_delay_ui and master_lock_flag (1.468, 1.484, 1.478 UI and 1 at tt,
+       ss, ff).
+   * - DR-20
+     - Park connected each lane's vctl (345 fF) to vpark, so 16 lanes put 8.4 pF against the master's
+       0.4 pF and pulled vpark to their mean vctl at a burst's end.
+     - major
+     - A unity-gain follower in each lane's cp drives vctl to vpark during park and is off outside
+       it, so vpark carries gates only.
+     - The re-park bench (bench/master_repark.sp, the master with 15 lanes' pumps at both ends of their
+       range) is listed in signoff/pending until it runs inside CI's time.
+   * - DR-21
+     - The coincidence row passes only because each detector's decision point lies outside the
+       specification's 20 ps window; around that point the step misses by far.
+     - major
+     - Not fixed here: the detector's own redesign.
+     - pd_decision stands in signoff/pending with its figures.
+   * - DR-22
+     - pdstep made middleb and datab with B-source inverters and took an ideal 30 uA pump current; the
+       loop and wake benches drove vpark from an ideal source.
+     - major
+     - pdstep splits middle and data as the line's input does and drives the detector through the
+       line's output buffer, with the pump current from dl_bias; loop and wake take vpark from the
+       master DLL in the deck.
+     - The benches themselves: pd_coincidence, static_offset and the wake rows measured again.
+   * - DR-23
+     - The model's 16-lane check and the logic bench locked without the preamble's edge offsets that
+       relock includes, and lanes_locked (13, 0, 16) gated nothing.
+     - major
+     - One lock (LaneModel.lock through PortModel.lane) serves relock, the 16 lanes, the eye and the
+       logic bench.
+     - Own rows lanes_locked (16) and lanes_same_word_phase (1) at every corner, and
+       tests/test_model_loop.py.
 
 Specification review
 --------------------

@@ -51,7 +51,7 @@ set word_clock [expr {16 * $ui}]
 
 # solver settings, the same at every corner, chosen in notes/lane.md
 set lane_step_limit 20p
-set lane_options "klu reltol=2e-3"
+set lane_options "klu reltol=2e-3 rshunt=1e12"
 
 proc spice_time {seconds} {
     return [format %.6e $seconds]
@@ -93,7 +93,9 @@ proc run_ngspice {deck log} {
         fail "ngspice failed on $deck, see $log: [lindex [split $message \n] 0]"
     }
     set text [read_file $log]
-    foreach pattern {{(?m)^\s*Error} {Timestep too small} {simulation\(s\) aborted} {(?m)^Warning: .*IC on non-existent node}} {
+    # a transient op is ngspice's last resort for the operating point, and it drops every .ic
+    foreach pattern {{(?m)^\s*Error} {Timestep too small} {simulation\(s\) aborted} {(?m)^Warning: .*IC on non-existent node}
+            {(?m)^Note: Transient op started}} {
         if {[regexp $pattern $text line]} {
             fail "ngspice reported '[string trim $line]' in $log"
         }
@@ -118,9 +120,9 @@ proc includes {{channel ""}} {
 
 # block step: the master DLL alone, for the corner's park voltage. The master is locked long before any
 # burst, so only its settled vpark matters here, and its lock from minimum delay is bench/master_dll.sp's.
-# It runs in pieces from a warm start near the line's 1 UI control voltage, each piece starting where
+# It runs in pieces from a warm start near the line's 1.5 UI control voltage, each piece starting where
 # the last one ended, until vpark moves less than master_settle over the last 15 ns of a piece.
-array set warm_start {tt 0.86 ss 0.95 ff 0.77}
+array set warm_start {tt 0.81 ss 0.89 ff 0.73}
 set master_piece 50e-9
 set master_pieces 6
 set master_settle 0.002
@@ -143,10 +145,10 @@ xbuffer_p clock_n clock_p vdd 0 bench_inverter
 xdist clock_p clock_n clk clk_b vdd 0 clk_dist
 vreset rst_source 0 0
 rreset rst_source rst 1k
-xmaster clk clk_b rst vpark vdd 0 master_dll
+xmaster clk clk_b rst vpark lock vdd 0 master_dll
 .ic v(vpark)=$vpark
 .option $lane_options
-.save v(vpark) v(xmaster.start) v(xmaster.out)
+.save v(vpark) v(xmaster.start) v(xmaster.data) v(lock)
 
 .subckt bench_inverter a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -161,9 +163,12 @@ echo vpark_final = \$&vpark_final
 echo vpark_early = \$&vpark_early
 meas tran edge_in when v(xmaster.start)=[expr {$vdd / 2}] rise=1 td=$late
 let window = edge_in + [expr {$ui / 2}]
-meas tran edge_out when v(xmaster.out)=[expr {$vdd / 2}] rise=1 td=\$&window
+meas tran edge_out when v(xmaster.data)=[expr {$vdd / 2}] rise=1 td=\$&window
 let delay_ui = (edge_out - edge_in) / $ui
 echo master_delay_ui = \$&delay_ui
+meas tran lock_end find v(lock) at=[spice_time $master_piece]
+let lock_flag = lock_end gt [expr {$vdd / 2}]
+echo master_lock_flag = \$&lock_flag
 rusage all
 .endc
 .end
@@ -176,10 +181,11 @@ rusage all
         }
         set vpark $final
         if {abs($final - $early) < $master_settle} {
-            if {![regexp {(?m)^master_delay_ui = (\S+)} $text -> delay]} {
-                fail "the master DLL run printed no replica delay, see $folder/master$piece.log"
+            if {![regexp {(?m)^master_delay_ui = (\S+)} $text -> delay]
+                    || ![regexp {(?m)^master_lock_flag = (\S+)} $text -> flag]} {
+                fail "the master DLL run printed no replica delay or lock flag, see $folder/master$piece.log"
             }
-            return [list $final $delay]
+            return [list $final $delay $flag]
         }
     }
     fail "the master DLL has not settled: vpark moved [format %.4f [expr {$final - $early}]] V in 15 ns of piece $master_pieces"
@@ -302,7 +308,7 @@ rcal cal_source cal_en 1k
 
 xtx byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 clk_tx clk_fwd tx_rst tx_en pad_tx clk_pad_tx tx_byte tx_word vdd_tx vdd_txclk 0 tx_lane
 xchannel pad_tx pad_rx agg_a_tx agg_a_rx agg_b_tx agg_b_rx clk_pad_tx clk_pad_rx 0 channel
-xrx pad_rx clk_pad_rx rx_rst park park 0 rx_en rx_en cal_en ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 rx_byte0 rx_byte1 rx_byte2 rx_byte3 rx_byte4 rx_byte5 rx_byte6 rx_byte7 rx_clk_byte rx_clk_word lock_side vdd_rx vdd_rxclk 0 rx_lane
+xrx pad_rx clk_pad_rx rx_rst park park 0 rx_en rx_en cal_en ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 rx_byte0 rx_byte1 rx_byte2 rx_byte3 rx_byte4 rx_byte5 rx_byte6 rx_byte7 rx_clk_byte rx_clk_word lock_side mdll_lock vdd_rx vdd_rxclk 0 rx_lane
 
 .ic v(xrx.vpark)=$vpark v(xrx.vctl)=$vpark
 .ic v(xrx.vref)=$midpoint v(xrx.xvref.filter)=$midpoint
@@ -377,7 +383,7 @@ if {[catch {exec python3 $root/flows/lanemeasure.py code --model $folder/model_f
 }
 set levels [lrange $code 1 end]
 
-lassign [master_step $folder [setting LANE_VDD_RX $vdd]] vpark master_delay
+lassign [master_step $folder [setting LANE_VDD_RX $vdd]] vpark master_delay master_lock
 
 # the arrival phase that the model finds worst: a short run to the preamble's middle at a first
 # forwarded clock phase gives the arrival there, and the clock is moved by the difference
@@ -404,4 +410,5 @@ puts "arrival_ui = [format %.4f $arrival]"
 puts "forwarded_phase_ui = [format %.4f $phase]"
 puts "vpark_v = $vpark"
 puts "master_delay_ui = [format %.4f $master_delay]"
+puts "master_lock_flag = [expr {round($master_lock)}]"
 puts "cpu_seconds_per_bit = [format %.4g [expr {$seconds / $simulated_ui}]]"

@@ -10,8 +10,6 @@ cw_nbias nbias vss 2f $ wire estimate
 * park control
 xparkinv_p parkb park vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xparkinv_n parkb park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpark_n vctl park vpark vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpark_p vctl parkb vpark vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_parkb parkb vss 1f $ wire estimate
 
 * rising-edge pump
@@ -113,6 +111,25 @@ xfollow_load dump follow_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 a
 xdumpcap dump vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ holds the dump node while one pump is steered to vctl
 cw_follow_d follow_d vss 1f $ wire estimate
 cw_dump dump vss 2f $ wire estimate
+
+* park follower
+* A unity-gain amplifier drives vctl to vpark while parked, so vpark carries gates only. It has its own
+* bias because the line, and with it icp, is off in sleep, and every branch is off outside park.
+xpbias_src pbias parkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ several ua with the full supply across its gate
+xpbias_diode pbias pbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbias_off pbias parkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the tail off outside park
+xpark_tail park_tail pbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the reference, so vctl slews at some tens of mv/ns
+xpark_inp park_mirror vpark park_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom at the low end of vpark
+xpark_inn park_out park_out park_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpark_inp; the loop closes on park_out, so no channel charge of the pair lands on vctl at release
+xpark_loadd park_mirror park_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for gain, so the systematic offset stays within about 2 mv from 0.7 to 1 v at tt
+xpark_load park_out park_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpark_loadd
+xpark_off park_mirror park vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the load off outside park
+xpark_n park_out park vctl vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt, so the switch conducts at mid-rail at ss; small, as its charge at release lands on 345 ff
+xpark_p park_out parkb vctl vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.26 ps=3.26 $ twice the nmos, to cancel its charge
+cw_pbias pbias vss 0.5f $ wire estimate
+cw_park_tail park_tail vss 0.5f $ wire estimate
+cw_park_mirror park_mirror vss 0.5f $ wire estimate
+cw_park_out park_out vss 1f $ wire estimate
 
 * loop filter
 xcap vctl vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 345 ff, so half of icp still gives a per-edge gain between 0.08 and 0.5

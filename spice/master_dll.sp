@@ -1,53 +1,159 @@
-.subckt master_dll clk clk_b rst vpark vdd vss
+.subckt master_dll clk clk_b rst vpark lock vdd vss
 
-* half-rate clock gating
-* the replica gets every second clk edge and the detector the edges between, through matched gates, so the
-* detector finishes each cycle before the next middle edge and the lock point does not rest on a divider duty cycle
-xdivider select_b clk_b select vdd vss tspc_dff
-xselinv_p select_b select vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xselinv_n select_b select vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstartnand_p start_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstartnand_ps start_b select vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstartnand_n start_b clk start_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstartnand_ns start_a select vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstartinv_p start start_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, so the replica input edge is little slowed by its load
+* quarter-rate counter
+* A two-flop Johnson ring: a leads b by one UI, each high for two UI of four. Every state is in the ring.
+xcount_a b_b clk a vdd vss tspc_dff
+xcount_b a clk b vdd vss tspc_dff
+xbinv_p b_b b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbinv_n b_b b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xainv_p a_b a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the reference flop and the early sampling clock
+xainv_n a_b a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshift_p shift a_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocks six flops
+xshift_n shift a_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* launch and reference
+* The replica gets a one-UI pulse every four UI, rising on one clk edge (launch flop) and falling on the
+* next (a). The detector's clock is the clk_b edge 1.5 UI after the launch (reference flop on clk_b).
+* Both edges pass an equal flop, nand and inverter, and both nodes carry the line's input load and the
+* detector's clock input load, so the two paths differ only by the clock skew.
+xlaunch a clk launch_q vdd vss tspc_dff
+xreference a_b clk_b reference_q vdd vss tspc_dff
+xstartnand_p start_b launch_q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstartnand_pa start_b a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstartnand_n start_b launch_q start_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstartnand_na start_s a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstartinv_p start start_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, so the line's input load adds little delay
 xstartinv_n start start_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtogglenand_p toggle_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtogglenand_ps toggle_b select_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtogglenand_n toggle_b clk toggle_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtogglenand_ns toggle_a select_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtoggleinv_p toggle toggle_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtoggleinv_n toggle toggle_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtoggle_load toggle toggle_load vss vdd vdd vss dl_stage $ unbiased copy of the first line stage, to match the start load
+xrefnand_p ref_b reference_q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefnand_pb ref_b b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefnand_n ref_b reference_q ref_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefnand_nb ref_s b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefinv_p ref ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xstartinv_p
+xrefinv_n ref ref_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* matching loads
+* start carries a copy of the detector's clock input, ref a copy of the line's input split and first stages
+xstartload_p startload start vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pd's first clock inverter and the flag's first delay inverter
+xstartload_n startload start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xstartload_p
+xrefsplit_p refsplit ref vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ line's input inverter
+xrefsplit_n refsplit ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ line's input inverter
+xrefpass_n refpass vdd ref vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ line's input pass gate
+xrefpass_p refpass vss ref vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ line's input pass gate
+xrefstage1 refsplit refstage1 vss vdd vdd vss dl_stage $ unbiased, gates only
+xrefstage2 refpass refstage2 vss vdd vdd vss dl_stage $ unbiased, gates only
 
 * replica line
 xline start vpark vdd out outb data datab middle middleb icp vpark vdd vss dline
 
 * detector and pump
-* both pump pairs take the detector outputs, to double the current into the large vpark net
-xpd toggle data middle rst up dn vdd vss pd
+* The detector arms on b, at the launch, so it never takes a data edge of the previous pulse for this one
+* while the replica is shorter than about four UI, and compares data with the reference edge.
+* Both pump pairs take the detector outputs.
+xarm1_p arm_b b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xarm1_n arm_b b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xarm2_p arm arm_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the detector's six um of arming gates
+xarm2_n arm arm_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpd ref data arm pd_rst up dn vdd vss pd
 xpump up dn up dn icp rst vdd vpark vdd vss cp
+xfilter vpark vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ about 1.6 pf, for a per-update gain near 0.15 now that the parked lanes hang only gates on vpark
 
-* falling-edge detector's input gates
-* datab and middleb feed nothing here, so they carry only the gates that a lane's pd_fall puts on them,
-* held as in its reset, to keep the line's buffers loaded as in a lane
+* no-edge reset
+* up still high three UI after the launch means the data edge was lost. The detector is then held in
+* reset for one cycle and vpark is pulled up by a source of its own, as the pump carries no current
+* when a low vpark has starved the replica.
+xstuck up shift stuck vdd vss tspc_dff
+xrstnor_p1 rstnor_a rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrstnor_p2 pd_rst_b stuck rstnor_a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrstnor_n1 pd_rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrstnor_n2 pd_rst_b stuck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrstinv_p pd_rst pd_rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the detector's reset gates
+xrstinv_n pd_rst pd_rst_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick vpark pd_rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ some tens of ua
+
+* reset start
+* rst pulls vpark to vdd, the short end, within a few ns
+xrstb_p rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrstb_n rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrstpull vpark rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 ma, 1.7 pf to vdd in a few ns
+
+* lock flag
+* outb is sampled just after the clk edge one UI after the launch and must be high, out is sampled
+* six gates after the reference edge and must be high, and four such updates in a row set lock.
+xearly outb a_b early vdd vss tspc_dff
+xlate1_p late1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlate1_n late1 ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlate2_p late2 late1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlate2_n late2 late1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlate3_p late3 late2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlate3_n late3 late2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlate4_p late4 late3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlate4_n late4 late3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlate5_p late5 late4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlate5_n late5 late4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlate6_p late_clk late5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlate6_n late_clk late5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlate out late_clk late vdd vss tspc_dff
+xwindow_p1 window_b early vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwindow_p2 window_b late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwindow_n1 window_b early window_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwindow_n2 window_s late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwindowinv_p window window_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwindowinv_n window window_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhistory1 window shift history1 vdd vss tspc_dff
+xhistory2 history1 shift history2 vdd vss tspc_dff
+xhistory3 history2 shift history3 vdd vss tspc_dff
+xhistory4 history3 shift history4 vdd vss tspc_dff
+xlocknand_p1 lock_b history1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlocknand_p2 lock_b history2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlocknand_p3 lock_b history3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlocknand_p4 lock_b history4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlocknand_n1 lock_b history1 lock_s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four in series
+xlocknand_n2 lock_s1 history2 lock_s2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlocknand_n3 lock_s2 history3 lock_s3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlocknand_n4 lock_s3 history4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlocknor_p1 locknor_a rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlocknor_p2 lock lock_b locknor_a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlocknor_n1 lock rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlocknor_n2 lock lock_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* lane loads on the replica's outputs
+* datab, middle and middleb carry the gates that a lane's detectors put on them
 xdummy_data_p dummy_data datab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pd's data inverter
 xdummy_data_n dummy_data datab vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pd's data inverter
-xdummy_mid_p vss middleb dummy_arm vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pd's middle pfet, drain on the reset-low node
-xdummy_mid_n vdd middleb dummy_edge vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pd's middle nfet, drain on the reset-high node
+xdummy_mid_p vdd middle vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pd's middle pfet
+xdummy_mid_n vss middle vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pd's middle nfet
+xdummy_midb_p vdd middleb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pd's middle pfet
+xdummy_midb_n vss middleb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pd's middle nfet
 
-cw_select select vss 1f $ wire estimate
-cw_select_b select_b vss 1f $ wire estimate
+cw_a a vss 1f $ wire estimate
+cw_b b vss 1f $ wire estimate
+cw_a_b a_b vss 1f $ wire estimate
+cw_b_b b_b vss 0.5f $ wire estimate
+cw_shift shift vss 2f $ wire estimate
+cw_launch_q launch_q vss 0.5f $ wire estimate
+cw_reference_q reference_q vss 0.5f $ wire estimate
 cw_start_b start_b vss 0.5f $ wire estimate
-cw_toggle_b toggle_b vss 0.5f $ wire estimate
+cw_ref_b ref_b vss 0.5f $ wire estimate
 cw_start start vss 1f $ wire estimate
-cw_toggle toggle vss 1f $ wire estimate
-cw_toggle_load toggle_load vss 1f $ wire estimate
+cw_ref ref vss 1f $ wire estimate
+cw_startload startload vss 0.5f $ wire estimate
+cw_refsplit refsplit vss 1f $ wire estimate
+cw_refpass refpass vss 1f $ wire estimate
+cw_arm_b arm_b vss 0.5f $ wire estimate
+cw_arm arm vss 1f $ wire estimate
 cw_up up vss 1f $ wire estimate
 cw_dn dn vss 1f $ wire estimate
 cw_icp icp vss 2f $ wire estimate
 cw_vpark vpark vss 50f $ wire estimate, routed to 16 lanes
+cw_stuck stuck vss 0.5f $ wire estimate
+cw_rst_b rst_b vss 0.5f $ wire estimate
+cw_pd_rst_b pd_rst_b vss 0.5f $ wire estimate
+cw_pd_rst pd_rst vss 1f $ wire estimate
+cw_late_clk late_clk vss 1f $ wire estimate
+cw_early early vss 0.5f $ wire estimate
+cw_late late vss 0.5f $ wire estimate
+cw_window window vss 1f $ wire estimate
+cw_lock_b lock_b vss 0.5f $ wire estimate
+cw_lock lock vss 2f $ wire estimate
 cw_dummy_data dummy_data vss 0.5f $ wire estimate
-cw_dummy_arm dummy_arm vss 0.5f $ wire estimate
-cw_dummy_edge dummy_edge vss 0.5f $ wire estimate
 .ends

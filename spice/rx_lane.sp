@@ -1,12 +1,12 @@
 .subckt rx_lane pad clk_pad rst park pdrst mdll_rst en term_en cal_en ofs0 ofs1 ofs2 ofs3 ofs4 ofs5
-+ byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 clk_byte clk_word lock_side vdd vdd_clk vss
++ byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 clk_byte clk_word lock_side mdll_lock vdd vdd_clk vss
 
 * clock path, shared by 16 lanes and on in sleep
 xclock_term clk_pad vref vdd_clk vss vdd_clk vss rx_term
 xvref clk_pad vref vdd vss vref_gen
 xclock_amp clk_pad vref vdd_clk vss vss vss vss vss vss clk_p clk_n vdd_clk vss rx_amp
 xdist clk_p clk_n clk clk_b vdd_clk vss clk_dist
-xmaster clk clk_b mdll_rst vpark vdd_clk vss master_dll
+xmaster clk clk_b mdll_rst vpark mdll_lock vdd_clk vss master_dll
 
 * data path
 xterm pad vref term_en cal_en vdd vss rx_term

@@ -17,7 +17,10 @@ def control_code():
     text = BENCH.read_text()
     start = text.index(".control")
     end = text.index("* cut cycle, released")
-    return text[start:end]
+    # the buffer-delay run needs the circuit, so it is left out
+    lead_start = text.index("* buffer delay of middle")
+    lead_end = text.index("while sweeping > 0")
+    return text[start:lead_start] + text[lead_end:end]
 
 
 def step(decision_ps, slope):

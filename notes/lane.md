@@ -127,11 +127,9 @@ master step, against about 10 CPU seconds a UI for the first cut.
 
 ## Open
 
-The master step settled at vpark 0.8443 V at tt with a replica delay of 0.940 UI (master_delay_ui,
-start to out), so the master loop locks about 37 ps short of 1 UI, as bench/master_dll.sp showed for
-the first-cut and the reworked line alike. The short lock belongs to the master's detector and pump
-and not to the line, and it is not fixed yet. With the line of the six-stage commit, bench/master_dll.sp
-(B-source clocks and a 10 ps step limit) settles at 0.931 UI at tt (vpark 0.848 V, lock_time_ns 1e6).
+The master step settles the new master (park at 1.5 UI) at vpark 0.816 V at tt with a replica delay of
+1.469 UI (master_delay_ui, start to data) and its lock flag high. The lanes absorb the 0.03 UI by
+which the master parks short.
 
 ## Design failures
 
@@ -143,3 +141,5 @@ and not to the line, and it is not fixed yet. With the line of the six-stage com
 | Lane runs stopped by the bench's 40-minute limit, every figure lost | 9282 circuit equations, about 60 ms a time point and 5 ps steps | the limit was raised to 100 minutes, then the cost was cut as above |
 | Serialiser reset too short | it needs four clk cycles in reset with clk running, and the first draft released rst after 2.5 | rst falls on the falling edge after the sixth cycle and the first byte loads on the next rising edge |
 | Offsets from the nearest Clk falling edge hid a slip | an edge that drifts past half a UI is taken against the next falling edge and reads small | each edge is held against the falling edge that the loop locked to (Figures) |
+| Operating point failed at ss with the master that parks at 1.5 UI, and ngspice fell back to a transient op, which drops every .ic: vref started at the clock pad's 1.26 V, vctl at 2.18 V, and the sliced data never switched | the new master's flops leave nodes that only gmin ties down at -40 C; the old master on the same deck converged, the old cp did not help | .option rshunt=1e12 (1 pA a volt, under a thousandth of the pump's charge a UI on vctl) lets gmin stepping converge with every .ic held, and run_ngspice now fails on a transient op |
+| Timestep too small at 246.6 ns at ff (trouble reported at the offset code source vofs3), every figure lost | not found; it came with the new master and park follower | rerun with rshunt=1e12 (see Simulation cost for the run that carries the figures); method=gear also ran but cost about three times the CPU time |

@@ -14,7 +14,7 @@ Each flop is a transmission-gate master and slave with a NOR in each loop for th
 
 ## Loop bench
 
-bench/loop.sp holds clk_dist, the line, pd_hold, both detectors, the pump and the sampler, connected as in rx_lane, with the deserialiser's clock and data gates as loads. The clock comes from two complementary sources through 50 ohm and an inverter each, and the data from a 50 ohm source through two CMOS inverters, whose rising and falling delays agree within 1.5 ps (tt) and 1 ps (ss). The deck first finds the control voltage at which the line takes 1 UI from in to data, by bisection with the loop parked, and starts every case there with park and the detector reset released 2.5 UI before the preamble. It then finds the arrival phase that puts middle on a clk_b rising edge, which is the detector's wrap. Each case is 4 UI of static 0, the 32-UI 1010 preamble and 48 bits of PRBS7.
+bench/loop.sp holds clk_dist, the line, pd_hold, both detectors, the pump and the sampler, connected as in rx_lane, with the deserialiser's clock and data gates as loads. The clock comes from two complementary sources through 50 ohm and an inverter each, and the data from a 50 ohm source through two CMOS inverters, whose rising and falling delays agree within 1.5 ps (tt) and 1 ps (ss). vpark comes from the master DLL in the deck (see Park from the master DLL). The deck first lets the master settle with the loop parked, and starts every case from that vpark with park and the detector reset released 2.5 UI before the preamble. It then measures the line's delay at park and finds the arrival phase that puts middle on a clk_b rising edge, which is the detector's wrap. Each case is 4 UI of static 0, the 32-UI 1010 preamble and 48 bits of PRBS7.
 
 | Figure | Meaning |
 |---|---|
@@ -24,7 +24,7 @@ bench/loop.sp holds clk_dist, the line, pd_hold, both detectors, the pump and th
 | hold_updates | pd_rise's updates that start before pd_fall leaves reset in that case |
 | static_rising_ps, static_falling_ps | the mean offsets of each polarity over the eight phases |
 
-The cases run with a 20 ps step limit and `.option method=gear chgtol=1e-16 reltol=2e-3`, as the lane does, and the hold case stops 2 UI after the preamble, because it reads only the preamble's end and pd_hold. On case 0 at tt (bisection, wrap and case, schematic) the 20 ps limit with reltol 2e-3 took 179 CPU seconds against 265 at a 10 ps limit with the default reltol, and it moved the preamble end from -36.4 to -37.0 ps and the PRBS means from -8.6 and -11.2 ps to -9.4 and -12.0 ps (rising, falling). Earlier, a 5 ps limit had given the same 1 UI control voltage (0.9586 V), a wrap 0.19 ps earlier, and figures within 0.45 ps of the 10 ps run. A corner with the eight-stage line cost about 28 CPU minutes at 10 ps. bench/loop_wake.sp adds rx_term and rx_amp fed at the pad, enables them at the wake word clock, releases park and the detector reset 20 ns later and starts the preamble after 64 UI of static 0, with a transmitter latency of 0 and 15 UI. It keeps the 5 ps limit.
+The cases run with a 20 ps step limit and `.option method=gear chgtol=1e-16 reltol=2e-3`, as the lane does, and every case stops half a UI after the latest point that its last transition can reach from park, so the hold case, which reads only the preamble's end and pd_hold, stops after the preamble. On case 0 at tt (bisection, wrap and case, schematic) the 20 ps limit with reltol 2e-3 took 179 CPU seconds against 265 at a 10 ps limit with the default reltol, and it moved the preamble end from -36.4 to -37.0 ps and the PRBS means from -8.6 and -11.2 ps to -9.4 and -12.0 ps (rising, falling). Earlier, a 5 ps limit had given the same 1 UI control voltage (0.9586 V), a wrap 0.19 ps earlier, and figures within 0.45 ps of the 10 ps run. A corner with the eight-stage line cost about 28 CPU minutes at 10 ps. bench/loop_wake.sp adds rx_term and rx_amp fed at the pad, enables them at the wake word clock, releases park and the detector reset 20 ns later and starts the preamble after 64 UI of static 0, with a transmitter latency of 0 and 15 UI. It keeps the 5 ps limit.
 
 ## Static offset
 
@@ -173,7 +173,7 @@ The first run with a per-case stop time read vctl at a stop time made after the 
 
 ## Wake case
 
-bench/loop_wake.sp puts rx_term and rx_amp in front of the loop bench's circuit and feeds the pad from a 50 ohm source. The source sits at the midpoint while the transmitter is high-impedance, drives static 0 from the wake plus the transmitter latency (0 or 15 UI, the two extreme divider phases) and sends the 32-UI preamble after 64 UI of static 0, at 0.9 Vpp with 40 ps edges and without a channel. The front end and the line are enabled at the wake word clock (3 ns), and park and the detector reset are released two word clocks later (23 ns), so the release falls inside the static 0 at both latencies. The 1 UI control voltage, from the amplifier's output to data, and the wrap are found as in the loop bench with the front end on from the start. The data then arrive 0.75 UI after the wrap, a quarter UI on the short-delay side of the lock point at park. The deck runs with a 5 ps step limit and `.option method=gear chgtol=1e-16`, and writes its waveforms only when the ngspice variable wake_waves is set (build/scratch/wake/wake.toml sets it through [spice] init).
+bench/loop_wake.sp puts rx_term and rx_amp in front of the loop bench's circuit and feeds the pad from a 50 ohm source. The source sits at the midpoint while the transmitter is high-impedance, drives static 0 from the wake plus the transmitter latency (0 or 15 UI, the two extreme divider phases) and sends the 32-UI preamble after 64 UI of static 0, at 0.9 Vpp with 40 ps edges and without a channel. The front end and the line are enabled at the wake word clock (3 ns), and park and the detector reset are released two word clocks later (23 ns), so the release falls inside the static 0 at both latencies. The master's park voltage and the wrap are found as in the loop bench, with the front end on from the start. The data then arrive 0.75 UI after the wrap, a quarter UI on the short-delay side of the lock point at park. The deck runs with a 5 ps step limit and `.option method=gear chgtol=1e-16`, and writes its waveforms only when the ngspice variable wake_waves is set (build/scratch/wake/wake.toml sets it through [spice] init).
 
 | Figure | Meaning |
 |---|---|
@@ -220,8 +220,88 @@ At tt (schematic), a 10 ps step limit with 20 ps in the bisection (loop.sp's ear
 
 The first runs at each corner, made before rx_term's ESD diodes were changed to rs_int = 0, gave the same figures within 0.08 ps (wake_phase_end_worst_ps 0.49 at tt, 56.66 at ss and 3.50 at ff) and took 14.6 to 14.9 CPU minutes a corner.
 
+## Park from the master DLL
+
+The loop and wake benches take vpark from master_dll, connected as in rx_lane: clocked by clk and clk_b from clk_dist, with its reset held low through 1 kohm and its lock output unloaded. No bench source drives vpark. Each deck first runs the master with the loop parked in pieces of 20 ns (`.ic v(vpark)`), the first from vdd and each later one from the last one's final vpark, until a piece ends (the mean of vpark over its last 5 ns) within 2 mV of the vpark it started from. When two pieces in a row move vpark the same way by a shrinking amount, the next one starts at the limit of that geometric series. If twelve pieces do not settle it, every phase figure prints 1000. Every case then starts from that vpark with the master running, as the lane deck starts from its master-alone run. The master's own lock from reset is bench mdll's.
+
+The arrival phases follow the park point. The wrap is measured at the master's vpark, and the eight phases sit (N + 0.5)/8 UI after it, so their lock points cover park plus and minus half a UI whatever delay the master locks to. The stop times follow the line's delay at park (from in to data, measured in the wrap run): the cases stop 85 UI plus that delay after the start, the hold case 37 UI plus that delay, and the wake cases 97 UI plus that delay and the latency after the wake. A park at 1.5 UI therefore adds half a UI to each case.
+
+| Figure | Meaning |
+|---|---|
+| vpark_v | the master's settled park voltage |
+| master_pieces | pieces of 20 ns run before it settled |
+| park_delay_ui | the line's delay from in (loop) or the amplifier's output (wake) to data at park |
+| vpark_drift_mv | the largest change of vpark from the settled value at the end of a case |
+| vpark_excursion_mv | the largest change of vpark from the settled value anywhere in a case |
+
+### Results with the master
+
+Schematic line, pump and master, extracted detector, with the master DLL as it stands and a lock port added unconnected. `signoff sim signoff/lane.toml loop --corner C` and `... wake --corner C`. CPU minutes are for the whole run with up to seven other simulations on the machine. At tt both benches ran before the settling rule above, with the first piece from vdd/2 and two windows of one piece compared. They settled at 0.978 V (loop) and 0.977 V (wake) in two pieces.
+
+Loop bench, offsets in ps, positive when the data transitions come after the Clk falling edge:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vpark_v (V) | 0.978 | 1.115 | 0.870 |
+| master_pieces | 2 | 6 | 3 |
+| park_delay_ui | 0.958 | 0.971 | 0.901 |
+| static_offset_ps (row: at most 20) | 18.6 (case 7) | 99.8 (case 6) | 27.8 (case 7) |
+| static_rising_ps, static_falling_ps | -8.4, -11.1 | 23.7, 18.2 | -4.5, -7.9 |
+| phase_end_worst_ps | 36.4 | 95.2 | 55.4 |
+| hold_updates | 4 | 4 | 4 |
+| polarity_errors | 0 | 0 | 0 |
+| vpark_drift_mv | 1.2 | 1.1 | 18.8 |
+| vpark_excursion_mv | not printed | 14.7 | 365 |
+| CPU minutes | 22.5 | 21.0 | 20.7 |
+
+| Case | tt: end; rising, falling; vctl | ss: end; rising, falling; vctl | ff: end; rising, falling; vctl |
+|---|---|---|---|
+| 0 | -0.9; -16.2, -18.4; 0.819 V | 17.7; 5.8, 1.3; 0.874 V | -55.4; -13.3, -17.9; 0.743 V |
+| 1 | -36.4; -14.6, -17.0; 0.852 V | 8.7; 7.2, 3.6; 0.907 V | -6.4; -12.8, -16.7; 0.775 V |
+| 2 | -27.8; -12.9, -15.2; 0.888 V | 1.7; 9.7, 5.5; 0.948 V | 11.1; -11.5, -14.5; 0.810 V |
+| 3 | -17.1; -11.0, -13.2; 0.933 V | 0.5; 12.6, 8.0; 1.000 V | 22.5; -9.8, -12.5; 0.851 V |
+| 4 | -8.8; -7.7, -10.4; 0.992 V | 11.7; 18.0, 12.4; 1.079 V | 14.0; -7.9, -10.6; 0.904 V |
+| 5 | -4.3; -2.8, -5.5; 1.086 V | 33.8; 32.0, 22.3; 1.445 V | -1.2; -6.3, -8.9; 0.984 V |
+| 6 | 12.0; 13.9, 9.7; 1.262 V | 95.2; 99.8, 91.7; 1.478 V | -5.7; -2.4, -5.3; 1.125 V |
+| 7 | 9.2; -16.0, -18.6; 0.791 V | 19.6; 4.5, 0.7; 0.840 V | 25.8; 27.8, 23.5; 1.365 V |
+| hold | -0.8; 0.812 V | 19.8; 0.849 V | -30.0; 0.673 V |
+
+The present master parks the line short of 1 UI (0.90 to 0.97 UI), so the window of lock points and the short-end misses stay where the bisection for 1 UI put them. static_offset_ps meets its row at tt and misses it at ss and ff, where the worst phase asks for a delay shorter than the line gives (vctl at 1.45 to 1.48 V at ss, 1.37 V at ff), as described under Line too slow for the short lock points. At tt and ss case 7 now locks on the long side of park (vctl 0.79 and 0.84 V), next to case 0, where the earlier runs recorded above locked it at the short end. At ff the preamble's end spreads from -55 to +26 ps, because vpark's start-up excursion reaches 365 mV there (see the failures below).
+
+Wake bench:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vpark_v (V) | 0.977 | 1.114 | 0.874 |
+| master_pieces | 2 | 6 | 3 |
+| park_delay_ui (amplifier output to data) | 0.956 | 0.967 | 0.968 |
+| wake_phase_end_0ui_ps, wake_phase_end_15ui_ps | -6.28, -6.27 | 40.30, 40.33 | -7.33, -7.41 |
+| wake_phase_end_worst_ps (row: at most 93.75) | 6.28 | 40.33 | 7.41 |
+| wake_first_edges_ps, 0 and 15 UI (row: at most 10 at 0 UI) | 3.81, 4.20 | 9.01, 9.01 | 5.92, 6.30 |
+| wake_hold_updates, 0 and 15 UI (row: exactly 4 at 15 UI) | 4, 4 | 4, 4 | 4, 4 |
+| rising, falling at the preamble's end, 0 UI (ps) | 29.1, -41.7 | 97.1, -16.5 | 13.6, -28.3 |
+| missing_crossings, polarity_errors | 0, 0 | 0, 0 | 0, 0 |
+| vpark_drift_mv | 1.6 | 2.1 | 8.5 |
+| vpark_excursion_mv | not printed | 19.2 | 18.4 |
+| CPU minutes | 11.4 | 13.1 | 11.3 |
+
+The three wake rows are met at every corner. At ss the preamble ends 40 ps late, against 56.7 ps in the earlier run with the bisection's park (1.080 V for 1 UI). The master parks the line at 1.114 V (0.97 UI). The release at 23 ns comes after the master's start-up excursion, so the wake cases see at most 19 mV of it.
+
+The master costs about 250 kit devices on top of the loop's 380, and its settling costs two to six pieces of 20 ns against the eight bisection runs of 4.5 ns that it replaces. The loop bench took 20.7 to 22.5 CPU minutes a corner against about 16 before (13.4 to 21.1 at the crossed corners), and the wake bench 11.3 to 13.1 against 9.3 to 9.8. Over three corners that adds about 25 CPU minutes to CI, most of it the master's devices in every case.
+
+### Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| the first loop run would have been voided | the stop time followed the park delay and fell between picoseconds, and a find of vctl at the stop time failed as out of the interval | stop times are whole picoseconds and end values are read 2 ps before the stop |
+| from vdd/2 at ss the master never moved (0.855 V, replica at 2.56 UI), and the settling test passed on the idle vpark | the present master does not pull a replica that long back, which was not examined further (DR-19's edge stream is meant for swallowed edges) | the first piece starts at vdd, where the master starts from reset |
+| at ff eight pieces did not settle, although every piece ended at 0.8698 V within 0.1 mV | every run opens with a runt start pulse from the master's gating (its divider starts from the operating point), the replica swallows it, and the detector holds up for about 1.3 ns, which lifts vpark by up to 250 mV for 12 ns in a piece and by 365 mV in a loop case | the settling test compares a piece's end with its start, and vpark_excursion_mv prints the excursion in every case |
+| at ss the pieces from vdd ended at 1.419, 1.289, 1.210, 1.160 and 1.133 V, too slow to settle in eight | the master closes only about 40 % of its error in 20 ns at ss, and the parked lane's vctl capacitor hangs on vpark through the park switch | the next piece starts at the geometric limit of two shrinking moves, and up to twelve pieces run |
+
+The excursion also opens every case, so at ff vpark is far from park during the first half of the preamble. The lane was released at 1.4 ns and its vctl is on the loop by then, but dl_bias's floor sees vpark, so the preamble's end and the hold case carry some of it, while the PRBS means come after vpark has returned. The same runt opens every run of the lane deck, which starts the master from an operating point in the same way. It is not fixed.
+
 ## pdstep worse at tt with the pump at half of icp
-With the pump at half of icp, bench pdstep gives step_error_pct = 27.3 % at tt and 4.85 % at ss (first cut 25.2 % and 1.43 %), with clean steps of 12.3 mV up and -15.0 mV down at coincidence at tt. The bench's stand-in for dl_bias still sinks 30 uA from icp, so the pump there now runs at 15 uA, while in the loop it carries about 50 uA at park (tt). The switch charge, which does not scale with the current, probably weighs twice as much against the step there. The stand-in should follow dl_bias's icp at park (about 100 uA at tt), which has not been tried yet.
+With the pump at half of icp, bench pdstep gives step_error_pct = 27.3 % at tt and 4.85 % at ss (first cut 25.2 % and 1.43 %), with clean steps of 12.3 mV up and -15.0 mV down at coincidence at tt. The bench's stand-in for dl_bias still sinks 30 uA from icp, so the pump there now runs at 15 uA, while in the loop it carries about 50 uA at park (tt). The switch charge, which does not scale with the current, probably weighs twice as much against the step there. The stand-in has since been replaced by dl_bias at park (notes/pdstep.md).
 
 ## Crossed corners
 
