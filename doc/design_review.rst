@@ -265,3 +265,67 @@ Specification review
        them is flagged.
      - Logic bench: divider_phase_00 to divider_phase_15 cross both wraps with the word latency checked,
        and slip_beyond_range flags positions 18 and -1.
+
+Review of the operating point at 1.5 UI
+---------------------------------------
+
+The move of park to 1.5 UI, the master DLL and the park follower were reviewed once against the
+specification and the changed notes (dline, master_dll, model, loop, pdstep, lane) alone, before the
+lane and loop runs of commit edd2556. The table keeps the faults that review showed and what became of
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - OR-1
+     - The detector decides with Middle 53 to 88 ps before clk_b on the line's buffered middle edge, so
+       the window's effective top lies that much above park less Dhalf plus 1 UI; with it the long
+       end keeps only 0.06 UI at ss.
+     - blocker
+     - None yet. The lanes at each corner's worst model phase lock and run error-free (phase error
+       26.8, 26.8 and 39.8 ps), and line_reach_long is taken without the offset.
+     - The lane bench at the model's worst arrival; signoff/pending, detector_setup.
+   * - OR-2
+     - The master's notes quoted vpark near 1.03 V at tt, which on the new line parks the lanes below
+       1 UI.
+     - blocker
+     - The figure was of the earlier line. On the new line the lane's master step settles at 0.816,
+       0.896 and 0.733 V, within 7 mV of the dline bench's search, with the replica at 1.468 to
+       1.484 UI.
+     - The lane bench's vpark_v and master_delay_ui at every corner.
+   * - OR-3
+     - Every step inside the ±20 ps coincidence window is a clean step, so pd_coincidence does not
+       test the half-resolved region, where the step misses by 39 to 167 %.
+     - major
+     - Not fixed here (DR-21).
+     - pd_decision in signoff/pending.
+   * - OR-4
+     - The lock flag's early sample accepts a replica delay from about 1.2 UI, so the flag rises with
+       the master up to 0.2 UI short of lock on the way in.
+     - major
+     - None yet.
+     - signoff/pending, mdll_lock_window.
+   * - OR-5
+     - The model's worst arrival ignores the detector's decision offset and the master's park error,
+       so the lane's phase need not be the circuit's worst.
+     - major
+     - None yet. The lane prints the model's arrival beside the one it measured (within 0.003 UI).
+     - The lane bench's arrival_ui.
+   * - OR-6
+     - The loop gain at ff_cold reaches 0.537 over the window, above the model's 0.5.
+     - minor
+     - None yet; a pump at two fifths of icp was proposed.
+     - signoff/pending, crossed_corners.
+   * - OR-7
+     - A start-up runt that the replica swallows, and the no-edge kick, both pull vpark up at the start
+       of a deck.
+     - minor
+     - The master in the tree keeps the weaker kick (0.84 um by 1 um); the lane, loop and wake decks
+       start it near lock.
+     - The loop and wake benches' vpark_excursion_mv and vpark_drift_mv.

@@ -6,7 +6,7 @@ receiver delays the data, not the clock. A current-starved delay line pulls the 
 the falling edges of the received clock, steered by two copies of a three-input burst-mode phase
 detector (one for each edge polarity) and one charge pump, and a StrongARM sampler retimes the data on
 the rising edges. The word clock therefore keeps one phase across bursts. A master DLL shared by the 16
-lanes locks a replica line to 1 UI and parks every lane's line there between bursts.
+lanes locks a replica line to 1.5 UI, and a follower in each lane parks its line there between bursts.
 
 ```
 TX die                                           package                      RX die
@@ -23,39 +23,41 @@ Every transistor figure comes from hand-written SPICE with junction areas and es
 signoff/pd.toml) and simulated from its extracted netlist wherever it is used. Model figures come
 from the statistical model built at the same corner from the block runs of the same bench. The lane
 figures below come from `signoff sim signoff/lane.toml lane --corner C` (`make lane CORNER=C`) on the
-sources of commit 19a27aa, which measures the blocks, builds the model, trains the offset code with
-the logic around the model, and then simulates the whole transistor lane with that code. Each lane
-run compares 255 PRBS7 bits, which proves no low error rate. The routed logic's rows come from
-`make flow` on commit add0b4f, and the sign-off run of commit 922b1e4 gave the same figures.
+sources of commit edd2556, which measures the blocks, builds the model, trains the offset code with
+the logic around the model, and then simulates the whole transistor lane with that code at the arrival
+phase that the model of the same run finds worst. Each lane run compares 255 PRBS7 bits, which proves
+no low error rate. The routed logic's rows come from `make flow` on the RTL of commit edd2556.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
 | errorfree_bits, PRBS7 after the preamble (bits) | 255 of 255 | 255 of 255 | 255 of 255 | at least 127 |
 | bit_errors, cycle_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 (own rows) |
-| phase_error_ps, worse polarity, last 127 bits | 18.7 | 33.8 | 14.8 | at most 50 |
-| rising and falling mean offsets from the locked Clk falling edge (ps) | -4.7, -18.7 | 33.8, -13.7 | -14.8, -6.4 | |
-| sampling_margin_ps, last 127 bits | 212 | 201 | 221 | |
-| clk_b against the Clk falling edge (clk_b_skew_ps) | -2.6 | 8.7 | -6.2 | |
-| energy_pj_per_bit, transmitter, receiver and 1/16 of the clock path | 20.9 | 17.2 | 25.6 | at most 36 at tt |
-| eye height at the sampler's inputs, lane and model (mV) | 3599, 3600 | 3419, 3420 | 3778, 3780 | within 20 % |
-| eye height at the amplifier's input, lane and model (mV) | 351.1, 347.2 | 354.5, 361.2 | 327.0, 325.5 | within 20 % |
+| phase_error_ps, worse polarity, last 127 bits | 26.8 | 26.8 | 39.8 | at most 50 |
+| rising and falling mean offsets from the locked Clk falling edge (ps) | -3.9, -26.8 | 26.8, -25.9 | -39.8, -29.6 | |
+| arrival at the line input, model's worst and lane (UI after clk_b) | 0.904, 0.904 | 0.892, 0.895 | 0.901, 0.901 | |
+| sampling_margin_ps, last 127 bits | 140 | 149 | 108 | |
+| energy_pj_per_bit, transmitter, receiver and 1/16 of the clock path | 20.6 | 16.9 | 25.3 | at most 36 at tt |
+| eye height at the sampler's inputs, lane and model (mV) | 3596, 3600 | 3415, 3420 | 3775, 3780 | within 20 % |
+| eye height at the amplifier's input, lane and model (mV) | 347.0, 344.0 | 360.4, 357.7 | 325.4, 324.0 | within 20 % |
 | offset code from the logic, front-end offset (mV) | -1, -0.00 | 0, -0.52 | -1, 0.44 | |
-| relock_ui (model, 64 start phases) | 0.107 | 0.326 | 0.024 | at most 0.15 |
+| master DLL: replica delay (UI), lock flag | 1.468, 1 | 1.484, 1 | 1.478, 1 | 1.5 UI |
+| relock_ui (model, 64 start phases) | 0.005 | 0.010 | 0.005 | at most 0.15 |
+| lanes_locked, lanes_same_word_phase (model, 16 lanes) | 16, 1 | 16, 1 | 16, 1 | 16, 1 (own rows) |
 | training_word_clocks (logic around the model) | 180 | 180 | 180 | at most 2048 |
-| routed logic: setup and hold slack at the slow and fast corners, 5 % derate (ns) | 0.064, 0.114 | | | at least 0 |
+| routed logic: setup and hold slack at the slow and fast corners, 5 % derate (ns) | 0.220, 0.114 | | | at least 0 |
 | routed logic: violations left after detailed routing | 0 | | | 0 |
-| eye_width_ui at an estimated 1e-12 (model, 2 ps rms random jitter) | 0.79 | 0.82 | 0.75 | at least 0.45 (stretch) |
-| CPU time of the lane (cpu_seconds_per_bit) | 1.84 | 1.84 | 1.80 | at most 4 (benchmark) |
+| eye_width_ui at an estimated 1e-12 (model, 2 ps rms random jitter) | 0.79 | 0.79 | 0.78 | at least 0.45 (stretch) |
+| CPU time of the lane (cpu_seconds_per_bit) | 1.93 | 1.96 | 1.92 | at most 4 (benchmark) |
 
 The lane sends 64 UI of static 0, the 32-UI 1010 preamble and 255 PRBS7 bits, with both aggressors
 driven by their own PRBS7, and drives the receiver's enable, park and detector reset with the
-sequencer's wake timing. In the sign-off run of commit cab13b9 (schematic), the offset bench trims all
-30 mismatch samples to 9.2 mV or less (row 12 mV). On the extracted detector the loop's wake case
-leaves 6.8, 37.3 and 7.3 ps at the preamble's end at tt, ss and ff. relock_ui at ss and the loop
-bench's static_offset_ps at ss and ff miss their rows, because the delay line reaches no shorter than
-0.85 UI at ss, where the detector's window around park starts at 0.5 UI, and the detector's own step
-near its decision point misses by far, because rup regenerates too slowly there. The three stand in
-signoff/pending as out of reach after three recorded attempts, with the other open items.
+sequencer's wake timing. The line parks at 1.5 UI, where the master DLL holds its replica, and its
+middle tap lies three stages before the output, so the detector's window around park (about 1.0 to
+2.0 UI) lies inside the line's reach with 0.17 UI or more to spare at each end at tt, ss and ff
+(notes/dline.md). At ff the worse polarity of the last 64 bits reads 56.3 ps. The loop bench's
+static_offset_ps (24.5, 135.1 and 35.0 ps) and the detector's step near its own decision point miss
+their rows and stand in signoff/pending as out of reach after their recorded attempts, with the other
+open items.
 
 ![eye at the sampler's inputs at tt](doc/eye_sampler.png)
 
@@ -83,10 +85,10 @@ in [doc/datasheet.md](doc/datasheet.md), and the review of the plan in
 | dl_stage, dl_bias, dline | leaf, leaf, parent | current-starved delay line, its bias and the pump current |
 | pd | leaf | three-input burst-mode phase detector with reset |
 | pd_hold | leaf | holds the falling-edge detector in reset until the rising one has made four updates |
-| cp | leaf | two detectors into one pump on cap_mim_m3_1, park switch |
+| cp | leaf | two detectors into one pump on cap_mim_m3_1, park follower |
 | sampler | leaf | input buffers, StrongARM latch and set-reset latch (the latch alone is the lock-side comparator) |
 | deser | parent | 1:8 shift register, byte capture, dividers |
-| master_dll | parent | replica line locked to 1 UI, the park voltage of every lane |
+| master_dll | parent | replica line locked to 1.5 UI, the park voltage of every lane, lock flag |
 
 ## Sign-off
 

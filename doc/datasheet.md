@@ -16,37 +16,44 @@ short ngspice runs of the blocks at the corner, the model built from them, and t
 around the model, which gives the offset code. It then locks the master DLL alone for the corner's
 vpark, simulates the whole transistor lane with the channel, both aggressors and that code, and compares
 the deserialised bytes with those sent. The receiver's enable, park and detector reset follow the
-sequencer's wake timing. The figures below come from `signoff sim signoff/lane.toml lane --corner C` on
-the sources of commit 19a27aa, with the extracted phase detector and every other block from its
-schematic. Each run compares 255 PRBS7 bits, which proves no low error
-rate.
+sequencer's wake timing, and the forwarded clock is set so that the preamble reaches the line input at
+the arrival phase that the model of the same run finds worst (a short run to the preamble's middle
+measures the arrival, and the clock is moved by the difference). The figures below come from
+`signoff sim signoff/lane.toml lane --corner C` on the sources of commit edd2556, with the extracted
+phase detector and every other block from its schematic. Each run compares 255 PRBS7 bits, which proves
+no low error rate.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
 | errorfree_bits | 255 | 255 | 255 | at least 127 |
 | bit_errors | 0 | 0 | 0 | 0 (own row) |
 | cycle_slips | 0 | 0 | 0 | 0 (own row) |
-| phase_error_ps (last 127 bits) | 18.7 | 33.8 | 14.8 | at most 50 |
-| rising and falling means (ps) | -4.7, -18.7 | 33.8, -13.7 | -14.8, -6.4 | |
-| worse polarity, first and last 64 bits (ps) | 32.6, 12.9 | 54.1, 26.3 | 21.5, 23.3 | |
-| sampling_margin_ps | 212 | 201 | 221 | |
-| clk_b_skew_ps | -2.6 | 8.7 | -6.2 | |
+| phase_error_ps (last 127 bits) | 26.8 | 26.8 | 39.8 | at most 50 |
+| rising and falling means (ps) | -3.9, -26.8 | 26.8, -25.9 | -39.8, -29.6 | |
+| worse polarity, first and last 64 bits (ps) | 91.0, 19.4 | 58.5, 18.2 | 56.2, 56.3 | |
+| arrival at the line input, model's worst and lane (UI after clk_b) | 0.904, 0.904 | 0.892, 0.895 | 0.901, 0.901 | |
+| forwarded clock phase used (UI) | 0.273 | 0.217 | 0.313 | |
+| sampling_margin_ps | 140 | 149 | 108 | |
+| clk_b_skew_ps | -3.0 | 8.4 | -6.7 | |
 | clk_pad_period_ps | 625.0 | 625.0 | 625.0 | 625 |
-| energy_pj_per_bit | 20.9 | 17.2 | 25.6 | at most 36 at tt |
-| eye_height_mv, sampler inputs (out - outb), lane | 3599 | 3419 | 3778 | |
-| eye_height_error_pct, model against lane | 0.03 | 0.04 | 0.04 | at most 20 |
-| pad_eye_mv, amplifier input, lane | 351.1 | 354.5 | 327.0 | |
-| pad_eye_error_pct, model against lane | 1.10 | 1.88 | 0.47 | at most 20 |
+| energy_pj_per_bit | 20.6 | 16.9 | 25.3 | at most 36 at tt |
+| eye_height_mv, sampler inputs (out - outb), lane | 3596 | 3415 | 3775 | |
+| eye_height_error_pct, model against lane | 0.12 | 0.14 | 0.14 | at most 20 |
+| pad_eye_mv, amplifier input, lane | 347.0 | 360.4 | 325.4 | |
+| pad_eye_error_pct, model against lane | 0.86 | 0.74 | 0.42 | at most 20 |
 | offset_code from the logic, frontend_offset_mv | -1, -0.00 | 0, -0.52 | -1, 0.44 | |
-| vpark_v, master_delay_ui | 0.978, 0.933 | 1.115, 0.936 | 0.877, 0.945 | 1 UI |
-| cpu_seconds_per_bit | 1.84 | 1.84 | 1.80 | at most 4 (benchmark) |
+| vpark_v, master_delay_ui, master_lock_flag | 0.816, 1.468, 1 | 0.896, 1.484, 1 | 0.733, 1.478, 1 | 1.5 UI |
+| cpu_seconds_per_bit | 1.93 | 1.96 | 1.92 | at most 4 (benchmark) |
 
-The lane figures in this table come from `signoff sim signoff/lane.toml lane --corner C` on the sources of commit 19a27aa, with the extracted phase detector (the lane's only drawn cell) and every other block from its schematic. The schematic detector of commit cab13b9's sign-off run gave phase errors of 13.2, 35.4 and 9.4 ps. energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock path, from the
+energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock path, from the
 four supplies over the last 127 bits. The phase error takes each data transition at the sampler's inputs
 against the Clk falling edge that the loop locked to, so a transition that drifts past half a UI counts
-as a cycle slip and never averages into a small mean. The model's eye at the amplifier's input comes from
-an ngspice pulse of the same driver, channel and termination, which is why it agrees so closely. The
-master DLL locks 0.055 to 0.067 UI short of 1 UI in the lane runs, which the loop absorbs.
+as a cycle slip and never averages into a small mean. The worst arrival sits where the detector's wrap
+sends the loop to the far end of its window, so the first 64 bits still carry the end of the lock at tt.
+At ff the last 64 bits read 56.3 ps on the rising edges, so the ff lock drifts after the preamble; the
+row over the last 127 bits is met. The master DLL parks its replica 0.016 to 0.032 UI short of 1.5 UI,
+which the loop absorbs. The deck runs with reltol 2e-3, a 20 ps step limit and rshunt 1e12
+(notes/lane.md).
 
 ![lane trace at tt](lane_tt_trace.png)
 
@@ -60,41 +67,43 @@ transistor eye is out - outb folded on the lane's Clk rising edges over the same
 
 ## Rows of the specification
 
-Every row of signoff/lane.limits.toml and the project's own rows of signoff/lane.toml, as the sign-off
-run of commit 922b1e4 (.ci/run on a fresh clone, extracted detector, every other block from its
-schematic) judged them at each corner, worst value where a row has several. The offset rows come from
-30 mismatch samples at tt. The run of commit 14e661b gave the same figures, except cold training (174
-word clocks before the offset search registered its count) and the flow's rows, which it did not yet
-have. Three rows are out of reach after three recorded attempts each and stand in signoff/pending.
+Every row of signoff/lane.limits.toml and the project's own rows of signoff/lane.toml at each corner, worst
+value where a row has several, from `signoff sim` runs of each bench on the sources of commit edd2556
+(extracted detector, every other block from its schematic), except the offset rows, which come from the
+30 mismatch samples at tt of commit 922b1e4's sign-off run and were not rerun on the new line. Two rows
+are out of reach after their recorded attempts and stand in signoff/pending.
 
 | Row | tt | ss | ff | Limit | Unit | Status |
 |---|---|---|---|---|---|---|
 | prbs_typical | 255 | | | at least 127 | bits | met |
 | prbs_corners (extracted detector) | 255 | 255 | 255 | at least 127 | bits | met |
 | bit_errors, cycle_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | | met (own rows) |
-| phase_error | 18.7 | 33.8 | 14.8 | at most 50 | ps | met |
-| energy | 20.9 | | | at most 36 | pJ/bit | met |
-| eye_agreement | 0.03 | 0.04 | 0.04 | at most 20 | % | met |
-| pad_eye_agreement | 1.10 | 1.88 | 0.47 | at most 20 | % | met |
-| line_range | 1.58 | 1.29 | 1.56 | at least 1.25 | UI | met |
+| phase_error | 26.8 | 26.8 | 39.8 | at most 50 | ps | met |
+| energy | 20.6 | | | at most 36 | pJ/bit | met |
+| eye_agreement | 0.12 | 0.14 | 0.14 | at most 20 | % | met |
+| pad_eye_agreement | 0.86 | 0.74 | 0.42 | at most 20 | % | met |
+| line_range | 1.58 | 1.39 | 1.63 | at least 1.25 | UI | met |
 | line_monotonic | 0 | 0 | 0 | 0 | steps | met |
-| line_pulse | 0.883 | 0.975 | 0.895 | at least 0.8 | UI | met |
-| line_rise_fall | 5.3 | 6.2 | 8.4 | at most 12 | ps | met |
+| line_pulse | 0.888 | 0.961 | 0.866 | at least 0.8 | UI | met |
+| line_rise_fall | 5.3 | 7.3 | 9.0 | at most 12 | ps | met |
+| line_reach_short | 0.373 | 0.194 | 0.460 | at least 0.1 | UI | met (own row) |
+| line_reach_long | 0.209 | 0.198 | 0.168 | at least 0.1 | UI | met (own row) |
 | amp_duty | 0.67 | 1.61 | 1.07 | at most 15 | ps | met |
 | offset_trimmed, 30 samples | 9.19 | | | at most 12 | mV | met |
 | offset_untrimmed_sigma | 8.42 | | | none | mV | measured |
-| pd_coincidence (extracted detector) | 7.72 | 7.52 | 8.29 | at most 10 | % | met |
-| pd_decision (extracted detector) | 77.2 | 105.1 | 55.9 | at most 10 | % | out of reach (own row) |
-| relock (model) | 0.107 | 0.326 | 0.023 | at most 0.15 | UI | out of reach |
-| static_offset | 19.7 | 92.2 | 21.0 | at most 20 | ps | out of reach (own row) |
+| pd_coincidence (extracted detector) | 1.61 | 2.63 | 2.18 | at most 10 | % | met |
+| pd_decision (extracted detector) | 55.5 | 166.6 | 39.1 | at most 10 | % | out of reach (own row) |
+| relock (model) | 0.005 | 0.010 | 0.005 | at most 0.15 | UI | met |
+| lanes_locked, lanes_same_word_phase (model) | 16, 1 | 16, 1 | 16, 1 | 16, 1 | | met (own rows) |
+| static_offset | 24.5 | 135.1 | 35.0 | at most 20 | ps | out of reach (own row) |
 | training (model and logic) | 180 | 180 | 180 | at most 2048 | word clocks | met |
-| eye_width (model estimate) | 0.79 | 0.82 | 0.75 | at least 0.45 | UI | met (stretch) |
-| loop_gain (model) | 0.264 | 0.206 | 0.324 | at most 0.5 | per edge | met (own row) |
-| wake_relock | 6.75 | 37.3 | 7.33 | at most 93.75 | ps | met (own row) |
-| wake_settled | 3.87 | 9.00 | 5.97 | at most 10 | ps | met (own row) |
+| eye_width (model estimate) | 0.79 | 0.79 | 0.78 | at least 0.45 | UI | met (stretch) |
+| loop_gain (model) | 0.196 | 0.158 | 0.226 | at most 0.5 | per edge | met (own row) |
+| wake_relock | 10.6 | 90.6 | 36.2 | at most 93.75 | ps | met (own row) |
+| wake_settled | 3.96 | 8.92 | 5.85 | at most 10 | ps | met (own row) |
 | wake_hold | 4 | 4 | 4 | exactly 4 | updates | met (own row) |
-| logic_failures, logic_cases, logic_reset_unknowns | 0, 34, 0 | | | 0, at least 8, 0 | | met |
-| setup_slack, hold_slack (flow, slow and fast corners) | 0.064, 0.114 | | | at least 0 | ns | met |
+| logic_failures, logic_cases, logic_reset_unknowns | 0, 35, 0 | | | 0, at least 8, 0 | | met |
+| setup_slack, hold_slack (flow, slow and fast corners) | 0.220, 0.114 | | | at least 0 | ns | met |
 | route_violations (flow) | 0 | | | 0 | violations | met |
 | reset_path (signoff/pd.toml, extracted) | 180 | 233 | 148 | at most 250 | ps | met (own row) |
 
@@ -121,9 +130,9 @@ Every block has vdd and vss as its last two ports. Enables, resets, park and cal
 | cp | up_r dn_r up_f dn_f icp park vpark vctl |
 | sampler, sampler_core | inp inn clk q (sampler_core is the latch alone) |
 | deser | din clk rst byte0 to byte7 clk_byte clk_word (byte7 the earliest bit) |
-| master_dll | clk clk_b rst vpark |
+| master_dll | clk clk_b rst vpark lock |
 | tx_lane | byte0 to byte7, clk, clk_fwd, rst, en, pad, clk_pad, clk_byte, clk_word, then vdd, vdd_clk, vss |
-| rx_lane | pad, clk_pad, rst, park, pdrst, mdll_rst, en, term_en, cal_en, ofs0 to ofs5, byte0 to byte7, clk_byte, clk_word, lock_side, then vdd, vdd_clk, vss |
+| rx_lane | pad, clk_pad, rst, park, pdrst, mdll_rst, en, term_en, cal_en, ofs0 to ofs5, byte0 to byte7, clk_byte, clk_word, lock_side, mdll_lock, then vdd, vdd_clk, vss |
 
 ## Transmitter
 
@@ -203,50 +212,56 @@ ripple, and the clock duty at ss, of which clk_dist itself gives about -38 ps wi
 ## Delay line
 
 Bench `dline` (bench/dline.sp), schematic. The bench first finds the pump's vctl limits with up and then
-down held on, finds vpark by bisection with vctl on vpark (the line's 1 UI point), and sweeps 21 control
-voltages over everything the pump reaches, with vpark fed from that point through 2 kohm.
+down held on, finds vpark by bisection with vctl on vpark (the line's 1.5 UI point, as the master DLL
+holds it), and sweeps 31 control voltages over everything the pump reaches, with vpark fed from that
+point through 2 kohm. The figures come from `signoff sim` on the line of commit 7b1de68 (unchanged
+since), tt, ss and ff from signoff/lane.toml and the four crossings from flows/crossed.toml and
+flows/sweep.toml, run once.
 
-| Figure | tt | ss | ff | Row |
-|---|---|---|---|---|
-| range_ui | 1.583 | 1.294 | 1.558 | at least 1.25 |
-| reversals | 0 | 0 | 0 | 0 |
-| pulse_width_ui, narrowest over the sweep | 0.883 | 0.975 | 0.895 | at least 0.8 |
-| rise_fall_ps | 5.34 | 6.19 | 8.40 | at most 12 (own row) |
-| reach_low_ui, reach_high_ui | 0.656, 2.239 | 0.849, 2.143 | 0.550, 2.108 | 0.4, 1.6 |
-| dhalf_park_ui | 0.514 | 0.492 | 0.530 | about 0.5 |
-| vpark_v | 0.957 | 1.079 | 0.862 | |
-| kdl at 1 UI and 1.5 UI (ns/V) | 1.47, 3.00 | 0.84, 2.46 | 1.29, 2.69 | |
+| Figure | tt | ss | ff | ss_hot | ff_cold | sf_hot | fs_hot | Row |
+|---|---|---|---|---|---|---|---|---|
+| range_ui | 1.581 | 1.392 | 1.627 | 1.378 | 1.640 | 1.581 | 1.454 | at least 1.25 |
+| reversals | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| pulse_width_ui, narrowest over the sweep | 0.888 | 0.961 | 0.866 | 0.930 | 0.831 | 0.849 | 0.906 | at least 0.8 |
+| rise_fall_ps | 5.27 | 7.31 | 9.00 | 5.75 | 9.05 | 8.37 | 3.05 | at most 12 (own row) |
+| reach_low_margin_ui | 0.373 | 0.194 | 0.460 | 0.164 | 0.510 | 0.278 | 0.285 | at least 0.1 (own row) |
+| reach_high_margin_ui | 0.209 | 0.198 | 0.168 | 0.213 | 0.130 | 0.304 | 0.169 | at least 0.1 (own row) |
+| delay at the floor (UI) | 2.238 | 2.241 | 2.177 | 2.258 | 2.140 | 2.332 | 2.207 | |
+| loop gain, largest over the window | 0.399 | 0.365 | 0.445 | 0.285 | 0.537 | 0.314 | 0.356 | 0.08 to 0.5 |
+| vpark_v | 0.809 | 0.890 | 0.727 | 0.829 | 0.801 | 0.757 | 0.814 | |
 
 The line splits its input into a true chain and a complement chain of eight current-starved inverters
 each, so every output and its complement leave identical small inverters and every edge crosses four
-n-starved and four p-starved nodes. The middle tap gives Dhalf over five of the eight stages. dl_bias
-turns vctl into the stage current, mirrors it to the n side, and sinks two thirds of a stage's current
-as icp for the pump. The floor device is a small copy of the control device with its gate on vpark, so
-the longest reachable delay sits at a fixed multiple of the park delay at every corner, inside the delay
-at which a single-UI pulse is still kept. The shortest delay misses the window's short end of 0.4 UI at
-every corner, which leaves some arrival phases out of reach (rows relock and static_offset).
+n-starved and four p-starved nodes. The middle tap is taken three stages before the output, so Dhalf is
+0.46 to 0.49 UI at park and the detector's window around park runs from park less Dhalf to 1 UI past
+that, about 1.0 to 2.0 UI. dl_bias turns vctl into the stage current, mirrors it to the n side, and
+sinks two thirds of a stage's current as icp for the pump. The floor device (nfet_01v8_lvt, 1.4 um by
+0.75 um, gate on vpark) carries a share of the park current that falls from cold to hot, which holds the
+longest delay between 2.14 and 2.33 UI over the seven corners, past the window's top and inside the
+delay at which a single-UI pulse is kept. The reach margins are taken from the bench's own park and
+Dhalf. The loop gain at ff_cold (0.537) passes the model's 0.5 (signoff/pending, crossed_corners).
 
 ## Phase detector, pump, pd_hold and master DLL
 
 Benches `loop` (bench/loop.sp), `pdstep` (bench/pdstep.sp), `wake` (bench/loop_wake.sp) and `mdll`
 (bench/master_dll.sp) simulate the extracted detector with every other block from its schematic. The
-figures come from `signoff sim signoff/lane.toml BENCH --corner C` on the sources of commit 19a27aa.
-The loop bench runs clk_dist, the line, pd_hold, both detectors, the pump and the sampler at eight
-arrival phases over the UI, each through the preamble and PRBS7, and a ninth case with Middle on a
-clk_b edge and the polarity split of a 12 mV offset, with a 20 ps step limit and reltol 2e-3 (about
-16.5 CPU minutes a corner).
+figures come from `signoff sim signoff/lane.toml BENCH --corner C` on the sources of commit edd2556. The
+loop bench runs clk_dist, the line, pd_hold, both detectors, the pump, the sampler and the master DLL
+that gives vpark, at eight arrival phases over the UI taken from the detector's wrap at the master's
+park, each through the preamble and PRBS7, and a ninth case with Middle on a clk_b edge and the polarity
+split of a 12 mV offset (about 22 CPU minutes a corner). pdstep splits middle and data as the line's
+input does and drives the detector through the line's output buffer, with the pump current from dl_bias.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| static_offset_ps, worse polarity over the eight phases | 19.7 | 92.2 | 21.0 | at most 20 (own row) |
+| static_offset_ps, worse polarity over the eight phases | 24.5 | 135.1 | 35.0 | at most 20 (own row) |
 | hold_updates (pd_rise updates before pd_fall is released) | 4 | 4 | 4 | 4 |
-| step_error_pct, Middle against clk_b over -20 to +20 ps | 7.72 | 7.52 | 8.29 | at most 10 (extracted) |
-| decision point of both detectors, Middle against clk_b (ps) | -21.5 | -33.5 | -20.5 | |
-| decision_step_error_pct, within 20 ps of each decision point | 77.2 | 105.1 | 55.9 | at most 10 (own row) |
-| wake case: phase left at the preamble's end, worse latency (ps) | 6.75 | 37.3 | 7.34 | at most 93.75 (own row) |
-| wake case: first preamble edges against the settled delay, latency 0 (ps) | 3.87 | 9.00 | 5.97 | at most 10 (own row) |
+| step_error_pct, Middle against clk_b over -20 to +20 ps | 1.61 | 2.63 | 2.18 | at most 10 (extracted) |
+| decision_step_error_pct, within 20 ps of each decision point | 55.5 | 166.6 | 39.1 | at most 10 (own row) |
+| wake case: phase left at the preamble's end, worse latency (ps) | 10.6 | 90.6 | 36.2 | at most 93.75 (own row) |
+| wake case: first preamble edges against the settled delay, latency 0 (ps) | 3.96 | 8.92 | 5.85 | at most 10 (own row) |
 | wake case: pd_rise updates before pd_fall is released, latency 15 UI | 4 | 4 | 4 | 4 (own row) |
-| master DLL alone (mdll): delay after 400 ns (UI) | 0.925 | 0.868 | 0.945 | 1 |
+| master DLL in the lane's master step: replica delay (UI), lock flag | 1.468, 1 | 1.484, 1 | 1.478, 1 | 1.5 UI |
 
 The detector follows the three-input circuit of "A phase detector for burst-mode data recovery"
 (Circuit description), with M1 and M2 on rUp, M3 and M4 on the down branch, and a reset. Its reset
@@ -256,30 +271,33 @@ flops after the detector reset falls and holds pd_fall in reset until the fourth
 half of icp into about 345 fF of cap_mim_m3_1, with make-before-break steering and a dump node that
 follows vctl.
 
-The pdstep bench reads vctl 300 ps before and 1.5 ns after each clock edge. It sweeps Middle against
-clk_b from -20 to +20 ps in 1 ps steps, then on outwards until it has covered 20 ps either side of
-each detector's decision point (the offset halfway between the last step nearer a clean up step and
-the first nearer a clean down step), and stops at 100 ps. Near the decision point up fires late,
-because rup is only half precharged when clk_d rises and the loop of rup, iup, M1 and M2 regenerates
-with a time constant of about 23 to 45 ps. bench/pd_decide.sp (signoff/pd.toml, bench decide) finds
-that up fires 120, 160 and 80 ps late (tt, ss, ff) when clk_b comes 1 ps after the decision point,
-against the 31 ps that a step within 10 % allows, so the step near the decision point lies anywhere
-between the two clean steps. The row stands as out of reach after three recorded attempts on M1 to
-M4 (notes/attempts/pd_decision_1.md to _3.md). The ±20 ps window of pd_coincidence holds at every
-corner because each decision point lies just outside it, where up is late by less than 31 ps.
+With the line's own buffers on middle and data the decision points lie 53 to 88 ps before
+coincidence, so every step inside the ±20 ps of pd_coincidence is a clean step, and around the decision
+points the step misses by far, because rup regenerates with a time constant of about 23 to 45 ps there.
+pd_decision stands as out of reach after three recorded attempts on M1 to M4
+(notes/attempts/pd_decision_1.md to _3.md). The decision offset also lifts the top of the detector's
+window above park less Dhalf plus 1 UI by that much (signoff/pending, detector_setup).
 
-The loop's worst phases need lock points near the line's shortest delay. With the faster reset of
-the resized detector the worse polarity fell from 86.2 to 19.7 ps at tt, from 123.3 to 92.2 ps at
-ss and from 36.0 to 21.0 ps at ff (against commit cab13b9's sign-off run, schematic detector). The master DLL alone stands 0.075, 0.132 and
-0.055 UI short of 1 UI after 400 ns and raises no lock flag (0.055 to 0.067 UI short with the lane's
-longer lock), which the loop absorbs.
+The loop's static offset is no longer set by the line's short end: the window lies inside the reach at
+every corner. At tt and ff every phase carries a common -15 to -20 ps (data ahead of clk_b), and at ss
+three arrivals (0.87, 0.99 and 0.12 UI) end the preamble near the lock point but leave it by up to
+135 ps during the PRBS (notes/attempts/static_offset_4.md).
+
+The master DLL (spice/master_dll.sp, notes/master_dll.md) drives its replica line with a one-UI pulse
+every four UI from a two-flop counter on clk, and its detector compares the replica's data edge with
+the clk_b edge 1.5 UI after the launch, both edges through matched flops, gates and loads. The detector
+is armed at the launch rather than by the replica's middle tap, so it has no wrap inside the reach. A
+flop samples Up three UI after the launch, and a lost edge re-triggers the detector's reset and kicks
+vpark up. The lock flag (rx_lane's mdll_lock, STATUS bit 3) is set by four updates in a row whose data
+edge lies between an early and a late sample. Each lane's pump carries a unity-gain follower that drives
+vctl to vpark while parked, so the 16 lanes hang only gates on vpark. The mdll bench, with starts from
+both ends of vpark and from the lock point plus and minus 0.3 V, has no row yet (signoff/pending,
+mdll_rows).
 
 The wake case (bench/loop_wake.sp, bench `wake`) adds rx_term and rx_amp fed at the pad to the loop,
 enables the front end on the wake word clock, releases park and the detector reset two word clocks
-(20 ns) later, and starts the preamble after 64 UI of static 0, at transmitter latencies of 0 and 15 UI.
-The data arrives 0.75 UI after the detector's wrap, which at ss asks for a delay below the line's
-shortest, so the ss figure is the line's short end and not the wake. A run takes about 9.5 CPU minutes
-a corner at a 5 ps step.
+(20 ns) later, and starts the preamble after 64 UI of static 0, at transmitter latencies of 0 and 15 UI,
+with vpark from the master DLL in the deck.
 
 ## Phase detector layout
 
@@ -404,7 +422,7 @@ row there and no model lane locks, and at tt three of the 16 seeded lanes miss.
 
 ## Logic
 
-`lane_logic` (rtl/, SystemVerilog) holds both halves of the lane on clk_word (100 MHz) with the two gears on clk_byte (200 MHz), whose rising edges coincide with clk_word's. Every flop has an asynchronous active-low reset. The figures come from the logic testbench (`flows/logic_bench.py`, bench `logic`, cocotb 2.1 on Icarus 13) closed around the model at `Params.nominal()`: RTL simulation, no transistor corner. 34 cases, 0 failures, 0 unknown outputs after reset, cold training in 180 word clocks (128 of settling, 36 of offset calibration, 16 of the training burst). `yosys read_slang; hierarchy -top lane_logic; proc; check -assert` passes.
+`lane_logic` (rtl/, SystemVerilog) holds both halves of the lane on clk_word (100 MHz) with the two gears on clk_byte (200 MHz), whose rising edges coincide with clk_word's. Every flop has an asynchronous active-low reset. The figures come from the logic testbench (`flows/logic_bench.py`, bench `logic`, cocotb 2.1 on Icarus 13) closed around the model at `Params.nominal()`: RTL simulation, no transistor corner. 35 cases, 0 failures, 0 unknown outputs after reset, cold training in 180 word clocks (128 of settling, 36 of offset calibration, 16 of the training burst). `yosys read_slang; hierarchy -top lane_logic; proc; check -assert` passes.
 
 | Port | Dir | Width | Clock | Function |
 |---|---|---|---|---|
@@ -425,7 +443,7 @@ row there and no model lane locks, and at tt three of the 16 seeded lanes miss.
 | Address | Register | Access | Reset | Contents |
 |---|---|---|---|---|
 | 0x0 | CONTROL | rw | 0x0010 | bit 0 power (1 starts cold training, 0 turns the lane off), bit 1 sleep and bit 2 wake (write 1, read 0), bits 5:4 payload (0 tx_data, 1 PRBS7, 2 PRBS15) |
-| 0x1 | STATUS | ro | 0x0080 | bits 2:0 state (0 off, 1 power-up, 2 calibration, 3 training, 4 burst, 5 sleep, 6 wake, 7 fail), bit 4 done, bit 5 lock, bit 6 long side at the last burst, bits 11:7 word boundary position (0 to 17) |
+| 0x1 | STATUS | ro | 0x0088 with the master locked | bits 2:0 state (0 off, 1 power-up, 2 calibration, 3 training, 4 burst, 5 sleep, 6 wake, 7 fail), bit 3 the master DLL's lock flag through two flops, bit 4 done, bit 5 lock, bit 6 long side at the last burst, bits 11:7 word boundary position (0 to 17) |
 | 0x2 | ERRORS | rw1c | 0 | sticky: bit 0 power-up time-out, 1 training time-out, 2 sleep time-out, 3 wake time-out, 4 burst time-out, 5 calibration failed, 6 alignment |
 | 0x3 | TRIM | rw | 0 | bits 5:0 offset code, set by calibration; a write drives ofs when no calibration runs |
 | 0x4 | ALIGNMENT | ro | 0x0001 | bits 4:0 position, bits 15:8 word latency from training |
@@ -499,6 +517,9 @@ corner (now 62 to 75), 35.9 minutes and 215 CPU minutes. The aim is 30 minutes a
 
 ## Five-corner sweep
 
+The runs of this section were made on the line parked at 1 UI with the first master DLL, before the
+operating point moved to 1.5 UI, and were not repeated on it except the dline bench (Delay line).
+
 `make sweep` runs the lane and every block bench at the five corners of flows/sweep.toml: the three
 locked corners and the skewed process corners sf_hot and fs_hot (sf and fs, 1.71 V, 105 C, high R
 and C), with the extracted detector. It is not part of CI. The tt, ss and ff columns below are the
@@ -535,6 +556,9 @@ pd_coincidence misses there by the same slow regeneration as pd_decision. The fi
 after a wake are 18.3 ps from their settled delay at fs_hot, against 10. None of these was mended.
 
 ## Crossed corners
+
+The runs of this section were made on the line parked at 1 UI with the first master DLL, before the
+operating point moved to 1.5 UI, and were not repeated on it except the dline bench (Delay line).
 
 The crossings that the specification's ranges allow were run once outside CI on each block's shortest
 bench (`make crossed`, flows/crossed.toml), schematic, with the first-cut detector before it was drawn and resized. Corners: ss_hot (ss, 1.71 V, 105 C, high R and C),

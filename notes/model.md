@@ -134,3 +134,11 @@ to be taken again on the new line.
 | with park at 1.5 UI the line sweep lost every point longer than 2.4 UI, the floor included | the pattern gave each edge 2.4 UI to reach the output | 4 UI each, so delays up to 4 UI are measured |
 | the delay read 5 % long at tt 1 ns after a 60 mV step of vctl (890 against 837 ps at 0.87 V), and the first sweep at ss jumped from 1.29 UI to a lost point with no point near 1.5 UI | the line's bias settles over several ns, slowest towards long delays | the pulse starts 8 ns after each step (within 0.3 ps of the settled delay at tt and ss), and park is taken from a fine sweep across the coarse step that holds it |
 | the logic bench's wrap search failed on the tt parameters | it bisected over a fixed 0.7 UI span, and with Dhalf at 0.83 UI the lock side turns back to short 0.17 UI after the wrap | the short-to-long jump is found on a grid over one UI and then bisected |
+
+## Planted fault on the loop gain
+
+With park at 1.5 UI the model's loop_gain_long is 0.196, 0.158 and 0.226 (tt, ss, ff), so the earlier
+planted fault (the pump mirror typed with four fingers for two, which doubles the gain) no longer crosses
+the row's 0.5 at any corner. The fault is now the loop capacitor typed with a side of 6.5 um for 13 um
+(tests/faults/circuit_loop_cap.patch), which gives loop_gain_long 0.604 at tt and 0.715 at ff on a
+patched copy (signoff sim, model bench).
