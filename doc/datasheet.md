@@ -520,6 +520,12 @@ corner (now 62 to 75), 35.9 minutes and 215 CPU minutes. The aim is 30 minutes a
 The runs of this section were made on the line parked at 1 UI with the first master DLL, before the
 operating point moved to 1.5 UI, and were not repeated on it except the dline bench (Delay line).
 
+On the operating point at 1.5 UI the lane was run once at fs_hot (`signoff sim flows/sweep.toml lane
+--corner fs_hot`, sources of commit edd2556): 255 of 255 bits error-free, no slip, but phase_error 139.8 ps
+and sampling margin 98.6 ps, because the master DLL settled at vpark 1.505 V with its replica at
+0.774 UI and its lock flag low, so the lanes parked far below 1.5 UI. The miss stands in signoff/pending
+(sweep_skewed).
+
 `make sweep` runs the lane and every block bench at the five corners of flows/sweep.toml: the three
 locked corners and the skewed process corners sf_hot and fs_hot (sf and fs, 1.71 V, 105 C, high R
 and C), with the extracted detector. It is not part of CI. The tt, ss and ff columns below are the

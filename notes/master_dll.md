@@ -101,3 +101,4 @@ bench/master_repark.sp runs the master with 15 lanes' pumps, each with its own 3
 | Lock flag high in the first ns of a start without reset | the flag's shift register starts from its operating point | stuck (lost edge) clears the flag as rst does, in the variant of Figures only |
 | Bench figures void in the first runs | the last update's data edge fell after the end of the run, and ngspice's vector(n) holds 0 to n-1 and not zeros | the last update is taken one period earlier and every accumulator is cleared |
 | Scratch decks disagreed with signoff by 170 mV of vpark | the scratch decks ran without signoff's .spiceinit (ngbehavior=hsa) | every figure here is from signoff sim or from decks run with that .spiceinit |
+| Master settled at vpark 1.505 V with the replica at 0.774 UI and the flag low at fs_hot (1.71 V, 105 C), in the lane's master step from 0.80 V | not found; the replica's data edge comes 0.73 UI before the reference there, which should pull vpark down, so the kick path (Up held to the no-edge sample) is the first suspect | not mended (signoff/pending, sweep_skewed) |
