@@ -507,6 +507,14 @@ simulated UI at tt, ss and ff with the extracted detector (first cut: about 10),
 about 16.5 CPU minutes a corner at the same step (about 28 at 10 ps). pdstep takes 62 to 75 runs of the
 sweep a corner now that it follows the decision points, 8 to 10 minutes of wall time a corner on a loaded machine.
 
+The whole of `.ci/run` on a fresh clone of commit edd2556 (park at 1.5 UI) with CI=true and an empty HOME
+took 63.2 minutes of wall time and 357 CPU minutes (21418 s user, 131 s system), with two wake runs and a
+lane run of the sweep sharing the machine for its first 45 minutes, the specification check at 55.8
+minutes and the three faults at 6.2. The loop bench, which now carries the master DLL, took 35 to 40 CPU
+minutes a corner and set the length with the wake bench. It ended SIGNOFF OPEN for lane (31 of 33
+items, static_offset and pd_decision open and on signoff/pending, faults 3 of 3) and SIGNOFF PASS for pd,
+exit 0. The lane took 2.18 CPU seconds a UI at tt in that run.
+
 The whole of `.ci/run` on a fresh clone of commit 922b1e4 with CI=true and an empty HOME took 50.8
 minutes of wall time and 273 CPU minutes (16284 s user, 115 s system) on an otherwise idle machine,
 with signoff's specification check at 41.8 minutes and its three faults at 7.1. The logic flow runs
