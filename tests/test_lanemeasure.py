@@ -468,20 +468,18 @@ def test_arrival_command_on_a_table(tmp_path):
     assert float(result.stdout.split("=")[1]) == pytest.approx(0.35, abs=0.01)
 
 
-def test_arrival_command_fails_on_a_missing_column(tmp_path):
-    table = tmp_path / "waves.txt"
-    table.write_text("time sliced\n0 0\n1e-12 1.8\n")
-    result = run_measure("arrival", "--waves", str(table), "--vdd", "1.8", "--start", "0")
+@pytest.mark.parametrize("name, text, arguments, message", [
+    ("waves.txt", "time sliced\n0 0\n1e-12 1.8\n", ["arrival", "--vdd", "1.8", "--start", "0", "--waves"],
+     "no column clk_b"),
+    ("model.txt", "relock_ui = 0.1\n", ["phase", "--measured-phase", "0.3", "--measured-arrival", "0.5", "--model"],
+     "relock_worst_arrival_ui"),
+])
+def test_arrival_and_phase_commands_fail_on_a_missing_input(tmp_path, name, text, arguments, message):
+    path = tmp_path / name
+    path.write_text(text)
+    result = run_measure(*arguments, str(path))
     assert result.returncode != 0
-    assert "no column clk_b" in result.stderr
-
-
-def test_phase_command_fails_without_the_worst_arrival(tmp_path):
-    figures = tmp_path / "model.txt"
-    figures.write_text("relock_ui = 0.1\n")
-    result = run_measure("phase", "--model", str(figures), "--measured-phase", "0.3", "--measured-arrival", "0.5")
-    assert result.returncode != 0
-    assert "relock_worst_arrival_ui" in result.stderr
+    assert message in result.stderr
 
 
 def test_phase_command_reads_the_worst_arrival(tmp_path):

@@ -71,3 +71,4 @@ a bit with no change of lock_side.
 | The offset search missed setup by 3.2 ns | the word's count of ones and the vote fed the next trial code in one word clock | the count is registered every word clock and the vote moved one phase later, six word clocks a bit |
 | align missed setup by 2.4 ns | the framing search over sixteen positions, and the judgement through the word's select, reached position in one word clock | the framing match is registered, the judgement's select path has two cycles in the SDC (position never changes in successive word clocks) |
 | align still missed by 0.67 ns after that | synthesis shared one adder for position + 1 and position - 1, with the slip flag on its carry in | both neighbours and both end tests are registered from position |
+| The routed logic missed setup by 0.288 ns at the slow corner after STATUS took the master DLL's lock flag | placement moved with the new flops and exposed the sequencer's path from latency through 5 + latency and its compare into the burst count | the judge and seed counts are registered beside the latency when the frame is found, which reads the same in every word clock; setup slack 0.220 ns |
