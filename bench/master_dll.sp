@@ -1,7 +1,7 @@
 master dll lock from both ends and around lock, and its lock flag
 .include spice/master_dll.sp
 .include spice/dline.sp
-.param ui=625p edge=40p release=10n vstart=0.9 reset_level=0 runtime=250n
+.param ui=625p edge=40p release=10n vstart=0.9 reset_level=0
 
 * clock from a complementary pair of inverters
 * B sources of time set no breakpoints, which would cut the step after every edge
@@ -22,12 +22,14 @@ rrst rst_s rst 150
 xdut clk clk_b rst vpark lock vdd 0 master_dll
 
 * lane load
-* one released lane's pump, so vpark sees its follower's input gates
-xlane 0 0 0 0 lane_icp 0 vpark lane_vctl vdd 0 cp
+* A released lane's pump hangs only its follower's input device on vpark, with the load pulled to vdd
+* and the tail off, so the bench carries that device and its tail alone.
+xlane_inp vdd vpark lane_tail 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlane_tail lane_tail 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ic v(vpark)={vstart}
-.option method=gear chgtol=1e-16
+.option method=gear chgtol=1e-16 klu
 .csparam supply_level={vdd}
-.save v(vpark) v(lock) v(xdut.start) v(xdut.data)
+.save v(vpark) v(lock) v(xdut.start) v(xdut.data) v(xdut.window)
 
 .control
 set num_threads=1
@@ -41,12 +43,17 @@ let locked = 0 * vector(starts)
 let lock_times = 0 * vector(starts)
 let flag_high = 0 * vector(starts)
 let flag_low = 0 * vector(starts)
+let entries = 0 * vector(starts)
 let finals = 0 * vector(starts)
 let delays = 0 * vector(updates)
 let vlock_kept = 0 * vector(2)
+let stops = 200e-9 + 0 * vector(starts)
 let k = 0
 
-* starts: the short end by reset, the long end (vpark at vss), and the lock point plus and minus 0.3 v
+* starts: the short end by reset, the long end (vpark at vss), and the lock point plus and minus 0.3 v.
+* The ends run 200 ns and the others 150 ns, at least 50 ns past the slowest lock time of each.
+let stops[2] = 150e-9
+let stops[3] = 150e-9
 while k lt starts
   if k eq 0
     alterparam reset_level = $&supply
@@ -65,12 +72,13 @@ while k lt starts
     alterparam vstart = $&trial
   end
   reset
-  tran 20p 250n 0 20p
+  let stop = stops[k]
+  tran 20p $&stop 0 20p
   let half = supply / 2
   let i = 0
   let missing = 0
   while i lt updates
-    let t = 250e-9 - (updates - i + 1) * period
+    let t = stop - (updates - i + 1) * period
     let edge_in = -1
     let edge_out = -1
     meas tran edge_in when v(xdut.start)=$&half rise=1 td=$&t
@@ -99,7 +107,7 @@ while k lt starts
   if k eq 0
     let t_start = 10e-9
   end
-  let scan = 250e-9 - 2 * period
+  let scan = stop - 2 * period
   let last_bad = -1
   while scan gt t_start
     let edge_in = -1
@@ -122,11 +130,48 @@ while k lt starts
   end
   let lock_times[k] = lock_time
 
+  * window entry: the delay of the first of four updates in a row that the flag's window takes in,
+  * as 1 ui when there is none. A start edge is always found, and a data edge whenever the window is high.
+  let entry = 1
+  let run = 0
+  let first = 0
+  let scan = t_start
+  while scan lt stop - 2 * period
+    let edge_in = -1
+    meas tran edge_in when v(xdut.start)=$&half rise=1 td=$&scan
+    let t_window = edge_in + 3.5 * ui
+    let inside = 0
+    meas tran inside find v(xdut.window) at=$&t_window
+    if inside gt half
+      if run eq 0
+        let first = edge_in
+      end
+      let run = run + 1
+    else
+      let run = 0
+    end
+    if run eq 4
+      let edge_out = -1
+      meas tran edge_out when v(xdut.data)=$&half rise=1 td=$&first
+      if edge_out gt first
+        let entry = abs((edge_out - first) / ui - 1.5)
+      end
+      let scan = 1
+    else
+      let scan = edge_in + period / 2
+    end
+    if edge_in lt 0
+      let scan = 1
+    end
+  end
+  let entries[k] = entry
+
   * flag: high at the end, low 5 ns after a start at an end
   let flag_end = -1
   let flag_early = 2
   let t_early = t_start + 5e-9
-  meas tran flag_end avg v(lock) from=245n to=250n
+  let flag_from = stop - 5e-9
+  meas tran flag_end avg v(lock) from=$&flag_from to=$&stop
   meas tran flag_early find v(lock) at=$&t_early
   if flag_end gt half
     let flag_high[k] = 1
@@ -136,10 +181,11 @@ while k lt starts
   end
   if k eq 0
     let vlock_found = -1
-    meas tran vlock_found avg v(vpark) from=230n to=250n
+    let vlock_from = stop - 20e-9
+    meas tran vlock_found avg v(vpark) from=$&vlock_from to=$&stop
     let vlock_kept[0] = vlock_found
   end
-  echo "start $&k: vstart, final delay (ui), missing, spread, lock time (ns), flag end, flag early = $&final $&missing $&spread $&lock_time $&flag_end $&flag_early"
+  echo "start $&k: vstart, final delay (ui), missing, spread, lock time (ns), flag end, flag early, window entry (ui from 1.5) = $&final $&missing $&spread $&lock_time $&flag_end $&flag_early $&entry"
   destroy all
   setplot const
   let k = k + 1
@@ -160,11 +206,21 @@ while i lt starts
   let i = i + 1
 end
 let worst_lock_ns = vecmax(lock_times)
+let window_short = entries[0]
+if entries[2] gt window_short
+  let window_short = entries[2]
+end
+let window_long = entries[1]
+if entries[3] gt window_long
+  let window_long = entries[3]
+end
 echo mdll_park_error_ui = $&error_ui
 echo mdll_starts_locked = $&starts_locked
 echo mdll_starts = $&starts
 echo mdll_lock_flag = $&flag_correct
 echo mdll_lock_time_ns = $&worst_lock_ns
+echo mdll_window_short_ui = $&window_short
+echo mdll_window_long_ui = $&window_long
 let vpark_found = vlock_kept[0]
 echo mdll_vpark_v = $&vpark_found
 

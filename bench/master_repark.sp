@@ -1,7 +1,7 @@
 master dll re-park of 15 lanes
 .include spice/master_dll.sp
 .include spice/dline.sp
-.param ui=625p edge=40p vstart=1 park_on=60n park_off=200n
+.param ui=625p edge=40p vpark_start=0.81 park_on=1 word=10n high_end=0.2 low_end=0.14
 
 * clock from a complementary pair of inverters
 * B sources of time set no breakpoints, which would cut the step after every edge
@@ -17,82 +17,178 @@ vdd vdd 0 {vdd}
 
 vrst rst 0 0
 
+* master from its settled vpark
+* The counter's flops and the detector start in the state of a locked master. From the operating point
+* alone the detector was armed with no start pulse behind it, the first update was taken as a lost edge,
+* and the kick lifted vpark by 160 mV at tt.
 xdut clk clk_b rst vpark lock vdd 0 master_dll
+.ic v(vpark)={vpark_start}
+.ic v(xdut.a)=0 v(xdut.b)=0 v(xdut.arm)=0 v(xdut.up)=0 v(xdut.dn)=0 v(xdut.stuck)=0
 
-* 15 parked lanes
-* Each lane's pump with its loop capacitor, its vctl 0.3 V either side of the start, which is near the
-* lock point. Their icp floats, as a sleeping lane's line is off.
-vpark_in park_s 0 pwl(0 0 {park_on} 0 {park_on+edge} {vdd} {park_off} {vdd} {park_off+edge} 0)
+* sequencer's shortest sleep
+* park rises with rx_en falling on one word clock, rx_en rises on the next and park falls two later
+vpark_in park_s 0 pwl(0 0 {park_on} 0 {park_on+edge} {vdd})
 rpark_in park_s park 150
-xlane1 0 0 0 0 icp1 park vpark vctl1 vdd 0 cp
-xlane2 0 0 0 0 icp2 park vpark vctl2 vdd 0 cp
-xlane3 0 0 0 0 icp3 park vpark vctl3 vdd 0 cp
-xlane4 0 0 0 0 icp4 park vpark vctl4 vdd 0 cp
-xlane5 0 0 0 0 icp5 park vpark vctl5 vdd 0 cp
-xlane6 0 0 0 0 icp6 park vpark vctl6 vdd 0 cp
-xlane7 0 0 0 0 icp7 park vpark vctl7 vdd 0 cp
-xlane8 0 0 0 0 icp8 park vpark vctl8 vdd 0 cp
-xlane9 0 0 0 0 icp9 park vpark vctl9 vdd 0 cp
-xlane10 0 0 0 0 icp10 park vpark vctl10 vdd 0 cp
-xlane11 0 0 0 0 icp11 park vpark vctl11 vdd 0 cp
-xlane12 0 0 0 0 icp12 park vpark vctl12 vdd 0 cp
-xlane13 0 0 0 0 icp13 park vpark vctl13 vdd 0 cp
-xlane14 0 0 0 0 icp14 park vpark vctl14 vdd 0 cp
-xlane15 0 0 0 0 icp15 park vpark vctl15 vdd 0 cp
-.ic v(vctl1)={vstart+0.3} v(vctl2)={vstart-0.3} v(vctl3)={vstart+0.3} v(vctl4)={vstart-0.3} v(vctl5)={vstart+0.3}
-+ v(vctl6)={vstart-0.3} v(vctl7)={vstart+0.3} v(vctl8)={vstart-0.3} v(vctl9)={vstart+0.3} v(vctl10)={vstart-0.3} v(vctl11)={vstart+0.3}
-+ v(vctl12)={vstart-0.3} v(vctl13)={vstart+0.3} v(vctl14)={vstart-0.3} v(vctl15)={vstart+0.3}
-.save v(vctl2)
-.ic v(vpark)={vstart}
+ven_in en_s 0 pwl(0 {vdd} {park_on} {vdd} {park_on+edge} 0 {park_on+word} 0 {park_on+word+edge} {vdd})
+ren_in en_s en 150
+
+* 15 lanes
+* Each lane is its pump and its line's bias, which hangs the floor device's gate on vpark. Eight lanes
+* start at the long end of the locked range and seven at the short end, and the lanes of one group are
+* one instance with m. ngspice applies an instance's m only to kit devices that carry an m of their own,
+* so every device line of cp and dl_bias must carry one, and the operating point below checks it.
+* The ends lie 0.14 V below and 0.2 V above vpark, which covers the line's 2 UI and 1 UI at tt, ss and ff.
+vdd_long vdd_long 0 {vdd}
+vdd_short vdd_short 0 {vdd}
+xlong_bias vctl_long en vn_long vp_long icp_long vpark vdd_long 0 dl_bias m=8
+xlong_pump 0 0 0 0 icp_long park vpark vctl_long vdd_long 0 cp m=8
+xshort_bias vctl_short en vn_short vp_short icp_short vpark vdd_short 0 dl_bias m=7
+xshort_pump 0 0 0 0 icp_short park vpark vctl_short vdd_short 0 cp m=7
+.ic v(vctl_long)={vpark_start-low_end} v(vctl_short)={vpark_start+high_end}
+
 .option method=gear chgtol=1e-16
-.save v(vpark) v(vctl1) v(vctl2)
+.csparam supply_level={vdd}
+.save v(vpark) v(vctl_long) v(vctl_short) i(vdd_long) i(vdd_short)
 
 .control
 set num_threads=1
 
-* the master locks with the lanes released, and the lanes park at 60 ns
-tran 40p 200n 0 40p
+* accumulators, made before the first tran
+let period = 4 * 625e-12
+let limit = 100e-12
+let piece = 30e-9
+let found = 0
+let supply = supply_level
+let vpark_now = 0.81
+let late = 0
 let settled = -1
-let vmax = 1e3
-let vmin = -1e3
-let vend = 1e3
-let vctl_high = 1e3
-let vctl_low = 1e3
-meas tran settled avg v(vpark) from=45n to=60n
-meas tran vmax max v(vpark) from=60n to=199n
-meas tran vmin min v(vpark) from=60n to=199n
-meas tran vend find v(vpark) at=199n
-meas tran vctl_high find v(vctl1) at=199n
-meas tran vctl_low find v(vctl2) at=199n
-let disturbance = abs(vmax - settled) * 1e3
-if abs(vmin - settled) * 1e3 gt disturbance
-  let disturbance = abs(vmin - settled) * 1e3
-end
-let repark_error = abs(vend - settled) * 1e3
-let follow_error = abs(vctl_high - vend) * 1e3
-if abs(vctl_low - vend) * 1e3 gt follow_error
-  let follow_error = abs(vctl_low - vend) * 1e3
+let drift = 1e3
+let peak = 0
+let recovery = 1e3
+let repark_error = 1e3
+let follow_error = 1e3
+let park_time = 70e-9
+let hold_time = 60e-9
+let release_time = 30e-9
+let band = 5e-3
+let window_avg = 0
+let vctl_long_end = 0
+let vctl_short_end = 0
+let scaling = 0
+let stop_time = 0
+let settle_from = 0
+let settle_half = 0
+let first_half = 0
+let second_half = 0
+let vmax = 0
+let vmin = 0
+let scan = 0
+let window_from = 0
+let window_to = 0
+let release_at = 0
+let release_from = 0
+let vpark_release = 0
+
+* the groups' supply currents at the operating point must stand as 8 to 7
+op
+let scaling = i(vdd_long) / i(vdd_short) * 7 / 8
+if abs(scaling - 1) gt 1e-3
+  echo "error: the lane groups draw $&scaling of 8 to 7, so m does not reach every device of cp and dl_bias"
+  echo repark_vpark_v = 1000
+  echo repark_settle_drift_mv = 1000
+  echo repark_disturbance_mv = 1000
+  echo repark_recovery_ns = 1000
+  echo repark_error_mv = 1000
+  echo repark_follow_mv = 1000
+  quit 1
 end
 
-* recovery: the last time after the park that vpark is more than 1 mV from settled
-let recovery = 0
-let scan = 199e-9
-while scan gt 60e-9
-  let sample = 1e3
-  meas tran sample find v(vpark) at=$&scan
-  if abs(sample - settled) gt 1e-3
-    let recovery = (scan - 60e-9) * 1e9
+* master alone near its lock point, lanes released
+* One piece from 0.81 V lands within a few millivolts of the lock point at every corner, and the lanes'
+* ends are set about it. The park run then starts there and parks only after 70 ns, because at ss its
+* first update is a long Up that lifts vpark by about 23 mV, which takes some 60 ns to die away.
+alterparam vpark_start = $&vpark_now
+alterparam park_on = 1
+reset
+tran $&limit $&piece 0 $&limit
+let late = 1e3
+meas tran late avg v(vpark) from=25n to=27.5n
+if late gt 0 & late lt supply
+  let vpark_now = late
+  let found = 1
+end
+echo repark_piece_v = $&vpark_now
+
+* park
+alterparam vpark_start = $&vpark_now
+alterparam park_on = $&park_time
+let stop_time = park_time + hold_time
+reset
+tran $&limit $&stop_time 0 $&limit
+
+* settled value over the last four updates before the park, and its drift between their halves
+let settle_from = park_time - 4 * period
+let settle_half = park_time - 2 * period
+let settled = -1
+let first_half = 1e3
+let second_half = -1e3
+meas tran settled avg v(vpark) from=$&settle_from to=$&park_time
+meas tran first_half avg v(vpark) from=$&settle_from to=$&settle_half
+meas tran second_half avg v(vpark) from=$&settle_half to=$&park_time
+let drift = abs(second_half - first_half) * 1e3
+
+* disturbance: the farthest point from settled while parked
+let vmax = 1e3
+let vmin = -1e3
+meas tran vmax max v(vpark) from=$&park_time to=$&stop_time
+meas tran vmin min v(vpark) from=$&park_time to=$&stop_time
+let peak = max(abs(vmax - settled), abs(vmin - settled)) * 1e3
+
+* recovery: vpark averaged over one update period, scanned back from the end in 0.5 ns steps
+* The moving average leaves out the pump's own ripple of about 3 mV within each update.
+let scan = stop_time - period / 2
+let recovery = -1
+while scan gt park_time
+  let window_from = scan - period / 2
+  let window_to = scan + period / 2
+  let window_avg = 1e3
+  meas tran window_avg avg v(vpark) from=$&window_from to=$&window_to
+  if abs(window_avg - settled) gt band
+    let recovery = (scan - park_time) * 1e9
     let scan = 0
   end
-  let scan = scan - 1e-9
+  let scan = scan - 0.5e-9
 end
-if settled lt 0
-  let disturbance = 1e3
+if recovery lt 0
+  let recovery = 0
+end
+if recovery * 1e-9 ge hold_time - period
+  let recovery = 1e3
+end
+
+* error and following at the sequencer's release, 30 ns after the park
+let release_at = park_time + release_time
+let release_from = release_at - period
+let vpark_release = 1e3
+let vctl_long_end = -1e3
+let vctl_short_end = -1e3
+meas tran vpark_release avg v(vpark) from=$&release_from to=$&release_at
+meas tran vctl_long_end find v(vctl_long) at=$&release_at
+meas tran vctl_short_end find v(vctl_short) at=$&release_at
+let repark_error = abs(vpark_release - settled) * 1e3
+let follow_error = max(abs(vctl_long_end - vpark_release), abs(vctl_short_end - vpark_release)) * 1e3
+
+* a master still moving before the park gives no settled value
+if found eq 0 | drift gt 1 | settled lt 0
+  echo "error: the master was not settled before the park (drift $&drift mV over two updates)"
+  let peak = 1e3
+  let recovery = 1e3
   let repark_error = 1e3
-  let recovery = 1e6
+  let follow_error = 1e3
 end
 echo repark_vpark_v = $&settled
-echo repark_disturbance_mv = $&disturbance
+echo repark_settle_drift_mv = $&drift
+echo repark_disturbance_mv = $&peak
 echo repark_recovery_ns = $&recovery
 echo repark_error_mv = $&repark_error
 echo repark_follow_mv = $&follow_error

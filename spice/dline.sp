@@ -36,7 +36,8 @@ cw_vp vp vss 4f $ wire estimate
 
 * output buffers
 * Every output leaves through the same small inverter, so out, data and middle share one delay
-* after their chain node. Eight stages make every edge cross four n-starved and four p-starved
+* after their chain node. data and datab drive the detector's drawn input, whose wiring adds about
+* 0.8 ff to the gate that out and outb see in the sampler, so their inverters are 1.3 times as wide. Eight stages make every edge cross four n-starved and four p-starved
 * nodes, so a mismatch of the two mirrors does not split rising and falling delays. middle is
 * taken after the fifth stage of the other chain, which has the right polarity there, so Dhalf
 * is three stages of eight (about 0.5 UI at the 1.5 UI park).
@@ -44,10 +45,10 @@ xout_p out compend vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xout_n out compend vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
 xoutb_p outb trueend vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
 xoutb_n outb trueend vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
-xdata_p data compend vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
-xdata_n data compend vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
-xdatab_p datab trueend vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
-xdatab_n datab trueend vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
+xdata_p data compend vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ wider than out's, for the detector's extracted pin load
+xdata_n data compend vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ half the pmos for equal edges
+xdatab_p datab trueend vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ wider than out's, for the detector's extracted pin load
+xdatab_n datab trueend vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ half the pmos for equal edges
 xmiddle_p middle truetap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
 xmiddle_n middle truetap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
 xmiddleb_p middleb comptap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads

@@ -205,3 +205,6 @@ The first planted fault on this line typed the vpark floor device as l=3.2 for l
 ## Input split taken out (short end, third attempt)
 
 The input split costs one gate ahead of both chains. A scratch line without it, whose true chain took in and whose complement chain took a second input driven by an equal inverter from the complementary source (as the amplifier's sliced_b would drive it), ran on bench dline at ss (schematic, build/scratch/nosplit). The short end moved from 0.849 to 0.773 UI and the long end from 2.14 to 2.39 UI (range 1.619 UI, pulse 0.874 UI), but rise_fall_ps rose from 6.2 to 27.6 and out against outb from 8.8 to 20.2 ps, because the pass gate that matched the two chains' first edges was gone. It was not kept. Even with the split gone and the chains matched again, 0.77 UI was far from the 0.4 UI that the window around a 1 UI park needed at ss, which led to park at 1.5 UI.
+
+## Data buffers wider than out's
+The detector's drawn data input carries about 0.8 fF of wiring that the sampler's input copy does not, so with equal buffers out led data by 7 to 9 ps in the loop bench and the loop locked the sampler's data that much early. data and datab now leave through inverters of 1.3 um and 0.65 um against out's 1 um and 0.5 um (notes/loop.md, Data led by out with the drawn detector). pdstep's copies of the data buffers follow them.

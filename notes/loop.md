@@ -300,6 +300,32 @@ The master costs about 250 kit devices on top of the loop's 380, and its settlin
 
 The excursion also opens every case, so at ff vpark is far from park during the first half of the preamble. The lane was released at 1.4 ns and its vctl is on the loop by then, but dl_bias's floor sees vpark, so the preamble's end and the hold case carry some of it, while the PRBS means come after vpark has returned. The same runt opens every run of the lane deck, which starts the master from an operating point in the same way. It is not fixed.
 
+## Re-arming at the 1.5 UI park
+
+Each detector sees a Middle edge every 2 UI at the soonest (the preamble), and it must be armed again between two of them. The data edge comes Dhalf after Middle, up or dn rises one detector latency after the later of data and clk_b, the reset takes both low, and rmid must then charge through the precharge stack (rst, up or dn, Middle) before the next Middle edge. With park at 1.5 UI, Dhalf in the loop bench runs from 205 ps (case 4) to 364 ps (case 7) at ss, where it was about 0.37 UI (230 ps) with park at 1 UI. At ss, -40 C, a data edge took 735 ps to bring both outputs low again: 265 ps in the four input inverters, 195 ps to the output and 232 ps in the reset path. That left about 300 ps for the precharge, and rmid reached only 0.6 to 0.9 V (vdd 1.71 V) on every second Middle edge of the preamble. A half-charged rmid lets iedge fall slowly and the detector arms nanoseconds late. In the PRBS it then fired up on a clk_b edge and held it until the next data edge, up to 3 ns of one-sided pump current, which moved vctl by 180 mV and the data by up to 300 ps (loop bench cases 4 to 6 at ss, static_offset 135.1 ps, read from scratch runs of single cases with the detector's inner nodes saved).
+
+bench/pd_rearm.sp (bench rearm of signoff/pd.toml) drives the drawn detector with Middle every 2 UI, data Dhalf later through the line's buffer sizes and clk_b with data, as in lock. It prints rearm_dhalf_ps, the largest Dhalf at which rmid stands at 90 % of vdd just before Middle edges 3 to 5, between 25 ps steps from 150 ps. The row asks for 375 ps (0.6 UI), above the 364 ps of case 7.
+
+Precharge and output sizes tried on a scratch form of the same bench (middle and data through 2/1 um inverters, stronger than the line's, so the margins read high), ss:
+
+| Change against the first cut | rmid at 300 ps / 350 ps of Dhalf (fraction of vdd) | reset_ps | up delay in pd_reset (ps) |
+|---|---|---|---|
+| first cut (stack 3 um, output pmos 1.5 um) | 0.53 / 0.38 | 232.9 | 529 |
+| stack 6 um | 0.87 / 0.45 | | |
+| stack 6 um, output pmos 3 um | 1.00 / 0.92 | 244.1 | 575 |
+| stack 6 um but Middle's device 3 um, output pmos 3 um | 0.92 / 0.79 | | |
+| stack 8 um, Middle's 6 um, output pmos 4 um, reset nmos 8 um | 1.00 / 0.95 | 235.7 | 605 |
+| stack 8 um, Middle's 3 um, output pmos 4 um, reset nmos 8 um | 0.93 / 0.81 | 224.9 | 506 |
+| stack 8 um, Middle's 4 um, output pmos 4 um, reset nmos 8 um (kept) | 0.98 / 0.89 | 226.5 | 520 |
+
+Middle's own precharge device sets the decision point as well: its gate hangs on the line's small middle buffer, so at 6 um the arming slowed and pd_reset's up delay (clk_b 100 ps after Middle) rose from 529 to 605 ps, and at 8 um up never fired there. At 4 um the delay stays at 520 ps. A keeper latch on rmid (minimum inverter and keepers) was also tried and slowed the precharge (0.79 of vdd at 250 ps), so it was dropped.
+
+With the kept sizes, the bench reads rearm_dhalf_ps 339.6 at ss and 500 (every step) at tt and ff, against 152 at ss for the first cut. pdstep moved its decision points by 9 ps further before coincidence (-65.5 and -62.5 ps at tt, -58.5 and -81.5 at ss, -54.5 and -49.5 at ff), pd_coincidence stays at 1.2, 0.5 and 1.2 %, and reset_path at ss reads 226.5 ps. In a single-case scratch run at ss, case 4 now re-arms on every Middle edge and its PRBS offsets stay within +1 to +11 ps, where it had moved to -131 ps. Case 7 still misses every second Middle edge, cleanly (rmid under 0.35 V), so it locks with half the updates and has not settled when the preamble ends.
+
+## Data led by out with the drawn detector
+
+The loop bench's out_minus_data read -7 to -9 ps at every corner once the detector was the extracted one, where the schematic had given under 0.02 ps. The detector's data pin carries 0.49 fF of wiring to the rails and 0.34 fF over its first inverter's output, which the sampler's copy of that inverter does not see. The same load as a wire estimate on the sampler's inputs matched the two, but the model bench's sampler step then failed at ss (falling data 42 ps before the clk edge was not taken), and without the coupling part it widened the sampler's polarity split at ss from 23 to 31 ps. The line's data and datab inverters are now 1.3 times the width of out's instead, which brought out less data to +0.9 ps at tt (case 4, scratch run) and left the sampler alone.
+
 ## pdstep worse at tt with the pump at half of icp
 With the pump at half of icp, bench pdstep gives step_error_pct = 27.3 % at tt and 4.85 % at ss (first cut 25.2 % and 1.43 %), with clean steps of 12.3 mV up and -15.0 mV down at coincidence at tt. The bench's stand-in for dl_bias still sinks 30 uA from icp, so the pump there now runs at 15 uA, while in the loop it carries about 50 uA at park (tt). The switch charge, which does not scale with the current, probably weighs twice as much against the step there. The stand-in has since been replaced by dl_bias at park (notes/pdstep.md).
 

@@ -12,7 +12,9 @@ The master DLL locks a replica of the lane's line to 1.5 UI and drives vpark, th
 | lock | output | CMOS level, high when the replica has been within the lock window for four updates in a row |
 | vdd, vss | supply | |
 
-A two-flop Johnson counter on clk divides by four. The replica input (start) is a one-UI pulse every four UI, which rises on a clk edge through the launch flop and falls on the next clk edge through the counter. The detector's clock input (ref) is the clk_b edge 1.5 UI after the launch, made by a flop on clk_b. Both edges pass an equal tspc_dff, NAND and inverter, and both nodes carry the same loads (a copy of the line's input split and first stages on ref, a copy of the detector's clock input and the flag's first delay inverter on start), so the launch and reference paths differ only by the skew between clk and clk_b.
+A two-flop Johnson counter on clk divides by four. The replica input (start) is a one-UI pulse every four UI, which rises on a clk edge through the launch flop and falls on the next clk edge through the counter. The detector's clock input (ref) is the clk_b edge 1.5 UI after the launch, made by a flop on clk_b (xreference). Both edges pass an equal tspc_dff, NAND and inverter, and both nodes carry the same loads (a copy of the line's input split and first stages on ref, a copy of the detector's clock input and the flag's first clock inverter on start). Three spare flops on clk_b give it the four flop clock inputs that clk carries, so the launch and reference paths differ only by the skew between clk and clk_b.
+
+The reference flop has half a UI from the clk edge that moves its input to its own clk_b edge. Its input is therefore a copy of a_b taken straight from a flop of its own on clk (xrefsource, which samples b and carries no other load) and not from the counter's a_b inverter, which missed that half UI at fs_hot (see Design failures). At fs_hot, in the lane's clocks, the flop's input stage now settles 110 to 127 ps before the clk_b edge.
 
 The detector is the lane's pd. Its data input takes the replica's data output, as in a lane. Its arming input takes the counter output b, which rises at the launch, and not the replica's middle tap. Armed at the launch, the detector compares the data edge of this pulse with the reference edge for every replica delay below about 4 UI, so it has no wrap within the line's reach, whatever the line's tap position. Both pump pairs of a cp take Up and Down, with park on rst and the cp's vpark port on vdd, and a 1.6 pF mim capacitor on vpark sets the loop gain now that the lanes' 8.4 pF is gone.
 
@@ -24,11 +26,21 @@ A detector armed on the replica's middle tap compares with the first reference e
 
 ### Lost edges and the low end of vpark
 
-At a low vpark the replica's current falls with vctl and its floor together, so the pulse is lost (about 2.4 UI and beyond) and at vpark = 0 the replica carries no current at all. Its pump current comes from the replica's own bias and is zero there too. A flop samples Up three UI after the launch. Up still high means the data edge did not come. The detector is then held in reset for one cycle (its reset re-triggers, so it cannot stay armed) and a pfet of its own (xkick, some tens of microamps) pulls vpark up while the reset lasts. With the lone one-UI pulse every four UI, no data edge of an earlier pulse can reach an armed detector while the replica passes pulses at all, so the loop has the right sign from the shortest delay to the point where pulses are lost, and beyond it the kick takes over.
+At a low vpark the replica's current falls with vctl and its floor together, so the pulse is lost (about 2.4 UI and beyond) and at vpark = 0 the replica carries no current at all. Its pump current comes from the replica's own bias and is zero there too. A flop samples Up three UI after the launch. Up still high means the data edge did not come. The detector is then held in reset for one cycle (its reset re-triggers, so it cannot stay armed) and a pfet of its own (xkick, about 100 uA) pulls vpark up while the reset lasts. With the lone one-UI pulse every four UI, no data edge of an earlier pulse can reach an armed detector while the replica passes pulses at all, so the loop has the right sign from the shortest delay to the point where pulses are lost, and beyond it the kick takes over.
 
 ### Lock flag
 
-The replica's outb is sampled just after the clk edge one UI after the launch (must be high, so the data edge is later) and out is sampled six gate delays after the reference edge (must be high, so the data edge is earlier). Four consecutive updates inside this window, counted by a shift register on the counter's clock, set lock. rst clears it.
+The flag compares the replica's out with the reference edge on a clock of its own (flag_clk, ref through two inverters, the second weak under two flop clocks). A copy of out through two inverters (out_copy) must be high at that clock (late flop), and the same copy two more inverters on, each with a fanout of two (out_late), must still be low (early flop). The late limit thus trails the reference edge by the clock path less the copy path, and the window's width is the delay of the two loaded inverters. Both flops take a rising input on the same clock, so their setup times drop out of the width. Four consecutive updates inside the window, counted by a shift register on the counter's clock, set lock. rst and a lost edge (stuck) clear it.
+
+Window with vpark ramped by a source (70 mV in 100 ns, about 0.012 UI of delay an update), bench clocks, 20 ps step limit, edges taken halfway between the last update outside and the first inside:
+
+| Corner | Window, start to data (UI) | Reference edge (UI) |
+|---|---|---|
+| tt | 1.418 to 1.558 | 1.504 |
+| ss | 1.385 to above 1.56 (ramp began inside) | 1.503 |
+| fs_hot | 1.395 to 1.566 | 1.504 |
+
+The window is about 0.14 UI wide at tt and lies about 0.015 UI before the reference edge, around the point where the loop settles. Bench mdll reads it on the way in (see Figures).
 
 ### Reset
 
@@ -38,7 +50,7 @@ rst pulls vpark to vdd through a 4 um pfet (xrstpull), and the master's cp follo
 
 The park switch is replaced by a five-transistor amplifier in unity gain with its own bias (a long pfet from vdd into an nfet diode, turned on by park), since the lane's line and its icp are off in sleep. The loop closes on the amplifier's own output, which reaches vctl through a small transmission gate, so at release only the gate's charge lands on vctl and not the channel charge of the input pair. Outside park the bias, the tail and the load are off and the follower draws nothing. The master's own cp uses it too (park = rst), driving vpark to vdd during reset.
 
-Follower alone, with the transmission gate of the variant in Figures (cp with vpark from a source, vctl from 0 and from vdd, park held 200 ns, then released, 50 ps step, signoff's ngspice settings):
+Follower alone, with the transmission gate in the tree (cp with vpark from a source, vctl from 0 and from vdd, park held 200 ns, then released, 50 ps step, signoff's ngspice settings):
 
 | vpark | Offset after 200 ns, tt / ss / ff (mV) | Step at release, tt / ss / ff (mV) | Within 5 mV of vpark from both rails |
 |---|---|---|---|
@@ -59,46 +71,95 @@ The first master read 0.925 UI at tt in its own bench. A run of it near its lock
 | the gated clk edge for the detector came 617.3 ps after the launch, not 625 ps | 7.7 |
 | data reached the detector's pins 24.2 ps before the reference edge at balance: 8.5 ps in the detector's input inverters, driven by a 4/2 um inverter on the clock side and by the line's 1/0.5 um buffer on the data side, and the rest from the detector and pump, which balance with Down 13.5 ps wider than Up | 24.2 |
 
-The largest part is the measurement point, and the rest sits on the reference side of the comparison. The bench now measures start to data, the delay that the lanes' detectors see, and the launch and reference pass equal gates with equal loads. The detector and pump offset is left, together with a reference edge that still comes about 10 ps early (about 1.48 UI after the launch at tt), which is why the master now settles 0.015 to 0.025 UI short.
+The largest part is the measurement point, and the rest sits on the reference side of the comparison. The bench now measures start to data, the delay that the lanes' detectors see, and the launch and reference pass equal gates with equal loads. A reference edge about 10 ps early (about 1.48 UI after the launch at tt) was left, and the master settled 0.015 to 0.025 UI short. In the bench it came from the clock loads, three flop clock inputs on clk and one on clk_b behind equal inverters. With spare flops on clk_b the reference edge comes 1.504 UI after the launch at tt in the bench, and the master settles within 0.006 UI of 1.5 UI there. In the lane's clocks clk_dist's own skew still puts it about 0.03 UI short (Figures).
 
 ## Figures
 
-The figures below are of a variant that differs from the master and pump in the tree in three devices: a
-2 um by 0.5 um kick pfet (the tree keeps 0.84 um by 1 um), the lock flag also cleared by a lost edge (the
-tree clears it on rst alone), and the follower's transmission gate twice as wide (1.68 and 3.36 um). The
-variant was finished after the lane, loop and wake runs on this master, and its stronger kick lands on
-vpark whenever a start-up runt is swallowed, so it was not carried into the tree before those runs could
-be repeated. The tree's master fails the long-end start at ss (see Design failures), so the bench has no
-sign-off row yet, and both stand in signoff/pending.
+Bench mdll (bench/master_dll.sp), schematic cells with the extracted detector, 20 ps step limit, KLU. Starts: the short end by a 10 ns reset and the long end (vpark at vss, no reset), 200 ns each, and the lock point plus and minus 0.3 V, 150 ns each. The delay is start to data, averaged over the last ten updates, and a start counts as locked when those ten lie within 0.01 UI of each other and within 0.1 UI of 1.5 UI with no edge missing. Lock time is the time after the start from which every fourth update stays within 0.02 UI of the final delay. The window figures are the delay at the first of the four in-window updates that set the flag, as a distance from 1.5 UI, the worse of the short-end and +0.3 V starts (short) and of the long-end and -0.3 V starts (long).
 
-Bench mdll (bench/master_dll.sp), schematic cells with the extracted detector, 20 ps step limit, 250 ns a start. Starts: the short end by a 10 ns reset, the long end (vpark at vss, no reset), and the lock point plus and minus 0.3 V. The delay is start to data, averaged over the last ten updates, and a start counts as locked when those ten lie within 0.01 UI of each other and within 0.1 UI of 1.5 UI with no edge missing. Lock time is the time after the start from which every fourth update stays within 0.02 UI of the final delay.
+| Figure | tt | ss | ff | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| mdll_park_error_ui | 0.0034 | 0.0059 | 0.0018 | 0.0017 | 0.0017 |
+| delay at lock, short-end start (UI) | 1.4966 | 1.5059 | 1.5015 | 1.5015 | 1.4985 |
+| mdll_starts_locked of mdll_starts | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
+| mdll_lock_flag | 1 | 1 | 1 | 1 | 1 |
+| lock time, short end / long end / +0.3 V / -0.3 V (ns) | 65 / 85 / 55 / 35 | 95 / 125 / 75 / 55 | 45 / 55 / 35 / 25 | 105 / 95 / 85 / 45 | 95 / 95 / 85 / 65 |
+| mdll_window_short_ui / mdll_window_long_ui | 0.066 / 0.062 | 0.087 / 0.058 | 0.050 / 0.045 | 0.067 / 0.064 | 0.080 / 0.085 |
+| mdll_vpark_v | 0.812 | 0.893 | 0.730 | 0.760 | 0.818 |
+| CPU minutes | 17 | 19 | 17 | 16 | 18 |
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| mdll_park_error_ui | 0.0247 | 0.0169 | 0.0148 |
-| delay at lock (UI, start to data) | 1.4753 | 1.4833 | 1.4853 |
-| mdll_starts_locked of mdll_starts | 4 of 4 | 4 of 4 | 4 of 4 |
-| mdll_lock_flag | 1 | 1 | 1 |
-| lock time, short end / long end / +0.3 V / -0.3 V (ns) | 75 / 85 / 55 / 35 | 95 / 145 / 75 / 45 | 45 / 55 / 35 / 35 |
-| mdll_vpark_v | 0.858 | 0.943 | 0.771 |
-| CPU minutes | 33 | 29 | 29 |
+tt, ss and ff come from `signoff sim signoff/lane.toml mdll --corner C`, sf_hot and fs_hot from `signoff sim flows/sweep.toml mdll --corner C`.
 
-On the line of commit 7b1de68 (middle tap three stages before the output, lvt floor), from a scratch copy at tt, the same bench gives mdll_park_error_ui 0.0252, 4 of 4 starts, flag 1, lock time 85 ns and vpark 0.815 V.
+### Bench cost
 
-The lock flag sets about 0.2 UI before the final delay on the way in, because the early sample falls at most about 0.04 UI after the clk edge (the flag was high at 1.3 UI in a short-end start at tt). The bench takes 29 to 33 CPU minutes a corner at a 20 ps step limit, well over its target, and a coarser limit has not been compared yet.
+The bench took 29 to 33 CPU minutes a corner with 250 ns a start, and about 38 at tt on the present master. A 40 ps step limit gave the same delay as 20 ps within 0.00001 UI (first start at tt, on the master before the changes above) but no saving, since the clock edges every half UI set the step, not the limit. KLU gave the same waveforms (the window edges agreed to the digit) in 17 % less time. A reltol of 2e-3 showed no clear saving over one start and moved the delay by 0.0005 UI, so it was not taken. The remaining saving is in the run lengths: the ends now run 200 ns and the other starts 150 ns, at least 50 ns past the slowest lock time of each. A 120 ns run of the +0.3 V start left the delay 0.005 UI short of its settled value at fs_hot, so 150 ns is the least that keeps the figures. The released lane's pump on vpark was cut to its follower's input device and tail, the only parts of it that vpark sees. At tt the bench in this form gives mdll_park_error_ui 0.00336 UI, as the 250 ns form without KLU does, with every start's delay within 0.0002 UI and both window figures within 0.0003 UI of it. The cost is 16 to 19 CPU minutes a corner against 15 aimed at. Shorter starts would cut into the settling that the figures rest on.
+
+### In the lane's clocks
+
+The bench drives clk and clk_b from a pair of equal inverters. In the lane's master step (clk_dist, scratch deck with the lane's options, from the lane's warm start) the master settles at 1.469 UI at tt and 1.465 UI at fs_hot, with the flag high in both, because the reference edge comes 1.474 and 1.471 UI after the launch. clk_dist's clk_b crosses mid-rail 8 ps early against clk at fs_hot, and clk rises in 98 ps against 71 ps for clk_b (20 to 80 %), so the launch flop answers 10 ps later after clk than the reference flop after clk_b. Both belong to clk_dist. The lane's master_delay_ui therefore stays about 0.03 UI short of the bench's figure until clk_dist's outputs are matched.
 
 ## Re-park
 
-bench/master_repark.sp runs the master with 15 lanes' pumps, each with its own 345 fF loop capacitor and vctl 0.3 V either side of the start, lets the master lock with the lanes released, parks all 15 at 60 ns and releases them at 200 ns. It prints repark_disturbance_mv, repark_recovery_ns, repark_error_mv and repark_follow_mv (the lanes' vctl against vpark at release). Its first form, with 300 ns at a 20 ps and then a 40 ps step limit, did not finish within the bench's 30 minutes at tt: 15 pumps put about 1700 kit devices in the deck against about 400 for the master, so its figures are still open.
+Bench mdll_repark (bench/master_repark.sp) parks 15 lanes on the master at once and follows vpark while they stay parked. Each lane is its cp and its line's dl_bias, whose floor device hangs its gate on vpark. Eight lanes start 0.14 V below vpark and seven 0.2 V above, which covers the line's 2 UI and 1 UI, the ends of the locked range (park plus and minus 0.5 UI), at tt, ss and ff, taken about the master's vpark or about the line's own 1.5 UI point (bench dline: 0.696 and 0.958 V at tt, 0.777 and 1.087 V at ss, 0.597 and 0.865 V at ff). Park, the detector reset and rx_en follow the sequencer's shortest sleep (rtl/sequencer.sv, 10 ns word clock). Park rises with rx_en falling on one word clock, rx_en rises on the next, and park falls two word clocks later, so the next release comes 30 ns after the park. The bench holds park for 60 ns to see the whole recovery and reads the release figures at 30 ns.
+
+The master starts from its settled vpark and not from reset, with its counter flops, arming, Up, Down and no-edge flag set by .ic. From the operating point alone the detector was armed with no start pulse behind it, the first update was taken as a lost edge, and the kick lifted vpark by 160 mV at tt. One 30 ns piece from 0.81 V finds the lock point within a few millivolts, and the park run starts there and parks at 70 ns. At ss its first update is still a long Up (about 23 mV), which takes some 60 ns to die away.
+
+| Figure | Meaning |
+|---|---|
+| repark_vpark_v | vpark averaged over the four updates before the park (the settled value) |
+| repark_settle_drift_mv | change between the two halves of that window (above 1 mV, every figure below reads 1000) |
+| repark_disturbance_mv | farthest point of vpark from the settled value while parked |
+| repark_recovery_ns | time from the park until vpark, averaged over one update period (2.5 ns), stays within 5 mV of the settled value |
+| repark_error_mv | vpark averaged over the update period before the release, against the settled value |
+| repark_follow_mv | the worse group's vctl at the release against that vpark |
+
+### Lanes as one instance with m
+
+The lanes of one group are one instance with the instance multiplier (m=8 and m=7). ngspice 45 multiplies only an m that a kit device line already carries, and leaves kit devices without one at m=1, the mim capacitors included (a lone nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt or cap_mim_m3_1 in a subcircuit under m=3 draws 1.00 times the current or charge of m=1, and 3.00 times with m=1 on its line). In the tree 8 of cp's 83 device lines and none of dl_bias's 13 carry an m, so the form needs m=1 on every other device line of both, which changes no circuit.
+
+A scratch deck (master, tt, lanes at 1.2 V and 0.55 V, park at 10 ns, 40 ns, signoff's .spiceinit) compared one cp instance of m=3 for each group with three separate instances:
+
+| cp netlist under m=3 | vpark, largest difference (mV) | vctl high / low, largest difference (mV) | CPU s for 40 ns |
+|---|---|---|---|
+| as in the tree | 26.5 | 100.9 / 140.9 | 147 |
+| every device line with m=1 | 0.036 | 0.034 / 0.030 | 177 |
+| three separate instances | reference | reference | 352 |
+
+The bench checks the multiplier at its operating point: the two groups' supply currents must stand as 8 to 7 within 0.1 %, or every figure reads 1000 and ngspice exits 1. With the tree's netlists they stand at 0.879 of it, so the figures below come from copies of cp.sp and dl_bias.sp with m=1 added (build/explicit_m, through a copy of signoff/lane.toml that points the library there).
+
+### Figures
+
+The step limit is 100 ps. On an earlier form of the bench at tt (long group 0.18 V below vpark, park at 20 ns), 40 ps and 100 ps gave the same figures within 0.02 mV and 0.5 ns in 286 and 274 CPU s, because the master's edges set the step.
+
+Commands: `signoff sim build/explicit_m/lane.toml mdll_repark --corner C --out build/run/repark_m_C`.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| repark_vpark_v (V) | 0.8149 | 0.8965 | 0.7320 |
+| repark_settle_drift_mv | 0.002 | 0.19 | 0.001 |
+| repark_disturbance_mv | 57.5 | 49.6 | 68.8 |
+| repark_recovery_ns | 37.25 | 12.75 | 33.75 |
+| repark_error_mv | 17.3 | 2.8 | 14.4 |
+| repark_follow_mv | 62.5 | 29.8 | 80.3 |
+| CPU minutes | 7.8 | 7.8 | 7.7 |
+
+The requirement (vpark back within 5 mV of its settled value at the next release) is met at ss only. In scratch runs at tt (the long group 0.18 V below vpark, park at 20 ns) vpark first rises by about 12 mV while rx_en is low, falls by about 52 mV when the followers turn on, and drops by about 4 mV more when rx_en returns. With rx_en held high the followers alone give a 61 mV dip. When the 15 followers' tails switch on, their input devices, whose gates are vpark, draw their channel and gate-source charge from vpark's 1.6 pF. rx_en moves the line bias's tail node under every floor device (0 to 0.33 V and back). The master's loop then needs about 37 ns to come within 5 mV. The followers are also slow. 30 ns after the park the lanes' vctl still lie some 60 mV from vpark at tt, and the group that starts above vpark overshoots it by about 80 mV before both settle, about 50 ns after the park.
 
 ## Design failures
 
 | Failure | Cause | Fix |
 |---|---|---|
-| Follower settled vctl near 1 V at ss only after 300 ns | the minimum transmission gate between follower and vctl barely conducts at mid-rail at ss, -40 C | lvt nmos and both devices twice minimum in the tree (0.84 and 1.68 um), four times in the variant of Figures, step at release still under 2.5 mV |
+| Follower settled vctl near 1 V at ss only after 300 ns | the minimum transmission gate between follower and vctl barely conducts at mid-rail at ss, -40 C | lvt nmos, both devices four times minimum (1.68 and 3.36 um), step at release still under 2.5 mV |
 | Follower release step of 5 to 12 mV in a first scratch run | the input pair's gate sat on vctl, and its channel charge landed there when the tail turned off | the loop closes on the amplifier's output, and vctl is reached through the transmission gate only |
-| No data edge within 250 ns of a start at vpark = vss at ss | the kick pfet in the tree (0.84 um by 1 um) raises vpark too slowly at ss, -40 C | 2 um by 0.5 um, about 100 uA, in the variant of Figures only |
-| Lock flag high in the first ns of a start without reset | the flag's shift register starts from its operating point | stuck (lost edge) clears the flag as rst does, in the variant of Figures only |
+| No data edge within 250 ns of a start at vpark = vss at ss | the first kick pfet (0.84 um by 1 um) raised vpark too slowly at ss, -40 C | 2 um by 0.5 um, about 100 uA |
+| Lock flag high in the first ns of a start without reset | the flag's shift register starts from its operating point | stuck (lost edge) clears the flag as rst does |
 | Bench figures void in the first runs | the last update's data edge fell after the end of the run, and ngspice's vector(n) holds 0 to n-1 and not zeros | the last update is taken one period earlier and every accumulator is cleared |
 | Scratch decks disagreed with signoff by 170 mV of vpark | the scratch decks ran without signoff's .spiceinit (ngbehavior=hsa) | every figure here is from signoff sim or from decks run with that .spiceinit |
-| Master settled at vpark 1.505 V with the replica at 0.774 UI and the flag low at fs_hot (1.71 V, 105 C), in the lane's master step from 0.80 V | not found; the replica's data edge comes 0.73 UI before the reference there, which should pull vpark down, so the kick path (Up held to the no-edge sample) is the first suspect | not mended (signoff/pending, sweep_skewed) |
+| Master settled at vpark 1.505 V with the replica at 0.774 UI and the flag low at fs_hot (1.71 V, 105 C), in the lane's master step from 0.80 V | the reference flop on clk_b sampled a_b half a UI after the clk edge that moved it, and at fs_hot the counter's flop (161 ps) and a_b's inverter (78 ps) left 64 ps, less than the flop needs for a falling input. reference_q then fell one UI late, after b had risen, so ref rose with b at the launch and came 0.05 UI after start. Every data edge was late against that edge, so Up pumped vpark to the short end | the reference flop samples a copy of a_b from a lightly loaded flop of its own on clk (xrefsource), which leaves 110 to 127 ps at fs_hot. The lane's master step at fs_hot then settles at 1.465 UI with the flag high |
+| Lock flag high at 1.3 UI in a short-end start at tt, about 0.2 UI before the final delay | the early limit sampled outb just after the clk edge one UI after the launch, about 0.5 UI before the reference edge | both limits on one clock after the reference edge, about 0.14 UI apart (Lock flag) |
+| Master settled 0.015 to 0.025 UI short in bench mdll | clk drove three flop clock inputs and clk_b one, so behind the bench's equal inverters the reference edge came about 10 ps early | three spare flops on clk_b, the master settles within 0.006 UI of 1.5 UI in the bench. clk_dist's own skew still leaves it about 0.03 UI short in the lane's clocks (Figures) |
+| Grouped lanes (one cp instance with m=3) gave vpark up to 26 mV and vctl up to 141 mV off three separate lanes | ngspice 45 multiplies only an m that a kit device line already carries, so most of cp's devices and its loop capacitor stayed single | m=1 on every device line of cp and dl_bias, not yet in the tree; the bench checks the groups' 8 to 7 supply ratio |
+| First update of the re-park run lifted vpark by 160 mV at tt | from its operating point the detector was armed with no start pulse, and the update was taken as a lost edge | .ic on the counter flops, arming, Up, Down and the no-edge flag |
+| Re-park settling pieces did not converge at ss | every restart's first update at ss is a long Up of about 23 mV, because ref carries a short pulse as b rises in every cycle and in the first cycle the detector, armed at that moment, takes it for the reference edge | one piece to the lock point, and the park 70 ns into the park run |
+| vpark 17 mV (tt) and 14 mV (ff) from its settled value at the release 30 ns after 15 lanes park | the followers' input devices draw their channel charge from vpark as their tails turn on, rx_en moves the line bias's tail under every floor gate, and the master's loop needs 34 to 37 ns to come within 5 mV (13 ns at ss) | not mended |
+| Lanes' vctl 63 mV (tt) and 80 mV (ff) from vpark at that release | the followers slew from the ends of the locked range, and the group above vpark overshoots it | not mended |
