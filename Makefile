@@ -50,7 +50,7 @@ lane-split:
 	LANE_VDD_TX=1.89 LANE_VDD_RX=1.71 signoff sim signoff/lane.toml lane --corner tt
 
 benches:
-	for bench in tx rxfront dline pdstep loop mdll sampler deser offset; do \
+	for bench in tx rxfront dline pdstep loop mdll mdll_repark sampler deser offset; do \
 	  for corner in tt ss ff; do signoff sim signoff/lane.toml $$bench --corner $$corner || exit 1; done; done
 
 # each block's shortest bench at the crossed corners, outside CI; every failure is recorded, so go on past one

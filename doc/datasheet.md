@@ -19,8 +19,8 @@ the deserialised bytes with those sent. The receiver's enable, park and detector
 sequencer's wake timing, and the forwarded clock is set so that the preamble reaches the line input at
 the arrival phase that the model of the same run finds worst (a short run to the preamble's middle
 measures the arrival, and the clock is moved by the difference). The figures below come from
-`signoff sim signoff/lane.toml lane --corner C` on the sources of commit edd2556, with the extracted
-phase detector and every other block from its schematic. Each run compares 255 PRBS7 bits, which proves
+the lane bench of the CI run on commit 96915f9 (`signoff run signoff/lane.toml` from `.ci/run`), with the
+extracted phase detector and every other block from its schematic. Each run compares 255 PRBS7 bits, which proves
 no low error rate.
 
 | Figure | tt | ss | ff | Row |
@@ -28,84 +28,91 @@ no low error rate.
 | errorfree_bits | 255 | 255 | 255 | at least 127 |
 | bit_errors | 0 | 0 | 0 | 0 (own row) |
 | cycle_slips | 0 | 0 | 0 | 0 (own row) |
-| phase_error_ps (last 127 bits) | 26.8 | 26.8 | 39.8 | at most 50 |
-| rising and falling means (ps) | -3.9, -26.8 | 26.8, -25.9 | -39.8, -29.6 | |
-| worse polarity, first and last 64 bits (ps) | 91.0, 19.4 | 58.5, 18.2 | 56.2, 56.3 | |
-| arrival at the line input, model's worst and lane (UI after clk_b) | 0.904, 0.904 | 0.892, 0.895 | 0.901, 0.901 | |
-| forwarded clock phase used (UI) | 0.273 | 0.217 | 0.313 | |
-| sampling_margin_ps | 140 | 149 | 108 | |
-| clk_b_skew_ps | -3.0 | 8.4 | -6.7 | |
+| phase_error_ps (last 127 bits) | 17.3 | 31.0 | 30.9 | at most 50 |
+| rising and falling means (ps) | 4.7, -17.3 | 25.0, -31.0 | -30.9, -21.6 | |
+| worse polarity, first and last 64 bits (ps) | 42.9, 7.8 | 60.1, 23.4 | 52.4, 47.8 | |
+| arrival at the line input, model's worst and lane (UI after clk_b) | 0.897, 0.896 | 0.882, 0.884 | 0.898, 0.895 | |
+| forwarded clock phase used (UI) | 0.279 | 0.226 | 0.315 | |
+| sampling_margin_ps | 145 | 144 | 114 | |
+| clk_b_skew_ps | -2.6 | 9.1 | -6.3 | |
 | clk_pad_period_ps | 625.0 | 625.0 | 625.0 | 625 |
-| energy_pj_per_bit | 20.6 | 16.9 | 25.3 | at most 36 at tt |
-| eye_height_mv, sampler inputs (out - outb), lane | 3596 | 3415 | 3775 | |
-| eye_height_error_pct, model against lane | 0.12 | 0.14 | 0.14 | at most 20 |
-| pad_eye_mv, amplifier input, lane | 347.0 | 360.4 | 325.4 | |
-| pad_eye_error_pct, model against lane | 0.86 | 0.74 | 0.42 | at most 20 |
+| energy_pj_per_bit | 20.7 | 16.9 | 25.3 | at most 36 at tt |
+| eye_height_mv, sampler inputs (out - outb), lane | 3596 | 3416 | 3774 | |
+| eye_height_error_pct, model against lane | 0.12 | 0.12 | 0.17 | at most 20 |
+| pad_eye_mv, amplifier input, lane | 342.7 | 361.8 | 322.6 | |
+| pad_eye_error_pct, model against lane | 0.57 | 0.82 | 0.53 | at most 20 |
 | offset_code from the logic, frontend_offset_mv | -1, -0.00 | 0, -0.52 | -1, 0.44 | |
-| vpark_v, master_delay_ui, master_lock_flag | 0.816, 1.468, 1 | 0.896, 1.484, 1 | 0.733, 1.478, 1 | 1.5 UI |
-| cpu_seconds_per_bit | 1.93 | 1.96 | 1.92 | at most 4 (benchmark) |
+| vpark_v, master_delay_ui, master_lock_flag | 0.816, 1.470, 1 | 0.899, 1.463, 1 | 0.734, 1.471, 1 | 1.5 UI |
+| cpu_seconds_per_bit | 2.27 | 2.34 | 2.26 | at most 4 (benchmark) |
 
 energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock path, from the
 four supplies over the last 127 bits. The phase error takes each data transition at the sampler's inputs
 against the Clk falling edge that the loop locked to, so a transition that drifts past half a UI counts
 as a cycle slip and never averages into a small mean. The worst arrival sits where the detector's wrap
 sends the loop to the far end of its window, so the first 64 bits still carry the end of the lock at tt.
-At ff the last 64 bits read 56.3 ps on the rising edges, so the ff lock drifts after the preamble; the
-row over the last 127 bits is met. The master DLL parks its replica 0.016 to 0.032 UI short of 1.5 UI,
-which the loop absorbs. The deck runs with reltol 2e-3, a 20 ps step limit and rshunt 1e12
+At ff the last 64 bits read 47.8 ps on the rising edges, so the ff lock drifts after the preamble, and the
+row over the last 127 bits is met. In the lane's own clocks the master DLL parks its replica 0.029 to
+0.037 UI short of 1.5 UI, because clk_dist's clk_b leads and its clk rises slower (signoff/pending,
+mdll_lane_clocks), which the loop absorbs. The deck runs with reltol 2e-3, a 20 ps step limit and rshunt 1e12
 (notes/lane.md).
 
 ![lane trace at tt](lane_tt_trace.png)
 
 ![eye at the sampler's inputs at tt](eye_sampler.png)
 
-The trace and the eyes come from the tt lane run of the table above (`signoff sim`, extracted detector;
-`make plot-lane` after `make lane`), and the model's eye and bathtub below from that run's model step
+The trace and the eyes come from the tt lane run on commit edd2556, before the detector's re-arming and
+the line's data buffers changed (`signoff sim`, extracted detector; `make plot-lane` after `make lane`),
+and were not redrawn from the run of the table above. The model's eye and bathtub below come from that
+earlier run's model step
 (flows/plot_model.py on its params.json). The model's
 eye at the sampler's inputs is its timed limiter, placed on the model's own sampling instants, and the
 transistor eye is out - outb folded on the lane's Clk rising edges over the same 127 bits.
 
 ## Rows of the specification
 
-Every row of signoff/lane.limits.toml and the project's own rows of signoff/lane.toml at each corner, worst
-value where a row has several, from `signoff sim` runs of each bench on the sources of commit edd2556
-(extracted detector, every other block from its schematic), except the offset rows, which come from the
-30 mismatch samples at tt of commit 922b1e4's sign-off run and were not rerun on the new line. Two rows
-are out of reach after their recorded attempts and stand in signoff/pending.
+Every row of signoff/lane.limits.toml and the project's own rows of signoff/lane.toml and signoff/pd.toml
+at each corner, worst value where a row has several, from the CI run on commit 96915f9 (extracted
+detector, every other block from its schematic), except the offset rows, which come from the 30
+mismatch samples at tt of that run. Rows that stand in signoff/pending are marked open.
 
 | Row | tt | ss | ff | Limit | Unit | Status |
 |---|---|---|---|---|---|---|
 | prbs_typical | 255 | | | at least 127 | bits | met |
 | prbs_corners (extracted detector) | 255 | 255 | 255 | at least 127 | bits | met |
 | bit_errors, cycle_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | | met (own rows) |
-| phase_error | 26.8 | 26.8 | 39.8 | at most 50 | ps | met |
-| energy | 20.6 | | | at most 36 | pJ/bit | met |
-| eye_agreement | 0.12 | 0.14 | 0.14 | at most 20 | % | met |
-| pad_eye_agreement | 0.86 | 0.74 | 0.42 | at most 20 | % | met |
-| line_range | 1.58 | 1.39 | 1.63 | at least 1.25 | UI | met |
+| phase_error | 17.3 | 31.0 | 30.9 | at most 50 | ps | met |
+| energy | 20.7 | | | at most 36 | pJ/bit | met |
+| eye_agreement | 0.12 | 0.12 | 0.17 | at most 20 | % | met |
+| pad_eye_agreement | 0.57 | 0.82 | 0.53 | at most 20 | % | met |
+| line_range | 1.56 | 1.35 | 1.63 | at least 1.25 | UI | met |
 | line_monotonic | 0 | 0 | 0 | 0 | steps | met |
-| line_pulse | 0.888 | 0.961 | 0.866 | at least 0.8 | UI | met |
-| line_rise_fall | 5.3 | 7.3 | 9.0 | at most 12 | ps | met |
-| line_reach_short | 0.373 | 0.194 | 0.460 | at least 0.1 | UI | met (own row) |
-| line_reach_long | 0.209 | 0.198 | 0.168 | at least 0.1 | UI | met (own row) |
+| line_pulse | 0.888 | 0.967 | 0.865 | at least 0.8 | UI | met |
+| line_rise_fall | 5.0 | 6.3 | 8.2 | at most 12 | ps | met |
+| line_reach_short | 0.355 | 0.167 | 0.446 | at least 0.1 | UI | met (own row) |
+| line_reach_long | 0.209 | 0.181 | 0.185 | at least 0.1 | UI | met (own row) |
 | amp_duty | 0.67 | 1.61 | 1.07 | at most 15 | ps | met |
 | offset_trimmed, 30 samples | 9.19 | | | at most 12 | mV | met |
 | offset_untrimmed_sigma | 8.42 | | | none | mV | measured |
-| pd_coincidence (extracted detector) | 1.61 | 2.63 | 2.18 | at most 10 | % | met |
-| pd_decision (extracted detector) | 55.5 | 166.6 | 39.1 | at most 10 | % | out of reach (own row) |
-| relock (model) | 0.005 | 0.010 | 0.005 | at most 0.15 | UI | met |
+| pd_coincidence (extracted detector) | 1.21 | 0.47 | 1.24 | at most 10 | % | met |
+| pd_decision (extracted detector) | 77.0 | 46.6 | 43.2 | at most 10 | % | open, out of reach (own row) |
+| relock (model) | 0.006 | 0.011 | 0.006 | at most 0.15 | UI | met |
 | lanes_locked, lanes_same_word_phase (model) | 16, 1 | 16, 1 | 16, 1 | 16, 1 | | met (own rows) |
-| static_offset | 24.5 | 135.1 | 35.0 | at most 20 | ps | out of reach (own row) |
+| static_offset | 11.9 | 20.5 | 24.7 | at most 20 | ps | open, out of reach (own row) |
 | training (model and logic) | 180 | 180 | 180 | at most 2048 | word clocks | met |
 | eye_width (model estimate) | 0.79 | 0.79 | 0.78 | at least 0.45 | UI | met (stretch) |
-| loop_gain (model) | 0.196 | 0.158 | 0.226 | at most 0.5 | per edge | met (own row) |
-| wake_relock | 10.6 | 90.6 | 36.2 | at most 93.75 | ps | met (own row) |
-| wake_settled | 3.96 | 8.92 | 5.85 | at most 10 | ps | met (own row) |
+| loop_gain (model) | 0.191 | 0.153 | 0.219 | at most 0.5 | per edge | met (own row) |
+| wake_relock | 1.4 | 19.6 | 13.1 | at most 93.75 | ps | met (own row) |
+| wake_settled | 4.01 | 8.90 | 5.81 | at most 10 | ps | met (own row) |
 | wake_hold | 4 | 4 | 4 | exactly 4 | updates | met (own row) |
+| mdll_park (bench clocks) | 0.0099 | 0.016 | 0.0068 | at most 0.03 | UI | met (own row) |
+| mdll_starts, mdll_lock_flag | 4, 1 | 4, 1 | 4, 1 | 4, 1 | | met (own rows) |
+| mdll_window_short, mdll_window_long | 0.072, 0.080 | 0.095, 0.071 | 0.057, 0.058 | at most 0.1 | UI | met (own rows) |
+| repark_error | 18.9 | 6.9 | 16.2 | at most 5 | mV | open (own row) |
 | logic_failures, logic_cases, logic_reset_unknowns | 0, 35, 0 | | | 0, at least 8, 0 | | met |
 | setup_slack, hold_slack (flow, slow and fast corners) | 0.220, 0.114 | | | at least 0 | ns | met |
 | route_violations (flow) | 0 | | | 0 | violations | met |
-| reset_path (signoff/pd.toml, extracted) | 180 | 233 | 148 | at most 250 | ps | met (own row) |
+| reset_path (signoff/pd.toml, extracted) | 181 | 227 | 154 | at most 250 | ps | met (own row) |
+| rearm (signoff/pd.toml, extracted) | 500 | 339.6 | 500 | at least 375 | ps | open (own row) |
 
 ## Ports
 
@@ -214,85 +221,108 @@ ripple, and the clock duty at ss, of which clk_dist itself gives about -38 ps wi
 Bench `dline` (bench/dline.sp), schematic. The bench first finds the pump's vctl limits with up and then
 down held on, finds vpark by bisection with vctl on vpark (the line's 1.5 UI point, as the master DLL
 holds it), and sweeps 31 control voltages over everything the pump reaches, with vpark fed from that
-point through 2 kohm. The figures come from `signoff sim` on the line of commit 7b1de68 (unchanged
-since), tt, ss and ff from signoff/lane.toml and the four crossings from flows/crossed.toml and
-flows/sweep.toml, run once.
+point through 2 kohm. The tt, ss and ff columns come from the CI run on commit 96915f9, with the wider
+data buffers, and the four crossings from `signoff sim` with flows/crossed.toml and flows/sweep.toml on
+the sources of commit b2edbb5 (the same line), run once outside CI. At the other four crossings of
+flows/crossed.toml every row is met as well: range 1.346 to 1.632 UI, pulse 0.864 UI or more, rise_fall
+8.04 ps or less, reach margins 0.167 UI or more, loop gain at most 0.445 (ff_hot_low, tt_rc_high,
+ss_rc_low, ff_rc_high).
 
 | Figure | tt | ss | ff | ss_hot | ff_cold | sf_hot | fs_hot | Row |
 |---|---|---|---|---|---|---|---|---|
-| range_ui | 1.581 | 1.392 | 1.627 | 1.378 | 1.640 | 1.581 | 1.454 | at least 1.25 |
+| range_ui | 1.564 | 1.348 | 1.630 | 1.352 | 1.634 | 1.555 | 1.439 | at least 1.25 |
 | reversals | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| pulse_width_ui, narrowest over the sweep | 0.888 | 0.961 | 0.866 | 0.930 | 0.831 | 0.849 | 0.906 | at least 0.8 |
-| rise_fall_ps | 5.27 | 7.31 | 9.00 | 5.75 | 9.05 | 8.37 | 3.05 | at most 12 (own row) |
-| reach_low_margin_ui | 0.373 | 0.194 | 0.460 | 0.164 | 0.510 | 0.278 | 0.285 | at least 0.1 (own row) |
-| reach_high_margin_ui | 0.209 | 0.198 | 0.168 | 0.213 | 0.130 | 0.304 | 0.169 | at least 0.1 (own row) |
-| delay at the floor (UI) | 2.238 | 2.241 | 2.177 | 2.258 | 2.140 | 2.332 | 2.207 | |
-| loop gain, largest over the window | 0.399 | 0.365 | 0.445 | 0.285 | 0.537 | 0.314 | 0.356 | 0.08 to 0.5 |
-| vpark_v | 0.809 | 0.890 | 0.727 | 0.829 | 0.801 | 0.757 | 0.814 | |
+| pulse_width_ui, narrowest over the sweep | 0.888 | 0.967 | 0.865 | 0.932 | 0.829 | 0.855 | 0.915 | at least 0.8 |
+| rise_fall_ps | 5.02 | 6.29 | 8.23 | 5.53 | 9.08 | 8.11 | 5.59 | at most 12 (own row) |
+| reach_low_margin_ui | 0.355 | 0.167 | 0.446 | 0.144 | 0.499 | 0.250 | 0.269 | at least 0.1 (own row) |
+| reach_high_margin_ui | 0.209 | 0.181 | 0.185 | 0.207 | 0.135 | 0.305 | 0.171 | at least 0.1 (own row) |
+| delay at the floor (UI) | 2.242 | 2.230 | 2.196 | 2.259 | 2.147 | 2.335 | 2.215 | |
+| loop gain, largest over the window | 0.395 | 0.360 | 0.444 | 0.283 | 0.532 | 0.311 | 0.352 | 0.08 to 0.5 |
+| vpark_v | 0.810 | 0.893 | 0.726 | 0.832 | 0.802 | 0.759 | 0.815 | |
 
 The line splits its input into a true chain and a complement chain of eight current-starved inverters
-each, so every output and its complement leave identical small inverters and every edge crosses four
+each, so every output and its complement leave small inverters of one size, except data and datab,
+whose inverters are 1.3 times as wide for the drawn detector's input wiring, and every edge crosses four
 n-starved and four p-starved nodes. The middle tap is taken three stages before the output, so Dhalf is
-0.46 to 0.49 UI at park and the detector's window around park runs from park less Dhalf to 1 UI past
+0.45 to 0.49 UI at park and the detector's window around park runs from park less Dhalf to 1 UI past
 that, about 1.0 to 2.0 UI. dl_bias turns vctl into the stage current, mirrors it to the n side, and
 sinks two thirds of a stage's current as icp for the pump. The floor device (nfet_01v8_lvt, 1.4 um by
 0.75 um, gate on vpark) carries a share of the park current that falls from cold to hot, which holds the
-longest delay between 2.14 and 2.33 UI over the seven corners, past the window's top and inside the
+longest delay between 2.15 and 2.33 UI over the seven corners, past the window's top and inside the
 delay at which a single-UI pulse is kept. The reach margins are taken from the bench's own park and
-Dhalf. The loop gain at ff_cold (0.537) passes the model's 0.5 (signoff/pending, crossed_corners).
+Dhalf. The loop gain at ff_cold (0.532) passes the model's 0.5 (signoff/pending, crossed_corners).
 
 ## Phase detector, pump, pd_hold and master DLL
 
-Benches `loop` (bench/loop.sp), `pdstep` (bench/pdstep.sp), `wake` (bench/loop_wake.sp) and `mdll`
-(bench/master_dll.sp) simulate the extracted detector with every other block from its schematic. The
-figures come from `signoff sim signoff/lane.toml BENCH --corner C` on the sources of commit edd2556. The
-loop bench runs clk_dist, the line, pd_hold, both detectors, the pump, the sampler and the master DLL
-that gives vpark, at eight arrival phases over the UI taken from the detector's wrap at the master's
-park, each through the preamble and PRBS7, and a ninth case with Middle on a clk_b edge and the polarity
-split of a 12 mV offset (about 22 CPU minutes a corner). pdstep splits middle and data as the line's
-input does and drives the detector through the line's output buffer, with the pump current from dl_bias.
+Benches `loop` (bench/loop.sp), `pdstep` (bench/pdstep.sp), `wake` (bench/loop_wake.sp), `mdll`
+(bench/master_dll.sp) and `mdll_repark` (bench/master_repark.sp) simulate the extracted detector with
+every other block from its schematic. The figures come from the CI run on commit 96915f9. The loop bench
+runs clk_dist, the line, pd_hold, both detectors, the pump, the sampler and the master DLL that gives
+vpark, at eight arrival phases over the UI taken from the detector's wrap at the master's park, each
+through the preamble and PRBS7, and a ninth case with Middle on a clk_b edge and the polarity split of a
+12 mV offset (35 to 40 CPU minutes a corner). pdstep splits middle and data as the line's input does and
+drives the detector through the line's output buffers, with the pump current from dl_bias.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| static_offset_ps, worse polarity over the eight phases | 24.5 | 135.1 | 35.0 | at most 20 (own row) |
+| static_offset_ps, worse polarity over the eight phases | 11.9 | 20.5 | 24.7 | at most 20 (own row) |
 | hold_updates (pd_rise updates before pd_fall is released) | 4 | 4 | 4 | 4 |
-| step_error_pct, Middle against clk_b over -20 to +20 ps | 1.61 | 2.63 | 2.18 | at most 10 (extracted) |
-| decision_step_error_pct, within 20 ps of each decision point | 55.5 | 166.6 | 39.1 | at most 10 (own row) |
-| wake case: phase left at the preamble's end, worse latency (ps) | 10.6 | 90.6 | 36.2 | at most 93.75 (own row) |
-| wake case: first preamble edges against the settled delay, latency 0 (ps) | 3.96 | 8.92 | 5.85 | at most 10 (own row) |
+| step_error_pct, Middle against clk_b over -20 to +20 ps | 1.21 | 0.47 | 1.24 | at most 10 (extracted) |
+| decision_step_error_pct, within 20 ps of each decision point | 77.0 | 46.6 | 43.2 | at most 10 (own row) |
+| decision points, rising and falling detector (ps) | -65.5, -62.5 | -58.5, -81.5 | -54.5, -49.5 | |
+| rearm_dhalf_ps (signoff/pd.toml) | 500 | 339.6 | 500 | at least 375 (own row) |
+| wake case: phase left at the preamble's end, worse latency (ps) | 1.4 | 19.6 | 13.1 | at most 93.75 (own row) |
+| wake case: first preamble edges against the settled delay, latency 0 (ps) | 4.01 | 8.90 | 5.81 | at most 10 (own row) |
 | wake case: pd_rise updates before pd_fall is released, latency 15 UI | 4 | 4 | 4 | 4 (own row) |
-| master DLL in the lane's master step: replica delay (UI), lock flag | 1.468, 1 | 1.484, 1 | 1.478, 1 | 1.5 UI |
+| mdll: park error, worst of four starts (UI, bench clocks) | 0.0099 | 0.016 | 0.0068 | at most 0.03 (own row) |
+| mdll: starts locked of four, lock flag | 4, 1 | 4, 1 | 4, 1 | 4, 1 (own rows) |
+| mdll: flag window from 1.5 UI, short and long side (UI) | 0.072, 0.080 | 0.095, 0.071 | 0.057, 0.058 | at most 0.1 (own rows) |
+| mdll_repark: vpark at the next release against settled (mV) | 18.9 | 6.9 | 16.2 | at most 5 (own row) |
+| mdll_repark: largest dip while parked (mV), back within 5 mV after (ns) | 57.9, 38.8 | 50.8, 36.8 | 68.8, 35.3 | |
+| master DLL in the lane's master step: replica delay (UI), lock flag | 1.470, 1 | 1.463, 1 | 1.471, 1 | 1.5 UI |
 
 The detector follows the three-input circuit of "A phase detector for burst-mode data recovery"
 (Circuit description), with M1 and M2 on rUp, M3 and M4 on the down branch, and a reset. Its reset
 path (rmid, iedge, rup, iup, up) is sized for 0.4 UI on the extracted netlist at ss, so its devices are
-two to six times the first cut's. pd_hold counts pd_rise's updates with a thermometer of four static
-flops after the detector reset falls and holds pd_fall in reset until the fourth. The pump runs at
-half of icp into about 345 fF of cap_mim_m3_1, with make-before-break steering and a dump node that
-follows vctl.
+two to six times the first cut's. The precharge of rmid (8 um devices, with 4 um on Middle) and the
+output pull-ups (4 um) are sized so that the detector is armed again before the next Middle edge when
+Middle edges come 2 UI apart, as in the preamble: bench `rearm` of signoff/pd.toml (bench/pd_rearm.sp)
+prints the largest Dhalf at which rmid stands at 90 % of vdd before the next Middle edge. pd_hold counts
+pd_rise's updates with a thermometer of four static flops after the detector reset falls and holds
+pd_fall in reset until the fourth. The pump runs at half of icp into about 345 fF of cap_mim_m3_1, with
+make-before-break steering and a dump node that follows vctl.
 
-With the line's own buffers on middle and data the decision points lie 53 to 88 ps before
+With the line's own buffers on middle and data the decision points lie 50 to 82 ps before
 coincidence, so every step inside the ±20 ps of pd_coincidence is a clean step, and around the decision
 points the step misses by far, because rup regenerates with a time constant of about 23 to 45 ps there.
 pd_decision stands as out of reach after three recorded attempts on M1 to M4
 (notes/attempts/pd_decision_1.md to _3.md). The decision offset also lifts the top of the detector's
 window above park less Dhalf plus 1 UI by that much (signoff/pending, detector_setup).
 
-The loop's static offset is no longer set by the line's short end: the window lies inside the reach at
-every corner. At tt and ff every phase carries a common -15 to -20 ps (data ahead of clk_b), and at ss
-three arrivals (0.87, 0.99 and 0.12 UI) end the preamble near the lock point but leave it by up to
-135 ps during the PRBS (notes/attempts/static_offset_4.md).
+With park at 1.5 UI the first cut was not armed again at ss once Dhalf passed about 150 ps, and a
+half-armed detector held up for up to 3 ns in the PRBS, which moved three of the loop bench's phases at
+ss by up to 135 ps. The wider precharge and outputs re-arm it up to a Dhalf of about 340 ps at ss, which
+covers every phase but the longest (case 7, 364 ps), where every second Middle edge of the preamble is
+skipped cleanly. The rearm row (0.6 UI) stands in signoff/pending. The line's data buffers, matched to
+the drawn detector's input, took out a 7 to 9 ps lead of out over data. static_offset now misses by
+0.5 ps at ss (case 7) and by about 5 ps at ff, where the two longest lock points carry the line's
+pattern-dependent delay at 1.9 to 2 UI (notes/attempts/static_offset_5.md).
 
 The master DLL (spice/master_dll.sp, notes/master_dll.md) drives its replica line with a one-UI pulse
 every four UI from a two-flop counter on clk, and its detector compares the replica's data edge with
 the clk_b edge 1.5 UI after the launch, both edges through matched flops, gates and loads. The detector
 is armed at the launch rather than by the replica's middle tap, so it has no wrap inside the reach. A
 flop samples Up three UI after the launch, and a lost edge re-triggers the detector's reset and kicks
-vpark up. The lock flag (rx_lane's mdll_lock, STATUS bit 3) is set by four updates in a row whose data
-edge lies between an early and a late sample. Each lane's pump carries a unity-gain follower that drives
-vctl to vpark while parked, so the 16 lanes hang only gates on vpark. The mdll bench, with starts from
-both ends of vpark and from the lock point plus and minus 0.3 V, has no row yet (signoff/pending,
-mdll_rows).
+vpark up (2 um by 0.5 um pfet, so a replica starved at vpark = 0 passes pulses again within about
+100 ns at ss). The lock flag (rx_lane's mdll_lock, STATUS bit 3) is set by four updates in a row whose
+data edge lies in a window of about 0.06 UI either side of the reference edge, sampled on one clock
+from the reference edge, and rst or a lost edge clears it. The reference flop takes its input from a
+lightly loaded flop of its own, because through a_b's inverter it missed its half UI at fs_hot and the
+master settled at 0.774 UI there. Each lane's pump carries a unity-gain follower that drives vctl to
+vpark while parked, so the 16 lanes hang only gates on vpark. Bench `mdll` starts the master from both
+ends of vpark and from the lock point plus and minus 0.3 V, and bench `mdll_repark` parks 15 lanes at
+once (eight at the long end of their locked range and seven at the short end, each group one instance
+with the ngspice multiplier) and reads vpark at the next release, 30 ns later.
 
 The wake case (bench/loop_wake.sp, bench `wake`) adds rx_term and rx_amp fed at the pad to the loop,
 enables the front end on the wake word clock, releases park and the detector reset two word clocks
@@ -526,13 +556,21 @@ corner (now 62 to 75), 35.9 minutes and 215 CPU minutes. The aim is 30 minutes a
 ## Five-corner sweep
 
 The runs of this section were made on the line parked at 1 UI with the first master DLL, before the
-operating point moved to 1.5 UI, and were not repeated on it except the dline bench (Delay line).
+operating point moved to 1.5 UI, and were not repeated on it except the dline bench, which was run at all
+six crossings on commit b2edbb5 and meets every row there (Delay line). The master DLL's bench was not run
+at the crossings on the present master.
 
 On the operating point at 1.5 UI the lane was run once at fs_hot (`signoff sim flows/sweep.toml lane
 --corner fs_hot`, sources of commit edd2556): 255 of 255 bits error-free, no slip, but phase_error 139.8 ps
 and sampling margin 98.6 ps, because the master DLL settled at vpark 1.505 V with its replica at
-0.774 UI and its lock flag low, so the lanes parked far below 1.5 UI. The miss stands in signoff/pending
-(sweep_skewed).
+0.774 UI and its lock flag low, so the lanes parked far below 1.5 UI. The cause was the master's
+reference flop, whose input came through a_b's inverter and missed its half UI at fs_hot, so the
+reference edge rose with the launch. It now takes its input from a flop of its own, and bench mdll on a
+working copy of those sources locked 4 of 4 starts at sf_hot and fs_hot (park error 0.0017 UI at both,
+lock time at most 105 ns, notes/master_dll.md). The lane and loop runs at sf_hot and fs_hot on commit
+b2edbb5 were started and stopped before they finished, so the lane at fs_hot has not been repeated and
+sweep_skewed stays in signoff/pending. The line at sf_hot and fs_hot on that commit meets every row
+(Delay line).
 
 `make sweep` runs the lane and every block bench at the five corners of flows/sweep.toml: the three
 locked corners and the skewed process corners sf_hot and fs_hot (sf and fs, 1.71 V, 105 C, high R
@@ -572,7 +610,9 @@ after a wake are 18.3 ps from their settled delay at fs_hot, against 10. None of
 ## Crossed corners
 
 The runs of this section were made on the line parked at 1 UI with the first master DLL, before the
-operating point moved to 1.5 UI, and were not repeated on it except the dline bench (Delay line).
+operating point moved to 1.5 UI, and were not repeated on it except the dline bench, which was run at all
+six crossings on commit b2edbb5 and meets every row there (Delay line). The master DLL's bench was not run
+at the crossings on the present master.
 
 The crossings that the specification's ranges allow were run once outside CI on each block's shortest
 bench (`make crossed`, flows/crossed.toml), schematic, with the first-cut detector before it was drawn and resized. Corners: ss_hot (ss, 1.71 V, 105 C, high R and C),

@@ -320,7 +320,7 @@ Precharge and output sizes tried on a scratch form of the same bench (middle and
 
 Middle's own precharge device sets the decision point as well: its gate hangs on the line's small middle buffer, so at 6 um the arming slowed and pd_reset's up delay (clk_b 100 ps after Middle) rose from 529 to 605 ps, and at 8 um up never fired there. At 4 um the delay stays at 520 ps. A keeper latch on rmid (minimum inverter and keepers) was also tried and slowed the precharge (0.79 of vdd at 250 ps), so it was dropped.
 
-With the kept sizes, the bench reads rearm_dhalf_ps 339.6 at ss and 500 (every step) at tt and ff, against 152 at ss for the first cut. pdstep moved its decision points by 9 ps further before coincidence (-65.5 and -62.5 ps at tt, -58.5 and -81.5 at ss, -54.5 and -49.5 at ff), pd_coincidence stays at 1.2, 0.5 and 1.2 %, and reset_path at ss reads 226.5 ps. In a single-case scratch run at ss, case 4 now re-arms on every Middle edge and its PRBS offsets stay within +1 to +11 ps, where it had moved to -131 ps. Case 7 still misses every second Middle edge, cleanly (rmid under 0.35 V), so it locks with half the updates and has not settled when the preamble ends.
+With the kept sizes, the bench reads rearm_dhalf_ps 339.6 at ss and 500 (every step) at tt and ff, against 152 at ss for the first cut. pdstep moved its decision points by 9 ps further before coincidence (-65.5 and -62.5 ps at tt, -58.5 and -81.5 at ss, -54.5 and -49.5 at ff), pd_coincidence stays at 1.2, 0.5 and 1.2 %, and reset_path at ss reads 226.5 ps. In a single-case scratch run at ss, case 4 now re-arms on every Middle edge and its PRBS offsets stay within +1 to +11 ps, where it had moved to -131 ps. Case 7 still misses every second Middle edge, cleanly (rmid under 0.35 V), so it locks with half the updates and has not settled when the preamble ends. The whole loop bench on these sizes, with out and data matched as below, reads static_offset 13.0, 17.6 and 25.3 ps at tt, ss and ff, and 11.9, 20.5 and 24.7 ps in the CI run on commit 96915f9 with the mended master DLL (notes/attempts/static_offset_5.md).
 
 ## Data led by out with the drawn detector
 
