@@ -537,6 +537,15 @@ simulated UI at tt, ss and ff with the extracted detector (first cut: about 10),
 about 16.5 CPU minutes a corner at the same step (about 28 at 10 ps). pdstep takes 62 to 75 runs of the
 sweep a corner now that it follows the decision points, 8 to 10 minutes of wall time a corner on a loaded machine.
 
+The whole of `.ci/run` on a fresh clone of commit 96915f9 with CI=true and an empty HOME took 67.8
+minutes of wall time and 450 CPU minutes (26885 s user, 130 s system) on an otherwise quiet machine, the
+specification check 60.0 minutes and the three faults 6.2. It ended SIGNOFF OPEN for lane (36 of 39
+items, static_offset, pd_decision and repark_error open and on signoff/pending, faults 3 of 3) and
+SIGNOFF OPEN for pd (rearm open and on signoff/pending), exit 0. The loop bench (35 to 40 CPU minutes a
+corner) and the master DLL's benches (about 18 and 8 CPU minutes a corner) set its length. A first run
+of the same sources with other simulations beside it ended ERROR, because wake, loop and mdll at tt
+and ff passed their wall-clock time-outs.
+
 The whole of `.ci/run` on a fresh clone of commit edd2556 (park at 1.5 UI) with CI=true and an empty HOME
 took 63.2 minutes of wall time and 357 CPU minutes (21418 s user, 131 s system), with two wake runs and a
 lane run of the sweep sharing the machine for its first 45 minutes, the specification check at 55.8
