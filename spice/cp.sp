@@ -117,16 +117,15 @@ cw_dump dump vss 2f $ wire estimate
 
 * park follower
 * A unity-gain amplifier drives vctl to vpark while parked, so vpark carries gates only. It has its own
-* bias because the line, and with it icp, is off in sleep, and every branch is off outside park.
-xpbias_src pbias parkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ several ua with the full supply across its gate
+* bias because the line, and with it icp, is off in sleep. It stays biased outside park, because a tail
+* that switched on at park drew the input pair's channel charge from vpark in every lane at once.
+xpbias_src pbias vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ several ua with the full supply across its gate
 xpbias_diode pbias pbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xpbias_off pbias parkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ holds the tail off outside park
 xpark_tail park_tail pbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ twice the reference, so vctl slews at some tens of mv/ns
 xpark_inp park_mirror vpark park_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 $ lvt for headroom at the low end of vpark
 xpark_inn park_out park_out park_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 $ matches xpark_inp; the loop closes on park_out, so no channel charge of the pair lands on vctl at release
 xpark_loadd park_mirror park_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 $ long for gain, so the systematic offset stays within about 2 mv from 0.7 to 1 v at tt
 xpark_load park_out park_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 $ matches xpark_loadd
-xpark_off park_mirror park vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ holds the load off outside park
 xpark_n park_out park vctl vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.26 ps=3.26 m=1 $ lvt and this wide, so the switch settles vctl near 1 v at ss; its charge at release moves vctl by about 1 mv
 xpark_p park_out parkb vctl vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=6.26 ps=6.26 m=1 $ twice the nmos, to cancel its charge
 cw_pbias pbias vss 0.5f $ wire estimate

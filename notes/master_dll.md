@@ -147,6 +147,24 @@ Commands: `signoff sim build/explicit_m/lane.toml mdll_repark --corner C --out b
 
 The requirement (vpark back within 5 mV of its settled value at the next release) is met at ss only. In scratch runs at tt (the long group 0.18 V below vpark, park at 20 ns) vpark first rises by about 12 mV while rx_en is low, falls by about 52 mV when the followers turn on, and drops by about 4 mV more when rx_en returns. With rx_en held high the followers alone give a 61 mV dip. When the 15 followers' tails switch on, their input devices, whose gates are vpark, draw their channel and gate-source charge from vpark's 1.6 pF. rx_en moves the line bias's tail node under every floor device (0 to 0.33 V and back). The master's loop then needs about 37 ns to come within 5 mV. The followers are also slow. 30 ns after the park the lanes' vctl still lie some 60 mV from vpark at tt, and the group that starts above vpark overshoots it by about 80 mV before both settle, about 50 ns after the park.
 
+### Follower biased outside park
+
+The park follower in cp now stays biased outside park (its reference's gate on vss, the two devices that held its tail and load off removed), and park switches only the transmission gate between its output and vctl. Its input devices then keep their channel whether parked or not, and at park only the imbalance of the pair while vctl slews moves charge on vpark, with opposite signs for the lanes above and below vpark. The bias costs about 16 uA a lane, some 0.02 pJ/bit at 1.6 Gb/s.
+
+Commands: `signoff sim signoff/lane.toml mdll_repark --corner C --out build/run/rp_C` on the tree with the change.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| repark_vpark_v (V) | 0.8112 | 0.8911 | 0.7292 |
+| repark_disturbance_mv | 15.2 | 11.4 | 15.5 |
+| repark_recovery_ns | 20.25 | 9.75 | 20.25 |
+| repark_error_mv | 2.8 | 2.2 | 1.6 |
+| repark_follow_mv | 9.3 | 47.6 | 7.5 |
+
+The row is met at every corner. The lanes' vctl at ss still lie 48 mV from vpark at the release, because the follower slews slowly there. That offset is what the wake bench's relock covers.
+
+Bench wake on the same tree (`signoff sim signoff/lane.toml wake --corner C`) reads relock 0.49 ps at tt (1.4 before) and 77.9 ps at ss (19.6 before, row 93.75), settled 3.9 and 8.93 ps, hold 4. At ss the wake bench's own master settles in pieces to 0.9042 V against 0.9073 V before, and the preamble's end still carries a split of about 106 ps between rising and falling edges in both runs (76 and -37 ps before, -25 and -131 ps now), so the relock figure at ss moves by tens of picoseconds with a few millivolts of park. It is met, with little margin.
+
 ## Design failures
 
 | Failure | Cause | Fix |
@@ -163,5 +181,5 @@ The requirement (vpark back within 5 mV of its settled value at the next release
 | Grouped lanes (one cp instance with m=3) gave vpark up to 26 mV and vctl up to 141 mV off three separate lanes | ngspice 45 multiplies only an m that a kit device line already carries, so most of cp's devices and its loop capacitor stayed single | m=1 on every device line of cp and dl_bias, not yet in the tree; the bench checks the groups' 8 to 7 supply ratio |
 | First update of the re-park run lifted vpark by 160 mV at tt | from its operating point the detector was armed with no start pulse, and the update was taken as a lost edge | .ic on the counter flops, arming, Up, Down and the no-edge flag |
 | Re-park settling pieces did not converge at ss | every restart's first update at ss is a long Up of about 23 mV, because ref carries a short pulse as b rises in every cycle and in the first cycle the detector, armed at that moment, takes it for the reference edge | one piece to the lock point, and the park 70 ns into the park run |
-| vpark 17 mV (tt) and 14 mV (ff) from its settled value at the release 30 ns after 15 lanes park | the followers' input devices draw their channel charge from vpark as their tails turn on, rx_en moves the line bias's tail under every floor gate, and the master's loop needs 34 to 37 ns to come within 5 mV (13 ns at ss) | not mended |
-| Lanes' vctl 63 mV (tt) and 80 mV (ff) from vpark at that release | the followers slew from the ends of the locked range, and the group above vpark overshoots it | not mended |
+| vpark 17 mV (tt) and 14 mV (ff) from its settled value at the release 30 ns after 15 lanes park | the followers' input devices draw their channel charge from vpark as their tails turn on, rx_en moves the line bias's tail under every floor gate, and the master's loop needs 34 to 37 ns to come within 5 mV (13 ns at ss) | the follower stays biased outside park, 2.8 / 2.2 / 1.6 mV (Follower biased outside park) |
+| Lanes' vctl 63 mV (tt) and 80 mV (ff) from vpark at that release | the followers slew from the ends of the locked range, and the group above vpark overshoots it | with the follower biased outside park 9.3 / 47.6 / 7.5 mV (tt / ss / ff); ss not mended |
