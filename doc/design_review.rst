@@ -177,19 +177,20 @@ The changed plan was reviewed against these figures.
        wrap in the reach, a no-edge sample that re-triggers the detector's reset and kicks vpark up,
        launch and reference through matched gates and loads, and a lock flag (four updates in a window
        around 1.5 UI) read in STATUS bit 3 through two flops (notes/master_dll.md).
-     - Bench mdll prints the park error, the starts that lock from both ends and from the lock point
-       plus and minus 0.3 V, and the flag; it has no row yet, because the master in the tree does not
-       lock from vpark at vss at ss (signoff/pending, mdll_rows). The logic bench's master_lock_flag
-       case. The lane prints master_delay_ui and master_lock_flag (1.468, 1.484, 1.478 UI and 1 at tt,
-       ss, ff).
+     - Own rows of bench mdll: mdll_park (at most 0.03 UI), mdll_starts (4, from both ends and from
+       the lock point plus and minus 0.3 V), mdll_lock_flag, mdll_window_short and mdll_window_long.
+       The logic bench's master_lock_flag case. The lane prints master_delay_ui and master_lock_flag;
+       behind clk_dist the master settles about 0.03 UI short (signoff/pending, mdll_lane_clocks).
    * - DR-20
      - Park connected each lane's vctl (345 fF) to vpark, so 16 lanes put 8.4 pF against the master's
        0.4 pF and pulled vpark to their mean vctl at a burst's end.
      - major
-     - A unity-gain follower in each lane's cp drives vctl to vpark during park and is off outside
-       it, so vpark carries gates only.
-     - The re-park bench (bench/master_repark.sp, the master with 15 lanes' pumps at both ends of their
-       range) is listed in signoff/pending until it runs inside CI's time.
+     - A unity-gain follower in each lane's cp drives vctl to vpark during park, so vpark carries gates
+       only. It stays biased outside park, because tails that switched on at park drew the input
+       devices' channel charge from vpark in every lane at once (a 50 to 70 mV dip).
+     - Own row repark_error (bench mdll_repark, the master with 15 lanes' pumps and line biases at both
+       ends of their range, parked at once on the sequencer's shortest sleep): vpark within 5 mV of
+       its settled value at the next release.
    * - DR-21
      - The coincidence row passes only because each detector's decision point lies outside the
        specification's 20 ps window; around that point the step misses by far.
@@ -309,8 +310,8 @@ each.
      - The lock flag's early sample accepts a replica delay from about 1.2 UI, so the flag rises with
        the master up to 0.2 UI short of lock on the way in.
      - major
-     - None yet.
-     - signoff/pending, mdll_lock_window.
+     - Both limits are sampled on one clock from the reference edge, about 0.06 UI either side of it.
+     - Own rows mdll_window_short and mdll_window_long (at most 0.1 UI).
    * - OR-5
      - The model's worst arrival ignores the detector's decision offset and the master's park error,
        so the lane's phase need not be the circuit's worst.

@@ -19,6 +19,9 @@ TIME_LIMIT_S = 900
 # cases of this bench that fail and are kept as listed misses
 MISSES = ()
 
+SLIP_REFERENCE = ("framing_slip_reference7", "framing_slip_reference15")
+SLIP_SEEDED = "framing_slip_seeded"
+
 
 class BenchError(Exception):
     pass
@@ -112,6 +115,14 @@ def figure(cases, case, name):
     raise BenchError(f"case {case} gave no {name}")
 
 
+def slip_figures(cases):
+    """Errors counted in the burst after a one-bit slip, the fewest of the reference checks, and align's flag."""
+    reference = min(int(figure(cases, case, "slip_errors")) for case in SLIP_REFERENCE)
+    seeded = int(figure(cases, SLIP_SEEDED, "slip_errors"))
+    flagged = min(int(figure(cases, case, "slip_flagged")) for case in SLIP_REFERENCE + (SLIP_SEEDED,))
+    return [f"slip_errors_reference = {reference}", f"slip_errors_seeded = {seeded}", f"slip_flagged = {flagged}"]
+
+
 def whole(folder):
     cases = run(folder, trace=folder / "training_trace.csv")
     names = [entry["case"] for entry in cases]
@@ -126,6 +137,7 @@ def whole(folder):
     lines = [f"failures = {failures}", f"cases = {len(cases)}",
              f"unknown_outputs = {int(figure(cases, 'reset_unknowns', 'unknown_outputs'))}",
              f"training_word_clocks = {int(figure(cases, 'cold_training', 'training_word_clocks'))}"]
+    lines += slip_figures(cases)
     missed = [entry["case"] for entry in cases if entry["failures"] and entry["case"] in MISSES]
     if missed:
         lines.append(f"misses = {','.join(missed)}")

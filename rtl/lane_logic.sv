@@ -56,6 +56,7 @@ module lane_logic (
     logic        sleep_pulse;
     logic        wake_pulse;
     logic [1:0]  mode;
+    logic        check_reference;
     logic        trim_load;
     logic [5:0]  trim_code;
     logic [15:0] lock_limit;
@@ -193,17 +194,18 @@ module lane_logic (
     );
 
     prbs prbs (
-        .clk          (clk_word),
-        .rst_n        (rst_n),
-        .mode         (mode),
-        .gen_restart  (burst_start),
-        .gen_advance  (payload),
-        .gen_word     (prbs_word),
-        .check_seed   (seed),
-        .check_enable (checking),
-        .check_clear  (burst_start),
-        .check_word   (word),
-        .error_count  (prbs_errors)
+        .clk             (clk_word),
+        .rst_n           (rst_n),
+        .mode            (mode),
+        .gen_restart     (burst_start),
+        .gen_advance     (payload),
+        .gen_word        (prbs_word),
+        .check_seed      (seed),
+        .check_enable    (checking),
+        .check_clear     (burst_start),
+        .check_reference (check_reference),
+        .check_word      (word),
+        .error_count     (prbs_errors)
     );
 
     lock_detect lock_detect (
@@ -243,6 +245,7 @@ module lane_logic (
         .sleep_pulse      (sleep_pulse),
         .wake_pulse       (wake_pulse),
         .mode             (mode),
+        .check_reference  (check_reference),
         .trim_load        (trim_load),
         .trim_code        (trim_code),
         .lock_limit       (lock_limit),

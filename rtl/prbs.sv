@@ -8,12 +8,14 @@ module prbs (
     input  logic        check_seed,
     input  logic        check_enable,
     input  logic        check_clear,
+    input  logic        check_reference,
     input  logic [15:0] check_word,
     output logic [15:0] error_count
 );
 
-    localparam logic [1:0] PRBS7  = 2'd1;
-    localparam logic [1:0] PRBS15 = 2'd2;
+    localparam logic [1:0]  PRBS7  = 2'd1;
+    localparam logic [1:0]  PRBS15 = 2'd2;
+    localparam logic [14:0] START  = 15'h7fff;
 
     // sixteen steps of x^7 + x^6 + 1 or x^15 + x^14 + 1, first bit in word[15]
     function automatic logic [30:0] advance(input logic [14:0] state, input logic [1:0] sel);
@@ -38,15 +40,17 @@ module prbs (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            gen_state <= 15'h7fff;
+            gen_state <= START;
         else if (gen_restart)
-            gen_state <= 15'h7fff;
+            gen_state <= START;
         else if (gen_advance)
             gen_state <= gen_next[30:16];
     end
 
     // checker, free-running once seeded so that each wrong bit counts once
     // the count runs two word clocks behind the check, as the word, its count and the sum each take one
+    // with check_reference it restarts with the generator and steps from the first payload word on, so
+    // a slipped word boundary counts on every word instead of reseeding from the slipped words
     logic [14:0] check_state;
     logic [30:0] check_next;
     logic [15:0] mismatch;
@@ -75,13 +79,15 @@ module prbs (
             wrong_valid    <= 1'b0;
             error_count    <= 16'h0;
         end else begin
-            if (check_seed)
+            if (check_clear)
+                check_state <= START;
+            else if (check_seed && !check_reference)
                 check_state <= check_word[14:0];
-            else if (check_enable)
+            else if (check_seed || check_enable)
                 check_state <= check_next[30:16];
 
             mismatch       <= check_next[15:0] ^ check_word;
-            mismatch_valid <= check_enable && !check_seed && !check_clear && mode != 2'd0;
+            mismatch_valid <= (check_seed ? check_reference : check_enable) && !check_clear && mode != 2'd0;
             wrong          <= ones;
             wrong_valid    <= mismatch_valid && !check_clear;
 

@@ -25,6 +25,7 @@ module regs (
     output logic        sleep_pulse,
     output logic        wake_pulse,
     output logic [1:0]  mode,
+    output logic        check_reference,
     output logic        trim_load,
     output logic [5:0]  trim_code,
     output logic [15:0] lock_limit,
@@ -73,6 +74,7 @@ module regs (
             sleep_pulse     <= 1'b0;
             wake_pulse      <= 1'b0;
             mode            <= 2'd1;
+            check_reference <= 1'b0;
             trim_load       <= 1'b0;
             trim_code       <= 6'd0;
             lock_limit      <= 16'd8;
@@ -89,8 +91,9 @@ module regs (
             if (write) begin
                 case (bus_addr)
                     CONTROL: begin
-                        power <= bus_wdata[0];
-                        mode  <= bus_wdata[5:4];
+                        power           <= bus_wdata[0];
+                        mode            <= bus_wdata[5:4];
+                        check_reference <= bus_wdata[6];
                     end
                     TRIM:            trim_code       <= bus_wdata[5:0];
                     LOCK_LIMIT:      lock_limit      <= bus_wdata;
@@ -126,7 +129,7 @@ module regs (
             bus_rdata <= 16'h0000;
         else if (bus_re) begin
             case (bus_addr)
-                CONTROL:         bus_rdata <= {10'd0, mode, 3'd0, power};
+                CONTROL:         bus_rdata <= {9'd0, check_reference, mode, 3'd0, power};
                 STATUS:          bus_rdata <= {4'd0, position, long_ref, lock, done, mdll_lock_sync[1], state};
                 ERRORS:          bus_rdata <= {9'd0, errors};
                 TRIM:            bus_rdata <= {10'd0, trim};

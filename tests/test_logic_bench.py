@@ -67,6 +67,16 @@ def test_garbled_results_fail(tmp_path, xml, records, message):
         logic_bench.collect(tmp_path, results)
 
 
+def test_slip_figures_take_the_fewer_reference_errors_and_every_flag():
+    cases = [{"case": "framing_slip_reference7", "figures": {"slip_errors": 176, "slip_flagged": 1}},
+             {"case": "framing_slip_reference15", "figures": {"slip_errors": 128, "slip_flagged": 1}},
+             {"case": "framing_slip_seeded", "figures": {"slip_errors": 0, "slip_flagged": 0}}]
+    assert logic_bench.slip_figures(cases) == ["slip_errors_reference = 128", "slip_errors_seeded = 0",
+                                               "slip_flagged = 0"]
+    with pytest.raises(logic_bench.BenchError, match="framing_slip_seeded gave no slip_errors"):
+        logic_bench.slip_figures(cases[:2])
+
+
 def test_line_latency_known_answers():
     # short side at 0.35 UI (delay 0.67) and long side at 0.55 UI (delay 1.47) differ by one bit
     assert line_latency(0, 0.35, 0.67, 0) == 1

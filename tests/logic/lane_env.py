@@ -27,6 +27,7 @@ STATE_NAMES = ["off", "powerup", "cal", "train", "burst", "sleep", "wake", "fail
 ERR_POWERUP, ERR_TRAIN, ERR_SLEEP, ERR_WAKE, ERR_BURST, ERR_CAL, ERR_ALIGN = (1 << n for n in range(7))
 
 MODE_DATA, MODE_PRBS7, MODE_PRBS15 = 0, 1, 2
+CHECK_REFERENCE = 1 << 6
 
 
 def bench_params():
@@ -128,6 +129,7 @@ class Burst:
         self.enable_sample = None
         self.release_sample = None
         self.flips = set()
+        self.slip_bit = None
         self.dead = False
         self.side = bool(lock.long_side)
 
@@ -178,6 +180,7 @@ class LaneEnv:
         self.pending_flips = set()
         self.pending_dead = False
         self.pending_side = None
+        self.slip_bits = 0
         self.side_value = 0
         self.last_tx_en = 0
         self.last_park = 1
@@ -192,7 +195,7 @@ class LaneEnv:
     # stimulus
 
     def latency_bits(self, arrival, lock):
-        return line_latency(self.phase, arrival, lock.delay_ui, self.params.pipeline_latency_ui)
+        return line_latency(self.phase, arrival, lock.delay_ui, self.params.pipeline_latency_ui) + self.slip_bits
 
     def start_burst(self, start_bit):
         lock = self.model.lock(self.arrival)
@@ -213,6 +216,8 @@ class LaneEnv:
         burst = self.bursts[-1] if self.bursts else None
         if burst is not None and not burst.dead:
             bit = sample - burst.latency
+            if burst.slip_bit is not None and bit >= burst.slip_bit:
+                bit -= 1
             if 0 <= bit < len(self.tx_bits) and self.tx_driven[bit]:
                 return self.tx_bits[bit] ^ (1 if bit in burst.flips else 0)
         # an undriven pad sits near vref, so the front end chatters
@@ -298,6 +303,12 @@ class LaneEnv:
                 self.side_value = self.random.getrandbits(1)
             dut.lock_side.value = self.side_value
             self.byte_index += 1
+
+    def plant_slip(self):
+        """A one-bit slip with lock_side unchanged: the receiver samples a UI later from the next byte on, for good."""
+        burst = self.bursts[-1]
+        burst.slip_bit = 8 * self.byte_index - burst.latency
+        self.slip_bits += 1
 
     # control
 

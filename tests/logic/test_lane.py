@@ -4,9 +4,9 @@ import os
 import cocotb
 from cocotb.triggers import FallingEdge
 
-from lane_env import (ALIGNMENT, CAL, CONTROL, ERR_ALIGN, ERR_BURST, ERR_CAL, ERR_POWERUP, ERR_SLEEP, ERR_TRAIN,
-                      ERR_WAKE, ERRORS, FAIL, LOCK_LIMIT, MODE_DATA, MODE_PRBS7, MODE_PRBS15, OFF, POWERUP,
-                      PRBS_ERRORS, SETTLE, SLEEP, STATE_NAMES, STATUS, TIMEOUT_BURST, TIMEOUT_POWERUP,
+from lane_env import (ALIGNMENT, BURST, CAL, CHECK_REFERENCE, CONTROL, ERR_ALIGN, ERR_BURST, ERR_CAL, ERR_POWERUP,
+                      ERR_SLEEP, ERR_TRAIN, ERR_WAKE, ERRORS, FAIL, LOCK_LIMIT, MODE_DATA, MODE_PRBS7, MODE_PRBS15,
+                      OFF, POWERUP, PRBS_ERRORS, SETTLE, SLEEP, STATE_NAMES, STATUS, TIMEOUT_BURST, TIMEOUT_POWERUP,
                       TIMEOUT_SLEEP, TIMEOUT_TRAIN, TIMEOUT_WAKE, TRAIN_TIME, TRIM, Checks, LaneEnv, code_value)
 
 OUTPUTS = ["tx_byte", "tx_en", "rx_en", "term_en", "cal_en", "park", "pdrst", "mdll_rst", "ofs", "rx_data",
@@ -47,8 +47,8 @@ async def warm(env, checks, arrival, latency, what, words=10):
     return burst
 
 
-def mode_word(mode, power=1):
-    return (mode << 4) | power
+def mode_word(mode, power=1, reference=False):
+    return (mode << 4) | power | (CHECK_REFERENCE if reference else 0)
 
 
 def prbs_sequence_errors(bits, order):
@@ -448,6 +448,82 @@ async def prbs15_errors(dut):
     await prbs_errors(dut, "prbs15_errors", MODE_PRBS15, 15)
 
 
+# framing slip
+
+def wrong_bits(burst):
+    """Bits of the burst's received words that differ from the words sent in their place."""
+    payload = burst.payload
+    return sum(bin(word ^ payload[n][1]).count("1") if n < len(payload) else 16
+               for n, (_, word) in enumerate(burst.rx_words))
+
+
+async def end_burst(env, words=24, limit=200):
+    """Waits until the lane leaves the burst or enough words came, then sleeps, so PRBS_ERRORS holds the burst."""
+    burst = env.bursts[-1]
+    await env.wait_for(lambda: env.state() != BURST or len(burst.rx_words) >= words, limit)
+    await env.sleep()
+    return burst
+
+
+async def framing_slip(dut, name, mode, reference):
+    env, checks = await start(dut, name)
+    await env.write(CONTROL, mode_word(mode, power=0, reference=reference))
+    clocks, training, latency = await cold(env, checks)
+    if latency is None:
+        checks.finish()
+        return
+    checks.check(await env.read(PRBS_ERRORS) == 0, "training burst counts no error")
+
+    # slip in a warm burst once it is locked and checking
+    await env.sleep()
+    burst = await env.wake(COLD_ARRIVAL, words=4)
+    if not checks.check(burst is not None and int(dut.lock.value) == 1, "warm burst locked before the slip"):
+        checks.finish()
+        return
+    checks.check(await env.read(PRBS_ERRORS) == 0, "no error counted before the slip")
+    env.plant_slip()
+    burst = await end_burst(env)
+    count = await env.read(PRBS_ERRORS)
+    wrong = wrong_bits(burst)
+    checks.check(wrong > 0 and count == min(wrong, 0xFFFF),
+                 f"burst with the slip: {count} errors counted, {wrong} wrong bits received")
+    checks.figures["slip_burst_errors"] = count
+
+    # next burst, judged at the stored boundary
+    await env.write(ERRORS, 0x7F)
+    await env.pulse("wake_req")
+    await env.wait_for(lambda: env.state() == BURST, 100)
+    burst = await end_burst(env)
+    count = await env.read(PRBS_ERRORS)
+    flagged = bool(await env.read(ERRORS) & ERR_ALIGN)
+    wrong = wrong_bits(burst)
+    checks.check(flagged, "align flags the slip at the next preamble")
+    checks.check(len(burst.rx_words) >= 4 and wrong > 0,
+                 f"next burst: {len(burst.rx_words)} words received, {wrong} wrong bits")
+    if reference:
+        checks.check(count == min(wrong, 0xFFFF), f"next burst: {count} errors counted, {wrong} wrong bits received")
+    checks.figures.update(slip_errors=count, slip_wrong_bits=wrong, slip_flagged=int(flagged))
+    checks.finish()
+
+
+@cocotb.test()
+async def framing_slip_reference7(dut):
+    """A one-bit slip after lock, checked against the transmitter's PRBS7 from the framing word on."""
+    await framing_slip(dut, "framing_slip_reference7", MODE_PRBS7, True)
+
+
+@cocotb.test()
+async def framing_slip_reference15(dut):
+    """A one-bit slip after lock, checked against the transmitter's PRBS15 from the framing word on."""
+    await framing_slip(dut, "framing_slip_reference15", MODE_PRBS15, True)
+
+
+@cocotb.test()
+async def framing_slip_seeded(dut):
+    """A one-bit slip after lock, PRBS7 checked by the self-seeding checker, which reseeds past the slip."""
+    await framing_slip(dut, "framing_slip_seeded", MODE_PRBS7, False)
+
+
 # sleep and wake
 
 @cocotb.test()
@@ -486,7 +562,7 @@ async def registers(dut):
         read = await env.read(address)
         checks.check(read == value, f"register {address:#x} resets to {read:#06x}, {value:#06x} expected")
     writable = {LOCK_LIMIT: 0xFFFF, SETTLE: 0xFFFF, TIMEOUT_POWERUP: 0xFFFF, TIMEOUT_TRAIN: 0xFFFF,
-                TIMEOUT_SLEEP: 0xFFFF, TIMEOUT_WAKE: 0xFFFF, TIMEOUT_BURST: 0xFFFF, TRIM: 0x003F, CONTROL: 0x0031}
+                TIMEOUT_SLEEP: 0xFFFF, TIMEOUT_WAKE: 0xFFFF, TIMEOUT_BURST: 0xFFFF, TRIM: 0x003F, CONTROL: 0x0071}
     for pattern in (0xA5A5, 0x5A5A):
         for address, mask in writable.items():
             await env.write(address, pattern)

@@ -452,7 +452,7 @@ row there and no model lane locks, and at tt three of the 16 seeded lanes miss.
 
 ## Logic
 
-`lane_logic` (rtl/, SystemVerilog) holds both halves of the lane on clk_word (100 MHz) with the two gears on clk_byte (200 MHz), whose rising edges coincide with clk_word's. Every flop has an asynchronous active-low reset. The figures come from the logic testbench (`flows/logic_bench.py`, bench `logic`, cocotb 2.1 on Icarus 13) closed around the model at `Params.nominal()`: RTL simulation, no transistor corner. 35 cases, 0 failures, 0 unknown outputs after reset, cold training in 180 word clocks (128 of settling, 36 of offset calibration, 16 of the training burst). `yosys read_slang; hierarchy -top lane_logic; proc; check -assert` passes.
+`lane_logic` (rtl/, SystemVerilog) holds both halves of the lane on clk_word (100 MHz) with the two gears on clk_byte (200 MHz), whose rising edges coincide with clk_word's. Every flop has an asynchronous active-low reset. The figures come from the logic testbench (`flows/logic_bench.py`, bench `logic`, cocotb 2.1 on Icarus 13) closed around the model at `Params.nominal()`: RTL simulation, no transistor corner. 38 cases, 0 failures, 0 unknown outputs after reset, cold training in 180 word clocks (128 of settling, 36 of offset calibration, 16 of the training burst). `yosys read_slang; hierarchy -top lane_logic; proc; check -assert` passes.
 
 | Port | Dir | Width | Clock | Function |
 |---|---|---|---|---|
@@ -472,7 +472,7 @@ row there and no model lane locks, and at tt three of the 16 seeded lanes miss.
 
 | Address | Register | Access | Reset | Contents |
 |---|---|---|---|---|
-| 0x0 | CONTROL | rw | 0x0010 | bit 0 power (1 starts cold training, 0 turns the lane off), bit 1 sleep and bit 2 wake (write 1, read 0), bits 5:4 payload (0 tx_data, 1 PRBS7, 2 PRBS15) |
+| 0x0 | CONTROL | rw | 0x0010 | bit 0 power (1 starts cold training, 0 turns the lane off), bit 1 sleep and bit 2 wake (write 1, read 0), bits 5:4 payload (0 tx_data, 1 PRBS7, 2 PRBS15), bit 6 PRBS checker mode (0 seeded from the first payload word, 1 against the transmitter's sequence from its start state) |
 | 0x1 | STATUS | ro | 0x0088 with the master locked | bits 2:0 state (0 off, 1 power-up, 2 calibration, 3 training, 4 burst, 5 sleep, 6 wake, 7 fail), bit 3 the master DLL's lock flag through two flops, bit 4 done, bit 5 lock, bit 6 long side at the last burst, bits 11:7 word boundary position (0 to 17) |
 | 0x2 | ERRORS | rw1c | 0 | sticky: bit 0 power-up time-out, 1 training time-out, 2 sleep time-out, 3 wake time-out, 4 burst time-out, 5 calibration failed, 6 alignment |
 | 0x3 | TRIM | rw | 0 | bits 5:0 offset code, set by calibration; a write drives ofs when no calibration runs |
@@ -488,6 +488,8 @@ row there and no model lane locks, and at tt three of the 16 seeded lanes miss.
 | 0xD | TRAIN_TIME | ro | 0 | word clocks of the last cold training |
 
 Every burst opens with four words of static 0 and two of preamble (AAAA). The front end and termination are enabled on the word clock that loads the first 0, and park and the detector reset are released two word clocks (32 UI) later. In the testbench the static 0 reached the receiver at least 7 UI before the release, and the preamble at least 40 UI after it. A training burst follows the preamble with the framing word F628 and a 0 word, and align finds the boundary among positions 1 to 16. A warm burst reads the parity from the preamble's last byte with lock_side, and slips one position up (short side to long side) or down, or flags an alignment error. Offset calibration is the shared successive approximation, six word clocks a bit. A search that ends at code -32 or 31 sets the calibration flag and training goes on with that code.
+
+The PRBS checker counts into PRBS_ERRORS in one of two modes. Seeded (CONTROL bit 6 clear, the reset mode), it loads its state from the first payload word of each burst, so a word boundary that slipped by one bit counts nothing from the next burst on. Against the reference (bit 6 set), it restarts with the transmitter's generator when the burst opens and compares every payload word, the first included, with the word sent in its place. In the testbench a one-bit slip planted after lock set the alignment flag at the next preamble, and that burst counted at least 128 errors against the reference (PRBS7 and PRBS15) and 0 in the seeded mode (model, RTL).
 
 ![cold training trace](training_trace.png)
 

@@ -39,6 +39,30 @@ and starts the PRBS checker on the next word. The checker's error count runs two
 words it checks (the mismatch, its count of ones and the sum each take a register), which the lock
 detector and the bus see only as a later count.
 
+## PRBS checker
+
+The checker has two modes, selected by CONTROL bit 6 (check_reference).
+
+| CONTROL bit 6 | Mode | Checker state at the first payload word | First payload word | A one-bit slip of the word boundary |
+|---|---|---|---|---|
+| 0 (reset) | self-seeding | loaded from that word | not counted | counted in the burst in which it happens, not from the next burst on |
+| 1 | reference | the transmitter's start state (7FFF) | counted | counted on every word until the boundary is trained again |
+
+The transmitter's generator restarts on the word clock that opens a burst (burst_start, which loads the
+first 0) and advances only on payload words. The first payload word follows the framing word and its 0
+in training and the preamble in a warm burst. The checker restarts to 7FFF on that same word clock and
+holds until the seed strobe, which marks the first payload word's arrival at the latency that the
+framing word set. From there both step once a word, so the checker compares every received word with
+the word sent in its place. A self-seeding checker loads its state from the received word instead, and a
+boundary one bit late still carries a valid PRBS, so after a slip it counts nothing once it reseeds. Only
+align's alignment flag then shows the slip.
+
+The bit is read only at the seed strobe, so a write in the middle of a burst takes effect from the next
+one. Self-seeding stays the reset mode. With the reference mode set at reset, every other case of the
+testbench passed as well and only the register case's reset value differed, so the bench gave no reason
+to change the default. The reference mode is the one to use where a slipped word boundary must show in
+PRBS_ERRORS.
+
 ## Testbench
 
 The testbench (`tests/logic`, run by `flows/logic_bench.py`) is cocotb 2.1 on Icarus 13. A small wrapper
@@ -48,6 +72,20 @@ phase is a delay of 0 to 15 UI added to the line. Each burst locks the model's l
 (`LaneModel.lock`) at that burst's arrival phase, which gives the burst's latency and lock_side, and the
 calibration reads `LaneModel.sample_at_vref` at the code that the logic drives. An undriven pad reads
 the same chatter as a pad on vref.
+
+The framing_slip cases plant a one-bit slip in the line after lock (`LaneEnv.plant_slip`). A few words
+into a warm burst, once lock is held and the count is still 0, the receiver starts to sample one UI
+later, in that burst and every later one, while lock_side stays as it was. The lane loses lock and times
+out of that burst, and at the next preamble align sees the parity change without a change of side and
+sets the alignment flag. The bench counts the wrong bits of every received word against the word sent in
+its place. PRBS_ERRORS must equal that count in the burst with the slip in both modes, and in the next
+burst in the reference mode. The self-seeding mode's count in the next burst is printed as it is.
+
+| Figure | Case | Value | Row |
+|---|---|---|---|
+| slip_errors_reference | fewer of framing_slip_reference7 and framing_slip_reference15, burst after the slip | 128 | at least 1 |
+| slip_errors_seeded | framing_slip_seeded, burst after the slip | 0 | none |
+| slip_flagged | all three framing_slip cases | 1 | at least 1 |
 
 The sampler edge is taken as floor(arrival + delay + 0.5) UI after launch, half a UI after the locked
 transition. The shared contract writes round(arrival + delay + 0.5), whose rounding point lies on the
@@ -61,6 +99,7 @@ a bit with no change of lock_side.
 
 | What failed | Cause | Fix |
 |---|---|---|
+| A one-bit slip of the word boundary counted no PRBS error from the next burst on | the checker seeded itself from the slipped words, which still carry a valid PRBS | CONTROL bit 6 selects a checker that restarts with the transmitter's generator and never reseeds |
 | A warm burst after a one-bit-earlier lock failed its lock test | the preamble's last bit is followed by a payload bit, so the window reads 5554 or 5555 | lock_detect and align ignore bit 0 of the preamble word |
 | Chatter on an undriven pad could slip the word boundary | a parity test on 7 bits of the last byte matches random bits 2 times in 128 | align acts only on a whole preamble word of alternating bits, and takes the parity from its last byte |
 | The enable-to-release check saw no enable in training bursts | the front end is already on through calibration | the testbench times the burst's opening from term_en, which rises on the wake word clock in every burst |
