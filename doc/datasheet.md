@@ -566,22 +566,34 @@ corner (now 62 to 75), 35.9 minutes and 215 CPU minutes. The aim is 30 minutes a
 
 ## Five-corner sweep
 
-The runs of this section were made on the line parked at 1 UI with the first master DLL, before the
-operating point moved to 1.5 UI, and were not repeated on it except the dline bench, which was run at all
-six crossings on commit b2edbb5 and meets every row there (Delay line). The master DLL's bench was not run
-at the crossings on the present master.
+### On the operating point at 1.5 UI
 
-On the operating point at 1.5 UI the lane was run once at fs_hot (`signoff sim flows/sweep.toml lane
---corner fs_hot`, sources of commit edd2556): 255 of 255 bits error-free, no slip, but phase_error 139.8 ps
-and sampling margin 98.6 ps, because the master DLL settled at vpark 1.505 V with its replica at
-0.774 UI and its lock flag low, so the lanes parked far below 1.5 UI. The cause was the master's
-reference flop, whose input came through a_b's inverter and missed its half UI at fs_hot, so the
-reference edge rose with the launch. It now takes its input from a flop of its own, and bench mdll on a
-working copy of those sources locked 4 of 4 starts at sf_hot and fs_hot (park error 0.0017 UI at both,
-lock time at most 105 ns, notes/master_dll.md). The lane and loop runs at sf_hot and fs_hot on commit
-b2edbb5 were started and stopped before they finished, so the lane at fs_hot has not been repeated and
-sweep_skewed stays in signoff/pending. The line at sf_hot and fs_hot on that commit meets every row
-(Delay line).
+The lane, loop and master DLL benches were run once at sf_hot and fs_hot (sf and fs, 1.71 V, 105 C,
+high R and C) on the sources of commit 22f0657 (`signoff sim flows/sweep.toml BENCH --corner C`,
+extracted detector, schematic otherwise), four jobs at once. The tt, ss and ff columns are the CI run of
+commit 96915f9, whose sources differ only in the park follower's bias. Misses are in bold.
+
+| Figure | tt | ss | ff | sf_hot | fs_hot | Row |
+|---|---|---|---|---|---|---|
+| lane errorfree_bits of 255, bit_errors, cycle_slips | 255, 0, 0 | 255, 0, 0 | 255, 0, 0 | 255, 0, 0 | 255, 0, 0 | at least 127, 0, 0 |
+| lane phase_error_ps | 17.3 | 31.0 | 30.9 | 18.8 | **50.4** | at most 50 |
+| lane sampling_margin_ps, energy_pj_per_bit | 145, 20.7 | 144, 16.9 | 114, 25.3 | 139, 16.7 | 128, 17.1 | |
+| lane master_delay_ui, master_lock_flag | 1.470, 1 | 1.463, 1 | 1.471, 1 | 1.478, 1 | 1.471, 1 | |
+| loop static_offset_ps | 11.9 | **20.5** | **24.7** | 14.1 | **25.1** | at most 20 |
+| loop static_rising_ps, static_falling_ps (mean of 8 cases) | -4.3, -8.9 | 8.1, 4.4 | -7.1, -14.8 | -4.1, -6.1 | -9.2, -20.5 | |
+| loop clk_b_skew_ps (clk_b rising less clk falling) | -4.7 | 4.8 | -8.2 | -2.9 | -16.4 | |
+| loop hold_updates, polarity_errors | 4, 0 | 4, 0 | 4, 0 | 4, 0 | 4, 0 | 4, 0 |
+| mdll park error (UI), starts locked of 4, flag | 0.0099, 4, 1 | 0.0164, 4, 1 | 0.0068, 4, 1 | 0.0051, 4, 1 | 0.0031, 4, 1 | at most 0.03, 4, 1 |
+| mdll window short, long (UI) | 0.072, 0.080 | 0.095, 0.071 | 0.057, 0.058 | 0.081, 0.078 | 0.085, 0.095 | at most 0.1 |
+| mdll lock time (ns) | | | | 105 | 95 | |
+
+The lane at fs_hot is error-free and its master settles with the flag high (it parked at 0.774 UI with
+the flag low before the reference flop was mended), but its phase error is 0.4 ps over the row. Its
+rising edges sit -50.4 ps and its falling edges -34.5 ps from clk's falling edge. The loop bench at
+fs_hot puts both polarities early in every case (falling -15.3 to -25.1 ps), and clk_dist's clk_b rises
+16.4 ps before clk falls there, which is most of it. Both stay in signoff/pending (sweep_skewed).
+
+### Earlier runs on the line parked at 1 UI
 
 `make sweep` runs the lane and every block bench at the five corners of flows/sweep.toml: the three
 locked corners and the skewed process corners sf_hot and fs_hot (sf and fs, 1.71 V, 105 C, high R
@@ -620,10 +632,26 @@ after a wake are 18.3 ps from their settled delay at fs_hot, against 10. None of
 
 ## Crossed corners
 
-The runs of this section were made on the line parked at 1 UI with the first master DLL, before the
-operating point moved to 1.5 UI, and were not repeated on it except the dline bench, which was run at all
-six crossings on commit b2edbb5 and meets every row there (Delay line). The master DLL's bench was not run
-at the crossings on the present master.
+### On the operating point at 1.5 UI
+
+The dline bench was run at all six crossings on commit b2edbb5 and meets every row there (Delay line).
+The master DLL's bench was run once at each crossing on the sources of commit 22f0657 (`signoff sim
+flows/crossed.toml mdll --corner C`, schematic). It locks from all four starts with the flag high at
+every crossing, but its lock window reaches 0.125 and 0.120 UI at ss_hot and 0.115 UI (short side) at
+ss_rc_low, against the 0.1 UI that the own rows ask at tt, ss and ff.
+
+| mdll figure | ss_hot | ff_hot_low | ff_cold | tt_rc_high | ss_rc_low | ff_rc_high | Row at tt, ss, ff |
+|---|---|---|---|---|---|---|---|
+| park error (UI) | 0.0178 | 0.0137 | 0.0082 | 0.0146 | 0.0168 | 0.0081 | at most 0.03 |
+| starts locked of 4, lock flag | 4, 1 | 4, 1 | 4, 1 | 4, 1 | 4, 1 | 4, 1 | 4, 1 |
+| window short, long (UI) | **0.125**, **0.120** | 0.082, 0.073 | 0.066, 0.078 | 0.090, 0.091 | **0.115**, 0.089 | 0.073, 0.075 | at most 0.1 |
+| lock time (ns) | 115 | 75 | 55 | 95 | 75 | 65 | |
+| vpark (V) | 0.835 | 0.743 | 0.802 | 0.812 | 0.894 | 0.730 | |
+
+The other blocks were not rerun at the crossings on this line and master. Their figures below are of
+the line parked at 1 UI.
+
+### Earlier runs on the line parked at 1 UI
 
 The crossings that the specification's ranges allow were run once outside CI on each block's shortest
 bench (`make crossed`, flows/crossed.toml), schematic, with the first-cut detector before it was drawn and resized. Corners: ss_hot (ss, 1.71 V, 105 C, high R and C),
