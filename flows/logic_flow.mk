@@ -18,5 +18,5 @@ export SETUP_SLACK_MARGIN = 0.05
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 
-# one thread, so that every run places and routes alike
-export NUM_CORES = 1
+# three threads: two runs gave byte-identical reports and the one-thread slack figures (notes/logic.md)
+export NUM_CORES = 3

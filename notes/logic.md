@@ -63,6 +63,10 @@ testbench passed as well and only the register case's reset value differed, so t
 to change the default. The reference mode is the one to use where a slipped word boundary must show in
 PRBS_ERRORS.
 
+## Flow threads
+
+The flow (flows/logic_flow.mk, `python3 flows/logic_flow.py`) ran with one thread so that every run would place and route alike. Two runs with NUM_CORES = 3 on the RTL with the reference checker gave byte-identical reports at every stage (floorplan to finish, both route logs) and the same figures as the one-thread run of that RTL: setup slack 0.094369 ns, hold slack 0.107426 ns, 0 route violations. They took 547 and 522 s of wall time (1215 and 1146 CPU s) beside two other simulations, against 18 minutes for one thread in CI. The flow now runs with three threads.
+
 ## Testbench
 
 The testbench (`tests/logic`, run by `flows/logic_bench.py`) is cocotb 2.1 on Icarus 13. A small wrapper
