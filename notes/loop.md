@@ -322,6 +322,8 @@ Middle's own precharge device sets the decision point as well: its gate hangs on
 
 With the kept sizes, the bench reads rearm_dhalf_ps 339.6 at ss and 500 (every step) at tt and ff, against 152 at ss for the first cut. pdstep moved its decision points by 9 ps further before coincidence (-65.5 and -62.5 ps at tt, -58.5 and -81.5 at ss, -54.5 and -49.5 at ff), pd_coincidence stays at 1.2, 0.5 and 1.2 %, and reset_path at ss reads 226.5 ps. In a single-case scratch run at ss, case 4 now re-arms on every Middle edge and its PRBS offsets stay within +1 to +11 ps, where it had moved to -131 ps. Case 7 still misses every second Middle edge, cleanly (rmid under 0.35 V), so it locks with half the updates and has not settled when the preamble ends. The whole loop bench on these sizes, with out and data matched as below, reads static_offset 13.0, 17.6 and 25.3 ps at tt, ss and ff, and 11.9, 20.5 and 24.7 ps in the CI run on commit 96915f9 with the mended master DLL (notes/attempts/static_offset_5.md).
 
+A detector variant whose rmid precharge opens on an inverter of iedge instead of on up and dn, two reset stages sooner, with lvt devices in the loops of rup and rdn, read rearm_dhalf_ps 405.6 ps at ss and reset_path 224.9 ps there. The loop bench at ss on it (`signoff sim signoff/lane.toml loop --corner ss`, extracted) read static_offset 119.9 ps: cases 0 to 6 locked within 1 to 14 ps and pd_hold counted its four updates, but case 7, the longest lock point, ended the preamble at -50 ps with vctl at 0.736 V and PRBS offsets of -110 and -120 ps, with the detector's data_d 482 ps ahead of clk_d instead of about 10, so it had taken a clk_b edge one UI away. Which change does it was not separated, and the variant is not in the tree.
+
 ## Data led by out with the drawn detector
 
 The loop bench's out_minus_data read -7 to -9 ps at every corner once the detector was the extracted one, where the schematic had given under 0.02 ps. The detector's data pin carries 0.49 fF of wiring to the rails and 0.34 fF over its first inverter's output, which the sampler's copy of that inverter does not see. The same load as a wire estimate on the sampler's inputs matched the two, but the model bench's sampler step then failed at ss (falling data 42 ps before the clk edge was not taken), and without the coupling part it widened the sampler's polarity split at ss from 23 to 31 ps. The line's data and datab inverters are now 1.3 times the width of out's instead, which brought out less data to +0.9 ps at tt (case 4, scratch run) and left the sampler alone.

@@ -32,6 +32,33 @@ The split and the buffers delay middle and data by about 78 ps (tt) against clk_
 
 With the line's buffers on its inputs, the detector decides with Middle 40 to 57 ps ahead of clk_b at tt and ff and 86 to 88 ps ahead at ss, where the bench's sharp 150 ohm edges gave 20.5 to 33.5 ps. The pins are compared at their 50 % points, and the buffered Middle edge is slower (87 ps from source to pin rising and 72 ps falling at tt), which probably delays the arming against that point. This was not examined further. Inside the coincidence window every step is therefore a clean down step, and step_error_pct says little about the decision region. The pump runs at about three times the old 30 uA at tt, and the steps near the decision point remain far from clean (Late up pulses near the decision point, in notes/loop.md). At ss the sweep's 100 ps limit leaves only 12.5 ps below the decision point, so decision_step_error_pct there covers part of its window. Following the decision point further out costs 87 to 121 runs a corner against 62 to 75 before. vpark is still a bench source here, so the pump current is the line's park current at 0.9 V and not at the master's park voltage of the corner.
 
+## Regenerative decision
+
+The late up pulses come from the loop of rup and iup. At the decision point rup is half charged when
+clk_d rises, and the loop (M1 and M2, each behind an enable, on the gates of the 5 um rup-to-iup pmos
+and the 2 um stack device) regenerates with a time constant of 25 to 37 ps in bench decide
+(extracted). Up late by L is a step short by L against a clean step of about 250 ps, so 10 % allows
+25 ps, and on a 1 ps grid the nearest point can lie well under 0.5 ps from the decision point. With a
+time constant near 30 ps that asks for a sample that has resolved before the edge that times up, not
+for a faster loop alone.
+
+Three forms of a separate decision were tried on the schematic and then drawn
+(notes/attempts/pd_decision_4.md to _6.md). A NAND mutual-exclusion element between iedge and clk_b
+regenerated no faster (37 ps at tt), since both NAND outputs balance near 0.85 V, where its stacked
+devices are barely on. A clocked latch that samples the armed state on the pin edge resolved within
+3.1, 13.1 and 1.9 ps at 0.5 ps past the decision point in the extracted cell, but the armed state
+reaches it 100 to 140 ps after Middle at ss, so its decision point moved to 93, 118 and 82 ps of Middle
+ahead of clk_b, beyond the reset bench's 100 ps at ss and beyond pdstep's sweep, and six input
+inverters cut rearm_dhalf_ps at ss to 161 ps. Taking the sample later, through two small inverters,
+moved the decision point past coincidence and left too little time to resolve.
+
+A variant with lvt devices in the loop and rmid's precharge opened by an inverter of iedge gave
+decision_step_error_pct 75.6 / 48.6 / 31.9 % and met rearm (405.6 ps at ss), but the loop bench at ss
+took a clk_b edge one UI away in case 7 (static_offset 119.9 ps), so it is not in the tree
+(pd_decision_6.md). At ss the reference slot with Middle 100 ps ahead of clk_b does not fire up on its
+own clock edge in either detector (clean up step about -30 mV at -20 ps), so both references of
+pd_rise are down steps there and rise_decision_ps at ss means little; the ss figure rests on pd_fall.
+
 ## Failures
 
 | Failure | Cause | Fix |
