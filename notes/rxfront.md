@@ -16,7 +16,7 @@ rx_amp is an lvt nfet pair (16 um by 0.35 um) with 1.2 kohm loads, a resistor-lo
 | +31 | 63 | 1 |
 | -32 | 0 | 64 |
 
-clk_dist is three stages of cross-coupled inverter pairs. The other 15 lanes are modelled as 24 um of gate on clk and 4 um on clk_b a lane, and clk_b carries a further 20 um a lane of dummy gates, so both outputs see the same load.
+clk_dist is three inverter stages for each output, the first two cross-coupled in pairs (notes/clk_dist.md). The other 15 lanes are modelled as 24 um of gate on clk and 4 um on clk_b a lane, and clk_b carries a further 20 um a lane of dummy gates, so both outputs see the same load.
 
 ## Design failures
 
