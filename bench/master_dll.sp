@@ -22,10 +22,13 @@ rrst rst_s rst 150
 xdut clk clk_b rst vpark lock vdd 0 master_dll
 
 * lane load
-* A released lane's pump hangs only its follower's input device on vpark, with the load pulled to vdd
-* and the tail off, so the bench carries that device and its tail alone.
+* A released lane's pump hangs only its follower's input device on vpark. The follower stays biased,
+* so the bench carries that device on half the tail, as in the balanced pair, with the follower's own
+* reference.
+xlane_ref lane_bias 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlane_diode lane_bias lane_bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlane_inp vdd vpark lane_tail 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlane_tail lane_tail 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlane_tail lane_tail lane_bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ic v(vpark)={vstart}
 .option method=gear chgtol=1e-16 klu
 .csparam supply_level={vdd}

@@ -86,8 +86,8 @@ xrstpull vpark rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 * lock flag
 * The flag clock is ref through two inverters, the second weak under both flop clocks. out reaches the
 * late flop through two lightly loaded inverters, so the late limit trails the reference edge by the
-* difference of the two paths. The early flop takes that copy two loaded inverters later, so the data
-* edge must lie within a window of about 0.14 UI around the reference edge at tt. Both flops see a rising
+* difference of the two paths. The early flop takes that copy two inverters later, the first loaded, so
+* the data edge must lie within a window of about 0.12 UI around the reference edge at tt. Both flops see a rising
 * input on the same clock, so their setup drops out of the width. Four such updates in a row set lock,
 * and rst and a lost edge clear it.
 xflagclk1_p flagclk1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -102,10 +102,8 @@ xwide1_p wide1 out_copy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 xwide1_n wide1 out_copy vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xwide2_p out_late wide1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwide2_n out_late wide1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xwideload1_p vdd wide1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load, so each window stage has a fanout of two
+xwideload1_p vdd wide1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load, so the first window stage has a fanout of two; out_late carries the early flop alone, because a second load widened the window's short side to 0.115 ui at ss
 xwideload1_n vss wide1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xwideload1_p
-xwideload2_p vdd out_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xwideload1_p
-xwideload2_n vss out_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xwideload1_p
 xlate out_copy flag_clk late vdd vss tspc_dff
 xearly out_late flag_clk early vdd vss tspc_dff
 xearlyinv_p early_b early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

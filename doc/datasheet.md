@@ -19,7 +19,7 @@ the deserialised bytes with those sent. The receiver's enable, park and detector
 sequencer's wake timing, and the forwarded clock is set so that the preamble reaches the line input at
 the arrival phase that the model of the same run finds worst (a short run to the preamble's middle
 measures the arrival, and the clock is moved by the difference). The figures below come from
-the lane bench of the CI run on commit 96915f9 (`signoff run signoff/lane.toml` from `.ci/run`), with the
+the lane bench of the CI run on commit 0da3555 (`signoff run signoff/lane.toml` from `.ci/run`), with the
 extracted phase detector and every other block from its schematic. Each run compares 255 PRBS7 bits, which proves
 no low error rate.
 
@@ -28,31 +28,31 @@ no low error rate.
 | errorfree_bits | 255 | 255 | 255 | at least 127 |
 | bit_errors | 0 | 0 | 0 | 0 (own row) |
 | cycle_slips | 0 | 0 | 0 | 0 (own row) |
-| phase_error_ps (last 127 bits) | 17.3 | 31.0 | 30.9 | at most 50 |
-| rising and falling means (ps) | 4.7, -17.3 | 25.0, -31.0 | -30.9, -21.6 | |
-| worse polarity, first and last 64 bits (ps) | 42.9, 7.8 | 60.1, 23.4 | 52.4, 47.8 | |
-| arrival at the line input, model's worst and lane (UI after clk_b) | 0.897, 0.896 | 0.882, 0.884 | 0.898, 0.895 | |
-| forwarded clock phase used (UI) | 0.279 | 0.226 | 0.315 | |
-| sampling_margin_ps | 145 | 144 | 114 | |
-| clk_b_skew_ps | -2.6 | 9.1 | -6.3 | |
+| phase_error_ps (last 127 bits) | 13.2 | 32.1 | 23.7 | at most 50 |
+| rising and falling means (ps) | 7.8, -13.2 | 22.7, -32.1 | -23.7, -13.8 | |
+| worse polarity, first and last 64 bits (ps) | 41.5, 4.5 | 62.6, 24.0 | 45.4, 40.4 | |
+| arrival at the line input, model's worst and lane (UI after clk_b) | 0.897, 0.899 | 0.882, 0.881 | 0.898, 0.896 | |
+| forwarded clock phase used (UI) | 0.279 | 0.238 | 0.313 | |
+| sampling_margin_ps | 145 | 143 | 118 | |
+| clk_b_skew_ps | 0.7 | 7.0 | 0.9 | |
 | clk_pad_period_ps | 625.0 | 625.0 | 625.0 | 625 |
-| energy_pj_per_bit | 20.7 | 16.9 | 25.3 | at most 36 at tt |
-| eye_height_mv, sampler inputs (out - outb), lane | 3596 | 3416 | 3774 | |
-| eye_height_error_pct, model against lane | 0.12 | 0.12 | 0.17 | at most 20 |
-| pad_eye_mv, amplifier input, lane | 342.7 | 361.8 | 322.6 | |
-| pad_eye_error_pct, model against lane | 0.57 | 0.82 | 0.53 | at most 20 |
+| energy_pj_per_bit | 20.6 | 16.9 | 25.3 | at most 36 at tt |
+| eye_height_mv, sampler inputs (out - outb), lane | 3596 | 3416 | 3773 | |
+| eye_height_error_pct, model against lane | 0.12 | 0.13 | 0.17 | at most 20 |
+| pad_eye_mv, amplifier input, lane | 342.4 | 362.5 | 323.0 | |
+| pad_eye_error_pct, model against lane | 0.66 | 1.03 | 0.39 | at most 20 |
 | offset_code from the logic, frontend_offset_mv | -1, -0.00 | 0, -0.52 | -1, 0.44 | |
-| vpark_v, master_delay_ui, master_lock_flag | 0.816, 1.470, 1 | 0.899, 1.463, 1 | 0.734, 1.471, 1 | 1.5 UI |
-| cpu_seconds_per_bit | 2.27 | 2.34 | 2.26 | at most 4 (benchmark) |
+| vpark_v, master_delay_ui, master_lock_flag | 0.813, 1.487, 1 | 0.894, 1.496, 1 | 0.732, 1.486, 1 | 1.5 UI |
+| cpu_seconds_per_bit | 1.64 | 1.62 | 1.67 | at most 4 (benchmark) |
 
 energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock path, from the
 four supplies over the last 127 bits. The phase error takes each data transition at the sampler's inputs
 against the Clk falling edge that the loop locked to, so a transition that drifts past half a UI counts
 as a cycle slip and never averages into a small mean. The worst arrival sits where the detector's wrap
 sends the loop to the far end of its window, so the first 64 bits still carry the end of the lock at tt.
-At ff the last 64 bits read 47.8 ps on the rising edges, so the ff lock drifts after the preamble, and the
-row over the last 127 bits is met. In the lane's own clocks the master DLL parks its replica 0.029 to
-0.037 UI short of 1.5 UI, because clk_dist's clk_b leads and its clk rises slower (signoff/pending,
+At ff the last 64 bits read 40.4 ps on the worse polarity, so the ff lock drifts after the preamble, and the
+row over the last 127 bits is met. In the lane's own clocks the master DLL parks its replica 0.004 to
+0.014 UI short of 1.5 UI with clk_dist's outputs matched (0.029 to 0.037 UI before, signoff/pending,
 mdll_lane_clocks), which the loop absorbs. The deck runs with reltol 2e-3, a 20 ps step limit and rshunt 1e12
 (notes/lane.md).
 
@@ -71,7 +71,7 @@ transistor eye is out - outb folded on the lane's Clk rising edges over the same
 ## Rows of the specification
 
 Every row of signoff/lane.limits.toml and the project's own rows of signoff/lane.toml and signoff/pd.toml
-at each corner, worst value where a row has several, from the CI run on commit 96915f9 (extracted
+at each corner, worst value where a row has several, from the CI run on commit 0da3555 (extracted
 detector, every other block from its schematic), except the offset rows, which come from the 30
 mismatch samples at tt of that run. Rows that stand in signoff/pending are marked open.
 
@@ -80,10 +80,10 @@ mismatch samples at tt of that run. Rows that stand in signoff/pending are marke
 | prbs_typical | 255 | | | at least 127 | bits | met |
 | prbs_corners (extracted detector) | 255 | 255 | 255 | at least 127 | bits | met |
 | bit_errors, cycle_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | | met (own rows) |
-| phase_error | 17.3 | 31.0 | 30.9 | at most 50 | ps | met |
-| energy | 20.7 | | | at most 36 | pJ/bit | met |
-| eye_agreement | 0.12 | 0.12 | 0.17 | at most 20 | % | met |
-| pad_eye_agreement | 0.57 | 0.82 | 0.53 | at most 20 | % | met |
+| phase_error | 13.2 | 32.1 | 23.7 | at most 50 | ps | met |
+| energy | 20.6 | | | at most 36 | pJ/bit | met |
+| eye_agreement | 0.12 | 0.13 | 0.17 | at most 20 | % | met |
+| pad_eye_agreement | 0.66 | 1.03 | 0.39 | at most 20 | % | met |
 | line_range | 1.56 | 1.35 | 1.63 | at least 1.25 | UI | met |
 | line_monotonic | 0 | 0 | 0 | 0 | steps | met |
 | line_pulse | 0.888 | 0.967 | 0.865 | at least 0.8 | UI | met |
@@ -93,23 +93,24 @@ mismatch samples at tt of that run. Rows that stand in signoff/pending are marke
 | amp_duty | 0.67 | 1.61 | 1.07 | at most 15 | ps | met |
 | offset_trimmed, 30 samples | 9.19 | | | at most 12 | mV | met |
 | offset_untrimmed_sigma | 8.42 | | | none | mV | measured |
-| pd_coincidence (extracted detector) | 1.21 | 0.47 | 1.24 | at most 10 | % | met |
-| pd_decision (extracted detector) | 77.0 | 46.6 | 43.2 | at most 10 | % | open, out of reach (own row) |
+| pd_coincidence (extracted detector) | 1.39 | 0.81 | 1.35 | at most 10 | % | met |
+| pd_decision (extracted detector) | 76.7 | 46.6 | 42.6 | at most 10 | % | open, out of reach (own row) |
 | relock (model) | 0.006 | 0.011 | 0.006 | at most 0.15 | UI | met |
 | lanes_locked, lanes_same_word_phase (model) | 16, 1 | 16, 1 | 16, 1 | 16, 1 | | met (own rows) |
-| static_offset | 11.9 | 20.5 | 24.7 | at most 20 | ps | open, out of reach (own row) |
+| static_offset | 11.2 | 26.4 | 18.5 | at most 20 | ps | open, out of reach (own row) |
 | training (model and logic) | 180 | 180 | 180 | at most 2048 | word clocks | met |
 | eye_width (model estimate) | 0.79 | 0.79 | 0.78 | at least 0.45 | UI | met (stretch) |
 | loop_gain (model) | 0.191 | 0.153 | 0.219 | at most 0.5 | per edge | met (own row) |
-| wake_relock | 1.4 | 19.6 | 13.1 | at most 93.75 | ps | met (own row) |
-| wake_settled | 4.01 | 8.90 | 5.81 | at most 10 | ps | met (own row) |
+| wake_relock | 3.7 | 14.5 | 5.8 | at most 93.75 | ps | met (own row) |
+| wake_settled | 3.90 | 8.90 | 5.92 | at most 10 | ps | met (own row) |
 | wake_hold | 4 | 4 | 4 | exactly 4 | updates | met (own row) |
-| mdll_park (bench clocks) | 0.0099 | 0.016 | 0.0068 | at most 0.03 | UI | met (own row) |
+| mdll_park (bench clocks) | 0.0100 | 0.0165 | 0.0066 | at most 0.03 | UI | met (own row) |
 | mdll_starts, mdll_lock_flag | 4, 1 | 4, 1 | 4, 1 | 4, 1 | | met (own rows) |
-| mdll_window_short, mdll_window_long | 0.072, 0.080 | 0.095, 0.071 | 0.057, 0.058 | at most 0.1 | UI | met (own rows) |
-| repark_error | 18.9 | 6.9 | 16.2 | at most 5 | mV | open (own row) |
-| logic_failures, logic_cases, logic_reset_unknowns | 0, 35, 0 | | | 0, at least 8, 0 | | met |
-| setup_slack, hold_slack (flow, slow and fast corners) | 0.220, 0.114 | | | at least 0 | ns | met |
+| mdll_window_short, mdll_window_long | 0.054, 0.057 | 0.072, 0.068 | 0.039, 0.039 | at most 0.1 | UI | met (own rows; bench mdll on the narrowed window, CI run of 0da3555 0.104 at ss) |
+| repark_error | 3.0 | 2.6 | 2.0 | at most 5 | mV | met (own row) |
+| logic_failures, logic_cases, logic_reset_unknowns | 0, 38, 0 | | | 0, at least 8, 0 | | met |
+| logic_slip_counted, logic_slip_flagged | 128, 1 | | | at least 1, at least 1 | bits, flag | met (own rows) |
+| setup_slack, hold_slack (flow, slow and fast corners) | 0.094, 0.107 | | | at least 0 | ns | met |
 | route_violations (flow) | 0 | | | 0 | violations | met |
 | reset_path (signoff/pd.toml, extracted) | 181 | 227 | 154 | at most 250 | ps | met (own row) |
 | rearm (signoff/pd.toml, extracted) | 500 | 339.6 | 500 | at least 375 | ps | open (own row) |
@@ -188,21 +189,22 @@ the 8.5 to 11 dB of the budget.
 
 ## Receiver front end
 
-Bench `rxfront` (bench/rxfront.sp), schematic, with the transmitter source at 1.8 V at every corner.
+Bench `rxfront` (bench/rxfront.sp), schematic, with the transmitter source at 1.8 V at every corner,
+from the CI run on commit 0da3555.
 amp_duty_error_ps is the falling delay less the rising delay of the data copy, each from the pad's
 crossing of vref, so vref's own error is kept out of it.
 
 | Figure | tt | ss | ff | Target |
 |---|---|---|---|---|
-| termination (term_ohm) | 49.7 | 54.5 | 45.3 | 50 |
-| termination midpoint (term_mid_v) | 0.899 | 0.848 | 0.956 | vdd/2 |
-| vref against the clock pad's mean (vref_error_mv) | 0.50 | 0.46 | 0.60 | 2 |
-| vref ripple (vref_ripple_mv) | 2.19 | 2.06 | 2.30 | under 1 |
+| termination (term_ohm) | 49.9 | 55.1 | 45.0 | 50 |
+| termination midpoint (term_mid_v) | 0.899 | 0.848 | 0.955 | vdd/2 |
+| vref against the clock pad's mean (vref_error_mv) | 0.54 | 0.46 | 0.61 | 2 |
+| vref ripple (vref_ripple_mv) | 2.20 | 2.06 | 2.29 | under 1 |
 | rx_amp delay, data copy (amp_delay_ps) | 339 | 409 | 293 | |
-| rx_amp duty error, data copy (amp_duty_error_ps) | 0.7 | 1.7 | 0.9 | at most 15 (own row) |
+| rx_amp duty error, data copy (amp_duty_error_ps) | 0.7 | 1.6 | 1.1 | at most 15 (own row) |
 | rx_amp start-up after enable (amp_startup_ns) | 11.4 | 14.0 | 10.1 | under 20 |
-| clk_b against the Clk falling edge (clk_skew_ps) | 0.9 | 10.0 | 2.6 | under 7 |
-| clock duty error after clk_dist (clk_duty_error_ps) | 21.6 | 47.4 | 13.2 | under 31 |
+| clk_b against the Clk falling edge, bench loads (clk_skew_ps) | 3.9 | 6.6 | 5.1 | under 7 |
+| clock duty error after clk_dist (clk_duty_error_ps) | 22.5 | 39.7 | 20.5 | under 31 |
 | offset DAC step at the pad (dac_step_mv) | 2.19 | 1.77 | 2.71 | under 3 |
 | offset DAC range at the pad, positive and negative (mV) | 67.4, 70.7 | 54.3, 57.4 | 83.5, 87.2 | at least 60 |
 
@@ -214,7 +216,8 @@ CMOS outputs. Its offset DAC steers 64 units of 2.1 uA between the first-stage l
 code raises the pad threshold. The front end's split between polarities from the driver to rx_amp's
 output over PRBS7 through the channel is -17.8 ps at tt, -21.3 ps at ss and 13.1 ps at ff (scratch
 deck, vref not fully settled in its 120 ns), within the 30 ps budget. Open: the DAC range at ss, vref's
-ripple, and the clock duty at ss, of which clk_dist itself gives about -38 ps with ideal inputs.
+ripple, and the clock duty at ss. clk_skew_ps here is taken with the bench's own loads; with the
+lane's loads bench clkdist reads -1.5, 5.4 and -1.2 ps from the front end (notes/clk_dist.md).
 
 ## Delay line
 
@@ -256,7 +259,9 @@ Dhalf. The loop gain at ff_cold (0.532) passes the model's 0.5 (signoff/pending,
 
 Benches `loop` (bench/loop.sp), `pdstep` (bench/pdstep.sp), `wake` (bench/loop_wake.sp), `mdll`
 (bench/master_dll.sp) and `mdll_repark` (bench/master_repark.sp) simulate the extracted detector with
-every other block from its schematic. The figures come from the CI run on commit 96915f9. The loop bench
+every other block from its schematic. The figures come from the CI run on commit 0da3555, except the
+mdll rows, which come from `signoff sim signoff/lane.toml mdll --corner C` after the flag window was
+narrowed (out_late carries the early flop alone), because that run read 0.104 UI at ss. The loop bench
 runs clk_dist, the line, pd_hold, both detectors, the pump, the sampler and the master DLL that gives
 vpark, at eight arrival phases over the UI taken from the detector's wrap at the master's park, each
 through the preamble and PRBS7, and a ninth case with Middle on a clk_b edge and the polarity split of a
@@ -265,21 +270,23 @@ drives the detector through the line's output buffers, with the pump current fro
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| static_offset_ps, worse polarity over the eight phases | 11.9 | 20.5 | 24.7 | at most 20 (own row) |
+| static_offset_ps, worse polarity over the eight phases | 11.2 | 26.4 | 18.5 | at most 20 (own row) |
+| clk_b_skew_ps in the loop bench (clk_b rising less clk falling) | -2.6 | -1.2 | -1.3 | |
 | hold_updates (pd_rise updates before pd_fall is released) | 4 | 4 | 4 | 4 |
-| step_error_pct, Middle against clk_b over -20 to +20 ps | 1.21 | 0.47 | 1.24 | at most 10 (extracted) |
-| decision_step_error_pct, within 20 ps of each decision point | 77.0 | 46.6 | 43.2 | at most 10 (own row) |
-| decision points, rising and falling detector (ps) | -65.5, -62.5 | -58.5, -81.5 | -54.5, -49.5 | |
+| step_error_pct, Middle against clk_b over -20 to +20 ps | 1.39 | 0.81 | 1.35 | at most 10 (extracted) |
+| decision_step_error_pct, within 20 ps of each decision point | 76.7 | 46.6 | 42.6 | at most 10 (own row) |
+| decision points, rising and falling detector (ps) | -65.5, -62.5 | -61.5, -82.5 | -54.5, -49.5 | |
 | rearm_dhalf_ps (signoff/pd.toml) | 500 | 339.6 | 500 | at least 375 (own row) |
-| wake case: phase left at the preamble's end, worse latency (ps) | 1.4 | 19.6 | 13.1 | at most 93.75 (own row) |
-| wake case: first preamble edges against the settled delay, latency 0 (ps) | 4.01 | 8.90 | 5.81 | at most 10 (own row) |
+| wake case: phase left at the preamble's end, worse latency (ps) | 3.7 | 14.5 | 5.8 | at most 93.75 (own row) |
+| wake case: first preamble edges against the settled delay, latency 0 (ps) | 3.90 | 8.90 | 5.92 | at most 10 (own row) |
 | wake case: pd_rise updates before pd_fall is released, latency 15 UI | 4 | 4 | 4 | 4 (own row) |
-| mdll: park error, worst of four starts (UI, bench clocks) | 0.0099 | 0.016 | 0.0068 | at most 0.03 (own row) |
+| mdll: park error, worst of four starts (UI, bench clocks) | 0.0100 | 0.0165 | 0.0066 | at most 0.03 (own row) |
 | mdll: starts locked of four, lock flag | 4, 1 | 4, 1 | 4, 1 | 4, 1 (own rows) |
-| mdll: flag window from 1.5 UI, short and long side (UI) | 0.072, 0.080 | 0.095, 0.071 | 0.057, 0.058 | at most 0.1 (own rows) |
-| mdll_repark: vpark at the next release against settled (mV) | 18.9 | 6.9 | 16.2 | at most 5 (own row) |
-| mdll_repark: largest dip while parked (mV), back within 5 mV after (ns) | 57.9, 38.8 | 50.8, 36.8 | 68.8, 35.3 | |
-| master DLL in the lane's master step: replica delay (UI), lock flag | 1.470, 1 | 1.463, 1 | 1.471, 1 | 1.5 UI |
+| mdll: flag window from 1.5 UI, short and long side (UI) | 0.054, 0.057 | 0.072, 0.068 | 0.039, 0.039 | at most 0.1 (own rows) |
+| mdll_repark: vpark at the next release against settled (mV) | 3.0 | 2.6 | 2.0 | at most 5 (own row) |
+| mdll_repark: largest excursion while parked (mV), back within 5 mV after (ns) | 15.2, 20.3 | 12.6, 9.8 | 15.6, 20.3 | |
+| mdll_repark: lanes' vctl at the release against vpark (mV) | 9.1 | 54.7 | 7.1 | |
+| master DLL in the lane's master step: replica delay (UI), lock flag | 1.487, 1 | 1.496, 1 | 1.486, 1 | 1.5 UI |
 
 The detector follows the three-input circuit of "A phase detector for burst-mode data recovery"
 (Circuit description), with M1 and M2 on rUp, M3 and M4 on the down branch, and a reset. Its reset
@@ -319,7 +326,9 @@ data edge lies in a window of about 0.06 UI either side of the reference edge, s
 from the reference edge, and rst or a lost edge clears it. The reference flop takes its input from a
 lightly loaded flop of its own, because through a_b's inverter it missed its half UI at fs_hot and the
 master settled at 0.774 UI there. Each lane's pump carries a unity-gain follower that drives vctl to
-vpark while parked, so the 16 lanes hang only gates on vpark. Bench `mdll` starts the master from both
+vpark while parked, so the 16 lanes hang only gates on vpark. The follower stays biased outside park
+(about 16 uA a lane), because tails that switched on at park drew the input devices' channel charge
+from vpark in every lane at once. Bench `mdll` starts the master from both
 ends of vpark and from the lock point plus and minus 0.3 V, and bench `mdll_repark` parks 15 lanes at
 once (eight at the long end of their locked range and seven at the short end, each group one instance
 with the ngspice multiplier) and reads vpark at the next release, 30 ns later.
@@ -539,6 +548,15 @@ simulated UI at tt, ss and ff with the extracted detector (first cut: about 10),
 about 16.5 CPU minutes a corner at the same step (about 28 at 10 ps). pdstep takes 62 to 75 runs of the
 sweep a corner now that it follows the decision points, 8 to 10 minutes of wall time a corner on a loaded machine.
 
+The whole of `.ci/run` on a fresh clone of commit 0da3555 with CI=true and an empty HOME took 63.3
+minutes of wall time and 412 CPU minutes (24572 s user, 143 s system), the specification check 55.3
+minutes and the three faults 6.5, with the logic flow on three threads. It ended SIGNOFF FAIL for lane
+(38 of 41 items): static_offset and pd_decision open and on signoff/pending, and mdll_window_short
+missed at ss (0.104 UI against 0.1, where the run of commit 96915f9 read 0.095), faults 3 of 3; SIGNOFF
+OPEN for pd (rearm open and on signoff/pending); exit 1. The loop bench (about 40 CPU minutes a corner)
+sets its length. The master's flag window was narrowed afterwards (Phase detector, pump, pd_hold and
+master DLL), and the whole CI was not run again on it.
+
 The whole of `.ci/run` on a fresh clone of commit 96915f9 with CI=true and an empty HOME took 67.8
 minutes of wall time and 450 CPU minutes (26885 s user, 130 s system) on an otherwise quiet machine, the
 specification check 60.0 minutes and the three faults 6.2. It ended SIGNOFF OPEN for lane (36 of 39
@@ -570,8 +588,11 @@ corner (now 62 to 75), 35.9 minutes and 215 CPU minutes. The aim is 30 minutes a
 
 The lane, loop and master DLL benches were run once at sf_hot and fs_hot (sf and fs, 1.71 V, 105 C,
 high R and C) on the sources of commit 22f0657 (`signoff sim flows/sweep.toml BENCH --corner C`,
-extracted detector, schematic otherwise), four jobs at once. The tt, ss and ff columns are the CI run of
-commit 96915f9, whose sources differ only in the park follower's bias. Misses are in bold.
+schematic otherwise), four jobs at once. Their detector, however, was extracted from a layout built
+before commit b2edbb5, with the narrower precharge, reset and output devices of that time, because the
+working copy's build/layout had not been rebuilt. The skewed columns therefore show the tree's line,
+master and park follower with the earlier detector, and they were not repeated on the present one. The
+tt, ss and ff columns are the CI run of commit 96915f9. Misses are in bold.
 
 | Figure | tt | ss | ff | sf_hot | fs_hot | Row |
 |---|---|---|---|---|---|---|
@@ -591,7 +612,9 @@ The lane at fs_hot is error-free and its master settles with the flag high (it p
 the flag low before the reference flop was mended), but its phase error is 0.4 ps over the row. Its
 rising edges sit -50.4 ps and its falling edges -34.5 ps from clk's falling edge. The loop bench at
 fs_hot puts both polarities early in every case (falling -15.3 to -25.1 ps), and clk_dist's clk_b rises
-16.4 ps before clk falls there, which is most of it. Both stay in signoff/pending (sweep_skewed).
+16.4 ps before clk falls there, which is most of it. With clk_dist's outputs matched (commit 0da3555,
+notes/clk_dist.md) the loop at fs_hot reads 15.8 ps with clk_b_skew_ps 0.7 to 0.8 ps; the lane was not
+rerun at the skewed corners on it. Both stay in signoff/pending (sweep_skewed).
 
 ### Earlier runs on the line parked at 1 UI
 
@@ -636,7 +659,7 @@ after a wake are 18.3 ps from their settled delay at fs_hot, against 10. None of
 
 The dline bench was run at all six crossings on commit b2edbb5 and meets every row there (Delay line).
 The master DLL's bench was run once at each crossing on the sources of commit 22f0657 (`signoff sim
-flows/crossed.toml mdll --corner C`, schematic). It locks from all four starts with the flag high at
+flows/crossed.toml mdll --corner C`, schematic, the detector included). It locks from all four starts with the flag high at
 every crossing, but its lock window reaches 0.125 and 0.120 UI at ss_hot and 0.115 UI (short side) at
 ss_rc_low, against the 0.1 UI that the own rows ask at tt, ss and ff.
 

@@ -40,7 +40,7 @@ Window with vpark ramped by a source (70 mV in 100 ns, about 0.012 UI of delay a
 | ss | 1.385 to above 1.56 (ramp began inside) | 1.503 |
 | fs_hot | 1.395 to 1.566 | 1.504 |
 
-The window is about 0.14 UI wide at tt and lies about 0.015 UI before the reference edge, around the point where the loop settles. Bench mdll reads it on the way in (see Figures).
+The window is about 0.14 UI wide at tt and lies about 0.015 UI before the reference edge, around the point where the loop settles. Bench mdll reads it on the way in (see Figures). Those ramp figures are of the window before out_late's second load was removed, which narrowed its short side (Design failures).
 
 ### Reset
 
@@ -151,19 +151,16 @@ The requirement (vpark back within 5 mV of its settled value at the next release
 
 The park follower in cp now stays biased outside park (its reference's gate on vss, the two devices that held its tail and load off removed), and park switches only the transmission gate between its output and vctl. Its input devices then keep their channel whether parked or not, and at park only the imbalance of the pair while vctl slews moves charge on vpark, with opposite signs for the lanes above and below vpark. The bias costs about 16 uA a lane, some 0.02 pJ/bit at 1.6 Gb/s.
 
-Commands: `signoff sim signoff/lane.toml mdll_repark --corner C --out build/run/rp_C` on the tree with the change.
+From the CI run on commit 0da3555 (bench mdll_repark, extracted detector, matched clk_dist):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| repark_vpark_v (V) | 0.8112 | 0.8911 | 0.7292 |
-| repark_disturbance_mv | 15.2 | 11.4 | 15.5 |
+| repark_disturbance_mv | 15.2 | 12.6 | 15.6 |
 | repark_recovery_ns | 20.25 | 9.75 | 20.25 |
-| repark_error_mv | 2.8 | 2.2 | 1.6 |
-| repark_follow_mv | 9.3 | 47.6 | 7.5 |
+| repark_error_mv | 3.0 | 2.6 | 2.0 |
+| repark_follow_mv | 9.1 | 54.7 | 7.1 |
 
-The row is met at every corner. The lanes' vctl at ss still lie 48 mV from vpark at the release, because the follower slews slowly there. That offset is what the wake bench's relock covers.
-
-Bench wake on the same tree (`signoff sim signoff/lane.toml wake --corner C`) reads relock 0.49 ps at tt (1.4 before) and 77.9 ps at ss (19.6 before, row 93.75), settled 3.9 and 8.93 ps, hold 4. At ss the wake bench's own master settles in pieces to 0.9042 V against 0.9073 V before, and the preamble's end still carries a split of about 106 ps between rising and falling edges in both runs (76 and -37 ps before, -25 and -131 ps now), so the relock figure at ss moves by tens of picoseconds with a few millivolts of park. It is met, with little margin.
+The row is met at every corner. The lanes' vctl at ss still lie 55 mV from vpark at the release, because the follower slews slowly there, and the wake bench's relock covers that offset (wake_relock 3.7, 14.5 and 5.8 ps in the same run). Scratch runs made first on a working copy whose detector layout was stale (built before commit b2edbb5) gave 2.8, 2.2 and 1.6 mV, and a wake relock of 77.9 ps at ss, and are not used here.
 
 ## Design failures
 
@@ -181,5 +178,7 @@ Bench wake on the same tree (`signoff sim signoff/lane.toml wake --corner C`) re
 | Grouped lanes (one cp instance with m=3) gave vpark up to 26 mV and vctl up to 141 mV off three separate lanes | ngspice 45 multiplies only an m that a kit device line already carries, so most of cp's devices and its loop capacitor stayed single | m=1 on every device line of cp and dl_bias, not yet in the tree; the bench checks the groups' 8 to 7 supply ratio |
 | First update of the re-park run lifted vpark by 160 mV at tt | from its operating point the detector was armed with no start pulse, and the update was taken as a lost edge | .ic on the counter flops, arming, Up, Down and the no-edge flag |
 | Re-park settling pieces did not converge at ss | every restart's first update at ss is a long Up of about 23 mV, because ref carries a short pulse as b rises in every cycle and in the first cycle the detector, armed at that moment, takes it for the reference edge | one piece to the lock point, and the park 70 ns into the park run |
-| vpark 17 mV (tt) and 14 mV (ff) from its settled value at the release 30 ns after 15 lanes park | the followers' input devices draw their channel charge from vpark as their tails turn on, rx_en moves the line bias's tail under every floor gate, and the master's loop needs 34 to 37 ns to come within 5 mV (13 ns at ss) | the follower stays biased outside park, 2.8 / 2.2 / 1.6 mV (Follower biased outside park) |
-| Lanes' vctl 63 mV (tt) and 80 mV (ff) from vpark at that release | the followers slew from the ends of the locked range, and the group above vpark overshoots it | with the follower biased outside park 9.3 / 47.6 / 7.5 mV (tt / ss / ff); ss not mended |
+| vpark 17 mV (tt) and 14 mV (ff) from its settled value at the release 30 ns after 15 lanes park | the followers' input devices draw their channel charge from vpark as their tails turn on, rx_en moves the line bias's tail under every floor gate, and the master's loop needs 34 to 37 ns to come within 5 mV (13 ns at ss) | the follower stays biased outside park, 3.0 / 2.6 / 2.0 mV (Follower biased outside park) |
+| Lanes' vctl 63 mV (tt) and 80 mV (ff) from vpark at that release | the followers slew from the ends of the locked range, and the group above vpark overshoots it | with the follower biased outside park 9.1 / 54.7 / 7.1 mV (tt / ss / ff); ss not mended |
+| Scratch re-park, wake, sweep and master runs read a detector with the narrower devices of before commit b2edbb5 | the working copies took a copy of the main checkout's build/layout, which had not been rebuilt after the detector was resized | every working copy runs `make layout` itself; the runs affected are marked where they are quoted |
+| Lock window's short side 0.104 UI at ss in the CI run on commit 0da3555 (0.095 before, 0.115 with the ramped vpark) | out_late carried a gate load beside the early flop, so the window's two inverters were both at fanout two and the early limit lay 0.115 UI before 1.5 UI at ss | out_late carries the early flop alone; bench mdll (fresh layout, lane load with its follower biased) reads windows 0.054 / 0.057, 0.072 / 0.068 and 0.039 / 0.039 UI at tt, ss and ff, park error 0.0100, 0.0165 and 0.0066 UI, and 0.094 / 0.097 at ss_hot and 0.083 / 0.087 at ss_rc_low (schematic detector) |
