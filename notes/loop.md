@@ -324,7 +324,7 @@ With the kept sizes, the bench reads rearm_dhalf_ps 339.6 at ss and 500 (every s
 
 A detector variant whose rmid precharge opens on an inverter of iedge instead of on up and dn, two reset stages sooner, with lvt devices in the loops of rup and rdn, read rearm_dhalf_ps 405.6 ps at ss and reset_path 224.9 ps there. The loop bench at ss on it (`signoff sim signoff/lane.toml loop --corner ss`, extracted) read static_offset 119.9 ps: cases 0 to 6 locked within 1 to 14 ps and pd_hold counted its four updates, but case 7, the longest lock point, ended the preamble at -50 ps with vctl at 0.736 V and PRBS offsets of -110 and -120 ps, with the detector's data_d 482 ps ahead of clk_d instead of about 10, so it had taken a clk_b edge one UI away. Which change does it was not separated, and the variant is not in the tree.
 
-The loop bench at ss with the schematic detector (a copy of signoff/lane.toml without pd's layout, on the sources of commit 4fb6d9b, so with the earlier clk_dist) reads static_offset 20.68 ps for the detector in the tree, 20.70 ps for the whole variant and 20.06 ps with only its lvt devices, and case 7 locks within 1.2 ps on both polarities in all three. The variant's case 7 failure therefore comes from its extracted layout (the new precharge column and its wiring), not from its schematic; the run with the earlier precharge alone did not finish before this was written.
+The loop bench at ss with the schematic detector (a copy of signoff/lane.toml without pd's layout, on the sources of commit 4fb6d9b, so with the earlier clk_dist) reads static_offset 20.68 ps for the detector in the tree, 20.70 ps for the whole variant and 20.06 ps with only its lvt devices, and case 7 locks within 7.1 ps on both polarities in all three. The variant's case 7 failure therefore comes from its extracted layout (the new precharge column and its wiring), not from its schematic; the run with the earlier precharge alone did not finish before this was written.
 
 ## Data led by out with the drawn detector
 
