@@ -87,7 +87,7 @@ xrstpull vpark rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 * The flag clock is ref through two inverters, the second weak under both flop clocks. out reaches the
 * late flop through two lightly loaded inverters, so the late limit trails the reference edge by the
 * difference of the two paths. The early flop takes that copy two inverters later, the first loaded, so
-* the data edge must lie within a window of about 0.12 UI around the reference edge at tt. Both flops see a rising
+* the data edge must lie within a window of about 0.11 UI around the reference edge at tt. Both flops see a rising
 * input on the same clock, so their setup drops out of the width. Four such updates in a row set lock,
 * and rst and a lost edge clear it.
 xflagclk1_p flagclk1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
