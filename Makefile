@@ -10,7 +10,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout plot-layout channel check-channel test lane lane-corners lane-split benches crossed sweep logic flow plot-flow model signoff plot-lane clean
+.PHONY: all build layout plot-layout channel check-channel test lane lane-corners lane-split benches crossed sweep arrival-sweep logic flow plot-flow model signoff plot-lane clean
 
 all: build test
 
@@ -73,6 +73,24 @@ sweep: layout
 	  xargs -P $(SWEEP_JOBS) -n 2 sh -c 'signoff sim flows/sweep.toml $$0 --corner $$1 --out build/sweep/$$0.$$1 \
 	    > build/sweep/$$0.$$1.log 2>&1 || echo "sweep: $$0 stopped at $$1"'
 	grep -h -E "^[a-z]+ [a-z_]+: " build/sweep/*.log > build/sweep/figures.txt
+
+# the lane at each arrival phase and corner, outside CI. A run that signoff sim ends non-zero (a missed row or
+# a stopped bench) is recorded in build/arrival/failed.txt and the sweep goes on, and the collection then fails
+# on each log without its figures, naming it
+ARRIVALS ?= 0.05 0.15 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95
+ARRIVAL_JOBS ?= 4
+ARRIVAL_RUNS = $(foreach corner,$(SWEEP_CORNERS),$(foreach arrival,$(ARRIVALS),build/arrival/$(corner).$(arrival)))
+# signoff/lane.toml holds tt, ss and ff alone, so the sweep's own five corners are not the default here
+ifeq ($(origin SWEEP_CORNERS),file)
+arrival-sweep: SWEEP_CORNERS = tt ss ff
+endif
+arrival-sweep: layout
+	mkdir -p build/arrival
+	rm -f build/arrival/figures.txt build/arrival/failed.txt
+	for corner in $(SWEEP_CORNERS); do for arrival in $(ARRIVALS); do echo $$corner $$arrival; done; done | \
+	  xargs -P $(ARRIVAL_JOBS) -n 2 sh -c 'LANE_ARRIVAL=$$1 signoff sim signoff/lane.toml lane --corner $$0 \
+	    --out build/arrival/$$0.$$1 > build/arrival/$$0.$$1.log 2>&1 || echo "$$0 $$1" >> build/arrival/failed.txt'
+	$(PYTHON) flows/arrival_figures.py --out build/arrival/figures.txt $(ARRIVAL_RUNS)
 
 # the logic through the stock OpenROAD flow into build/flow, with its slack and route figures
 flow:

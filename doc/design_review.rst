@@ -289,9 +289,11 @@ each.
        the window's effective top lies that much above park less Dhalf plus 1 UI; with it the long
        end keeps only 0.06 UI at ss.
      - blocker
-     - None yet. The lanes at each corner's worst model phase lock and run error-free (phase error
-       26.8, 26.8 and 39.8 ps), and line_reach_long is taken without the offset.
-     - The lane bench at the model's worst arrival; signoff/pending, detector_setup.
+     - Measured, not yet fixed. The model bench measures each detector's decision lead and its Middle
+       pin's lag at the corner and lifts each polarity's window by both (138 ps at ss); the analysis of
+       the levers is in notes/window.md.
+     - Own rows window_margin_short and window_margin_long (model, at least 0.1 UI), on
+       signoff/pending while the top misses (DR-30).
    * - OR-2
      - The master's notes quoted vpark near 1.03 V at tt, which on the new line parks the lanes below
        1 UI.
@@ -316,8 +318,11 @@ each.
      - The model's worst arrival ignores the detector's decision offset and the master's park error,
        so the lane's phase need not be the circuit's worst.
      - major
-     - None yet. The lane prints the model's arrival beside the one it measured (within 0.003 UI).
-     - The lane bench's arrival_ui.
+     - The model's loop carries each detector's decision lead, Middle pin lag and re-arm limit from
+       the model bench's own detector runs, and the line's delay to its floor on monotone cubics; the
+       worst arrival moved from about 0.89 to 0.66 to 0.77 UI. The master's park error is not carried.
+     - The lane bench's preamble_end and preamble_end_model rows; make arrival-sweep (outside CI)
+       against relock_worst_arrival_ui.
    * - OR-6
      - The loop gain at ff_cold reaches 0.537 over the window, above the model's 0.5.
      - minor
@@ -330,3 +335,45 @@ each.
      - The master in the tree keeps the weaker kick (0.84 um by 1 um); the lane, loop and wake decks
        start it near lock.
      - The loop and wake benches' vpark_excursion_mv and vpark_drift_mv.
+
+Review of the lane at park 1.5 UI, as one of sixteen
+----------------------------------------------------
+
+The lane at park 1.5 UI was read again with its netlists, benches and measured figures, and transistor
+lanes were run at arrivals that CI does not run. The two findings below concern the detector's window;
+the others of that review are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-29
+     - The detector's re-arm (339.6 ps of Dhalf at ss against 364 ps at the top of the lock range) and
+       its decision (43 to 77 % off a clean step near its decision point) were called out of reach after
+       three attempts at sizes, before the architecture moved. The regenerative sample of the fifth
+       attempt resolved within 3.1, 13.1 and 1.9 ps and was dropped for where it decided and for its
+       re-arm.
+     - major
+     - Not fixed here. Two detectors a polarity on alternate Middle edges give each 4 UI less Dhalf to
+       re-arm; the analysis of the decision's place against the window is in notes/window.md.
+     - rearm, static_offset and pd_decision on signoff/pending. The model skips a Middle edge after
+       each update made above the re-arm limit that it measures at the corner.
+   * - DR-30
+     - The lane runs only at the model's worst arrival (0.88 to 0.90 UI), where it passes. At other
+       arrivals the line pinned at its floor and phase_error read 81.6 and 57.7 ps at ss and 58.3 ps at
+       tt. The transistors ended the preamble 67, 35 and 21 ps from their settled phase (ss, tt, ff)
+       where the model predicted 7, 3.5 and 3.6 ps, because the model's detector wrapped at coincidence
+       and never skipped a Middle edge.
+     - blocker
+     - The model carries the detector's lead, its Middle pin lag and its re-arm limit, so each
+       polarity's window is lifted by 79 to 138 ps, its worst arrival moves, and its preamble-end error
+       rises to 15, 21 and 38 ps (ff, tt, ss). The lane measures its preamble-end error and prints the
+       model's at the arrival it measured, and the lane measurement gives its figures for a lane with
+       errors. The window itself is not yet moved.
+     - Own rows window_margin_short, window_margin_long, preamble_end (at most 0.15 UI) and
+       preamble_end_model (within 0.03 UI); make arrival-sweep, recorded in doc/datasheet.md.

@@ -385,27 +385,51 @@ set levels [lrange $code 1 end]
 
 lassign [master_step $folder [setting LANE_VDD_RX $vdd]] vpark master_delay master_lock
 
-# the arrival phase that the model finds worst: a short run to the preamble's middle at a first
-# forwarded clock phase gives the arrival there, and the clock is moved by the difference
+# the arrival phase that the model finds worst, or LANE_ARRIVAL: a short run to the preamble's middle
+# at a first forwarded clock phase gives the arrival there, and the clock is moved by the difference
+set wanted_arrival [setting LANE_ARRIVAL ""]
+if {$wanted_arrival eq ""} {
+    set target [list --model $folder/model_figures.txt]
+} else {
+    set target [list --arrival $wanted_arrival]
+}
 set first_phase 0.3
 file mkdir $folder/arrival
 lane_step $folder/arrival $vdd $vpark $levels $first_phase \
     [expr {[lindex [burst_times] 2] / $ui + $burst(zeros) + 36}]
 set first_arrival [arrival_step $folder/arrival [setting LANE_VDD_RX $vdd]]
-if {[catch {exec python3 $root/flows/lanemeasure.py phase --model $folder/model_figures.txt \
+if {[catch {exec python3 $root/flows/lanemeasure.py phase {*}$target \
         --measured-phase $first_phase --measured-arrival $first_arrival 2>@1} phase]} {
-    fail "no forwarded clock phase for the worst arrival: $phase"
+    fail "no forwarded clock phase for the wanted arrival: $phase"
 }
 
 lassign [lane_step $folder $vdd $vpark $levels $phase] seconds simulated_ui
 set arrival [arrival_step $folder [setting LANE_VDD_RX $vdd]]
 
-if {[catch {exec python3 $root/flows/lanemeasure.py lane --waves $folder/waves.txt --bytes $folder/bytes.txt \
-        --supplies $folder/supplies.txt --model $folder/model_figures.txt --vdd [setting LANE_VDD_RX $vdd] \
-        --zeros $burst(zeros) --preamble $burst(preamble) --prbs $burst(prbs) --tail $burst(tail) 2>@1} figures]} {
-    fail "the lane figures could not be taken: $figures"
+# the model's preamble end at the arrival that the lane measured
+if {[catch {exec python3 $root/flows/model_predict.py --params $folder/model/params.json --arrival $arrival \
+        > $folder/predicted.txt 2> $folder/predicted.log}]} {
+    fail "the model's prediction at arrival $arrival failed: [read_file $folder/predicted.log]"
 }
-puts $figures
+
+# lanemeasure exits 3 where the run does not give some figures (a closed eye, no lock). The others stand,
+# and the missing ones are named in the bench's log, so only their rows fail as unmeasured.
+set status [catch {exec python3 $root/flows/lanemeasure.py lane --waves $folder/waves.txt --bytes $folder/bytes.txt \
+        --supplies $folder/supplies.txt --model $folder/model_figures.txt --predicted $folder/predicted.txt \
+        --vdd [setting LANE_VDD_RX $vdd] --zeros $burst(zeros) --preamble $burst(preamble) --prbs $burst(prbs) \
+        --tail $burst(tail) > $folder/lane_figures.txt 2> $folder/lanemeasure.log} message options]
+set notes [read_file $folder/lanemeasure.log]
+if {$status} {
+    set child [dict get $options -errorcode]
+    if {[lindex $child 0] ne "CHILDSTATUS" || [lindex $child 2] != 3} {
+        fail "the lane figures could not be taken: $notes$message"
+    }
+    puts -nonewline stderr $notes
+}
+puts -nonewline [read_file $folder/lane_figures.txt]
+if {$wanted_arrival ne ""} {
+    puts "wanted_arrival_ui = $wanted_arrival"
+}
 puts "arrival_ui = [format %.4f $arrival]"
 puts "forwarded_phase_ui = [format %.4f $phase]"
 puts "vpark_v = $vpark"

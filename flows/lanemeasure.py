@@ -86,15 +86,18 @@ def burst(zeros, preamble, prbs, tail):
 # bit comparison
 
 def align(received, sent, first, count, max_latency):
-    """The latency that gives the longest error-free run from sent[first], and that run.
+    """The latency with the fewest errors over count bits from sent[first], the run from there, and the errors.
 
     received[n + latency] is compared with sent[n]. A latency may be negative where the receiver's
-    stream starts after the sender's. A bit missing from the received stream counts as an error, and
-    equal runs go to the latency nearer zero.
+    stream starts after the sender's. A bit missing from the received stream counts as an error. Equal
+    error counts go to the longer run, then to the latency nearer zero.
+
+    The latency is never the one that gives the longest run, because a run of a few bits also lines
+    up by chance at another latency, which would hide the framing of a lane whose first bits are wrong.
     """
     if first + count > len(sent):
         raise MeasureError("the compared window runs past the sent bits")
-    best = (-1, 0, count)
+    best = None
     for latency in sorted(range(-first, max_latency + 1), key=abs):
         run, errors, counting = 0, 0, True
         for n in range(count):
@@ -105,10 +108,9 @@ def align(received, sent, first, count, max_latency):
                 run += 1
             else:
                 counting = False
-        if run > best[0]:
-            best = (run, latency, errors)
-    run, latency, errors = best
-    return latency, run, errors
+        if best is None or (errors, -run) < (best[2], -best[1]):
+            best = (latency, run, errors)
+    return best
 
 
 def bytes_to_bits(words):
@@ -161,28 +163,72 @@ def match_edges(edge_times, edge_sense, references, senses, reach=UI):
     return found
 
 
-def locked_offsets(edge_times, edge_sense, falls, boundaries, senses, anchor, anchor_time):
-    """Offset of every data edge from the Clk falling edge that the loop locked to.
+LOCK_EDGES = 16
 
-    The edge of boundaries[anchor] is found near anchor_time, and the falling edge nearest to it is
-    the lock. Every other boundary n is then held against the falling edge n - boundaries[anchor]
-    UI away from that one, never against its own nearest edge, so an edge that drifts past half a
-    UI reads as more than half a UI. An edge not found within a UI of its falling edge is nan.
+
+def lock_index(edge_times, edge_sense, falls, boundaries, senses, anchor, anchor_time):
+    """Index in falls (sorted) of the Clk falling edge that the loop locked boundaries[anchor] to.
+
+    The falling edge nearest anchor_time and its two neighbours are each tried as the lock, with the
+    LOCK_EDGES boundaries from anchor held against the falling edges the same number of UI away. The
+    one that finds the most data edges of their polarity within half a UI wins, and equal counts go
+    to the smaller mean offset, so a lost or wrong first edge does not move the lock. The winner must
+    find more than half of them.
     """
-    falls = np.sort(falls)
     if len(falls) < 2:
         raise MeasureError("too few Clk falling edges")
-    start = match_edges(edge_times, edge_sense, np.array([anchor_time]), senses[anchor:anchor + 1], UI / 2)[0]
-    if np.isnan(start):
-        raise MeasureError("no data edge at the start of the settled window")
-    lock = int(np.argmin(np.abs(falls - start)))
-    place = lock + boundaries - boundaries[anchor]
+    chosen = slice(anchor, anchor + LOCK_EDGES)
+    steps = boundaries[chosen] - boundaries[anchor]
+    nearest = int(np.argmin(np.abs(falls - anchor_time)))
+    best, best_score = None, (0, 0.0)
+    for lock in (nearest, nearest - 1, nearest + 1):
+        place = lock + steps
+        if place.min() < 0 or place.max() >= len(falls):
+            continue
+        offsets = match_edges(edge_times, edge_sense, falls[place], senses[chosen], UI / 2) - falls[place]
+        found = offsets[~np.isnan(offsets)]
+        score = (len(found), -float(np.mean(np.abs(found))) if len(found) else 0.0)
+        if score > best_score:
+            best, best_score = lock, score
+    if best is None or 2 * best_score[0] <= len(steps):
+        raise MeasureError(f"no lock: at most {best_score[0]} of the {len(steps)} data edges at the start of "
+                           "the settled window lie within half a UI of a Clk falling edge")
+    return best
+
+
+def held_offsets(edge_times, edge_sense, falls, lock, boundaries, senses, anchor_boundary):
+    """Offset of each boundary's data edge from its falling edge, counted from falls[lock] at anchor_boundary.
+
+    An edge is not taken against its own nearest falling edge, so an edge that drifts past half a UI
+    reads as more than half a UI. An edge not found within a UI of its falling edge is nan.
+    """
+    place = lock + boundaries - anchor_boundary
     if place.min() < 0 or place.max() >= len(falls):
         raise MeasureError("the compared bits run past the Clk edges")
     if np.any(np.abs(np.diff(falls[place.min():place.max() + 1]) - UI) > 0.25 * UI):
         raise MeasureError("the Clk falling edges are not one a UI")
     references = falls[place]
     return match_edges(edge_times, edge_sense, references, senses) - references
+
+
+def locked_offsets(edge_times, edge_sense, falls, boundaries, senses, anchor, anchor_time):
+    """Offset of every data edge from the Clk falling edge that the loop locked to, at boundaries[anchor]."""
+    falls = np.sort(falls)
+    lock = lock_index(edge_times, edge_sense, falls, boundaries, senses, anchor, anchor_time)
+    return held_offsets(edge_times, edge_sense, falls, lock, boundaries, senses, boundaries[anchor])
+
+
+def preamble_end(offsets, senses, rising, falling):
+    """Each polarity's mean offset over its last two preamble edges, less its settled mean."""
+    ends = []
+    for polarity, settled in ((1, rising), (-1, falling)):
+        last = offsets[senses == polarity][-2:]
+        if len(last) < 2:
+            raise MeasureError("the preamble holds fewer than two edges of one polarity")
+        if np.any(np.isnan(last)):
+            raise MeasureError("a data edge at the preamble's end is lost")
+        ends.append(float(np.mean(last)) - settled)
+    return tuple(ends)
 
 
 def slips(offsets):
@@ -350,9 +396,27 @@ def sampler_bits(table, clock, plus, minus, level):
 
 
 COMPARED = 127
+PHASE_FIGURES = [f"phase_{kind}{suffix}_ps" for suffix in ("", "_first64", "_last64")
+                 for kind in ("error", "rising", "falling")]
+PREAMBLE_FIGURES = ["preamble_end_rising_ui", "preamble_end_falling_ui", "preamble_end_error_ui"]
+EDGE_FIGURES = ["cycle_slips"] + PHASE_FIGURES + PREAMBLE_FIGURES
+WINDOW_FIGURES = EDGE_FIGURES + ["sampling_margin_ps", "pad_to_sampler_ps", "eye_height_mv", "pad_eye_mv",
+                                 "clk_b_skew_ps", "clk_pad_period_ps"]
 
 
-def lane_figures(table, byte_table, sent, first, count, vdd, latency_limit):
+def lane_figures(table, byte_table, sent, first, count, vdd, latency_limit, preamble=32, lost=None):
+    """The lane's figures, and the start and stop of the compared window.
+
+    A figure that the run does not give (a closed eye, no lock) raises MeasureError. Where lost is a
+    dict, it is left out instead, with its reason in lost, and the other figures are still taken;
+    the window is then None if the sampler's Clk edges do not cover the compared bits.
+    """
+    def drop(names, error):
+        if lost is None:
+            raise error
+        for name in names:
+            lost.setdefault(name, str(error))
+
     figures = {}
     level = vdd / 2
     time = table["time"]
@@ -362,57 +426,147 @@ def lane_figures(table, byte_table, sent, first, count, vdd, latency_limit):
     latency, run, errors = align(bytes_to_bits(words), sent, first, count, latency_limit)
     figures |= {"errorfree_bits": run, "bits_simulated": count, "bit_errors": errors, "byte_latency_bits": latency}
 
+    # the sampler's framing over the compared bits gives their sampling instants
     rises, decided = sampler_bits(table, "clk", "out", "outb", level)
-    at_sampler, run_sampler, _ = align(decided, sent, first, count, latency_limit)
-    figures["sampler_errorfree_bits"] = run_sampler
-    if first + at_sampler < 0 or first + count + at_sampler > len(rises):
-        raise MeasureError("the sampler's Clk edges do not cover the compared bits")
-    instants = rises[first + at_sampler:first + count + at_sampler]
-
-    # every data edge against the falling edge locked at the settled window's start
-    data_times, data_sense = crossings(time, table["out"] - table["outb"], 0.0)
-    falls, _ = crossings(time, table["clk"], level, "fall")
-    boundaries, senses = transitions(sent, first, first + count)
+    figures["sampler_errorfree_bits"] = align(decided, sent, first, count, latency_limit)[1]
     settled = first + count - COMPARED
-    anchor = int(np.searchsorted(boundaries, settled))
-    if anchor >= len(boundaries):
-        raise MeasureError("the settled window holds no data edge")
-    offsets = locked_offsets(data_times, data_sense, falls, boundaries, senses, anchor,
-                             instants[boundaries[anchor] - first] - UI / 2)
-    figures["cycle_slips"] = slips(offsets)
-    windows = {"": (count - COMPARED, count), "_first64": (1, 65), "_last64": (count - 64, count)}
-    for suffix, (low, high) in windows.items():
-        chosen = (boundaries >= first + low) & (boundaries < first + high)
-        rising, falling = polarity_means(offsets[chosen], senses[chosen])
-        figures[f"phase_error{suffix}_ps"] = worse(rising, falling) * 1e12
-        figures[f"phase_rising{suffix}_ps"] = rising * 1e12
-        figures[f"phase_falling{suffix}_ps"] = falling * 1e12
+    framing = align(decided, sent, settled, COMPARED, latency_limit)[0]
+    if settled + framing < 0 or first + count + framing > len(rises):
+        drop(WINDOW_FIGURES, MeasureError("the sampler's Clk edges do not cover the compared bits"))
+        return figures, None
+    instants = rises[settled + framing:first + count + framing]
+    start, stop = instants[0] - UI, instants[-1]
 
-    start, stop = instants[count - COMPARED] - UI, instants[count - 1]
-    figures["sampling_margin_ps"] = sampling_margin(data_times, rises, start, stop) * 1e12
+    # every data edge, preamble included, against the falling edge locked at the settled window's start
+    data_times, data_sense = crossings(time, table["out"] - table["outb"], 0.0)
+    falls = np.sort(crossings(time, table["clk"], level, "fall")[0])
+    boundaries, senses = transitions(sent, first - preamble, first + count)
+    prbs = boundaries >= first
+    try:
+        anchor = int(np.searchsorted(boundaries, settled))
+        if anchor >= len(boundaries):
+            raise MeasureError("the settled window holds no data edge")
+        lock = lock_index(data_times, data_sense, falls, boundaries, senses, anchor,
+                          instants[boundaries[anchor] - settled] - UI / 2)
+        offsets = held_offsets(data_times, data_sense, falls, lock, boundaries[prbs], senses[prbs], boundaries[anchor])
+    except MeasureError as error:
+        drop(EDGE_FIGURES, error)
+        offsets = None
+    if offsets is not None:
+        figures["cycle_slips"] = slips(offsets)
+        windows = {"": (count - COMPARED, count), "_first64": (1, 65), "_last64": (count - 64, count)}
+        means = {}
+        for suffix, (low, high) in windows.items():
+            chosen = (boundaries[prbs] >= first + low) & (boundaries[prbs] < first + high)
+            try:
+                rising, falling = polarity_means(offsets[chosen], senses[prbs][chosen])
+            except MeasureError as error:
+                drop([f"phase_{kind}{suffix}_ps" for kind in ("error", "rising", "falling")], error)
+                continue
+            means[suffix] = rising, falling
+            figures[f"phase_error{suffix}_ps"] = worse(rising, falling) * 1e12
+            figures[f"phase_rising{suffix}_ps"] = rising * 1e12
+            figures[f"phase_falling{suffix}_ps"] = falling * 1e12
+
+        # the preamble counted back from the same lock, each polarity against its settled mean
+        try:
+            if "" not in means:
+                raise MeasureError("the settled window gives no mean offset")
+            if np.all(prbs):
+                raise MeasureError("the burst holds no preamble edge")
+            before = held_offsets(data_times, data_sense, falls, lock, boundaries[~prbs], senses[~prbs],
+                                  boundaries[anchor])
+            rising, falling = preamble_end(before, senses[~prbs], *means[""])
+            figures |= {"preamble_end_rising_ui": rising / UI, "preamble_end_falling_ui": falling / UI,
+                        "preamble_end_error_ui": worse(rising, falling) / UI}
+        except MeasureError as error:
+            drop(PREAMBLE_FIGURES, error)
+
+    try:
+        figures["sampling_margin_ps"] = sampling_margin(data_times, rises, start, stop) * 1e12
+    except MeasureError as error:
+        drop(["sampling_margin_ps"], error)
 
     # eye heights at the sampler's inputs and the pad, on the compared bits
-    bits = sent[first + count - COMPARED:first + count]
-    at = instants[count - COMPARED:]
+    bits = sent[settled:first + count]
     difference = (table["out"] - table["outb"]) * 1e3
     pad = (table["pad"] - table["vref"]) * 1e3
-    delay = path_delay(time, pad, difference, start - 4 * UI, stop, 8 * UI)
-    figures["pad_to_sampler_ps"] = delay * 1e12
     try:
-        figures["eye_height_mv"] = eye_height(time, difference, at, bits)
-        figures["pad_eye_mv"] = eye_height(time, pad, at - delay, bits)
+        figures["eye_height_mv"] = eye_height(time, difference, instants, bits)
     except EyeError as error:
-        raise MeasureError(f"eye height: {error}") from None
+        drop(["eye_height_mv"], MeasureError(f"eye height: {error}"))
+    try:
+        delay = path_delay(time, pad, difference, start - 4 * UI, stop, 8 * UI)
+        figures["pad_to_sampler_ps"] = delay * 1e12
+        figures["pad_eye_mv"] = eye_height(time, pad, instants - delay, bits)
+    except MeasureError as error:
+        drop(["pad_to_sampler_ps", "pad_eye_mv"], error)
+    except EyeError as error:
+        drop(["pad_eye_mv"], MeasureError(f"pad eye height: {error}"))
 
-    clock_b_rises, _ = crossings(time, table["clk_b"], level, "rise")
-    figures["clk_b_skew_ps"] = mean_skew(clock_b_rises, falls, start, stop) * 1e12
-    clock_pad = table["clk_pad"]
-    pad_rises, _ = crossings(time, clock_pad, float(np.mean(clock_pad[time >= start])), "rise")
-    figures["clk_pad_period_ps"] = mean_period(pad_rises, start, stop) * 1e12
+    try:
+        clock_b_rises, _ = crossings(time, table["clk_b"], level, "rise")
+        figures["clk_b_skew_ps"] = mean_skew(clock_b_rises, falls, start, stop) * 1e12
+    except MeasureError as error:
+        drop(["clk_b_skew_ps"], error)
+    try:
+        clock_pad = table["clk_pad"]
+        pad_rises, _ = crossings(time, clock_pad, float(np.mean(clock_pad[time >= start])), "rise")
+        figures["clk_pad_period_ps"] = mean_period(pad_rises, start, stop) * 1e12
+    except MeasureError as error:
+        drop(["clk_pad_period_ps"], error)
     return figures, (start, stop)
 
 
+def line_delay(table, vdd, start, stop):
+    """Delay from the line's input (sliced) to the sampler's inputs over a window, by correlation."""
+    return path_delay(table["time"], table["sliced"] - vdd / 2, table["out"] - table["outb"], start - 4 * UI, stop,
+                      8 * UI)
+
+
 MODEL_FIGURES = ["offset_code", "frontend_offset_mv", "model_eye_height_mv", "model_pad_eye_mv"]
+PREDICTED_FIGURES = ["model_preamble_end_error_ui"]
+SUPPLIES = {"tx": 1, "txclk": 1 / 16, "rx": 1, "rxclk": 1 / 16}
+TAKEN_IN_PART = 3
+
+
+def lane_run(waves, words, power, model, predicted, sent, first, preamble, count, vdd, latency_limit):
+    """Every figure of a lane run, and the reason for each that the run does not give."""
+    lost = {}
+    figures, window = lane_figures(waves, words, sent, first, count, vdd, latency_limit, preamble, lost)
+
+    for name, lane_name in (("eye_height_error_pct", "eye_height_mv"), ("pad_eye_error_pct", "pad_eye_mv")):
+        if lane_name not in figures:
+            lost[name] = lost[lane_name]
+            continue
+        try:
+            figures[name] = eye_error_pct(model[f"model_{lane_name}"], figures[lane_name])
+        except MeasureError as error:
+            lost[name] = str(error)
+
+    if predicted is not None:
+        figures["model_preamble_end_error_ui"] = predicted["model_preamble_end_error_ui"]
+        if "preamble_end_error_ui" in figures:
+            difference = abs(figures["preamble_end_error_ui"] - predicted["model_preamble_end_error_ui"])
+            figures["preamble_end_model_difference_ui"] = difference
+        else:
+            lost["preamble_end_model_difference_ui"] = lost["preamble_end_error_ui"]
+
+    windowed = ["line_delay_ui", "energy_pj_per_bit"] + [f"energy_{name}_pj_per_bit" for name in SUPPLIES]
+    if window is None:
+        lost |= dict.fromkeys(windowed, lost["sampling_margin_ps"])
+        return figures, lost
+    start, stop = window
+    try:
+        figures["line_delay_ui"] = line_delay(waves, vdd, start, stop) / UI
+    except MeasureError as error:
+        lost["line_delay_ui"] = str(error)
+    supplies = [(power[f"v_{name}"], power[f"i_{name}"], share) for name, share in SUPPLIES.items()]
+    figures["energy_pj_per_bit"] = energy_per_bit(power["time"], supplies, start, stop) * 1e12
+    for name in SUPPLIES:
+        alone = energy_per_bit(power["time"], [(power[f"v_{name}"], power[f"i_{name}"], 1)], start, stop)
+        figures[f"energy_{name}_pj_per_bit"] = alone * 1e12
+    return figures, lost
 
 
 def main(argv=None):
@@ -423,11 +577,14 @@ def main(argv=None):
         pattern.add_argument(f"--{name}", type=int, default=default)
     code = verbs.add_parser("code", help="print the model bench's offset code and its ofs0 to ofs5 levels")
     code.add_argument("--model", required=True)
-    lane = verbs.add_parser("lane", help="figures of a lane run")
+    lane = verbs.add_parser("lane", help="figures of a lane run",
+                            epilog=f"Exits {TAKEN_IN_PART} where the run does not give some figures: the others "
+                                   "are printed, and each one left out is named on standard error.")
     lane.add_argument("--waves", required=True)
     lane.add_argument("--bytes", required=True)
     lane.add_argument("--supplies", required=True)
     lane.add_argument("--model", required=True)
+    lane.add_argument("--predicted", help="the model's figures at the measured arrival")
     lane.add_argument("--vdd", type=float, required=True)
     lane.add_argument("--zeros", type=int, default=64)
     lane.add_argument("--preamble", type=int, default=32)
@@ -439,8 +596,11 @@ def main(argv=None):
     arrival.add_argument("--vdd", type=float, required=True)
     arrival.add_argument("--start", type=float, required=True)
     arrival.add_argument("--edges", type=int, default=8)
-    phase = verbs.add_parser("phase", help="forwarded clock phase that puts the arrival on the model's worst")
-    phase.add_argument("--model", required=True)
+    phase = verbs.add_parser("phase", help="forwarded clock phase that puts the arrival on the model's worst, "
+                                           "or on a given one")
+    wanted = phase.add_mutually_exclusive_group(required=True)
+    wanted.add_argument("--model", help="figures holding relock_worst_arrival_ui")
+    wanted.add_argument("--arrival", type=float, help="the wanted arrival, 0 to 1 UI")
     phase.add_argument("--measured-phase", type=float, required=True)
     phase.add_argument("--measured-arrival", type=float, required=True)
     arguments = parser.parse_args(argv)
@@ -457,8 +617,13 @@ def main(argv=None):
         return 0
 
     if arguments.verb == "phase":
-        worst = read_figures(arguments.model, ["relock_worst_arrival_ui"])["relock_worst_arrival_ui"]
-        value = forwarded_phase(arguments.measured_phase, arguments.measured_arrival, worst)
+        if arguments.model is not None:
+            target = read_figures(arguments.model, ["relock_worst_arrival_ui"])["relock_worst_arrival_ui"]
+        elif not 0 <= arguments.arrival <= 1:
+            raise MeasureError(f"the wanted arrival {arguments.arrival:g} UI is not within 0 to 1 UI")
+        else:
+            target = arguments.arrival
+        value = forwarded_phase(arguments.measured_phase, arguments.measured_arrival, target)
         print(f"{value:.6f}")
         return 0
 
@@ -468,24 +633,19 @@ def main(argv=None):
         print(f"{int(model['offset_code'])} {' '.join(map(str, levels))}")
         return 0
 
+    predicted = read_figures(arguments.predicted, PREDICTED_FIGURES) if arguments.predicted else None
     sent = burst(arguments.zeros, arguments.preamble, arguments.prbs, arguments.tail)
     first = arguments.zeros + arguments.preamble
-    waves = read_table(arguments.waves, ["out", "outb", "clk", "clk_b", "clk_pad", "pad", "vref"])
+    waves = read_table(arguments.waves, ["out", "outb", "clk", "clk_b", "clk_pad", "pad", "vref", "sliced"])
     words = read_table(arguments.bytes, [f"byte{n}" for n in range(8)] + ["clk_byte"])
-    figures, (start, stop) = lane_figures(waves, words, sent, first, arguments.prbs, arguments.vdd, arguments.latency_limit)
-    figures["eye_height_error_pct"] = eye_error_pct(model["model_eye_height_mv"], figures["eye_height_mv"])
-    figures["pad_eye_error_pct"] = eye_error_pct(model["model_pad_eye_mv"], figures["pad_eye_mv"])
-    names = ["tx", "txclk", "rx", "rxclk"]
-    power = read_table(arguments.supplies, [f"v_{name}" for name in names] + [f"i_{name}" for name in names])
-    shares = {"tx": 1, "rx": 1, "txclk": 1 / 16, "rxclk": 1 / 16}
-    supplies = [(power[f"v_{name}"], power[f"i_{name}"], shares[name]) for name in names]
-    figures["energy_pj_per_bit"] = energy_per_bit(power["time"], supplies, start, stop) * 1e12
-    for name in names:
-        alone = energy_per_bit(power["time"], [(power[f"v_{name}"], power[f"i_{name}"], 1)], start, stop)
-        figures[f"energy_{name}_pj_per_bit"] = alone * 1e12
+    power = read_table(arguments.supplies, [f"{kind}_{name}" for kind in "vi" for name in SUPPLIES])
+    figures, lost = lane_run(waves, words, power, model, predicted, sent, first, arguments.preamble, arguments.prbs,
+                             arguments.vdd, arguments.latency_limit)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    for name, reason in lost.items():
+        print(f"lanemeasure: {name} not taken: {reason}", file=sys.stderr)
+    return TAKEN_IN_PART if lost else 0
 
 
 if __name__ == "__main__":

@@ -40,28 +40,29 @@ def seconds(ps):
     return f"{ps * 1e-12:.6e}"
 
 
-def pwl(changes, high, initial=0):
+def pwl(changes, high, initial=0, edge_ps=EDGE_PS):
     """Piecewise-linear source from (time in ps, level 0 or 1) changes, edges centred on the change."""
     points = [f"0 {initial * high:g}"]
     level = initial
     for when, value in changes:
         if value == level:
             continue
-        points.append(f"{seconds(when - EDGE_PS / 2)} {level * high:g}")
-        points.append(f"{seconds(when + EDGE_PS / 2)} {value * high:g}")
+        points.append(f"{seconds(when - edge_ps / 2)} {level * high:g}")
+        points.append(f"{seconds(when + edge_ps / 2)} {value * high:g}")
         level = value
     return "pwl(" + " ".join(points) + ")"
 
 
-def run_deck(folder, name, values, output=None):
+def run_deck(folder, name, values, output=None, run=None):
+    """Fill a deck from DECKS and run it in folder as run.sp (the deck's name unless given)."""
     template = (DECKS / f"{name}.sp").read_text()
     for key, value in values.items():
         template = template.replace(f"@{key}@", str(value))
     left = re.findall(r"@[A-Z_]+@", template)
     if left:
         raise BenchError(f"deck {name}: no value for {', '.join(sorted(set(left)))}")
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
+    deck = folder / f"{run or name}.sp"
+    log = folder / f"{run or name}.log"
     deck.write_text(template)
     (folder / ".spiceinit").write_text(SPICEINIT)
     if output:
@@ -81,18 +82,80 @@ def run_deck(folder, name, values, output=None):
     return text
 
 
-def sweep_line(folder, base, vdd, controls, park_node, vpark):
+def sweep_line(folder, base, vdd, controls, park_node, vpark, single=False):
+    """The line against vctl; with single, each segment also carries the single-UI pulse of the reach."""
     steps, changes = [f"0 {controls[0]}"], []
     for k, vctl in enumerate(controls):
         start = k * blocks.LINE_SEGMENT_PS
         if k:
             steps += [f"{seconds(start)} {controls[k - 1]}", f"{seconds(start + 20)} {vctl}"]
+        if single:
+            changes += [(start + blocks.LINE_SINGLE_PS, 1), (start + blocks.LINE_SINGLE_PS + UI_PS, 0)]
         changes += [(start + blocks.LINE_RISE_PS, 1), (start + blocks.LINE_FALL_PS, 0)]
     stop = len(controls) * blocks.LINE_SEGMENT_PS
     run_deck(folder, "line", dict(base, VCTL="pwl(" + " ".join(steps) + ")", PATTERN=pwl(changes, vdd),
                                   STOP=seconds(stop), PARK_NODE=park_node, VPARK=f"{vpark:.4f}"), "line.txt")
     table = blocks.read_table(folder / "line.txt", ["line_in", "out", "data", "middle", "control", "icp"])
-    return blocks.measure_line(table, vdd, controls)
+    return blocks.measure_line(table, vdd, controls, single)
+
+
+def run_detector(folder, base, vdd, run, clock, middle, data, stop):
+    """One run of the detector deck; the sources are (time in ps, level) changes."""
+    output = f"{run}.txt"
+    run_deck(folder, "detector", dict(base, CLOCK=clock, MIDDLE=pwl(middle, vdd, edge_ps=blocks.DETECTOR_EDGE_PS),
+                                      DATA=pwl(data, vdd, edge_ps=blocks.DETECTOR_EDGE_PS), STOP=seconds(stop),
+                                      OUTPUT=output), output, run)
+    return blocks.read_table(folder / output, blocks.DETECTOR_COLUMNS)
+
+
+def measure_decisions(folder, base, vdd):
+    """Each detector's decision point: a coarse grid of Middle offsets, then finer passes inside the bracket."""
+    targets = {name: list(blocks.DECISION_GRID_PS) for name in blocks.DETECTOR_PINS}
+    leads = {name: {"lead_ps": blocks.DECISION_LEAD_PS, "clock_lead_ps": 0.0} for name in blocks.DETECTOR_PINS}
+    rows = {name: [] for name in blocks.DETECTOR_PINS}
+    # pulse at the clk_b source, its 50 % point on every whole UI
+    clock = f"pulse(0 {vdd:g} {seconds(UI_PS - blocks.DETECTOR_EDGE_PS / 2)} 40p 40p 272.5p 625p)"
+    for number, splits in enumerate((None,) + blocks.DECISION_SPLITS):
+        if splits:
+            targets = {name: blocks.decision_targets(rows[name], name, splits) for name in rows}
+        pairs = [(blocks.DECISION_WARM_PS, blocks.DECISION_WARM_PS)] + list(zip(targets["rise"], targets["fall"]))
+        cycles = [(name, offset) for pair in pairs for name, offset in zip(("rise", "fall"), pair)]
+        edges = blocks.decision_edges(len(cycles))
+        sources = [edge + leads[name]["clock_lead_ps"] + offset - leads[name]["lead_ps"]
+                   for edge, (name, offset) in zip(edges, cycles)]
+        middle = [(when, 1 if name == "rise" else 0) for when, (name, _) in zip(sources, cycles)]
+        data = [(when + UI_PS / 2, level) for when, level in middle]
+        table = run_detector(folder, base, vdd, f"decide{number + 1}", clock, middle, data,
+                             edges[-1] + blocks.DECISION_PAIR_UI * UI_PS)
+        found = blocks.measure_decisions(table, vdd, edges, sources, [when for when, _ in data])
+        for name in rows:
+            rows[name] += found[name][1:]
+            leads[name] = blocks.mean_leads(rows[name])
+    (folder / "decisions.json").write_text(json.dumps(rows, indent=1) + "\n")
+    return {name: dict(blocks.decision(rows[name], name), **blocks.mean_leads(rows[name])) for name in rows}
+
+
+def measure_rearm(folder, base, vdd, decisions):
+    """Largest Dhalf at which each detector still takes every Middle edge, 2 UI apart with clk_b on data."""
+    ramp = blocks.rearm_ramp()
+    middle, data, clock = [], [], []
+    for k, dhalf in enumerate(ramp):
+        leads = decisions["rise" if k % 2 == 0 else "fall"]
+        when = blocks.DETECTOR_FIRST_PS + k * UI_PS
+        level = 1 - k % 2
+        data_at = when + dhalf + leads["line_lead_ps"] - leads["line_data_lead_ps"]
+        clock_at = data_at + leads["data_lead_ps"] - leads["clock_lead_ps"]
+        middle.append((when, level))
+        data.append((data_at, level))
+        clock += [(clock_at, 1), (clock_at + UI_PS / 2, 0)]
+    table = run_detector(folder, base, vdd, "rearm", pwl(clock, vdd, edge_ps=blocks.DETECTOR_EDGE_PS), middle, data,
+                         middle[-1][0] + 2 * UI_PS)
+    rows = blocks.measure_rearm(table, vdd, [when for when, _ in middle])
+    (folder / "rearm.json").write_text(json.dumps(rows, indent=1) + "\n")
+    found = {}
+    for name in rows:
+        found[name], found[f"{name}_missed"] = blocks.rearm_limit(rows[name], name)
+    return found
 
 
 def common(vdd, corner):
@@ -137,10 +200,11 @@ def measure_blocks(folder, vdd, corner):
     low, high = blocks.park_bracket(controls, coarse)
     fine = [round(x, 5) for x in np.linspace(low, high, 9)]
     vpark = blocks.line_park_vctl(blocks.line_table(sweep_line(folder, base, vdd, fine, "vctl", vdd / 2)))
-    points = sweep_line(folder, base, vdd, controls, "vpark", vpark)
+    points = sweep_line(folder, base, vdd, controls, "vpark", vpark, single=True)
     line = blocks.line_table(points)
     nearest = min(line, key=lambda p: abs(p["delay_ps"] - PARK_UI * UI_PS))
     found["line"] = line
+    found["line_pulse_kept_ps"] = blocks.pulse_kept_ps(points)
     found["vpark_v"] = vpark
     found["line_rise_fall_ps"] = nearest["rise_fall_ps"]
     found["line_edge_ps"] = nearest["edge_ps"]
@@ -161,6 +225,14 @@ def measure_blocks(folder, vdd, corner):
     found["pump_cap_ff"] = 1e15 * icp * 1e-6 / (pump["pump_slope_mv_per_ps"] * 1e9)
     found["pump_offset_ps"] = pump["detector_offset_ps"]
     found["pump"] = pump
+
+    # detector decisions and re-arming
+    decisions = measure_decisions(folder, base, vdd)
+    rearm = measure_rearm(folder, base, vdd, decisions)
+    for name in ("rise", "fall"):
+        found[f"pd_{name}_decision_ps"] = decisions[name]["decision_ps"]
+        found[f"pd_{name}_middle_lag_ps"] = decisions[name]["middle_lag_ps"]
+        found[f"pd_{name}_rearm_dhalf_ps"] = rearm[name]
 
     # sampler
     clock_delay = 100.0
@@ -189,8 +261,12 @@ def build_params(found, corner, vdd, temperature):
         line_vctl_v=[p["vctl_v"] for p in line], line_delay_ps=[p["delay_ps"] for p in line],
         line_dhalf_ps=[p["dhalf_ps"] for p in line], line_icp_ua=[p["icp_ua"] for p in line],
         line_rise_fall_ps=found["line_rise_fall_ps"], line_edge_ps=found["line_edge_ps"],
+        line_pulse_kept_ps=found["line_pulse_kept_ps"],
         vpark_v=found["vpark_v"], pump_cap_ff=found["pump_cap_ff"], pump_scale=1.0,
         pump_offset_ps=found["pump_offset_ps"],
+        pd_rise_decision_ps=found["pd_rise_decision_ps"], pd_fall_decision_ps=found["pd_fall_decision_ps"],
+        pd_rise_middle_lag_ps=found["pd_rise_middle_lag_ps"], pd_fall_middle_lag_ps=found["pd_fall_middle_lag_ps"],
+        pd_rise_rearm_dhalf_ps=found["pd_rise_rearm_dhalf_ps"], pd_fall_rearm_dhalf_ps=found["pd_fall_rearm_dhalf_ps"],
         sampler_aperture_ps=found["sampler_aperture_ps"], sampler_resolve_ps=found["sampler_resolve_ps"],
         sampler_decision_ps=found["sampler_decision_ps"],
     )
@@ -227,6 +303,11 @@ def run_logic(folder, params_path, offset_mv):
     return wanted
 
 
+def rearm_figure(params):
+    """The worse detector's re-arm limit."""
+    return min(params.pd_rise_rearm_dhalf_ps, params.pd_fall_rearm_dhalf_ps)
+
+
 def model_figures(params, offset_mv, folder):
     port = PortModel(params)
     starts, locks, (worst_arrival, worst) = port.relock()
@@ -234,9 +315,17 @@ def model_figures(params, offset_mv, folder):
                            "long_side": r.long_side} for a, r in zip(starts, locks)]}
     short, long = port.loop_gains()
     window = port.loop.lock_window()
+    low_margin, high_margin = port.window_margins()
+    end = port.preamble_end(worst_arrival)
     details["park"] = {"park_ui": PARK_UI, "vpark_v": params.vpark_v,
                        "dhalf_ui": port.loop.line_dhalf(params.vpark_v),
-                       "window_ui": list(window), "reach_ui": list(port.loop.reach())}
+                       "window_ui": list(window), "reach_ui": list(port.loop.reach()),
+                       "rising_window_ui": list(port.loop.polarity_window(True)),
+                       "falling_window_ui": list(port.loop.polarity_window(False)),
+                       "pulse_kept_ui": params.line_pulse_kept_ps / UI_PS}
+    details["preamble_end"] = {"arrival_ui": worst_arrival, "errors_ui": end["lock"].errors_ui,
+                               "rising": end["lock"].rising, "preamble_updates": end["lock"].updates,
+                               "skipped": end["lock"].skipped}
     eye = port.eye_width()
     lanes = port.lanes(offset_mv)
     details["lanes"] = lanes
@@ -254,10 +343,21 @@ def model_figures(params, offset_mv, folder):
         "model_pad_eye_mv": port.pad_eye_mv(),
         "loop_gain_short": short,
         "loop_gain_long": long,
+        "loop_gain_max": port.loop_gain_max(),
         "line_reach_short_ui": port.loop.reach()[0],
         "line_reach_long_ui": port.loop.reach()[1],
         "lanes_locked": sum(row["locks"] for row in lanes),
         "lanes_same_word_phase": int(all(row["locks"] and row["same_word_phase"] for row in lanes)),
+        "rise_decision_ps": params.pd_rise_decision_ps,
+        "fall_decision_ps": params.pd_fall_decision_ps,
+        "rise_middle_lag_ps": params.pd_rise_middle_lag_ps,
+        "fall_middle_lag_ps": params.pd_fall_middle_lag_ps,
+        "rearm_dhalf_ps": rearm_figure(params),
+        "window_low_margin_ui": low_margin,
+        "window_high_margin_ui": high_margin,
+        "model_preamble_end_error_ui": end["worst_ui"],
+        "model_preamble_end_rising_ui": end["rising_ui"],
+        "model_preamble_end_falling_ui": end["falling_ui"],
     }
 
 

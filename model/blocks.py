@@ -200,9 +200,14 @@ def measure_noise(log):
 # The pulse starts 8 ns after each step of vctl, since the line's bias takes several ns to settle: 1 ns
 # after a 60 mV step the delay still read 5 % long at tt. Each edge then has 4 UI to reach the output,
 # enough for the floor with park at 1.5 UI (2.8 UI at tt on the line with its middle tap at five stages).
+# The sweep that gives the table also sends a single-UI pulse 1.5 ns after the step, which only has to
+# survive, so the unsettled bias matters less there. The bias recovers from it slowly, and at 4 ns it
+# still lengthened the timed delay at the floor by 6 ps at ff, at 1.5 ns by 2.5 ps.
 LINE_SEGMENT_PS = 13000.0
+LINE_SINGLE_PS = 1500.0
 LINE_RISE_PS = 8000.0
 LINE_FALL_PS = 10500.0
+PULSE_KEPT_UI = 0.8
 
 
 def line_controls(vdd, count=25):
@@ -220,7 +225,7 @@ def park_bracket(controls, points):
     raise BlockError(f"the line sweep never falls through park at {PARK_UI:g} UI (delays {delays} ps)")
 
 
-def measure_line(table, vdd, controls):
+def measure_line(table, vdd, controls, single=False):
     half = vdd / 2
     time = table["time"]
     points = []
@@ -244,6 +249,7 @@ def measure_line(table, vdd, controls):
         low = first_crossing(time, table["out"], 0.2 * vdd, "rise", in_rise, in_fall, "out")
         high = first_crossing(time, table["out"], 0.8 * vdd, "rise", low, in_fall, "out")
         points.append({
+            "pulse_ps": single_pulse(table, half, start + LINE_SINGLE_PS, in_rise) if single else None,
             "vctl_v": float(window_mean(table, "control", start + 500, end - 100)),
             "delay_ps": 0.5 * (out_rise - in_rise + out_fall - in_fall),
             "rise_fall_ps": (out_rise - in_rise) - (out_fall - in_fall),
@@ -252,6 +258,30 @@ def measure_line(table, vdd, controls):
             "edge_ps": high - low,
         })
     return points
+
+
+def single_pulse(table, half, start, stop):
+    """Width at out of the single-UI pulse that enters the line after start, 0 where it is lost."""
+    time = table["time"]
+    into = first_crossing(time, table["line_in"], half, "rise", start - 200, start + 300, "the line input")
+    rises = crossings(time, table["out"], half, "rise")
+    rises = rises[(rises > into) & (rises < stop)]
+    if rises.size == 0:
+        return 0.0
+    falls = crossings(time, table["out"], half, "fall")
+    falls = falls[(falls > rises[0]) & (falls < stop)]
+    return float(falls[0] - rises[0]) if falls.size else 0.0
+
+
+def pulse_kept_ps(points):
+    """Longest measured delay whose single-UI pulse stays PULSE_KEPT_UI wide, as bench dline takes its reach."""
+    timed = [p for p in points if p is not None and p["pulse_ps"] is not None]
+    if not timed:
+        raise BlockError("the line sweep timed no single-UI pulse")
+    kept = [p["delay_ps"] for p in timed if p["pulse_ps"] >= PULSE_KEPT_UI * UI_PS]
+    if not kept:
+        raise BlockError("the line lost its single-UI pulse at every point of the sweep")
+    return max(kept)
 
 
 def line_table(points, flat_ps=0.5):
@@ -376,3 +406,162 @@ def measure_sampler(table, vdd, clock_edges):
     split = decisions[0] - decisions[1]
     return {"sampler_decision_ps": float(np.mean(decisions)), "sampler_split_ps": float(split),
             "sampler_resolve_ps": resolve, "sampler_aperture_ps": float(abs(split) + max(slowest))}
+
+
+# detector decisions and re-arming
+
+# The detector runs drive each detector through the line's split and output buffers, as bench pdstep
+# does, and a copy of them loaded as in the line deck. The detector's own Middle pin is far more heavily
+# loaded (the 4 um precharge and 3 um edge gates), so its Middle edge comes later than the line sweep's
+# by a lag, which the model takes off the line's Dhalf as well as the decision point's lead.
+DETECTOR_COLUMNS = ["clock", "middle", "middleb", "data", "datab", "middle_line", "data_line",
+                    "up_rise", "dn_rise", "up_fall", "dn_fall"]
+DETECTOR_PINS = {
+    "rise": {"middle": "middle", "data": "data", "up": "up_rise", "dn": "dn_rise", "line": "rise"},
+    "fall": {"middle": "middleb", "data": "datab", "up": "up_fall", "dn": "dn_fall", "line": "fall"},
+}
+DETECTOR_FIRST_PS = 3 * UI_PS
+DETECTOR_EDGE_PS = 40.0
+
+# Middle at the pin against clk_b: a grid, then two passes inside the bracket, each one run. Each
+# run opens with a cycle of each polarity that is not judged, since a detector's first decision after
+# power-up came a picosecond or two off. A detector sees its Middle edge every DECISION_PAIR_UI, so
+# a late up pulse near the decision is over before the next.
+DECISION_GRID_PS = tuple(float(x) for x in range(-175, 26, 25))
+DECISION_SPLITS = (5, 5)
+DECISION_PAIR_UI = 3
+DECISION_FALL_UI = 1
+DECISION_WARM_PS = -150.0
+DECISION_LEAD_PS = 110.0
+
+# Dhalf, as the line sweep times it, ramped by REARM_STEP_PS a Middle edge of each polarity after
+# REARM_SETTLE edges at the first value, which are not judged
+REARM_RANGE_PS = (300.0, 500.0)
+REARM_STEP_PS = 8.0
+REARM_SETTLE = 2
+
+
+def decision_edges(count):
+    """Nominal clk_b rising edge at the pins of each decision cycle; even cycles arm pd_rise, odd pd_fall."""
+    return [DETECTOR_FIRST_PS + (k // 2) * DECISION_PAIR_UI * UI_PS + (k % 2) * DECISION_FALL_UI * UI_PS
+            for k in range(count)]
+
+
+def measure_decisions(table, vdd, edges, sources, data_sources):
+    """Each cycle's Middle against the clk_b edge nearest it, at the detector's pin and on the line's copy,
+    and whether the detector took that edge.
+
+    Data comes half a UI after Middle, so up rising before dn means that clk_b edge was taken.
+    """
+    half = vdd / 2
+    time = table["time"]
+    rows = {"rise": [], "fall": []}
+    for k, (edge, source, data_source) in enumerate(zip(edges, sources, data_sources)):
+        name = "rise" if k % 2 == 0 else "fall"
+        pins = DETECTOR_PINS[name]
+        clock = first_crossing(time, table["clock"], half, "rise", edge - UI_PS / 2, edge + UI_PS / 2, "clk_b")
+        middle = first_crossing(time, table[pins["middle"]], half, "rise", source, source + UI_PS, pins["middle"])
+        line = first_crossing(time, table["middle_line"], half, pins["line"], source, source + UI_PS,
+                              "the line copy's middle")
+        data = first_crossing(time, table[pins["data"]], half, "rise", data_source, data_source + UI_PS,
+                              pins["data"])
+        line_data = first_crossing(time, table["data_line"], half, pins["line"], data_source,
+                                   data_source + UI_PS, "the line copy's data")
+        up = first_crossing(time, table[pins["up"]], half, "rise", middle, middle + 3 * UI_PS, pins["up"])
+        dn = first_crossing(time, table[pins["dn"]], half, "rise", middle, middle + 3 * UI_PS, pins["dn"])
+        rows[name].append({"pin_ps": middle - clock, "line_ps": line - clock, "taken": bool(up < dn),
+                           "lead_ps": middle - source, "line_lead_ps": line - source,
+                           "data_lead_ps": data - data_source, "line_data_lead_ps": line_data - data_source,
+                           "clock_lead_ps": clock - edge})
+    return rows
+
+
+def decision_bracket(rows, name):
+    """The cycles either side of the offset at which the detector turns from this clk_b edge to the next."""
+    ordered = sorted(rows, key=lambda row: row["pin_ps"])
+    if not ordered:
+        raise BlockError(f"no decision cycles of the {name} detector")
+    taken = [row["taken"] for row in ordered]
+    if not taken[0]:
+        raise BlockError(f"the {name} detector takes the next clk_b edge at every Middle offset from "
+                         f"{ordered[0]['pin_ps']:.1f} ps")
+    if taken[-1]:
+        raise BlockError(f"the {name} detector takes the nearest clk_b edge at every Middle offset up to "
+                         f"{ordered[-1]['pin_ps']:.1f} ps")
+    flips = sum(a != b for a, b in zip(taken, taken[1:]))
+    if flips != 1:
+        offsets = [f"{row['pin_ps']:.1f}{'+' if row['taken'] else '-'}" for row in ordered]
+        raise BlockError(f"the {name} detector's choice of clk_b edge changes {flips} times over the Middle "
+                         f"offsets ({', '.join(offsets)} ps, + where it takes this edge)")
+    index = taken.index(False)
+    return ordered[index - 1], ordered[index]
+
+
+def decision_targets(rows, name, splits):
+    """Pin offsets that cut the present bracket into splits equal steps."""
+    low, high = decision_bracket(rows, name)
+    return [float(x) for x in np.linspace(low["pin_ps"], high["pin_ps"], splits + 1)[1:-1]]
+
+
+def decision(rows, name):
+    """Decision point at the pin and the Middle lag of the pin behind the line copy, halfway across the bracket."""
+    low, high = decision_bracket(rows, name)
+    pin = 0.5 * (low["pin_ps"] + high["pin_ps"])
+    line = 0.5 * (low["line_ps"] + high["line_ps"])
+    return {"decision_ps": pin, "middle_lag_ps": pin - line, "bracket_ps": high["pin_ps"] - low["pin_ps"]}
+
+
+def mean_leads(rows):
+    """Mean source-to-pin delays of one detector's cycles."""
+    if not rows:
+        raise BlockError("no detector cycles to take the buffer delays from")
+    keys = ("lead_ps", "line_lead_ps", "data_lead_ps", "line_data_lead_ps", "clock_lead_ps")
+    return {key: float(np.mean([row[key] for row in rows])) for key in keys}
+
+
+def rearm_ramp():
+    """Dhalf of each Middle edge of the re-arm run; edges alternate rising and falling, rising first."""
+    low, high = REARM_RANGE_PS
+    steps = int(round((high - low) / REARM_STEP_PS))
+    return [low] * (2 * REARM_SETTLE) + [low + 0.5 * REARM_STEP_PS * k for k in range(2 * steps + 1)]
+
+
+def measure_rearm(table, vdd, sources):
+    """Each judged Middle edge's Dhalf on the line copy and whether its detector took it.
+
+    Taken means up and dn both rose within a UI after the pin's data edge, with clk_b on data as in
+    lock. A detector that is armed late fires on a later clk_b edge, which falls outside.
+    """
+    half = vdd / 2
+    time = table["time"]
+    rows = {"rise": [], "fall": []}
+    for k, source in enumerate(sources):
+        if k < 2 * REARM_SETTLE:
+            continue
+        name = "rise" if k % 2 == 0 else "fall"
+        pins = DETECTOR_PINS[name]
+        middle = first_crossing(time, table["middle_line"], half, pins["line"], source, source + UI_PS / 2,
+                                "the line copy's middle")
+        line_data = first_crossing(time, table["data_line"], half, pins["line"], middle, middle + 1.5 * UI_PS,
+                                   "the line copy's data")
+        data = first_crossing(time, table[pins["data"]], half, "rise", middle, middle + 1.5 * UI_PS, pins["data"])
+        taken = True
+        for output in (pins["up"], pins["dn"]):
+            found = crossings(time, table[output], half, "rise")
+            taken = taken and bool(np.any((found > data - UI_PS / 4) & (found < data + UI_PS)))
+        rows[name].append({"dhalf_ps": line_data - middle, "taken": taken})
+    return rows
+
+
+def rearm_limit(rows, name):
+    """Largest Dhalf up to which every Middle edge was taken, and whether any was missed.
+
+    The last edge before the first miss sets it, 0 when the first judged edge was missed, and the top
+    of the ramp when none was.
+    """
+    if not rows:
+        raise BlockError(f"no judged Middle edges of the {name} detector in the re-arm run")
+    for n, row in enumerate(rows):
+        if not row["taken"]:
+            return (rows[n - 1]["dhalf_ps"] if n else 0.0), True
+    return max(row["dhalf_ps"] for row in rows), False

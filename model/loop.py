@@ -1,11 +1,13 @@
 import dataclasses
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from model.params import UI_PS
 
 PREAMBLE_UI = 32
 HOLD_UPDATES = 4
+SETTLE_EDGES = 1024
 
 
 @dataclasses.dataclass
@@ -16,10 +18,16 @@ class Lock:
     vctl_v: float
     errors_ui: list
     updates: int
+    rising: list = dataclasses.field(default_factory=list)
+    skipped: int = 0
 
 
 def wrap(error, dhalf):
-    """The detector's view of an error: Data against the first clk_b edge after Middle, in [dhalf - 1, dhalf)."""
+    """The detector's view of an error: Data against the clk_b edge it takes, in [dhalf - 1, dhalf).
+
+    dhalf is the effective one, Middle to Data less the lead at which the detector stops taking the
+    clk_b edge after Middle.
+    """
     return error - np.floor(error - dhalf + 1.0)
 
 
@@ -36,72 +44,143 @@ class Loop:
         self.offset = params.pump_offset_ps / UI_PS
         self.split = (params.amp_duty_error_ps + params.line_rise_fall_ps) / UI_PS
 
+        # the measured table bends sharply towards the floor, where straight segments run up to 9 ps
+        # short of a dense sweep and monotone cubics stay within 2 ps
+        self._delay = PchipInterpolator(self.vctl, self.delay, extrapolate=False)
+        self._slope = self._delay.derivative()
+        self._dhalf = PchipInterpolator(self.vctl, self.dhalf, extrapolate=False)
+
+        # detector lead on the line's Middle and re-arm limit, by polarity (True for rising)
+        self.lead = {True: (params.pd_rise_middle_lag_ps - params.pd_rise_decision_ps) / UI_PS,
+                     False: (params.pd_fall_middle_lag_ps - params.pd_fall_decision_ps) / UI_PS}
+        self.rearm = {True: params.pd_rise_rearm_dhalf_ps / UI_PS, False: params.pd_fall_rearm_dhalf_ps / UI_PS}
+
+    def _held(self, vctl):
+        return min(max(float(vctl), self.vctl[0]), self.vctl[-1])
+
     def line_delay(self, vctl):
-        return float(np.interp(vctl, self.vctl, self.delay))
+        return float(self._delay(self._held(vctl)))
 
     def line_dhalf(self, vctl):
-        return float(np.interp(vctl, self.vctl, self.dhalf))
+        return float(self._dhalf(self._held(vctl)))
+
+    def effective_dhalf(self, vctl, rising):
+        """Dhalf less the detector's lead, where the polarity's window wraps."""
+        return self.line_dhalf(vctl) - self.lead[rising]
 
     def pump_current(self, vctl):
         return float(np.interp(vctl, self.vctl, self.icp))
 
     def kdl(self, vctl):
-        """Delay slope magnitude, UI per volt, from the table's neighbouring points."""
-        step = 1e-3
-        return (self.line_delay(vctl - step) - self.line_delay(vctl + step)) / (2 * step)
+        """Delay slope magnitude, UI per volt."""
+        return abs(float(self._slope(self._held(vctl))))
 
     def gain(self, vctl):
         """Per-edge loop gain g = Icp Kdl / C."""
         return self.pump_current(vctl) * self.kdl(vctl) * UI_PS * 1e-12 / self.cap
 
     def vctl_for_delay(self, delay_ui):
-        return float(np.interp(delay_ui, self.delay[::-1], self.vctl[::-1]))
+        held = min(max(float(delay_ui), self.delay[-1]), self.delay[0])
+        return float(self._delay.solve(held, extrapolate=False)[0])
 
     def reach(self):
         return float(self.delay[-1]), float(self.delay[0])
+
+    def detect(self, vctl, edge_ui, rising):
+        """Error that a detector sees for a data edge at the line's input, edge_ui after a clk_b rising edge."""
+        polarity = 0.5 * self.split if rising else -0.5 * self.split
+        error = edge_ui + self.line_delay(vctl) + polarity - self.offset
+        return float(wrap(error, self.effective_dhalf(vctl, rising)))
+
+    def misses_next(self, vctl, rising):
+        """Whether an update at vctl leaves the detector unarmed for a Middle edge 2 UI later."""
+        return self.line_dhalf(vctl) > self.rearm[rising]
 
     def step(self, vctl, error_ui):
         # Up (data after clk_b) charges vctl and shortens the line
         charge = self.pump_current(vctl) * error_ui * UI_PS * 1e-12
         return float(np.clip(vctl + charge / self.cap, self.vctl[0], self.vctl[-1]))
 
-    def lock_window(self):
-        """Line delays at both ends of the detector's window around park, (P - Dhalf, P - Dhalf + 1]."""
-        short = self.line_delay(self.vpark) - self.line_dhalf(self.vpark)
+    def polarity_window(self, rising):
+        """Line delays at both ends of one polarity's window around park, (P - Dh, P - Dh + 1]."""
+        short = self.line_delay(self.vpark) - self.effective_dhalf(self.vpark, rising)
         return short, short + 1.0
 
-    def lock(self, arrival_ui, edge_offsets_ui=None, edges=PREAMBLE_UI):
-        """Step the preamble's edges from park. Edge n is rising for even n, the first edge is rising.
+    def lock_window(self):
+        """The lowest low end and the highest high end of the two polarities' windows."""
+        windows = [self.polarity_window(rising) for rising in (True, False)]
+        return min(w[0] for w in windows), max(w[1] for w in windows)
 
-        arrival_ui is the data edge at the line's input against the clk_b rising edge, and edge n
-        comes edge_offsets_ui[n] later than that.
+    def lock(self, arrival_ui, edge_offsets_ui=None, edges=PREAMBLE_UI, settle=0):
+        """Step the preamble's edges from park, then settle more 1010 edges. Edge n is rising for even n.
+
+        arrival_ui is the data edge at the line's input against the clk_b rising edge, and preamble
+        edge n comes edge_offsets_ui[n] later than that. A detector that updates while Dhalf exceeds
+        its re-arm limit misses the next Middle edge of its polarity. The Lock describes the end of
+        the preamble; errors after it are appended to errors_ui and rising but not counted in updates.
         """
         if edge_offsets_ui is None:
             edge_offsets_ui = np.zeros(edges)
         if len(edge_offsets_ui) < edges:
             raise ValueError(f"{len(edge_offsets_ui)} edge offsets for a preamble of {edges} edges")
         vctl = self.vpark
-        errors = []
+        errors, polarities = [], []
         rise_updates = 0
-        for n in range(edges):
+        skip = {True: False, False: False}
+        skipped = 0
+        result = None
+        for n in range(edges + settle):
+            if n == edges:
+                result = self._lock_state(arrival_ui, vctl, errors, polarities, skipped)
             rising = n % 2 == 0
             if not rising and rise_updates < HOLD_UPDATES:
                 continue
-            polarity = 0.5 * self.split if rising else -0.5 * self.split
-            error = arrival_ui + self.line_delay(vctl) + polarity + edge_offsets_ui[n] - self.offset
-            error = wrap(error, self.line_dhalf(vctl))
-            errors.append(float(error))
+            if skip[rising]:
+                skip[rising] = False
+                skipped += n < edges
+                continue
+            late = edge_offsets_ui[n] if n < edges else 0.0
+            error = self.detect(vctl, arrival_ui + late, rising)
+            skip[rising] = self.misses_next(vctl, rising)
+            errors.append(error)
+            polarities.append(rising)
             vctl = self.step(vctl, error)
             rise_updates += rising
+        if result is None:
+            return self._lock_state(arrival_ui, vctl, errors, polarities, skipped)
+        result.errors_ui = errors
+        result.rising = polarities
+        return result
+
+    def _lock_state(self, arrival_ui, vctl, errors, polarities, skipped):
         delay = self.line_delay(vctl)
-        mean = wrap(arrival_ui + delay - self.offset, self.line_dhalf(vctl))
+        centre = 0.5 * (self.effective_dhalf(vctl, True) + self.effective_dhalf(vctl, False))
+        mean = wrap(arrival_ui + delay - self.offset, centre)
         return Lock(delay_ui=delay, residual_ui=abs(float(mean)), long_side=bool(vctl < self.vpark),
-                    vctl_v=vctl, errors_ui=errors, updates=len(errors))
+                    vctl_v=vctl, errors_ui=list(errors), updates=len(errors), rising=list(polarities),
+                    skipped=skipped)
+
+    def preamble_end(self, arrival_ui, edge_offsets_ui=None, edges=PREAMBLE_UI, settle=SETTLE_EDGES):
+        """Each polarity's mean of its last two preamble errors less its settled error, in UI.
+
+        The settled error is the mean of the polarity's last two errors after settle more 1010 edges.
+        """
+        lock = self.lock(arrival_ui, edge_offsets_ui, edges, settle)
+        ends = {}
+        for rising in (True, False):
+            preamble = [e for e, r in zip(lock.errors_ui[:lock.updates], lock.rising[:lock.updates]) if r == rising]
+            settled = [e for e, r in zip(lock.errors_ui[lock.updates:], lock.rising[lock.updates:]) if r == rising]
+            if len(preamble) < 2 or len(settled) < 2:
+                raise ValueError(f"the {'rising' if rising else 'falling'} detector made {len(preamble)} "
+                                 f"preamble and {len(settled)} settling updates, two of each needed")
+            ends[rising] = float(np.mean(preamble[-2:]) - np.mean(settled[-2:]))
+        return {"rising_ui": ends[True], "falling_ui": ends[False], "lock": lock,
+                "worst_ui": max(abs(ends[True]), abs(ends[False]))}
 
     def wrap_arrival(self):
-        """The arrival that puts Middle on a clk_b edge at park, the detector's wrap."""
+        """The arrival that puts the rising detector on its decision point at park, its wrap."""
         delay = self.line_delay(self.vpark)
-        return float((self.line_dhalf(self.vpark) - delay + self.offset) % 1.0)
+        return float((self.effective_dhalf(self.vpark, True) - delay + self.offset) % 1.0)
 
     def start_phases(self, count=64):
         first = self.wrap_arrival()

@@ -4,6 +4,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 UI_PS = 625.0
 
@@ -33,7 +34,9 @@ def park_vctl(vctl, delay_ps):
         raise ParamsError("a line table's delay must fall as vctl rises")
     if not delay[-1] <= PARK_UI * UI_PS <= delay[0]:
         raise ParamsError(f"the line table ({delay[-1]:.0f} to {delay[0]:.0f} ps) does not hold park at {PARK_UI:g} UI")
-    return float(np.interp(PARK_UI * UI_PS, delay[::-1], np.asarray(vctl, dtype=float)[::-1]))
+    # on the monotone cubic that the loop interpolates the table with
+    curve = PchipInterpolator(np.asarray(vctl, dtype=float), delay)
+    return float(curve.solve(PARK_UI * UI_PS, extrapolate=False)[0])
 
 
 @dataclasses.dataclass
@@ -67,10 +70,20 @@ class Params:
     line_icp_ua: list
     line_rise_fall_ps: float
     line_edge_ps: float
+    line_pulse_kept_ps: float  # longest delay whose single-UI pulse stays 0.8 UI wide
     vpark_v: float
     pump_cap_ff: float
     pump_scale: float
     pump_offset_ps: float
+    # each detector's Middle at its pin against clk_b where it turns to the next clk_b edge (negative for
+    # Middle ahead), its pin's Middle edge behind the line sweep's, and the largest Dhalf, as the sweep
+    # times it, at which it still takes Middle edges 2 UI apart
+    pd_rise_decision_ps: float
+    pd_fall_decision_ps: float
+    pd_rise_middle_lag_ps: float
+    pd_fall_middle_lag_ps: float
+    pd_rise_rearm_dhalf_ps: float
+    pd_fall_rearm_dhalf_ps: float
 
     # clock and sampler
     clk_skew_ps: float
@@ -112,10 +125,18 @@ class Params:
             line_icp_ua=icp,
             line_rise_fall_ps=12.0,  # the line_rise_fall row's limit
             line_edge_ps=60.0,  # out and outb 20-80 % edge at park, estimate
+            line_pulse_kept_ps=delay[0],  # the single-UI pulse kept over the whole table
             vpark_v=park_vctl(vctl, delay),
             pump_cap_ff=520.0,  # cp, cap_mim_m3_1
             pump_scale=1.0,
             pump_offset_ps=14.0,  # common static phase error of the timing budget
+            # model bench detector decks at tt, extracted detector
+            pd_rise_decision_ps=-55.2,
+            pd_fall_decision_ps=-55.1,
+            pd_rise_middle_lag_ps=40.9,
+            pd_fall_middle_lag_ps=38.4,
+            pd_rise_rearm_dhalf_ps=499.8,  # no Middle edge missed up to the top of the ramp
+            pd_fall_rearm_dhalf_ps=495.8,  # no Middle edge missed up to the top of the ramp
             clk_skew_ps=15.8,  # bench rxfront at tt
             clk_duty_error_ps=1.2,  # bench rxfront at tt
             sampler_aperture_ps=50.0,  # 0.08 UI of the timing budget
@@ -174,12 +195,13 @@ class Params:
             raise ParamsError(f"{where}: line_icp_ua and line_dhalf_ps must be positive")
         positive = ["vdd_v", "driver_ohm", "termination_ohm", "driver_edge_ps", "channel_loss_scale",
                     "pad_swing_v", "amp_delay_ps", "dac_step_mv", "pump_cap_ff", "pump_scale",
-                    "sampler_resolve_ps", "line_edge_ps", "pad_pulse_step_ps"]
+                    "sampler_resolve_ps", "line_edge_ps", "pad_pulse_step_ps", "line_pulse_kept_ps"]
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ParamsError(f"{where}: {name} must be positive")
         for name in ["amp_noise_mv", "random_jitter_ps", "sampler_aperture_ps", "lane_offset_sigma_mv",
-                     "lane_skew_sigma_ps", "dac_range_positive_mv", "dac_range_negative_mv"]:
+                     "lane_skew_sigma_ps", "dac_range_positive_mv", "dac_range_negative_mv",
+                     "pd_rise_rearm_dhalf_ps", "pd_fall_rearm_dhalf_ps"]:
             if getattr(self, name) < 0:
                 raise ParamsError(f"{where}: {name} must not be negative")
         if not self.line_vctl_v[0] <= self.vpark_v <= self.line_vctl_v[-1]:

@@ -6,7 +6,7 @@ from scipy.special import erfc
 from model.channel import SAMPLES_PER_UI, STEP_PS, PadModel, prbs7
 from model.eye import eye_height
 from model.lane import LaneModel
-from model.loop import Loop, worst_lock, wrap
+from model.loop import Loop, worst_lock
 from model.params import UI_PS
 
 TARGET_BER = 1e-12
@@ -85,16 +85,37 @@ class PortModel:
         return starts, locks, worst_lock(starts, locks)
 
     def lock_range(self, loop=None):
-        """Line delays at both ends of the detector's window around park, held inside the reach."""
+        """Line delays at both ends of the detectors' outer window around park, held inside the reach."""
         loop = loop or self.loop
         short, long = loop.lock_window()
         shortest, longest = loop.reach()
         return max(short, shortest), min(long, longest)
 
+    def window_margins(self):
+        """The outer window's low end above the shortest delay, and the longest delay that keeps a
+        single-UI pulse above its high end, in UI."""
+        low, high = self.loop.lock_window()
+        return low - self.loop.reach()[0], self.params.line_pulse_kept_ps / UI_PS - high
+
+    def preamble_end(self, arrival_ui):
+        """The nominal lane's preamble-end error against its settled error, by polarity."""
+        lane = self.lane()
+        return lane.loop.preamble_end(arrival_ui, lane.edge_offsets_ui)
+
     def loop_gains(self, loop=None):
         loop = loop or self.loop
         short, long = self.lock_range(loop)
         return loop.gain(loop.vctl_for_delay(short)), loop.gain(loop.vctl_for_delay(long))
+
+    def loop_gain_max(self, loop=None, points=201):
+        """Largest per-edge gain over the lock range.
+
+        The window's top can reach the line's floor, where the gain at the end of the range falls to
+        zero, so the range is sampled rather than read at its ends.
+        """
+        loop = loop or self.loop
+        short, long = self.lock_range(loop)
+        return max(loop.gain(loop.vctl_for_delay(delay)) for delay in np.linspace(short, long, points))
 
     # timing at the sampler
 
@@ -106,16 +127,23 @@ class PortModel:
         offsets, rising, slopes, index = pad_edges(time, wave, bits, threshold_mv, self.lag_ps)
         p = self.params
         split = np.where(rising, 0.5, -0.5) * (p.amp_duty_error_ps + p.line_rise_fall_ps)
-        edges = (offsets - self.flight_ps + split) / UI_PS
+        edges = (offsets - self.flight_ps) / UI_PS
         lock = self.lane().lock(arrival_ui)
         vctl = lock.vctl_v
         start_delay = self.loop.line_delay(vctl)
         placed = []
-        for n, edge in zip(index, edges):
+        unarmed = {True: None, False: None}
+        for n, edge, up, shift in zip(index, edges, rising.tolist(), split / UI_PS):
             delay = self.loop.line_delay(vctl)
-            error = wrap(arrival_ui + delay + edge - self.loop.offset, self.loop.line_dhalf(vctl))
             if n >= ZEROS + PREAMBLE:
-                placed.append(edge + delay - start_delay)
+                placed.append(edge + shift + delay - start_delay)
+
+            # a detector that could not re-arm lets a Middle edge 2 UI after its update pass
+            if unarmed[up] == n - 2:
+                unarmed[up] = None
+                continue
+            error = self.loop.detect(vctl, arrival_ui + edge, up)
+            unarmed[up] = n if self.loop.misses_next(vctl, up) else None
             vctl = self.loop.step(vctl, error)
         keep = index >= ZEROS + PREAMBLE
         return np.array(placed) * UI_PS, float(np.mean(slopes[keep]))

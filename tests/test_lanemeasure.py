@@ -5,10 +5,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import arrival_figures
 import lanemeasure as lm
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
+import make_lane_cases as cases  # noqa: E402
+
 UI = 625e-12
 
 
@@ -79,6 +83,23 @@ def test_align_picks_longer_run_in_either_order():
         received = [1] * latency + sent
         latency_found, run, _ = lm.align(received, sent, 64, 255, 96)
         assert (latency_found, run) == (latency, 255)
+
+
+def test_align_keeps_the_framing_when_the_first_bits_are_wrong():
+    # the PRBS7's first one is wrong at latency 5, and other latencies line up longer runs by chance
+    sent = sent_burst()
+    received = [0] * 5 + sent
+    received[5 + 64 + 6] ^= 1
+    assert lm.align(received, sent, 64, 255, 96) == (5, 6, 1)
+
+
+def test_align_takes_the_fewest_errors_near_zero_or_far_from_it():
+    sent = sent_burst()
+    for true in (2, 40):
+        received = [0] * true + sent
+        for n in (64 + 10, 64 + 90, 64 + 200):
+            received[true + n] ^= 1
+        assert lm.align(received, sent, 64, 255, 96) == (true, 10, 3)
 
 
 def test_bytes_to_bits_sends_byte7_first():
@@ -177,6 +198,29 @@ def test_lock_without_a_data_edge_fails():
         lm.locked_offsets(times, senses, falls, boundaries, senses, 10, falls[boundaries[10]] + 20 * UI)
 
 
+def test_lock_survives_a_lost_first_edge():
+    bits = lm.prbs7(300)
+    boundaries, senses, times, falls = pattern_edges(bits, 20e-12, -30e-12)
+    keep = np.ones(len(times), dtype=bool)
+    keep[40] = False
+    offsets = lm.locked_offsets(times[keep], senses[keep], falls, boundaries, senses, 40, falls[boundaries[40]])
+    assert np.isnan(offsets[40])
+    assert offsets[41] == pytest.approx(20e-12 if senses[41] > 0 else -30e-12, abs=1e-15)
+    rising, falling = lm.polarity_means(offsets, senses)
+    assert (rising, falling) == (pytest.approx(20e-12, abs=1e-15), pytest.approx(-30e-12, abs=1e-15))
+
+
+def test_lock_survives_a_late_first_edge_and_a_guess_a_ui_off():
+    bits = lm.prbs7(300)
+    boundaries, senses, times, falls = pattern_edges(bits, 10e-12, 10e-12)
+    times[40] += 0.6 * UI
+    for guess in (-UI, 0.0, UI):
+        offsets = lm.locked_offsets(times, senses, falls, boundaries, senses, 40, falls[boundaries[40]] + guess)
+        assert offsets[40] == pytest.approx(10e-12 + 0.6 * UI, abs=1e-15)
+        assert offsets[41] == pytest.approx(10e-12, abs=1e-15)
+        assert lm.slips(offsets) == 1
+
+
 def test_broken_clock_fails():
     bits = lm.prbs7(200)
     boundaries, senses, times, falls = pattern_edges(bits, 0.0, 0.0)
@@ -187,6 +231,27 @@ def test_broken_clock_fails():
 def test_phase_window_without_one_polarity_fails():
     with pytest.raises(lm.MeasureError):
         lm.polarity_means(np.full(5, 1e-12), np.ones(5, dtype=int))
+
+
+def test_preamble_end_against_the_settled_means():
+    offsets = np.array([90, -70, 30, -20, 50, -60]) * 1e-12
+    senses = np.array([1, -1, 1, -1, 1, -1])
+    rising, falling = lm.preamble_end(offsets, senses, 10e-12, -5e-12)
+    assert rising == pytest.approx(30e-12, abs=1e-18)
+    assert falling == pytest.approx(-35e-12, abs=1e-18)
+    assert lm.worse(rising, falling) == pytest.approx(35e-12)
+    # the same edges with the polarities swapped
+    rising, falling = lm.preamble_end(offsets, -senses, 10e-12, -5e-12)
+    assert rising == pytest.approx(-50e-12, abs=1e-18)
+    assert falling == pytest.approx(45e-12, abs=1e-18)
+    assert lm.worse(rising, falling) == pytest.approx(50e-12)
+
+
+def test_preamble_end_needs_two_edges_of_each_polarity():
+    with pytest.raises(lm.MeasureError):
+        lm.preamble_end(np.array([1e-12, 2e-12, 3e-12]), np.array([1, -1, 1]), 0.0, 0.0)
+    with pytest.raises(lm.MeasureError):
+        lm.preamble_end(np.array([1e-12, 2e-12, np.nan, 4e-12]), np.array([1, -1, 1, -1]), 0.0, 0.0)
 
 
 def test_sampling_margin_in_either_order():
@@ -488,3 +553,229 @@ def test_phase_command_reads_the_worst_arrival(tmp_path):
     result = run_measure("phase", "--model", str(figures), "--measured-phase", "0.3", "--measured-arrival", "0.5")
     assert result.returncode == 0, result.stderr
     assert float(result.stdout) == pytest.approx(0.55)
+
+
+def test_phase_command_takes_a_wanted_arrival():
+    result = run_measure("phase", "--arrival", "0.2", "--measured-phase", "0.3", "--measured-arrival", "0.6")
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout) == pytest.approx(0.7)
+    result = run_measure("phase", "--arrival", "0.6", "--measured-phase", "0.3", "--measured-arrival", "0.2")
+    assert float(result.stdout) == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("arguments", [["--arrival", "1.5"], ["--arrival", "-0.1"], ["--arrival", "nan"],
+                                       ["--arrival", "half"], ["--arrival", "0.2", "--model", "model.txt"], []])
+def test_phase_command_refuses_a_bad_wanted_arrival(arguments):
+    result = run_measure("phase", *arguments, "--measured-phase", "0.3", "--measured-arrival", "0.6")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+# lanes from the case generator
+
+LATE_LOCK = CASES / "lane_late_lock"
+CASE_BURST = ["--zeros", "4", "--preamble", "16", "--prbs", "150", "--tail", "12"]
+
+
+def lane_command(folder, **replaced):
+    files = {"waves": folder / "waves.txt", "bytes": folder / "bytes.txt", "supplies": folder / "supplies.txt",
+             "model": folder / "model_figures.txt", "predicted": folder / "predicted.txt"} | replaced
+    arguments = ["lane", "--vdd", "1.8", *CASE_BURST]
+    for name, path in files.items():
+        arguments += [f"--{name}", str(path)]
+    return run_measure(*arguments)
+
+
+def printed(result):
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def generated_lane(lags, **delays):
+    bits = cases.burst_bits(**cases.BURST)
+    waves, words, supplies = cases.lane_tables(bits, lags(bits), **delays)
+    model = lm.read_figures(LATE_LOCK / "model_figures.txt", lm.MODEL_FIGURES)
+    return lm.lane_run(waves, words, supplies, model, {"model_preamble_end_error_ui": 0.7}, lm.burst(**cases.BURST),
+                       4 + 16, 16, 150, 1.8, 96)
+
+
+def test_late_lock_case_is_its_generator_output(tmp_path):
+    cases.main(["--out", str(tmp_path)])
+    for path in LATE_LOCK.iterdir():
+        if path.suffix == ".txt":
+            assert (tmp_path / "lane_late_lock" / path.name).read_text() == path.read_text(), path.name
+
+
+def test_case_burst_is_the_bench_burst():
+    assert cases.burst_bits(**cases.BURST) == lm.burst(**cases.BURST)
+
+
+def test_lane_with_wrong_first_prbs_bits_prints_every_figure():
+    # the preamble ends 0.82 UI (rising) and 0.81 UI (falling) late, and the first three PRBS edges
+    # (bits 6, 7 and 12) come over half a UI late, so those bits are wrong
+    result = lane_command(LATE_LOCK)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result)
+    assert (figures["errorfree_bits"], figures["bit_errors"], figures["byte_latency_bits"]) == (6, 3, 2)
+    assert (figures["sampler_errorfree_bits"], figures["cycle_slips"]) == (6, 3)
+    assert figures["phase_rising_ps"] == pytest.approx(15, abs=0.01)
+    assert figures["phase_falling_ps"] == pytest.approx(-25, abs=0.01)
+    assert figures["phase_error_ps"] == pytest.approx(25, abs=0.01)
+    assert figures["phase_error_first64_ps"] > 70
+    assert figures["preamble_end_rising_ui"] == pytest.approx(0.82, abs=1e-4)
+    assert figures["preamble_end_falling_ui"] == pytest.approx(0.81, abs=1e-4)
+    assert figures["preamble_end_error_ui"] == pytest.approx(0.82, abs=1e-4)
+    assert figures["model_preamble_end_error_ui"] == pytest.approx(0.7)
+    assert figures["preamble_end_model_difference_ui"] == pytest.approx(0.12, abs=1e-4)
+    assert figures["line_delay_ui"] == pytest.approx(1.5, abs=0.002)
+    assert figures["sampling_margin_ps"] == pytest.approx(312.5 - 25, abs=0.01)
+    assert figures["pad_to_sampler_ps"] == pytest.approx(1.75 * 625, abs=1)
+    assert figures["eye_height_mv"] == pytest.approx(1800, abs=0.1)
+    assert figures["pad_eye_mv"] == pytest.approx(300, abs=0.1)
+    assert figures["eye_height_error_pct"] == pytest.approx(5, abs=0.01)
+    assert figures["pad_eye_error_pct"] == pytest.approx(10, abs=0.01)
+    assert figures["clk_pad_period_ps"] == pytest.approx(625, abs=0.01)
+    assert figures["energy_pj_per_bit"] == pytest.approx(11.25 + 6.75 + (9 + 4.5) / 16, rel=1e-5)
+    assert figures["energy_txclk_pj_per_bit"] == pytest.approx(9, rel=1e-5)
+
+
+def test_slipping_lane_prints_its_figures_and_names_the_ones_it_cannot_give(tmp_path):
+    cases.write_case(tmp_path, cases.slipping_lags)
+    result = lane_command(tmp_path)
+    assert result.returncode == lm.TAKEN_IN_PART
+    assert result.stderr.splitlines() == ["lanemeasure: eye_height_error_pct not taken: the transistor eye is closed "
+                                          "(-1800 mV), so no agreement can be taken"]
+    figures = printed(result)
+    bits = cases.burst_bits(**cases.BURST)
+    lags = cases.slipping_lags(bits)
+    late = [lags[n] * UI + (cases.RISE_OFFSET if bits[n] else cases.FALL_OFFSET)
+            for n in range(20, len(bits) - 12) if bits[n] != bits[n - 1]]
+    assert figures["cycle_slips"] == sum(offset > UI / 2 for offset in late) > 20
+    assert figures["bit_errors"] > 20
+    assert 0 < figures["errorfree_bits"] < 127
+    assert figures["phase_error_ps"] > 250
+    assert figures["eye_height_mv"] < 0
+    assert "sampling_margin_ps" in figures and "preamble_end_error_ui" in figures
+
+
+def test_lane_without_a_clock_still_prints_its_bits(tmp_path):
+    cases.write_case(tmp_path, cases.late_lock_lags)
+    lines = (tmp_path / "waves.txt").read_text().splitlines()
+    column = lines[0].split().index("clk")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "0"
+    (tmp_path / "waves.txt").write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    result = lane_command(tmp_path)
+    assert result.returncode == lm.TAKEN_IN_PART
+    figures = printed(result)
+    assert (figures["errorfree_bits"], figures["bit_errors"]) == (6, 3)
+    assert "phase_error_ps" not in figures and "energy_pj_per_bit" not in figures
+    assert ("lanemeasure: phase_error_ps not taken: the sampler's Clk edges do not cover the compared bits"
+            in result.stderr)
+    assert "lanemeasure: line_delay_ui not taken:" in result.stderr
+
+
+@pytest.mark.parametrize("preamble, rising, falling", [((0.10, -0.20), 0.10, -0.20), ((-0.30, 0.05), -0.30, 0.05)])
+def test_preamble_end_of_a_generated_lane_in_either_order(preamble, rising, falling):
+    def lags(bits):
+        values = np.zeros(len(bits))
+        for n in range(4, 20):
+            values[n] = preamble[0] if bits[n] else preamble[1]
+        return values
+    figures, lost = generated_lane(lags)
+    assert lost == {}
+    assert figures["preamble_end_rising_ui"] == pytest.approx(rising, abs=1e-4)
+    assert figures["preamble_end_falling_ui"] == pytest.approx(falling, abs=1e-4)
+    assert figures["preamble_end_error_ui"] == pytest.approx(max(abs(rising), abs(falling)), abs=1e-4)
+    assert figures["preamble_end_model_difference_ui"] == pytest.approx(abs(max(abs(rising), abs(falling)) - 0.7),
+                                                                        abs=1e-4)
+
+
+@pytest.mark.parametrize("delay", [0.8, 1.6, 2.37])
+def test_line_delay_of_a_generated_lane(delay):
+    figures, lost = generated_lane(cases.late_lock_lags, line_delay=delay * UI, amp_delay=0.3 * UI)
+    assert lost == {}
+    assert figures["line_delay_ui"] == pytest.approx(delay, abs=0.002)
+    assert figures["pad_to_sampler_ps"] == pytest.approx((delay + 0.3) * 625, abs=1)
+
+
+def test_model_difference_in_either_order(tmp_path):
+    for model, difference in ((0.7, 0.12), (0.95, 0.13)):
+        predicted = tmp_path / "predicted.txt"
+        predicted.write_text(f"model_lock_delay_ui = 1.4\nmodel_preamble_end_error_ui = {model}\n")
+        figures = printed(lane_command(LATE_LOCK, predicted=predicted))
+        assert figures["preamble_end_model_difference_ui"] == pytest.approx(difference, abs=1e-4)
+
+
+def rewritten(tmp_path, name, change):
+    text = (LATE_LOCK / name).read_text()
+    path = tmp_path / name
+    path.write_text(change(text))
+    return path
+
+
+@pytest.mark.parametrize("name, change, file, message", [
+    ("waves.txt", lambda text: text.replace(" sliced", " line", 1), "waves", "no column sliced"),
+    ("bytes.txt", lambda text: text.replace("\n1.8", "\n1.8x", 1), "bytes", "a field is not a number"),
+    ("supplies.txt", lambda text: text.replace("\n0 ", "\n2e-7 ", 1), "supplies", "time does not rise"),
+    ("predicted.txt", lambda text: text.replace("model_preamble_end_error_ui", "model_preamble_end_ui"), "predicted",
+     "gives no model_preamble_end_error_ui"),
+    ("predicted.txt", lambda text: text.replace("= 0.7\n", "= 0.7.1\n", 1), "predicted", "is not a number"),
+    ("absent.txt", None, "waves", "cannot read"),
+])
+def test_lane_command_fails_on_a_bad_input(tmp_path, name, change, file, message):
+    path = tmp_path / name if change is None else rewritten(tmp_path, name, change)
+    result = lane_command(LATE_LOCK, **{file: path})
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+# arrival sweep collection
+
+def sweep_run(folder, corner, arrival, text):
+    log = folder / f"{corner}.{arrival}" / "spec" / "lane" / corner / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+    return log.parent.parent.parent.parent
+
+
+SWEEP_LOG = """relock_worst_arrival_ui = 0.8968
+errorfree_bits = 255
+bit_errors = {errors}
+cycle_slips = 0
+phase_error_ps = 10.82
+preamble_end_error_ui = 0.061
+line_delay_ui = 1.52
+wanted_arrival_ui = {arrival}
+arrival_ui = {measured}
+"""
+
+
+def test_arrival_sweep_collects_one_row_a_run(tmp_path):
+    runs = [sweep_run(tmp_path, "tt", "0.05", SWEEP_LOG.format(errors=0, arrival=0.05, measured=0.0512)),
+            sweep_run(tmp_path, "ss", "0.95", SWEEP_LOG.format(errors=4, arrival=0.95, measured=0.9471))]
+    out = tmp_path / "figures.txt"
+    assert arrival_figures.main(["--out", str(out), *map(str, runs)]) == 0
+    rows = [line.split() for line in out.read_text().splitlines()]
+    assert rows[0] == ["corner"] + arrival_figures.FIGURES
+    assert rows[1] == ["tt", "0.05", "0.0512", "10.82", "0.061", "1.52", "0", "0", "0.8968"]
+    assert rows[2][:3] == ["ss", "0.95", "0.9471"] and rows[2][6] == "4"
+
+
+def test_arrival_sweep_fails_on_a_run_without_figures(tmp_path, capsys):
+    good = sweep_run(tmp_path, "tt", "0.05", SWEEP_LOG.format(errors=0, arrival=0.05, measured=0.0512))
+    short = sweep_run(tmp_path, "tt", "0.15", SWEEP_LOG.format(errors=0, arrival=0.15, measured=0.15)
+                      .replace("line_delay_ui = 1.52\n", ""))
+    stopped = tmp_path / "ff.0.25"
+    out = tmp_path / "figures.txt"
+    assert arrival_figures.main(["--out", str(out), *map(str, (good, short, stopped))]) == 1
+    errors = capsys.readouterr().err.splitlines()
+    assert len(errors) == 2
+    assert "tt.0.15/spec/lane/tt/command.log gives no line_delay_ui" in errors[0]
+    assert "ff.0.25/spec/lane/ff/command.log" in errors[1]
+    assert not out.exists()

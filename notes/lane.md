@@ -21,8 +21,13 @@ and the clock is then moved by the difference, a later clock giving an earlier a
 measures the arrival again the same way and prints it (arrival_ui) beside the phase it used
 (forwarded_phase_ui), so a mapping error shows as a difference from the model's figure.
 
-Two settings serve design runs: LANE_CHANNEL (another channel subcircuit), and LANE_VDD_TX and LANE_VDD_RX,
-which split the supplies.
+Three settings serve design runs: LANE_CHANNEL (another channel subcircuit), LANE_VDD_TX and LANE_VDD_RX,
+which split the supplies, and LANE_ARRIVAL, which moves the arrival (see Arrival sweep).
+
+After the whole run, `flows/model_predict.py` takes the model's parameters of the same run
+(model/params.json) and the arrival that the run measured, and writes the model's preamble end at that
+arrival to predicted.txt. The bench fails if it fails, and lanemeasure prints the model's figure beside
+the transistors' own.
 
 The offset code drives ofs0 to ofs5 through 1 kohm sources as six-bit two's complement, ofs5 being the
 sign. The model step prints the code (offset_code) and the nominal front end's measured offset
@@ -35,23 +40,70 @@ are the last 127 of the 255 PRBS7 bits, after 128 bits of settling.
 
 | Figure | Definition |
 |---|---|
-| errorfree_bits | correct deserialised bits from the first PRBS7 bit to the first error, at the latency that gives the longest run |
-| bit_errors | wrong deserialised bits among the 255, at that latency |
+| errorfree_bits | correct deserialised bits from the first PRBS7 bit to the first error, at the receiver's latency |
+| bit_errors | wrong deserialised bits among the 255, at the receiver's latency, which is the one with the fewest |
+| byte_latency_bits | that latency, from the sent bit to its place in the deserialised stream |
 | phase_error_ps | the larger magnitude of the mean offsets of rising and of falling data edges at the sampler's inputs (out against outb) from their Clk falling edge, over the compared bits; also over the first and the last 64 bits |
 | cycle_slips | data edges of the 255 PRBS bits that lie more than half a UI from their Clk falling edge, or that are missing |
 | sampling_margin_ps | the smallest distance of a data edge at the sampler's inputs from a Clk rising edge, over the compared bits |
 | eye_height_mv | smallest sampled out - outb among ones minus the largest among zeros, at the Clk rising edges that sample the compared bits |
 | pad_eye_mv | the same for pad - vref at the data amplifier's input, at those instants moved back by pad_to_sampler_ps |
 | eye_height_error_pct, pad_eye_error_pct | the model's eye height against the lane's, in percent of the lane's |
+| preamble_end_rising_ui, preamble_end_falling_ui | the mean offset of the preamble's last two edges of one polarity at the sampler's inputs, less that polarity's mean over the compared bits (phase_rising_ps, phase_falling_ps), signed |
+| preamble_end_error_ui | the larger magnitude of the two |
+| model_preamble_end_error_ui | the model's preamble_end_error_ui at the arrival that the lane measured (predicted.txt) |
+| preamble_end_model_difference_ui | preamble_end_error_ui less model_preamble_end_error_ui, as a magnitude |
+| line_delay_ui | the delay from the line's input (sliced) to the sampler's inputs over the compared bits |
+| wanted_arrival_ui | LANE_ARRIVAL, printed only where it is set |
 | energy_pj_per_bit | the transmitter and receiver supplies and one sixteenth of each clock supply, over the compared bits |
 | cpu_seconds_per_bit | ngspice's CPU time of the lane's transient divided by the simulated UI |
 
-The Clk falling edge of each data edge is fixed once. The first data edge of the compared bits is
-matched to its nearest Clk falling edge, and every other edge is held against the falling edge that
-lies the same whole number of UI away as in the sent pattern. An edge that drifts past half a UI
-therefore counts as a slip and keeps its large offset in the mean, which a nearest-edge offset would
-fold back to a small one. pad_to_sampler_ps is the lag at the peak of the correlation of the signs of
-pad - vref and out - outb. Both eye heights use `model/eye.py`, the model's own definition.
+The receiver's latency is the one with the fewest errors over the 255 bits, never the one with the
+longest run from the first bit, because a run of a few bits also lines up by chance. The sampler's own
+decisions set the sampling instants of the compared bits in the same way, by the latency with the
+fewest errors over those 127 bits.
+
+The Clk falling edge of each data edge is fixed once, at the start of the compared bits. The falling
+edge half a UI before the instant that samples the first boundary there, and its two neighbours, are
+each tried as the lock, with the first 16 boundaries held against the falling edges the same whole
+number of UI away as in the sent pattern. The one that finds the most data edges of their polarity
+within half a UI is the lock, and it must find more than half of them. Every other edge, the
+preamble's included, is then held against the falling edge counted from the lock. An edge that drifts
+past half a UI therefore counts as a slip and keeps its large offset in the mean, which a nearest-edge
+offset would fold back to a small one. A preamble edge is matched within a UI either way, because the
+1010 pattern repeats every 2 UI. pad_to_sampler_ps and line_delay_ui are the lags at the peak of the
+correlation of the signs of the two signals (pad - vref or sliced, and out - outb). Both eye heights use
+`model/eye.py`, the model's own definition.
+
+A lane that fails still prints its figures. Where the run does not give one (the eye is closed, so no
+agreement can be taken, or no lock is found), lanemeasure prints the others, names each missing figure
+and its reason on standard error, and exits 3. The bench then prints the figures it has and copies
+the reasons to its log, so only the rows of the missing figures read as unmeasured. An input that
+can't be read (a missing file or column, a field that is not a number, a time that does not rise)
+exits 1 with no figures, and so does a missing or garbled figure in the model's files.
+
+The case in tests/cases/lane_late_lock (synthetic, from its generator, not a simulation) is a loop that
+ends the preamble 0.8 UI late and samples PRBS bits 6, 7 and 12 wrong. lanemeasure on the working tree
+prints every figure of it (errorfree_bits 6, bit_errors 3, cycle_slips 3, phase_error_ps 25,
+preamble_end_error_ui 0.82, line_delay_ui 1.499), where the measurement of commit 0b315a2 stopped with
+"no data edge at the start of the settled window".
+
+## Arrival sweep
+
+`make arrival-sweep` runs the lane bench with LANE_ARRIVAL at each arrival of ARRIVALS (0.05 to 0.95 UI in
+steps of 0.1) and each corner of SWEEP_CORNERS (tt, ss and ff, the corners of signoff/lane.toml), ARRIVAL_JOBS
+runs at once (4), each in its own folder build/arrival/CORNER.ARRIVAL with its log beside it. The forwarded
+clock is moved to give that arrival instead of the model's worst, as described under Bench. The target is
+not part of CI. A lane run at tt took 15.8 minutes with the master step (Simulation cost), so the
+default 30 runs take on the order of 10 CPU hours.
+
+A run that signoff sim ends non-zero, because a row is missed or the bench stopped, is listed in
+build/arrival/failed.txt and the sweep goes on. `flows/arrival_figures.py` then collects each run's
+arrival_ui, phase_error_ps, preamble_end_error_ui, line_delay_ui, bit_errors, cycle_slips and the model's
+relock_worst_arrival_ui, beside the corner and wanted_arrival_ui, from the bench's own output
+(spec/lane/CORNER/command.log in the run's folder) into build/arrival/figures.txt, one row a run. It
+fails and writes nothing if a run's output is missing or lacks one of them, and names each such log.
+signoff sim itself is not read, because it shortens its summary line to 30 figures.
 
 ## Simulation cost
 
@@ -143,3 +195,5 @@ which the master parks short.
 | Offsets from the nearest Clk falling edge hid a slip | an edge that drifts past half a UI is taken against the next falling edge and reads small | each edge is held against the falling edge that the loop locked to (Figures) |
 | Operating point failed at ss with the master that parks at 1.5 UI, and ngspice fell back to a transient op, which drops every .ic: vref started at the clock pad's 1.26 V, vctl at 2.18 V, and the sliced data never switched | the new master's flops leave nodes that only gmin ties down at -40 C; the old master on the same deck converged, the old cp did not help | .option rshunt=1e12 (1 pA a volt, under a thousandth of the pump's charge a UI on vctl) lets gmin stepping converge with every .ic held, and run_ngspice now fails on a transient op |
 | Timestep too small at 246.6 ns at ff (trouble reported at the offset code source vofs3), every figure lost | not found; it came with the new master and park follower | rerun with rshunt=1e12 (see Simulation cost for the run that carries the figures); method=gear also ran but cost about three times the CPU time |
+| A transistor lane at tt on a lossier channel, with wrong first PRBS bits, printed no figure ("no data edge at the start of the settled window"), so its rows read as unmeasured | the sampler's latency was the one with the longest error-free run from the first PRBS bit, and with the first bits wrong a run of a few bits at another latency won by chance. The sampling instants then sat one or more UI off, and the lock needed a data edge within half a UI of that one place. The transistor run was not repeated, and the synthetic case tests/cases/lane_late_lock gives the same stop on commit 0b315a2, where a latency one bit off gave a 13-bit run with 69 errors, against 6 bits and 3 errors at the true one | the latency is the one with the fewest errors, and the lock is voted by the first 16 edges of the compared bits (Figures) |
+| A lane with a closed eye printed no figure (the generator's slipping lane, on commit 0b315a2) | the eye agreement raised an error on a closed eye, and every figure went with it | a figure that the run does not give is named and left out, and the others are printed (exit 3) |

@@ -2,19 +2,20 @@
 
 ## Build at a corner
 
-`flows/model_bench.py` (benches `model` and `lane`, through `flows/lane.tcl`) simulates five short decks from
+`flows/model_bench.py` (benches `model` and `lane`, through `flows/lane.tcl`) simulates the short decks of
 `flows/model_decks/` against the corner's header and cells, one ngspice run at a time, turns their waveforms
 into the parameters of `model/params.py`, writes them to `params.json`, runs the model and then the logic's
-cold training around it (`flows/logic_bench.py`). The whole bench takes about 4 CPU minutes at tt, of
-which the three line sweeps take a little over 2.
+cold training around it (`flows/logic_bench.py`). The whole bench takes about 5 CPU minutes at tt, of
+which the three line sweeps take a little over 2 and the four detector runs about 1.
 
 | Deck | Blocks | Parameters |
 |---|---|---|
 | pad | CMOS buffer, tx_drv, channel (quiet aggressors on 50 ohm), rx_term, two more rx_term for its resistance and midpoint | the pad's single-UI pulse from a settled low level, the driver's Thevenin resistance from the pulse's area, the termination's resistance and midpoint; the scikit-rf pulse fitted to it (edge and launch) as a check |
 | amp | three rx_amp at codes 0, +31 and -32 on one slow up and down ramp, one rx_amp on 1010 at 800 MHz | threshold at each code against the midpoint of an open rx_term, DAC step and range, delay and the rise-fall split |
 | noise | rx_amp at its threshold | input-referred noise, the first stage's output noise divided by its gain (`.noise` without KLU) |
-| line | dline with its driver and loads, vctl stepped over 25 values from 0.15 to 0.95 vdd, each held 8 ns before its pulse | delay, middle-to-data (Dhalf), rise-fall difference, out edge, and the current that icp sinks, against vctl |
+| line | dline with its driver and loads, vctl stepped over 25 values from 0.15 to 0.95 vdd, each held 8 ns before its pulse, and in the table's sweep a single-UI pulse 1.5 ns after each step | delay, middle-to-data (Dhalf), rise-fall difference, out edge, and the current that icp sinks, against vctl; the longest delay that keeps the single pulse |
 | pump | pd (rising) and cp with dl_bias at park, eleven detector cycles from -150 to +150 ps | pump step against the measured data-to-clk_b time: its slope gives C from the line's Icp, its zero the detector's offset |
+| detector | pd_rise and pd_fall fed through the line's split and output buffers as in bench pdstep, and a copy of those with the line deck's loads; three decision runs and one re-arm run | each detector's decision point and its Middle pin's lag behind the line sweep's Middle, and its re-arm limit in the line sweep's Dhalf (see Detector lead and re-arming) |
 | sampler | sampler fed with complementary CMOS data, each offset from -60 to +120 ps met by both polarities | decision point of each polarity, resolve time, aperture |
 
 The decks write their waveforms with wrdata and every figure is taken in `model/blocks.py`, which raises
@@ -38,12 +39,14 @@ The amplifier and line are a timed limiter: a pad crossing of the threshold beco
 sampler's inputs after the amplifier's and the line's delays, with half the amplifier's and the line's
 rise-fall split added to rising and taken from falling edges.
 
-The loop steps edge by edge from park. For each edge the detector sees the data edge against the first
-clk_b edge after Middle, wrapped into [Dhalf - 1 UI, Dhalf), and the pump moves vctl by Icp(vctl) times
-the error over C. pd_fall is ignored until pd_rise has made four updates. The line's delay, Dhalf and
-Icp are interpolated in the measured table, and vctl is held inside it. The arrival is the data edge at
-the line's input against the clk_b rising edge, in UI from 0 to 1. With park delay P the lock points lie
-in (P - Dhalf, P - Dhalf + 1], about 1.0 to 2.0 UI with P at 1.5 UI and Dhalf at 0.5 UI.
+The loop steps edge by edge from park. For each edge the detector sees the data edge against the clk_b
+edge that it takes, wrapped into [Dh - 1 UI, Dh) with its own polarity's effective Dh (Detector lead and
+re-arming), and the pump moves vctl by Icp(vctl) times the error over C. pd_fall is ignored until
+pd_rise has made four updates, and a detector that updates while Dhalf exceeds its re-arm limit takes
+no update on its next Middle edge. The line's delay and Dhalf are interpolated on monotone cubics
+through the measured table, Icp linearly, and vctl is held inside the table. The arrival is the data
+edge at the line's input against the clk_b rising edge, in UI from 0 to 1. With park delay P each
+polarity's lock points lie in (P - Dh, P - Dh + 1], with Dh at park.
 
 The first preamble edges carry the ISI of the static zeros in front of them, taken from the pad model
 (the first rising edge comes about 0.13 UI late at nominal). `PortModel.lane` gives a `LaneModel` with
@@ -55,10 +58,17 @@ gives its arrivals from there.
 
 | Figure | Definition |
 |---|---|
-| relock_ui | the worst remaining error, of the mean of both polarities, after the 32-UI preamble from 64 start phases spaced 1/64 UI, the first with Middle on a clk_b edge at park |
+| relock_ui | the worst remaining error, of the mean of both polarities, after the 32-UI preamble from 64 start phases spaced 1/64 UI, the first on the rising detector's wrap at park |
 | relock_worst_arrival_ui | the start phase that leaves relock_ui, as the loop's arrival (the first of equal ones) |
 | data_flight_ps, data_amp_delay_ps | the pad deck's source edge to the pad's midpoint crossing on the steady 1010, and rx_amp's delay from the pad to the line's input; with the serialiser's and the forwarded clock's delays, which the model does not hold, they map the arrival to a phase of the transmitter's clock |
-| loop_gain_short, loop_gain_long | g = Icp Kdl / C at both ends of the detector's window, P - Dhalf and P - Dhalf + 1 with Dhalf at park, inside the measured reach |
+| loop_gain_short, loop_gain_long | g = Icp Kdl / C at both ends of the detectors' outer window (the lowest low end and the highest high end of the two polarities' windows), inside the measured reach, with Kdl the slope of the interpolated delay |
+| rise_decision_ps, fall_decision_ps | Middle at the detector's own pin (middle rising for pd_rise, middleb rising for pd_fall) against clk_b where the detector turns from that clk_b edge to the next, negative for Middle ahead |
+| rise_middle_lag_ps, fall_middle_lag_ps | the detector's Middle pin edge behind the Middle edge of the line sweep's loads, at the decision point |
+| rearm_dhalf_ps | the lower of the two detectors' re-arm limits: the largest Dhalf, as the line sweep times it, up to which every Middle edge 2 UI apart was taken, the top of the ramp when none was missed and 0 when the first was |
+| window_low_margin_ui | the outer window's low end less the line's shortest delay |
+| window_high_margin_ui | the longest delay whose single-UI pulse stays 0.8 UI wide, less the outer window's high end (as bench dline's reach_high_margin_ui) |
+| model_preamble_end_rising_ui, model_preamble_end_falling_ui | at relock_worst_arrival_ui, the mean of that polarity's last two preamble errors less its settled error, the mean of its last two after 1024 more 1010 edges; signed |
+| model_preamble_end_error_ui | the larger magnitude of the two |
 | eye_width_ui | the span of sampling instants whose estimated error ratio is at most 1e-12, less the sampler's aperture |
 | eye_rj_ps, eye_noise_mv | the random jitter (rms, data against clock) and the input-referred noise (rms) that the estimate assumes |
 | model_eye_height_mv | `model.eye.eye_height` on out - outb of the limiter, over the last 127 of the lane's 255 PRBS7 bits, at the Clk rising edges |
@@ -117,6 +127,149 @@ At ff the detector's wrap sits only 0.14 UI before an early edge, and the eye's 
 UI once the threshold is 1 mV off (dj 705 ps, eye width 0). loop_gain_long at ff (0.506) exceeds the
 loop_gain limit of 0.5, since the pump is not yet scaled for the larger Kdl at 1.5 UI. The figures are
 to be taken again on the new line.
+
+## Detector lead and re-arming
+
+The detectors do not wrap at coincidence. A detector takes a clk_b edge for a Middle edge only when
+Middle at its pin leads that edge by more than its decision point, so a clk_b edge that follows Middle by
+less than that lead is passed over and the next one taken. The model's Middle is also not the detector's.
+The line sweep loads middle with one small inverter, while the detector's Middle pin carries its 4 um
+precharge and 3 um edge gates and their wiring, so the pin's edge comes 30 to 56 ps later than the
+sweep's. A scratch run of the detector deck at ss with inverters in place of the detectors gave 68 ps
+from the source to middle rising, against 124 ps into the extracted detector. Each polarity therefore
+wraps at Dh = Dhalf - (lag - decision), with Dhalf at the line's present vctl, and its window
+(P - Dh, P - Dh + 1] is lifted by lag - decision: 96 and 93 ps at tt, 138 and 136 ps at ss, 79 and 76 ps at ff
+(rising, falling). The lag alone adds 0.05 to 0.09 UI to the decision points.
+
+The detector deck drives both detectors as bench pdstep does: clk_b from a 40 ps source through 150 ohm,
+Middle and data through the line's input split and output buffers, and the pump's switch gates as 4 fF
+loads. A second copy of the split and buffers, fed by the same sources and loaded as in the line deck,
+times the line sweep's Middle and data. Every offset is read from the waveforms, so the sources only
+place the cycles.
+
+- Decision. Rising and falling Middle edges come 1 UI apart in pairs 3 UI apart, each detector's Middle
+  every 3 UI, with data half a UI after Middle. A cycle took its clk_b edge when up rose before dn. The
+  first run places Middle on nine offsets 25 ps apart from -175 to +25 ps, through a guessed buffer
+  delay of 110 ps, and the next two place four points across the bracket that the runs so far give,
+  through the measured delays, which ends at about 1 ps. The decision point is the middle of that
+  bracket, and the lag is the pin offset less the copy's offset there. Each run opens with one cycle of
+  each polarity that is not read.
+- Re-arming. Middle toggles every UI, so each detector sees its Middle edge every 2 UI as in the
+  preamble, data follows Dhalf later and clk_b rises with data at the pins, as in lock. Dhalf, timed on
+  the copy, starts at 300 ps for two edges of each polarity and then rises by 8 ps a Middle edge of each
+  polarity to 500 ps. An edge was taken when up and dn both rose within a UI after the pin's data edge.
+  The limit is the copy's Dhalf at the last edge taken before the first missed one, 0 when the first
+  judged edge was missed and the top of the ramp (about 500 ps for pd_rise and 496 ps for pd_fall, the
+  last edges of each) when none was. The limit is in the model's own Dhalf and counts edges actually
+  missed, so it reads above bench rearm, whose 90 % of vdd on rmid is a margin and whose Dhalf is the
+  sources'.
+
+In the loop a detector that updates while Dhalf at the present vctl exceeds its limit takes no update on
+its next Middle edge of that polarity, as the loop bench's case 7 at ss shows. In the PRBS of the eye's
+estimate the edge is passed only when it comes 2 UI after the update.
+
+### Floor
+
+The table's sweep reaches the floor: its first point is the floor, and the later floor points within 0.5
+ps of it are left out. A scratch run of the line deck in 15 mV steps from 0.40 to 0.85 V (schematic line,
+the headers and cells of build/base_model_C, vpark held at those runs' value) was compared with their 60
+mV table at tt and ss. Straight segments fell up to 8.3 ps (tt) and 8.6 ps (ss) short in the bend above
+the floor, and monotone cubics through the same points stayed within 1.9 and 1.5 ps, so the table was not
+made denser. The loop interpolates delay and Dhalf on those cubics, Kdl is their slope, and park is
+solved on the same curve. The slope near the floor is now the local one and no longer a chord, so the
+gain at the window's top is lower than before.
+
+### Reach
+
+The table's sweep also sends a single-UI high pulse 1.5 ns after each step of vctl, and
+line_pulse_kept_ps is the longest delay of the sweep whose pulse stays 0.8 UI wide. Bench dline takes the
+narrower of an isolated high and an isolated low pulse and sweeps the pump's whole reach, so the model's
+margins match dline's in meaning but time the high pulse alone, and take the shortest delay at 0.95 vdd.
+The pulse was kept at every point at tt, ss and ff (0.89 UI wide at the ff floor). Its bias disturbance
+lengthens the floor's delay by 1.4, 0.9 and 2.5 ps at tt, ss and ff.
+
+### Figures
+
+`signoff sim signoff/lane.toml model --corner C`, extracted detector, schematic of every other block.
+Before is the tree at 0b315a2 (build/base_model_C), after is the working tree. The preamble-end figures
+before were computed with the model code of 0b315a2 on those runs' params.json, at their own worst
+arrival and under the same definition.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| relock_ui | 0.0056 | 0.0313 | 0.0111 | 0.1107 | 0.0058 | 0.0374 |
+| relock_worst_arrival_ui | 0.897 | 0.744 | 0.882 | 0.663 | 0.898 | 0.770 |
+| lanes_locked | 16 | 16 | 16 | 16 | 16 | 16 |
+| lanes_same_word_phase | 1 | 1 | 1 | 0 | 1 | 1 |
+| loop_gain_short, loop_gain_long | 0.215, 0.191 | 0.259, 0.072 | 0.113, 0.153 | 0.194, 0 | 0.292, 0.219 | 0.353, 0.068 |
+| rise_decision_ps, fall_decision_ps | | -54.6, -54.9 | | -82.7, -81.6 | | -45.4, -45.3 |
+| rise_middle_lag_ps, fall_middle_lag_ps | | 40.9, 38.4 | | 55.6, 54.0 | | 33.9, 30.2 |
+| rearm_dhalf_ps (rising, falling) | | 495.8 (499.8, 495.8, top) | | 415.9 (420.0, 415.9) | | 496.0 (499.8, 496.0, top) |
+| outer window (UI) | 1.011 to 2.011 | 1.161 to 2.164 | 1.030 to 2.030 | 1.245 to 2.249 | 0.992 to 1.992 | 1.114 to 2.120 |
+| line_pulse_kept_ps | | 1402.3 | | 1402.8 | | 1364.2 |
+| window_low_margin_ui | 0.340 | 0.489 | 0.161 | 0.376 | 0.431 | 0.552 |
+| window_high_margin_ui | 0.230 | 0.079 | 0.213 | -0.005 | 0.186 | 0.063 |
+| model_preamble_end_error_ui | 0.0057 | 0.0333 | 0.0166 | 0.0606 | 0.0061 | 0.0239 |
+| model_preamble_end_rising_ui | -0.0044 | -0.0332 | -0.0145 | -0.0540 | -0.0038 | -0.0225 |
+| model_preamble_end_falling_ui | -0.0057 | -0.0333 | -0.0166 | -0.0606 | -0.0061 | -0.0239 |
+| training_word_clocks | 180 | 180 | 180 | 180 | 180 | 180 |
+
+The margins before are the window at coincidence against the table's reach. At ss the outer window's top
+now stands 3 ps above the line's floor (window_high_margin_ui -0.005), so arrivals whose lock lies at the
+top end on the floor with the loop's gain near zero and the detector skipping every second Middle edge
+(11 of the preamble's edges at the worst arrival). relock_ui rises to 0.111 UI there, and loop_gain_long
+reads 0, the gain at the floor where the window's top is held to the reach.
+
+lanes_same_word_phase misses at ss. Park now stands 0.25 UI (ss) to 0.39 UI (ff) above the window's low
+end, less the 0.08 UI by which the preamble's first edge comes late, and a burst whose arrival moves by
+0.2 UI can go from a lock just above park to the window's top without passing the short side of park.
+align's slip by parity and lock side then counts no slip for the new latency. At ss lane 6 (skew -20 ps)
+goes from 1.506 UI to 2.199 UI between bursts 1 and 2, both on the long side. The nominal parameters
+(tt's detector figures on the nominal table, whose first edge comes 0.13 UI late) lose the word phase on
+lanes 9, 10 and 11 the same way, so the test of the 16 lanes' bookkeeping uses a window centred at
+coincidence and a second test holds this case. The logic bench's own drift cases still pass on the
+nominal parameters (failures 0 of 38), because their arrivals are spaced from the wrap that the lock side
+shows.
+
+CPU seconds a corner of the new runs, each deck rerun alone from its written deck under /usr/bin/time
+while other simulations shared the machine: decide1, decide2, decide3 and rearm 13.7, 8.0, 8.5 and 28.1
+at tt (58 in all), 11.7, 8.1, 7.4 and 23.5 at ss (51) and 12.4, 8.0, 7.8 and 27.8 at ff (56). The table's
+sweep with the single pulse took 66.6 CPU seconds at tt, against 69.5 for the sweep of the run before,
+within the machine's spread. The whole bench took 287, 294 and 316 CPU seconds at tt, ss and ff with up
+to eight simulations on the machine, against 203, 196 and 198 for the runs before, which had it less
+loaded.
+
+`python3 flows/model_predict.py --params PARAMS.json --arrival A` prints the same preamble-end figures
+and the lock's line delay (model_lock_delay_ui) for the nominal lane at one arrival, from the params.json
+that the bench writes, for the lane bench to compare with its own.
+
+### Failures met in the detector decks
+
+The first decision runs at ss (scratch runs of the deck on the headers and cells of build/base_model_ss)
+put the rising detector's flip at -85.0 ps, from a bracket whose upper point was the first cycle of its
+run. A detector's first decision after power-up came 1 to 2 ps off the same offset later in a run (-87.4
+ps taken late in one run and refused as the first cycle of another). Each run now opens with one cycle of
+each polarity at -150 ps that is not read, and the decision read -82.1 and -82.3 ps with the two pair
+spacings tried (pairs 4 UI apart with 2 UI between polarities, and 3 UI apart with 1 UI between).
+
+With pairs 4 UI apart the three decision runs took 38 CPU seconds at ss. Pairs 3 UI apart took 28 s for
+the same decision within 0.2 ps, and were kept.
+
+The known-answer test of the decision passes found a bracket of 1.7 ps where 1 ps was set. The sources
+were placed against the nominal clk_b edge while the offsets are read against the pin, 0.7 ps later, so
+each pass's points fell 0.7 ps off the bracket. The placement now adds the measured clock lead. A repeat
+of the three corners after this change moved the decision points by 0.2 to 1.3 ps, about the resolution.
+
+A first re-arm run placed clk_b on data at the sources, which put it 68 ps ahead of data at the pins. The
+sources are now placed from the decision runs' measured delays so that clk_b rises with data at the pins.
+
+The single-UI pulse was first sent in all three line sweeps, where only the table's sweep needs it, so it
+is now sent in that one alone. Placed 4 ns after the step it lengthened the floor's delay by 6.4 ps at
+ff, since the line's bias recovers from it slowly, and at 1.5 ns by 2.5 ps (scratch runs of the table's
+sweep at ff), while the pulse's width at the floor stayed 558 ps. It stays at 1.5 ns.
+
+With the loop on monotone cubics and park still taken by straight interpolation, the nominal line parked
+0.7 ps short of 1.5 UI. Park is now solved on the loop's own curve.
 
 ## Failures met
 
