@@ -19,7 +19,7 @@ the deserialised bytes with those sent. The receiver's enable, park and detector
 sequencer's wake timing, and the forwarded clock is set so that the preamble reaches the line input at
 the arrival phase that the model of the same run finds worst (a short run to the preamble's middle
 measures the arrival, and the clock is moved by the difference). The figures below come from
-the lane bench of the CI run on commit 0da3555 (`signoff run signoff/lane.toml` from `.ci/run`), with the
+the lane bench of the CI run on commit f6ed8e5 (`signoff run signoff/lane.toml` from `.ci/run`), with the
 extracted phase detector and every other block from its schematic. Each run compares 255 PRBS7 bits, which proves
 no low error rate.
 
@@ -28,30 +28,40 @@ no low error rate.
 | errorfree_bits | 255 | 255 | 255 | at least 127 |
 | bit_errors | 0 | 0 | 0 | 0 (own row) |
 | cycle_slips | 0 | 0 | 0 | 0 (own row) |
-| phase_error_ps (last 127 bits) | 13.2 | 32.1 | 23.7 | at most 50 |
-| rising and falling means (ps) | 7.8, -13.2 | 22.7, -32.1 | -23.7, -13.8 | |
-| worse polarity, first and last 64 bits (ps) | 41.5, 4.5 | 62.6, 24.0 | 45.4, 40.4 | |
-| arrival at the line input, model's worst and lane (UI after clk_b) | 0.897, 0.899 | 0.882, 0.881 | 0.898, 0.896 | |
-| forwarded clock phase used (UI) | 0.279 | 0.238 | 0.313 | |
-| sampling_margin_ps | 145 | 143 | 118 | |
-| clk_b_skew_ps | 0.7 | 7.0 | 0.9 | |
+| phase_error_ps (last 127 bits) | 78.4 | 30.8 | 12.6 | at most 50 (open) |
+| rising and falling means (ps) | -73.4, -78.4 | 30.8, -3.6 | -6.5, 12.6 | |
+| worse polarity, first and last 64 bits (ps) | 103.2, 85.6 | 49.3, 23.4 | 5.3, 18.0 | |
+| preamble_end_error_ui, rising and falling (UI) | 0.076 (-0.048, -0.076) | 0.036 (-0.034, -0.036) | 0.099 (0.099, 0.092) | at most 0.15 (own row) |
+| model_preamble_end_error_ui at the lane's arrival, difference (UI) | 0.034, 0.042 | 0.059, 0.023 | 0.003, 0.096 | within 0.03 (own row, open) |
+| arrival at the line input, model's worst and lane (UI after clk_b) | 0.744, 0.742 | 0.663, 0.659 | 0.770, 0.766 | |
+| line_delay_ui, line input to sampler input | 2.136 | 1.331 | 1.203 | |
+| forwarded clock phase used (UI) | 0.432 | 0.457 | 0.440 | |
+| sampling_margin_ps | 85 | 231 | 224 | |
+| clk_b_skew_ps | 0.1 | 5.2 | 0.8 | |
 | clk_pad_period_ps | 625.0 | 625.0 | 625.0 | 625 |
-| energy_pj_per_bit | 20.6 | 16.9 | 25.3 | at most 36 at tt |
-| eye_height_mv, sampler inputs (out - outb), lane | 3596 | 3416 | 3773 | |
-| eye_height_error_pct, model against lane | 0.12 | 0.13 | 0.17 | at most 20 |
-| pad_eye_mv, amplifier input, lane | 342.4 | 362.5 | 323.0 | |
-| pad_eye_error_pct, model against lane | 0.66 | 1.03 | 0.39 | at most 20 |
+| energy_pj_per_bit | 20.6 | 17.2 | 25.5 | at most 36 at tt |
+| eye_height_mv, sampler inputs (out - outb), lane | 3528 | 3418 | 3778 | |
+| eye_height_error_pct, model against lane | 2.03 | 0.05 | 0.05 | at most 20 |
+| pad_eye_mv, amplifier input, lane | 362.9 | 348.5 | 325.6 | |
+| pad_eye_error_pct, model against lane | 5.01 | 2.94 | 0.40 | at most 20 |
 | offset_code from the logic, frontend_offset_mv | -1, -0.00 | 0, -0.52 | -1, 0.44 | |
 | vpark_v, master_delay_ui, master_lock_flag | 0.813, 1.487, 1 | 0.894, 1.496, 1 | 0.732, 1.486, 1 | 1.5 UI |
-| cpu_seconds_per_bit | 1.64 | 1.62 | 1.67 | at most 4 (benchmark) |
+| cpu_seconds_per_bit | 3.43 | 3.27 | 3.35 | at most 4 (benchmark) |
+
+The model's worst arrival moved from about 0.89 UI to 0.74, 0.66 and 0.77 UI once the model carried the
+detectors' lead, Middle pin lag and re-arm limit (Model). At tt the lane there locks with the line at
+2.136 UI, at the top of the detectors' lifted window and near the floor, and its falling edges sit 78 ps
+early over the last 127 bits, so the specification's phase error misses at tt (signoff/pending). At ss
+and ff the same arrival locks near or below park. The lane's CPU seconds a UI were taken with up to 13
+simulations on the 8 cores for the first part of the CI run (1.64 to 1.67 on a quieter run of commit
+0da3555).
 
 energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock path, from the
 four supplies over the last 127 bits. The phase error takes each data transition at the sampler's inputs
 against the Clk falling edge that the loop locked to, so a transition that drifts past half a UI counts
-as a cycle slip and never averages into a small mean. The worst arrival sits where the detector's wrap
-sends the loop to the far end of its window, so the first 64 bits still carry the end of the lock at tt.
-At ff the last 64 bits read 40.4 ps on the worse polarity, so the ff lock drifts after the preamble, and the
-row over the last 127 bits is met. In the lane's own clocks the master DLL parks its replica 0.004 to
+as a cycle slip and never averages into a small mean. preamble_end_error_ui takes each polarity's last
+two preamble edges against the mean that polarity settles at over the last 127 bits, counted from the
+same locked Clk edge. In the lane's own clocks the master DLL parks its replica 0.004 to
 0.014 UI short of 1.5 UI with clk_dist's outputs matched (0.029 to 0.037 UI before, signoff/pending,
 mdll_lane_clocks), which the loop absorbs. The deck runs with reltol 2e-3, a 20 ps step limit and rshunt 1e12
 (notes/lane.md).
@@ -71,7 +81,7 @@ transistor eye is out - outb folded on the lane's Clk rising edges over the same
 ## Rows of the specification
 
 Every row of signoff/lane.limits.toml and the project's own rows of signoff/lane.toml and signoff/pd.toml
-at each corner, worst value where a row has several, from the CI run on commit 0da3555 (extracted
+at each corner, worst value where a row has several, from the CI run on commit f6ed8e5 (extracted
 detector, every other block from its schematic), except the offset rows, which come from the 30
 mismatch samples at tt of that run. Rows that stand in signoff/pending are marked open.
 
@@ -80,10 +90,10 @@ mismatch samples at tt of that run. Rows that stand in signoff/pending are marke
 | prbs_typical | 255 | | | at least 127 | bits | met |
 | prbs_corners (extracted detector) | 255 | 255 | 255 | at least 127 | bits | met |
 | bit_errors, cycle_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | | met (own rows) |
-| phase_error | 13.2 | 32.1 | 23.7 | at most 50 | ps | met |
+| phase_error (at the model's worst arrival) | 78.4 | 30.8 | 12.6 | at most 50 | ps | open at tt |
 | energy | 20.6 | | | at most 36 | pJ/bit | met |
-| eye_agreement | 0.12 | 0.13 | 0.17 | at most 20 | % | met |
-| pad_eye_agreement | 0.66 | 1.03 | 0.39 | at most 20 | % | met |
+| eye_agreement | 2.03 | 0.05 | 0.05 | at most 20 | % | met |
+| pad_eye_agreement | 5.01 | 2.94 | 0.40 | at most 20 | % | met |
 | line_range | 1.56 | 1.35 | 1.63 | at least 1.25 | UI | met |
 | line_monotonic | 0 | 0 | 0 | 0 | steps | met |
 | line_pulse | 0.888 | 0.967 | 0.865 | at least 0.8 | UI | met |
@@ -95,18 +105,21 @@ mismatch samples at tt of that run. Rows that stand in signoff/pending are marke
 | offset_untrimmed_sigma | 8.42 | | | none | mV | measured |
 | pd_coincidence (extracted detector) | 1.39 | 0.81 | 1.35 | at most 10 | % | met |
 | pd_decision (extracted detector) | 76.7 | 46.6 | 42.6 | at most 10 | % | open, out of reach (own row) |
-| relock (model) | 0.006 | 0.011 | 0.006 | at most 0.15 | UI | met |
-| lanes_locked, lanes_same_word_phase (model) | 16, 1 | 16, 1 | 16, 1 | 16, 1 | | met (own rows) |
-| static_offset | 11.2 | 26.4 | 18.5 | at most 20 | ps | open, out of reach (own row) |
+| relock (model) | 0.031 | 0.111 | 0.037 | at most 0.15 | UI | met |
+| window_margin_short, window_margin_long (model) | 0.489, 0.079 | 0.376, -0.005 | 0.552, 0.063 | at least 0.1 | UI | short met, long open (own rows) |
+| preamble_end (transistors) | 0.076 | 0.036 | 0.099 | at most 0.15 | UI | met (own row) |
+| preamble_end_model, transistors against the model | 0.042 | 0.023 | 0.096 | at most 0.03 | UI | open at tt and ff (own row) |
+| lanes_locked, lanes_same_word_phase (model) | 16, 1 | 16, 0 | 16, 1 | 16, 1 | | lanes_locked met, word phase open at ss (own rows) |
+| static_offset | 11.3 | 26.5 | 18.5 | at most 20 | ps | open, out of reach (own row) |
 | training (model and logic) | 180 | 180 | 180 | at most 2048 | word clocks | met |
 | eye_width (model estimate) | 0.79 | 0.79 | 0.78 | at least 0.45 | UI | met (stretch) |
-| loop_gain (model) | 0.191 | 0.153 | 0.219 | at most 0.5 | per edge | met (own row) |
+| loop_gain (model, largest over the lock range) | 0.295 | 0.229 | 0.402 | at most 0.5 | per edge | met (own row) |
 | wake_relock | 3.7 | 14.5 | 5.8 | at most 93.75 | ps | met (own row) |
-| wake_settled | 3.90 | 8.90 | 5.92 | at most 10 | ps | met (own row) |
+| wake_settled | 3.94 | 8.89 | 5.86 | at most 10 | ps | met (own row) |
 | wake_hold | 4 | 4 | 4 | exactly 4 | updates | met (own row) |
 | mdll_park (bench clocks) | 0.0100 | 0.0165 | 0.0066 | at most 0.03 | UI | met (own row) |
 | mdll_starts, mdll_lock_flag | 4, 1 | 4, 1 | 4, 1 | 4, 1 | | met (own rows) |
-| mdll_window_short, mdll_window_long | 0.054, 0.057 | 0.072, 0.068 | 0.039, 0.039 | at most 0.1 | UI | met (own rows; bench mdll on the narrowed window, CI run of 0da3555 0.104 at ss) |
+| mdll_window_short, mdll_window_long | 0.054, 0.057 | 0.072, 0.068 | 0.039, 0.039 | at most 0.1 | UI | met (own rows) |
 | repark_error | 3.0 | 2.6 | 2.0 | at most 5 | mV | met (own row) |
 | logic_failures, logic_cases, logic_reset_unknowns | 0, 38, 0 | | | 0, at least 8, 0 | | met |
 | logic_slip_counted, logic_slip_flagged | 128, 1 | | | at least 1, at least 1 | bits, flag | met (own rows) |
@@ -436,26 +449,30 @@ flops. The side comparator does not resolve 20 mV at 0.6 V of common mode at ss.
 
 ## Model
 
-The statistical model (`model/`, numpy and scikit-rf) is rebuilt at each corner by the model bench (`flows/model_bench.py`, bench `model`). It takes its inputs from six short ngspice runs of the blocks in the same run: the pad pulse of tx_drv, channel and rx_term; rx_amp's thresholds at codes 0, +31 and -32, its delay and its noise; the line swept over vctl; the pump step against phase; and the sampler's decision point. Up to rx_amp's input the model is linear. The pad pulse comes from ngspice and the aggressors' crosstalk from scikit-rf. rx_amp and the line are modelled as a timed limiter. The loop is stepped edge by edge, with pd_hold giving pd_rise the first four updates. The eye width is an estimate that assumes 2 ps rms random jitter and the input-referred noise printed beside it. The parameters are written to `params.json` in the bench's folder, and the definitions and the measurement problems met are in notes/model.md.
+The statistical model (`model/`, numpy and scikit-rf) is rebuilt at each corner by the model bench (`flows/model_bench.py`, bench `model`). It takes its inputs from short ngspice runs of the blocks in the same run: the pad pulse of tx_drv, channel and rx_term; rx_amp's thresholds at codes 0, +31 and -32, its delay and its noise; the line swept over vctl; the pump step against phase; both detectors' decision points and re-arming (four runs); and the sampler's decision point. Up to rx_amp's input the model is linear. The pad pulse comes from ngspice and the aggressors' crosstalk from scikit-rf. rx_amp and the line are modelled as a timed limiter. The loop is stepped edge by edge, with pd_hold giving pd_rise the first four updates. The eye width is an estimate that assumes 2 ps rms random jitter and the input-referred noise printed beside it. The parameters are written to `params.json` in the bench's folder, and the definitions and the measurement problems met are in notes/model.md.
 
 The eye heights use one definition, shared with the transistor lane (`model/eye.py`): the smallest sampled one minus the largest sampled zero, over the last 127 of the 255 PRBS7 bits, at the Clk rising edges. They are taken on out - outb and on the pad about its midpoint. Lane 0 of the 16 carries the front end's measured offset. The other 15 carry seeded offsets (2.7 mV sigma) and skews (10 ps sigma).
 
+The loop also carries the detectors as they are drawn. The model bench drives both extracted detectors through the line's split and output buffers and measures, at the corner, the Middle lead at which each one stops taking the clk_b edge after Middle, the lag of its Middle pin behind the Middle edge that the line sweep times, and the largest Dhalf at which it still takes every Middle edge 2 UI apart. Each polarity's window is lifted by its lead plus its lag, and a detector that updates above its re-arm limit misses its next Middle edge. The line's delay is interpolated on monotone cubics, which follow its bend towards the floor within 2 ps (notes/model.md).
+
 | Figure (model) | tt | ss | ff | Row |
 |---|---|---|---|---|
-| relock_ui, worst of 64 start phases | 0.107 | 0.326 | 0.024 | at most 0.15 |
-| loop_gain_short, loop_gain_long (per edge) | 0.004, 0.264 | 0.004, 0.206 | 0.005, 0.324 | long end at most 0.5 (own row) |
-| line reach in the model, short and long end (UI) | 0.67, 2.08 | 0.86, 2.01 | 0.56, 1.93 | |
-| eye_width_ui at an estimated 1e-12 | 0.79 | 0.82 | 0.75 | at least 0.45 (stretch) |
+| relock_ui, worst of 64 start phases | 0.031 | 0.111 | 0.037 | at most 0.15 |
+| relock_worst_arrival_ui | 0.744 | 0.663 | 0.770 | |
+| model_preamble_end_error_ui at that arrival | 0.033 | 0.061 | 0.024 | |
+| decision lead of pd_rise, pd_fall (ps) | 54.6, 54.9 | 82.7, 81.6 | 45.4, 45.3 | |
+| Middle pin lag of pd_rise, pd_fall (ps) | 40.9, 38.4 | 55.6, 54.0 | 33.9, 30.2 | |
+| rearm_dhalf_ps (the line sweep's Dhalf) | 495.8 (none missed) | 415.9 | 496.0 (none missed) | |
+| window_low_margin_ui, window_high_margin_ui | 0.489, 0.079 | 0.376, -0.005 | 0.552, 0.063 | at least 0.1 each (own rows) |
+| loop_gain_max over the lock range (per edge) | 0.295 | 0.229 | 0.402 | at most 0.5 (own row) |
+| loop_gain_short, loop_gain_long, at the range's ends (per edge) | 0.259, 0.072 | 0.194, 0 | 0.353, 0.068 | |
+| eye_width_ui at an estimated 1e-12 | 0.79 | 0.79 | 0.78 | at least 0.45 (stretch) |
 | assumed random jitter (ps rms), input noise (mV rms) | 2, 0.48 | 2, 0.38 | 2, 0.60 | |
-| model_eye_height_mv, model_pad_eye_mv | 3600, 347.2 | 3420, 361.2 | 3780, 325.5 | |
-| lanes of 16 locked, same word phase | 13, no | 0, no | 16, yes | |
+| model_eye_height_mv, model_pad_eye_mv | 3600, 344.7 | 3420, 358.8 | 3780, 324.3 | |
+| lanes of 16 locked, same word phase | 16, yes | 16, no | 16, yes | 16, 1 (own rows) |
 | training_word_clocks (logic around the model) | 180 | 180 | 180 | at most 2048 |
 
-The figures come from the model step of the lane runs above. The loop gain falls to about 0.004 where
-the line's delay curve flattens at its floor, below the 0.08 that the budget asks for. At ss the line's
-short end leaves a third of the start phases unable to reach their lock point, so relock_ui misses its
-row there and no model lane locks, and at tt three of the 16 seeded lanes miss.
-
+The figures come from `signoff sim signoff/lane.toml model --corner C` on the sources of commit 7507e47 (extracted detector, schematic otherwise). At ss the window's top passes the longest delay that keeps the pulse, so the range's long end sits on the floor, where the gain is zero. loop_gain_max samples the whole range for that reason. The word phase is lost at ss because park lies only 0.25 UI above the lifted window's low end (notes/window.md). The four new detector runs cost 51 to 58 CPU seconds a corner, and the whole model bench 287 to 316 CPU seconds on a loaded machine against 196 to 203 before.
 
 ![model pad eye at tt](eye_model.png) ![bathtub at tt](bathtub.png)
 
@@ -547,6 +564,18 @@ a 7.5 dB channel) ran without a time-step failure. The lane costs 1.84, 1.84 and
 simulated UI at tt, ss and ff with the extracted detector (first cut: about 10), and the loop bench
 about 16.5 CPU minutes a corner at the same step (about 28 at 10 ps). pdstep takes 62 to 75 runs of the
 sweep a corner now that it follows the decision points, 8 to 10 minutes of wall time a corner on a loaded machine.
+
+The whole of `.ci/run` on a fresh clone of commit f6ed8e5 with CI=true and an empty HOME took 130.9
+minutes of wall time and 705 CPU minutes (42282 s user, 204 s system), with up to eight other
+simulations beside it for its first 65 minutes (a transistor arrival sweep, the model, pdstep, loop and
+lane runs of the window attempts). The specification check took 115.6 minutes and the three faults 12.0.
+It ended SIGNOFF FAIL for lane (38 of 45 items): pdstep at tt and ss passed its 30-minute time-out, so
+pd_coincidence and pd_decision gave no value there, and phase_error, static_offset, window_margin_long,
+lanes_same_word_phase and preamble_end_model missed and stand on signoff/pending; faults 3 of 3. pd
+ended SIGNOFF OPEN (rearm on signoff/pending); exit 1. The loop bench took 56 CPU minutes a corner, the
+wake bench about 41 and mdll about 28 to 35, against about 40, 20 and 18 in the run of commit 0da3555,
+so the shared machine ran each simulation about 1.4 to 1.7 times slower. pdstep now has 45 minutes.
+The whole CI was not run again in that session.
 
 The whole of `.ci/run` on a fresh clone of commit 0da3555 with CI=true and an empty HOME took 63.3
 minutes of wall time and 412 CPU minutes (24572 s user, 143 s system), the specification check 55.3
@@ -652,6 +681,42 @@ same corner settles at 0.924 UI, so the lane's shorter lock run is the likely ca
 At fs_hot the detector's decision point lies at +2.5 ps, inside the coincidence window, so
 pd_coincidence misses there by the same slow regeneration as pd_decision. The first preamble edges
 after a wake are 18.3 ps from their settled delay at fs_hot, against 10. None of these was mended.
+
+## Arrival sweep
+
+`make arrival-sweep` runs the transistor lane at arrivals 0.1 UI apart over the whole UI at tt, ss and
+ff (the lane bench with LANE_ARRIVAL set) and collects its figures. It was run once, outside CI, on the
+circuits of commit 0b315a2 with the lane measurement of commit 7507e47 and without the model's
+prediction step, at ss for all ten arrivals and at tt for the first four. The other tt arrivals and ff
+were not run, because each lane costs about 20 CPU minutes. Schematic blocks, extracted detector, 255
+PRBS7 bits a run.
+
+| Corner, arrival (UI) | arrival_ui | phase_error_ps | rising, falling (ps) | preamble_end_error_ui | line_delay_ui | errorfree_bits, bit_errors, cycle_slips | sampling_margin_ps |
+|---|---|---|---|---|---|---|---|
+| ss 0.05 | 0.049 | 38.8 | 38.8, -11.9 | 0.054 | 1.934 | 255, 0, 0 | 189 |
+| ss 0.15 | 0.149 | 30.9 | 17.9, -30.9 | 0.024 | 1.821 | 6, 5, 5 | 103 |
+| ss 0.25 | 0.245 | 33.0 | 33.0, -4.5 | 0.017 | 1.742 | 255, 0, 0 | 132 |
+| ss 0.35 | 0.344 | 26.3 | 26.3, -7.6 | 0.013 | 1.638 | 255, 0, 0 | 224 |
+| ss 0.45 | 0.445 | 28.1 | 28.1, -7.1 | 0.017 | 1.539 | 255, 0, 0 | 222 |
+| ss 0.55 | 0.545 | 28.6 | 28.6, -4.9 | 0.008 | 1.443 | 255, 0, 0 | 223 |
+| ss 0.65 | 0.647 | 31.1 | 31.1, -3.3 | 0.034 | 1.346 | 255, 0, 0 | 232 |
+| ss 0.75 | 0.750 | 113.2 | -59.0, -113.2 | 0.061 | 2.078 | 255, 0, 0 | 68 |
+| ss 0.85 | 0.847 | 50.6 | 5.1, -50.6 | 0.097 | 2.080 | 255, 0, 0 | 126 |
+| ss 0.95 | 0.952 | 40.1 | 40.1, -12.9 | 0.093 | 2.037 | 255, 0, 0 | 171 |
+| tt 0.05 | 0.049 | 11.6 | 5.7, -11.6 | 0.066 | 1.920 | 255, 0, 0 | 196 |
+| tt 0.15 | 0.149 | 11.5 | 5.2, -11.5 | 0.087 | 1.816 | 255, 0, 0 | 206 |
+| tt 0.25 | 0.249 | 10.0 | 4.7, -10.0 | 0.026 | 1.715 | 255, 0, 0 | 211 |
+| tt 0.35 | 0.348 | 3.7 | -2.0, -3.7 | 0.016 | 1.622 | 255, 0, 0 | 223 |
+
+At ss the worst arrival is 0.75 UI, where the lane locks at 2.08 UI, at the window's top, and misses
+phase_error by 63 ps. The model of commit 7507e47 finds its worst ss arrival at 0.663 UI, 0.087 UI
+from the sweep's, where the model of commit 0b315a2 found 0.882 UI. At 0.15 UI the lane ended its
+preamble within 0.024 UI and then lost five bits early in the PRBS (the first 64 bits' worse polarity
+at 158 ps) before it settled, which the lane measurement now reports with its figures instead of
+stopping. The lane bench of the same tree at the model's worst tt arrival (0.744 UI) read phase_error
+78.4 ps with the line at 2.136 UI (signoff/pending), so tt misses too, at an arrival past the four
+that the sweep ran. Every lane that locked below 1.65 UI kept a sampling margin of 220 ps or more,
+and every one above 1.8 UI less than 200 ps (DR-28).
 
 ## Crossed corners
 

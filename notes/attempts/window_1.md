@@ -33,7 +33,21 @@ coincidence and the window as the detector decides it now leave 0.126 and 0.104 
 for the crossings (ss_hot's short end is about 0.03 UI slower than ss's).
 
 The change moves the decision point towards coincidence, where the detector's step is not clean
-(pd_decision, 43 to 77 % near its decision point), so pd_coincidence, the specification's row, may no
-longer pass by the decision point lying outside its window. It was not carried into the tree, because
-pdstep, the loop, wake, master DLL and lane benches had not been run on it at every corner when this was
-written.
+(pd_decision, 43 to 77 % near its decision point), so pd_coincidence, the specification's row, could
+have lost the margin that the decision point's place gave it. bench pdstep with its middle drivers at
+the same 2 um by 1 um (`signoff sim signoff/lane.toml pdstep --corner C`, extracted detector) still
+meets it:
+
+| Figure (pdstep) | tt | ff | Before (tt, ff, CI run of commit 0da3555) |
+|---|---|---|---|
+| pd_coincidence (%) | 1.47 | 1.49 | 1.39, 1.35 |
+| pd_decision (%) | 63.2 | 31.8 | 76.7, 42.6 |
+| rise_decision_ps, fall_decision_ps | -45.5, -43.5 | -42.5, -37.5 | -65.5 / -62.5, -54.5 / -49.5 |
+
+The transistor lane at tt at the arrival that this variant's model finds worst (0.814 UI) read
+phase_error 44.6 ps (the tree reads 78.4 ps at its own model's worst, 0.744 UI), with the line locked
+at 2.130 UI, sampling_margin_ps 95.6, preamble_end_error_ui 0.080 against the model's 0.010, and no bit
+error or slip. The loop bench at tt and ff on the variant passed its 60-minute time-out on a machine
+running about 13 simulations at once and gave no figure. pdstep at ss, the loop and wake benches, the
+master DLL (whose replica carries the same buffers) and the lane at ss and ff were not run on it, so it
+is not in the tree. It is the first step that the next attempt carries through every bench.
