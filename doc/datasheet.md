@@ -103,8 +103,8 @@ mismatch samples at tt of that run. Rows that stand in signoff/pending are marke
 | amp_duty | 0.67 | 1.61 | 1.07 | at most 15 | ps | met |
 | offset_trimmed, 30 samples | 9.19 | | | at most 12 | mV | met |
 | offset_untrimmed_sigma | 8.42 | | | none | mV | measured |
-| pd_coincidence (extracted detector) | 1.39 | 0.81 | 1.35 | at most 10 | % | met |
-| pd_decision (extracted detector) | 76.7 | 46.6 | 42.6 | at most 10 | % | open, out of reach (own row) |
+| pd_coincidence (extracted detector) | 1.39 | 0.81 | 1.35 | at most 10 | % | met in the CI run of commit 0da3555; in the run of f6ed8e5 only ff gave a value (1.35), tt and ss passed the bench's time-out |
+| pd_decision (extracted detector) | 76.7 | 46.6 | 42.6 | at most 10 | % | open, out of reach (own row); figures of the CI run of commit 0da3555, ff 42.6 again in f6ed8e5 |
 | relock (model) | 0.031 | 0.111 | 0.037 | at most 0.15 | UI | met |
 | window_margin_short, window_margin_long (model) | 0.489, 0.079 | 0.376, -0.005 | 0.552, 0.063 | at least 0.1 | UI | short met, long open (own rows) |
 | preamble_end (transistors) | 0.076 | 0.036 | 0.099 | at most 0.15 | UI | met (own row) |

@@ -197,3 +197,4 @@ which the master parks short.
 | Timestep too small at 246.6 ns at ff (trouble reported at the offset code source vofs3), every figure lost | not found; it came with the new master and park follower | rerun with rshunt=1e12 (see Simulation cost for the run that carries the figures); method=gear also ran but cost about three times the CPU time |
 | A transistor lane at tt on a lossier channel, with wrong first PRBS bits, printed no figure ("no data edge at the start of the settled window"), so its rows read as unmeasured | the sampler's latency was the one with the longest error-free run from the first PRBS bit, and with the first bits wrong a run of a few bits at another latency won by chance. The sampling instants then sat one or more UI off, and the lock needed a data edge within half a UI of that one place. The transistor run was not repeated, and the synthetic case tests/cases/lane_late_lock gives the same stop on commit 0b315a2, where a latency one bit off gave a 13-bit run with 69 errors, against 6 bits and 3 errors at the true one | the latency is the one with the fewest errors, and the lock is voted by the first 16 edges of the compared bits (Figures) |
 | A lane with a closed eye printed no figure (the generator's slipping lane, on commit 0b315a2) | the eye agreement raised an error on a closed eye, and every figure went with it | a figure that the run does not give is named and left out, and the others are printed (exit 3) |
+| The CI run of commit f6ed8e5 ended with pdstep at tt and ss past its 30-minute time-out, and a loop run of the middle-buffer attempt passed 60 minutes with no figure | up to 13 simulations shared the 8 cores, and this machine ran every bench 1.4 to 1.7 times slower than the run of commit 0da3555 even with fewer; pdstep alone at tt had used 17.8 CPU minutes unfinished against 10.5 before | time-outs raised where the bench's figure does not change with them (pdstep 45, loop 90, wake 60, mdll 60, mdll_repark 45 minutes); the CI budget itself is not mended here |
