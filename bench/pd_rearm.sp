@@ -16,8 +16,8 @@ rclock clock_source clock_in 50
 rdata data_source data_in 50
 xmiddle_a middle_b middle_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xmiddle_b middle_b middle_in 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-xmiddle_c middle middle_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-xmiddle_d middle middle_b 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+xmiddle_c middle middle_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xmiddle_d middle middle_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xclock_a clock_b clock_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xclock_b clock_b clock_in 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 xclock_c clk_b clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15

@@ -49,10 +49,10 @@ xdata_p data compend vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.
 xdata_n data compend vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ half the pmos for equal edges
 xdatab_p datab trueend vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ wider than out's, for the detector's extracted pin load
 xdatab_n datab trueend vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ half the pmos for equal edges
-xmiddle_p middle truetap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
-xmiddle_n middle truetap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
-xmiddleb_p middleb comptap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few-ff loads
-xmiddleb_n middleb comptap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for equal edges
+xmiddle_p middle truetap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the detector's Middle pin (7 um of gate and wiring): 1 um lagged it 40 to 55 ps
+xmiddle_n middle truetap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pmos for equal edges
+xmiddleb_p middleb comptap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the detector's Middle pin (7 um of gate and wiring): 1 um lagged it 40 to 55 ps
+xmiddleb_n middleb comptap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pmos for equal edges
 cw_out out vss 1f $ wire estimate
 cw_outb outb vss 1f $ wire estimate
 cw_data data vss 1f $ wire estimate
