@@ -54,9 +54,11 @@ benches:
 	  for corner in tt ss ff; do signoff sim signoff/lane.toml $$bench --corner $$corner || exit 1; done; done
 
 # each block's shortest bench at the crossed corners, outside CI; every failure is recorded, so go on past one
+CROSSED_BENCHES ?= tx rxfront dline pdstep loop mdll sampler deser model
+CROSSED_CORNERS ?= ss_hot ff_hot_low ff_cold tt_rc_high ss_rc_low ff_rc_high
 crossed:
-	for bench in tx rxfront dline pdstep loop mdll sampler deser; do \
-	  for corner in ss_hot ff_hot_low ff_cold tt_rc_high ss_rc_low ff_rc_high; do \
+	for bench in $(CROSSED_BENCHES); do \
+	  for corner in $(CROSSED_CORNERS); do \
 	    signoff sim flows/crossed.toml $$bench --corner $$corner || echo "crossed: $$bench failed at $$corner"; done; done
 
 # the logic's self-checking bench around the model at its nominal parameters

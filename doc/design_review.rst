@@ -289,11 +289,12 @@ each.
        the window's effective top lies that much above park less Dhalf plus 1 UI; with it the long
        end keeps only 0.06 UI at ss.
      - blocker
-     - Measured, not yet fixed. The model bench measures each detector's decision lead and its Middle
-       pin's lag at the corner and lifts each polarity's window by both (138 ps at ss); the analysis of
-       the levers is in notes/window.md.
-     - Own rows window_margin_short and window_margin_long (model, at least 0.1 UI), on
-       signoff/pending while the top misses (DR-30).
+     - Fixed by the lag. The model bench measures each detector's decision lead and its Middle pin's
+       lag at the corner and lifts each polarity's window by both; the line's middle buffers, sized
+       for the pin's load, cut the lift from 79 to 138 ps to 51 to 86 ps (notes/window.md,
+       notes/attempts/window_1.md). The decision lead itself (37 to 59 ps) is not moved.
+     - Own rows window_margin_short and window_margin_long (model, at least 0.1 UI), met at tt, ss
+       and ff (0.163, 0.104 and 0.127 UI at the top) in the CI run on commit 39136bc (DR-30).
    * - OR-2
      - The master's notes quoted vpark near 1.03 V at tt, which on the new line parks the lanes below
        1 UI.
@@ -374,6 +375,8 @@ the others of that review are not in this table yet.
        polarity's window is lifted by 79 to 138 ps, its worst arrival moves, and its preamble-end error
        rises to 15, 21 and 38 ps (ff, tt, ss). The lane measures its preamble-end error and prints the
        model's at the arrival it measured, and the lane measurement gives its figures for a lane with
-       errors. The window itself is not yet moved.
+       errors. The line's middle buffers, sized for the detector's Middle pin, lower the window by 24
+       to 53 ps, so the lane at the model's worst arrival meets phase_error at tt, ss and ff (44.6,
+       48.7 and 47.7 ps, CI run on commit 39136bc). preamble_end_model still misses at tt and ff.
      - Own rows window_margin_short, window_margin_long, preamble_end (at most 0.15 UI) and
        preamble_end_model (within 0.03 UI); make arrival-sweep, recorded in doc/datasheet.md.

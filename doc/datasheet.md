@@ -19,7 +19,7 @@ the deserialised bytes with those sent. The receiver's enable, park and detector
 sequencer's wake timing, and the forwarded clock is set so that the preamble reaches the line input at
 the arrival phase that the model of the same run finds worst (a short run to the preamble's middle
 measures the arrival, and the clock is moved by the difference). The figures below come from
-the lane bench of the CI run on commit f6ed8e5 (`signoff run signoff/lane.toml` from `.ci/run`), with the
+the lane bench of the CI run on commit 39136bc (`signoff run signoff/lane.toml` from `.ci/run`), with the
 extracted phase detector and every other block from its schematic. Each run compares 255 PRBS7 bits, which proves
 no low error rate.
 
@@ -28,33 +28,35 @@ no low error rate.
 | errorfree_bits | 255 | 255 | 255 | at least 127 |
 | bit_errors | 0 | 0 | 0 | 0 (own row) |
 | cycle_slips | 0 | 0 | 0 | 0 (own row) |
-| phase_error_ps (last 127 bits) | 78.4 | 30.8 | 12.6 | at most 50 (open) |
-| rising and falling means (ps) | -73.4, -78.4 | 30.8, -3.6 | -6.5, 12.6 | |
-| worse polarity, first and last 64 bits (ps) | 103.2, 85.6 | 49.3, 23.4 | 5.3, 18.0 | |
-| preamble_end_error_ui, rising and falling (UI) | 0.076 (-0.048, -0.076) | 0.036 (-0.034, -0.036) | 0.099 (0.099, 0.092) | at most 0.15 (own row) |
-| model_preamble_end_error_ui at the lane's arrival, difference (UI) | 0.034, 0.042 | 0.059, 0.023 | 0.003, 0.096 | within 0.03 (own row, open) |
-| arrival at the line input, model's worst and lane (UI after clk_b) | 0.744, 0.742 | 0.663, 0.659 | 0.770, 0.766 | |
-| line_delay_ui, line input to sampler input | 2.136 | 1.331 | 1.203 | |
-| forwarded clock phase used (UI) | 0.432 | 0.457 | 0.440 | |
-| sampling_margin_ps | 85 | 231 | 224 | |
-| clk_b_skew_ps | 0.1 | 5.2 | 0.8 | |
+| phase_error_ps (last 127 bits) | 44.6 | 48.7 | 47.7 | at most 50 |
+| rising and falling means (ps) | -19.7, -44.6 | 48.7, 1.2 | -47.7, -36.6 | |
+| worse polarity, first and last 64 bits (ps) | 79.8, 32.8 | 68.6, 40.5 | 73.6, 64.4 | |
+| preamble_end_error_ui, rising and falling (UI) | 0.080 (-0.026, -0.080) | 0.039 (-0.024, -0.039) | 0.054 (0.016, -0.054) | at most 0.15 (own row) |
+| model_preamble_end_error_ui at the lane's arrival, difference (UI) | 0.010, 0.070 | 0.067, 0.028 | 0.009, 0.044 | within 0.03 (own row, open) |
+| arrival at the line input, model's worst and lane (UI after clk_b) | 0.813, 0.814 | 0.761, 0.759 | 0.834, 0.833 | |
+| line_delay_ui, line input to sampler input | 2.130 | 1.235 | 2.098 | |
+| forwarded clock phase used (UI) | 0.363 | 0.357 | 0.377 | |
+| sampling_margin_ps | 96 | 217 | 69 | |
+| clk_b_skew_ps | 0.7 | 7.0 | 0.9 | |
 | clk_pad_period_ps | 625.0 | 625.0 | 625.0 | 625 |
-| energy_pj_per_bit | 20.6 | 17.2 | 25.5 | at most 36 at tt |
-| eye_height_mv, sampler inputs (out - outb), lane | 3528 | 3418 | 3778 | |
-| eye_height_error_pct, model against lane | 2.03 | 0.05 | 0.05 | at most 20 |
-| pad_eye_mv, amplifier input, lane | 362.9 | 348.5 | 325.6 | |
-| pad_eye_error_pct, model against lane | 5.01 | 2.94 | 0.40 | at most 20 |
+| energy_pj_per_bit | 20.6 | 17.3 | 25.3 | at most 36 at tt |
+| eye_height_mv, sampler inputs (out - outb), lane | 3596 | 3419 | 3583 | |
+| eye_height_error_pct, model against lane | 0.11 | 0.03 | 5.50 | at most 20 |
+| pad_eye_mv, amplifier input, lane | 352.0 | 346.6 | 329.9 | |
+| pad_eye_error_pct, model against lane | 2.06 | 3.56 | 1.70 | at most 20 |
 | offset_code from the logic, frontend_offset_mv | -1, -0.00 | 0, -0.52 | -1, 0.44 | |
-| vpark_v, master_delay_ui, master_lock_flag | 0.813, 1.487, 1 | 0.894, 1.496, 1 | 0.732, 1.486, 1 | 1.5 UI |
-| cpu_seconds_per_bit | 3.43 | 3.27 | 3.35 | at most 4 (benchmark) |
+| vpark_v, master_delay_ui, master_lock_flag | 0.818, 1.487, 1 | 0.898, 1.499, 1 | 0.737, 1.487, 1 | 1.5 UI |
+| cpu_seconds_per_bit | 3.29 | 3.37 | 3.37 | at most 4 (benchmark) |
 
-The model's worst arrival moved from about 0.89 UI to 0.74, 0.66 and 0.77 UI once the model carried the
-detectors' lead, Middle pin lag and re-arm limit (Model). At tt the lane there locks with the line at
-2.136 UI, at the top of the detectors' lifted window and near the floor, and its falling edges sit 78 ps
-early over the last 127 bits, so the specification's phase error misses at tt (signoff/pending). At ss
-and ff the same arrival locks near or below park. The lane's CPU seconds a UI were taken with up to 13
-simulations on the 8 cores for the first part of the CI run (1.64 to 1.67 on a quieter run of commit
-0da3555).
+With the line's middle buffers sized for the detector's Middle pin (notes/attempts/window_1.md) the
+detectors' window sits 24 to 53 ps lower, and the model's worst arrival moved to 0.81, 0.76 and 0.83
+UI. The specification's phase error is met there at every corner, with 5, 1.3 and 2.3 ps to spare, where
+the lane before the change read 78.4 ps at tt (CI run on commit f6ed8e5). At tt and ff the lane locks
+with the line at 2.13 and 2.10 UI, near the floor, and its sampling margin is small there (96 and 69
+ps, DR-28). At ff the rising edges moved from -10.6 ps over the first 64 bits to -64.4 ps over the last
+64, so that lane had not settled in 255 bits and a longer run may read more than 50 ps. The lane's CPU
+seconds a UI were taken with up to 13 simulations on the 8 cores for the first hour of the CI run
+(1.64 to 1.67 on a quieter run of commit 0da3555).
 
 energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock path, from the
 four supplies over the last 127 bits. The phase error takes each data transition at the sampler's inputs
@@ -81,7 +83,7 @@ transistor eye is out - outb folded on the lane's Clk rising edges over the same
 ## Rows of the specification
 
 Every row of signoff/lane.limits.toml and the project's own rows of signoff/lane.toml and signoff/pd.toml
-at each corner, worst value where a row has several, from the CI run on commit f6ed8e5 (extracted
+at each corner, worst value where a row has several, from the CI run on commit 39136bc (extracted
 detector, every other block from its schematic), except the offset rows, which come from the 30
 mismatch samples at tt of that run. Rows that stand in signoff/pending are marked open.
 
@@ -90,43 +92,43 @@ mismatch samples at tt of that run. Rows that stand in signoff/pending are marke
 | prbs_typical | 255 | | | at least 127 | bits | met |
 | prbs_corners (extracted detector) | 255 | 255 | 255 | at least 127 | bits | met |
 | bit_errors, cycle_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | | met (own rows) |
-| phase_error (at the model's worst arrival) | 78.4 | 30.8 | 12.6 | at most 50 | ps | open at tt |
+| phase_error (at the model's worst arrival) | 44.6 | 48.7 | 47.7 | at most 50 | ps | met |
 | energy | 20.6 | | | at most 36 | pJ/bit | met |
-| eye_agreement | 2.03 | 0.05 | 0.05 | at most 20 | % | met |
-| pad_eye_agreement | 5.01 | 2.94 | 0.40 | at most 20 | % | met |
-| line_range | 1.56 | 1.35 | 1.63 | at least 1.25 | UI | met |
+| eye_agreement | 0.11 | 0.03 | 5.50 | at most 20 | % | met |
+| pad_eye_agreement | 2.06 | 3.56 | 1.70 | at most 20 | % | met |
+| line_range | 1.56 | 1.34 | 1.64 | at least 1.25 | UI | met |
 | line_monotonic | 0 | 0 | 0 | 0 | steps | met |
-| line_pulse | 0.888 | 0.967 | 0.865 | at least 0.8 | UI | met |
-| line_rise_fall | 5.0 | 6.3 | 8.2 | at most 12 | ps | met |
-| line_reach_short | 0.355 | 0.167 | 0.446 | at least 0.1 | UI | met (own row) |
-| line_reach_long | 0.209 | 0.181 | 0.185 | at least 0.1 | UI | met (own row) |
+| line_pulse | 0.882 | 0.961 | 0.851 | at least 0.8 | UI | met |
+| line_rise_fall | 5.8 | 4.7 | 5.4 | at most 12 | ps | met |
+| line_reach_short | 0.320 | 0.126 | 0.417 | at least 0.1 | UI | met (own row) |
+| line_reach_long | 0.245 | 0.214 | 0.218 | at least 0.1 | UI | met (own row) |
 | amp_duty | 0.67 | 1.61 | 1.07 | at most 15 | ps | met |
 | offset_trimmed, 30 samples | 9.19 | | | at most 12 | mV | met |
 | offset_untrimmed_sigma | 8.42 | | | none | mV | measured |
-| pd_coincidence (extracted detector) | 1.39 | 0.81 | 1.35 | at most 10 | % | met in the CI run of commit 0da3555; in the run of f6ed8e5 only ff gave a value (1.35), tt and ss passed the bench's time-out |
-| pd_decision (extracted detector) | 76.7 | 46.6 | 42.6 | at most 10 | % | open, out of reach (own row); figures of the CI run of commit 0da3555, ff 42.6 again in f6ed8e5 |
-| relock (model) | 0.031 | 0.111 | 0.037 | at most 0.15 | UI | met |
-| window_margin_short, window_margin_long (model) | 0.489, 0.079 | 0.376, -0.005 | 0.552, 0.063 | at least 0.1 | UI | short met, long open (own rows) |
-| preamble_end (transistors) | 0.076 | 0.036 | 0.099 | at most 0.15 | UI | met (own row) |
-| preamble_end_model, transistors against the model | 0.042 | 0.023 | 0.096 | at most 0.03 | UI | open at tt and ff (own row) |
-| lanes_locked, lanes_same_word_phase (model) | 16, 1 | 16, 0 | 16, 1 | 16, 1 | | lanes_locked met, word phase open at ss (own rows) |
-| static_offset | 11.3 | 26.5 | 18.5 | at most 20 | ps | open, out of reach (own row) |
+| pd_coincidence (extracted detector) | 1.47 | 2.28 | 1.49 | at most 10 | % | met |
+| pd_decision (extracted detector) | 63.2 | 119.8 | 31.8 | at most 10 | % | open, out of reach (own row) |
+| relock (model) | 0.009 | 0.052 | 0.009 | at most 0.15 | UI | met |
+| window_margin_short, window_margin_long (model) | 0.407, 0.163 | 0.260, 0.104 | 0.492, 0.127 | at least 0.1 | UI | met (own rows) |
+| preamble_end (transistors) | 0.080 | 0.039 | 0.054 | at most 0.15 | UI | met (own row) |
+| preamble_end_model, transistors against the model | 0.070 | 0.028 | 0.044 | at most 0.03 | UI | open at tt and ff (own row) |
+| lanes_locked, lanes_same_word_phase (model) | 16, 1 | 16, 1 | 16, 1 | 16, 1 | | met (own rows) |
+| static_offset | 11.2 | 51.4 | 19.4 | at most 20 | ps | open, out of reach (own row) |
 | training (model and logic) | 180 | 180 | 180 | at most 2048 | word clocks | met |
-| eye_width (model estimate) | 0.79 | 0.79 | 0.78 | at least 0.45 | UI | met (stretch) |
-| loop_gain (model, largest over the lock range) | 0.295 | 0.229 | 0.402 | at most 0.5 | per edge | met (own row) |
-| wake_relock | 3.7 | 14.5 | 5.8 | at most 93.75 | ps | met (own row) |
-| wake_settled | 3.94 | 8.89 | 5.86 | at most 10 | ps | met (own row) |
+| eye_width (model estimate) | 0.78 | 0.78 | 0.78 | at least 0.45 | UI | met (stretch) |
+| loop_gain (model, largest over the lock range) | 0.296 | 0.230 | 0.405 | at most 0.5 | per edge | met (own row) |
+| wake_relock | 5.1 | 17.4 | 6.1 | at most 93.75 | ps | met (own row) |
+| wake_settled | 3.90 | 8.98 | 5.87 | at most 10 | ps | met (own row) |
 | wake_hold | 4 | 4 | 4 | exactly 4 | updates | met (own row) |
-| mdll_park (bench clocks) | 0.0100 | 0.0165 | 0.0066 | at most 0.03 | UI | met (own row) |
+| mdll_park (bench clocks) | 0.0096 | 0.0158 | 0.0060 | at most 0.03 | UI | met (own row) |
 | mdll_starts, mdll_lock_flag | 4, 1 | 4, 1 | 4, 1 | 4, 1 | | met (own rows) |
-| mdll_window_short, mdll_window_long | 0.054, 0.057 | 0.072, 0.068 | 0.039, 0.039 | at most 0.1 | UI | met (own rows) |
-| repark_error | 3.0 | 2.6 | 2.0 | at most 5 | mV | met (own row) |
+| mdll_window_short, mdll_window_long | 0.053, 0.054 | 0.073, 0.070 | 0.048, 0.046 | at most 0.1 | UI | met (own rows) |
+| repark_error | 2.9 | 2.6 | 2.0 | at most 5 | mV | met (own row) |
 | logic_failures, logic_cases, logic_reset_unknowns | 0, 38, 0 | | | 0, at least 8, 0 | | met |
 | logic_slip_counted, logic_slip_flagged | 128, 1 | | | at least 1, at least 1 | bits, flag | met (own rows) |
 | setup_slack, hold_slack (flow, slow and fast corners) | 0.094, 0.107 | | | at least 0 | ns | met |
 | route_violations (flow) | 0 | | | 0 | violations | met |
 | reset_path (signoff/pd.toml, extracted) | 181 | 227 | 154 | at most 250 | ps | met (own row) |
-| rearm (signoff/pd.toml, extracted) | 500 | 339.6 | 500 | at least 375 | ps | open (own row) |
+| rearm (signoff/pd.toml, extracted) | 500 | 345.5 | 500 | at least 375 | ps | open (own row) |
 
 ## Ports
 
@@ -457,22 +459,22 @@ The loop also carries the detectors as they are drawn. The model bench drives bo
 
 | Figure (model) | tt | ss | ff | Row |
 |---|---|---|---|---|
-| relock_ui, worst of 64 start phases | 0.031 | 0.111 | 0.037 | at most 0.15 |
-| relock_worst_arrival_ui | 0.744 | 0.663 | 0.770 | |
-| model_preamble_end_error_ui at that arrival | 0.033 | 0.061 | 0.024 | |
-| decision lead of pd_rise, pd_fall (ps) | 54.6, 54.9 | 82.7, 81.6 | 45.4, 45.3 | |
-| Middle pin lag of pd_rise, pd_fall (ps) | 40.9, 38.4 | 55.6, 54.0 | 33.9, 30.2 | |
-| rearm_dhalf_ps (the line sweep's Dhalf) | 495.8 (none missed) | 415.9 | 496.0 (none missed) | |
-| window_low_margin_ui, window_high_margin_ui | 0.489, 0.079 | 0.376, -0.005 | 0.552, 0.063 | at least 0.1 each (own rows) |
-| loop_gain_max over the lock range (per edge) | 0.295 | 0.229 | 0.402 | at most 0.5 (own row) |
-| loop_gain_short, loop_gain_long, at the range's ends (per edge) | 0.259, 0.072 | 0.194, 0 | 0.353, 0.068 | |
-| eye_width_ui at an estimated 1e-12 | 0.79 | 0.79 | 0.78 | at least 0.45 (stretch) |
+| relock_ui, worst of 64 start phases | 0.009 | 0.052 | 0.009 | at most 0.15 |
+| relock_worst_arrival_ui | 0.813 | 0.761 | 0.834 | |
+| model_preamble_end_error_ui at that arrival | 0.010 | 0.066 | 0.009 | |
+| decision lead of pd_rise, pd_fall (ps) | 39.8, 40.2 | 58.5, 58.7 | 36.9, 36.7 | |
+| Middle pin lag of pd_rise, pd_fall (ps) | 20.9, 18.1 | 27.4, 23.8 | 18.2, 14.2 | |
+| rearm_dhalf_ps (the line sweep's Dhalf) | 495.9 (none missed) | 423.9 | 495.9 (none missed) | |
+| window_low_margin_ui, window_high_margin_ui | 0.407, 0.163 | 0.260, 0.104 | 0.492, 0.127 | at least 0.1 each (own rows) |
+| loop_gain_max over the lock range (per edge) | 0.296 | 0.230 | 0.405 | at most 0.5 (own row) |
+| loop_gain_short, loop_gain_long, at the range's ends (per edge) | 0.234, 0.122 | 0.162, 0.081 | 0.325, 0.129 | |
+| eye_width_ui at an estimated 1e-12 | 0.78 | 0.78 | 0.78 | at least 0.45 (stretch) |
 | assumed random jitter (ps rms), input noise (mV rms) | 2, 0.48 | 2, 0.38 | 2, 0.60 | |
-| model_eye_height_mv, model_pad_eye_mv | 3600, 344.7 | 3420, 358.8 | 3780, 324.3 | |
-| lanes of 16 locked, same word phase | 16, yes | 16, no | 16, yes | 16, 1 (own rows) |
+| model_eye_height_mv, model_pad_eye_mv | 3600, 344.8 | 3420, 359.0 | 3780, 324.3 | |
+| lanes of 16 locked, same word phase | 16, yes | 16, yes | 16, yes | 16, 1 (own rows) |
 | training_word_clocks (logic around the model) | 180 | 180 | 180 | at most 2048 |
 
-The figures come from `signoff sim signoff/lane.toml model --corner C` on the sources of commit 7507e47 (extracted detector, schematic otherwise). At ss the window's top passes the longest delay that keeps the pulse, so the range's long end sits on the floor, where the gain is zero. loop_gain_max samples the whole range for that reason. The word phase is lost at ss because park lies only 0.25 UI above the lifted window's low end (notes/window.md). The four new detector runs cost 51 to 58 CPU seconds a corner, and the whole model bench 287 to 316 CPU seconds on a loaded machine against 196 to 203 before.
+The figures come from the model bench of the CI run on commit 39136bc (`signoff run signoff/lane.toml` from `.ci/run`, extracted detector, schematic otherwise), where the line's middle buffers are sized for the detector's Middle pin (notes/attempts/window_1.md). That cut the Middle pin's lag by about half and the decision lead by 9 to 24 ps, which lowered each polarity's window by 24 to 53 ps: window_margin_long is met at every corner and park again lies far enough above the window's low end at ss for the 16 lanes to keep one word phase. Before it (CI run on commit f6ed8e5) the window's top passed the longest delay that keeps the pulse at ss (window_high_margin_ui -0.005), the word phase was lost at ss, and the worst arrivals were 0.744, 0.663 and 0.770 UI (notes/window.md). loop_gain_max samples the whole lock range because a range's end can sit on the floor, where the gain is zero. The model eye and bathtub plots were not redrawn from this run.
 
 ![model pad eye at tt](eye_model.png) ![bathtub at tt](bathtub.png)
 
@@ -564,6 +566,14 @@ a 7.5 dB channel) ran without a time-step failure. The lane costs 1.84, 1.84 and
 simulated UI at tt, ss and ff with the extracted detector (first cut: about 10), and the loop bench
 about 16.5 CPU minutes a corner at the same step (about 28 at 10 ps). pdstep takes 62 to 75 runs of the
 sweep a corner now that it follows the decision points, 8 to 10 minutes of wall time a corner on a loaded machine.
+
+The whole of `.ci/run` on a fresh clone of commit 39136bc with CI=true and an empty HOME took 115.7
+minutes of wall time and 652 CPU minutes (38925 s user, 215 s system), with three lane runs of the
+arrival sweep beside it, at nice 19 from its 40th minute, and one loop case for the last 15 minutes. The
+specification check took 101.1 minutes and the three faults 11.6. It ended SIGNOFF FAIL for lane (42
+of 48 items) only because phase_error, window_margin_long and lanes_same_word_phase were met and still
+stood on signoff/pending, which the next commit corrected; static_offset, pd_decision and
+preamble_end_model missed and stand on signoff/pending; faults 3 of 3; pd SIGNOFF OPEN (rearm); exit 1.
 
 The whole of `.ci/run` on a fresh clone of commit f6ed8e5 with CI=true and an empty HOME took 130.9
 minutes of wall time and 705 CPU minutes (42282 s user, 204 s system), with up to eight other

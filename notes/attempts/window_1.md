@@ -51,3 +51,37 @@ error or slip. The loop bench at tt and ff on the variant passed its 60-minute t
 running about 13 simulations at once and gave no figure. pdstep at ss, the loop and wake benches, the
 master DLL (whose replica carries the same buffers) and the lane at ss and ff were not run on it, so it
 is not in the tree. It is the first step that the next attempt carries through every bench.
+
+## Carried through every bench (kept)
+
+The same sizes went into spice/dline.sp, the model bench's detector deck, bench pdstep's middle drivers
+and bench pd_rearm's middle driver (the line's Middle buffer that the rearm bench copies), and the
+whole of `.ci/run` ran on a clean clone of that commit (CI=true, empty HOME; three lanes of the arrival
+sweep beside it at nice 19 for its first hour). Figures at tt, ss and ff:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| line_reach_short, line_reach_long (UI, dline) | 0.320, 0.245 | 0.126, 0.214 | 0.417, 0.218 |
+| window_margin_short, window_margin_long (UI, model) | 0.407, 0.163 | 0.260, 0.104 | 0.492, 0.127 |
+| relock_ui, its worst arrival (UI, model) | 0.009, 0.813 | 0.052, 0.761 | 0.009, 0.834 |
+| lanes_locked, lanes_same_word_phase (model) | 16, 1 | 16, 1 | 16, 1 |
+| rearm_dhalf_ps (model; the line sweep's Dhalf) | 495.9 | 423.9 | 495.9 |
+| pd_coincidence, pd_decision (%, pdstep) | 1.47, 63.2 | 2.28, 119.8 | 1.49, 31.8 |
+| rise_decision_ps, fall_decision_ps (pdstep) | -45.5, -43.5 | -66.5, -65.5 | -42.5, -37.5 |
+| rearm (ps of Dhalf, bench rearm, signoff/pd.toml) | | 345.5 | |
+| lane at the model's worst arrival: phase_error_ps | 44.6 | 48.7 | 47.7 |
+| rising and falling means, last 127 bits (ps) | -19.7, -44.6 | 48.7, 1.2 | -47.7, -36.6 |
+| worse polarity, first and last 64 bits (ps) | 79.8, 32.8 | 68.6, 40.5 | 73.6, 64.4 |
+| preamble_end_error_ui, the model's, difference | 0.080, 0.010, 0.070 | 0.039, 0.067, 0.028 | 0.054, 0.009, 0.044 |
+| line_delay_ui, sampling_margin_ps | 2.130, 95.6 | 1.235, 216.9 | 2.098, 69.4 |
+| static_offset_ps (loop, worse polarity of the worst case) | 11.2 (case 0) | 51.4 (case 1) | 19.4 (case 7) |
+| wake_relock, wake_settled (ps, wake) | 5.1, 3.9 | 17.4, 9.0 | 6.1, 5.9 |
+| mdll_park (UI), starts locked, window short and long (UI) | 0.010, 4, 0.053 / 0.054 | 0.016, 4, 0.073 / 0.070 | 0.006, 4, 0.048 / 0.046 |
+| repark_error_mv | 2.9 | 2.6 | 2.0 |
+The specification's phase error is met at the model's worst arrival at every corner, and both window
+rows and the word phase at ss are met. The margins are thin: 2 ps at ss and ff. At ff the rising
+edges moved from -10.6 ps over the first 64 bits to -64.4 ps over the last 64, so that lane had not
+settled in 255 bits, and its line sits at 2.098 UI, 0.11 UI short of the floor, where its edges spread
+most (DR-28). pd_decision at ss rose from 46.6 to 119.8 % because the decision point moved 16 ps
+towards coincidence, where the step is a race rather than a latch (pd_decision stays out of reach).
+
