@@ -567,6 +567,40 @@ simulated UI at tt, ss and ff with the extracted detector (first cut: about 10),
 about 16.5 CPU minutes a corner at the same step (about 28 at 10 ps). pdstep takes 62 to 75 runs of the
 sweep a corner now that it follows the decision points, 8 to 10 minutes of wall time a corner on a loaded machine.
 
+The whole of `.ci/run` on a fresh clone of commit 6f27621 with CI=true and an empty HOME took 97.7
+minutes of wall time and 583 CPU minutes (34812 s user, 176 s system), with a loop case of the loop notes
+beside it at nice 19 for its first hour and five lane runs of the arrival sweep beside it for its last 35
+minutes. The specification check took 83.2 minutes and the three faults 11.2. It ended SIGNOFF OPEN
+for lane (42 of 45 items; static_offset, pd_decision and preamble_end_model open and on
+signoff/pending; faults 3 of 3) and SIGNOFF OPEN for pd (rearm open), exit 0. The figures compared with the run of
+commit 39136bc (lane phase_error, loop static_offset, pdstep, the model's window margins, dline's reach
+margins, mdll_park, wake_relock and repark_error at each corner) are the same to the last digit printed.
+
+CPU minutes of each bench and corner in that run, costliest first, from each process's own user and
+system time sampled every 10 s (the flow's from its step logs; processes of less than 10 s, and the
+first 2.5 minutes of package and test set-up, are not counted):
+
+| Bench | tt | ss | ff | All corners |
+|---|---|---|---|---|
+| loop | 49.5 | 51.1 | 50.1 | 150.7 |
+| wake | 32.4 | 28.7 | 33.4 | 94.5 |
+| mdll | 25.7 | 27.0 | 26.6 | 79.3 |
+| lane (with its own model step and master step) | 21.1 | 20.1 | 20.6 | 61.8 |
+| pdstep | 13.8 | 17.3 | 13.1 | 44.2 |
+| mdll_repark | 11.0 | 10.5 | 11.0 | 32.5 |
+| flow (logic, OpenROAD) | | | | 26.5 |
+| fault line_mirror_width (dline at three corners) | | | | 15.4 |
+| offset (30 mismatch samples at tt) | 16.8 | | | 16.8 |
+| dline | 4.7 | 4.7 | 4.5 | 13.9 |
+| fault loop_capacitor_side (model) | | | | 10.8 |
+| model | 2.9 | 2.9 | 3.8 | 9.6 |
+| rxfront | 2.2 | 2.1 | 1.4 | 5.7 |
+| rearm (signoff/pd.toml) | 0.6 | 0.6 | 0.6 | 1.8 |
+| tests, logic bench, fault calibration_flag_one_end, layout and drc | | | | about 3.5 |
+
+The benches sum to about 567 of the 583 CPU minutes; the loop, wake and master DLL benches take 57 %
+of them, and the plan's budget is 180.
+
 The whole of `.ci/run` on a fresh clone of commit 39136bc with CI=true and an empty HOME took 115.7
 minutes of wall time and 652 CPU minutes (38925 s user, 215 s system), with three lane runs of the
 arrival sweep beside it, at nice 19 from its 40th minute, and one loop case for the last 15 minutes. The
@@ -695,11 +729,50 @@ after a wake are 18.3 ps from their settled delay at fs_hot, against 10. None of
 ## Arrival sweep
 
 `make arrival-sweep` runs the transistor lane at arrivals 0.1 UI apart over the whole UI at tt, ss and
-ff (the lane bench with LANE_ARRIVAL set) and collects its figures. It was run once, outside CI, on the
-circuits of commit 0b315a2 with the lane measurement of commit 7507e47 and without the model's
-prediction step, at ss for all ten arrivals and at tt for the first four. The other tt arrivals and ff
-were not run, because each lane costs about 20 CPU minutes. Schematic blocks, extracted detector, 255
-PRBS7 bits a run.
+ff (the lane bench with LANE_ARRIVAL set) and collects its figures. Schematic blocks, extracted
+detector, 255 PRBS7 bits a run, no low error rate proved.
+
+### On the circuits of commit 39136bc
+
+The lane bench with LANE_ARRIVAL set, run outside CI on the circuits of commit 39136bc (the line's middle
+buffers sized for the detector's pin), at the arrivals around each corner's window top and a few below
+(`signoff sim signoff/lane.toml lane --corner C --out build/arrival/C.A`, three to five at once beside
+the CI runs, so their CPU figures are not benchmarks). The arrivals not listed were not run on these
+circuits; each lane costs about 25 CPU minutes. The lane bench of the CI run adds the model's worst
+arrival at each corner (0.814, 0.759 and 0.833 UI).
+
+The table is written by hand from each run's lane_figures.txt.
+
+| Corner, arrival (UI) | arrival_ui | phase_error_ps | rising, falling (ps) | preamble_end_error_ui | model's, at the same arrival (UI) | line_delay_ui | errorfree_bits, bit_errors, cycle_slips | sampling_margin_ps |
+|---|---|---|---|---|---|---|---|---|
+| tt 0.65 | 0.649 | 1.7 | 1.7, -1.2 | 0.022 | 0.002 | 1.328 | 255, 0, 0 | 236 |
+| tt 0.75 | 0.749 | 2.0 | 2.0, -0.5 | 0.039 | 0.002 | 1.227 | 255, 0, 0 | 238 |
+| tt 0.85 | 0.849 | 24.7 | 1.0, -24.7 | 0.071 | 0.006 | 2.125 | 255, 0, 0 | 113 |
+| tt 0.95 | 0.949 | 13.8 | 7.6, -13.8 | 0.052 | 0.001 | 2.029 | 255, 0, 0 | 163 |
+| ss 0.15 | 0.152 | 30.3 | 20.5, -30.3 | 0.023 | 0.004 | 1.826 | 255, 0, 0 | 116 |
+| ss 0.45 | 0.446 | 28.7 | 28.7, -5.5 | 0.017 | 0.004 | 1.542 | 255, 0, 0 | 226 |
+| ss 0.55 | 0.548 | 31.7 | 31.7, -2.6 | 0.012 | 0.004 | 1.445 | 255, 0, 0 | 224 |
+| ss 0.65 | 0.648 | 33.4 | 33.4, -0.8 | 0.006 | 0.003 | 1.349 | 255, 0, 0 | 233 |
+| ss 0.75 | 0.751 | 47.8 | 47.8, 0.8 | 0.034 | 0.003 | 1.245 | 255, 0, 0 | 216 |
+| ss 0.85 | 0.853 | 47.8 | 9.4, -47.8 | 0.091 | 0.031 | 2.085 | 255, 0, 0 | 124 |
+| ss 0.95 | 0.948 | 40.7 | 40.7, -12.5 | 0.087 | 0.007 | 2.035 | 255, 0, 0 | 172 |
+| ff 0.75 | 0.747 | 13.2 | -5.1, 13.2 | 0.021 | 0.003 | 1.227 | 255, 0, 0 | 219 |
+| ff 0.85 | 0.849 | 38.2 | -38.2, -28.1 | 0.044 | 0.007 | 2.096 | 255, 0, 0 | 86 |
+
+No arrival that was run misses phase_error at any of the three corners: the worst are the lane bench's
+own runs at the model's worst arrivals (44.6, 48.7 and 47.7 ps), and the sweep's nearest arrivals read
+less (24.7 ps at tt 0.85, 47.8 ps at ss 0.75 and 0.85, 38.2 ps at ff 0.85), so the model's worst arrival
+is the worst found at each corner. At ss 0.15 UI, where the lane of commit 0b315a2 lost five bits, it now runs error-free (30.3 ps). The margin at ss is about 2 ps wherever the lane locks at the window's
+top (2.04 to 2.09 UI) and also at 0.75 UI, where it locks on the short side (1.245 UI) with its rising
+edges 47.8 ps late. preamble_end is met everywhere (at most 0.091 UI). preamble_end_model misses at the
+arrivals that lock near the window's top (0.031 to 0.080 UI; notes/model.md, Preamble end against the
+transistors) and at tt 0.75 UI (0.036). Every lane that locked at 1.55 UI or below kept a sampling margin
+of 216 ps or more, and every one above 2 UI between 69 and 172 ps, the CI run's lanes included (DR-28).
+
+### On the circuits of commit 0b315a2
+
+Run once, outside CI, with the lane measurement of commit 7507e47 and without the model's prediction
+step, at ss for all ten arrivals and at tt for the first four.
 
 | Corner, arrival (UI) | arrival_ui | phase_error_ps | rising, falling (ps) | preamble_end_error_ui | line_delay_ui | errorfree_bits, bit_errors, cycle_slips | sampling_margin_ps |
 |---|---|---|---|---|---|---|---|
@@ -745,6 +818,27 @@ ss_rc_low, against the 0.1 UI that the own rows ask at tt, ss and ff.
 | window short, long (UI) | **0.125**, **0.120** | 0.082, 0.073 | 0.066, 0.078 | 0.090, 0.091 | **0.115**, 0.089 | 0.073, 0.075 | at most 0.1 |
 | lock time (ns) | 115 | 75 | 55 | 95 | 75 | 65 | |
 | vpark (V) | 0.835 | 0.743 | 0.802 | 0.812 | 0.894 | 0.730 | |
+
+The model bench (the detectors' window as they decide it) was run at ss_hot and ff_cold, and at the
+skewed corners sf_hot and fs_hot of flows/sweep.toml, on the circuits of commit 39136bc (`signoff sim
+flows/crossed.toml model --corner C`, likewise flows/sweep.toml), with the dline bench at ss_hot. The
+other four crossings were not run on these circuits.
+
+| Figure (model, extracted detector) | ss_hot | ff_cold | sf_hot | fs_hot | Row at tt, ss, ff |
+|---|---|---|---|---|---|
+| window_low_margin_ui, window_high_margin_ui | 0.198, 0.147 | 0.555, **0.087** | 0.350, 0.210 | 0.267, 0.159 | at least 0.1 each |
+| decision lead, pd_rise / pd_fall (ps) | 49.4 / 49.4 | 42.0 / 42.4 | 63.4 / 63.4 | 17.9 / 17.3 | |
+| Middle pin lag, pd_rise / pd_fall (ps) | 20.7 / 17.7 | 16.2 / 13.5 | 23.6 / 20.6 | 19.8 / 14.9 | |
+| relock_ui, its worst arrival | 0.025, 0.779 | 0.014, 0.832 | 0.017, 0.779 | 0.016, 0.844 | at most 0.15 |
+| loop_gain_max | 0.199 | 0.485 | 0.214 | 0.236 | at most 0.5 |
+| lanes_locked, lanes_same_word_phase | 16, 1 | 16, 1 | 16, 1 | 16, 1 | 16, 1 |
+
+At ff_cold the window's top keeps 0.087 UI below the longest delay that keeps the pulse, 0.013 UI short of
+the row at tt, ss and ff. At ss_hot bench dline read line_reach_short 0.098 UI (0.135 UI or more at every
+crossing before the middle buffers changed), line_reach_long 0.245, line_range 1.343 and line_pulse
+0.921 UI: the stronger buffer speeds the bench's lightly loaded Middle, which takes from the short end.
+At fs_hot the detectors decide only 17 to 18 ps before coincidence, inside the ±20 ps over which
+pd_coincidence judges the step; pdstep was not rerun there on these circuits.
 
 The other blocks were not rerun at the crossings on this line and master. Their figures below are of
 the line parked at 1 UI.

@@ -75,7 +75,7 @@ static_offset_ps is 86.0 at tt, 196.1 at ss and 33.2 at ff (case 7). The tables 
 Inside the line's reach the lock offset no longer climbs at tt and ff: cases 0 to 5 at tt (vctl 0.83 to 1.09 V) lie between -11.2 and +2.3 ps, and cases 0 to 6 at ff (0.74 to 1.11 V) between -12.0 and +1.9 ps. Case 7 at ff locks 33.2 ps late at 1.30 V, and the line's reach at ff has not been measured with this line. Cases 6 and 7 at tt, and 5 to 7 at ss, ask for a delay shorter than the line can give (see Line too slow for the short lock points), and the rest of the phase error stays on the data. At ss the cases inside the reach still spread from -23.5 ps (case 1) to +29.7 ps (case 4), about +12 ps of it from the detector's clock chain and +4 ps from clk_b. Case 2 at ss ends the preamble 92 ps early and locks within the PRBS.
 
 ## Case 1 at ss drifted in the PRBS
-With the line's middle buffers sized for the detector's Middle pin (notes/attempts/window_1.md), the loop bench of the CI run on commit 39136bc read static_offset 51.4 ps at ss. Case 1 (arrival 0.51 UI) ended its preamble 0.7 ps from the clock and then drifted over the PRBS to -46.3 ps (rising) and -51.4 ps (falling), with vctl at 0.807 V against park's 0.912 V. Its chain_ps read 200.4 ps, where every other case at every corner reads -1.6 to -10.5 ps, so at least one of its nine PRBS rising edges found the rising detector's data_d or clk_d edge on another cycle. The other seven cases at ss lie within 16.0 ps, and tt (11.2 ps) and ff (19.4 ps) meet the row. Cause not yet found; the case alone is being rerun with its waves written (a copy of the bench's deck at ss, one thread as signoff runs it).
+With the line's middle buffers sized for the detector's Middle pin (notes/attempts/window_1.md), the loop bench of the CI run on commit 39136bc read static_offset 51.4 ps at ss. Case 1 (arrival 0.51 UI) ended its preamble 0.7 ps from the clock and then drifted over the PRBS to -46.3 ps (rising) and -51.4 ps (falling), with vctl at 0.807 V against park's 0.912 V. Its chain_ps read 200.4 ps, where every other case at every corner reads -1.6 to -10.5 ps, so at least one of its nine PRBS rising edges found the rising detector's data_d or clk_d edge on another cycle. The other seven cases at ss lie within 16.0 ps, and tt (11.2 ps) and ff (19.4 ps) meet the row. A copy of the bench's deck at ss that runs case 1 alone and writes its waves (build folder of that CI run, one thread) reproduced it: master settled at vpark 0.928 V (0.911 V in the CI run, which this copy did not reproduce to the letter), case 1 at -51.9 / -56.7 ps, chain_ps 200.5 ps. In its waves pd_rise's up_r pulses come every 4 UI through the preamble, that is on every second rising Middle edge, each 230 to 236 ps wide, as the re-arm limit predicts at this Dhalf (pd:spec:rearm). At the preamble's end one up_r pulse came 3 UI after the one before (21.858 ns), lasted 851 ps, so its reset waited for the next clk_b edge, and vctl rose 34 mV over it; the phase then stepped from +6 to -84 ps into the PRBS. A second kick of about 54 mV around 40 to 42 ns did not come from up_r (pd_fall's outputs were not written). The drift is therefore the detector taking a Middle edge part-way through its re-arming and resetting one clk_b edge late, not a slow loop. The stronger middle buffer moved the Middle edge at the pin 28 to 30 ps earlier at ss, which moved where in the skip pattern that race falls; the cure is the re-arming itself (pd:spec:rearm), not the buffer.
 
 ## pd reset path too slow
 The first cut took 270 ps (tt) and 350 ps (ss) from the later of up and dn to both falling, because the iEdge pull-up was 1 um wide against four gates and the up-and-dn discharge of rmid was two 0.84 um devices in series. The pull-up was widened to 3 um and the series pair to 1.5 um.

@@ -271,6 +271,33 @@ sweep at ff), while the pulse's width at the floor stayed 558 ps. It stays at 1.
 With the loop on monotone cubics and park still taken by straight interpolation, the nominal line parked
 0.7 ps short of 1.5 UI. Park is now solved on the loop's own curve.
 
+## Preamble end against the transistors
+
+preamble_end_model (within 0.03 UI) misses at tt and ff in the CI run on commit 39136bc: at the model's
+worst tt arrival (0.814 UI) the transistors end the preamble 0.080 UI from the phase they settle at and
+the model 0.010 UI. At the arrival sweep's tt 0.85 UI lane (0.847 UI measured) they read 0.071 UI against
+the model's 0.006. Both lanes lock near 2.13 UI, at the window's top, and the transistors' worse
+polarity is still moving over the PRBS (79.8 ps over the first 64 bits, 32.8 over the last 64 at 0.814
+UI), so their loop is slower there than the model's.
+
+A scratch run of the model's loop on that lane's params.json (build/arrival/tt.0.85, the lane's own
+edge offsets) with the pump current scaled down gives:
+
+| Pump step scale | preamble end at 0.814 UI (UI) | lock delay (UI) | preamble end at 0.847 UI (UI) | lock delay (UI) |
+|---|---|---|---|---|
+| 1.0 (as built) | 0.010 | 2.147 | 0.007 | 2.117 |
+| 0.5 | 0.051 | 2.112 | 0.041 | 2.087 |
+| 0.3 | 0.048, locked on the short side | 1.191 | 0.095 | 2.040 |
+| 0.2 | 0.091, locked on the short side | 1.231 | 0.162 | 1.978 |
+
+The transistors' 0.071 to 0.080 UI at the window's top match a pump step about 0.35 to 0.5 of the
+model's there. The model takes its pump step from one run at park (pump_cap_ff from the slope at
+coincidence there) and scales it with the line's Icp(vctl); at the window's top vctl lies about 0.2 V
+below park, where the pump's sink has less headroom (not measured) and the detector's steps near its own decision
+point are partial (pd_decision). The next step is the pump step measured at both ends of the lock range
+and carried by the model as a table against vctl, and then the comparison at the same two arrivals.
+This is the analysis; no attempt has been run on it.
+
 ## Failures met
 
 | What failed | Cause | Fix |
