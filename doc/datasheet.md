@@ -568,9 +568,10 @@ about 16.5 CPU minutes a corner at the same step (about 28 at 10 ps). pdstep tak
 sweep a corner now that it follows the decision points, 8 to 10 minutes of wall time a corner on a loaded machine.
 
 The whole of `.ci/run` on a fresh clone of commit 6f27621 with CI=true and an empty HOME took 97.7
-minutes of wall time and 583 CPU minutes (34812 s user, 176 s system), with a loop case of the loop notes
-beside it at nice 19 for its first hour and five lane runs of the arrival sweep beside it for its last 35
-minutes. The specification check took 83.2 minutes and the three faults 11.2. It ended SIGNOFF OPEN
+minutes of wall time and 583 CPU minutes (34812 s user, 176 s system), with other runs beside it: at nice
+19, three lane runs of the arrival sweep and a dline run for its first 40 minutes (stopped unfinished) and
+a loop case of the loop notes for its first hour, and at normal priority five lane runs of the arrival
+sweep for its last 35 minutes. The specification check took 83.2 minutes and the three faults 11.2. It ended SIGNOFF OPEN
 for lane (42 of 45 items; static_offset, pd_decision and preamble_end_model open and on
 signoff/pending; faults 3 of 3) and SIGNOFF OPEN for pd (rearm open), exit 0. The figures compared with the run of
 commit 39136bc (lane phase_error, loop static_offset, pdstep, the model's window margins, dline's reach
