@@ -53,7 +53,8 @@ benches:
 	for bench in tx rxfront dline pdstep loop mdll mdll_repark sampler deser offset; do \
 	  for corner in tt ss ff; do signoff sim signoff/lane.toml $$bench --corner $$corner || exit 1; done; done
 
-# each block's shortest bench at the crossed corners, outside CI; every failure is recorded, so go on past one
+# each block's shortest bench, and the model bench for the detectors' window, at the crossed corners, outside CI;
+# every failure is recorded, so go on past one
 CROSSED_BENCHES ?= tx rxfront dline pdstep loop mdll sampler deser model
 CROSSED_CORNERS ?= ss_hot ff_hot_low ff_cold tt_rc_high ss_rc_low ff_rc_high
 crossed:
