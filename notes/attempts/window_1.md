@@ -87,7 +87,7 @@ towards coincidence, where the step is a race rather than a latch (pd_decision s
 
 At the crossings the stronger buffer leaves two misses, recorded under crossed_corners in signoff/pending
 (doc/datasheet.md, Crossed corners): at ff_cold the window's top keeps 0.087 UI (model bench), because
-the lift there is still 55 to 58 ps and the floor is lowest; at ss_hot bench dline's line_reach_short
+the lift there is still 56 to 58 ps and the floor is lowest; at ss_hot bench dline's line_reach_short
 reads 0.098 UI, because the buffer also speeds bench dline's lightly loaded Middle, which moves the
 window at coincidence down. Neither was mended: a middle buffer between the two sizes trades one
 against the other, and the lift that remains is the decision lead, which is the detector's.
