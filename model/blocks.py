@@ -318,7 +318,9 @@ def line_park_vctl(table):
 
 PUMP_ERRORS_PS = (-150.0, -80.0, -40.0, -20.0, -10.0, 0.0, 10.0, 20.0, 40.0, 80.0, 150.0)
 PUMP_CYCLE_UI = 4
-PUMP_FIRST_EDGE_PS = 3000.0
+# a whole number of UI, so each cycle's edge lies on a clk_b rising edge and the errors span both
+# signs; at 3000 ps (4.8 UI) every error came out 125 ps early and the fit rested on Dn alone
+PUMP_FIRST_EDGE_PS = 5 * UI_PS
 
 
 def pump_edges(clock_delay_ps):

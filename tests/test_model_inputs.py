@@ -95,6 +95,12 @@ def test_pump_slope_and_offset():
     assert figures["detector_offset_ps"] == pytest.approx(-8.0, abs=1.5)
 
 
+def test_pump_edges_lie_on_clock_edges():
+    """The deck's clk_b rises every UI from the clock delay, so each target edge must lie on one."""
+    for edge in blocks.pump_edges(100.0):
+        assert (edge - 100.0) % blocks.UI_PS == pytest.approx(0.0)
+
+
 def test_line_table_takes_the_longest_run_holding_park():
     def point(vctl, delay):
         return {"vctl_v": vctl, "delay_ps": delay}

@@ -736,23 +736,31 @@ detector, 255 PRBS7 bits a run, no low error rate proved.
 ### On the circuits of commit 39136bc
 
 The lane bench with LANE_ARRIVAL set, run outside CI on the circuits of commit 39136bc (the line's middle
-buffers sized for the detector's pin), at 21 of the 30 arrivals
+buffers sized for the detector's pin), at all 30 arrivals
 (`signoff sim signoff/lane.toml lane --corner C --out build/arrival/C.A`, three to eight at once, partly beside
-the CI runs, so their CPU figures are not benchmarks). tt 0.05 to 0.25 and 0.45, ss 0.05 and 0.25, and ff 0.15,
-0.35 and 0.55 UI were not run on these circuits; each lane costs about 25 CPU minutes. The lane bench of the CI run adds the model's worst
-arrival at each corner (0.814, 0.759 and 0.833 UI).
+the CI runs, so their CPU figures are not benchmarks; each lane costs about 25 CPU minutes). tt 0.05 to 0.25
+and 0.45, ss 0.05 and 0.25, and ff 0.15, 0.35 and 0.55 UI ran later than the other 21, seven at once, on the
+same circuits. The lane bench of the CI run adds the model's worst arrival at each corner (0.814, 0.759 and
+0.833 UI in the CI run of commit 6f27621). Every run exits non-zero where preamble_end_model misses; no run
+stopped without its figures.
 
-The table is written by hand from each run's lane_figures.txt.
+The table is written by hand from each run's lane_figures.txt and command.log.
 
 | Corner, arrival (UI) | arrival_ui | phase_error_ps | rising, falling (ps) | preamble_end_error_ui | model's, at the same arrival (UI) | line_delay_ui | errorfree_bits, bit_errors, cycle_slips | sampling_margin_ps |
 |---|---|---|---|---|---|---|---|---|
+| tt 0.05 | 0.053 | 11.6 | 6.3, -11.6 | 0.060 | 0.002 | 1.918 | 255, 0, 0 | 182 |
+| tt 0.15 | 0.152 | 10.9 | 6.1, -10.9 | 0.077 | 0.002 | 1.819 | 255, 0, 0 | 199 |
+| tt 0.25 | 0.251 | 9.4 | 5.4, -9.4 | 0.020 | 0.002 | 1.715 | 255, 0, 0 | 210 |
 | tt 0.35 | 0.349 | 3.3 | -0.1, -3.3 | 0.014 | 0.002 | 1.624 | 255, 0, 0 | 227 |
+| tt 0.45 | 0.449 | 3.1 | -0.9, -3.1 | 0.015 | 0.002 | 1.523 | 255, 0, 0 | 227 |
 | tt 0.55 | 0.549 | 2.4 | 0.4, -2.4 | 0.026 | 0.002 | 1.424 | 255, 0, 0 | 226 |
 | tt 0.65 | 0.649 | 1.7 | 1.7, -1.2 | 0.022 | 0.002 | 1.328 | 255, 0, 0 | 236 |
 | tt 0.75 | 0.749 | 2.0 | 2.0, -0.5 | 0.039 | 0.002 | 1.227 | 255, 0, 0 | 238 |
 | tt 0.85 | 0.849 | 24.7 | 1.0, -24.7 | 0.071 | 0.006 | 2.125 | 255, 0, 0 | 113 |
 | tt 0.95 | 0.949 | 13.8 | 7.6, -13.8 | 0.052 | 0.001 | 2.029 | 255, 0, 0 | 163 |
+| ss 0.05 | 0.050 | 39.1 | 39.1, -12.6 | 0.045 | 0.005 | 1.931 | 255, 0, 0 | 185 |
 | ss 0.15 | 0.152 | 30.3 | 20.5, -30.3 | 0.023 | 0.004 | 1.826 | 255, 0, 0 | 116 |
+| ss 0.25 | 0.247 | 26.7 | 26.7, -8.0 | 0.059 | 0.004 | 1.739 | 255, 0, 0 | 218 |
 | ss 0.35 | 0.346 | 27.7 | 27.7, -5.8 | 0.012 | 0.004 | 1.640 | 255, 0, 0 | 218 |
 | ss 0.45 | 0.446 | 28.7 | 28.7, -5.5 | 0.017 | 0.004 | 1.542 | 255, 0, 0 | 226 |
 | ss 0.55 | 0.548 | 31.7 | 31.7, -2.6 | 0.012 | 0.004 | 1.445 | 255, 0, 0 | 224 |
@@ -761,22 +769,31 @@ The table is written by hand from each run's lane_figures.txt.
 | ss 0.85 | 0.853 | 47.8 | 9.4, -47.8 | 0.091 | 0.031 | 2.085 | 255, 0, 0 | 124 |
 | ss 0.95 | 0.948 | 40.7 | 40.7, -12.5 | 0.087 | 0.007 | 2.035 | 255, 0, 0 | 172 |
 | ff 0.05 | 0.049 | 12.9 | -12.9, -4.2 | 0.060 | 0.003 | 1.914 | 255, 0, 0 | 177 |
+| ff 0.15 | 0.149 | 8.9 | -8.9, -1.1 | 0.034 | 0.003 | 1.813 | 255, 0, 0 | 204 |
 | ff 0.25 | 0.249 | 6.3 | -6.3, 0.9 | 0.028 | 0.003 | 1.712 | 255, 0, 0 | 217 |
+| ff 0.35 | 0.346 | 11.7 | -11.7, 9.1 | 0.006 | 0.003 | 1.619 | 255, 0, 0 | 217 |
 | ff 0.45 | 0.446 | 10.0 | -8.6, 10.0 | 0.010 | 0.003 | 1.523 | 255, 0, 0 | 222 |
+| ff 0.55 | 0.546 | 10.9 | -7.3, 10.9 | 0.005 | 0.003 | 1.422 | 255, 0, 0 | 219 |
 | ff 0.65 | 0.646 | 12.4 | -6.4, 12.4 | 0.012 | 0.003 | 1.325 | 255, 0, 0 | 214 |
 | ff 0.75 | 0.747 | 13.2 | -5.1, 13.2 | 0.021 | 0.003 | 1.227 | 255, 0, 0 | 219 |
 | ff 0.85 | 0.849 | 38.2 | -38.2, -28.1 | 0.044 | 0.007 | 2.096 | 255, 0, 0 | 86 |
 | ff 0.95 | 0.948 | 17.4 | -17.4, -7.8 | 0.048 | 0.002 | 2.018 | 255, 0, 0 | 138 |
 
-No arrival that was run misses phase_error at any of the three corners: the worst are the lane bench's
-own runs at the model's worst arrivals (44.6, 48.7 and 47.7 ps), and every arrival of the sweep reads
-less (at most 24.7 ps at tt, 47.8 ps at ss and 38.2 ps at ff), so the model's worst arrival
-is the worst found at each corner. At ss 0.15 UI, where the lane of commit 0b315a2 lost five bits, it now runs error-free (30.3 ps). The margin at ss is about 2 ps at 0.75 and 0.85 UI and at the model's
-worst (0.759 UI): 0.85 UI locks at the window's top (2.085 UI) with its falling edges 47.8 ps early, and
-0.75 and 0.759 UI lock on the short side (1.245 and 1.235 UI) with their rising edges 47.8 and 48.7 ps late. preamble_end is met everywhere (at most 0.091 UI). preamble_end_model misses at the
-arrivals that lock near the window's top (0.031 to 0.080 UI; notes/model.md, Preamble end against the
-transistors), at tt 0.75 UI (0.036) and at ff 0.05 UI (0.057). Every lane that locked at 1.55 UI or below kept a sampling margin
-of 216 ps or more, and every one above 2 UI between 69 and 172 ps, the CI run's lanes included (DR-28).
+No arrival misses phase_error at any of the three corners: the worst are the lane bench's own runs at the
+model's worst arrivals (44.6, 48.7 and 47.7 ps in CI), and every arrival of the sweep reads less (at most
+24.7 ps at tt 0.85, 47.8 ps at ss 0.75 and 0.85 and 38.2 ps at ff 0.85), so the model's worst arrival lies
+within 0.1 UI of the worst that the sweep finds at each corner. All 30 lanes ran 255 of 255 bits error-free
+with no slip. At ss 0.15 UI, where the lane of commit 0b315a2 lost five bits, it now runs error-free
+(30.3 ps). The margin at ss is about 2 ps at 0.75 and 0.85 UI and at the model's worst (0.759 UI): 0.85 UI
+locks at the window's top (2.085 UI) with its falling edges 47.8 ps early, and 0.75 and 0.759 UI lock on the
+short side (1.245 and 1.235 UI) with their rising edges 47.8 and 48.7 ps late. preamble_end is met
+everywhere (at most 0.091 UI). preamble_end_model misses at 13 of the 30 arrivals (0.031 to 0.085 UI from
+the model's): at those that lock near the window's top, and also at tt 0.05 and 0.15 and ss 0.25 UI, which
+lock at 1.7 to 1.9 UI. There the transistor loop overshoots its lock point by up to 0.15 UI and returns
+slowly, where the model's loop barely overshoots (notes/model.md, Preamble end against the transistors).
+Every lane that locked at 1.55 UI or below kept a sampling margin of 216 ps or more, and every one above 2 UI
+between 69 and 172 ps, the CI run's lanes included (DR-28); tt 0.05, tt 0.15 and ss 0.05 (1.8 to 1.9 UI)
+kept 182 to 199 ps, ss 0.15 116 ps.
 
 ### On the circuits of commit 0b315a2
 
