@@ -787,9 +787,9 @@ with no slip. At ss 0.15 UI, where the lane of commit 0b315a2 lost five bits, it
 (30.3 ps). The margin at ss is about 2 ps at 0.75 and 0.85 UI and at the model's worst (0.759 UI): 0.85 UI
 locks at the window's top (2.085 UI) with its falling edges 47.8 ps early, and 0.75 and 0.759 UI lock on the
 short side (1.245 and 1.235 UI) with their rising edges 47.8 and 48.7 ps late. preamble_end is met
-everywhere (at most 0.091 UI). preamble_end_model misses at 13 of the 30 arrivals (0.031 to 0.085 UI from
-the model's): at those that lock near the window's top, and also at tt 0.05 and 0.15 and ss 0.25 UI, which
-lock at 1.7 to 1.9 UI. There the transistor loop overshoots its lock point by up to 0.15 UI and returns
+everywhere (at most 0.091 UI). preamble_end_model misses at 14 of the 30 arrivals (each lane's preamble_end_model_difference_ui 0.030 to
+0.079 UI): at those that lock near the window's top, and also at tt 0.05 and 0.15, ss 0.05 and 0.25 and
+ff 0.15 UI, which lock at 1.7 to 1.9 UI. There the transistor loop overshoots its lock point by up to 0.15 UI and returns
 slowly, where the model's loop barely overshoots (notes/model.md, Preamble end against the transistors).
 Every lane that locked at 1.55 UI or below kept a sampling margin of 216 ps or more, and every one above 2 UI
 between 69 and 172 ps, the CI run's lanes included (DR-28); tt 0.05, tt 0.15 and ss 0.05 (1.8 to 1.9 UI)

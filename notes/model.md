@@ -296,7 +296,25 @@ coincidence there) and scales it with the line's Icp(vctl); at the window's top 
 below park, where the pump's sink has less headroom (not measured) and the detector's steps near its own decision
 point are partial (pd_decision). The next step is the pump step measured at both ends of the lock range
 and carried by the model as a table against vctl, and then the comparison at the same two arrivals.
-This is the analysis; no attempt has been run on it.
+
+That check was run afterwards and clears the pump: the pump deck with vctl started at 0.67 V (the lock
+point at tt 0.85 UI) gave 0.0742 mV/ps against the model's 0.0728 from Icp(vctl) and the park
+calibration. A dense sweep of the line from 0.57 to 0.78 V at tt agreed with the model's interpolated
+table within 4 ps. The same runs found the pump deck's errors 125 ps early (its cycles started 4.8 UI
+in), so its fit rested on Dn steps alone; with the cycles on a clk_b edge the errors span -150 to +150 ps
+and the step is linear and even on both sides (tt: 0.1054 mV/ps, detector offset -10.2 ps, against
+0.1023 and -18.5 before). That is mended in the tree (PUMP_FIRST_EDGE_PS).
+
+With all 30 arrivals of the sweep run, preamble_end_model misses at 14 of them, not only at the window's
+top: at tt 0.15 UI (lock at 1.82 UI) the transistor loop overshot its lock point by 0.15 UI and returned
+slowly, while vctl stood still, where the model's loop overshoots by less than 0.05 UI. Three attempts
+are recorded in notes/attempts: the line's lag after a step of vctl, measured (1.3 to 2.7 ns) and carried
+(preamble_end_model_1.md, no change; only two to three times that lag reproduces the transistors); the
+line's delay under the preamble's 1010 pattern (preamble_end_model_2.md, no change to the row, but the
+pattern's floor lies 0.015 to 0.07 UI under the table's); and the lane's own start and park
+(preamble_end_model_3.md: the lane bench releases park during its master's start-up excursion, so vctl
+enters the preamble -26 to +55 mV from park, and its master settles 7 mV above its settling deck's park).
+None is kept. What lengthens the transistor loop's latency beyond the line's measured lag is not found.
 
 ## Failures met
 
@@ -306,6 +324,7 @@ This is the analysis; no attempt has been run on it.
 | the pad pulse sat on a falling baseline | the pad settles over several nanoseconds after a long run, and the pulse followed a step down | the pulse starts from the operating point and the swing is taken from the pulse's area |
 | a copy of the driver held high stopped the pad deck | aggressor ports tied straight to a source, and the step limit of 5 ps | copy removed; the pad deck runs at a 2.5 ps limit, which also ran where 5 ps stopped at 6.9 ns |
 | the pump errors came out 120 ps early | larger inverters in the clock's buffer than in data's | all three buffers equal; errors are taken at the detector's pins |
+| the pump errors came out 125 ps early again, from -275 to +25 ps, so the slope and offset came from Dn steps | the pump cycles started 3000 ps in, 4.8 UI, so each target edge lay 0.2 UI off a clk_b edge | the first cycle at 5 UI; errors from -150 to +150 ps |
 | the sampler's decision point looked non-monotonic | rising and falling data changes are decided about 20 ps apart | a decision point for each polarity, their split counted in the aperture |
 | a 10 % slowdown of clk to q as the aperture gave 134 ps | the slowdown grows gradually over 100 ps for rising data | the aperture is the polarity split plus the changes that take 1.5 times the clean resolve time |
 | the 16 lanes lost their word phase at tt with the contract's round(arrival + delay + 0.5) | in lock arrival plus delay sits just below a whole UI (the detector's offset is about -23 ps), so the rounding point of that expression lies on the lock point, and a residue of 0.04 UI either way flips the latency by one bit | `LaneModel.sample_index` uses floor(arrival + delay + 0.5), whose rounding point is half a UI from the lock |
