@@ -2,14 +2,19 @@ loop: clk_dist, line, pd_hold, detectors, pump and sampler locking on the preamb
 .include spice/dline.sp
 .include spice/master_dll.sp
 
-.param ui=625p edge=40p start=0.5n arrival=0 split=0 vpark_start={vdd} release=1
+.param ui=625p edge=40p start=0.5n arrival=0 split=0 vpark_start=0.81 release=1
 
 vsupply vdd 0 {vdd}
 
 * received clock
 * two complementary sources, each through 50 ohm and an inverter, stand in for the clock amplifier
-vclock_p clock_a 0 pulse({vdd} 0 {start+ui/2-edge/2} {edge} {edge} {ui/2-edge} {ui})
-vclock_n clock_b 0 pulse(0 {vdd} {start+ui/2-edge/2} {edge} {edge} {ui/2-edge} {ui})
+* Both sources are trapezoids of time in B sources, because a pulse or pwl source sets a breakpoint
+* at every corner and ngspice cuts the step after each one.
+.func ramp(x) {min(1, max(0, x))}
+.func wrapped(t, delay, period) {max(t - delay, 0) - period * floor(max(t - delay, 0) / period)}
+.func trapezoid(t, delay, period, rise) {ramp(wrapped(t, delay, period) / rise) - ramp((wrapped(t, delay, period) - period / 2) / rise)}
+bclock_p clock_a 0 v={vdd} * (1 - trapezoid(time, {start+ui/2-edge/2}, {ui}, {edge}))
+bclock_n clock_b 0 v={vdd} * trapezoid(time, {start+ui/2-edge/2}, {ui}, {edge})
 rclock_p clock_a clock_pin 50
 rclock_n clock_b clock_nin 50
 xclockp_p clk_p clock_pin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -20,60 +25,61 @@ xdist clk_p clk_n clk clk_b vdd 0 clk_dist
 
 * data: 4 UI of static 0, the 32-UI 1010 preamble and 48 bits of PRBS7
 * rising edges move split/2 early and falling edges split/2 late, as a threshold offset at the pad does
-vpattern pattern 0 pwl(0 0 {start+4*ui+arrival-split/2-edge/2} 0 {start+4*ui+arrival-split/2+edge/2} {vdd}
-+ {start+5*ui+arrival+split/2-edge/2} {vdd} {start+5*ui+arrival+split/2+edge/2} 0
-+ {start+6*ui+arrival-split/2-edge/2} 0 {start+6*ui+arrival-split/2+edge/2} {vdd}
-+ {start+7*ui+arrival+split/2-edge/2} {vdd} {start+7*ui+arrival+split/2+edge/2} 0
-+ {start+8*ui+arrival-split/2-edge/2} 0 {start+8*ui+arrival-split/2+edge/2} {vdd}
-+ {start+9*ui+arrival+split/2-edge/2} {vdd} {start+9*ui+arrival+split/2+edge/2} 0
-+ {start+10*ui+arrival-split/2-edge/2} 0 {start+10*ui+arrival-split/2+edge/2} {vdd}
-+ {start+11*ui+arrival+split/2-edge/2} {vdd} {start+11*ui+arrival+split/2+edge/2} 0
-+ {start+12*ui+arrival-split/2-edge/2} 0 {start+12*ui+arrival-split/2+edge/2} {vdd}
-+ {start+13*ui+arrival+split/2-edge/2} {vdd} {start+13*ui+arrival+split/2+edge/2} 0
-+ {start+14*ui+arrival-split/2-edge/2} 0 {start+14*ui+arrival-split/2+edge/2} {vdd}
-+ {start+15*ui+arrival+split/2-edge/2} {vdd} {start+15*ui+arrival+split/2+edge/2} 0
-+ {start+16*ui+arrival-split/2-edge/2} 0 {start+16*ui+arrival-split/2+edge/2} {vdd}
-+ {start+17*ui+arrival+split/2-edge/2} {vdd} {start+17*ui+arrival+split/2+edge/2} 0
-+ {start+18*ui+arrival-split/2-edge/2} 0 {start+18*ui+arrival-split/2+edge/2} {vdd}
-+ {start+19*ui+arrival+split/2-edge/2} {vdd} {start+19*ui+arrival+split/2+edge/2} 0
-+ {start+20*ui+arrival-split/2-edge/2} 0 {start+20*ui+arrival-split/2+edge/2} {vdd}
-+ {start+21*ui+arrival+split/2-edge/2} {vdd} {start+21*ui+arrival+split/2+edge/2} 0
-+ {start+22*ui+arrival-split/2-edge/2} 0 {start+22*ui+arrival-split/2+edge/2} {vdd}
-+ {start+23*ui+arrival+split/2-edge/2} {vdd} {start+23*ui+arrival+split/2+edge/2} 0
-+ {start+24*ui+arrival-split/2-edge/2} 0 {start+24*ui+arrival-split/2+edge/2} {vdd}
-+ {start+25*ui+arrival+split/2-edge/2} {vdd} {start+25*ui+arrival+split/2+edge/2} 0
-+ {start+26*ui+arrival-split/2-edge/2} 0 {start+26*ui+arrival-split/2+edge/2} {vdd}
-+ {start+27*ui+arrival+split/2-edge/2} {vdd} {start+27*ui+arrival+split/2+edge/2} 0
-+ {start+28*ui+arrival-split/2-edge/2} 0 {start+28*ui+arrival-split/2+edge/2} {vdd}
-+ {start+29*ui+arrival+split/2-edge/2} {vdd} {start+29*ui+arrival+split/2+edge/2} 0
-+ {start+30*ui+arrival-split/2-edge/2} 0 {start+30*ui+arrival-split/2+edge/2} {vdd}
-+ {start+31*ui+arrival+split/2-edge/2} {vdd} {start+31*ui+arrival+split/2+edge/2} 0
-+ {start+32*ui+arrival-split/2-edge/2} 0 {start+32*ui+arrival-split/2+edge/2} {vdd}
-+ {start+33*ui+arrival+split/2-edge/2} {vdd} {start+33*ui+arrival+split/2+edge/2} 0
-+ {start+34*ui+arrival-split/2-edge/2} 0 {start+34*ui+arrival-split/2+edge/2} {vdd}
-+ {start+35*ui+arrival+split/2-edge/2} {vdd} {start+35*ui+arrival+split/2+edge/2} 0
-+ {start+42*ui+arrival-split/2-edge/2} 0 {start+42*ui+arrival-split/2+edge/2} {vdd}
-+ {start+43*ui+arrival+split/2-edge/2} {vdd} {start+43*ui+arrival+split/2+edge/2} 0
-+ {start+48*ui+arrival-split/2-edge/2} 0 {start+48*ui+arrival-split/2+edge/2} {vdd}
-+ {start+50*ui+arrival+split/2-edge/2} {vdd} {start+50*ui+arrival+split/2+edge/2} 0
-+ {start+54*ui+arrival-split/2-edge/2} 0 {start+54*ui+arrival-split/2+edge/2} {vdd}
-+ {start+55*ui+arrival+split/2-edge/2} {vdd} {start+55*ui+arrival+split/2+edge/2} 0
-+ {start+56*ui+arrival-split/2-edge/2} 0 {start+56*ui+arrival-split/2+edge/2} {vdd}
-+ {start+57*ui+arrival+split/2-edge/2} {vdd} {start+57*ui+arrival+split/2+edge/2} 0
-+ {start+60*ui+arrival-split/2-edge/2} 0 {start+60*ui+arrival-split/2+edge/2} {vdd}
-+ {start+64*ui+arrival+split/2-edge/2} {vdd} {start+64*ui+arrival+split/2+edge/2} 0
-+ {start+66*ui+arrival-split/2-edge/2} 0 {start+66*ui+arrival-split/2+edge/2} {vdd}
-+ {start+67*ui+arrival+split/2-edge/2} {vdd} {start+67*ui+arrival+split/2+edge/2} 0
-+ {start+70*ui+arrival-split/2-edge/2} 0 {start+70*ui+arrival-split/2+edge/2} {vdd}
-+ {start+71*ui+arrival+split/2-edge/2} {vdd} {start+71*ui+arrival+split/2+edge/2} 0
-+ {start+72*ui+arrival-split/2-edge/2} 0 {start+72*ui+arrival-split/2+edge/2} {vdd}
-+ {start+74*ui+arrival+split/2-edge/2} {vdd} {start+74*ui+arrival+split/2+edge/2} 0
-+ {start+76*ui+arrival-split/2-edge/2} 0 {start+76*ui+arrival-split/2+edge/2} {vdd}
-+ {start+79*ui+arrival+split/2-edge/2} {vdd} {start+79*ui+arrival+split/2+edge/2} 0
-+ {start+80*ui+arrival-split/2-edge/2} 0 {start+80*ui+arrival-split/2+edge/2} {vdd}
-+ {start+81*ui+arrival+split/2-edge/2} {vdd} {start+81*ui+arrival+split/2+edge/2} 0
-+ {start+82*ui+arrival-split/2-edge/2} 0 {start+82*ui+arrival-split/2+edge/2} {vdd}
-+ {start+83*ui+arrival+split/2-edge/2} {vdd} {start+83*ui+arrival+split/2+edge/2} 0)
+* The last point holds the level, because a B source's pwl extends its last segment past it.
+bpattern pattern 0 v=pwl(time, 0, 0, {start+4*ui+arrival-split/2-edge/2}, 0, {start+4*ui+arrival-split/2+edge/2}, {vdd},
++ {start+5*ui+arrival+split/2-edge/2}, {vdd}, {start+5*ui+arrival+split/2+edge/2}, 0,
++ {start+6*ui+arrival-split/2-edge/2}, 0, {start+6*ui+arrival-split/2+edge/2}, {vdd},
++ {start+7*ui+arrival+split/2-edge/2}, {vdd}, {start+7*ui+arrival+split/2+edge/2}, 0,
++ {start+8*ui+arrival-split/2-edge/2}, 0, {start+8*ui+arrival-split/2+edge/2}, {vdd},
++ {start+9*ui+arrival+split/2-edge/2}, {vdd}, {start+9*ui+arrival+split/2+edge/2}, 0,
++ {start+10*ui+arrival-split/2-edge/2}, 0, {start+10*ui+arrival-split/2+edge/2}, {vdd},
++ {start+11*ui+arrival+split/2-edge/2}, {vdd}, {start+11*ui+arrival+split/2+edge/2}, 0,
++ {start+12*ui+arrival-split/2-edge/2}, 0, {start+12*ui+arrival-split/2+edge/2}, {vdd},
++ {start+13*ui+arrival+split/2-edge/2}, {vdd}, {start+13*ui+arrival+split/2+edge/2}, 0,
++ {start+14*ui+arrival-split/2-edge/2}, 0, {start+14*ui+arrival-split/2+edge/2}, {vdd},
++ {start+15*ui+arrival+split/2-edge/2}, {vdd}, {start+15*ui+arrival+split/2+edge/2}, 0,
++ {start+16*ui+arrival-split/2-edge/2}, 0, {start+16*ui+arrival-split/2+edge/2}, {vdd},
++ {start+17*ui+arrival+split/2-edge/2}, {vdd}, {start+17*ui+arrival+split/2+edge/2}, 0,
++ {start+18*ui+arrival-split/2-edge/2}, 0, {start+18*ui+arrival-split/2+edge/2}, {vdd},
++ {start+19*ui+arrival+split/2-edge/2}, {vdd}, {start+19*ui+arrival+split/2+edge/2}, 0,
++ {start+20*ui+arrival-split/2-edge/2}, 0, {start+20*ui+arrival-split/2+edge/2}, {vdd},
++ {start+21*ui+arrival+split/2-edge/2}, {vdd}, {start+21*ui+arrival+split/2+edge/2}, 0,
++ {start+22*ui+arrival-split/2-edge/2}, 0, {start+22*ui+arrival-split/2+edge/2}, {vdd},
++ {start+23*ui+arrival+split/2-edge/2}, {vdd}, {start+23*ui+arrival+split/2+edge/2}, 0,
++ {start+24*ui+arrival-split/2-edge/2}, 0, {start+24*ui+arrival-split/2+edge/2}, {vdd},
++ {start+25*ui+arrival+split/2-edge/2}, {vdd}, {start+25*ui+arrival+split/2+edge/2}, 0,
++ {start+26*ui+arrival-split/2-edge/2}, 0, {start+26*ui+arrival-split/2+edge/2}, {vdd},
++ {start+27*ui+arrival+split/2-edge/2}, {vdd}, {start+27*ui+arrival+split/2+edge/2}, 0,
++ {start+28*ui+arrival-split/2-edge/2}, 0, {start+28*ui+arrival-split/2+edge/2}, {vdd},
++ {start+29*ui+arrival+split/2-edge/2}, {vdd}, {start+29*ui+arrival+split/2+edge/2}, 0,
++ {start+30*ui+arrival-split/2-edge/2}, 0, {start+30*ui+arrival-split/2+edge/2}, {vdd},
++ {start+31*ui+arrival+split/2-edge/2}, {vdd}, {start+31*ui+arrival+split/2+edge/2}, 0,
++ {start+32*ui+arrival-split/2-edge/2}, 0, {start+32*ui+arrival-split/2+edge/2}, {vdd},
++ {start+33*ui+arrival+split/2-edge/2}, {vdd}, {start+33*ui+arrival+split/2+edge/2}, 0,
++ {start+34*ui+arrival-split/2-edge/2}, 0, {start+34*ui+arrival-split/2+edge/2}, {vdd},
++ {start+35*ui+arrival+split/2-edge/2}, {vdd}, {start+35*ui+arrival+split/2+edge/2}, 0,
++ {start+42*ui+arrival-split/2-edge/2}, 0, {start+42*ui+arrival-split/2+edge/2}, {vdd},
++ {start+43*ui+arrival+split/2-edge/2}, {vdd}, {start+43*ui+arrival+split/2+edge/2}, 0,
++ {start+48*ui+arrival-split/2-edge/2}, 0, {start+48*ui+arrival-split/2+edge/2}, {vdd},
++ {start+50*ui+arrival+split/2-edge/2}, {vdd}, {start+50*ui+arrival+split/2+edge/2}, 0,
++ {start+54*ui+arrival-split/2-edge/2}, 0, {start+54*ui+arrival-split/2+edge/2}, {vdd},
++ {start+55*ui+arrival+split/2-edge/2}, {vdd}, {start+55*ui+arrival+split/2+edge/2}, 0,
++ {start+56*ui+arrival-split/2-edge/2}, 0, {start+56*ui+arrival-split/2+edge/2}, {vdd},
++ {start+57*ui+arrival+split/2-edge/2}, {vdd}, {start+57*ui+arrival+split/2+edge/2}, 0,
++ {start+60*ui+arrival-split/2-edge/2}, 0, {start+60*ui+arrival-split/2+edge/2}, {vdd},
++ {start+64*ui+arrival+split/2-edge/2}, {vdd}, {start+64*ui+arrival+split/2+edge/2}, 0,
++ {start+66*ui+arrival-split/2-edge/2}, 0, {start+66*ui+arrival-split/2+edge/2}, {vdd},
++ {start+67*ui+arrival+split/2-edge/2}, {vdd}, {start+67*ui+arrival+split/2+edge/2}, 0,
++ {start+70*ui+arrival-split/2-edge/2}, 0, {start+70*ui+arrival-split/2+edge/2}, {vdd},
++ {start+71*ui+arrival+split/2-edge/2}, {vdd}, {start+71*ui+arrival+split/2+edge/2}, 0,
++ {start+72*ui+arrival-split/2-edge/2}, 0, {start+72*ui+arrival-split/2+edge/2}, {vdd},
++ {start+74*ui+arrival+split/2-edge/2}, {vdd}, {start+74*ui+arrival+split/2+edge/2}, 0,
++ {start+76*ui+arrival-split/2-edge/2}, 0, {start+76*ui+arrival-split/2+edge/2}, {vdd},
++ {start+79*ui+arrival+split/2-edge/2}, {vdd}, {start+79*ui+arrival+split/2+edge/2}, 0,
++ {start+80*ui+arrival-split/2-edge/2}, 0, {start+80*ui+arrival-split/2+edge/2}, {vdd},
++ {start+81*ui+arrival+split/2-edge/2}, {vdd}, {start+81*ui+arrival+split/2+edge/2}, 0,
++ {start+82*ui+arrival-split/2-edge/2}, 0, {start+82*ui+arrival-split/2+edge/2}, {vdd},
++ {start+83*ui+arrival+split/2-edge/2}, {vdd}, {start+83*ui+arrival+split/2+edge/2}, 0, 1, 0)
 rpattern pattern pattern_in 50
 xdrive_p drive pattern_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrive_n drive pattern_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -88,10 +94,14 @@ rpark release_source park 150
 * master dll on the lane's clocks, as in rx_lane
 * Every run starts vpark at vpark_start, which the control section sets to the settled park voltage,
 * because the master's own lock from a cold start is bench mdll's and would cost a piece each case.
+* The counter's flops and the detector start in the state of a locked master, as in bench mdll_repark.
+* From the operating point alone the detector was armed with no start pulse behind it, and the no-edge
+* reset kicked vpark by up to 250 mV for 12 ns at the start of every piece and case.
 vmaster_reset master_reset_source 0 0
 rmaster_reset master_reset_source master_reset 1k
 xmaster clk clk_b master_reset vpark master_lock vdd 0 master_dll
 .ic v(vpark)={vpark_start}
+.ic v(xmaster.a)=0 v(xmaster.b)=0 v(xmaster.arm)=0 v(xmaster.up)=0 v(xmaster.dn)=0 v(xmaster.stuck)=0
 
 * loop as in rx_lane
 venable enable_source 0 {vdd}
@@ -109,7 +119,7 @@ xdeserclk_p vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.04 l=0.15 m=20 ad=0.59 a
 xdeserd_n 0 q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdeserd_p vdd q vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-.option method=gear chgtol=1e-16 reltol=2e-3
+.option method=gear chgtol=1e-16 reltol=2e-3 trtol=14
 .save v(in) v(out) v(outb) v(data) v(middle) v(clk) v(clk_b) v(vctl) v(vdd) v(vpark)
 .save v(xpd_rise.data_d) v(xpd_rise.clk_d) v(up_r) v(pdrst_f)
 
@@ -149,10 +159,7 @@ let drift = 0
 
 * park voltage from the master, loop parked, in pieces of 20 ns until a piece ends within 2 mV
 * of the vpark that it started from
-* The first piece starts at vdd, the master's reset level and its shortest delay, because from
-* vdd/2 at ss the master stayed at 0.855 V with its replica at 2.56 UI. A piece's start and end
-* are compared, not two windows of one piece, because every piece opens with the master's
-* start-up excursion (up to 250 mV for 12 ns at ff).
+* The first piece starts at 0.81 V, within 0.1 V of the lock point at tt, ss and ff.
 while settled eq 0 & pieces lt 12
   if pieces gt 0
     alterparam vpark_start = $&vpark_now

@@ -2,14 +2,19 @@ loop wake: front end enabled at the wake word clock, park and detector reset rel
 .include spice/dline.sp
 .include spice/master_dll.sp
 
-.param ui=625p edge=40p start=0.5n arrival=0 vpark_start={vdd} wake=2n latency=0 zeros=64 awake=0 release=1
+.param ui=625p edge=40p start=0.5n arrival=0 vpark_start=0.81 wake=2n latency=0 zeros=64 awake=0 release=1
 
 vsupply vdd 0 {vdd}
 
 * received clock
 * two complementary sources, each through 50 ohm and an inverter, stand in for the clock amplifier
-vclock_p clock_a 0 pulse({vdd} 0 {start+ui/2-edge/2} {edge} {edge} {ui/2-edge} {ui})
-vclock_n clock_b 0 pulse(0 {vdd} {start+ui/2-edge/2} {edge} {edge} {ui/2-edge} {ui})
+* Both sources are trapezoids of time in B sources, because a pulse or pwl source sets a breakpoint
+* at every corner and ngspice cuts the step after each one.
+.func ramp(x) {min(1, max(0, x))}
+.func wrapped(t, delay, period) {max(t - delay, 0) - period * floor(max(t - delay, 0) / period)}
+.func trapezoid(t, delay, period, rise) {ramp(wrapped(t, delay, period) / rise) - ramp((wrapped(t, delay, period) - period / 2) / rise)}
+bclock_p clock_a 0 v={vdd} * (1 - trapezoid(time, {start+ui/2-edge/2}, {ui}, {edge}))
+bclock_n clock_b 0 v={vdd} * trapezoid(time, {start+ui/2-edge/2}, {ui}, {edge})
 rclock_p clock_a clock_pin 50
 rclock_n clock_b clock_nin 50
 xclockp_p clk_p clock_pin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -20,39 +25,40 @@ xdist clk_p clk_n clk clk_b vdd 0 clk_dist
 
 * pad: the transmitter is high-impedance until its static 0, here a source at the midpoint
 * through the driver's 50 ohm; 64 UI of static 0 and the 32-UI preamble follow
-vpattern pattern 0 pwl(0 {vdd/2} {wake+latency*ui} {vdd/2} {wake+latency*ui+edge} 0
-+ {wake+(latency+zeros+0)*ui+arrival-edge/2} 0 {wake+(latency+zeros+0)*ui+arrival+edge/2} {vdd}
-+ {wake+(latency+zeros+1)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+1)*ui+arrival+edge/2} 0
-+ {wake+(latency+zeros+2)*ui+arrival-edge/2} 0 {wake+(latency+zeros+2)*ui+arrival+edge/2} {vdd}
-+ {wake+(latency+zeros+3)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+3)*ui+arrival+edge/2} 0
-+ {wake+(latency+zeros+4)*ui+arrival-edge/2} 0 {wake+(latency+zeros+4)*ui+arrival+edge/2} {vdd}
-+ {wake+(latency+zeros+5)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+5)*ui+arrival+edge/2} 0
-+ {wake+(latency+zeros+6)*ui+arrival-edge/2} 0 {wake+(latency+zeros+6)*ui+arrival+edge/2} {vdd}
-+ {wake+(latency+zeros+7)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+7)*ui+arrival+edge/2} 0
-+ {wake+(latency+zeros+8)*ui+arrival-edge/2} 0 {wake+(latency+zeros+8)*ui+arrival+edge/2} {vdd}
-+ {wake+(latency+zeros+9)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+9)*ui+arrival+edge/2} 0
-+ {wake+(latency+zeros+10)*ui+arrival-edge/2} 0 {wake+(latency+zeros+10)*ui+arrival+edge/2} {vdd}
-+ {wake+(latency+zeros+11)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+11)*ui+arrival+edge/2} 0
-+ {wake+(latency+zeros+12)*ui+arrival-edge/2} 0 {wake+(latency+zeros+12)*ui+arrival+edge/2} {vdd}
-+ {wake+(latency+zeros+13)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+13)*ui+arrival+edge/2} 0
-+ {wake+(latency+zeros+14)*ui+arrival-edge/2} 0 {wake+(latency+zeros+14)*ui+arrival+edge/2} {vdd}
-+ {wake+(latency+zeros+15)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+15)*ui+arrival+edge/2} 0
-+ {wake+(latency+zeros+16)*ui+arrival-edge/2} 0 {wake+(latency+zeros+16)*ui+arrival+edge/2} {vdd}
-+ {wake+(latency+zeros+17)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+17)*ui+arrival+edge/2} 0
-+ {wake+(latency+zeros+18)*ui+arrival-edge/2} 0 {wake+(latency+zeros+18)*ui+arrival+edge/2} {vdd}
-+ {wake+(latency+zeros+19)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+19)*ui+arrival+edge/2} 0
-+ {wake+(latency+zeros+20)*ui+arrival-edge/2} 0 {wake+(latency+zeros+20)*ui+arrival+edge/2} {vdd}
-+ {wake+(latency+zeros+21)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+21)*ui+arrival+edge/2} 0
-+ {wake+(latency+zeros+22)*ui+arrival-edge/2} 0 {wake+(latency+zeros+22)*ui+arrival+edge/2} {vdd}
-+ {wake+(latency+zeros+23)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+23)*ui+arrival+edge/2} 0
-+ {wake+(latency+zeros+24)*ui+arrival-edge/2} 0 {wake+(latency+zeros+24)*ui+arrival+edge/2} {vdd}
-+ {wake+(latency+zeros+25)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+25)*ui+arrival+edge/2} 0
-+ {wake+(latency+zeros+26)*ui+arrival-edge/2} 0 {wake+(latency+zeros+26)*ui+arrival+edge/2} {vdd}
-+ {wake+(latency+zeros+27)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+27)*ui+arrival+edge/2} 0
-+ {wake+(latency+zeros+28)*ui+arrival-edge/2} 0 {wake+(latency+zeros+28)*ui+arrival+edge/2} {vdd}
-+ {wake+(latency+zeros+29)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+29)*ui+arrival+edge/2} 0
-+ {wake+(latency+zeros+30)*ui+arrival-edge/2} 0 {wake+(latency+zeros+30)*ui+arrival+edge/2} {vdd}
-+ {wake+(latency+zeros+31)*ui+arrival-edge/2} {vdd} {wake+(latency+zeros+31)*ui+arrival+edge/2} 0)
+* The last point holds the level, because a B source's pwl extends its last segment past it.
+bpattern pattern 0 v=pwl(time, 0, {vdd/2}, {wake+latency*ui}, {vdd/2}, {wake+latency*ui+edge}, 0,
++ {wake+(latency+zeros+0)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+0)*ui+arrival+edge/2}, {vdd},
++ {wake+(latency+zeros+1)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+1)*ui+arrival+edge/2}, 0,
++ {wake+(latency+zeros+2)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+2)*ui+arrival+edge/2}, {vdd},
++ {wake+(latency+zeros+3)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+3)*ui+arrival+edge/2}, 0,
++ {wake+(latency+zeros+4)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+4)*ui+arrival+edge/2}, {vdd},
++ {wake+(latency+zeros+5)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+5)*ui+arrival+edge/2}, 0,
++ {wake+(latency+zeros+6)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+6)*ui+arrival+edge/2}, {vdd},
++ {wake+(latency+zeros+7)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+7)*ui+arrival+edge/2}, 0,
++ {wake+(latency+zeros+8)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+8)*ui+arrival+edge/2}, {vdd},
++ {wake+(latency+zeros+9)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+9)*ui+arrival+edge/2}, 0,
++ {wake+(latency+zeros+10)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+10)*ui+arrival+edge/2}, {vdd},
++ {wake+(latency+zeros+11)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+11)*ui+arrival+edge/2}, 0,
++ {wake+(latency+zeros+12)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+12)*ui+arrival+edge/2}, {vdd},
++ {wake+(latency+zeros+13)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+13)*ui+arrival+edge/2}, 0,
++ {wake+(latency+zeros+14)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+14)*ui+arrival+edge/2}, {vdd},
++ {wake+(latency+zeros+15)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+15)*ui+arrival+edge/2}, 0,
++ {wake+(latency+zeros+16)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+16)*ui+arrival+edge/2}, {vdd},
++ {wake+(latency+zeros+17)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+17)*ui+arrival+edge/2}, 0,
++ {wake+(latency+zeros+18)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+18)*ui+arrival+edge/2}, {vdd},
++ {wake+(latency+zeros+19)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+19)*ui+arrival+edge/2}, 0,
++ {wake+(latency+zeros+20)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+20)*ui+arrival+edge/2}, {vdd},
++ {wake+(latency+zeros+21)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+21)*ui+arrival+edge/2}, 0,
++ {wake+(latency+zeros+22)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+22)*ui+arrival+edge/2}, {vdd},
++ {wake+(latency+zeros+23)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+23)*ui+arrival+edge/2}, 0,
++ {wake+(latency+zeros+24)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+24)*ui+arrival+edge/2}, {vdd},
++ {wake+(latency+zeros+25)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+25)*ui+arrival+edge/2}, 0,
++ {wake+(latency+zeros+26)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+26)*ui+arrival+edge/2}, {vdd},
++ {wake+(latency+zeros+27)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+27)*ui+arrival+edge/2}, 0,
++ {wake+(latency+zeros+28)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+28)*ui+arrival+edge/2}, {vdd},
++ {wake+(latency+zeros+29)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+29)*ui+arrival+edge/2}, 0,
++ {wake+(latency+zeros+30)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+30)*ui+arrival+edge/2}, {vdd},
++ {wake+(latency+zeros+31)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+31)*ui+arrival+edge/2}, 0, 1, 0)
 rpattern pattern pad 50
 vreference reference_source 0 {vdd/2}
 rreference reference_source vref 1k
@@ -70,11 +76,13 @@ rreset release_source pdrst 150
 rpark release_source park 150
 
 * master dll on the lane's clocks, on through sleep as in rx_lane
-* Every run starts vpark at vpark_start, which the control section sets to the settled park voltage.
+* Every run starts vpark at vpark_start, which the control section sets to the settled park voltage,
+* with the counter's flops and the detector in the state of a locked master, as in the loop bench.
 vmaster_reset master_reset_source 0 0
 rmaster_reset master_reset_source master_reset 1k
 xmaster clk clk_b master_reset vpark master_lock vdd 0 master_dll
 .ic v(vpark)={vpark_start}
+.ic v(xmaster.a)=0 v(xmaster.b)=0 v(xmaster.arm)=0 v(xmaster.up)=0 v(xmaster.dn)=0 v(xmaster.stuck)=0
 
 * front end and loop as in rx_lane
 xterm pad vref en cal_en vdd 0 rx_term
@@ -92,7 +100,7 @@ xdeserclk_p vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.04 l=0.15 m=20 ad=0.59 a
 xdeserd_n 0 q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdeserd_p vdd q vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-.option method=gear chgtol=1e-16
+.option method=gear reltol=2e-3
 .save v(pad) v(sliced) v(out) v(outb) v(data) v(middle) v(clk) v(clk_b) v(vctl) v(vdd)
 .save v(en) v(park) v(up_r) v(dn_r) v(pdrst_f) v(vpark)
 
@@ -101,7 +109,7 @@ set num_threads=1
 
 * accumulators, made before the first tran
 let ui = 625e-12
-let limit = 5e-12
+let limit = 20e-12
 let piece = 20e-9
 let pieces = 0
 let settled = 0

@@ -30,7 +30,7 @@ xlane_diode lane_bias lane_bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0
 xlane_inp vdd vpark lane_tail 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlane_tail lane_tail lane_bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ic v(vpark)={vstart}
-.option method=gear chgtol=1e-16 klu
+.option method=gear chgtol=1e-15 klu
 .csparam supply_level={vdd}
 .save v(vpark) v(lock) v(xdut.start) v(xdut.data) v(xdut.window)
 

@@ -46,7 +46,7 @@ xshort_bias vctl_short en vn_short vp_short icp_short vpark vdd_short 0 dl_bias 
 xshort_pump 0 0 0 0 icp_short park vpark vctl_short vdd_short 0 cp m=7
 .ic v(vctl_long)={vpark_start-low_end} v(vctl_short)={vpark_start+high_end}
 
-.option method=gear chgtol=1e-16
+.option method=gear chgtol=1e-15
 .csparam supply_level={vdd}
 .save v(vpark) v(vctl_long) v(vctl_short) i(vdd_long) i(vdd_short)
 

@@ -24,7 +24,7 @@ bench/loop.sp holds clk_dist, the line, pd_hold, both detectors, the pump and th
 | hold_updates | pd_rise's updates that start before pd_fall leaves reset in that case |
 | static_rising_ps, static_falling_ps | the mean offsets of each polarity over the eight phases |
 
-The cases run with a 20 ps step limit and `.option method=gear chgtol=1e-16 reltol=2e-3`, as the lane does, and every case stops half a UI after the latest point that its last transition can reach from park, so the hold case, which reads only the preamble's end and pd_hold, stops after the preamble. On case 0 at tt (bisection, wrap and case, schematic) the 20 ps limit with reltol 2e-3 took 179 CPU seconds against 265 at a 10 ps limit with the default reltol, and it moved the preamble end from -36.4 to -37.0 ps and the PRBS means from -8.6 and -11.2 ps to -9.4 and -12.0 ps (rising, falling). Earlier, a 5 ps limit had given the same 1 UI control voltage (0.9586 V), a wrap 0.19 ps earlier, and figures within 0.45 ps of the 10 ps run. A corner with the eight-stage line cost about 28 CPU minutes at 10 ps. bench/loop_wake.sp adds rx_term and rx_amp fed at the pad, enables them at the wake word clock, releases park and the detector reset 20 ns later and starts the preamble after 64 UI of static 0, with a transmitter latency of 0 and 15 UI. It keeps the 5 ps limit.
+The cases run with a 20 ps step limit and `.option method=gear chgtol=1e-16 reltol=2e-3 trtol=14` (notes/ci_cost.md gives the comparison behind the charge and truncation tolerances), and every case stops half a UI after the latest point that its last transition can reach from park, so the hold case, which reads only the preamble's end and pd_hold, stops after the preamble. On case 0 at tt (bisection, wrap and case, schematic) the 20 ps limit with reltol 2e-3 took 179 CPU seconds against 265 at a 10 ps limit with the default reltol, and it moved the preamble end from -36.4 to -37.0 ps and the PRBS means from -8.6 and -11.2 ps to -9.4 and -12.0 ps (rising, falling). Earlier, a 5 ps limit had given the same 1 UI control voltage (0.9586 V), a wrap 0.19 ps earlier, and figures within 0.45 ps of the 10 ps run. A corner with the eight-stage line cost about 28 CPU minutes at 10 ps. bench/loop_wake.sp adds rx_term and rx_amp fed at the pad, enables them at the wake word clock, releases park and the detector reset 20 ns later and starts the preamble after 64 UI of static 0, with a transmitter latency of 0 and 15 UI. It runs at a 20 ps limit since the CI cost work (notes/ci_cost.md).
 
 ## Static offset
 
@@ -76,6 +76,8 @@ Inside the line's reach the lock offset no longer climbs at tt and ff: cases 0 t
 
 ## Case 1 at ss drifted in the PRBS
 With the line's middle buffers sized for the detector's Middle pin (notes/attempts/window_1.md), the loop bench of the CI run on commit 39136bc read static_offset 51.4 ps at ss. Case 1 (arrival 0.51 UI) ended its preamble 0.7 ps from the clock and then drifted over the PRBS to -46.3 ps (rising) and -51.4 ps (falling), with vctl at 0.807 V against park's 0.912 V. Its chain_ps read 200.4 ps, where every other case at every corner reads -1.6 to -10.5 ps, so at least one of its nine PRBS rising edges found the rising detector's data_d or clk_d edge on another cycle. The other seven cases at ss lie within 16.0 ps, and tt (11.2 ps) and ff (19.4 ps) meet the row. A copy of the bench's deck at ss that runs case 1 alone and writes its waves (build folder of that CI run, one thread) reproduced it: master settled at vpark 0.928 V (0.911 V in the CI run, which this copy did not reproduce to the letter), case 1 at -51.9 / -56.7 ps, chain_ps 200.5 ps. In its waves pd_rise's up_r pulses come every 4 UI through the preamble, that is on every second rising Middle edge, each 230 to 236 ps wide, as the re-arm limit predicts at this Dhalf (pd:spec:rearm). At the preamble's end one up_r pulse came 3 UI after the one before (21.858 ns), lasted 851 ps, so its reset waited for the next clk_b edge, and vctl rose 34 mV over it; the phase then stepped from +6 to -84 ps into the PRBS. A second kick of about 54 mV around 40 to 42 ns did not come from up_r (pd_fall's outputs were not written). The drift is therefore the detector taking a Middle edge part-way through its re-arming and resetting one clk_b edge late, not a slow loop. The stronger middle buffer moved the Middle edge at the pin 28 to 30 ps earlier at ss, which moved where in the skip pattern that race falls; the cure is the re-arming itself (pd:spec:rearm), not the buffer.
+
+Since the loop bench starts its master in a locked master's state, with no start-up kick on vpark at the start of each case (notes/ci_cost.md), case 1 at ss reads 9.9 / 4.8 ps and static_offset is 11.9, 16.4 and 19.0 ps at tt, ss and ff (signoff sim of each corner on the tree of that change, trtol=14). That removes what set this case off, not the re-arming, which is the same detector at the same Dhalf, so another arrival can still meet the race.
 
 ## pd reset path too slow
 The first cut took 270 ps (tt) and 350 ps (ss) from the later of up and dn to both falling, because the iEdge pull-up was 1 um wide against four gates and the up-and-dn discharge of rmid was two 0.84 um devices in series. The pull-up was widened to 3 um and the series pair to 1.5 um.
@@ -171,12 +173,14 @@ Case 7 asks for about 0.53 UI at both corners (its locked delay less its offset)
 ## Loop bench cost not cut
 A 10 ps step limit on the cases and 20 ps on the bisection left the figures within 0.45 ps of a 5 ps run but did not measurably shorten the run, and the eight-stage line added devices, so a corner still costs about 28 CPU minutes (tt, ss and ff alike) against the 10 minutes aimed for. Stopping the hold case after the preamble saved about half a case. The remaining levers are a shorter PRBS window or fewer simulated UI before the preamble, and neither has been tried.
 
+The step was set by chgtol=1e-16, not by the limit, and the master carries two thirds of the device load. The CI cost work cut the bench to about 0.55 of its time with trtol=14, B-source clocks and data, and the master's start state (notes/ci_cost.md).
+
 ## End-of-run vctl lost in the loop bench
 The first run with a per-case stop time read vctl at a stop time made after the first tran, which that tran's plot hid, so the measure failed and the per-case vctl came out empty. The stop time is now made with the other accumulators.
 
 ## Wake case
 
-bench/loop_wake.sp puts rx_term and rx_amp in front of the loop bench's circuit and feeds the pad from a 50 ohm source. The source sits at the midpoint while the transmitter is high-impedance, drives static 0 from the wake plus the transmitter latency (0 or 15 UI, the two extreme divider phases) and sends the 32-UI preamble after 64 UI of static 0, at 0.9 Vpp with 40 ps edges and without a channel. The front end and the line are enabled at the wake word clock (3 ns), and park and the detector reset are released two word clocks later (23 ns), so the release falls inside the static 0 at both latencies. The master's park voltage and the wrap are found as in the loop bench, with the front end on from the start. The data then arrive 0.75 UI after the wrap, a quarter UI on the short-delay side of the lock point at park. The deck runs with a 5 ps step limit and `.option method=gear chgtol=1e-16`, and writes its waveforms only when the ngspice variable wake_waves is set (build/scratch/wake/wake.toml sets it through [spice] init).
+bench/loop_wake.sp puts rx_term and rx_amp in front of the loop bench's circuit and feeds the pad from a 50 ohm source. The source sits at the midpoint while the transmitter is high-impedance, drives static 0 from the wake plus the transmitter latency (0 or 15 UI, the two extreme divider phases) and sends the 32-UI preamble after 64 UI of static 0, at 0.9 Vpp with 40 ps edges and without a channel. The front end and the line are enabled at the wake word clock (3 ns), and park and the detector reset are released two word clocks later (23 ns), so the release falls inside the static 0 at both latencies. The master's park voltage and the wrap are found as in the loop bench, with the front end on from the start. The data then arrive 0.75 UI after the wrap, a quarter UI on the short-delay side of the lock point at park. The deck runs with a 20 ps step limit and `.option method=gear reltol=2e-3` (notes/ci_cost.md), and writes its waveforms only when the ngspice variable wake_waves is set (build/scratch/wake/wake.toml sets it through [spice] init).
 
 | Figure | Meaning |
 |---|---|
@@ -213,7 +217,7 @@ rx_amp's rising delay is 67 ps (tt), 106 ps (ss) and 39 ps (ff) longer than its 
 
 The line's out and outb both stay high for 4 to 7 ns after enable while its bias comes up. At ff with the 15 UI latency the amplifier's output goes high on the undriven pad, which sits a few millivolts above vref, and falls when the static 0 arrives. Both end before the release, so pd_hold never sees them.
 
-At tt (schematic), a 10 ps step limit with 20 ps in the bisection (loop.sp's earlier setting) moved wake_phase_end from -0.57 to 0.05 ps and vpark_v by one bisection step (0.9539 to 0.9586 V), and kept the other figures within 0.6 ps. It wrote 13 % fewer time points but saved no measurable time (8.7 and 10.0 CPU minutes in two runs, against 9.5 at 5 ps), so the deck keeps 5 ps.
+At tt (schematic), a 10 ps step limit with 20 ps in the bisection (loop.sp's earlier setting) moved wake_phase_end from -0.57 to 0.05 ps and vpark_v by one bisection step (0.9539 to 0.9586 V), and kept the other figures within 0.6 ps. It wrote 13 % fewer time points but saved no measurable time (8.7 and 10.0 CPU minutes in two runs, against 9.5 at 5 ps), because chgtol=1e-16 rather than the limit set the step. With the default chgtol the limit sets it, and 20 ps with reltol 2e-3 is the setting now (notes/ci_cost.md).
 
 | Failure | Cause | Fix |
 |---|---|---|
