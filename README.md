@@ -22,7 +22,7 @@ Every transistor figure comes from hand-written SPICE with junction areas and es
 (ngspice 45, the PDK's combined models), except the phase detector's, which is drawn (layout/pd.tcl,
 signoff/pd.toml) and simulated from its extracted netlist wherever it is used. Model figures come
 from the statistical model built at the same corner from the block runs of the same bench. The lane
-figures below come from the lane bench of the CI run on commit 39136bc (the same bench as `make lane
+figures below come from the lane bench of the CI run on commit 50ba855 (the same bench as `make lane
 CORNER=C`), which measures the blocks, builds the model, trains the offset code with
 the logic around the model, and then simulates the whole transistor lane with that code at the arrival
 phase that the model of the same run finds worst. Each lane run compares 255 PRBS7 bits, which proves
@@ -32,24 +32,24 @@ no low error rate. The routed logic's rows come from the flow bench of the same 
 |---|---|---|---|---|
 | errorfree_bits, PRBS7 after the preamble (bits) | 255 of 255 | 255 of 255 | 255 of 255 | at least 127 |
 | bit_errors, cycle_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 (own rows) |
-| phase_error_ps, worse polarity, last 127 bits | 44.6 | 48.7 | 47.7 | at most 50 |
-| rising and falling mean offsets from the locked Clk falling edge (ps) | -19.7, -44.6 | 48.7, 1.2 | -47.7, -36.6 | |
-| preamble_end_error_ui, transistors and model at the same arrival | 0.080, 0.010 | 0.039, 0.067 | 0.054, 0.009 | at most 0.15; within 0.03 (open at tt and ff) |
-| arrival at the line input, model's worst and lane (UI after clk_b) | 0.813, 0.814 | 0.761, 0.759 | 0.834, 0.833 | |
-| sampling_margin_ps, last 127 bits | 96 | 217 | 69 | |
+| phase_error_ps, worse polarity, last 127 bits | 36.1 | 48.3 | 33.7 | at most 50 |
+| rising and falling mean offsets from the locked Clk falling edge (ps) | -12.1, -36.1 | 48.3, 1.7 | -33.7, -22.9 | |
+| preamble_end_error_ui, transistors and model at the same arrival | 0.083, 0.009 | 0.044, 0.063 | 0.046, 0.010 | at most 0.15; within 0.03 (open at tt and ff) |
+| arrival at the line input, model's worst and lane (UI after clk_b) | 0.827, 0.828 | 0.773, 0.774 | 0.860, 0.859 | |
+| sampling_margin_ps, last 127 bits | 107 | 222 | 93 | |
 | energy_pj_per_bit, transmitter, receiver and 1/16 of the clock path | 20.6 | 17.3 | 25.3 | at most 36 at tt |
-| eye height at the sampler's inputs, lane and model (mV) | 3596, 3600 | 3419, 3420 | 3583, 3780 | within 20 % |
-| eye height at the amplifier's input, lane and model (mV) | 352.0, 344.8 | 346.6, 359.0 | 329.9, 324.3 | within 20 % |
+| eye height at the sampler's inputs, lane and model (mV) | 3596, 3600 | 3419, 3420 | 3729, 3780 | within 20 % |
+| eye height at the amplifier's input, lane and model (mV) | 349.3, 341.1 | 346.7, 355.8 | 324.1, 316.9 | within 20 % |
 | offset code from the logic, front-end offset (mV) | -1, -0.00 | 0, -0.52 | -1, 0.44 | |
 | master DLL in the lane's clocks: replica delay (UI), lock flag | 1.487, 1 | 1.499, 1 | 1.487, 1 | 1.5 UI |
-| relock_ui (model, 64 start phases) | 0.009 | 0.052 | 0.009 | at most 0.15 |
+| relock_ui (model, 64 start phases) | 0.008 | 0.049 | 0.009 | at most 0.15 |
 | detectors' window margins against the line's reach, low and high (model, UI) | 0.407, 0.163 | 0.260, 0.104 | 0.492, 0.127 | at least 0.1 each (own rows) |
 | lanes_locked, lanes_same_word_phase (model, 16 lanes) | 16, 1 | 16, 1 | 16, 1 | 16, 1 (own rows) |
 | training_word_clocks (logic around the model) | 180 | 180 | 180 | at most 2048 |
 | routed logic: setup and hold slack at the slow and fast corners, 5 % derate (ns) | 0.094, 0.107 | | | at least 0 |
 | routed logic: violations left after detailed routing | 0 | | | 0 |
 | eye_width_ui at an estimated 1e-12 (model, 2 ps rms random jitter) | 0.78 | 0.78 | 0.78 | at least 0.45 (stretch) |
-| CPU time of the lane (cpu_seconds_per_bit) | 3.29 | 3.37 | 3.37 | at most 4 (benchmark) |
+| CPU time of the lane (cpu_seconds_per_bit) | 1.22 | 1.27 | 1.23 | at most 4 (benchmark) |
 
 The lane sends 64 UI of static 0, the 32-UI 1010 preamble and 255 PRBS7 bits, with both aggressors
 driven by their own PRBS7, and drives the receiver's enable, park and detector reset with the
@@ -60,12 +60,14 @@ to 2.0 UI) lies inside the line's reach with 0.17 UI or more to spare at each en
 at their pins through the line's middle buffers, which are sized for the pins' load; that lifts the
 window they really give by 51 to 86 ps, and its top keeps 0.10 UI or more below the line's floor at tt,
 ss and ff (notes/window.md, notes/attempts/window_1.md). The model carries this, and at its worst
-arrival at each corner the transistor lane meets the phase error row, with 1.3 to 5.4 ps to spare;
-at tt and ff it locks near the line's floor, where its sampling margin is smallest. The loop bench's
-static_offset_ps (11.2, 51.4 and 19.4 ps) misses its row at ss, where one case drifted over the PRBS
-after the buffers changed (notes/loop.md), and the detector's step near its own decision point misses
-its row. Both stand in signoff/pending as out of reach after their recorded attempts, with the
-detector's re-arming at the longest Dhalf at ss (rearm) and the other open items.
+arrival at each corner the transistor lane meets the phase error row, with 1.7 to 16.3 ps to spare;
+at tt and ff it locks near the line's floor, where its sampling margin is smallest, and at ff its rising
+edges were still moving at the end of the PRBS. The loop bench's static_offset_ps (11.9, 16.4 and 19.0
+ps) meets its row at every corner since the bench starts its master in a locked master's state
+(notes/loop.md). The detector's step near its own decision point misses its row and stands in
+signoff/pending as out of reach after its recorded attempts, with the detector's re-arming at the
+longest Dhalf at ss (rearm) and the other open items. The whole of CI took 212 CPU minutes and 36 minutes
+on 8 cores, over its budget of 180 CPU minutes and 30 minutes (doc/datasheet.md, Simulation cost).
 
 ![eye at the sampler's inputs at tt](doc/eye_sampler.png)
 

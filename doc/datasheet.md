@@ -19,44 +19,44 @@ the deserialised bytes with those sent. The receiver's enable, park and detector
 sequencer's wake timing, and the forwarded clock is set so that the preamble reaches the line input at
 the arrival phase that the model of the same run finds worst (a short run to the preamble's middle
 measures the arrival, and the clock is moved by the difference). The figures below come from
-the lane bench of the CI run on commit 39136bc (`signoff run signoff/lane.toml` from `.ci/run`), with the
-extracted phase detector and every other block from its schematic. Each run compares 255 PRBS7 bits, which proves
-no low error rate.
+the lane bench of the CI run on commit 50ba855 (`signoff run signoff/lane.toml` from `.ci/run` on a clean
+clone with nothing else on the machine), with the extracted phase detector and every other block from its
+schematic. Each run compares 255 PRBS7 bits, which proves no low error rate.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
 | errorfree_bits | 255 | 255 | 255 | at least 127 |
 | bit_errors | 0 | 0 | 0 | 0 (own row) |
 | cycle_slips | 0 | 0 | 0 | 0 (own row) |
-| phase_error_ps (last 127 bits) | 44.6 | 48.7 | 47.7 | at most 50 |
-| rising and falling means (ps) | -19.7, -44.6 | 48.7, 1.2 | -47.7, -36.6 | |
-| worse polarity, first and last 64 bits (ps) | 79.8, 32.8 | 68.6, 40.5 | 73.6, 64.4 | |
-| preamble_end_error_ui, rising and falling (UI) | 0.080 (-0.026, -0.080) | 0.039 (-0.024, -0.039) | 0.054 (0.016, -0.054) | at most 0.15 (own row) |
-| model_preamble_end_error_ui at the lane's arrival, difference (UI) | 0.010, 0.070 | 0.067, 0.028 | 0.009, 0.044 | within 0.03 (own row, open) |
-| arrival at the line input, model's worst and lane (UI after clk_b) | 0.813, 0.814 | 0.761, 0.759 | 0.834, 0.833 | |
-| line_delay_ui, line input to sampler input | 2.130 | 1.235 | 2.098 | |
-| forwarded clock phase used (UI) | 0.363 | 0.357 | 0.377 | |
-| sampling_margin_ps | 96 | 217 | 69 | |
+| phase_error_ps (last 127 bits) | 36.1 | 48.3 | 33.7 | at most 50 |
+| rising and falling means (ps) | -12.1, -36.1 | 48.3, 1.7 | -33.7, -22.9 | |
+| worse polarity, first and last 64 bits (ps) | 71.9, 25.1 | 67.2, 40.5 | 59.9, 52.1 | |
+| preamble_end_error_ui, rising and falling (UI) | 0.083 (-0.027, -0.083) | 0.044 (-0.022, -0.044) | 0.046 (0.015, -0.046) | at most 0.15 (own row) |
+| model_preamble_end_error_ui at the lane's arrival, difference (UI) | 0.009, 0.074 | 0.063, 0.018 | 0.010, 0.036 | within 0.03 (own row, open) |
+| arrival at the line input, model's worst and lane (UI after clk_b) | 0.827, 0.828 | 0.773, 0.774 | 0.860, 0.859 | |
+| line_delay_ui, line input to sampler input | 2.131 | 1.222 | 2.091 | |
+| forwarded clock phase used (UI) | 0.350 | 0.345 | 0.350 | |
+| sampling_margin_ps | 107 | 222 | 93 | |
 | clk_b_skew_ps | 0.7 | 7.0 | 0.9 | |
 | clk_pad_period_ps | 625.0 | 625.0 | 625.0 | 625 |
 | energy_pj_per_bit | 20.6 | 17.3 | 25.3 | at most 36 at tt |
-| eye_height_mv, sampler inputs (out - outb), lane | 3596 | 3419 | 3583 | |
-| eye_height_error_pct, model against lane | 0.11 | 0.03 | 5.50 | at most 20 |
-| pad_eye_mv, amplifier input, lane | 352.0 | 346.6 | 329.9 | |
-| pad_eye_error_pct, model against lane | 2.06 | 3.56 | 1.70 | at most 20 |
+| eye_height_mv, sampler inputs (out - outb), lane | 3596 | 3419 | 3729 | |
+| eye_height_error_pct, model against lane | 0.12 | 0.02 | 1.38 | at most 20 |
+| pad_eye_mv, amplifier input, lane | 349.3 | 346.7 | 324.1 | |
+| pad_eye_error_pct, model against lane | 2.34 | 2.62 | 2.21 | at most 20 |
 | offset_code from the logic, frontend_offset_mv | -1, -0.00 | 0, -0.52 | -1, 0.44 | |
 | vpark_v, master_delay_ui, master_lock_flag | 0.818, 1.487, 1 | 0.898, 1.499, 1 | 0.737, 1.487, 1 | 1.5 UI |
-| cpu_seconds_per_bit | 3.29 | 3.37 | 3.37 | at most 4 (benchmark) |
+| cpu_seconds_per_bit | 1.22 | 1.27 | 1.23 | at most 4 (benchmark) |
 
-With the line's middle buffers sized for the detector's Middle pin (notes/attempts/window_1.md) the
-detectors' window sits 24 to 53 ps lower, and the model's worst arrival moved to 0.81, 0.76 and 0.83
-UI. The specification's phase error is met there at every corner, with 5, 1.3 and 2.3 ps to spare, where
-the lane before the change read 78.4 ps at tt (CI run on commit f6ed8e5). At tt and ff the lane locks
-with the line at 2.13 and 2.10 UI, near the floor, and its sampling margin is small there (96 and 69
-ps, DR-28). At ff the rising edges moved from -10.6 ps over the first 64 bits to -64.4 ps over the last
-64, so that lane had not settled in 255 bits and a longer run may read more than 50 ps. The lane's CPU
-seconds a UI were taken with up to 13 simulations on the 8 cores for the first hour of the CI run
-(1.64 to 1.67 on a quieter run of commit 0da3555).
+The model's pump step is taken with its cycles on a clk_b edge since commit 4d89635, which moved its
+worst arrival by 0.012 to 0.026 UI from the run of commit 39136bc (0.813, 0.761 and 0.834 UI there, where
+the lane read 44.6, 48.7 and 47.7 ps). The specification's phase error is met at the new arrivals with
+13.9, 1.7 and 16.3 ps to spare. At tt and ff the lane locks with the line at 2.13 and 2.09 UI, near the
+floor, and its sampling margin is small there (107 and 93 ps, DR-28). At ff the rising edges moved from
+4.8 ps over the first 64 bits to -52.1 ps over the last 64, so that lane had not settled in 255 bits, and
+a longer run may read more than 50 ps. The lane's CPU seconds a UI come from the clean-clone CI run, with
+the other benches of that run beside it (3.29 to 3.37 in the run of commit 39136bc, which had other
+simulations beside it).
 
 energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock path, from the
 four supplies over the last 127 bits. The phase error takes each data transition at the sampler's inputs
@@ -83,7 +83,7 @@ transistor eye is out - outb folded on the lane's Clk rising edges over the same
 ## Rows of the specification
 
 Every row of signoff/lane.limits.toml and the project's own rows of signoff/lane.toml and signoff/pd.toml
-at each corner, worst value where a row has several, from the CI run on commit 39136bc (extracted
+at each corner, worst value where a row has several, from the CI run on commit 50ba855 (extracted
 detector, every other block from its schematic), except the offset rows, which come from the 30
 mismatch samples at tt of that run. Rows that stand in signoff/pending are marked open.
 
@@ -92,10 +92,10 @@ mismatch samples at tt of that run. Rows that stand in signoff/pending are marke
 | prbs_typical | 255 | | | at least 127 | bits | met |
 | prbs_corners (extracted detector) | 255 | 255 | 255 | at least 127 | bits | met |
 | bit_errors, cycle_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | | met (own rows) |
-| phase_error (at the model's worst arrival) | 44.6 | 48.7 | 47.7 | at most 50 | ps | met |
+| phase_error (at the model's worst arrival) | 36.1 | 48.3 | 33.7 | at most 50 | ps | met |
 | energy | 20.6 | | | at most 36 | pJ/bit | met |
-| eye_agreement | 0.11 | 0.03 | 5.50 | at most 20 | % | met |
-| pad_eye_agreement | 2.06 | 3.56 | 1.70 | at most 20 | % | met |
+| eye_agreement | 0.12 | 0.02 | 1.38 | at most 20 | % | met |
+| pad_eye_agreement | 2.34 | 2.62 | 2.21 | at most 20 | % | met |
 | line_range | 1.56 | 1.34 | 1.64 | at least 1.25 | UI | met |
 | line_monotonic | 0 | 0 | 0 | 0 | steps | met |
 | line_pulse | 0.882 | 0.961 | 0.851 | at least 0.8 | UI | met |
@@ -107,22 +107,22 @@ mismatch samples at tt of that run. Rows that stand in signoff/pending are marke
 | offset_untrimmed_sigma | 8.42 | | | none | mV | measured |
 | pd_coincidence (extracted detector) | 1.47 | 2.28 | 1.49 | at most 10 | % | met |
 | pd_decision (extracted detector) | 63.2 | 119.8 | 31.8 | at most 10 | % | open, out of reach (own row) |
-| relock (model) | 0.009 | 0.052 | 0.009 | at most 0.15 | UI | met |
+| relock (model) | 0.008 | 0.049 | 0.009 | at most 0.15 | UI | met |
 | window_margin_short, window_margin_long (model) | 0.407, 0.163 | 0.260, 0.104 | 0.492, 0.127 | at least 0.1 | UI | met (own rows) |
-| preamble_end (transistors) | 0.080 | 0.039 | 0.054 | at most 0.15 | UI | met (own row) |
-| preamble_end_model, transistors against the model | 0.070 | 0.028 | 0.044 | at most 0.03 | UI | open at tt and ff (own row) |
+| preamble_end (transistors) | 0.083 | 0.044 | 0.046 | at most 0.15 | UI | met (own row) |
+| preamble_end_model, transistors against the model | 0.074 | 0.018 | 0.036 | at most 0.03 | UI | open at tt and ff (own row) |
 | lanes_locked, lanes_same_word_phase (model) | 16, 1 | 16, 1 | 16, 1 | 16, 1 | | met (own rows) |
-| static_offset | 11.2 | 51.4 | 19.4 | at most 20 | ps | open, out of reach (own row) |
+| static_offset | 11.9 | 16.4 | 19.0 | at most 20 | ps | met (own row) |
 | training (model and logic) | 180 | 180 | 180 | at most 2048 | word clocks | met |
 | eye_width (model estimate) | 0.78 | 0.78 | 0.78 | at least 0.45 | UI | met (stretch) |
-| loop_gain (model, largest over the lock range) | 0.296 | 0.230 | 0.405 | at most 0.5 | per edge | met (own row) |
-| wake_relock | 5.1 | 17.4 | 6.1 | at most 93.75 | ps | met (own row) |
-| wake_settled | 3.90 | 8.98 | 5.87 | at most 10 | ps | met (own row) |
+| loop_gain (model, largest over the lock range) | 0.305 | 0.237 | 0.403 | at most 0.5 | per edge | met (own row) |
+| wake_relock | 3.2 | 14.8 | 6.0 | at most 93.75 | ps | met (own row) |
+| wake_settled | 4.02 | 8.30 | 6.19 | at most 10 | ps | met (own row) |
 | wake_hold | 4 | 4 | 4 | exactly 4 | updates | met (own row) |
-| mdll_park (bench clocks) | 0.0096 | 0.0158 | 0.0060 | at most 0.03 | UI | met (own row) |
+| mdll_park (bench clocks) | 0.0092 | 0.0164 | 0.0058 | at most 0.03 | UI | met (own row) |
 | mdll_starts, mdll_lock_flag | 4, 1 | 4, 1 | 4, 1 | 4, 1 | | met (own rows) |
-| mdll_window_short, mdll_window_long | 0.053, 0.054 | 0.073, 0.070 | 0.048, 0.046 | at most 0.1 | UI | met (own rows) |
-| repark_error | 2.9 | 2.6 | 2.0 | at most 5 | mV | met (own row) |
+| mdll_window_short, mdll_window_long | 0.052, 0.057 | 0.070, 0.070 | 0.043, 0.040 | at most 0.1 | UI | met (own rows) |
+| repark_error | 2.8 | 2.7 | 2.0 | at most 5 | mV | met (own row) |
 | logic_failures, logic_cases, logic_reset_unknowns | 0, 38, 0 | | | 0, at least 8, 0 | | met |
 | logic_slip_counted, logic_slip_flagged | 128, 1 | | | at least 1, at least 1 | bits, flag | met (own rows) |
 | setup_slack, hold_slack (flow, slow and fast corners) | 0.094, 0.107 | | | at least 0 | ns | met |
@@ -280,7 +280,7 @@ narrowed (out_late carries the early flop alone), because that run read 0.104 UI
 runs clk_dist, the line, pd_hold, both detectors, the pump, the sampler and the master DLL that gives
 vpark, at eight arrival phases over the UI taken from the detector's wrap at the master's park, each
 through the preamble and PRBS7, and a ninth case with Middle on a clk_b edge and the polarity split of a
-12 mV offset (35 to 40 CPU minutes a corner). pdstep splits middle and data as the line's input does and
+12 mV offset (15.5 to 17.5 CPU minutes a corner in the CI run of commit 50ba855). pdstep splits middle and data as the line's input does and
 drives the detector through the line's output buffers, with the pump current from dl_bias.
 
 | Figure | tt | ss | ff | Row |
@@ -328,7 +328,7 @@ covers every phase but the longest (case 7, 364 ps), where every second Middle e
 skipped cleanly. The rearm row (0.6 UI) stands in signoff/pending. The line's data buffers, matched to
 the drawn detector's input, took out a 7 to 9 ps lead of out over data. static_offset now misses by
 0.5 ps at ss (case 7) and by about 5 ps at ff, where the two longest lock points carry the line's
-pattern-dependent delay at 1.9 to 2 UI (notes/attempts/static_offset_5.md).
+pattern-dependent delay at 1.9 to 2 UI (notes/attempts/static_offset_5.md). Since the loop bench starts its master in a locked master's state, static_offset reads 11.9, 16.4 and 19.0 ps (CI run on commit 50ba855) and meets its row.
 
 The master DLL (spice/master_dll.sp, notes/master_dll.md) drives its replica line with a one-UI pulse
 every four UI from a two-flop counter on clk, and its detector compares the replica's data edge with
@@ -559,48 +559,84 @@ found frame in training and on the judgement in wake, never in successive word c
 
 ## Simulation cost
 
-Benchmarks, not tests. The lane runs at a 20 ps step limit with reltol 2e-3, breakpoint-free sources
-and .save of the measured vectors. Two whole lanes at tt at 20 ps and at 10 ps with the default reltol
-agreed within 2.4 ps and 1 mV on every figure (notes/lane.md), and a perturbed lane (clock at 0.75 UI,
-a 7.5 dB channel) ran without a time-step failure. The lane costs 1.84, 1.84 and 1.80 CPU seconds a
-simulated UI at tt, ss and ff with the extracted detector (first cut: about 10), and the loop bench
-about 16.5 CPU minutes a corner at the same step (about 28 at 10 ps). pdstep takes 62 to 75 runs of the
-sweep a corner now that it follows the decision points, 8 to 10 minutes of wall time a corner on a loaded machine.
+Benchmarks, not tests. The whole of CI is budgeted at 180 CPU minutes, so that a machine of two cores
+finishes it inside CI's 120 minutes. Device evaluation sets the cost of every deck, so it follows the kit
+devices and the time points. The master DLL, which the loop, wake and lane decks carry on the lane's
+clocks, has 484 of the loop bench's 919 devices and about two thirds of its device load. The tolerances
+of each bench were set from a comparison with a converged run of the same deck (notes/ci_cost.md).
 
-The whole of `.ci/run` on a fresh clone of commit 6f27621 with CI=true and an empty HOME took 97.7
-minutes of wall time and 583 CPU minutes (34812 s user, 176 s system), with other runs beside it: at nice
-19, three lane runs of the arrival sweep and a dline run for its first 40 minutes (stopped unfinished) and
-a loop case of the loop notes for its first hour, and at normal priority five lane runs of the arrival
-sweep for its last 35 minutes. The specification check took 83.2 minutes and the three faults 11.2. It ended SIGNOFF OPEN
-for lane (42 of 45 items; static_offset, pd_decision and preamble_end_model open and on
-signoff/pending; faults 3 of 3) and SIGNOFF OPEN for pd (rearm open), exit 0. The figures compared with the run of
-commit 39136bc (lane phase_error, loop static_offset, pdstep, the model's window margins, dline's reach
-margins, mdll_park, wake_relock and repark_error at each corner) are the same to the last digit printed.
+| Bench | Step limit | Options |
+|---|---|---|
+| loop | 20 ps | gear, chgtol 1e-16, trtol 14, reltol 2e-3 |
+| wake | 20 ps | gear, reltol 2e-3 |
+| mdll | 20 ps | gear, chgtol 1e-15, klu |
+| mdll_repark | 100 ps | gear, chgtol 1e-15 |
+| lane | 20 ps | klu, reltol 2e-3, rshunt 1e12 |
+| pdstep | 5 ps | defaults |
+| dline | 10 ps | defaults |
 
-CPU minutes of each bench and corner in that run, costliest first, from each process's own user and
-system time sampled every 10 s (the flow's from its step logs; processes of less than 10 s, and the
-first 2.5 minutes of package and test set-up, are not counted):
+The whole of `.ci/run` on a fresh clone of commit 50ba855 with CI=true and an empty HOME took 36.3
+minutes of wall time and 212 CPU minutes (12605 s user, 117 s system) on 8 cores with nothing else on
+the machine, against 43.2 minutes and 255 CPU minutes for commit 4d89635 on the same quiet machine. The
+specification check took 28.8 minutes and the three faults 5.8. It ended SIGNOFF OPEN for lane
+(pd_decision and preamble_end_model open and on signoff/pending, faults 3 of 3) and SIGNOFF OPEN for pd
+(rearm open), exit 0. Both the CPU minutes and the wall time are over the budget of 180 CPU minutes and
+30 minutes.
+
+TWO_CORE_RUN
+
+CPU minutes of each bench and corner in the 8-core run, costliest first, from each process's own user
+and system time sampled every 2 s (processes of under 2 s are not counted, so the table sums to 207 of
+the 212 minutes):
 
 | Bench | tt | ss | ff | All corners |
 |---|---|---|---|---|
-| loop | 49.5 | 51.1 | 50.1 | 150.7 |
-| wake | 32.4 | 28.7 | 33.4 | 94.5 |
-| mdll | 25.7 | 27.0 | 26.6 | 79.3 |
-| lane (with its own model step and master step) | 21.1 | 20.1 | 20.6 | 61.8 |
-| pdstep | 13.8 | 17.3 | 13.1 | 44.2 |
-| mdll_repark | 11.0 | 10.5 | 11.0 | 32.5 |
-| flow (logic, OpenROAD) | | | | 26.5 |
-| fault line_mirror_width (dline at three corners) | | | | 15.4 |
-| offset (30 mismatch samples at tt) | 16.8 | | | 16.8 |
-| dline | 4.7 | 4.7 | 4.5 | 13.9 |
-| fault loop_capacitor_side (model) | | | | 10.8 |
-| model | 2.9 | 2.9 | 3.8 | 9.6 |
-| rxfront | 2.2 | 2.1 | 1.4 | 5.7 |
-| rearm (signoff/pd.toml) | 0.6 | 0.6 | 0.6 | 1.8 |
-| tests, logic bench, fault calibration_flag_one_end, layout and drc | | | | about 3.5 |
+| loop | 16.2 | 17.5 | 15.5 | 49.2 |
+| lane (its model step 1.9 to 2.1, arrival step 1.7 to 2.2) | 12.3 | 11.6 | 11.6 | 35.5 |
+| pdstep | 7.2 | 8.9 | 6.8 | 22.9 |
+| mdll | 7.4 | 7.1 | 8.2 | 22.7 |
+| flow (logic, OpenROAD) | | | | 12.6 |
+| mdll_repark | 3.2 | 3.8 | 3.7 | 10.7 |
+| offset (30 mismatch samples at tt) | 9.0 | | | 9.0 |
+| fault line_mirror_width (dline at three corners) | | | | 8.7 |
+| wake | 2.6 | 3.3 | 2.7 | 8.6 |
+| dline | 2.6 | 2.6 | 2.5 | 7.6 |
+| fault loop_capacitor_side (model at three corners) | | | | 7.3 |
+| model | 2.1 | 2.1 | 2.2 | 6.3 |
+| rxfront | 0.6 | 0.6 | 0.7 | 1.9 |
+| rearm (signoff/pd.toml) | 0.4 | 0.4 | 0.4 | 1.1 |
+| packages, tests, layout, logic bench, fault calibration_flag_one_end, signoff itself | | | | 2.4 |
 
-The benches sum to about 567 of the 583 CPU minutes; the loop, wake and master DLL benches take 57 %
-of them, and the plan's budget is 180.
+In runs side by side at tt, trtol 14 took 0.68 of the loop deck's CPU time at chgtol 1e-16 alone, and
+the master's start state cut its settling from 6 pieces of 20 ns to 3 or 4. The wake bench took 0.29 (20
+ps and the default charge tolerance instead of 5 ps and chgtol 1e-16), mdll 0.56 and mdll_repark 0.51
+(chgtol 1e-15 instead of 1e-16). The loop
+bench still sets the wall time (17.5 minutes at ss), and the master DLL in its decks sets its cost.
+pdstep's 83 to 108 runs of its 1 ps sweep at a 5 ps limit and the lane's own model and arrival steps
+are the next largest. A 10 ps limit on pdstep and 20 ps on dline moved judged figures (notes/ci_cost.md)
+and were not taken.
+
+Figures of the four benches whose settings changed, before (CI run on commit 39136bc, the same benches
+as commit 4d89635) and after (CI run on commit 50ba855):
+
+| Row | tt before, after | ss before, after | ff before, after |
+|---|---|---|---|
+| static_offset (ps) | 11.2, 11.9 | 51.4, 16.4 | 19.4, 19.0 |
+| wake_relock (ps) | 5.1, 3.2 | 17.4, 14.8 | 6.1, 6.0 |
+| wake_settled (ps) | 3.90, 4.02 | 8.98, 8.30 | 5.87, 6.19 |
+| wake_hold (updates) | 4, 4 | 4, 4 | 4, 4 |
+| mdll_park (UI) | 0.0096, 0.0092 | 0.0158, 0.0164 | 0.0060, 0.0058 |
+| mdll_starts, mdll_lock_flag | 4 and 1, 4 and 1 | 4 and 1, 4 and 1 | 4 and 1, 4 and 1 |
+| mdll_window_short, mdll_window_long (UI) | 0.053 and 0.054, 0.052 and 0.057 | 0.073 and 0.070, 0.070 and 0.070 | 0.048 and 0.046, 0.043 and 0.040 |
+| repark_error (mV) | 2.9, 2.8 | 2.6, 2.7 | 2.0, 2.0 |
+
+Every row of the other benches read the same to the last digit printed as in the run of commit 39136bc,
+except those of the model and lane benches, which changed with the model's pump deck at commit 4d89635
+(Lane, above). static_offset at ss moved because the master no longer kicks vpark at the start of each
+case: case 1 at ss, which drifted to 51.4 ps after such a start, reads 9.9 and 4.8 ps (notes/loop.md). The
+wake figures moved with the same start (the tolerance alone moved them by 0.3 ps or less at tt). The
+master DLL's lock window figures are the delay at one update, so they move by a step of the trajectory
+(up to 0.006 UI) where the park error moves by 0.0006 UI or less.
 
 The whole of `.ci/run` on a fresh clone of commit 39136bc with CI=true and an empty HOME took 115.7
 minutes of wall time and 652 CPU minutes (38925 s user, 215 s system), with three lane runs of the

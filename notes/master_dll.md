@@ -94,7 +94,7 @@ Those runs were made before the line's data and datab buffers were widened (note
 
 ### Bench cost
 
-The bench took 29 to 33 CPU minutes a corner with 250 ns a start, and about 38 at tt on the present master. A 40 ps step limit gave the same delay as 20 ps within 0.00001 UI (first start at tt, on the master before the changes above) but no saving, since the clock edges every half UI set the step, not the limit. KLU gave the same waveforms (the window edges agreed to the digit) in 17 % less time. A reltol of 2e-3 showed no clear saving over one start and moved the delay by 0.0005 UI, so it was not taken. The remaining saving is in the run lengths: the ends now run 200 ns and the other starts 150 ns, at least 50 ns past the slowest lock time of each. A 120 ns run of the +0.3 V start left the delay 0.005 UI short of its settled value at fs_hot, so 150 ns is the least that keeps the figures. The released lane's pump on vpark was cut to its follower's input device and tail, the only parts of it that vpark sees. At tt the bench in this form gives mdll_park_error_ui 0.00336 UI, as the 250 ns form without KLU does, with every start's delay within 0.0002 UI and both window figures within 0.0003 UI of it. The cost is 16 to 19 CPU minutes a corner against 15 aimed at. Shorter starts would cut into the settling that the figures rest on.
+The bench took 29 to 33 CPU minutes a corner with 250 ns a start, and about 38 at tt on the present master. A 40 ps step limit gave the same delay as 20 ps within 0.00001 UI (first start at tt, on the master before the changes above) but no saving, since the clock edges every half UI set the step, not the limit. KLU gave the same waveforms (the window edges agreed to the digit) in 17 % less time. A reltol of 2e-3 showed no clear saving over one start and moved the delay by 0.0005 UI, so it was not taken. The remaining saving is in the run lengths: the ends now run 200 ns and the other starts 150 ns, at least 50 ns past the slowest lock time of each. A 120 ns run of the +0.3 V start left the delay 0.005 UI short of its settled value at fs_hot, so 150 ns is the least that keeps the figures. The released lane's pump on vpark was cut to its follower's input device and tail, the only parts of it that vpark sees. At tt the bench in this form gives mdll_park_error_ui 0.00336 UI, as the 250 ns form without KLU does, with every start's delay within 0.0002 UI and both window figures within 0.0003 UI of it. The cost is 16 to 19 CPU minutes a corner against 15 aimed at. Shorter starts would cut into the settling that the figures rest on. The charge tolerance, not the limit, set the step: chgtol=1e-15 in place of 1e-16 took 0.56 of the CPU time and moved the park error by 0.0006 UI or less at tt, ss and ff, and the bench runs at it, as bench mdll_repark does (notes/ci_cost.md).
 
 ### In the lane's clocks
 
