@@ -79,6 +79,26 @@ starts at 0.81 V. The master settles in 3 pieces at tt and ff and 4 at ss, again
 | lane-style klu | on clk_dist's deck | none | same figures |
 | bypass=1 | on clk_dist's deck | 0.07 | skews moved by up to 1 ps |
 
+## What is left
+
+The clean-clone run of commit 50ba855 took 212 CPU minutes and 36.3 minutes on 8 cores (doc/datasheet.md,
+Simulation cost), so 32 CPU minutes and 6 minutes of wall time are still to be found. The loop bench
+(49 CPU minutes, 17.5 at ss alone) sets both. The candidates, none of them enough alone:
+
+- The master DLL is two thirds of the loop deck's device load and runs through every case. Its 15 TSPC
+  flops (the counter, the reference and launch flops, three spare loads on clk_b, the no-edge flop and
+  the lock flag's six) are 165 of its 484 devices, clocked at the full or the divided rate. A master
+  that gives the same vpark with fewer flops is a change to the block, with its own benches, not a
+  bench setting.
+- The model's block decks run nine times in CI (bench model, the lane's own model step and the
+  loop_capacitor_side fault, at three corners each), 2.0 to 2.4 CPU minutes each, and have not been
+  compared at looser tolerances.
+- pdstep walks 1 ps steps from -20 ps to 20 ps past each decision point. At ss the 26 offsets between
+  the coincidence window and the decision window only locate the decision point, which a bisection
+  would find in about six runs (about 1.5 CPU minutes).
+- The lane's arrival step (1.7 to 2.2 CPU minutes a corner) simulates to the preamble's middle to
+  place the clock.
+
 ## The lane's charge tolerance
 
 The lane runs at the default chgtol, and its step limit and reltol were chosen against a 10 ps run at
