@@ -361,7 +361,7 @@ the cost of CI; the others of that review are not in this table yet.
      - The master-carrying benches run at tolerances set against converged runs of their own decks,
        the loop and wake decks drive their clocks and data from B sources, and the master starts in a
        locked master's state (notes/ci_cost.md). The clean-clone run of commit 50ba855 took 212 CPU
-       minutes and 36.3 minutes on 8 cores and TWO_CORE_MIN minutes on two, still over the budget. The loop
+       minutes and 36.3 minutes on 8 cores, over the budget, and 181 CPU minutes and 92.4 minutes held to two cores. The loop
        bench, whose master DLL carries two thirds of its device load, sets both.
      - The cost table of every bench, corner and fault in doc/datasheet.md (Simulation cost), with the
        whole CI's CPU and wall time on 8 and on two cores.

@@ -67,7 +67,8 @@ ps) meets its row at every corner since the bench starts its master in a locked 
 (notes/loop.md). The detector's step near its own decision point misses its row and stands in
 signoff/pending as out of reach after its recorded attempts, with the detector's re-arming at the
 longest Dhalf at ss (rearm) and the other open items. The whole of CI took 212 CPU minutes and 36 minutes
-on 8 cores, over its budget of 180 CPU minutes and 30 minutes (doc/datasheet.md, Simulation cost).
+on 8 cores, over its budget of 180 CPU minutes and 30 minutes, and 92 minutes held to two cores
+(doc/datasheet.md, Simulation cost).
 
 ![eye at the sampler's inputs at tt](doc/eye_sampler.png)
 

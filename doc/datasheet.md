@@ -583,29 +583,35 @@ specification check took 28.8 minutes and the three faults 5.8. It ended SIGNOFF
 (rearm open), exit 0. Both the CPU minutes and the wall time are over the budget of 180 CPU minutes and
 30 minutes.
 
-TWO_CORE_RUN
+The same commit's `.ci/run` on a fresh clone held to two cores (`taskset -c 0,1 bash .ci/run`, CI=true,
+empty HOME, nothing else on the machine) took 92.4 minutes of wall time and 181 CPU minutes (10783 s
+user, 94 s system), inside the 110 minutes asked of a two-core machine. signoff ran two simulations at a
+time there. The specification check took 82.4 minutes and the faults 8.0, every row's figure was the
+same to the last digit as in the 8-core run, and both configurations ended SIGNOFF OPEN, exit 0. The
+master-carrying decks cost less CPU time with two simulations at a time than with eight (the loop 32.0
+CPU minutes against 49.2), so the 8-core run's 212 CPU minutes are the higher figure.
 
-CPU minutes of each bench and corner in the 8-core run, costliest first, from each process's own user
-and system time sampled every 2 s (processes of under 2 s are not counted, so the table sums to 207 of
-the 212 minutes):
+CPU minutes of each bench and corner in the 8-core run, costliest first, with the two-core run's total
+for each bench beside it, from each process's own user and system time sampled every 2 s (processes of
+under 2 s are not counted, so the columns sum to 207 of 212 and 177 of 181 minutes):
 
-| Bench | tt | ss | ff | All corners |
-|---|---|---|---|---|
-| loop | 16.2 | 17.5 | 15.5 | 49.2 |
-| lane (its model step 1.9 to 2.1, arrival step 1.7 to 2.2) | 12.3 | 11.6 | 11.6 | 35.5 |
-| pdstep | 7.2 | 8.9 | 6.8 | 22.9 |
-| mdll | 7.4 | 7.1 | 8.2 | 22.7 |
-| flow (logic, OpenROAD) | | | | 12.6 |
-| mdll_repark | 3.2 | 3.8 | 3.7 | 10.7 |
-| offset (30 mismatch samples at tt) | 9.0 | | | 9.0 |
-| fault line_mirror_width (dline at three corners) | | | | 8.7 |
-| wake | 2.6 | 3.3 | 2.7 | 8.6 |
-| dline | 2.6 | 2.6 | 2.5 | 7.6 |
-| fault loop_capacitor_side (model at three corners) | | | | 7.3 |
-| model | 2.1 | 2.1 | 2.2 | 6.3 |
-| rxfront | 0.6 | 0.6 | 0.7 | 1.9 |
-| rearm (signoff/pd.toml) | 0.4 | 0.4 | 0.4 | 1.1 |
-| packages, tests, layout, logic bench, fault calibration_flag_one_end, signoff itself | | | | 2.4 |
+| Bench | tt | ss | ff | All corners | All corners, two cores |
+|---|---|---|---|---|---|
+| loop | 16.2 | 17.5 | 15.5 | 49.2 | 32.0 |
+| lane (its model step 1.9 to 2.1, arrival step 1.7 to 2.2) | 12.3 | 11.6 | 11.6 | 35.5 | 37.5 |
+| pdstep | 7.2 | 8.9 | 6.8 | 22.9 | 22.1 |
+| mdll | 7.4 | 7.1 | 8.2 | 22.7 | 16.7 |
+| flow (logic, OpenROAD) | | | | 12.6 | 12.3 |
+| mdll_repark | 3.2 | 3.8 | 3.7 | 10.7 | 6.4 |
+| offset (30 mismatch samples at tt) | 9.0 | | | 9.0 | 9.5 |
+| fault line_mirror_width (dline at three corners) | | | | 8.7 | 7.8 |
+| wake | 2.6 | 3.3 | 2.7 | 8.6 | 7.0 |
+| dline | 2.6 | 2.6 | 2.5 | 7.6 | 8.8 |
+| fault loop_capacitor_side (model at three corners) | | | | 7.3 | 6.0 |
+| model | 2.1 | 2.1 | 2.2 | 6.3 | 5.7 |
+| rxfront | 0.6 | 0.6 | 0.7 | 1.9 | 1.7 |
+| rearm (signoff/pd.toml) | 0.4 | 0.4 | 0.4 | 1.1 | 1.0 |
+| packages, tests, layout, logic bench, fault calibration_flag_one_end, signoff itself | | | | 2.4 | 2.0 |
 
 In runs side by side at tt, trtol 14 took 0.68 of the loop deck's CPU time at chgtol 1e-16 alone, and
 the master's start state cut its settling from 6 pieces of 20 ns to 3 or 4. The wake bench took 0.29 (20
