@@ -183,6 +183,13 @@ The master step settles the new master (park at 1.5 UI) at vpark 0.816 V at tt w
 1.469 UI (master_delay_ui, start to data) and its lock flag high. The lanes absorb the 0.03 UI by
 which the master parks short.
 
+The byte and aggressor sources of `data_source` in flows/lane.tcl end at the last change of each
+sequence, and a B source's pwl extends its last segment past its last point (notes/ci_cost.md, Failures
+met), so each of those sources keeps ramping in the direction of its last edge for the rest of the run.
+The logic level stays right, but the gates that they drive see a voltage far outside the rails by the
+end of the run. Whether that moves any compared bit has not been checked; a last point that holds the
+level is the fix that the loop and wake decks took.
+
 ## Design failures
 
 | Failure | Cause | Fix |
