@@ -581,7 +581,9 @@ the machine, against 43.2 minutes and 255 CPU minutes for commit 4d89635 on the 
 specification check took 28.8 minutes and the three faults 5.8. It ended SIGNOFF OPEN for lane
 (pd_decision and preamble_end_model open and on signoff/pending, faults 3 of 3) and SIGNOFF OPEN for pd
 (rearm open), exit 0. Both the CPU minutes and the wall time are over the budget of 180 CPU minutes and
-30 minutes.
+30 minutes. A second clean-clone run on 8 quiet cores, of commit 751f1e4 (documents and pending only after
+50ba855), took 32.5 minutes and 200 CPU minutes with every figure the same, which shows the spread of
+the CPU figure between quiet runs of one tree.
 
 The same commit's `.ci/run` on a fresh clone held to two cores (`taskset -c 0,1 bash .ci/run`, CI=true,
 empty HOME, nothing else on the machine) took 92.4 minutes of wall time and 181 CPU minutes (10783 s
