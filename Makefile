@@ -10,7 +10,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout plot-layout channel check-channel test lane lane-corners lane-split benches crossed sweep arrival-sweep logic flow plot-flow model signoff plot-lane clean
+.PHONY: all build layout plot-layout channel check-channel test lane lane-corners lane-split benches crossed sweep arrival-sweep arrival-coarse arrival-fine channel-margin logic flow plot-flow model signoff plot-lane clean
 
 all: build test
 
@@ -84,16 +84,44 @@ ARRIVALS ?= 0.05 0.15 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95
 ARRIVAL_JOBS ?= 4
 ARRIVAL_RUNS = $(foreach corner,$(SWEEP_CORNERS),$(foreach arrival,$(ARRIVALS),build/arrival/$(corner).$(arrival)))
 # signoff/lane.toml holds tt, ss and ff alone, so the sweep's own five corners are not the default here
-ifeq ($(origin SWEEP_CORNERS),file)
-arrival-sweep: SWEEP_CORNERS = tt ss ff
-endif
-arrival-sweep: layout
+arrival-sweep: arrival-coarse arrival-fine
+
+arrival-coarse: layout
 	mkdir -p build/arrival
 	rm -f build/arrival/figures.txt build/arrival/failed.txt
 	for corner in $(SWEEP_CORNERS); do for arrival in $(ARRIVALS); do echo $$corner $$arrival; done; done | \
 	  xargs -P $(ARRIVAL_JOBS) -n 2 sh -c 'LANE_ARRIVAL=$$1 signoff sim signoff/lane.toml lane --corner $$0 \
 	    --out build/arrival/$$0.$$1 > build/arrival/$$0.$$1.log 2>&1 || echo "$$0 $$1" >> build/arrival/failed.txt'
 	$(PYTHON) flows/arrival_figures.py --out build/arrival/figures.txt $(ARRIVAL_RUNS)
+
+# the same 0.02 UI apart over the 0.2 UI above each corner's own wrap, which the lane bench finds on transistors
+PAST_WRAP ?= 0.00 0.02 0.04 0.06 0.08 0.10 0.12 0.14 0.16 0.18 0.20
+FINE_RUNS = $(foreach corner,$(SWEEP_CORNERS),$(foreach past,$(PAST_WRAP),build/arrival_fine/$(corner).$(past)))
+ifeq ($(origin SWEEP_CORNERS),file)
+arrival-coarse arrival-fine: SWEEP_CORNERS = tt ss ff
+endif
+arrival-fine: layout
+	mkdir -p build/arrival_fine
+	rm -f build/arrival_fine/figures.txt build/arrival_fine/failed.txt
+	for corner in $(SWEEP_CORNERS); do for past in $(PAST_WRAP); do echo $$corner $$past; done; done | \
+	  xargs -P $(ARRIVAL_JOBS) -n 2 sh -c 'LANE_PAST_WRAP=$$1 signoff sim signoff/lane.toml lane --corner $$0 \
+	    --out build/arrival_fine/$$0.$$1 > build/arrival_fine/$$0.$$1.log 2>&1 || echo "$$0 $$1" >> build/arrival_fine/failed.txt'
+	$(PYTHON) flows/arrival_figures.py --out build/arrival_fine/figures.txt $(FINE_RUNS)
+
+# the lane at tt at its worst arrival on the specified channel and on two lossier ones, outside CI;
+# the channels are written to build/channel, never to spice/
+CHANNEL_LOSSES ?= 6.0 6.6 7.2
+channel-margin: layout
+	mkdir -p build/channel build/channel_margin
+	rm -f build/channel_margin/failed.txt
+	for loss in $(CHANNEL_LOSSES); do \
+	  $(PYTHON) tools/channel/gen_channel.py --loss-db $$loss --out build/channel/channel_$$loss.sp > /dev/null || exit 1; done
+	for loss in $(CHANNEL_LOSSES); do echo $$loss; done | \
+	  xargs -P $(ARRIVAL_JOBS) -n 1 sh -c 'LANE_CHANNEL=$(CURDIR)/build/channel/channel_$$0.sp signoff sim signoff/lane.toml \
+	    lane --corner tt --out build/channel_margin/tt.$$0 > build/channel_margin/tt.$$0.log 2>&1 || \
+	    echo "tt $$0" >> build/channel_margin/failed.txt'
+	$(PYTHON) flows/arrival_figures.py --out build/channel_margin/figures.txt \
+	  $(foreach loss,$(CHANNEL_LOSSES),build/channel_margin/tt.$(loss))
 
 # the logic through the stock OpenROAD flow into build/flow, with its slack and route figures
 flow:

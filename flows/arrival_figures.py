@@ -8,7 +8,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lanemeasure import MeasureError, read_figures  # noqa: E402
 
-FIGURES = ["wanted_arrival_ui", "arrival_ui", "phase_error_ps", "preamble_end_error_ui", "line_delay_ui",
+FIGURES = ["arrival_ui", "transistor_wrap_ui", "arrival_past_wrap_ui", "phase_error_ps", "loop_movement_ps",
+           "preamble_end_error_ui", "line_delay_ui", "vctl_end_v",
            "bit_errors", "cycle_slips", "relock_worst_arrival_ui"]
 
 

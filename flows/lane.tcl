@@ -75,6 +75,8 @@ proc data_source {name node values first_change step high} {
             set previous $value
         }
     }
+    # a B source's pwl carries its last segment on past its last point, so the level is held to 1 s
+    lappend points 1 [expr {$previous * $high}]
     return "$name $node 0 v=pwl(time, [join $points {, }])"
 }
 
@@ -211,6 +213,173 @@ proc arrival_step {folder vdd} {
         fail "no arrival phase from $folder/waves.txt: $text"
     }
     return $arrival
+}
+
+# replay step: the lane's loop alone (clk_dist, line, detectors, pump and sampler, vpark held at the
+# master's) driven by the line input's edges of a lane run, moved by shift UI, then by 16 more 1010 edges
+# at the preamble's settled phase. It prints vctl at the end, below vpark when the loop went to the long side.
+set replay_settle 16
+
+proc replay_step {folder vdd vpark edges shift} {
+    global ui edge lane_step_limit lane_options replay_settle root
+    set start 0.5e-9
+    set reference [expr {$start + 8 * $ui}]
+    set clock_edge 40e-12
+    set first [lindex $edges 0 0]
+    set level [expr {[lindex $edges 0 1] > 0 ? 0 : 1}]
+    set points [list 0 [expr {$level * $vdd}]]
+    set fractions {}
+    foreach pair $edges {
+        lassign $pair when sense
+        set at [expr {$reference + ($when + $shift) * $ui}]
+        lappend points [spice_time [expr {$at - $edge / 2}]] [expr {$level * $vdd}]
+        set level [expr {1 - $level}]
+        lappend points [spice_time [expr {$at + $edge / 2}]] [expr {$level * $vdd}]
+        lappend fractions [expr {$when - floor($when)}]
+    }
+    # settled phase: circular mean of the last eight edges
+    set x 0.0
+    set y 0.0
+    foreach fraction [lrange $fractions end-7 end] {
+        set x [expr {$x + cos(6.283185307 * $fraction)}]
+        set y [expr {$y + sin(6.283185307 * $fraction)}]
+    }
+    set settled [expr {atan2($y, $x) / 6.283185307}]
+    set base [expr {round([lindex $edges end 0] - $settled)}]
+    for {set k 1} {$k <= $replay_settle} {incr k} {
+        set at [expr {$reference + ($base + $k + $settled + $shift) * $ui}]
+        lappend points [spice_time [expr {$at - $edge / 2}]] [expr {$level * $vdd}]
+        set level [expr {1 - $level}]
+        lappend points [spice_time [expr {$at + $edge / 2}]] [expr {$level * $vdd}]
+    }
+    lappend points 1 [expr {$level * $vdd}]
+    set release [expr {$reference + ($first + $shift - 4) * $ui}]
+    set stop [expr {$reference + ($base + $replay_settle + $settled + $shift + 2) * $ui}]
+    set deck "* lane loop on replayed line input edges at [need_env SIGNOFF_CORNER], shift $shift UI
+[includes]
+vsupply vdd 0 $vdd
+.func ramp(x) {min(1, max(0, x))}
+.func wrapped(t, delay, period) {max(t - delay, 0) - period * floor(max(t - delay, 0) / period)}
+.func trapezoid(t, delay, period, rise) {ramp(wrapped(t, delay, period) / rise) - ramp((wrapped(t, delay, period) - period / 2) / rise)}
+bclock_p clock_a 0 v=$vdd * (1 - trapezoid(time, [spice_time [expr {$start + $ui / 2 - $clock_edge / 2}]], $ui, $clock_edge))
+bclock_n clock_b 0 v=$vdd * trapezoid(time, [spice_time [expr {$start + $ui / 2 - $clock_edge / 2}]], $ui, $clock_edge)
+rclock_p clock_a clock_pin 50
+rclock_n clock_b clock_nin 50
+xclockp_p clk_p clock_pin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclockp_n clk_p clock_pin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclockn_p clk_n clock_nin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclockn_n clk_n clock_nin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdist clk_p clk_n clk clk_b vdd 0 clk_dist
+bpattern pattern 0 v=pwl(time, [join $points {, }])
+rpattern pattern pattern_in 50
+xdrive_p drive pattern_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrive_n drive pattern_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer_p sliced drive vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbuffer_n sliced drive 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+vrelease release_source 0 pwl(0 $vdd [spice_time $release] $vdd [spice_time [expr {$release + $edge}]] 0)
+rreset release_source pdrst 150
+rpark release_source park 150
+vpark vpark 0 $vpark
+ven en 0 $vdd
+xline sliced vctl en out outb data datab middle middleb icp vpark vdd 0 dline
+xhold up_r dn_r pdrst pdrst_f vdd 0 pd_hold
+xpd_rise clk_b data middle pdrst up_r dn_r vdd 0 pd
+xpd_fall clk_b datab middleb pdrst_f up_f dn_f vdd 0 pd
+xpump up_r dn_r up_f dn_f icp park vpark vctl vdd 0 cp
+xsampler out outb clk q vdd 0 sampler
+xdeserclk_n 0 clk 0 0 sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 m=20 ad=0.51 as=0.51 pd=4.08 ps=4.08
+xdeserclk_p vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.04 l=0.15 m=20 ad=0.59 as=0.59 pd=4.66 ps=4.66
+.ic v(vctl)=$vpark
+.option $lane_options
+.save v(sliced) v(clk_b) v(vctl)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran $lane_step_limit [spice_time $stop]
+let sliced = v(sliced)
+let clk_b = v(clk_b)
+let vctl = v(vctl)
+wrdata waves.txt sliced clk_b vctl
+meas tran vctl_end find v(vctl) at=[spice_time [expr {$stop - 10e-12}]]
+echo vctl_end = \$&vctl_end
+rusage all
+.endc
+.end
+"
+    file mkdir $folder
+    write_file $folder/replay.sp $deck
+    run_ngspice $folder/replay.sp $folder/replay.log
+    set text [read_file $folder/replay.log]
+    if {![regexp {(?m)^vctl_end = (\S+)} $text -> vctl_end]} {
+        fail "the replay printed no vctl at its end, see $folder/replay.log"
+    }
+    set after [expr {$reference + ($first + $shift + 12) * $ui - $ui / 2}]
+    if {[catch {exec python3 $root/flows/lanemeasure.py arrival --waves $folder/waves.txt \
+            --vdd $vdd --start $after --edges 8 2>@1} text] || ![regexp {arrival_ui = (\S+)} $text -> arrival]} {
+        fail "no arrival phase from $folder/waves.txt: $text"
+    }
+    return [list $arrival [expr {$vctl_end < $vpark}]]
+}
+
+# the transistors' wrap: the arrival above which the loop leaves park for the long side. Replays of the
+# arrival run's line input, moved in time, bracket it from the model's worst arrival and bisect it.
+set wrap_bracket 0.12
+set wrap_halvings 4
+
+proc circular {value} {
+    return [expr {$value - round($value)}]
+}
+
+proc wrap_search {folder vdd vpark edges measured model_arrival} {
+    global wrap_bracket wrap_halvings
+    set runs 0
+
+    # the replay's arrival follows the shift one for one, less the clock path's difference from the
+    # lane, which a first replay at the arrival run's own timing gives
+    lassign [replay_step $folder/replay[incr runs] $vdd $vpark $edges 0] arrival long
+    set offset [circular [expr {$arrival - $measured}]]
+    set side [list apply {{folder vdd vpark edges measured offset runs wanted} {
+        set shift [circular [expr {$wanted - $measured - $offset}]]
+        lassign [replay_step $folder/replay$runs $vdd $vpark $edges $shift] arrival long
+        if {abs([circular [expr {$arrival - $wanted}]]) > 0.01} {
+            fail "replay $runs ran at an arrival of [format %.4f $arrival] UI for [format %.4f $wanted] UI"
+        }
+        return $long
+    }} $folder $vdd $vpark $edges $measured $offset]
+
+    set low [expr {$model_arrival - $wrap_bracket}]
+    set high [expr {$model_arrival + $wrap_bracket}]
+    set low_long [{*}$side [incr runs] $low]
+    set high_long [{*}$side [incr runs] $high]
+    for {set tries 0} {$tries < 3 && ($low_long || !$high_long)} {incr tries} {
+        if {$low_long && $high_long} {
+            set high $low
+            set low [expr {$low - 2 * $wrap_bracket}]
+            set high_long 1
+            set low_long [{*}$side [incr runs] $low]
+        } elseif {!$low_long && !$high_long} {
+            set low $high
+            set high [expr {$high + 2 * $wrap_bracket}]
+            set low_long 0
+            set high_long [{*}$side [incr runs] $high]
+        } else {
+            fail "the replays went long at [format %.3f $low] UI and short at [format %.3f $high] UI of arrival"
+        }
+    }
+    if {$low_long || !$high_long} {
+        fail "no wrap found between [format %.3f $low] and [format %.3f $high] UI of arrival in $runs replays"
+    }
+    for {set n 0} {$n < $wrap_halvings} {incr n} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$side [incr runs] $middle]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    set wrap [expr {($low + $high) / 2}]
+    return [list [expr {$wrap - floor($wrap)}] [expr {$high - $low}] $runs]
 }
 
 # lane step: the whole transistor lane with the bench around it
@@ -398,6 +567,28 @@ file mkdir $folder/arrival
 lane_step $folder/arrival $vdd $vpark $levels $first_phase \
     [expr {[lindex [burst_times] 2] / $ui + $burst(zeros) + 36}]
 set first_arrival [arrival_step $folder/arrival [setting LANE_VDD_RX $vdd]]
+
+# without LANE_ARRIVAL the lane runs wrap_past UI (or LANE_PAST_WRAP) above the transistors' wrap, where
+# it locks at the window's top; the replays start from the model's worst arrival
+set wrap_past 0.02
+set preamble_start [expr {[lindex [burst_times] 2] + ($burst(zeros) - 2) * $ui}]
+if {[catch {exec python3 $root/flows/lanemeasure.py edges --waves $folder/arrival/waves.txt \
+        --vdd [setting LANE_VDD_RX $vdd] --start $preamble_start --stop 1 2>@1} edge_text]} {
+    fail "no line input edges from the arrival run: $edge_text"
+}
+set edges {}
+foreach line [split [string trim $edge_text] \n] {
+    lappend edges [split $line]
+}
+if {![regexp {(?m)^relock_worst_arrival_ui = (\S+)} $model_figures -> model_arrival]} {
+    fail "the model step printed no relock_worst_arrival_ui"
+}
+lassign [wrap_search $folder/wrap [setting LANE_VDD_RX $vdd] $vpark $edges $first_arrival $model_arrival] \
+    wrap wrap_width wrap_runs
+set past_wrap [setting LANE_PAST_WRAP $wrap_past]
+if {$wanted_arrival eq ""} {
+    set target [list --arrival [expr {fmod($wrap + $past_wrap, 1.0)}]]
+}
 if {[catch {exec python3 $root/flows/lanemeasure.py phase {*}$target \
         --measured-phase $first_phase --measured-arrival $first_arrival 2>@1} phase]} {
     fail "no forwarded clock phase for the wanted arrival: $phase"
@@ -430,6 +621,10 @@ puts -nonewline [read_file $folder/lane_figures.txt]
 if {$wanted_arrival ne ""} {
     puts "wanted_arrival_ui = $wanted_arrival"
 }
+puts "transistor_wrap_ui = [format %.4f $wrap]"
+puts "transistor_wrap_bracket_ui = [format %.4f $wrap_width]"
+puts "wrap_replays = $wrap_runs"
+puts "arrival_past_wrap_ui = [format %.4f [expr {fmod($arrival - $wrap + 1.5, 1.0) - 0.5}]]"
 puts "arrival_ui = [format %.4f $arrival]"
 puts "forwarded_phase_ui = [format %.4f $phase]"
 puts "vpark_v = $vpark"

@@ -249,6 +249,11 @@ def worse(rising, falling):
     return max(abs(rising), abs(falling))
 
 
+def movement(early, late):
+    """Each polarity's mean over the later bits less its mean over the earlier, from (rising, falling) pairs."""
+    return late[0] - early[0], late[1] - early[1]
+
+
 def sampling_margin(edge_times, rises, start, stop):
     """Smallest distance of a data edge in [start, stop) from a Clk rising edge."""
     chosen = edge_times[(edge_times >= start) & (edge_times < stop)]
@@ -330,6 +335,20 @@ def arrival_phase(time, data, clock_b, level, start, edges):
     return float(mean % 1.0)
 
 
+def edge_times(time, data, clock_b, level, start, stop):
+    """Data edges in [start, stop) in UI after the last clk_b rising edge before the first, with their senses."""
+    times, senses = crossings(time, data, level)
+    chosen = (times >= start) & (times < stop)
+    times, senses = times[chosen], senses[chosen]
+    if len(times) < 2:
+        raise MeasureError(f"{len(times)} data edges between {start:.4g} and {stop:.4g} s, two or more wanted")
+    rises, _ = crossings(time, clock_b, level, "rise")
+    rises = rises[rises <= times[0]]
+    if not len(rises):
+        raise MeasureError("no clk_b rising edge before the first data edge")
+    return (times - rises[-1]) / UI, senses
+
+
 def forwarded_phase(measured_phase, measured_arrival, wanted_arrival):
     """Forwarded clock phase that moves the arrival from measured to wanted: a later clock is an earlier arrival."""
     for name, value in (("measured phase", measured_phase), ("measured arrival", measured_arrival),
@@ -399,7 +418,8 @@ COMPARED = 127
 PHASE_FIGURES = [f"phase_{kind}{suffix}_ps" for suffix in ("", "_first64", "_last64")
                  for kind in ("error", "rising", "falling")]
 PREAMBLE_FIGURES = ["preamble_end_rising_ui", "preamble_end_falling_ui", "preamble_end_error_ui"]
-EDGE_FIGURES = ["cycle_slips"] + PHASE_FIGURES + PREAMBLE_FIGURES
+OFFSET_CHANGE_FIGURES = ["offset_change_rising_ps", "offset_change_falling_ps"]
+EDGE_FIGURES = ["cycle_slips"] + PHASE_FIGURES + PREAMBLE_FIGURES + OFFSET_CHANGE_FIGURES
 WINDOW_FIGURES = EDGE_FIGURES + ["sampling_margin_ps", "pad_to_sampler_ps", "eye_height_mv", "pad_eye_mv",
                                  "clk_b_skew_ps", "clk_pad_period_ps"]
 
@@ -454,19 +474,29 @@ def lane_figures(table, byte_table, sent, first, count, vdd, latency_limit, prea
         offsets = None
     if offsets is not None:
         figures["cycle_slips"] = slips(offsets)
-        windows = {"": (count - COMPARED, count), "_first64": (1, 65), "_last64": (count - 64, count)}
+        # the compared bits' first and last 64 give how far the loop still moves while it is judged
+        windows = {"": (count - COMPARED, count), "_first64": (1, 65), "_last64": (count - 64, count),
+                   "_compared_first64": (count - COMPARED, count - COMPARED + 64)}
         means = {}
         for suffix, (low, high) in windows.items():
             chosen = (boundaries[prbs] >= first + low) & (boundaries[prbs] < first + high)
             try:
                 rising, falling = polarity_means(offsets[chosen], senses[prbs][chosen])
             except MeasureError as error:
-                drop([f"phase_{kind}{suffix}_ps" for kind in ("error", "rising", "falling")], error)
+                if suffix != "_compared_first64":
+                    drop([f"phase_{kind}{suffix}_ps" for kind in ("error", "rising", "falling")], error)
                 continue
             means[suffix] = rising, falling
+            if suffix == "_compared_first64":
+                continue
             figures[f"phase_error{suffix}_ps"] = worse(rising, falling) * 1e12
             figures[f"phase_rising{suffix}_ps"] = rising * 1e12
             figures[f"phase_falling{suffix}_ps"] = falling * 1e12
+        if "_compared_first64" in means and "_last64" in means:
+            rising, falling = movement(means["_compared_first64"], means["_last64"])
+            figures |= {"offset_change_rising_ps": rising * 1e12, "offset_change_falling_ps": falling * 1e12}
+        else:
+            drop(OFFSET_CHANGE_FIGURES, MeasureError("the compared bits give no mean at one end"))
 
         # the preamble counted back from the same lock, each polarity against its settled mean
         try:
@@ -518,6 +548,35 @@ def lane_figures(table, byte_table, sent, first, count, vdd, latency_limit, prea
     return figures, (start, stop)
 
 
+def edge_delays(time, source, target, source_level, target_level, start, stop, around):
+    """Mean delay of rising and of falling target edges in [start, stop) from the source edge of the same
+    sense that lies within 0.9 UI of around before each; same-sense edges lie 2 UI apart or more, so only
+    one can."""
+    shortest, longest = around - 0.9 * UI, around + 0.9 * UI
+    source_times, source_senses = crossings(time, source, source_level)
+    target_times, target_senses = crossings(time, target, target_level)
+    chosen = (target_times >= start) & (target_times < stop)
+    delays = {1: [], -1: []}
+    for when, sense in zip(target_times[chosen], target_senses[chosen]):
+        before = source_times[(source_senses == sense) & (source_times > when - longest)
+                              & (source_times < when - shortest)]
+        if len(before) != 1:
+            raise MeasureError(f"{len(before)} source edges from {shortest / UI:g} to {longest / UI:g} UI before "
+                               f"the target edge at {when:.4g} s, one wanted")
+        delays[sense].append(when - before[0])
+    if not delays[1] or not delays[-1]:
+        raise MeasureError(f"no target edge of one polarity from {start:.4g} to {stop:.4g} s")
+    return float(np.mean(delays[1])), float(np.mean(delays[-1]))
+
+
+def window_mean(time, value, start, stop):
+    """Time average of value over [start, stop]."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the run")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
 def line_delay(table, vdd, start, stop):
     """Delay from the line's input (sliced) to the sampler's inputs over a window, by correlation."""
     return path_delay(table["time"], table["sliced"] - vdd / 2, table["out"] - table["outb"], start - 4 * UI, stop,
@@ -527,6 +586,7 @@ def line_delay(table, vdd, start, stop):
 MODEL_FIGURES = ["offset_code", "frontend_offset_mv", "model_eye_height_mv", "model_pad_eye_mv"]
 PREDICTED_FIGURES = ["model_preamble_end_error_ui"]
 SUPPLIES = {"tx": 1, "txclk": 1 / 16, "rx": 1, "rxclk": 1 / 16}
+MOVEMENT_FIGURES = ["loop_movement_rising_ps", "loop_movement_falling_ps", "loop_movement_ps"]
 TAKEN_IN_PART = 3
 
 
@@ -552,15 +612,41 @@ def lane_run(waves, words, power, model, predicted, sent, first, preamble, count
         else:
             lost["preamble_end_model_difference_ui"] = lost["preamble_end_error_ui"]
 
-    windowed = ["line_delay_ui", "energy_pj_per_bit"] + [f"energy_{name}_pj_per_bit" for name in SUPPLIES]
+    windowed = (["line_delay_ui", "vctl_start_v", "vctl_end_v"] + MOVEMENT_FIGURES + ["energy_pj_per_bit"]
+                + [f"energy_{name}_pj_per_bit" for name in SUPPLIES])
     if window is None:
         lost |= dict.fromkeys(windowed, lost["sampling_margin_ps"])
         return figures, lost
     start, stop = window
+    delay = None
     try:
-        figures["line_delay_ui"] = line_delay(waves, vdd, start, stop) / UI
+        delay = line_delay(waves, vdd, start, stop)
+        figures["line_delay_ui"] = delay / UI
     except MeasureError as error:
         lost["line_delay_ui"] = str(error)
+
+    # the loop's movement as the line's own delay, each edge from the line's input (sliced) to the
+    # sampler's inputs, over the compared bits' first and last 64; the edges' offsets from Clk would
+    # also carry the channel's pattern-dependent jitter, which differs between the two halves
+    try:
+        if delay is None:
+            raise MeasureError(f"no line delay to match edges around: {lost['line_delay_ui']}")
+        early = edge_delays(waves["time"], waves["sliced"], waves["out"] - waves["outb"], vdd / 2, 0.0, start,
+                            start + 64 * UI, delay)
+        late = edge_delays(waves["time"], waves["sliced"], waves["out"] - waves["outb"], vdd / 2, 0.0,
+                           stop - 64 * UI, stop, delay)
+        rising, falling = movement(early, late)
+        figures |= {"loop_movement_rising_ps": rising * 1e12, "loop_movement_falling_ps": falling * 1e12,
+                    "loop_movement_ps": worse(rising, falling) * 1e12}
+    except MeasureError as error:
+        lost |= dict.fromkeys(MOVEMENT_FIGURES, str(error))
+
+    # control voltage over the compared bits' first and last 64
+    try:
+        figures["vctl_start_v"] = window_mean(waves["time"], waves["vctl"], start, start + 64 * UI)
+        figures["vctl_end_v"] = window_mean(waves["time"], waves["vctl"], stop - 64 * UI, stop)
+    except MeasureError as error:
+        lost |= dict.fromkeys(["vctl_start_v", "vctl_end_v"], str(error))
     supplies = [(power[f"v_{name}"], power[f"i_{name}"], share) for name, share in SUPPLIES.items()]
     figures["energy_pj_per_bit"] = energy_per_bit(power["time"], supplies, start, stop) * 1e12
     for name in SUPPLIES:
@@ -596,6 +682,11 @@ def main(argv=None):
     arrival.add_argument("--vdd", type=float, required=True)
     arrival.add_argument("--start", type=float, required=True)
     arrival.add_argument("--edges", type=int, default=8)
+    edges = verbs.add_parser("edges", help="the line input's edges in UI after a clk_b rising edge, and their senses")
+    edges.add_argument("--waves", required=True)
+    edges.add_argument("--vdd", type=float, required=True)
+    edges.add_argument("--start", type=float, required=True)
+    edges.add_argument("--stop", type=float, required=True)
     phase = verbs.add_parser("phase", help="forwarded clock phase that puts the arrival on the model's worst, "
                                            "or on a given one")
     wanted = phase.add_mutually_exclusive_group(required=True)
@@ -614,6 +705,13 @@ def main(argv=None):
         value = arrival_phase(waves["time"], waves["sliced"], waves["clk_b"], arguments.vdd / 2, arguments.start,
                               arguments.edges)
         print(f"arrival_ui = {value:.6g}")
+        return 0
+
+    if arguments.verb == "edges":
+        waves = read_table(arguments.waves, ["sliced", "clk_b"])
+        times, senses = edge_times(waves["time"], waves["sliced"], waves["clk_b"], arguments.vdd / 2,
+                                   arguments.start, arguments.stop)
+        print("\n".join(f"{when:.6f} {int(sense)}" for when, sense in zip(times, senses)))
         return 0
 
     if arguments.verb == "phase":
@@ -636,7 +734,7 @@ def main(argv=None):
     predicted = read_figures(arguments.predicted, PREDICTED_FIGURES) if arguments.predicted else None
     sent = burst(arguments.zeros, arguments.preamble, arguments.prbs, arguments.tail)
     first = arguments.zeros + arguments.preamble
-    waves = read_table(arguments.waves, ["out", "outb", "clk", "clk_b", "clk_pad", "pad", "vref", "sliced"])
+    waves = read_table(arguments.waves, ["out", "outb", "clk", "clk_b", "clk_pad", "vctl", "pad", "vref", "sliced"])
     words = read_table(arguments.bytes, [f"byte{n}" for n in range(8)] + ["clk_byte"])
     power = read_table(arguments.supplies, [f"{kind}_{name}" for kind in "vi" for name in SUPPLIES])
     figures, lost = lane_run(waves, words, power, model, predicted, sent, first, arguments.preamble, arguments.prbs,

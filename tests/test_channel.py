@@ -177,3 +177,25 @@ def test_compare_rejects_bad_waveforms():
 
 def test_ngspice_is_installed():
     assert shutil.which("ngspice"), "ngspice is needed for the channel tests"
+
+
+def victim_loss_db(design):
+    coefficient = gen_channel.solve_skin_coefficient(design)
+    return -20 * math.log10(abs(gen_channel.victim_s21(design, coefficient, [800e6])[0]))
+
+
+@pytest.mark.parametrize("loss_db", [6.6, 7.2])
+def test_loss_scale_for_a_lossier_channel(loss_db):
+    design = gen_channel.Design()
+    scale = gen_channel.scale_for_loss(design, loss_db)
+    assert scale > 1.05
+    assert victim_loss_db(gen_channel.dataclasses.replace(design, loss_scale=scale)) == pytest.approx(loss_db, abs=0.01)
+
+
+def test_loss_scale_of_the_specified_channel_is_one():
+    assert gen_channel.scale_for_loss(gen_channel.Design(), 6.0) == pytest.approx(1.0, abs=0.002)
+
+
+def test_loss_beyond_the_scale_range_fails(capsys):
+    assert gen_channel.main(["--loss-db", "30"]) == 1
+    assert "no loss scale" in capsys.readouterr().err

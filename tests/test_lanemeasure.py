@@ -398,7 +398,7 @@ def ramp(time, edges, senses, width, low, high, start):
     return low + (high - low) * level
 
 
-def synthetic_lane(offset_rise, offset_fall, delay, pad_swing):
+def synthetic_lane(offset_rise, offset_fall, delay, pad_swing, drift_rise=0.0, drift_fall=0.0):
     vdd, zeros, preamble, prbs, tail = 1.8, 64, 32, 255, 25
     sent = lm.burst(zeros, preamble, prbs, tail)
     first = zeros + preamble
@@ -409,7 +409,8 @@ def synthetic_lane(offset_rise, offset_fall, delay, pad_swing):
     rises = np.arange(count) * UI + UI / 2
     clock = ramp(time, np.sort(np.concatenate([rises, rises + UI / 2])), np.tile([1, -1], count), 20e-12, 0, vdd, 0)
     boundaries, senses = lm.transitions(sent, 1, len(sent))
-    data_edges = rises[boundaries + latency] - UI / 2 + np.where(senses > 0, offset_rise, offset_fall)
+    drift = np.where(senses > 0, drift_rise, drift_fall) * (boundaries - first)
+    data_edges = rises[boundaries + latency] - UI / 2 + np.where(senses > 0, offset_rise, offset_fall) + drift
     out = ramp(time, data_edges, senses, 40e-12, 0, vdd, sent[0])
     pad_level = ramp(time, data_edges - delay, senses, 150e-12, -pad_swing / 2, pad_swing / 2, sent[0])
     waves = {"time": time, "out": out, "outb": vdd - out, "clk": clock, "clk_b": vdd - clock,
@@ -444,6 +445,33 @@ def test_lane_figures_of_a_known_lane():
     assert figures["pad_eye_mv"] == pytest.approx(300, rel=0.02)
 
 
+def expected_movement(sent, first, prbs, sense, drift):
+    """A polarity's mean drift over the last 64 compared bits less that over the first 64 of them."""
+    boundaries, senses = lm.transitions(sent, first, first + prbs)
+    chosen = boundaries[senses == sense] - first
+    early = chosen[(chosen >= prbs - 127) & (chosen < prbs - 63)]
+    late = chosen[(chosen >= prbs - 64) & (chosen < prbs)]
+    return drift * (late.mean() - early.mean())
+
+
+def test_settled_lane_keeps_its_offsets():
+    waves, byte_table, sent, first, prbs, vdd = synthetic_lane(15e-12, -25e-12, 900e-12, 0.3)
+    figures, _ = lm.lane_figures(waves, byte_table, sent, first, prbs, vdd, 96)
+    assert figures["offset_change_rising_ps"] == pytest.approx(0, abs=0.3)
+    assert figures["offset_change_falling_ps"] == pytest.approx(0, abs=0.3)
+
+
+@pytest.mark.parametrize("drift_rise, drift_fall", [(0.3e-12, -0.45e-12), (-0.45e-12, 0.3e-12)])
+def test_loop_movement_of_a_drifting_lane(drift_rise, drift_fall):
+    waves, byte_table, sent, first, prbs, vdd = synthetic_lane(5e-12, -5e-12, 900e-12, 0.3, drift_rise, drift_fall)
+    figures, _ = lm.lane_figures(waves, byte_table, sent, first, prbs, vdd, 96)
+    rising = expected_movement(sent, first, prbs, 1, drift_rise) * 1e12
+    falling = expected_movement(sent, first, prbs, -1, drift_fall) * 1e12
+    assert min(abs(rising), abs(falling)) > 15 and abs(abs(rising) - abs(falling)) > 5
+    assert figures["offset_change_rising_ps"] == pytest.approx(rising, abs=0.3)
+    assert figures["offset_change_falling_ps"] == pytest.approx(falling, abs=0.3)
+
+
 def test_lane_figures_of_a_smaller_pad_eye():
     waves, byte_table, sent, first, prbs, vdd = synthetic_lane(-20e-12, 10e-12, 1100e-12, 0.15)
     figures, _ = lm.lane_figures(waves, byte_table, sent, first, prbs, vdd, 96)
@@ -463,6 +491,24 @@ def arrival_waves(phase, clock_first_rise=0.1 * UI, edges=12):
     clock_b = square(time, clock_first_rise)
     data = square(time, clock_first_rise + phase * UI, width=UI, period=2 * UI)
     return time, data, clock_b
+
+
+@pytest.mark.parametrize("phase", [0.3, 0.7])
+def test_edge_times_after_a_clock_edge(phase):
+    time, data, clock_b = arrival_waves(phase)
+    times, senses = lm.edge_times(time, data, clock_b, 0.9, 2 * UI, 6 * UI)
+    assert times == pytest.approx(phase + np.arange(len(times)), abs=0.005)
+    assert len(times) == 4
+    assert list(senses) == [1, -1, 1, -1]
+
+
+def test_edge_times_fail_without_a_clock_edge_or_edges():
+    time, data, clock_b = arrival_waves(0.3)
+    with pytest.raises(lm.MeasureError, match="no clk_b rising edge"):
+        lm.edge_times(time, data, np.where(time < 3 * UI, 0.0, clock_b), 0.9, 0.2 * UI, 6 * UI)
+    time, data, clock_b = arrival_waves(0.3)
+    with pytest.raises(lm.MeasureError, match="two or more wanted"):
+        lm.edge_times(time, data, clock_b, 0.9, 2 * UI, 2.5 * UI)
 
 
 def test_arrival_known_phase():
@@ -751,25 +797,29 @@ cycle_slips = 0
 phase_error_ps = 10.82
 preamble_end_error_ui = 0.061
 line_delay_ui = 1.52
+loop_movement_ps = 3.1
+vctl_end_v = 0.612
+transistor_wrap_ui = 0.81
+arrival_past_wrap_ui = {past}
 wanted_arrival_ui = {arrival}
 arrival_ui = {measured}
 """
 
 
 def test_arrival_sweep_collects_one_row_a_run(tmp_path):
-    runs = [sweep_run(tmp_path, "tt", "0.05", SWEEP_LOG.format(errors=0, arrival=0.05, measured=0.0512)),
-            sweep_run(tmp_path, "ss", "0.95", SWEEP_LOG.format(errors=4, arrival=0.95, measured=0.9471))]
+    runs = [sweep_run(tmp_path, "tt", "0.05", SWEEP_LOG.format(errors=0, arrival=0.05, measured=0.0512, past=0.2412)),
+            sweep_run(tmp_path, "ss", "0.95", SWEEP_LOG.format(errors=4, arrival=0.95, measured=0.9471, past=0.1371))]
     out = tmp_path / "figures.txt"
     assert arrival_figures.main(["--out", str(out), *map(str, runs)]) == 0
     rows = [line.split() for line in out.read_text().splitlines()]
     assert rows[0] == ["corner"] + arrival_figures.FIGURES
-    assert rows[1] == ["tt", "0.05", "0.0512", "10.82", "0.061", "1.52", "0", "0", "0.8968"]
-    assert rows[2][:3] == ["ss", "0.95", "0.9471"] and rows[2][6] == "4"
+    assert rows[1] == ["tt", "0.0512", "0.81", "0.2412", "10.82", "3.1", "0.061", "1.52", "0.612", "0", "0", "0.8968"]
+    assert rows[2][:4] == ["ss", "0.9471", "0.81", "0.1371"] and rows[2][9] == "4"
 
 
 def test_arrival_sweep_fails_on_a_run_without_figures(tmp_path, capsys):
-    good = sweep_run(tmp_path, "tt", "0.05", SWEEP_LOG.format(errors=0, arrival=0.05, measured=0.0512))
-    short = sweep_run(tmp_path, "tt", "0.15", SWEEP_LOG.format(errors=0, arrival=0.15, measured=0.15)
+    good = sweep_run(tmp_path, "tt", "0.05", SWEEP_LOG.format(errors=0, arrival=0.05, measured=0.0512, past=0.2))
+    short = sweep_run(tmp_path, "tt", "0.15", SWEEP_LOG.format(errors=0, arrival=0.15, measured=0.15, past=0.3)
                       .replace("line_delay_ui = 1.52\n", ""))
     stopped = tmp_path / "ff.0.25"
     out = tmp_path / "figures.txt"
@@ -779,3 +829,55 @@ def test_arrival_sweep_fails_on_a_run_without_figures(tmp_path, capsys):
     assert "tt.0.15/spec/lane/tt/command.log gives no line_delay_ui" in errors[0]
     assert "ff.0.25/spec/lane/ff/command.log" in errors[1]
     assert not out.exists()
+
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 10e-9, 101)
+    assert lm.window_mean(time, 1 + time / 10e-9, 2e-9, 6e-9) == pytest.approx(1.4, abs=1e-9)
+    with pytest.raises(lm.MeasureError, match="outside the run"):
+        lm.window_mean(time, time, 8e-9, 12e-9)
+
+
+def test_control_voltage_over_the_compared_bits():
+    figures, lost = generated_lane(lambda bits: np.zeros(len(bits)))
+    assert "vctl_start_v" not in lost and "vctl_end_v" not in lost
+    bits = cases.burst_bits(**cases.BURST)
+    span = 4 * (len(bits) + cases.LATENCY + 8) * cases.STEP
+    slope = (cases.VCTL[1] - cases.VCTL[0]) / span
+    assert figures["vctl_end_v"] - figures["vctl_start_v"] == pytest.approx(slope * 64 * UI, rel=0.02)
+    assert cases.VCTL[1] < figures["vctl_end_v"] < figures["vctl_start_v"] < cases.VCTL[0]
+
+
+@pytest.mark.parametrize("rise_delay, fall_delay", [(1.2 * UI, 1.25 * UI), (2.2 * UI, 2.1 * UI)])
+def test_edge_delays_by_polarity(rise_delay, fall_delay):
+    time = np.arange(0, 40 * UI, 1e-12)
+    edges = np.arange(4, 30) * UI + 0.3 * UI
+    senses = np.where(np.arange(len(edges)) % 2 == 0, 1, -1)
+    source = ramp(time, edges, senses, 30e-12, 0.0, 1.8, 0)
+    target = ramp(time, edges + np.where(senses > 0, rise_delay, fall_delay), senses, 30e-12, -0.5, 0.5, 0)
+    rising, falling = lm.edge_delays(time, source, target, 0.9, 0.0, 10 * UI, 30 * UI, rise_delay)
+    assert rising == pytest.approx(rise_delay, abs=0.5e-12)
+    assert falling == pytest.approx(fall_delay, abs=0.5e-12)
+
+
+def test_edge_delays_fail_without_a_source_edge():
+    time = np.arange(0, 40 * UI, 1e-12)
+    edges = np.arange(4, 30) * UI + 0.3 * UI
+    senses = np.where(np.arange(len(edges)) % 2 == 0, 1, -1)
+    target = ramp(time, edges + 1.5 * UI, senses, 30e-12, -0.5, 0.5, 0)
+    with pytest.raises(lm.MeasureError, match="one wanted"):
+        lm.edge_delays(time, np.zeros(time.shape), target, 0.9, 0.0, 10 * UI, 30 * UI, 1.5 * UI)
+    with pytest.raises(lm.MeasureError, match="one polarity"):
+        lm.edge_delays(time, target, target, 0.0, 0.0, 10 * UI, 10.5 * UI, 0.5 * UI)
+
+
+@pytest.mark.parametrize("slope", [0.0004, -0.0007])
+def test_loop_movement_is_the_line_delay_change(slope):
+    figures, lost = generated_lane(lambda bits: slope * np.arange(len(bits)))
+    assert not any(name.startswith("loop_movement") for name in lost)
+    # the sampler's edges lag the line's input by the lag, which grows by slope a bit: 64 bits apart
+    # the two halves' means differ by about 63 bits of it
+    expected = slope * 63.5 * UI * 1e12
+    assert figures["loop_movement_rising_ps"] == pytest.approx(expected, rel=0.08)
+    assert figures["loop_movement_falling_ps"] == pytest.approx(expected, rel=0.08)
+    assert figures["loop_movement_ps"] == pytest.approx(abs(expected), rel=0.08)

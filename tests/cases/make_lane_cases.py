@@ -19,6 +19,7 @@ BYTE_PHASE = 1
 RISE_OFFSET = 15e-12
 FALL_OFFSET = -25e-12
 LINE_DELAY = 1.5 * UI
+VCTL = (0.7, 0.6)
 AMP_DELAY = 0.25 * UI
 CURRENTS = {"tx": 10e-3, "txclk": 8e-3, "rx": 6e-3, "rxclk": 4e-3}
 MODEL = {"offset_code": -3, "frontend_offset_mv": 1.2, "model_eye_height_mv": 1710, "model_pad_eye_mv": 330}
@@ -75,7 +76,8 @@ def lane_tables(bits, lags, line_delay=LINE_DELAY, amp_delay=AMP_DELAY):
     out = logic_wave(grid, lagged, senses, 0.0, VDD)
     waves = {"time": grid, "out": out, "outb": np.full(len(grid), VDD / 2), "clk": clock, "clk_b": VDD - clock,
              "clk_pad": clock, "pad": logic_wave(grid, locked - line_delay - amp_delay, senses, 0.75, 1.05),
-             "vref": np.full(len(grid), 0.9), "sliced": logic_wave(grid, locked - line_delay, senses, 0.0, VDD)}
+             "vref": np.full(len(grid), 0.9), "sliced": logic_wave(grid, locked - line_delay, senses, 0.0, VDD),
+             "vctl": np.interp(grid, [grid[0], grid[-1]], VCTL)}
 
     # the deserialiser's bytes are the sampler's decisions, byte7 the earliest, read on clk_byte falling
     rises = np.arange(len(bits) + LATENCY + 7) * UI + UI / 8
