@@ -215,13 +215,16 @@ proc arrival_step {folder vdd} {
     return $arrival
 }
 
-# replay step: the lane's loop alone (clk_dist, line, detectors, pump and sampler, vpark held at the
-# master's) driven by the line input's edges of a lane run, moved by shift UI, then by 16 more 1010 edges
-# at the preamble's settled phase. It prints vctl at the end, below vpark when the loop went to the long side.
+# replay step: the lane's loop alone (clk_dist, line, detectors, pump and sampler) driven by the line
+# input's edges of a lane run, moved by shift UI, then by 16 more 1010 edges at the preamble's settled
+# phase. vctl starts, released, where the lane's vctl stood at its first preamble edge, and vpark is held
+# at the lane's there, because both leave park by some millivolts that move the wrap by hundredths of a
+# UI. The loop went to the long side when vctl ends below its start.
 set replay_settle 16
 
-proc replay_step {folder vdd vpark edges shift} {
+proc replay_step {folder vdd start_levels edges shift} {
     global ui edge lane_step_limit lane_options replay_settle root
+    lassign $start_levels vctl_start vpark
     set start 0.5e-9
     set reference [expr {$start + 8 * $ui}]
     set clock_edge 40e-12
@@ -278,7 +281,7 @@ xbuffer_p sliced drive vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.8
 xbuffer_n sliced drive 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 vrelease release_source 0 pwl(0 $vdd [spice_time $release] $vdd [spice_time [expr {$release + $edge}]] 0)
 rreset release_source pdrst 150
-rpark release_source park 150
+vpark_release park 0 0
 vpark vpark 0 $vpark
 ven en 0 $vdd
 xline sliced vctl en out outb data datab middle middleb icp vpark vdd 0 dline
@@ -289,7 +292,7 @@ xpump up_r dn_r up_f dn_f icp park vpark vctl vdd 0 cp
 xsampler out outb clk q vdd 0 sampler
 xdeserclk_n 0 clk 0 0 sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 m=20 ad=0.51 as=0.51 pd=4.08 ps=4.08
 xdeserclk_p vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.04 l=0.15 m=20 ad=0.59 as=0.59 pd=4.66 ps=4.66
-.ic v(vctl)=$vpark
+.ic v(vctl)=$vctl_start
 .option $lane_options
 .save v(sliced) v(clk_b) v(vctl)
 
@@ -319,7 +322,7 @@ rusage all
             --vdd $vdd --start $after --edges 8 2>@1} text] || ![regexp {arrival_ui = (\S+)} $text -> arrival]} {
         fail "no arrival phase from $folder/waves.txt: $text"
     }
-    return [list $arrival [expr {$vctl_end < $vpark}]]
+    return [list $arrival [expr {$vctl_end < $vctl_start}]]
 }
 
 # the transistors' wrap: the arrival above which the loop leaves park for the long side. Replays of the
@@ -331,22 +334,22 @@ proc circular {value} {
     return [expr {$value - round($value)}]
 }
 
-proc wrap_search {folder vdd vpark edges measured model_arrival} {
+proc wrap_search {folder vdd start_levels edges measured model_arrival} {
     global wrap_bracket wrap_halvings
     set runs 0
 
     # the replay's arrival follows the shift one for one, less the clock path's difference from the
     # lane, which a first replay at the arrival run's own timing gives
-    lassign [replay_step $folder/replay[incr runs] $vdd $vpark $edges 0] arrival long
+    lassign [replay_step $folder/replay[incr runs] $vdd $start_levels $edges 0] arrival long
     set offset [circular [expr {$arrival - $measured}]]
-    set side [list apply {{folder vdd vpark edges measured offset runs wanted} {
+    set side [list apply {{folder vdd start_levels edges measured offset runs wanted} {
         set shift [circular [expr {$wanted - $measured - $offset}]]
-        lassign [replay_step $folder/replay$runs $vdd $vpark $edges $shift] arrival long
+        lassign [replay_step $folder/replay$runs $vdd $start_levels $edges $shift] arrival long
         if {abs([circular [expr {$arrival - $wanted}]]) > 0.01} {
             fail "replay $runs ran at an arrival of [format %.4f $arrival] UI for [format %.4f $wanted] UI"
         }
         return $long
-    }} $folder $vdd $vpark $edges $measured $offset]
+    }} $folder $vdd $start_levels $edges $measured $offset]
 
     set low [expr {$model_arrival - $wrap_bracket}]
     set high [expr {$model_arrival + $wrap_bracket}]
@@ -480,11 +483,14 @@ xchannel pad_tx pad_rx agg_a_tx agg_a_rx agg_b_tx agg_b_rx clk_pad_tx clk_pad_rx
 xrx pad_rx clk_pad_rx rx_rst park park 0 rx_en rx_en cal_en ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 rx_byte0 rx_byte1 rx_byte2 rx_byte3 rx_byte4 rx_byte5 rx_byte6 rx_byte7 rx_clk_byte rx_clk_word lock_side mdll_lock vdd_rx vdd_rxclk 0 rx_lane
 
 .ic v(xrx.vpark)=$vpark v(xrx.vctl)=$vpark
+* the master starts in a locked master's state, as in bench mdll_repark, so that no start-up kick
+* leaves vpark settling when the preamble comes
+.ic v(xrx.xmaster.a)=0 v(xrx.xmaster.b)=0 v(xrx.xmaster.arm)=0 v(xrx.xmaster.up)=0 v(xrx.xmaster.dn)=0 v(xrx.xmaster.stuck)=0
 .ic v(xrx.vref)=$midpoint v(xrx.xvref.filter)=$midpoint
 .option $lane_options
 
 * only what the measurement reads
-.save v(xrx.out) v(xrx.outb) v(xrx.clk) v(xrx.clk_b) v(clk_pad_tx) v(xrx.vctl) v(pad_rx) v(xrx.vref) v(xrx.sliced)
+.save v(xrx.out) v(xrx.outb) v(xrx.clk) v(xrx.clk_b) v(clk_pad_tx) v(xrx.vctl) v(xrx.vpark) v(pad_rx) v(xrx.vref) v(xrx.sliced)
 .save v(rx_byte0) v(rx_byte1) v(rx_byte2) v(rx_byte3) v(rx_byte4) v(rx_byte5) v(rx_byte6) v(rx_byte7) v(rx_clk_byte)
 .save v(vdd_tx) v(vdd_txclk) v(vdd_rx) v(vdd_rxclk) vtx#branch vtxclk#branch vrx#branch vrxclk#branch
 
@@ -498,10 +504,11 @@ let clk = v(xrx.clk)
 let clk_b = v(xrx.clk_b)
 let clk_pad = v(clk_pad_tx)
 let vctl = v(xrx.vctl)
+let vpark = v(xrx.vpark)
 let pad = v(pad_rx)
 let vref = v(xrx.vref)
 let sliced = v(xrx.sliced)
-wrdata waves.txt out outb clk clk_b clk_pad vctl pad vref sliced
+wrdata waves.txt out outb clk clk_b clk_pad vctl vpark pad vref sliced
 let byte0 = v(rx_byte0)
 let byte1 = v(rx_byte1)
 let byte2 = v(rx_byte2)
@@ -580,11 +587,16 @@ set edges {}
 foreach line [split [string trim $edge_text] \n] {
     lappend edges [split $line]
 }
+if {[catch {exec python3 $root/flows/lanemeasure.py levels --waves $folder/arrival/waves.txt \
+        --vdd [setting LANE_VDD_RX $vdd] --start $preamble_start vctl vpark 2>@1} level_text]
+        || ![regexp {vctl = (\S+)} $level_text -> vctl_start] || ![regexp {vpark = (\S+)} $level_text -> vpark_start]} {
+    fail "no vctl or vpark at the arrival run's first preamble edge: $level_text"
+}
 if {![regexp {(?m)^relock_worst_arrival_ui = (\S+)} $model_figures -> model_arrival]} {
     fail "the model step printed no relock_worst_arrival_ui"
 }
-lassign [wrap_search $folder/wrap [setting LANE_VDD_RX $vdd] $vpark $edges $first_arrival $model_arrival] \
-    wrap wrap_width wrap_runs
+lassign [wrap_search $folder/wrap [setting LANE_VDD_RX $vdd] [list $vctl_start $vpark_start] $edges $first_arrival \
+    $model_arrival] wrap wrap_width wrap_runs
 set past_wrap [setting LANE_PAST_WRAP $wrap_past]
 if {$wanted_arrival eq ""} {
     set target [list --arrival [expr {fmod($wrap + $past_wrap, 1.0)}]]

@@ -349,6 +349,15 @@ def edge_times(time, data, clock_b, level, start, stop):
     return (times - rises[-1]) / UI, senses
 
 
+def levels_at_first_edge(table, data, level, start, columns):
+    """Values of columns at the first data crossing of level at or after start."""
+    times, _ = crossings(table["time"], table[data], level)
+    times = times[times >= start]
+    if not len(times):
+        raise MeasureError(f"no {data} edge after {start:.4g} s")
+    return times[0], {name: float(np.interp(times[0], table["time"], table[name])) for name in columns}
+
+
 def forwarded_phase(measured_phase, measured_arrival, wanted_arrival):
     """Forwarded clock phase that moves the arrival from measured to wanted: a later clock is an earlier arrival."""
     for name, value in (("measured phase", measured_phase), ("measured arrival", measured_arrival),
@@ -687,6 +696,11 @@ def main(argv=None):
     edges.add_argument("--vdd", type=float, required=True)
     edges.add_argument("--start", type=float, required=True)
     edges.add_argument("--stop", type=float, required=True)
+    levels = verbs.add_parser("levels", help="columns at the line input's first edge after a time")
+    levels.add_argument("--waves", required=True)
+    levels.add_argument("--vdd", type=float, required=True)
+    levels.add_argument("--start", type=float, required=True)
+    levels.add_argument("columns", nargs="+")
     phase = verbs.add_parser("phase", help="forwarded clock phase that puts the arrival on the model's worst, "
                                            "or on a given one")
     wanted = phase.add_mutually_exclusive_group(required=True)
@@ -712,6 +726,13 @@ def main(argv=None):
         times, senses = edge_times(waves["time"], waves["sliced"], waves["clk_b"], arguments.vdd / 2,
                                    arguments.start, arguments.stop)
         print("\n".join(f"{when:.6f} {int(sense)}" for when, sense in zip(times, senses)))
+        return 0
+
+    if arguments.verb == "levels":
+        waves = read_table(arguments.waves, ["sliced"] + arguments.columns)
+        when, values = levels_at_first_edge(waves, "sliced", arguments.vdd / 2, arguments.start, arguments.columns)
+        print(f"edge_s = {when:.6e}")
+        print("\n".join(f"{name} = {value:.6g}" for name, value in values.items()))
         return 0
 
     if arguments.verb == "phase":

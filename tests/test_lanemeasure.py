@@ -881,3 +881,22 @@ def test_loop_movement_is_the_line_delay_change(slope):
     assert figures["loop_movement_rising_ps"] == pytest.approx(expected, rel=0.08)
     assert figures["loop_movement_falling_ps"] == pytest.approx(expected, rel=0.08)
     assert figures["loop_movement_ps"] == pytest.approx(abs(expected), rel=0.08)
+
+
+def test_levels_at_the_first_edge():
+    time, data, clock_b = arrival_waves(0.3)
+    table = {"time": time, "sliced": data, "vctl": 0.5 + time / time[-1], "vpark": np.full(time.shape, 0.8)}
+    when, values = lm.levels_at_first_edge(table, "sliced", 0.9, 2 * UI, ["vctl", "vpark"])
+    assert when == pytest.approx(2.4 * UI, abs=2e-12)
+    assert values["vctl"] == pytest.approx(0.5 + 2.4 / 20, abs=1e-3)
+    assert values["vpark"] == pytest.approx(0.8)
+    with pytest.raises(lm.MeasureError, match="no sliced edge"):
+        lm.levels_at_first_edge(table, "sliced", 0.9, 25 * UI, ["vctl"])
+
+
+def test_levels_command_fails_on_a_missing_column(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time sliced vctl\n0 0 0.8\n1e-9 1.8 0.8\n")
+    result = run_measure("levels", "--waves", str(path), "--vdd", "1.8", "--start", "0", "vctl", "vpark")
+    assert result.returncode != 0
+    assert "no column vpark" in result.stderr

@@ -12,14 +12,27 @@ where the bench enables the front end, the termination and the line (en and term
 detector reset are released two word clocks (32 UI) later, and the preamble follows two word clocks
 after that. The deserialiser's reset falls at 10 ns, before the wake.
 
-The forwarded clock's phase is set so that the preamble arrives at the line input at the phase that
-the model of the same run finds worst (relock_worst_arrival_ui, the start phase with the largest
-residual). The arrival in the model is the data edge at the line input after the clk_b rising edge, in
-UI. A short run of the same deck to the middle of the preamble, at a first phase of 0.3 UI, measures that
-arrival (the circular mean of eight edges of the line input after the first twelve UI of the preamble),
-and the clock is then moved by the difference, a later clock giving an earlier arrival. The whole run
-measures the arrival again the same way and prints it (arrival_ui) beside the phase it used
-(forwarded_phase_ui), so a mapping error shows as a difference from the model's figure.
+The forwarded clock's phase is set so that the preamble arrives at the line input 0.02 UI above the
+transistors' own wrap, the arrival above which the loop leaves park for the long side and locks at the
+window's top. The arrival is the data edge at the line input after the clk_b rising edge, in UI, as in
+the model. A short run of the same deck to the middle of the preamble, at a first phase of 0.3 UI,
+measures that arrival (the circular mean of eight edges of the line input after the first twelve UI of
+the preamble), and the clock is then moved by the difference, a later clock giving an earlier arrival.
+The whole run measures the arrival again the same way and prints it (arrival_ui) beside the phase it
+used (forwarded_phase_ui) and its distance above the wrap (arrival_past_wrap_ui).
+
+The wrap is found on transistors by replays. Each replay is the lane's loop alone (clk_dist, the line,
+pd_hold, both detectors, the pump, the sampler and the deserialiser's clock gates, vpark held at the
+master's settled value) driven at the line input by the edges of the short run's preamble, moved in time
+by one shift, then by 16 more 1010 edges at the preamble's settled phase. A replay ends on the long side
+when vctl ends below vpark. A first replay at the short run's own timing gives the clock path's offset
+between the replay and the lane, every later replay checks that it ran within 0.01 UI of the arrival it
+was set to, and the search brackets the wrap 0.12 UI either side of the model's worst arrival (widening
+by 0.24 UI up to three times) and halves the bracket four times, to 0.015 UI, in seven to ten replays of
+about 40 UI each (about 80 CPU seconds at tt). The replays carry what moves the wrap in the lane and not
+in a static bench: the preamble's first edges after the static 0 come late (rising) and early (falling)
+by up to 0.16 UI while the channel's baseline settles, and the leading detector decides alone on them.
+LANE_PAST_WRAP moves the lane to another distance above the wrap, and LANE_ARRIVAL to a fixed arrival.
 
 Three settings serve design runs: LANE_CHANNEL (another channel subcircuit), LANE_VDD_TX and LANE_VDD_RX,
 which split the supplies, and LANE_ARRIVAL, which moves the arrival (see Arrival sweep).
@@ -54,6 +67,12 @@ are the last 127 of the 255 PRBS7 bits, after 128 bits of settling.
 | model_preamble_end_error_ui | the model's preamble_end_error_ui at the arrival that the lane measured (predicted.txt) |
 | preamble_end_model_difference_ui | preamble_end_error_ui less model_preamble_end_error_ui, as a magnitude |
 | line_delay_ui | the delay from the line's input (sliced) to the sampler's inputs over the compared bits |
+| loop_movement_rising_ps, loop_movement_falling_ps | the line's own delay, each edge from the line's input to the sampler's inputs, averaged by polarity over the last 64 compared bits less over the first 64, signed |
+| loop_movement_ps | the larger magnitude of the two; the edges' offsets from Clk would also carry the channel's pattern-dependent jitter, which differs between the two halves of a PRBS7 period by up to about 20 ps at ss |
+| offset_change_rising_ps, offset_change_falling_ps | the same halves of the edges' offsets from their Clk falling edge, which carry that jitter, no row |
+| vctl_start_v, vctl_end_v | vctl averaged over the first and over the last 64 compared bits |
+| transistor_wrap_ui, transistor_wrap_bracket_ui, wrap_replays | the replays' wrap, the width of its last bracket and the replays run |
+| arrival_past_wrap_ui | arrival_ui less transistor_wrap_ui |
 | wanted_arrival_ui | LANE_ARRIVAL, printed only where it is set |
 | energy_pj_per_bit | the transmitter and receiver supplies and one sixteenth of each clock supply, over the compared bits |
 | cpu_seconds_per_bit | ngspice's CPU time of the lane's transient divided by the simulated UI |
