@@ -619,6 +619,7 @@ if {[catch {exec python3 $root/flows/model_predict.py --params $folder/model/par
 # and the missing ones are named in the bench's log, so only their rows fail as unmeasured.
 set status [catch {exec python3 $root/flows/lanemeasure.py lane --waves $folder/waves.txt --bytes $folder/bytes.txt \
         --supplies $folder/supplies.txt --model $folder/model_figures.txt --predicted $folder/predicted.txt \
+        --params $folder/model/params.json \
         --vdd [setting LANE_VDD_RX $vdd] --zeros $burst(zeros) --preamble $burst(preamble) --prbs $burst(prbs) \
         --tail $burst(tail) > $folder/lane_figures.txt 2> $folder/lanemeasure.log} message options]
 set notes [read_file $folder/lanemeasure.log]

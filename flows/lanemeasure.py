@@ -2,6 +2,7 @@
 """Measurements of the transistor lane: bit comparison, edge timing and energy."""
 
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -557,25 +558,29 @@ def lane_figures(table, byte_table, sent, first, count, vdd, latency_limit, prea
     return figures, (start, stop)
 
 
-def edge_delays(time, source, target, source_level, target_level, start, stop, around):
-    """Mean delay of rising and of falling target edges in [start, stop) from the source edge of the same
-    sense that lies within 0.9 UI of around before each; same-sense edges lie 2 UI apart or more, so only
-    one can."""
-    shortest, longest = around - 0.9 * UI, around + 0.9 * UI
-    source_times, source_senses = crossings(time, source, source_level)
-    target_times, target_senses = crossings(time, target, target_level)
-    chosen = (target_times >= start) & (target_times < stop)
-    delays = {1: [], -1: []}
-    for when, sense in zip(target_times[chosen], target_senses[chosen]):
-        before = source_times[(source_senses == sense) & (source_times > when - longest)
-                              & (source_times < when - shortest)]
-        if len(before) != 1:
-            raise MeasureError(f"{len(before)} source edges from {shortest / UI:g} to {longest / UI:g} UI before "
-                               f"the target edge at {when:.4g} s, one wanted")
-        delays[sense].append(when - before[0])
-    if not delays[1] or not delays[-1]:
-        raise MeasureError(f"no target edge of one polarity from {start:.4g} to {stop:.4g} s")
-    return float(np.mean(delays[1])), float(np.mean(delays[-1]))
+def read_line_table(path):
+    """The line's delay (s) against vctl (V) from the model bench's params.json, vctl rising."""
+    try:
+        params = json.loads(Path(path).read_text())
+        vctl = np.asarray(params["line_vctl_v"], dtype=float)
+        delay = np.asarray(params["line_delay_ps"], dtype=float) * 1e-12
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path} holds no line table: {error}") from None
+    if vctl.ndim != 1 or vctl.shape != delay.shape or len(vctl) < 2:
+        raise MeasureError(f"{path}: the line table's columns differ in length or hold under two points")
+    if not (np.all(np.isfinite(vctl)) and np.all(np.isfinite(delay)) and np.all(np.diff(vctl) > 0)):
+        raise MeasureError(f"{path}: the line table's vctl does not rise on every point")
+    return vctl, delay
+
+
+def table_delay(table, vctl):
+    """The line's delay at vctl, linear between the table's points; outside them is an error."""
+    controls, delays = table
+    if not controls[0] <= vctl <= controls[-1]:
+        raise MeasureError(f"vctl {vctl:.4f} V lies outside the line table ({controls[0]:.3f} to {controls[-1]:.3f} V)")
+    return float(np.interp(vctl, controls, delays))
 
 
 def window_mean(time, value, start, stop):
@@ -595,11 +600,12 @@ def line_delay(table, vdd, start, stop):
 MODEL_FIGURES = ["offset_code", "frontend_offset_mv", "model_eye_height_mv", "model_pad_eye_mv"]
 PREDICTED_FIGURES = ["model_preamble_end_error_ui"]
 SUPPLIES = {"tx": 1, "txclk": 1 / 16, "rx": 1, "rxclk": 1 / 16}
-MOVEMENT_FIGURES = ["loop_movement_rising_ps", "loop_movement_falling_ps", "loop_movement_ps"]
+MOVEMENT_FIGURES = ["loop_movement_ps", "loop_movement_signed_ps"]
 TAKEN_IN_PART = 3
 
 
-def lane_run(waves, words, power, model, predicted, sent, first, preamble, count, vdd, latency_limit):
+def lane_run(waves, words, power, model, predicted, sent, first, preamble, count, vdd, latency_limit,
+             line_table=None):
     """Every figure of a lane run, and the reason for each that the run does not give."""
     lost = {}
     figures, window = lane_figures(waves, words, sent, first, count, vdd, latency_limit, preamble, lost)
@@ -627,35 +633,25 @@ def lane_run(waves, words, power, model, predicted, sent, first, preamble, count
         lost |= dict.fromkeys(windowed, lost["sampling_margin_ps"])
         return figures, lost
     start, stop = window
-    delay = None
     try:
-        delay = line_delay(waves, vdd, start, stop)
-        figures["line_delay_ui"] = delay / UI
+        figures["line_delay_ui"] = line_delay(waves, vdd, start, stop) / UI
     except MeasureError as error:
         lost["line_delay_ui"] = str(error)
 
-    # the loop's movement as the line's own delay, each edge from the line's input (sliced) to the
-    # sampler's inputs, over the compared bits' first and last 64; the edges' offsets from Clk would
-    # also carry the channel's pattern-dependent jitter, which differs between the two halves
-    try:
-        if delay is None:
-            raise MeasureError(f"no line delay to match edges around: {lost['line_delay_ui']}")
-        early = edge_delays(waves["time"], waves["sliced"], waves["out"] - waves["outb"], vdd / 2, 0.0, start,
-                            start + 64 * UI, delay)
-        late = edge_delays(waves["time"], waves["sliced"], waves["out"] - waves["outb"], vdd / 2, 0.0,
-                           stop - 64 * UI, stop, delay)
-        rising, falling = movement(early, late)
-        figures |= {"loop_movement_rising_ps": rising * 1e12, "loop_movement_falling_ps": falling * 1e12,
-                    "loop_movement_ps": worse(rising, falling) * 1e12}
-    except MeasureError as error:
-        lost |= dict.fromkeys(MOVEMENT_FIGURES, str(error))
-
-    # control voltage over the compared bits' first and last 64
+    # control voltage over the compared bits' first and last 64, and the loop's movement between them
+    # as the line's delay at each; the edges' own offsets also carry pattern-dependent jitter, of the
+    # channel and of the line near its floor, which differs between the two halves of a PRBS7 period
     try:
         figures["vctl_start_v"] = window_mean(waves["time"], waves["vctl"], start, start + 64 * UI)
         figures["vctl_end_v"] = window_mean(waves["time"], waves["vctl"], stop - 64 * UI, stop)
     except MeasureError as error:
-        lost |= dict.fromkeys(["vctl_start_v", "vctl_end_v"], str(error))
+        lost |= dict.fromkeys(["vctl_start_v", "vctl_end_v"] + MOVEMENT_FIGURES, str(error))
+    else:
+        if line_table is None:
+            lost |= dict.fromkeys(MOVEMENT_FIGURES, "no line table given")
+        else:
+            moved = table_delay(line_table, figures["vctl_end_v"]) - table_delay(line_table, figures["vctl_start_v"])
+            figures |= {"loop_movement_ps": abs(moved) * 1e12, "loop_movement_signed_ps": moved * 1e12}
     supplies = [(power[f"v_{name}"], power[f"i_{name}"], share) for name, share in SUPPLIES.items()]
     figures["energy_pj_per_bit"] = energy_per_bit(power["time"], supplies, start, stop) * 1e12
     for name in SUPPLIES:
@@ -680,6 +676,7 @@ def main(argv=None):
     lane.add_argument("--supplies", required=True)
     lane.add_argument("--model", required=True)
     lane.add_argument("--predicted", help="the model's figures at the measured arrival")
+    lane.add_argument("--params", help="the model bench's params.json, whose line table turns vctl into delay")
     lane.add_argument("--vdd", type=float, required=True)
     lane.add_argument("--zeros", type=int, default=64)
     lane.add_argument("--preamble", type=int, default=32)
@@ -758,8 +755,9 @@ def main(argv=None):
     waves = read_table(arguments.waves, ["out", "outb", "clk", "clk_b", "clk_pad", "vctl", "pad", "vref", "sliced"])
     words = read_table(arguments.bytes, [f"byte{n}" for n in range(8)] + ["clk_byte"])
     power = read_table(arguments.supplies, [f"{kind}_{name}" for kind in "vi" for name in SUPPLIES])
+    line_table = read_line_table(arguments.params) if arguments.params else None
     figures, lost = lane_run(waves, words, power, model, predicted, sent, first, arguments.preamble, arguments.prbs,
-                             arguments.vdd, arguments.latency_limit)
+                             arguments.vdd, arguments.latency_limit, line_table)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     for name, reason in lost.items():

@@ -1,3 +1,4 @@
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -625,7 +626,8 @@ CASE_BURST = ["--zeros", "4", "--preamble", "16", "--prbs", "150", "--tail", "12
 
 def lane_command(folder, **replaced):
     files = {"waves": folder / "waves.txt", "bytes": folder / "bytes.txt", "supplies": folder / "supplies.txt",
-             "model": folder / "model_figures.txt", "predicted": folder / "predicted.txt"} | replaced
+             "model": folder / "model_figures.txt", "predicted": folder / "predicted.txt",
+             "params": folder / "params.json"} | replaced
     arguments = ["lane", "--vdd", "1.8", *CASE_BURST]
     for name, path in files.items():
         arguments += [f"--{name}", str(path)]
@@ -640,18 +642,21 @@ def printed(result):
     return figures
 
 
-def generated_lane(lags, **delays):
+LINE_TABLE = (np.array([0.0, 1.8]), np.array([2000e-12, 200e-12]))
+
+
+def generated_lane(lags, line_table=LINE_TABLE, **delays):
     bits = cases.burst_bits(**cases.BURST)
     waves, words, supplies = cases.lane_tables(bits, lags(bits), **delays)
     model = lm.read_figures(LATE_LOCK / "model_figures.txt", lm.MODEL_FIGURES)
     return lm.lane_run(waves, words, supplies, model, {"model_preamble_end_error_ui": 0.7}, lm.burst(**cases.BURST),
-                       4 + 16, 16, 150, 1.8, 96)
+                       4 + 16, 16, 150, 1.8, 96, line_table)
 
 
 def test_late_lock_case_is_its_generator_output(tmp_path):
     cases.main(["--out", str(tmp_path)])
     for path in LATE_LOCK.iterdir():
-        if path.suffix == ".txt":
+        if path.suffix in (".txt", ".json"):
             assert (tmp_path / "lane_late_lock" / path.name).read_text() == path.read_text(), path.name
 
 
@@ -848,39 +853,52 @@ def test_control_voltage_over_the_compared_bits():
     assert cases.VCTL[1] < figures["vctl_end_v"] < figures["vctl_start_v"] < cases.VCTL[0]
 
 
-@pytest.mark.parametrize("rise_delay, fall_delay", [(1.2 * UI, 1.25 * UI), (2.2 * UI, 2.1 * UI)])
-def test_edge_delays_by_polarity(rise_delay, fall_delay):
-    time = np.arange(0, 40 * UI, 1e-12)
-    edges = np.arange(4, 30) * UI + 0.3 * UI
-    senses = np.where(np.arange(len(edges)) % 2 == 0, 1, -1)
-    source = ramp(time, edges, senses, 30e-12, 0.0, 1.8, 0)
-    target = ramp(time, edges + np.where(senses > 0, rise_delay, fall_delay), senses, 30e-12, -0.5, 0.5, 0)
-    rising, falling = lm.edge_delays(time, source, target, 0.9, 0.0, 10 * UI, 30 * UI, rise_delay)
-    assert rising == pytest.approx(rise_delay, abs=0.5e-12)
-    assert falling == pytest.approx(fall_delay, abs=0.5e-12)
+def write_params(folder, vctl, delay_ps, **extra):
+    path = folder / "params.json"
+    path.write_text(json.dumps({"line_vctl_v": vctl, "line_delay_ps": delay_ps, **extra}))
+    return path
 
 
-def test_edge_delays_fail_without_a_source_edge():
-    time = np.arange(0, 40 * UI, 1e-12)
-    edges = np.arange(4, 30) * UI + 0.3 * UI
-    senses = np.where(np.arange(len(edges)) % 2 == 0, 1, -1)
-    target = ramp(time, edges + 1.5 * UI, senses, 30e-12, -0.5, 0.5, 0)
-    with pytest.raises(lm.MeasureError, match="one wanted"):
-        lm.edge_delays(time, np.zeros(time.shape), target, 0.9, 0.0, 10 * UI, 30 * UI, 1.5 * UI)
-    with pytest.raises(lm.MeasureError, match="one polarity"):
-        lm.edge_delays(time, target, target, 0.0, 0.0, 10 * UI, 10.5 * UI, 0.5 * UI)
+def test_line_table_delay_between_points(tmp_path):
+    table = lm.read_line_table(write_params(tmp_path, [0.3, 0.6, 0.9], [1400.0, 1000.0, 700.0]))
+    assert lm.table_delay(table, 0.45) == pytest.approx(1200e-12)
+    assert lm.table_delay(table, 0.75) == pytest.approx(850e-12)
+    with pytest.raises(lm.MeasureError, match="outside the line table"):
+        lm.table_delay(table, 0.95)
 
 
-@pytest.mark.parametrize("slope", [0.0004, -0.0007])
-def test_loop_movement_is_the_line_delay_change(slope):
-    figures, lost = generated_lane(lambda bits: slope * np.arange(len(bits)))
-    assert not any(name.startswith("loop_movement") for name in lost)
-    # the sampler's edges lag the line's input by the lag, which grows by slope a bit: 64 bits apart
-    # the two halves' means differ by about 63 bits of it
-    expected = slope * 63.5 * UI * 1e12
-    assert figures["loop_movement_rising_ps"] == pytest.approx(expected, rel=0.08)
-    assert figures["loop_movement_falling_ps"] == pytest.approx(expected, rel=0.08)
-    assert figures["loop_movement_ps"] == pytest.approx(abs(expected), rel=0.08)
+@pytest.mark.parametrize("vctl, delay, message", [
+    ([0.3, 0.6], [1400.0], "differ in length"),
+    ([0.6, 0.3], [1000.0, 1400.0], "does not rise"),
+    ([0.3, "x"], [1400.0, 1000.0], "holds no line table"),
+])
+def test_bad_line_tables_fail(tmp_path, vctl, delay, message):
+    with pytest.raises(lm.MeasureError, match=message):
+        lm.read_line_table(write_params(tmp_path, vctl, delay))
+    with pytest.raises(lm.MeasureError, match="cannot read"):
+        lm.read_line_table(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("slope", [-0.0004, 0.0007])
+def test_loop_movement_from_the_control_voltage(tmp_path, slope):
+    bits = cases.burst_bits(**cases.BURST)
+    waves, words, supplies = cases.lane_tables(bits, cases.late_lock_lags(bits))
+    span = waves["time"][-1]
+    waves["vctl"] = 0.6 + slope * waves["time"] / UI
+    table = lm.read_line_table(write_params(tmp_path, [0.0, 0.6, 1.8], [2000.0, 1400.0, 200.0]))
+    model = lm.read_figures(LATE_LOCK / "model_figures.txt", lm.MODEL_FIGURES)
+    figures, lost = lm.lane_run(waves, words, supplies, model, None, lm.burst(**cases.BURST), 4 + 16, 16, 150, 1.8, 96,
+                                table)
+    assert "loop_movement_ps" not in lost and span > 0
+    # 1000 ps a volt on both sides of 0.6 V, and the halves' means lie 64 UI apart
+    assert figures["loop_movement_signed_ps"] == pytest.approx(-slope * 64 * 1000, rel=0.02)
+    assert figures["loop_movement_ps"] == pytest.approx(abs(slope) * 64 * 1000, rel=0.02)
+
+
+def test_loop_movement_needs_a_line_table():
+    figures, lost = generated_lane(lambda bits: np.zeros(len(bits)), line_table=None)
+    assert "vctl_end_v" in figures
+    assert lost["loop_movement_ps"] == "no line table given"
 
 
 def test_levels_at_the_first_edge():

@@ -6,6 +6,7 @@ the grid point nearer to it towards the midpoint, so a run of 200 UI stays a few
 """
 
 import argparse
+import json
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,7 @@ RISE_OFFSET = 15e-12
 FALL_OFFSET = -25e-12
 LINE_DELAY = 1.5 * UI
 VCTL = (0.7, 0.6)
+LINE_TABLE = {"line_vctl_v": [0.0, 1.8], "line_delay_ps": [2000.0, 200.0]}
 AMP_DELAY = 0.25 * UI
 CURRENTS = {"tx": 10e-3, "txclk": 8e-3, "rx": 6e-3, "rxclk": 4e-3}
 MODEL = {"offset_code": -3, "frontend_offset_mv": 1.2, "model_eye_height_mv": 1710, "model_pad_eye_mv": 330}
@@ -140,6 +142,7 @@ def write_case(folder, lags_of):
     write_table(folder / "supplies.txt", supplies)
     write_figures(folder / "model_figures.txt", MODEL)
     write_figures(folder / "predicted.txt", PREDICTED)
+    (folder / "params.json").write_text(json.dumps(LINE_TABLE) + "\n")
 
 
 def main(argv=None):
