@@ -94,8 +94,9 @@ arrival-coarse: layout
 	    --out build/arrival/$$0.$$1 > build/arrival/$$0.$$1.log 2>&1 || echo "$$0 $$1" >> build/arrival/failed.txt'
 	$(PYTHON) flows/arrival_figures.py --out build/arrival/figures.txt $(ARRIVAL_RUNS)
 
-# the same 0.02 UI apart over the 0.2 UI above each corner's own wrap, which the lane bench finds on transistors
-PAST_WRAP ?= 0.00 0.02 0.04 0.06 0.08 0.10 0.12 0.14 0.16 0.18 0.20
+# the same 0.02 UI apart from 0.1 UI below to 0.2 UI above each corner's own wrap, which the lane bench finds on
+# transistors: above it the lane locks at the window's top, below it at the window's low end
+PAST_WRAP ?= -0.10 -0.08 -0.06 -0.04 -0.02 0.00 0.02 0.04 0.06 0.08 0.10 0.12 0.14 0.16 0.18 0.20
 FINE_RUNS = $(foreach corner,$(SWEEP_CORNERS),$(foreach past,$(PAST_WRAP),build/arrival_fine/$(corner).$(past)))
 ifeq ($(origin SWEEP_CORNERS),file)
 arrival-coarse arrival-fine: SWEEP_CORNERS = tt ss ff

@@ -599,7 +599,8 @@ lassign [wrap_search $folder/wrap [setting LANE_VDD_RX $vdd] [list $vctl_start $
     $model_arrival] wrap wrap_width wrap_runs
 set past_wrap [setting LANE_PAST_WRAP $wrap_past]
 if {$wanted_arrival eq ""} {
-    set target [list --arrival [expr {fmod($wrap + $past_wrap, 1.0)}]]
+    set wanted_wrap [expr {$wrap + $past_wrap}]
+    set target [list --arrival [expr {$wanted_wrap - floor($wanted_wrap)}]]
 }
 if {[catch {exec python3 $root/flows/lanemeasure.py phase {*}$target \
         --measured-phase $first_phase --measured-arrival $first_arrival 2>@1} phase]} {
