@@ -393,3 +393,75 @@ the cost of CI; the others of that review are not in this table yet.
        48.7 and 47.7 ps, CI run on commit 39136bc). preamble_end_model still misses at tt and ff.
      - Own rows window_margin_short, window_margin_long, preamble_end (at most 0.15 UI) and
        preamble_end_model (within 0.03 UI); make arrival-sweep, recorded in doc/datasheet.md.
+
+Review of the window's top
+--------------------------
+
+The lane with the line's middle buffers sized for the detector's pin was read again with the figures of
+a clean CI run, decks of the extracted detector, pump and bias with vctl held, and transistor lanes at
+arrivals and on a channel that CI does not run. The findings are DR-31 to DR-35.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-31
+     - bench dline and the model's line sweep time edges 4 UI apart, so the line's reach at its long end
+       is that of isolated edges. The lane carries 1010 and PRBS7, whose edges come sooner at long delay
+       (about 2.06 against 2.15 UI at tt with vctl at 0.38 V), and a lane at tt locked at the floor with
+       phase_error 51.7 ps. The window's top, recomputed with the lane's own edges, lies 0.24 UI (tt) and
+       0.15 UI (ss) short of the 0.1 UI of margin asked, where the per-edge gain is 0.048 and 0.039.
+     - blocker
+     - The line's delay, Dhalf and gain are measured with isolated edges, 1010 and PRBS7 runs, and the
+       reach ends and window margins take the worst. The preamble's first edges after the static 0 lie up
+       to 0.16 UI late (rising) or early (falling), and the detector that leads decides on them alone, so
+       the window that the lane meets lies 0.1 UI above the static one with pd_rise leading: pd_fall now
+       leads, which lowers the lane's window by 0.21 UI at tt and ss (notes/window.md).
+     - line_reach_long, line_reach_short, window_margin_long and window_margin_short on the worst
+       pattern, the own row loop_gain_min, and the lane at its own wrap (DR-32).
+   * - DR-32
+     - The lane bench ran the model's worst arrival, which at ss locked on the short side, and the
+       arrival sweep stepped 0.1 UI, so the band just past the transistors' wrap, where lanes locked at
+       the window's top and read 51.7 ps (tt) and 58.2 ps (ss), went unrun.
+     - blocker
+     - The lane bench finds the wrap on transistors: replays of its own short run's line input edges on
+       the lane's loop, moved in time and bisected to 0.015 UI, starting from the lane's own vctl and
+       vpark, and the lane runs 0.02 UI above it. make arrival-fine steps 0.02 UI from 0.1 UI below to
+       0.2 UI above the wrap at tt, ss and ff outside CI, and make channel-margin runs the lane on
+       channels of 6.0, 6.6 and 7.2 dB.
+     - phase_error, bit_errors, cycle_slips and loop_settled at the lane's own worst arrival at tt, ss
+       and ff; the fine sweep in doc/datasheet.md where run.
+   * - DR-33
+     - phase_error at tt read 36.1 ps while vctl was still falling; at ff the rising edges moved by 47 ps
+       from the first to the last 64 PRBS bits.
+     - major
+     - The lane prints vctl over the first and the last 64 compared bits and the line's delay at each
+       from the model bench's line table of the same run (loop_movement_ps). The edges' own offsets are
+       printed too (offset_change_rising_ps, offset_change_falling_ps) but carry the pattern-dependent
+       jitter of the channel and of the line near its floor, up to about 20 ps between the two halves of
+       a PRBS7 period with vctl steady.
+     - Own row loop_settled (at most 10 ps) at tt, ss and ff.
+   * - DR-34
+     - Below about 0.55 V the pump's dump node falls 100 to 170 mV under vctl, past its nmos follower's
+       input range, so each change-over shares charge with vctl: -3.4 fC a cycle at 0.50 V at ss with the
+       pump at its null, and the null moves from -8 ps to +35 ps at tt.
+     - major
+     - The dump follower's input range reaches the pump's lowest vctl, a pump bench holds vctl over
+       the lock range and prints the null against it, and the model takes the pump's step and offset as
+       a table against vctl.
+     - Own row pump_null (at most 10 ps over the lock range) at tt, ss and ff.
+   * - DR-35
+     - The logic bench ran on nominal parameters with the detector's lead and Middle lag from before the
+       middle buffers were sized (55 and 40 ps, against 40 and 21 ps measured at tt), on which bursts
+       drifting 0.22 UI or more stepped over the short side and lost their words.
+     - minor
+     - The logic bench closes its loops around tests/logic/params_tt.json, the model bench's tt
+       parameters, generated with the run named, and its drift cases and the model's 16-lane check run
+       at 0.2 and 0.24 UI a burst in both directions.
+     - logic_failures and logic_cases, and lanes_locked and lanes_same_word_phase on the worst of the
+       four drifts at tt, ss and ff.
