@@ -62,7 +62,7 @@ crossed:
 	  for corner in $(CROSSED_CORNERS); do \
 	    signoff sim flows/crossed.toml $$bench --corner $$corner || echo "crossed: $$bench failed at $$corner"; done; done
 
-# the logic's self-checking bench around the model at its nominal parameters
+# the logic's self-checking bench around the model at the tt run's parameters
 logic:
 	signoff sim signoff/lane.toml logic
 

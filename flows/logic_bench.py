@@ -46,7 +46,7 @@ def simulate(folder, testcase, extra_env):
                 log_file=folder / "sim.log", seed=1)
 
 
-def run(folder, testcase=None, params="nominal", offset_mv=None, trace=None):
+def run(folder, params, testcase=None, offset_mv=None, trace=None):
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "results.jsonl"
     for stale in (results, folder / "results.xml"):
@@ -123,8 +123,8 @@ def slip_figures(cases):
     return [f"slip_errors_reference = {reference}", f"slip_errors_seeded = {seeded}", f"slip_flagged = {flagged}"]
 
 
-def whole(folder):
-    cases = run(folder, trace=folder / "training_trace.csv")
+def whole(folder, params):
+    cases = run(folder, params, trace=folder / "training_trace.csv")
     names = [entry["case"] for entry in cases]
     for needed in ("reset_unknowns", "cold_training"):
         if needed not in names:
@@ -145,11 +145,7 @@ def whole(folder):
 
 
 def training(folder, params, offset_mv):
-    from model.params import Params
-
-    Params.load(params)
-    cases = run(folder, testcase="cold_training", params=Path(params).resolve(), offset_mv=offset_mv,
-                trace=folder / "training_trace.csv")
+    cases = run(folder, params, testcase="cold_training", offset_mv=offset_mv, trace=folder / "training_trace.csv")
     if [entry["case"] for entry in cases] != ["cold_training"]:
         raise BenchError("cold training did not run alone")
     if not (folder / "training_trace.csv").is_file():
@@ -163,9 +159,11 @@ def training(folder, params, offset_mv):
 
 def main():
     parser = argparse.ArgumentParser(description="logic testbench closed around the lane model")
-    parser.add_argument("--params", help="model parameter file: run cold training alone")
-    parser.add_argument("--offset-mv", type=float, help="pad-referred offset of the lane, with --params")
-    parser.add_argument("--folder", help="working folder, with --params")
+    parser.add_argument("--params", help="model parameter file, a model bench's params.json or a generated one "
+                                         "(default tests/logic/params_tt.json)")
+    parser.add_argument("--offset-mv", type=float, help="pad-referred offset of the lane: run cold training alone, "
+                                                        "with --params and --folder")
+    parser.add_argument("--folder", help="working folder")
     parser.add_argument("--child", help=argparse.SUPPRESS)
     args = parser.parse_args()
 
@@ -174,17 +172,23 @@ def main():
         simulate(Path(request["folder"]), request["testcase"], request["extra"])
         return
 
-    sys.path.insert(0, str(ROOT))
+    sys.path[:0] = [str(ROOT), str(BENCH)]
     try:
-        if args.params:
-            if args.offset_mv is None or not args.folder:
-                raise BenchError("--params needs --offset-mv and --folder")
-            training(Path(args.folder).resolve(), args.params, args.offset_mv)
+        import bench_params
+
+        if args.offset_mv is not None and not (args.params and args.folder):
+            raise BenchError("--offset-mv needs --params and --folder")
+        params = Path(args.params or bench_params.GENERATED).resolve()
+        # a missing or garbled file stops here rather than in every case
+        corner = bench_params.load(params).corner
+        named = bench_params.source(params)
+        print(f"logic_bench: {corner} parameters from {params}" + (f", run {named['run']}" if named else ""),
+              file=sys.stderr)
+        if args.offset_mv is not None:
+            training(Path(args.folder).resolve(), params, args.offset_mv)
         else:
-            if args.offset_mv is not None or args.folder:
-                raise BenchError("--offset-mv and --folder go with --params")
-            place = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "scratch" / "logic"
-            whole(Path(place).resolve())
+            place = args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "scratch" / "logic"
+            whole(Path(place).resolve(), params)
     except (BenchError, ValueError, OSError, ImportError) as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -327,8 +327,7 @@ def model_figures(params, offset_mv, folder):
                                "rising": end["lock"].rising, "preamble_updates": end["lock"].updates,
                                "skipped": end["lock"].skipped}
     eye = port.eye_width()
-    lanes = port.lanes(offset_mv)
-    details["lanes"] = lanes
+    lanes, details["lanes"] = port.lane_check(offset_mv)
     (folder / "model_details.json").write_text(json.dumps(details, indent=1, default=float) + "\n")
     return {
         "relock_ui": worst.residual_ui,
@@ -346,8 +345,7 @@ def model_figures(params, offset_mv, folder):
         "loop_gain_max": port.loop_gain_max(),
         "line_reach_short_ui": port.loop.reach()[0],
         "line_reach_long_ui": port.loop.reach()[1],
-        "lanes_locked": sum(row["locks"] for row in lanes),
-        "lanes_same_word_phase": int(all(row["locks"] and row["same_word_phase"] for row in lanes)),
+        **lanes,
         "rise_decision_ps": params.pd_rise_decision_ps,
         "fall_decision_ps": params.pd_fall_decision_ps,
         "rise_middle_lag_ps": params.pd_rise_middle_lag_ps,

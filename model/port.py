@@ -15,6 +15,9 @@ ZEROS, PREAMBLE, PRBS, TAIL = 32, 32, 255, 17
 COMPARED = 127
 RELOCK_LIMIT_UI = 0.15
 
+# 0.24 UI stands in for the plan's 0.25 UI, whose bursts would revisit only four phases against the wrap
+LANE_DRIFTS_UI = (0.2, -0.2, 0.24, -0.24)
+
 
 def burst_bits():
     return [0] * ZEROS + [1 - (n % 2) for n in range(PREAMBLE)] + prbs7(PRBS + TAIL)
@@ -253,3 +256,29 @@ class PortModel:
         for row in rows:
             row["same_word_phase"] = row["same_word_phase"] and spread <= 1
         return rows
+
+    def lane_check(self, nominal_offset_mv, drifts=LANE_DRIFTS_UI):
+        """The 16-lane figures over every drift a burst, and each drift's lanes under its name."""
+        drifting = {drift: self.lanes(nominal_offset_mv, drift_ui=drift) for drift in drifts}
+        return lane_figures(drifting), {drift_name(drift): rows for drift, rows in drifting.items()}
+
+
+def drift_name(drift_ui):
+    if not drift_ui:
+        raise ValueError("bursts that do not drift never cross the wrap")
+    return f"{'up' if drift_ui > 0 else 'down'}_{round(100 * abs(drift_ui))}"
+
+
+def lane_figures(drifting):
+    """The 16-lane figures over every drift: lanes locked at the worst drift, the word phase kept at all of
+    them, and the lanes that lock and keep it at each drift."""
+    if not drifting or any(not rows for rows in drifting.values()):
+        raise ValueError("the 16-lane check gave no lanes")
+    figures = {
+        "lanes_locked": min(sum(row["locks"] for row in rows) for rows in drifting.values()),
+        "lanes_same_word_phase": int(all(row["locks"] and row["same_word_phase"]
+                                         for rows in drifting.values() for row in rows)),
+    }
+    for drift, rows in drifting.items():
+        figures[f"lanes_kept_{drift_name(drift)}"] = sum(row["locks"] and row["same_word_phase"] for row in rows)
+    return figures

@@ -1,3 +1,6 @@
+import dataclasses
+import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -6,13 +9,20 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "flows"))
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
-import logic_bench  # noqa: E402
-import plot_training  # noqa: E402
+import bench_params  # noqa: E402
 import lane_env  # noqa: E402
+import logic_bench  # noqa: E402
+import logic_params  # noqa: E402
+import plot_training  # noqa: E402
+import test_lane  # noqa: E402
 from lane_env import line_latency  # noqa: E402
+from model.params import Params, ParamsError  # noqa: E402
+from model.port import PortModel  # noqa: E402
 
 XML = """<testsuites><testsuite name="all">
 <testcase classname="test_lane" name="reset_unknowns"/>
@@ -136,8 +146,125 @@ def test_missing_trace_exits_non_zero(tmp_path):
     assert "no such trace" in result.stderr
 
 
+def bench(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "flows" / "logic_bench.py"), *arguments],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
 def test_bench_refuses_half_of_the_training_mode():
-    result = subprocess.run([sys.executable, str(ROOT / "flows" / "logic_bench.py"), "--params", "x.json"],
-                            capture_output=True, text=True, cwd=ROOT)
+    result = bench("--offset-mv", "1.0", "--params", str(bench_params.GENERATED))
     assert result.returncode != 0
-    assert "needs --offset-mv and --folder" in result.stderr
+    assert "needs --params and --folder" in result.stderr
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.json", "parameter file not found"),
+    ("model_params_garbled.json", "not a readable JSON"),
+])
+def test_bench_refuses_a_bad_parameter_file(tmp_path, name, message):
+    result = bench("--params", str(CASES / name), "--folder", str(tmp_path))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "results.xml").exists()
+
+
+# parameters
+
+def tt_params():
+    return bench_params.load(bench_params.GENERATED)
+
+
+def test_generated_parameters_come_from_a_named_tt_run():
+    params = tt_params()
+    assert params.corner == "tt"
+    named = bench_params.source(bench_params.GENERATED)
+    assert named["generator"].startswith("python3 flows/logic_params.py")
+    assert "--corner tt" in named["run"]
+
+
+def test_plain_and_generated_files_load_alike(tmp_path):
+    params = tt_params()
+    params.save(tmp_path / "params.json")
+    logic_params.generate(tmp_path / "params.json", "run of the test", tmp_path / "generated.json")
+    assert bench_params.load(tmp_path / "params.json") == params
+    assert bench_params.load(tmp_path / "generated.json") == params
+    assert bench_params.source(tmp_path / "generated.json")["run"] == "run of the test"
+    assert bench_params.source(tmp_path / "params.json") is None
+
+
+def test_generator_takes_only_a_named_tt_run(tmp_path):
+    ss = dataclasses.replace(tt_params(), corner="ss")
+    ss.save(tmp_path / "ss.json")
+    with pytest.raises(ParamsError, match="measured at ss"):
+        logic_params.generate(tmp_path / "ss.json", "run", tmp_path / "out.json")
+    tt_params().save(tmp_path / "tt.json")
+    with pytest.raises(ParamsError, match="--run"):
+        logic_params.generate(tmp_path / "tt.json", "  ", tmp_path / "out.json")
+    assert not (tmp_path / "out.json").exists()
+    assert logic_params.main([str(tmp_path / "absent.json"), "--run", "x", "--out", str(tmp_path / "out.json")]) == 1
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("run"), "must name its run"),
+    (lambda data: data.update(generator=""), "must name its generator"),
+    (lambda data: data.update(notes="x"), "unknown keys notes"),
+    (lambda data: data["params"].pop("pd_rise_decision_ps"), "missing key pd_rise_decision_ps; rerun the model bench"),
+    (lambda data: data.update(params=[]), "expected a JSON object"),
+])
+def test_garbled_generated_file_fails(tmp_path, change, message):
+    data = json.loads(bench_params.GENERATED.read_text())
+    change(data)
+    path = tmp_path / "generated.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParamsError, match=re.escape(message)):
+        bench_params.load(path)
+
+
+def test_bench_takes_the_tt_file_unless_given_one(monkeypatch, tmp_path):
+    monkeypatch.delenv("LOGIC_PARAMS", raising=False)
+    assert lane_env.bench_params() == tt_params()
+    nominal = Params.nominal()
+    nominal.save(tmp_path / "nominal.json")
+    monkeypatch.setenv("LOGIC_PARAMS", str(tmp_path / "nominal.json"))
+    assert lane_env.bench_params() == nominal
+
+
+# drift cases
+
+def judged(params, cases, phase=7):
+    """For each case's arrivals, the arrivals whose burst changes parity with no change of lock side, which
+    align cannot follow, and the bits that the boundary moved."""
+    model = PortModel(params).lane(params.amp_offset_mv)
+    wrap_ui = lane_env.detector_wrap(model)
+    results = []
+    for arrivals in cases:
+        bursts = []
+        for arrival in arrivals:
+            lock = model.lock(wrap_ui + arrival)
+            bursts.append((line_latency(phase, wrap_ui + arrival, lock.delay_ui, 0), lock.long_side))
+        wrong = [arrival for arrival, before, after in zip(arrivals[1:], bursts, bursts[1:])
+                 if (after[0] - before[0]) % 2 and after[1] == before[1]]
+        results.append((wrong, bursts[-1][0] - bursts[0][0]))
+    return results
+
+
+def test_steep_cases_cross_two_wraps_from_every_side():
+    rising = [test_lane.steep_arrivals(True, lowest) for lowest in test_lane.STEEP_LOWEST]
+    assert rising[0] == [-0.34, -0.1, 0.14, 0.38, 0.62, 0.86, 1.1]
+    assert test_lane.steep_arrivals(False, -0.34) == rising[0][::-1]
+    before_wrap = sorted(round(-max(a for a in arrivals if a < 0), 2) for arrivals in rising)
+    assert before_wrap == [0.02, 0.06, 0.1, 0.14, 0.18, 0.22]
+    assert all(arrivals[-1] - arrivals[0] == pytest.approx(1.44) and 1.0 < arrivals[-1] < 2.0 for arrivals in rising)
+
+
+def test_steep_cases_catch_a_lifted_window():
+    """With the detectors deciding 0.3 UI early, park stands 0.2 UI above the window's low end, and a step
+    of 0.24 UI can change parity with no change of side; at the tt run's detectors it never does."""
+    cases = [test_lane.steep_arrivals(rising, lowest) for rising in (True, False) for lowest in test_lane.STEEP_LOWEST]
+    early = dict(pd_rise_decision_ps=-187.5, pd_fall_decision_ps=-187.5, pd_rise_middle_lag_ps=0.0,
+                 pd_fall_middle_lag_ps=0.0)
+    lifted = judged(dataclasses.replace(tt_params(), **early), cases)
+    measured = judged(tt_params(), cases)
+    assert [bool(wrong) for wrong, _ in lifted] == [False, False, False, True, True, True] * 2
+    assert all(not wrong for wrong, _ in measured)
+    assert [moved for _, moved in measured] == [2] * 6 + [-2] * 6

@@ -7,7 +7,7 @@ import random
 import cocotb
 from cocotb.triggers import FallingEdge
 
-from model.params import Params
+import bench_params as parameters
 from model.port import PortModel
 
 PREAMBLE = 0xAAAA
@@ -31,10 +31,7 @@ CHECK_REFERENCE = 1 << 6
 
 
 def bench_params():
-    path = os.environ.get("LOGIC_PARAMS", "nominal")
-    if path == "nominal":
-        return Params.nominal()
-    return Params.load(path)
+    return parameters.load(os.environ.get("LOGIC_PARAMS") or parameters.GENERATED)
 
 
 @functools.lru_cache(maxsize=1)

@@ -167,6 +167,8 @@ async def drift(dut, name, phase, arrivals):
     slips = 0
     for arrival in arrivals[1:]:
         burst = await warm(env, checks, arrival, latency, f"burst at {arrival:+.2f} UI")
+        if burst is None:
+            break
         now, _ = await alignment(env)
         expected = position + burst.latency - training.latency
         slips = max(slips, abs(burst.latency - training.latency))
@@ -190,6 +192,36 @@ async def drift_up(dut):
 async def drift_down(dut):
     """Arrival falling 0.2 UI a burst across two wraps, words and latency held."""
     await drift(dut, "drift_down", 7, UP[::-1])
+
+
+# lowest arrivals of the 0.24 UI cases, which put the last burst before the first wrap 0.02 to 0.22 UI from it
+STEEP_LOWEST = [-0.34, -0.30, -0.26, -0.22, -0.18, -0.14]
+
+
+def steep_name(rising, lowest):
+    return f"drift_{'up_24_from' if rising else 'down_24_to'}_{round(-100 * lowest)}"
+
+
+def steep_arrivals(rising, lowest):
+    arrivals = [round(lowest + 0.24 * n, 2) for n in range(7)]
+    return arrivals if rising else arrivals[::-1]
+
+
+def steep_case(rising, lowest):
+    name = steep_name(rising, lowest)
+    arrivals = steep_arrivals(rising, lowest)
+
+    async def case(dut):
+        await drift(dut, name, 7, arrivals)
+    case.__name__ = case.__qualname__ = name
+    case.__doc__ = (f"Arrival {'rising' if rising else 'falling'} 0.24 UI a burst across two wraps, lowest "
+                    f"{lowest:+.2f} UI, words and latency held")
+    return cocotb.test(case)
+
+
+for _rising in (True, False):
+    for _lowest in STEEP_LOWEST:
+        globals()[steep_name(_rising, _lowest)] = steep_case(_rising, _lowest)
 
 
 @cocotb.test()

@@ -480,7 +480,7 @@ The figures come from the model bench of the CI run on commit 39136bc (`signoff 
 
 ## Logic
 
-`lane_logic` (rtl/, SystemVerilog) holds both halves of the lane on clk_word (100 MHz) with the two gears on clk_byte (200 MHz), whose rising edges coincide with clk_word's. Every flop has an asynchronous active-low reset. The figures come from the logic testbench (`flows/logic_bench.py`, bench `logic`, cocotb 2.1 on Icarus 13) closed around the model at `Params.nominal()`: RTL simulation, no transistor corner. 38 cases, 0 failures, 0 unknown outputs after reset, cold training in 180 word clocks (128 of settling, 36 of offset calibration, 16 of the training burst). `yosys read_slang; hierarchy -top lane_logic; proc; check -assert` passes.
+`lane_logic` (rtl/, SystemVerilog) holds both halves of the lane on clk_word (100 MHz) with the two gears on clk_byte (200 MHz), whose rising edges coincide with clk_word's. Every flop has an asynchronous active-low reset. The figures come from the logic testbench (`flows/logic_bench.py`, bench `logic`, cocotb 2.1 on Icarus 13) closed around the model at the parameters of the model bench's tt run (tests/logic/params_tt.json, generated from the run on commit 68acb4b): RTL simulation, no transistor corner. On the working tree of branch logic it ran 50 cases with 0 failures (the twelve drift cases at 0.24 UI a burst among them), 0 unknown outputs after reset and cold training in 180 word clocks (128 of settling, 36 of offset calibration, 16 of the training burst), and the same 50 cases passed at the ss and ff runs' parameters (notes/logic.md, Drift). On commit 68acb4b, around `Params.nominal()`, it ran 38 cases with 0 failures. `yosys read_slang; hierarchy -top lane_logic; proc; check -assert` passes.
 
 | Port | Dir | Width | Clock | Function |
 |---|---|---|---|---|
@@ -515,13 +515,13 @@ The figures come from the model bench of the CI run on commit 39136bc (`signoff 
 | 0xC | TIMEOUT_BURST | rw | 16 | longest time without lock in a burst; then back to sleep |
 | 0xD | TRAIN_TIME | ro | 0 | word clocks of the last cold training |
 
-Every burst opens with four words of static 0 and two of preamble (AAAA). The front end and termination are enabled on the word clock that loads the first 0, and park and the detector reset are released two word clocks (32 UI) later. In the testbench the static 0 reached the receiver at least 7 UI before the release, and the preamble at least 40 UI after it. A training burst follows the preamble with the framing word F628 and a 0 word, and align finds the boundary among positions 1 to 16. A warm burst reads the parity from the preamble's last byte with lock_side, and slips one position up (short side to long side) or down, or flags an alignment error. Offset calibration is the shared successive approximation, six word clocks a bit. A search that ends at code -32 or 31 sets the calibration flag and training goes on with that code.
+Every burst opens with four words of static 0 and two of preamble (AAAA). The front end and termination are enabled on the word clock that loads the first 0, and park and the detector reset are released two word clocks (32 UI) later. In the testbench the static 0 reached the receiver at least 6 UI before the release, and the preamble at least 41 UI after it, at the nominal parameters and at the tt run's alike. A training burst follows the preamble with the framing word F628 and a 0 word, and align finds the boundary among positions 1 to 16. A warm burst reads the parity from the preamble's last byte with lock_side, and slips one position up (short side to long side) or down, or flags an alignment error. Offset calibration is the shared successive approximation, six word clocks a bit. A search that ends at code -32 or 31 sets the calibration flag and training goes on with that code.
 
 The PRBS checker counts into PRBS_ERRORS in one of two modes. Seeded (CONTROL bit 6 clear, the reset mode), it loads its state from the first payload word of each burst, so a word boundary that slipped by one bit counts nothing from the next burst on. Against the reference (bit 6 set), it restarts with the transmitter's generator when the burst opens and compares every payload word, the first included, with the word sent in its place. In the testbench a one-bit slip planted after lock set the alignment flag at the next preamble, and that burst counted at least 128 errors against the reference (PRBS7 and PRBS15) and 0 in the seeded mode (model, RTL).
 
 ![cold training trace](training_trace.png)
 
-The trace comes from the testbench's nominal cold_training case (model, RTL).
+The trace was drawn from the testbench's cold_training case at `Params.nominal()` (model, RTL). On the working tree of branch logic that case writes the same trace at the nominal parameters and at the tt run's.
 
 ### Implementation
 

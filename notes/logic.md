@@ -93,11 +93,73 @@ burst in the reference mode. The self-seeding mode's count in the next burst is 
 
 The sampler edge is taken as floor(arrival + delay + 0.5) UI after launch, half a UI after the locked
 transition. The shared contract writes round(arrival + delay + 0.5), whose rounding point lies on the
-locked transition itself, so the sign of the loop's residual would pick the bit. With the nominal
-parameters the model's pump offset keeps arrival + delay 0.025 UI past the integer at all 64 start
-phases (residual at most 0.012 UI), where the two forms differ by exactly one bit and change together at
-the detector's wrap (0.48 UI). A corner whose residual passes -0.025 UI would move the contract's form by
-a bit with no change of lock_side.
+locked transition itself, so the sign of the loop's residual would pick the bit. The pump offsets of the
+model bench runs at tt, ss and ff (-10.2, -8.9 and -3.7 ps) keep arrival + delay 0.018 to 0.025 UI
+(tt), 0.015 to 0.063 UI (ss) and 0.007 to 0.015 UI (ff) short of the integer at all 64 start phases,
+where the two forms give the same bit. The nominal parameters' pump offset (+14 ps) kept it 0.026 to
+0.028 UI past the integer, where the two forms differ by exactly one bit. A lock that passes the integer
+would move the contract's form by a bit with no change of lock_side.
+
+## Parameters
+
+The bench closes its loops around the model at parameters that the model bench measured. Without
+`--params` it reads tests/logic/params_tt.json, which holds the params.json of a model bench run at tt
+together with the command that generated the file and the run that measured it. `--params` takes any
+corner's params.json, or another generated file. The model bench's own call (`--params`, `--offset-mv`
+and `--folder`) still runs cold training alone at its corner's parameters. A missing or unreadable file,
+or a generated one that names no generator or run, stops the bench before any simulation with a
+non-zero exit.
+
+The file is written by `python3 flows/logic_params.py PARAMS --run RUN`, where PARAMS is the
+spec/model/tt/model/params.json left in the output folder of `signoff sim signoff/lane.toml model
+--corner tt`. The generator takes only a tt file. The present file comes from that run on commit
+68acb4b (schematic, extracted detector), with the detector deciding 39.8 and 40.2 ps before coincidence
+and Middle 20.9 and 18.1 ps late at its pins.
+
+A generated file was chosen over refreshing `Params.nominal()`. Every value in it comes from one run, so
+the detector, the line table, the pump offset and the pad's pulse agree, whereas the nominal parameters
+join a fitted line table to values copied at different times. The nominal parameters also hold the known
+answers of the model's own tests, and other work on the model edits them. A generated file that no longer
+matches `Params` (a field added or removed) fails to load with a message that names its generator, so it
+cannot go stale that way unnoticed. It does go stale when the circuits change, like any copied figure,
+and it must be regenerated whenever the model bench's tt figures move, the detector's above all.
+`Params.nominal()` keeps its older detector figures (55 ps of decision lead and 40 ps of Middle lag a
+polarity), and the logic bench no longer uses it.
+
+## Drift
+
+The drift cases train at one arrival and then wake the lane at arrivals that step across two of the
+detector's wraps (the arrival at which the lock jumps from the short side of park to the long side,
+found by `detector_wrap`). Every burst must give the words sent at the trained word latency, and align's
+position must follow the latency with no error flag. drift_up and drift_down step 0.2 UI a burst from
+0.34 UI below the wrap. The twelve steep cases step 0.24 UI a burst over seven bursts, rising
+(drift_up_24_from_N) or falling (drift_down_24_to_N), with the lowest arrival N hundredths of a UI below
+the wrap. N runs from 34 to 14 in steps of 4, so the last burst before the first wrap lies 0.10, 0.06,
+0.02, 0.22, 0.18 and 0.14 UI below it.
+
+Results of `python3 flows/logic_bench.py --params P --folder F` on the working tree of branch logic,
+with P the nominal parameters or the params.json of the model bench at each corner on commit 68acb4b
+(RTL around the model):
+
+| Cases | nominal | tt | ss | ff |
+|---|---|---|---|---|
+| drift_up, drift_down (0.2 UI) | pass | pass | pass | pass |
+| drift_up_24_from_34, 30, 26 and drift_down_24_to_34, 30, 26 | pass | pass | pass | pass |
+| drift_up_24_from_22, 18, 14 and drift_down_24_to_22, 18, 14 | fail | pass | pass | pass |
+| all 50 cases, failed checks | 6 cases, 56 checks | 0 | 0 | 0 |
+
+On the nominal parameters lane 0 locks at 1.32 UI of delay just before the wrap, only 0.18 UI below
+park, so the short side of park spans 0.18 UI of arrival and a step of 0.24 UI can pass over it, from a
+lock on the long side to another on the long side. align sees the parity change without a change of
+side, flags the alignment error and keeps the old boundary, and every word compared in that burst and
+the later ones is wrong. On the tt, ss and ff runs' parameters the short side spans 0.34, 0.29 and
+0.36 UI of arrival, wider than the step. The six cases are not listed as misses because the bench's
+default tt parameters pass them. `tests/test_logic_bench.py` checks, from the model
+alone, that the steep cases change parity without a change of side at the same three starts in each
+direction when the tt detectors are made to decide 0.3 UI early, and never at the tt detectors.
+
+The bench took 13.3 CPU seconds for its 50 cases, against 10.9 for the 38 before (one run each, with
+other simulations on the machine).
 
 ## Failures met
 
@@ -115,3 +177,5 @@ a bit with no change of lock_side.
 | align missed setup by 2.4 ns | the framing search over sixteen positions, and the judgement through the word's select, reached position in one word clock | the framing match is registered, the judgement's select path has two cycles in the SDC (position never changes in successive word clocks) |
 | align still missed by 0.67 ns after that | synthesis shared one adder for position + 1 and position - 1, with the slip flag on its carry in | both neighbours and both end tests are registered from position |
 | The routed logic missed setup by 0.288 ns at the slow corner after STATUS took the master DLL's lock flag | placement moved with the new flops and exposed the sequencer's path from latency through 5 + latency and its compare into the burst count | the judge and seed counts are registered beside the latency when the frame is found, which reads the same in every word clock; setup slack 0.220 ns |
+| Drift cases at 0.24 UI a burst lost the word boundary at three of six starts in each direction | the nominal parameters carried the detector's lead and Middle lag from before the middle buffers were sized for its pin, which lifted the window so that a step could wrap from long side to long side | the bench closes its loops around the parameters of the model bench at tt |
+| A drift case stopped with an exception when a lane that had lost its boundary never opened its next burst | the case read the latency of a burst that was not there | the case stops at the first burst that does not open, which its check already counts |

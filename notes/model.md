@@ -73,8 +73,9 @@ gives its arrivals from there.
 | eye_rj_ps, eye_noise_mv | the random jitter (rms, data against clock) and the input-referred noise (rms) that the estimate assumes |
 | model_eye_height_mv | `model.eye.eye_height` on out - outb of the limiter, over the last 127 of the lane's 255 PRBS7 bits, at the Clk rising edges |
 | model_pad_eye_mv | the same on the pad about its midpoint, at the Clk rising edges referred back to the pad |
-| lanes_locked | the lanes of 16 whose every burst locks within 0.15 UI, over 12 bursts whose arrival drifts by 0.2 UI a burst from 0.3 UI |
-| lanes_same_word_phase | 1 when all 16 lanes lock within 0.15 UI and keep their words on one word clock over those bursts, with align's slips by parity and lock side |
+| lanes_locked | the lanes of 16 whose every burst locks within 0.15 UI, over 12 bursts whose arrival drifts from 0.3 UI by 0.2 UI a burst rising, 0.2 falling, 0.24 rising and 0.24 falling, the fewest of the four drifts |
+| lanes_same_word_phase | 1 when all 16 lanes lock within 0.15 UI and keep their words on one word clock over those bursts at all four drifts, with align's slips by parity and lock side |
+| lanes_kept_up_20, lanes_kept_down_20, lanes_kept_up_24, lanes_kept_down_24 | the lanes that lock and keep the word phase at each drift (no row) |
 
 The timing estimate takes every data edge of 1016 PRBS7 bits with both aggressors at the sampler, through
 the locked loop so that its wander is included, and with the threshold half a DAC step off (the worst
@@ -315,6 +316,42 @@ pattern's floor lies 0.015 to 0.07 UI under the table's); and the lane's own sta
 (preamble_end_model_3.md: the lane bench releases park during its master's start-up excursion, so vctl
 enters the preamble -26 to +55 mV from park, and its master settles 7 mV above its settling deck's park).
 None is kept. What lengthens the transistor loop's latency beyond the line's measured lag is not found.
+
+## Drift of the 16 lanes
+
+The 16-lane check runs at 0.2 and 0.24 UI a burst, rising and falling (`LANE_DRIFTS_UI`,
+`PortModel.lane_check`). The plan asks for 0.25 UI, but bursts 0.25 UI apart revisit the same four
+phases against the detector's wrap, so 0.24 UI stands for it. The rows keep their names and take the
+worst drift, so lanes_locked and lanes_same_word_phase gate every drift at tt, ss and ff with no new
+row. The count for each drift is printed beside them. model_details.json holds each drift's lanes under
+up_20, down_20, up_24 and down_24.
+
+A lane keeps its word phase at any drift smaller than the span of arrival over which its lock lies on
+the short side of park, because a burst then locks on the short side next to every wrap (before it when
+rising, after it when falling). For lane 0 that span is 0.34, 0.29 and 0.36 UI at tt, ss and ff and 0.18
+UI on the nominal parameters, whose detector figures date from before the middle buffers were sized for
+the detector's pin. A larger drift loses the phase only at the phases where no burst lands on the short
+side next to a wrap, and the 12 bursts from 0.3 UI may not meet them. On the nominal parameters every
+lane keeps its phase falling at 0.24 UI, while the logic bench's falling cases at 0.24 UI lose it at
+three of six starts (notes/logic.md, Drift).
+
+Figures from `signoff sim signoff/lane.toml model --corner C` on the working tree of branch logic (commit
+68acb4b with the drifts added; schematic, extracted detector), and from `PortModel.lane_check` on the
+nominal parameters:
+
+| Figure | nominal | tt | ss | ff |
+|---|---|---|---|---|
+| lanes_locked | 16 | 16 | 16 | 16 |
+| lanes_same_word_phase | 0 | 1 | 1 | 1 |
+| lanes_kept_up_20, lanes_kept_down_20 | 13, 13 | 16, 16 | 16, 16 | 16, 16 |
+| lanes_kept_up_24, lanes_kept_down_24 | 0, 16 | 16, 16 | 16, 16 | 16, 16 |
+
+With the same code at 0.3 UI a burst, ss keeps 14 lanes in each direction, and tt and ff keep all 16.
+
+The four drifts cost 0.64 CPU seconds a corner against 0.16 for the one drift before (the check alone,
+best of three in one process). The whole bench took 135, 148 and 146 CPU seconds at tt, ss and ff after
+the change, against 148 and 166 (two runs), 182 and 177 before, with other simulations on the machine.
+The spread comes from the load, since the block runs are unchanged.
 
 ## Failures met
 
