@@ -14,6 +14,7 @@ import numpy as np  # noqa: E402
 
 from model import blocks  # noqa: E402
 from model.channel import Channel  # noqa: E402
+from model.loop import Loop  # noqa: E402
 from model.params import PARK_UI, UI_PS, Params, ParamsError  # noqa: E402
 from model.port import PortModel  # noqa: E402
 
@@ -82,21 +83,28 @@ def run_deck(folder, name, values, output=None, run=None):
     return text
 
 
-def sweep_line(folder, base, vdd, controls, park_node, vpark, single=False):
-    """The line against vctl; with single, each segment also carries the single-UI pulse of the reach."""
+def sweep_line(folder, base, vdd, controls, park_node, vpark, single=False, pattern=None):
+    """The line against vctl; with single, each segment also carries the single-UI pulse of the reach,
+    and with a pattern ("1010" or "prbs") the pattern after the isolated edges."""
+    segment = blocks.line_segment_ps(pattern)
+    bits = blocks.line_pattern(pattern)[0] if pattern else []
     steps, changes = [f"0 {controls[0]}"], []
     for k, vctl in enumerate(controls):
-        start = k * blocks.LINE_SEGMENT_PS
+        start = k * segment
         if k:
             steps += [f"{seconds(start)} {controls[k - 1]}", f"{seconds(start + 20)} {vctl}"]
         if single:
             changes += [(start + blocks.LINE_SINGLE_PS, 1), (start + blocks.LINE_SINGLE_PS + UI_PS, 0)]
         changes += [(start + blocks.LINE_RISE_PS, 1), (start + blocks.LINE_FALL_PS, 0)]
-    stop = len(controls) * blocks.LINE_SEGMENT_PS
+        changes += [(start + blocks.LINE_PATTERN_PS + n * UI_PS, bit) for n, bit in enumerate(bits)]
+        if bits:
+            changes.append((start + blocks.LINE_PATTERN_PS + len(bits) * UI_PS, 0))
+    stop = len(controls) * segment
     run_deck(folder, "line", dict(base, VCTL="pwl(" + " ".join(steps) + ")", PATTERN=pwl(changes, vdd),
-                                  STOP=seconds(stop), PARK_NODE=park_node, VPARK=f"{vpark:.4f}"), "line.txt")
+                                  STOP=seconds(stop), PARK_NODE=park_node, VPARK=f"{vpark:.4f}"), "line.txt",
+             run=f"line_{pattern}" if pattern else "line")
     table = blocks.read_table(folder / "line.txt", ["line_in", "out", "data", "middle", "control", "icp"])
-    return blocks.measure_line(table, vdd, controls, single)
+    return blocks.measure_line(table, vdd, controls, single, pattern)
 
 
 def run_detector(folder, base, vdd, run, clock, middle, data, stop):
@@ -195,16 +203,28 @@ def measure_blocks(folder, vdd, corner):
     # The line's floor follows vpark, so park is found first with vpark on the control itself, as in
     # the master's replica, and the sweep is then repeated with vpark held there. Near park the delay
     # can change by a UI over one coarse step, so park is taken from a fine sweep across that step.
+    # The table the loop runs on is the preamble's 1010, on which it locks. A PRBS segment takes 108 ns
+    # against the 1010's 26, so the PRBS is timed only where the reach is read: at the longest delay
+    # that keeps the pulse and at the top of the sweep.
     controls = blocks.line_controls(vdd)
     coarse = sweep_line(folder, base, vdd, controls, "vctl", vdd / 2)
     low, high = blocks.park_bracket(controls, coarse)
     fine = [round(x, 5) for x in np.linspace(low, high, 9)]
     vpark = blocks.line_park_vctl(blocks.line_table(sweep_line(folder, base, vdd, fine, "vctl", vdd / 2)))
-    points = sweep_line(folder, base, vdd, controls, "vpark", vpark, single=True)
-    line = blocks.line_table(points)
-    nearest = min(line, key=lambda p: abs(p["delay_ps"] - PARK_UI * UI_PS))
+    points = sweep_line(folder, base, vdd, controls, "vpark", vpark, single=True, pattern="1010")
+    line = blocks.line_table(blocks.pattern_points(points, "1010"))
+    longest = controls[points.index(blocks.kept_point(points))]
+    top = controls[points.index(min((p for p in points if p is not None), key=lambda p: p["delay_ps"]))]
+    prbs = sweep_line(folder, base, vdd, [longest, top], "vpark", vpark, single=True, pattern="prbs")
+    if None in prbs:
+        raise BenchError("the PRBS sweep lost its isolated edges at a point that the table sweep timed")
+    reaches = {name: blocks.line_reach(points, name) for name in ("isolated", "1010")}
+    reaches["prbs"] = blocks.line_reach(prbs, "prbs")
+    nearest = min(points, key=lambda p: 1e9 if p is None else abs(p["delay_ps"] - PARK_UI * UI_PS))
     found["line"] = line
-    found["line_pulse_kept_ps"] = blocks.pulse_kept_ps(points)
+    found["line_reaches"] = reaches
+    found["line_shortest_ps"], found["line_pulse_kept_ps"] = blocks.worst_reach(reaches)
+    found["line_long_end"] = prbs[0]
     found["vpark_v"] = vpark
     found["line_rise_fall_ps"] = nearest["rise_fall_ps"]
     found["line_edge_ps"] = nearest["edge_ps"]
@@ -261,7 +281,7 @@ def build_params(found, corner, vdd, temperature):
         line_vctl_v=[p["vctl_v"] for p in line], line_delay_ps=[p["delay_ps"] for p in line],
         line_dhalf_ps=[p["dhalf_ps"] for p in line], line_icp_ua=[p["icp_ua"] for p in line],
         line_rise_fall_ps=found["line_rise_fall_ps"], line_edge_ps=found["line_edge_ps"],
-        line_pulse_kept_ps=found["line_pulse_kept_ps"],
+        line_pulse_kept_ps=found["line_pulse_kept_ps"], line_shortest_ps=found["line_shortest_ps"],
         vpark_v=found["vpark_v"], pump_cap_ff=found["pump_cap_ff"], pump_scale=1.0,
         pump_offset_ps=found["pump_offset_ps"],
         pd_rise_decision_ps=found["pd_rise_decision_ps"], pd_fall_decision_ps=found["pd_fall_decision_ps"],
@@ -303,6 +323,34 @@ def run_logic(folder, params_path, offset_mv):
     return wanted
 
 
+def line_figures(found, params):
+    """Each pattern's reach, the 1010's delay and Dhalf at park, and the PRBS's delay and narrowest single-UI
+    pulse at the long end, in UI."""
+    figures = {}
+    for name, (short, long) in found["line_reaches"].items():
+        figures[f"line_reach_short_{name}_ui"] = short / UI_PS
+        figures[f"line_reach_long_{name}_ui"] = long / UI_PS
+    loop = Loop(params)
+    figures["line_park_1010_ui"] = loop.line_delay(params.vpark_v)
+    figures["line_dhalf_park_1010_ui"] = loop.line_dhalf(params.vpark_v)
+    # edges lost at the long end score the narrowest pulse as lost
+    long_end = found["line_long_end"]["prbs"]
+    figures["line_prbs_pulse_ui"] = long_end["narrowest_ps"] / UI_PS if long_end else 0.0
+    return figures
+
+
+def line_details(found):
+    """The line at the long end on each pattern, and the PRBS's delay by the run before each edge."""
+    point = found["line_long_end"]
+    details = {"vctl_v": point["vctl_v"], "isolated_ui": point["delay_ps"] / UI_PS}
+    for name in ("1010", "prbs"):
+        details[f"{name}_ui"] = point[name]["delay_ps"] / UI_PS if point[name] else None
+    if point["prbs"]:
+        details["prbs_runs"] = [{"edge": edge, "run": run, "delay_ui": mean / UI_PS, "edges": count}
+                                for (edge, run), (mean, count) in point["prbs"]["groups"].items()]
+    return {"long_end": details}
+
+
 def rearm_figure(params):
     """The worse detector's re-arm limit."""
     return min(params.pd_rise_rearm_dhalf_ps, params.pd_fall_rearm_dhalf_ps)
@@ -319,7 +367,8 @@ def model_figures(params, offset_mv, folder):
     end = port.preamble_end(worst_arrival)
     details["park"] = {"park_ui": PARK_UI, "vpark_v": params.vpark_v,
                        "dhalf_ui": port.loop.line_dhalf(params.vpark_v),
-                       "window_ui": list(window), "reach_ui": list(port.loop.reach()),
+                       "window_ui": list(window), "reach_ui": list(port.line_reach()),
+                       "table_reach_ui": list(port.loop.reach()),
                        "rising_window_ui": list(port.loop.polarity_window(True)),
                        "falling_window_ui": list(port.loop.polarity_window(False)),
                        "pulse_kept_ui": params.line_pulse_kept_ps / UI_PS}
@@ -344,8 +393,9 @@ def model_figures(params, offset_mv, folder):
         "loop_gain_short": short,
         "loop_gain_long": long,
         "loop_gain_max": port.loop_gain_max(),
-        "line_reach_short_ui": port.loop.reach()[0],
-        "line_reach_long_ui": port.loop.reach()[1],
+        "loop_gain_min": port.loop_gain_min(),
+        "line_reach_short_ui": port.line_reach()[0],
+        "line_reach_long_ui": port.line_reach()[1],
         "lanes_locked": sum(row["locks"] for row in lanes),
         "lanes_same_word_phase": int(all(row["locks"] and row["same_word_phase"] for row in lanes)),
         "rise_decision_ps": params.pd_rise_decision_ps,
@@ -376,6 +426,8 @@ def main(argv=None):
         params_path = folder / "params.json"
         params.save(params_path)
         figures = model_figures(params, found["amp_offset_mv"], folder)
+        figures.update(line_figures(found, params))
+        (folder / "line_patterns.json").write_text(json.dumps(line_details(found), indent=1) + "\n")
         figures["frontend_offset_mv"] = found["amp_offset_mv"]
         figures["pad_pulse_rms_pct"] = found["pad_pulse_rms_pct"]
         for name, value in figures.items():

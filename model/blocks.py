@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from model.channel import prbs7
 from model.params import PARK_UI, UI_PS, park_vctl
 
 
@@ -207,7 +208,50 @@ LINE_SEGMENT_PS = 13000.0
 LINE_SINGLE_PS = 1500.0
 LINE_RISE_PS = 8000.0
 LINE_FALL_PS = 10500.0
+LINE_ICP_PS = (12300.0, 12900.0)
 PULSE_KEPT_UI = 0.8
+
+# The preamble's 1010 and PRBS7 follow the isolated edges in the sweeps that time them. The 1010 starts
+# with a rising edge and, where PRBS7 (the lane's seed) follows it, runs 21 UI and ends high, so that
+# the PRBS's first edges see the history they have in its repeats. Edges 14 to 17 of the 1010 are timed,
+# which at the floor at tt came within 1 ps of the settled 1010 with 1010 on both sides, and then every
+# edge of one PRBS period. A segment ends once the last timed edge has had LINE_EDGE_UI to come out.
+LINE_PATTERN_PS = 13000.0
+LINE_PREAMBLE_UI = 21
+LINE_PREAMBLE_TIMED = (14, 15, 16, 17)
+LINE_PRBS_BITS = 133
+LINE_EDGE_UI = 2.75
+PATTERNS = ("isolated", "1010", "prbs")
+
+
+def line_pattern(pattern):
+    """Bits of a sweep's pattern from LINE_PATTERN_PS, and its timed edges as (bit, rising, run before it).
+
+    "1010" is the preamble alone, which ends low; "prbs" is the preamble and one period of PRBS7 behind
+    it, whose first four timed edges are the preamble's. Rising edges follow runs of one to six zeros and
+    falling edges runs of one to five or seven ones, which is all that PRBS7 holds.
+    """
+    preamble = [1 - n % 2 for n in range(LINE_PREAMBLE_UI)]
+    timed = [(n, n % 2 == 0, 1) for n in LINE_PREAMBLE_TIMED]
+    if pattern == "1010":
+        return preamble[:-1], timed
+    if pattern != "prbs":
+        raise BlockError(f"no line pattern {pattern!r}")
+    bits = preamble + prbs7(LINE_PRBS_BITS)
+    for n in range(LINE_PREAMBLE_UI + 1, LINE_PREAMBLE_UI + 128):
+        if bits[n] != bits[n - 1]:
+            start = n - 1
+            while bits[start - 1] == bits[n - 1]:
+                start -= 1
+            timed.append((n, bool(bits[n]), n - start))
+    return bits, timed
+
+
+def line_segment_ps(pattern):
+    if pattern is None:
+        return LINE_SEGMENT_PS
+    last = line_pattern(pattern)[1][-1][0]
+    return LINE_PATTERN_PS + math.ceil((last + LINE_EDGE_UI) * UI_PS / 1000.0) * 1000.0
 
 
 def line_controls(vdd, count=25):
@@ -225,22 +269,22 @@ def park_bracket(controls, points):
     raise BlockError(f"the line sweep never falls through park at {PARK_UI:g} UI (delays {delays} ps)")
 
 
-def measure_line(table, vdd, controls, single=False):
+def measure_line(table, vdd, controls, single=False, pattern=None):
     half = vdd / 2
     time = table["time"]
+    segment = line_segment_ps(pattern)
     points = []
     for k, vctl in enumerate(controls):
-        start = k * LINE_SEGMENT_PS
-        end = start + LINE_SEGMENT_PS
+        start = k * segment
         try:
             in_rise = first_crossing(time, table["line_in"], half, "rise", start + LINE_RISE_PS - 200,
                                      start + LINE_RISE_PS + 300, "the line input")
             in_fall = first_crossing(time, table["line_in"], half, "fall", start + LINE_FALL_PS - 200,
                                      start + LINE_FALL_PS + 300, "the line input")
             out_rise = first_crossing(time, table["out"], half, "rise", in_rise, in_fall, "out")
-            out_fall = first_crossing(time, table["out"], half, "fall", in_fall, end, "out")
+            out_fall = first_crossing(time, table["out"], half, "fall", in_fall, start + LINE_SEGMENT_PS, "out")
             data_rise = first_crossing(time, table["data"], half, "rise", in_rise, in_fall, "data")
-            data_fall = first_crossing(time, table["data"], half, "fall", in_fall, end, "data")
+            data_fall = first_crossing(time, table["data"], half, "fall", in_fall, start + LINE_SEGMENT_PS, "data")
             middle_rise = first_crossing(time, table["middle"], half, "rise", in_rise, data_rise, "middle")
             middle_fall = first_crossing(time, table["middle"], half, "fall", in_fall, data_fall, "middle")
         except BlockError:
@@ -248,16 +292,95 @@ def measure_line(table, vdd, controls, single=False):
             continue
         low = first_crossing(time, table["out"], 0.2 * vdd, "rise", in_rise, in_fall, "out")
         high = first_crossing(time, table["out"], 0.8 * vdd, "rise", low, in_fall, "out")
-        points.append({
+        point = {
             "pulse_ps": single_pulse(table, half, start + LINE_SINGLE_PS, in_rise) if single else None,
-            "vctl_v": float(window_mean(table, "control", start + 500, end - 100)),
+            "vctl_v": float(window_mean(table, "control", start + 500, start + LINE_SEGMENT_PS - 100)),
             "delay_ps": 0.5 * (out_rise - in_rise + out_fall - in_fall),
             "rise_fall_ps": (out_rise - in_rise) - (out_fall - in_fall),
             "dhalf_ps": 0.5 * (data_rise - middle_rise + data_fall - middle_fall),
-            "icp_ua": 1e6 * abs(window_mean(table, "icp", end - 700, end - 100)),
+            "icp_ua": 1e6 * abs(window_mean(table, "icp", start + LINE_ICP_PS[0], start + LINE_ICP_PS[1])),
             "edge_ps": high - low,
-        })
+        }
+        if pattern:
+            edges = pattern_edges(table, half, start + LINE_PATTERN_PS, line_pattern(pattern)[1],
+                                  point["delay_ps"], point["dhalf_ps"])
+            point.update(pattern_figures(edges, pattern))
+        points.append(point)
     return points
+
+
+def pattern_edges(table, half, origin, timed, delay_ps, dhalf_ps):
+    """Each timed edge's delay from in to out, Middle to data and out time, or None where it was lost.
+
+    Out, data and Middle are each looked for within half a UI of where the isolated edges' delay and
+    Dhalf put them, so a lost edge is never taken for its neighbour.
+    """
+    time = table["time"]
+    rows = []
+    for bit, rising, run in timed:
+        direction = "rise" if rising else "fall"
+        source = origin + bit * UI_PS
+        into = first_crossing(time, table["line_in"], half, direction, source - 0.25 * UI_PS, source + 0.75 * UI_PS,
+                              "the line input")
+        found = {}
+        for column, lead in (("out", 0.0), ("data", 0.0), ("middle", dhalf_ps)):
+            centre = into + delay_ps - lead
+            hits = crossings(time, table[column], half, direction)
+            hits = hits[(hits >= centre - 0.5 * UI_PS) & (hits < centre + 0.5 * UI_PS)]
+            found[column] = float(hits[0]) if hits.size == 1 else None
+        if None in found.values():
+            rows.append(None)
+            continue
+        rows.append({"rising": rising, "run": run, "delay_ps": found["out"] - into,
+                     "dhalf_ps": found["data"] - found["middle"], "out_ps": found["out"]})
+    return rows
+
+
+def edge_figures(rows):
+    """Mean of the rising and falling delays, rising less falling, and mean Dhalf of timed edges."""
+    rise = [row["delay_ps"] for row in rows if row["rising"]]
+    fall = [row["delay_ps"] for row in rows if not row["rising"]]
+    if not rise or not fall:
+        raise BlockError("the timed edges of a line pattern hold only one polarity")
+    return {"delay_ps": 0.5 * (float(np.mean(rise)) + float(np.mean(fall))),
+            "rise_fall_ps": float(np.mean(rise) - np.mean(fall)),
+            "dhalf_ps": float(np.mean([row["dhalf_ps"] for row in rows]))}
+
+
+def pattern_figures(rows, pattern):
+    """The 1010's figures, and with the PRBS its own, its run groups and its narrowest single-UI pulse.
+
+    A pattern that lost any timed edge gets None.
+    """
+    count = len(LINE_PREAMBLE_TIMED)
+    preamble, prbs = rows[:count], rows[count:]
+    found = {"1010": None if None in preamble else edge_figures(preamble)}
+    if pattern == "prbs":
+        found["prbs"] = None
+        if None not in prbs:
+            found["prbs"] = edge_figures(prbs)
+            groups = {}
+            for row in prbs:
+                groups.setdefault(("rise" if row["rising"] else "fall", row["run"]), []).append(row["delay_ps"])
+            found["prbs"]["groups"] = {key: (float(np.mean(value)), len(value))
+                                       for key, value in sorted(groups.items())}
+            widths = [b["out_ps"] - a["out_ps"] for a, b in zip(prbs, prbs[1:]) if b["run"] == 1]
+            found["prbs"]["narrowest_ps"] = min(widths)
+    return found
+
+
+def pattern_points(points, pattern):
+    """The sweep's points with the delay, rise-fall and Dhalf of one pattern, None where it was not timed."""
+    if pattern not in PATTERNS:
+        raise BlockError(f"no line pattern {pattern!r}")
+    if pattern == "isolated":
+        return list(points)
+    picked = []
+    for point in points:
+        figures = None if point is None else point.get(pattern)
+        picked.append(None if figures is None else dict(point, **{key: figures[key] for key in
+                                                                  ("delay_ps", "rise_fall_ps", "dhalf_ps")}))
+    return picked
 
 
 def single_pulse(table, half, start, stop):
@@ -273,15 +396,36 @@ def single_pulse(table, half, start, stop):
     return float(falls[0] - rises[0]) if falls.size else 0.0
 
 
-def pulse_kept_ps(points):
-    """Longest measured delay whose single-UI pulse stays PULSE_KEPT_UI wide, as bench dline takes its reach."""
+def pulse_kept_ps(points, pattern="isolated"):
+    """Longest delay of the pattern where the single-UI pulse stays PULSE_KEPT_UI wide, as bench dline takes
+    its reach."""
+    return kept_point(pattern_points(points, pattern))["delay_ps"]
+
+
+def kept_point(points):
+    """The point with the longest delay among those whose single-UI pulse stays PULSE_KEPT_UI wide."""
     timed = [p for p in points if p is not None and p["pulse_ps"] is not None]
     if not timed:
         raise BlockError("the line sweep timed no single-UI pulse")
-    kept = [p["delay_ps"] for p in timed if p["pulse_ps"] >= PULSE_KEPT_UI * UI_PS]
+    kept = [p for p in timed if p["pulse_ps"] >= PULSE_KEPT_UI * UI_PS]
     if not kept:
         raise BlockError("the line lost its single-UI pulse at every point of the sweep")
-    return max(kept)
+    return max(kept, key=lambda p: p["delay_ps"])
+
+
+def line_reach(points, pattern):
+    """Shortest delay of the pattern over the sweep, and its longest where the single-UI pulse is kept."""
+    timed = [p for p in pattern_points(points, pattern) if p is not None]
+    if not timed:
+        raise BlockError(f"the line sweep timed no {pattern} edges")
+    return min(p["delay_ps"] for p in timed), pulse_kept_ps(points, pattern)
+
+
+def worst_reach(reaches):
+    """Over the patterns, the longest of their shortest delays and the shortest of their longest ones."""
+    if not reaches:
+        raise BlockError("no line pattern to take the reach from")
+    return max(short for short, _ in reaches.values()), min(long for _, long in reaches.values())
 
 
 def line_table(points, flat_ps=0.5):

@@ -70,7 +70,10 @@ class Params:
     line_icp_ua: list
     line_rise_fall_ps: float
     line_edge_ps: float
-    line_pulse_kept_ps: float  # longest delay whose single-UI pulse stays 0.8 UI wide
+    # over the isolated edges, the preamble's 1010 and PRBS7, the longest of their shortest delays and
+    # the shortest of their longest delays whose single-UI pulse stays 0.8 UI wide
+    line_shortest_ps: float
+    line_pulse_kept_ps: float
     vpark_v: float
     pump_cap_ff: float
     pump_scale: float
@@ -125,6 +128,7 @@ class Params:
             line_icp_ua=icp,
             line_rise_fall_ps=12.0,  # the line_rise_fall row's limit
             line_edge_ps=60.0,  # out and outb 20-80 % edge at park, estimate
+            line_shortest_ps=delay[-1],
             line_pulse_kept_ps=delay[0],  # the single-UI pulse kept over the whole table
             vpark_v=park_vctl(vctl, delay),
             pump_cap_ff=520.0,  # cp, cap_mim_m3_1
@@ -195,7 +199,8 @@ class Params:
             raise ParamsError(f"{where}: line_icp_ua and line_dhalf_ps must be positive")
         positive = ["vdd_v", "driver_ohm", "termination_ohm", "driver_edge_ps", "channel_loss_scale",
                     "pad_swing_v", "amp_delay_ps", "dac_step_mv", "pump_cap_ff", "pump_scale",
-                    "sampler_resolve_ps", "line_edge_ps", "pad_pulse_step_ps", "line_pulse_kept_ps"]
+                    "sampler_resolve_ps", "line_edge_ps", "pad_pulse_step_ps", "line_shortest_ps",
+                    "line_pulse_kept_ps"]
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ParamsError(f"{where}: {name} must be positive")

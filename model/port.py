@@ -91,11 +91,17 @@ class PortModel:
         shortest, longest = loop.reach()
         return max(short, shortest), min(long, longest)
 
+    def line_reach(self):
+        """The line's shortest delay and its longest that keeps a single-UI pulse, each the worse over the
+        isolated edges, the 1010 and the PRBS, in UI."""
+        return self.params.line_shortest_ps / UI_PS, self.params.line_pulse_kept_ps / UI_PS
+
     def window_margins(self):
-        """The outer window's low end above the shortest delay, and the longest delay that keeps a
-        single-UI pulse above its high end, in UI."""
+        """The outer window's low end above the line's shortest delay, and the line's longest delay that
+        keeps a single-UI pulse above its high end, in UI."""
         low, high = self.loop.lock_window()
-        return low - self.loop.reach()[0], self.params.line_pulse_kept_ps / UI_PS - high
+        shortest, longest = self.line_reach()
+        return low - shortest, longest - high
 
     def preamble_end(self, arrival_ui):
         """The nominal lane's preamble-end error against its settled error, by polarity."""
@@ -113,9 +119,16 @@ class PortModel:
         The window's top can reach the line's floor, where the gain at the end of the range falls to
         zero, so the range is sampled rather than read at its ends.
         """
+        return max(self.loop_gain_samples(loop, points))
+
+    def loop_gain_min(self, loop=None, points=201):
+        """Smallest per-edge gain over the lock range, sampled as loop_gain_max samples it."""
+        return min(self.loop_gain_samples(loop, points))
+
+    def loop_gain_samples(self, loop=None, points=201):
         loop = loop or self.loop
         short, long = self.lock_range(loop)
-        return max(loop.gain(loop.vctl_for_delay(delay)) for delay in np.linspace(short, long, points))
+        return [loop.gain(loop.vctl_for_delay(delay)) for delay in np.linspace(short, long, points)]
 
     # timing at the sampler
 

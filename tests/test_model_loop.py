@@ -23,7 +23,7 @@ def linear_params(gain):
         params, line_vctl_v=vctl, line_delay_ps=[UI_PS * (1.9 - v) for v in vctl],
         line_dhalf_ps=[0.5 * UI_PS * (1.9 - v) for v in vctl], line_icp_ua=[current * 1e6] * len(vctl),
         pump_cap_ff=cap * 1e15, vpark_v=0.9, pump_offset_ps=0.0, amp_duty_error_ps=0.0, line_rise_fall_ps=0.0,
-        amp_noise_mv=0.0, line_pulse_kept_ps=UI_PS * 1.7, **centred())
+        amp_noise_mv=0.0, line_shortest_ps=UI_PS * 0.3, line_pulse_kept_ps=UI_PS * 1.7, **centred())
 
 
 def centred(rise_lead_ps=0.0, fall_lead_ps=0.0, rearm_ps=1e4):
@@ -360,6 +360,16 @@ def test_window_margins_take_the_outer_ends(linear_port, monkeypatch, rise_lead,
     assert high == pytest.approx(1.7 - 1.6)
 
 
+def gain_holder(params):
+    """A port with only the loop, for the gain figures."""
+    from model.port import PortModel
+    holder = type("Holder", (), {})()
+    holder.loop = Loop(params)
+    holder.lock_range = lambda loop=None: PortModel.lock_range(holder, loop)
+    holder.loop_gain_samples = lambda loop=None, points=201: PortModel.loop_gain_samples(holder, loop, points)
+    return holder
+
+
 def test_loop_gain_max_takes_the_peak_inside_the_range():
     """A pump current that peaks mid-range, 0.3 there and 0.1 at both ends of the lock range."""
     from model.port import PortModel
@@ -368,9 +378,7 @@ def test_loop_gain_max_takes_the_peak_inside_the_range():
     base = 0.1 * params.pump_cap_ff * 1e-15 / (UI_PS * 1e-12) * 1e6
     peak = base * (1.0 + 2.0 * np.exp(-((vctl - 0.9) / 0.05) ** 2))
     params = dataclasses.replace(params, line_icp_ua=peak.tolist())
-    holder = type("Holder", (), {})()
-    holder.loop = Loop(params)
-    holder.lock_range = lambda loop=None: PortModel.lock_range(holder, loop)
+    holder = gain_holder(params)
     short, long = PortModel.loop_gains(holder)
     assert short == pytest.approx(0.1, rel=1e-3) and long == pytest.approx(0.1, rel=1e-3)
     assert PortModel.loop_gain_max(holder) == pytest.approx(0.3, rel=1e-3)
@@ -383,9 +391,7 @@ def test_loop_gain_max_is_not_the_zero_at_the_floor():
     vctl = np.asarray(params.line_vctl_v)
     delay = np.where(vctl < 0.5, UI_PS * 1.4, UI_PS * (1.9 - vctl))
     params = dataclasses.replace(params, line_delay_ps=delay.tolist())
-    holder = type("Holder", (), {})()
-    holder.loop = Loop(params)
-    holder.lock_range = lambda loop=None: PortModel.lock_range(holder, loop)
+    holder = gain_holder(params)
     assert PortModel.loop_gains(holder)[1] == pytest.approx(0.0, abs=1e-6)
     # the interpolation rounds the kink, where the slope reaches 4/3 of the straight part's
     assert 0.2 <= PortModel.loop_gain_max(holder) <= 0.27

@@ -86,6 +86,41 @@ Every corner meets every row of the line and both reach margins. The narrowest l
 
 The one miss is the loop gain at ff_cold, 0.537 over the window and 0.535 at 1.5 UI, against the model's 0.5. It was 0.575 and 0.614 with the copy of xctl, and 0.571 and 0.628 on the 1 UI line.
 
+## Reach on the lane's data
+
+Near the floor a starved node does not reach its rail within a UI, so an edge's delay depends on the bits around it, and edges 8 UI apart overstate what the lane's data gets. Bench dline therefore times three patterns: the isolated edges it always had, the preamble's 1010 (edges 14 to 17 of a 21-UI stretch) and one period of PRBS7 with the lane's seed right behind that 1010. Both follow the isolated edges in the same run, from 23.75 ns. One PRBS7 period holds every 7-bit word but zero once, so its edges follow every run that the data has (rising edges after one to six zeros, falling edges after one to five or seven ones), each after every history it has. The PRBS's delay is the mean of its rising and its falling edges' means, which is where the loop settles while it tracks the PRBS, and its edges are also grouped by the run before them. Dhalf is taken the same way.
+
+The PRBS runs where its figures are read: at park, at the top of the sweep and in a last run at the sweep point that keeps the single-UI pulse at the longest delay (the floor at tt, ss and ff). The 1010 runs with it there and at the sweep points from the end of the flat floor to the first point below the window. Every pattern's delay falls with vctl, so each pattern's shortest delay lies at the top and its longest kept one at that last point. reach_low_ui takes the largest of the three shortest delays and reach_high_ui the smallest of the three longest, the margins follow from them as before, and range_ui is their difference (range_isolated_ui is the old figure). A pattern that loses an edge where its reach is read scores 10 UI at the short end and 0 at the long end, so a margin fails. The 1010's loop gain over the window (loop_gain_min_1010, loop_gain_max_1010) joins neighbouring points that timed the 1010.
+
+A scratch deck at tt settled these choices before the bench changed: the bench's own circuit with vctl held at 0.10, 0.39, 0.60, 0.815, 1.19 and 1.45 V, 16 UI of zeros, 32 UI of 1010 and two PRBS7 periods. At 0.10 and 0.39 V every pattern's figures agreed within 1 ps, as the isolated delay is flat there, and at 1.19 and 1.45 V the three patterns lay within 1 ps of each other. The second PRBS period repeated the first within 1 ps. The 1010 came within 1 ps of its settled delay after about 14 edges, and its last edge, with no edge 1 UI behind it, came 10 ps later than the settled ones at 0.39 V, so the timed edges have 1010 on both sides.
+
+Figures from `signoff sim signoff/lane.toml dline --corner C` (schematic), before on commit 68acb4b and now on the working tree of branch line.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| reach_low_ui: isolated, 1010, PRBS | 0.6904, 0.6908, 0.6906 | 0.8984, 0.8993, 0.8989 | 0.5767, 0.5770, 0.5769 |
+| reach_high_ui: isolated, 1010, PRBS | 2.255, 2.201, 2.221 | 2.238, 2.227, 2.231 | 2.212, 2.144, 2.167 |
+| reach_low_margin_ui, before and now | 0.320, 0.319 | 0.126, 0.125 | 0.417, 0.417 |
+| reach_high_margin_ui, before and now | 0.245, 0.191 | 0.214, 0.202 | 0.218, 0.150 |
+| range_ui, before and now | 1.565, 1.510 | 1.340, 1.327 | 1.635, 1.567 |
+| park: isolated (park_ui), 1010, PRBS (UI) | 1.500, 1.511, 1.506 | 1.500, 1.508, 1.504 | 1.500, 1.514, 1.507 |
+| Dhalf at park: isolated, 1010, PRBS (UI) | 0.490, 0.494, 0.492 | 0.476, 0.478, 0.477 | 0.506, 0.512, 0.509 |
+| loop gain over the window, isolated (min, max) | 0.326, 0.399 | 0.223, 0.362 | 0.355, 0.448 |
+| loop gain over the window, 1010 (min, max) | 0.322, 0.398 | 0.227, 0.364 | 0.167, 0.445 |
+| PRBS at the long end: after one bit, after two (rising, falling, UI) | 2.169, 2.164; 2.273, 2.284 | 2.218, 2.204; 2.259, 2.251 | 2.116, 2.082; 2.244, 2.239 |
+| PRBS at the long end: spread of the run groups (UI) | 0.120 | 0.055 | 0.162 |
+| PRBS at park: spread of the run groups (UI) | 0.014 | 0.010 | 0.018 |
+| pulse_width_prbs_ui (narrowest single-UI pulse of the PRBS at the long end) | 0.849 | 0.941 | 0.803 |
+| rise_fall_ps (isolated), rise_fall_1010_ps, rise_fall_prbs_ps | 5.8, 4.8, 4.8 | 4.7, 7.8, 6.5 | 5.4, 23.5, 11.6 |
+
+The 1010 sets the long end at every corner, 0.054, 0.012 and 0.068 UI under the isolated edges (tt, ss, ff), and the PRBS lies between the two. Every row is still met, and reach_high_margin_ui keeps 0.150 UI or more. At the short end the three patterns agree within 0.001 UI. In the PRBS at the long end the edges after a single bit come about 0.11 UI before those after two bits at tt and 0.13 to 0.16 UI at ff, so the line itself adds that much data-dependent jitter there, and the narrowest single-UI pulse at ff (0.803 UI) is as close to 0.8 UI as the isolated pulse is (pulse_width_ui 0.851). The 1010 also splits its rising and falling edges more than the isolated edges do at the floor, 23.5 ps at ff with the rising edges late. No row reads that figure; line_rise_fall allows 12 ps on the isolated edges.
+
+Park and Dhalf at park stay on the isolated edges. On the 1010 the line at vpark is 0.008 to 0.014 UI longer and Dhalf 0.002 to 0.006 UI longer, so the window that the preamble sees lies 0.006 to 0.008 UI higher than the one the reach margins are taken against (tt 1.018 against 1.010 UI at its low end). The master's replica does not run on 1010: it gets a one-UI pulse every four UI and times the rising edge (spice/master_dll.sp), which follows three zeros after a single one. The PRBS's rising edges after three zeros read 1.504, 1.502 and 1.511 UI at park, so the master's own edges lie within 0.011 UI of the isolated ones that park is found on.
+
+The 1010's gain over the window matches the isolated one at tt and ss. At ff its smallest step gain (0.167) is the step at the window's top, which now reaches into the bend towards the floor where the isolated sweep's top step did not. The model's loop_gain_min, taken on the 1010 table over the whole lock range, is the figure with a row (notes/model.md, Line table on the preamble's 1010).
+
+Cost, CPU seconds of a corner with the old and the new bench run side by side on the shared machine (load 5 to 8 on 8 cores): tt 151 and 219, and 162 and 228 in a second pair; ss 152 and 214; ff 154 and 205. The runs of the final bench that gave the table took 197, 200 and 190 s.
+
 ## Floor at the hot and cold crossings
 
 With a copy of xctl (r = 1) tt, ss and ff met every row, but the floor missed at two crossings:

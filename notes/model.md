@@ -5,15 +5,16 @@
 `flows/model_bench.py` (benches `model` and `lane`, through `flows/lane.tcl`) simulates the short decks of
 `flows/model_decks/` against the corner's header and cells, one ngspice run at a time, turns their waveforms
 into the parameters of `model/params.py`, writes them to `params.json`, runs the model and then the logic's
-cold training around it (`flows/logic_bench.py`). The whole bench takes about 5 CPU minutes at tt, of
-which the three line sweeps take a little over 2 and the four detector runs about 1.
+cold training around it (`flows/logic_bench.py`). The whole bench took 206 CPU seconds at tt on a shared
+machine, of which the 1010 table sweep took 75 s of ngspice analysis time, the PRBS sweep 25 s and the
+four detector runs 23 s.
 
 | Deck | Blocks | Parameters |
 |---|---|---|
 | pad | CMOS buffer, tx_drv, channel (quiet aggressors on 50 ohm), rx_term, two more rx_term for its resistance and midpoint | the pad's single-UI pulse from a settled low level, the driver's Thevenin resistance from the pulse's area, the termination's resistance and midpoint; the scikit-rf pulse fitted to it (edge and launch) as a check |
 | amp | three rx_amp at codes 0, +31 and -32 on one slow up and down ramp, one rx_amp on 1010 at 800 MHz | threshold at each code against the midpoint of an open rx_term, DAC step and range, delay and the rise-fall split |
 | noise | rx_amp at its threshold | input-referred noise, the first stage's output noise divided by its gain (`.noise` without KLU) |
-| line | dline with its driver and loads, vctl stepped over 25 values from 0.15 to 0.95 vdd, each held 8 ns before its pulse, and in the table's sweep a single-UI pulse 1.5 ns after each step | delay, middle-to-data (Dhalf), rise-fall difference, out edge, and the current that icp sinks, against vctl; the longest delay that keeps the single pulse |
+| line | dline with its driver and loads, vctl stepped over 25 values from 0.15 to 0.95 vdd, each held 8 ns before its pulse; in the table's sweep a single-UI pulse 1.5 ns after each step and the preamble's 1010 after the pulse, and a last sweep of two steps with the 1010 and a PRBS7 period behind it | delay, middle-to-data (Dhalf), rise-fall difference, out edge, and the current that icp sinks, against vctl, for isolated edges and the 1010; the PRBS's delay at both ends of the reach; the longest delay that keeps the single pulse |
 | pump | pd (rising) and cp with dl_bias at park, eleven detector cycles from -150 to +150 ps | pump step against the measured data-to-clk_b time: its slope gives C from the line's Icp, its zero the detector's offset |
 | detector | pd_rise and pd_fall fed through the line's split and output buffers as in bench pdstep, and a copy of those with the line deck's loads; three decision runs and one re-arm run | each detector's decision point and its Middle pin's lag behind the line sweep's Middle, and its re-arm limit in the line sweep's Dhalf (see Detector lead and re-arming) |
 | sampler | sampler fed with complementary CMOS data, each offset from -60 to +120 ps met by both polarities | decision point of each polarity, resolve time, aperture |
@@ -65,8 +66,13 @@ gives its arrivals from there.
 | rise_decision_ps, fall_decision_ps | Middle at the detector's own pin (middle rising for pd_rise, middleb rising for pd_fall) against clk_b where the detector turns from that clk_b edge to the next, negative for Middle ahead |
 | rise_middle_lag_ps, fall_middle_lag_ps | the detector's Middle pin edge behind the Middle edge of the line sweep's loads, at the decision point |
 | rearm_dhalf_ps | the lower of the two detectors' re-arm limits: the largest Dhalf, as the line sweep times it, up to which every Middle edge 2 UI apart was taken, the top of the ramp when none was missed and 0 when the first was |
-| window_low_margin_ui | the outer window's low end less the line's shortest delay |
-| window_high_margin_ui | the longest delay whose single-UI pulse stays 0.8 UI wide, less the outer window's high end (as bench dline's reach_high_margin_ui) |
+| loop_gain_min, loop_gain_max | the smallest and the largest g over the lock range, sampled at 201 delays across it |
+| line_reach_short_ui, line_reach_long_ui | the line's shortest delay, and its longest delay whose single-UI pulse stays 0.8 UI wide, each the worse of the isolated edges, the 1010 and the PRBS (the largest shortest and the smallest longest) |
+| line_reach_short_P_ui, line_reach_long_P_ui | the same for one pattern P (isolated, 1010, prbs) |
+| line_park_1010_ui, line_dhalf_park_1010_ui | the 1010 table's delay and Dhalf at vpark |
+| line_prbs_pulse_ui | the PRBS's narrowest single-UI pulse at out, at the longest delay that keeps the isolated pulse |
+| window_low_margin_ui | the outer window's low end less line_reach_short_ui |
+| window_high_margin_ui | line_reach_long_ui less the outer window's high end (as bench dline's reach_high_margin_ui) |
 | model_preamble_end_rising_ui, model_preamble_end_falling_ui | at relock_worst_arrival_ui, the mean of that polarity's last two preamble errors less its settled error, the mean of its last two after 1024 more 1010 edges; signed |
 | model_preamble_end_error_ui | the larger magnitude of the two |
 | eye_width_ui | the span of sampling instants whose estimated error ratio is at most 1e-12, less the sampler's aperture |
@@ -270,6 +276,33 @@ sweep at ff), while the pulse's width at the floor stayed 558 ps. It stays at 1.
 
 With the loop on monotone cubics and park still taken by straight interpolation, the nominal line parked
 0.7 ps short of 1.5 UI. Park is now solved on the loop's own curve.
+
+## Line table on the preamble's 1010
+
+The loop runs on the line's delay, Dhalf and icp for the preamble's 1010: the table's sweep sends edges 14 to 17 of a 21-UI 1010 after each segment's isolated edges, and the table takes their delay and Dhalf. The loop locks on the preamble, so its lock point, Kdl and per-edge gain at the end of the preamble are the 1010's, and relock, the preamble end, the 16 lanes and the eye all start from that lock. Over the PRBS behind the preamble the loop keeps tracking and settles where the PRBS's mean delay puts it. That mean lies between the 1010 and the isolated edges, and at park within 0.007 UI of the 1010 (bench dline: 1.511 and 1.506 UI at tt), so the 1010 table places a lock in the PRBS at most that far off, towards less reach. The isolated table would overstate the reach at the long end by 0.05 to 0.07 UI at tt and ff.
+
+The reach and the window margins take the worst pattern. A last sweep of two segments sends the 1010 and a PRBS7 period (the lane's seed) at the longest delay that keeps the single-UI pulse and at the top of the sweep, where every pattern's reach is read. line_reach_short_ui is the largest of the three shortest delays and line_reach_long_ui the smallest of the three longest kept ones, and window_low_margin_ui and window_high_margin_ui are taken against them. vpark is still found on the isolated edges, so the 1010 table gives 1.508 to 1.514 UI at vpark and the window lies that much higher. bench dline holds the patterns' figures at park and the PRBS's run groups (notes/dline.md, Reach on the lane's data). loop_gain_min is the smallest per-edge gain over the lock range, sampled at 201 delays as loop_gain_max is.
+
+Figures from `signoff sim signoff/lane.toml model --corner C` (schematic line, extracted detector), before on commit 68acb4b (the isolated table) and now on the working tree of branch line. The before values of loop_gain_min come from the new code on the old runs' params.json.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| line_reach_short_ui: isolated, 1010, PRBS | 0.6843, 0.6846, 0.6845 | 0.8856, 0.8861, 0.8859 | 0.5725, 0.5727, 0.5726 |
+| line_reach_long_ui: isolated, 1010, PRBS | 2.258, 2.204, 2.223 | 2.254, 2.240, 2.244 | 2.200, 2.135, 2.156 |
+| line_park_1010_ui, line_dhalf_park_1010_ui | 1.511, 0.508 | 1.508, 0.491 | 1.514, 0.525 |
+| window_low_margin_ui, before and now | 0.407, 0.412 | 0.260, 0.264 | 0.492, 0.498 |
+| window_high_margin_ui, before and now | 0.163, 0.104 | 0.104, 0.085 | 0.127, 0.057 |
+| loop_gain_min, before and now | 0.126, 0.094 | 0.083, 0.072 | 0.128, 0.066 |
+| loop_gain_max, before and now | 0.305, 0.306 | 0.237, 0.237 | 0.403, 0.402 |
+| loop_gain_short, loop_gain_long, now | 0.244, 0.094 | 0.170, 0.072 | 0.329, 0.066 |
+| relock_ui, before and now | 0.008, 0.019 | 0.049, 0.055 | 0.009, 0.033 |
+| model_preamble_end_error_ui, before and now | 0.009, 0.021 | 0.063, 0.069 | 0.009, 0.029 |
+| line_prbs_pulse_ui | 0.840 | 0.938 | 0.831 |
+| lanes_locked, lanes_same_word_phase | 16, 1 | 16, 1 | 16, 1 |
+
+The 1010 sets the long end at every corner. window_margin_long now misses at ss (0.085 UI) and ff (0.057 UI), and loop_gain_min misses at ss (0.072) and ff (0.066) against 0.08. Both come from the window's top: it lies 0.085 and 0.057 UI under the 1010's longest kept delay there, where the 1010's delay bends towards its floor, and the gain at the top is the smallest over the range at all three corners (loop_gain_long equals loop_gain_min). At tt both rows are met with 0.004 and 0.014 to spare. The scratch estimate in notes/attempts/preamble_end_model_2.md (0.11, 0.09 and 0.065 UI below the 1010 floor) agrees within 0.01 UI at all three.
+
+Cost, CPU seconds of the whole model bench with the old and the new bench side by side on the shared machine: 129 and 206 at tt, 127 and 201 at ss, 134 and 198 at ff. The old table sweep took 31 s of ngspice analysis time at tt, the 1010 table sweep 75 s and the PRBS sweep 25 s, and the coarse and fine park sweeps are unchanged.
 
 ## Preamble end against the transistors
 
