@@ -364,6 +364,8 @@ def model_figures(params, offset_mv, folder):
     short, long = port.loop_gains()
     window = port.loop.lock_window()
     low_margin, high_margin = port.window_margins()
+    static_low_margin, static_high_margin = port.static_window_margins()
+    reached = port.reached_range()
     end = port.preamble_end(worst_arrival)
     details["park"] = {"park_ui": PARK_UI, "vpark_v": params.vpark_v,
                        "dhalf_ui": port.loop.line_dhalf(params.vpark_v),
@@ -403,6 +405,10 @@ def model_figures(params, offset_mv, folder):
         "rearm_dhalf_ps": rearm_figure(params),
         "window_low_margin_ui": low_margin,
         "window_high_margin_ui": high_margin,
+        "window_static_low_margin_ui": static_low_margin,
+        "window_static_high_margin_ui": static_high_margin,
+        "lock_range_short_ui": reached[0],
+        "lock_range_long_ui": reached[1],
         "model_preamble_end_error_ui": end["worst_ui"],
         "model_preamble_end_rising_ui": end["rising_ui"],
         "model_preamble_end_falling_ui": end["falling_ui"],

@@ -87,12 +87,24 @@ class PortModel:
         locks = [lane.lock(arrival) for arrival in starts]
         return starts, locks, worst_lock(starts, locks)
 
-    def lock_range(self, loop=None):
+    def static_range(self, loop=None):
         """Line delays at both ends of the detectors' outer window around park, held inside the reach."""
         loop = loop or self.loop
         short, long = loop.lock_window()
         shortest, longest = loop.reach()
         return max(short, shortest), min(long, longest)
+
+    def reached_range(self):
+        """The shortest and longest line delay at which the nominal lane ends the preamble over every start
+        phase. The preamble's first edges after the static 0 come late (rising) or early (falling), and the
+        leading detector decides on them alone, so the lane's window lies off the static one."""
+        _, locks, _ = self.relock()
+        delays = [lock.delay_ui for lock in locks]
+        return min(delays), max(delays)
+
+    def lock_range(self, loop=None):
+        """The range the lane locks over, or for another loop its static window held inside the reach."""
+        return self.reached_range() if loop is None else self.static_range(loop)
 
     def line_reach(self):
         """The line's shortest delay and its longest that keeps a single-UI pulse, each the worse over the
@@ -100,8 +112,14 @@ class PortModel:
         return self.params.line_shortest_ps / UI_PS, self.params.line_pulse_kept_ps / UI_PS
 
     def window_margins(self):
-        """The outer window's low end above the line's shortest delay, and the line's longest delay that
+        """The reached range's low end above the line's shortest delay, and the line's longest delay that
         keeps a single-UI pulse above its high end, in UI."""
+        low, high = self.reached_range()
+        shortest, longest = self.line_reach()
+        return low - shortest, longest - high
+
+    def static_window_margins(self):
+        """The same against the detectors' static window around park."""
         low, high = self.loop.lock_window()
         shortest, longest = self.line_reach()
         return low - shortest, longest - high

@@ -60,8 +60,9 @@ def test_check_runs_each_drift_both_ways():
 
 
 def test_a_lifted_window_loses_the_phase_at_every_drift():
-    """With park 0.2 UI above the window's low end every lane still locks, but no drift keeps the phase."""
-    port = PortModel(dataclasses.replace(Params.nominal(), **centred(187.5, 187.5)))
+    """With both detectors' windows lifted by 0.4 UI, park lies so near the low end of the window that the
+    lanes reach from the preamble that every lane still locks, but no drift keeps the phase."""
+    port = PortModel(dataclasses.replace(Params.nominal(), **centred(250.0, 250.0)))
     figures, _ = port.lane_check(1.0)
     assert figures["lanes_locked"] == LANES
     assert figures["lanes_same_word_phase"] == 0

@@ -208,7 +208,7 @@ def test_window_margins_take_the_worst_pattern():
                                  line_pulse_kept_ps=1.7 * UI_PS - 50.0)
     port = PortModel.__new__(PortModel)
     port.params, port.loop = params, Loop(params)
-    low, high = port.window_margins()
+    low, high = port.static_window_margins()
     assert low == pytest.approx(0.2 - 50.0 / UI_PS)
     assert high == pytest.approx(0.2 - 50.0 / UI_PS)
     assert port.line_reach() == pytest.approx((0.3 + 50.0 / UI_PS, 1.7 - 50.0 / UI_PS))

@@ -190,10 +190,10 @@ def test_lock_range_follows_the_line_dhalf():
     loop = Loop(params)
     # park at 1 UI, Dhalf 0.5 UI there, reach 0.45 to 1.8 UI
     assert loop.lock_window() == pytest.approx((0.5, 1.5))
-    assert PortModel.lock_range(None, loop) == pytest.approx((0.5, 1.5))
+    assert PortModel.static_range(None, loop) == pytest.approx((0.5, 1.5))
     shifted = dataclasses.replace(params, line_dhalf_ps=[0.25 * d for d in params.line_delay_ps])
     assert Loop(shifted).lock_window() == pytest.approx((0.75, 1.75))
-    assert PortModel.lock_range(None, Loop(shifted)) == pytest.approx((0.75, 1.7))
+    assert PortModel.static_range(None, Loop(shifted)) == pytest.approx((0.75, 1.7))
 
 
 # worst start phase
@@ -355,9 +355,23 @@ def test_window_margins_take_the_outer_ends(linear_port, monkeypatch, rise_lead,
     monkeypatch.setattr(linear_port, "params", params)
     monkeypatch.setattr(linear_port, "loop", Loop(params))
     # window 0.5 to 1.5 UI lifted by 0.1 UI for one polarity, reach from 0.3 UI, pulse kept to 1.7 UI
-    low, high = linear_port.window_margins()
+    low, high = linear_port.static_window_margins()
     assert low == pytest.approx(0.5 - 0.3)
     assert high == pytest.approx(1.7 - 1.6)
+
+
+@pytest.mark.parametrize("delays", [[1.2, 0.62, 1.45, 0.9], [0.9, 1.45, 0.62, 1.2]])
+def test_window_margins_take_the_reached_lock_delays(linear_port, monkeypatch, delays):
+    """The lane's own lock delays over its start phases, not its static window, in either order."""
+    from model.loop import Lock
+    locks = [Lock(delay_ui=d, residual_ui=0.0, long_side=d > 1.0, vctl_v=0.9, errors_ui=[], updates=0, rising=[],
+                  skipped=0) for d in delays]
+    monkeypatch.setattr(linear_port, "relock", lambda: (list(range(len(locks))), locks, (0, locks[0])))
+    assert linear_port.reached_range() == pytest.approx((0.62, 1.45))
+    low, high = linear_port.window_margins()
+    assert low == pytest.approx(0.62 - linear_port.line_reach()[0])
+    assert high == pytest.approx(linear_port.line_reach()[1] - 1.45)
+    assert linear_port.lock_range() == pytest.approx((0.62, 1.45))
 
 
 def gain_holder(params):
@@ -365,7 +379,7 @@ def gain_holder(params):
     from model.port import PortModel
     holder = type("Holder", (), {})()
     holder.loop = Loop(params)
-    holder.lock_range = lambda loop=None: PortModel.lock_range(holder, loop)
+    holder.lock_range = lambda loop=None: PortModel.static_range(holder, loop)
     holder.loop_gain_samples = lambda loop=None, points=201: PortModel.loop_gain_samples(holder, loop, points)
     return holder
 
