@@ -209,21 +209,19 @@ def measure_blocks(folder, vdd, corner):
     found["line_rise_fall_ps"] = nearest["rise_fall_ps"]
     found["line_edge_ps"] = nearest["edge_ps"]
 
-    # pump step against phase, at park
-    clock_delay = 100.0
-    edges = blocks.pump_edges(clock_delay)
-    data, middle = [], []
-    for edge, error in zip(edges, blocks.PUMP_ERRORS_PS):
-        middle += [(edge + error - 0.5 * UI_PS, 1), (edge + 1.5 * UI_PS, 0)]
-        data += [(edge + error, 1), (edge + 1.5 * UI_PS, 0)]
-    stop = edges[-1] + blocks.PUMP_CYCLE_UI * UI_PS
-    run_deck(folder, "pump", dict(base, VPARK=f"{vpark:.4f}", CLK_DELAY=seconds(clock_delay - EDGE_PS / 2),
-                                  DATA=pwl(data, vdd), MIDDLE=pwl(middle, vdd), STOP=seconds(stop)), "pump.txt")
-    pump = blocks.measure_pump(blocks.read_table(folder / "pump.txt", ["clock", "data", "middle", "control"]),
-                               vdd, edges)
-    icp = float(np.interp(vpark, [p["vctl_v"] for p in line], [p["icp_ua"] for p in line]))
-    found["pump_cap_ff"] = 1e15 * icp * 1e-6 / (pump["pump_slope_mv_per_ps"] * 1e9)
-    found["pump_offset_ps"] = pump["detector_offset_ps"]
+    # pump step and null against vctl, vctl held
+    plan = blocks.pump_plan()
+    middle, data = blocks.pump_sources(plan)
+    control = "pwl(" + " ".join(f"{seconds(when)} {volts:.4f}" for when, volts in blocks.pump_control()) + ")"
+    clock = f"pulse(0 {vdd:g} {seconds(UI_PS - blocks.DETECTOR_EDGE_PS / 2)} 40p 40p 272.5p 625p)"
+    run_deck(folder, "pump", dict(base, VPARK=f"{vpark:.4f}", VCTL=control, CLOCK=clock,
+                                  MIDDLE=pwl(middle, vdd, edge_ps=blocks.DETECTOR_EDGE_PS),
+                                  DATA=pwl(data, vdd, edge_ps=blocks.DETECTOR_EDGE_PS),
+                                  STOP=seconds(blocks.pump_stop_ps(plan))), "pump.txt")
+    columns = ["clock", "data", "datab", "control", "current"]
+    pump = blocks.measure_pump_table(blocks.read_table(folder / "pump.txt", columns), vdd, plan)
+    for name in ("pump_vctl_v", "pump_offset_ps", "pump_current_ua", "pump_cap_ff"):
+        found[name] = pump[name]
     found["pump"] = pump
 
     # detector decisions and re-arming
@@ -263,6 +261,7 @@ def build_params(found, corner, vdd, temperature):
         line_rise_fall_ps=found["line_rise_fall_ps"], line_edge_ps=found["line_edge_ps"],
         line_pulse_kept_ps=found["line_pulse_kept_ps"],
         vpark_v=found["vpark_v"], pump_cap_ff=found["pump_cap_ff"], pump_scale=1.0,
+        pump_vctl_v=found["pump_vctl_v"], pump_current_ua=found["pump_current_ua"],
         pump_offset_ps=found["pump_offset_ps"],
         pd_rise_decision_ps=found["pd_rise_decision_ps"], pd_fall_decision_ps=found["pd_fall_decision_ps"],
         pd_rise_middle_lag_ps=found["pd_rise_middle_lag_ps"], pd_fall_middle_lag_ps=found["pd_fall_middle_lag_ps"],

@@ -314,37 +314,143 @@ def line_park_vctl(table):
     return park_vctl([p["vctl_v"] for p in table], [p["delay_ps"] for p in table])
 
 
-# pump step against phase
+# pump step and null against vctl, with vctl held
 
-PUMP_ERRORS_PS = (-150.0, -80.0, -40.0, -20.0, -10.0, 0.0, 10.0, 20.0, 40.0, 80.0, 150.0)
+# The points run from the line near its floor at ff to the short end of the window at ss, as in bench
+# pump. Errors are data against clk_b at the pins, and the sources lead the pins by about the line's
+# buffers at tt; each cycle's error is measured, so the lead need not be exact.
+PUMP_VCTL_V = (0.36, 0.55, 0.75, 0.95, 1.1)
+PUMP_ERRORS_PS = (0.0, -40.0, 40.0)
+PUMP_LEAD_PS = 55.0
 PUMP_CYCLE_UI = 4
-# a whole number of UI, so each cycle's edge lies on a clk_b rising edge and the errors span both
-# signs; at 3000 ps (4.8 UI) every error came out 125 ps early and the fit rested on Dn alone
-PUMP_FIRST_EDGE_PS = 5 * UI_PS
+PUMP_SETTLE_UI = 4
+PUMP_RAMP_V = 0.02
+PUMP_RAMP_PS = (1000.0, 1500.0)
+PUMP_START_PS = 4 * UI_PS
 
 
-def pump_edges(clock_delay_ps):
-    """Target clk_b rising edge of each cycle (source time), middle half a UI ahead of data."""
-    return [PUMP_FIRST_EDGE_PS + clock_delay_ps + k * PUMP_CYCLE_UI * UI_PS for k in range(len(PUMP_ERRORS_PS))]
+def pump_segment_ps(errors=PUMP_ERRORS_PS):
+    return (PUMP_SETTLE_UI + 2 * len(errors) * PUMP_CYCLE_UI) * UI_PS
 
 
-def measure_pump(table, vdd, clock_edges):
+def pump_plan(points=PUMP_VCTL_V, errors=PUMP_ERRORS_PS):
+    """Every cycle: held vctl, target error and the clk_b rising edge that pd_rise takes.
+
+    Each point starts with vctl stepped and PUMP_SETTLE_UI of settling, and each error runs a warm cycle
+    before the one that is measured. pd_fall takes the clk_b edge 2 UI later.
+    """
+    plan = []
+    for k, vctl in enumerate(points):
+        start = PUMP_START_PS + k * pump_segment_ps(errors)
+        for n, error in enumerate(errors):
+            for warm in (True, False):
+                cycle = 2 * n + (0 if warm else 1)
+                edge = start + (PUMP_SETTLE_UI + 1 + cycle * PUMP_CYCLE_UI) * UI_PS
+                plan.append({"vctl_v": float(vctl), "error_ps": float(error), "edge_ps": edge, "measured": not warm})
+    return plan
+
+
+def pump_sources(plan, lead_ps=PUMP_LEAD_PS):
+    """Middle and data changes (time in ps, level) for the plan, Middle half a UI ahead of data."""
+    middle, data = [], []
+    for cycle in plan:
+        rise = cycle["edge_ps"] + cycle["error_ps"] - lead_ps
+        fall = rise + 0.5 * PUMP_CYCLE_UI * UI_PS
+        middle += [(rise - 0.5 * UI_PS, 1), (fall - 0.5 * UI_PS, 0)]
+        data += [(rise, 1), (fall, 0)]
+    return middle, data
+
+
+def pump_control(points=PUMP_VCTL_V, errors=PUMP_ERRORS_PS, step_ps=20.0):
+    """Held vctl as (time in ps, volts): the ramp that times the capacitance, then each point in turn."""
+    low, high = PUMP_RAMP_PS
+    control = [(0.0, points[0] - PUMP_RAMP_V), (low, points[0] - PUMP_RAMP_V), (high, points[0])]
+    for k in range(1, len(points)):
+        start = PUMP_START_PS + k * pump_segment_ps(errors)
+        control += [(start, points[k - 1]), (start + step_ps, points[k])]
+    return control
+
+
+def pump_stop_ps(plan):
+    return plan[-1]["edge_ps"] + (PUMP_CYCLE_UI - 1) * UI_PS + 50.0
+
+
+def integral(table, column, start, stop):
+    """Trapezoidal integral of a column over time in ps, with the ends interpolated."""
+    time = table["time"]
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise BlockError(f"no samples of {column} over {start:.0f} to {stop:.0f} ps")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, table[column])
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
+
+
+def pump_null(errors, charges):
+    """Error at which the charge is zero: between the errors that bracket it, else along the nearer end pair."""
+    order = np.argsort(errors)
+    errors, charges = np.asarray(errors, dtype=float)[order], np.asarray(charges, dtype=float)[order]
+    pair = None
+    for n in range(len(errors) - 1):
+        if charges[n] <= 0 <= charges[n + 1]:
+            pair = n
+            break
+    if pair is None:
+        pair = 0 if charges[0] > 0 else len(errors) - 2
+    (e0, e1), (q0, q1) = errors[pair:pair + 2], charges[pair:pair + 2]
+    if q1 <= q0:
+        raise BlockError(f"the pump charge does not rise from {e0:.1f} to {e1:.1f} ps of error")
+    return float(e0 - q0 * (e1 - e0) / (q1 - q0))
+
+
+def measure_pump_table(table, vdd, plan):
+    """Null, step and capacitance of the pump with vctl held, from the clk_b, data, datab, control and
+    current columns (current into the held source, that is the charge the pump delivers to vctl)."""
     half = vdd / 2
     time = table["time"]
-    errors, steps = [], []
-    for edge in clock_edges:
-        clock = first_crossing(time, table["clock"], half, "rise", edge - 200, edge + 300, "clk_b")
-        data = first_crossing(time, table["data"], half, "rise", edge - 400, edge + 500, "data")
-        before = window_mean(table, "control", edge - 0.9 * UI_PS, edge - 0.7 * UI_PS)
-        after = window_mean(table, "control", edge + 2.5 * UI_PS, edge + 2.8 * UI_PS)
-        errors.append(data - clock)
-        steps.append(1e3 * (after - before))
-    errors, steps = np.array(errors), np.array(steps)
-    slope, intercept = np.polyfit(errors, steps, 1)
-    if slope <= 0:
-        raise BlockError(f"the pump step falls as data comes later ({slope:.4f} mV/ps)")
-    return {"pump_errors_ps": errors.tolist(), "pump_steps_mv": steps.tolist(),
-            "pump_slope_mv_per_ps": float(slope), "detector_offset_ps": float(-intercept / slope)}
+    points = {}
+    for cycle in plan:
+        if not cycle["measured"]:
+            continue
+        edge = cycle["edge_ps"]
+        errors = []
+        for offset, column in ((0.0, "data"), (0.5 * PUMP_CYCLE_UI * UI_PS, "datab")):
+            clock = first_crossing(time, table["clock"], half, "rise", edge + offset - 200, edge + offset + 300,
+                                   "clk_b")
+            arrival = first_crossing(time, table[column], half, "rise", edge + offset - 250,
+                                     edge + offset + 250, column)
+            errors.append(arrival - clock)
+        charge = 1e3 * integral(table, "current", edge - UI_PS, edge + (PUMP_CYCLE_UI - 1) * UI_PS)
+        rows = points.setdefault(cycle["vctl_v"], {"errors_ps": [], "charges_fc": []})
+        rows["errors_ps"].append(float(np.mean(errors)))
+        rows["charges_fc"].append(charge)
+
+    vctl, nulls, currents = [], [], []
+    for value in sorted(points):
+        rows = points[value]
+        if len(rows["errors_ps"]) < 2:
+            raise BlockError(f"the pump at vctl {value:.3f} V has fewer than two errors")
+        low, high = int(np.argmin(rows["errors_ps"])), int(np.argmax(rows["errors_ps"]))
+        step = ((rows["charges_fc"][high] - rows["charges_fc"][low])
+                / (rows["errors_ps"][high] - rows["errors_ps"][low]))
+        if not step > 0:
+            raise BlockError(f"the pump charge falls as data comes later at vctl {value:.3f} V ({step:.4g} fC/ps)")
+        vctl.append(value)
+        nulls.append(pump_null(rows["errors_ps"], rows["charges_fc"]))
+        # a cycle holds one update of each detector
+        currents.append(1e3 * step / 2)
+
+    low, high = PUMP_RAMP_PS
+    before = window_mean(table, "control", low - 200, low - 20)
+    after = window_mean(table, "control", high + 300, high + 480)
+    if not after - before > 0.5 * PUMP_RAMP_V:
+        raise BlockError(f"vctl moved {1e3 * (after - before):.2f} mV over the ramp, not {1e3 * PUMP_RAMP_V:.0f} mV")
+    # the held source supplies the ramp, so the current into it is negative there
+    cap = -1e3 * integral(table, "current", low - 200, high + 480) / (after - before)
+    if not cap > 0:
+        raise BlockError(f"the ramp gave a capacitance of {cap:.4g} fF on vctl")
+    return {"pump_vctl_v": vctl, "pump_offset_ps": nulls, "pump_current_ua": currents, "pump_cap_ff": cap,
+            "pump_points": points}
 
 
 # sampler

@@ -38,10 +38,14 @@ class Loop:
         self.vctl = np.asarray(params.line_vctl_v, dtype=float)
         self.delay = np.asarray(params.line_delay_ps, dtype=float) / UI_PS
         self.dhalf = np.asarray(params.line_dhalf_ps, dtype=float) / UI_PS
-        self.icp = np.asarray(params.line_icp_ua, dtype=float) * 1e-6 * params.pump_scale * pump_scale
         self.cap = params.pump_cap_ff * 1e-15
         self.vpark = params.vpark_v
-        self.offset = params.pump_offset_ps / UI_PS
+
+        # pump step and null against vctl, held at the table's ends beyond them
+        self.pump_vctl = np.asarray(params.pump_vctl_v, dtype=float)
+        self.icp = np.asarray(params.pump_current_ua, dtype=float) * 1e-6 * params.pump_scale * pump_scale
+        self.pump_null = np.asarray(params.pump_offset_ps, dtype=float) / UI_PS
+        self.offset = self.pump_offset(self.vpark)
         self.split = (params.amp_duty_error_ps + params.line_rise_fall_ps) / UI_PS
 
         # the measured table bends sharply towards the floor, where straight segments run up to 9 ps
@@ -69,7 +73,11 @@ class Loop:
         return self.line_dhalf(vctl) - self.lead[rising]
 
     def pump_current(self, vctl):
-        return float(np.interp(vctl, self.vctl, self.icp))
+        return float(np.interp(vctl, self.pump_vctl, self.icp))
+
+    def pump_offset(self, vctl):
+        """Phase error in UI at which the pump delivers no charge at vctl."""
+        return float(np.interp(vctl, self.pump_vctl, self.pump_null))
 
     def kdl(self, vctl):
         """Delay slope magnitude, UI per volt."""
@@ -89,7 +97,7 @@ class Loop:
     def detect(self, vctl, edge_ui, rising):
         """Error that a detector sees for a data edge at the line's input, edge_ui after a clk_b rising edge."""
         polarity = 0.5 * self.split if rising else -0.5 * self.split
-        error = edge_ui + self.line_delay(vctl) + polarity - self.offset
+        error = edge_ui + self.line_delay(vctl) + polarity - self.pump_offset(vctl)
         return float(wrap(error, self.effective_dhalf(vctl, rising)))
 
     def misses_next(self, vctl, rising):
@@ -155,7 +163,7 @@ class Loop:
     def _lock_state(self, arrival_ui, vctl, errors, polarities, skipped):
         delay = self.line_delay(vctl)
         centre = 0.5 * (self.effective_dhalf(vctl, True) + self.effective_dhalf(vctl, False))
-        mean = wrap(arrival_ui + delay - self.offset, centre)
+        mean = wrap(arrival_ui + delay - self.pump_offset(vctl), centre)
         return Lock(delay_ui=delay, residual_ui=abs(float(mean)), long_side=bool(vctl < self.vpark),
                     vctl_v=vctl, errors_ui=list(errors), updates=len(errors), rising=list(polarities),
                     skipped=skipped)

@@ -72,9 +72,13 @@ class Params:
     line_edge_ps: float
     line_pulse_kept_ps: float  # longest delay whose single-UI pulse stays 0.8 UI wide
     vpark_v: float
+    # the pump with vctl held: the capacitance on vctl, and against vctl the charge that one detector
+    # update delivers per ps of phase error (as a current) and the phase error at which it delivers none
     pump_cap_ff: float
     pump_scale: float
-    pump_offset_ps: float
+    pump_vctl_v: list
+    pump_current_ua: list
+    pump_offset_ps: list
     # each detector's Middle at its pin against clk_b where it turns to the next clk_b edge (negative for
     # Middle ahead), its pin's Middle edge behind the line sweep's, and the largest Dhalf, as the sweep
     # times it, at which it still takes Middle edges 2 UI apart
@@ -129,7 +133,9 @@ class Params:
             vpark_v=park_vctl(vctl, delay),
             pump_cap_ff=520.0,  # cp, cap_mim_m3_1
             pump_scale=1.0,
-            pump_offset_ps=14.0,  # common static phase error of the timing budget
+            pump_vctl_v=vctl,
+            pump_current_ua=icp,
+            pump_offset_ps=[14.0] * len(vctl),  # common static phase error of the timing budget
             # model bench detector decks at tt, extracted detector
             pd_rise_decision_ps=-55.2,
             pd_fall_decision_ps=-55.1,
@@ -193,6 +199,13 @@ class Params:
             raise ParamsError(f"{where}: line_delay_ps must fall as vctl rises")
         if min(self.line_icp_ua) <= 0 or min(self.line_dhalf_ps) <= 0:
             raise ParamsError(f"{where}: line_icp_ua and line_dhalf_ps must be positive")
+        pump = [self.pump_vctl_v, self.pump_current_ua, self.pump_offset_ps]
+        if len({len(t) for t in pump}) != 1 or len(self.pump_vctl_v) < 3:
+            raise ParamsError(f"{where}: the pump tables need equal lengths of three or more")
+        if any(b <= a for a, b in zip(self.pump_vctl_v, self.pump_vctl_v[1:])):
+            raise ParamsError(f"{where}: pump_vctl_v must rise")
+        if min(self.pump_current_ua) <= 0:
+            raise ParamsError(f"{where}: pump_current_ua must be positive")
         positive = ["vdd_v", "driver_ohm", "termination_ohm", "driver_edge_ps", "channel_loss_scale",
                     "pad_swing_v", "amp_delay_ps", "dac_step_mv", "pump_cap_ff", "pump_scale",
                     "sampler_resolve_ps", "line_edge_ps", "pad_pulse_step_ps", "line_pulse_kept_ps"]

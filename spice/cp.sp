@@ -106,13 +106,21 @@ cw_sink_f sink_f vss 1f $ wire estimate
 * dump follower
 * the idle currents are dumped at a copy of vctl, so the source and sink drains sit at the same
 * voltage whether steered or not and no charge is shared onto vctl when the switches change over
+* The nmos pair follows vctl from about 0.6 V up and the pmos pair from below the lock range to about
+* 0.8 V at ss. Their output currents add on dump, so each takes over where the other runs out.
 xfollow_tail follow_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the pump current so the follower can supply a whole unbalanced pump
 xfollow_inp follow_d vctl follow_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ wide, so the tail keeps its headroom at the low end of vctl
 xfollow_inn dump dump follow_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ matches xfollow_inp
 xfollow_loadd follow_d follow_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ lvt and long, so the input pair stays saturated and dump follows vctl to the top of its range at ss
 xfollow_load dump follow_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ matches xfollow_loadd
+xfollowp_tail followp_tail icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a copy of the icp diode, twice the pump current as the nmos tail
+xfollowp_inp followp_d vctl followp_tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ body on vdd, so the threshold keeps the pair saturated over followp_d down to about 0.3 V at ff
+xfollowp_inn dump dump followp_tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ matches xfollowp_inp
+xfollowp_loadd followp_d followp_d vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ lvt and wide, so followp_d sits low and the input pair keeps its headroom
+xfollowp_load dump followp_d vss vss sky130_fd_pr__nfet_01v8_lvt w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 m=1 $ 6 % wider than its diode, to take out the offset that dump below followp_d and the starved nmos pair leave at the low end
 xdumpcap dump vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1 $ holds the dump node while one pump is steered to vctl
 cw_follow_d follow_d vss 1f $ wire estimate
+cw_followp_d followp_d vss 1f $ wire estimate
 cw_dump dump vss 2f $ wire estimate
 
 * park follower
@@ -134,6 +142,6 @@ cw_park_mirror park_mirror vss 0.5f $ wire estimate
 cw_park_out park_out vss 1f $ wire estimate
 
 * loop filter
-xcap vctl vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 m=1 $ about 345 ff, so half of icp still gives a per-edge gain between 0.08 and 0.5
+xcap vctl vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 m=1 $ about 320 ff, which with the pmos follower's input gate keeps vctl near 0.38 pf at tt, so half of icp still gives a per-edge gain between 0.08 and 0.5
 cw_vctl vctl vss 2f $ wire estimate
 .ends

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import os
 import subprocess
@@ -80,25 +81,112 @@ def test_noise_log():
         blocks.measure_noise("noise_output_rms = 0.002\n")
 
 
-def test_pump_slope_and_offset():
-    time = np.arange(0, 30000.0, 1.0)
-    edges = blocks.pump_edges(100.0)
+PUMP_NULLS_PS = {0.36: -52.0, 0.55: -20.0, 0.75: -6.0, 0.95: 12.0, 1.1: 47.0}
+PUMP_STEPS_FC_PER_PS = {0.36: 0.04, 0.55: 0.05, 0.75: 0.07, 0.95: 0.12, 1.1: 0.2}
+
+
+def pump_waves(plan, late_ps=7.0, cap_ff=380.0):
+    """clk_b, data and datab edges for the plan, data late_ps off its target, and each cycle's charge as a
+    300 ps pulse of current into the held source; the ramp draws cap_ff times its 20 mV."""
+    time = np.arange(0.0, blocks.pump_stop_ps(plan) + 100.0, 1.0)
     clock = np.zeros_like(time)
     data = np.zeros_like(time)
-    control = np.full_like(time, 0.9)
-    for edge, error in zip(edges, blocks.PUMP_ERRORS_PS):
-        clock[(time > edge) & (time < edge + 300)] = 1.8
-        data[(time > edge + error) & (time < edge + 600)] = 1.8
-        control[time > edge] += 0.05e-3 * (error + 8.0)
-    figures = blocks.measure_pump({"time": time, "clock": clock, "data": data, "control": control}, 1.8, edges)
-    assert figures["pump_slope_mv_per_ps"] == pytest.approx(0.05, rel=0.02)
-    assert figures["detector_offset_ps"] == pytest.approx(-8.0, abs=1.5)
+    datab = np.zeros_like(time)
+    current = np.zeros_like(time)
+    control = np.interp(time, *zip(*blocks.pump_control()))
+    half_cycle = 0.5 * blocks.PUMP_CYCLE_UI * blocks.UI_PS
+    for cycle in plan:
+        edge, vctl = cycle["edge_ps"], cycle["vctl_v"]
+        error = cycle["error_ps"] + late_ps
+        for start in (edge, edge + half_cycle):
+            clock[(time >= start) & (time < start + 300)] = 1.8
+        data[(time >= edge + error) & (time < edge + error + half_cycle)] = 1.8
+        datab[(time >= edge + half_cycle + error) & (time < edge + 2 * half_cycle + error)] = 1.8
+        charge_fc = PUMP_STEPS_FC_PER_PS[vctl] * (error - PUMP_NULLS_PS[vctl])
+        current[(time >= edge + 100) & (time < edge + 400)] += charge_fc * 1e-15 / 300e-12
+    low, high = blocks.PUMP_RAMP_PS
+    current[(time >= low) & (time < high)] -= cap_ff * 1e-15 * blocks.PUMP_RAMP_V / ((high - low) * 1e-12)
+    return {"time": time, "clock": clock, "data": data, "datab": datab, "control": control, "current": current}
 
 
-def test_pump_edges_lie_on_clock_edges():
-    """The deck's clk_b rises every UI from the clock delay, so each target edge must lie on one."""
-    for edge in blocks.pump_edges(100.0):
-        assert (edge - 100.0) % blocks.UI_PS == pytest.approx(0.0)
+def test_pump_table_known_answer():
+    plan = blocks.pump_plan()
+    found = blocks.measure_pump_table(pump_waves(plan), 1.8, plan)
+    assert found["pump_vctl_v"] == list(blocks.PUMP_VCTL_V)
+    # nulls inside either bracket and beyond both ends of the errors
+    assert found["pump_offset_ps"] == pytest.approx([PUMP_NULLS_PS[v] for v in blocks.PUMP_VCTL_V], abs=0.2)
+    assert found["pump_current_ua"] == pytest.approx([500.0 * PUMP_STEPS_FC_PER_PS[v] for v in blocks.PUMP_VCTL_V],
+                                                     rel=0.01)
+    assert found["pump_cap_ff"] == pytest.approx(380.0, rel=0.01)
+    for rows in found["pump_points"].values():
+        assert sorted(rows["errors_ps"]) == pytest.approx([-33.0, 7.0, 47.0], abs=0.2)
+
+
+def test_pump_null_in_both_orders():
+    assert blocks.pump_null([0.0, -40.0, 40.0], [1.0, -1.0, 3.0]) == pytest.approx(-20.0)
+    assert blocks.pump_null([40.0, 0.0, -40.0], [1.0, -1.0, -3.0]) == pytest.approx(20.0)
+    assert blocks.pump_null([-40.0, 0.0, 40.0], [1.0, 2.0, 3.0]) == pytest.approx(-80.0)
+    assert blocks.pump_null([40.0, -40.0, 0.0], [-1.0, -3.0, -2.0]) == pytest.approx(80.0)
+    with pytest.raises(blocks.BlockError, match="does not rise"):
+        blocks.pump_null([-40.0, 0.0, 40.0], [1.0, -1.0, -3.0])
+
+
+def test_pump_cycle_without_data_fails():
+    plan = blocks.pump_plan()
+    waves = pump_waves(plan)
+    edge = [c for c in plan if c["measured"]][4]["edge_ps"]
+    waves["data"][(waves["time"] > edge - 300) & (waves["time"] < edge + 300)] = 0.0
+    with pytest.raises(blocks.BlockError, match="no rise of data"):
+        blocks.measure_pump_table(waves, 1.8, plan)
+
+
+def test_pump_charge_falling_with_error_fails():
+    plan = blocks.pump_plan()
+    waves = pump_waves(plan)
+    waves["current"] = -waves["current"]
+    with pytest.raises(blocks.BlockError, match="charge falls"):
+        blocks.measure_pump_table(waves, 1.8, plan)
+
+
+def test_pump_ramp_missing_fails():
+    plan = blocks.pump_plan()
+    waves = pump_waves(plan)
+    waves["control"] = np.full_like(waves["time"], 0.36)
+    with pytest.raises(blocks.BlockError, match="over the ramp"):
+        blocks.measure_pump_table(waves, 1.8, plan)
+
+
+def test_pump_wave_without_current_column():
+    with pytest.raises(blocks.BlockError, match="no column current"):
+        blocks.read_table(CASES / "model_pump_no_current.txt", ["clock", "data", "datab", "control", "current"])
+
+
+def test_pump_cycles_lie_on_clock_edges():
+    """The deck's clk_b rises every UI, so every cycle's edge must lie on one."""
+    for cycle in blocks.pump_plan():
+        assert cycle["edge_ps"] % blocks.UI_PS == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(pump_offset_ps=[0.0, 1.0]), "equal lengths"),
+    (dict(pump_vctl_v=[0.4, 0.6], pump_current_ua=[10.0, 20.0], pump_offset_ps=[0.0, 1.0]), "three or more"),
+    (dict(pump_vctl_v=[0.4, 0.8, 0.6]), "must rise"),
+    (dict(pump_current_ua=[10.0, 0.0, 20.0]), "must be positive"),
+])
+def test_bad_pump_table(changes, message):
+    base = dict(pump_vctl_v=[0.4, 0.6, 0.8], pump_current_ua=[10.0, 15.0, 20.0], pump_offset_ps=[-10.0, -12.0, -9.0])
+    params = dataclasses.replace(Params.nominal(), **dict(base, **changes))
+    with pytest.raises(ParamsError, match=message):
+        params.check()
+
+
+def test_garbled_pump_table_in_file(tmp_path):
+    data = Params.nominal().to_dict()
+    data["pump_offset_ps"] = ["-12.0"] + data["pump_offset_ps"][1:]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParamsError, match="pump_offset_ps"):
+        Params.load(path)
 
 
 def test_line_table_takes_the_longest_run_holding_park():

@@ -22,7 +22,8 @@ def linear_params(gain):
     return dataclasses.replace(
         params, line_vctl_v=vctl, line_delay_ps=[UI_PS * (1.9 - v) for v in vctl],
         line_dhalf_ps=[0.5 * UI_PS * (1.9 - v) for v in vctl], line_icp_ua=[current * 1e6] * len(vctl),
-        pump_cap_ff=cap * 1e15, vpark_v=0.9, pump_offset_ps=0.0, amp_duty_error_ps=0.0, line_rise_fall_ps=0.0,
+        pump_cap_ff=cap * 1e15, vpark_v=0.9, pump_vctl_v=vctl, pump_current_ua=[current * 1e6] * len(vctl),
+        pump_offset_ps=[0.0] * len(vctl), amp_duty_error_ps=0.0, line_rise_fall_ps=0.0,
         amp_noise_mv=0.0, line_pulse_kept_ps=UI_PS * 1.7, **centred())
 
 
@@ -367,7 +368,7 @@ def test_loop_gain_max_takes_the_peak_inside_the_range():
     vctl = np.asarray(params.line_vctl_v)
     base = 0.1 * params.pump_cap_ff * 1e-15 / (UI_PS * 1e-12) * 1e6
     peak = base * (1.0 + 2.0 * np.exp(-((vctl - 0.9) / 0.05) ** 2))
-    params = dataclasses.replace(params, line_icp_ua=peak.tolist())
+    params = dataclasses.replace(params, pump_current_ua=peak.tolist())
     holder = type("Holder", (), {})()
     holder.loop = Loop(params)
     holder.lock_range = lambda loop=None: PortModel.lock_range(holder, loop)
@@ -389,3 +390,29 @@ def test_loop_gain_max_is_not_the_zero_at_the_floor():
     assert PortModel.loop_gains(holder)[1] == pytest.approx(0.0, abs=1e-6)
     # the interpolation rounds the kink, where the slope reaches 4/3 of the straight part's
     assert 0.2 <= PortModel.loop_gain_max(holder) <= 0.27
+
+
+def test_pump_tables_are_interpolated_against_vctl():
+    params = dataclasses.replace(linear_params(0.2), pump_vctl_v=[0.5, 1.0, 1.5], pump_current_ua=[10.0, 30.0, 50.0],
+                                 pump_offset_ps=[-20.0, 0.0, 40.0])
+    loop = Loop(params)
+    assert loop.pump_current(0.75) == pytest.approx(20e-6)
+    assert loop.pump_offset(1.25) * UI_PS == pytest.approx(20.0)
+    assert loop.pump_offset(0.2) * UI_PS == pytest.approx(-20.0)
+    assert loop.pump_offset(1.8) * UI_PS == pytest.approx(40.0)
+    assert loop.offset * UI_PS == pytest.approx(-4.0)
+    assert loop.gain(1.25) == pytest.approx(2.0 * loop.gain(0.75))
+
+
+def test_lock_settles_on_the_null_at_its_own_vctl():
+    """With the null 40 ps a volt, the loop settles where data leads the clock by the null at the lock vctl."""
+    vctl = [0.2 + 0.05 * n for n in range(29)]
+    params = dataclasses.replace(linear_params(0.2), pump_offset_ps=[40.0 * (v - 0.9) for v in vctl])
+    loop = Loop(params)
+    lock = loop.lock(0.3, edges=400)
+    null_ui = 40.0 * (lock.vctl_v - 0.9) / UI_PS
+    # the line's delay is 1.9 - vctl UI, so an arrival of 0.3 UI locks at 0.3 + 1.9 - v = null (mod 1)
+    assert (0.3 + 1.9 - lock.vctl_v - null_ui) % 1.0 == pytest.approx(0.0, abs=1e-4)
+    assert lock.vctl_v == pytest.approx((1.2 + 40.0 * 0.9 / UI_PS) / (1.0 + 40.0 / UI_PS), abs=1e-3)
+    flat = Loop(linear_params(0.2)).lock(0.3, edges=400)
+    assert flat.vctl_v == pytest.approx(1.2, abs=1e-3)

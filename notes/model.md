@@ -14,7 +14,7 @@ which the three line sweeps take a little over 2 and the four detector runs abou
 | amp | three rx_amp at codes 0, +31 and -32 on one slow up and down ramp, one rx_amp on 1010 at 800 MHz | threshold at each code against the midpoint of an open rx_term, DAC step and range, delay and the rise-fall split |
 | noise | rx_amp at its threshold | input-referred noise, the first stage's output noise divided by its gain (`.noise` without KLU) |
 | line | dline with its driver and loads, vctl stepped over 25 values from 0.15 to 0.95 vdd, each held 8 ns before its pulse, and in the table's sweep a single-UI pulse 1.5 ns after each step | delay, middle-to-data (Dhalf), rise-fall difference, out edge, and the current that icp sinks, against vctl; the longest delay that keeps the single pulse |
-| pump | pd (rising) and cp with dl_bias at park, eleven detector cycles from -150 to +150 ps | pump step against the measured data-to-clk_b time: its slope gives C from the line's Icp, its zero the detector's offset |
+| pump | pd_rise and pd_fall fed as in bench pump, cp and dl_bias at the bench's vpark, vctl held by a source at 0.36, 0.55, 0.75, 0.95 and 1.1 V, each with data 0 and 40 ps either side of clk_b, a warm cycle before each measured one, and a 20 mV ramp of the held source at the start | the charge into vctl over each measured cycle against the data-to-clk_b time at the pins: its slope at each point gives the pump current a detector update delivers per ps of error, its zero the pump's null; the ramp gives the capacitance on vctl |
 | detector | pd_rise and pd_fall fed through the line's split and output buffers as in bench pdstep, and a copy of those with the line deck's loads; three decision runs and one re-arm run | each detector's decision point and its Middle pin's lag behind the line sweep's Middle, and its re-arm limit in the line sweep's Dhalf (see Detector lead and re-arming) |
 | sampler | sampler fed with complementary CMOS data, each offset from -60 to +120 ps met by both polarities | decision point of each polarity, resolve time, aperture |
 
@@ -41,10 +41,12 @@ rise-fall split added to rising and taken from falling edges.
 
 The loop steps edge by edge from park. For each edge the detector sees the data edge against the clk_b
 edge that it takes, wrapped into [Dh - 1 UI, Dh) with its own polarity's effective Dh (Detector lead and
-re-arming), and the pump moves vctl by Icp(vctl) times the error over C. pd_fall is ignored until
+re-arming) less the pump's null at vctl, and the pump moves vctl by its current at vctl times the error
+over C. pd_fall is ignored until
 pd_rise has made four updates, and a detector that updates while Dhalf exceeds its re-arm limit takes
 no update on its next Middle edge. The line's delay and Dhalf are interpolated on monotone cubics
-through the measured table, Icp linearly, and vctl is held inside the table. The arrival is the data
+through the measured table, the pump's current and null linearly between its points and held at
+its end values beyond them, and vctl is held inside the line's table. The arrival is the data
 edge at the line's input against the clk_b rising edge, in UI from 0 to 1. With park delay P each
 polarity's lock points lie in (P - Dh, P - Dh + 1], with Dh at park.
 
@@ -316,6 +318,33 @@ pattern's floor lies 0.015 to 0.07 UI under the table's); and the lane's own sta
 enters the preamble -26 to +55 mV from park, and its master settles 7 mV above its settling deck's park).
 None is kept. What lengthens the transistor loop's latency beyond the line's measured lag is not found.
 
+## Pump table against vctl
+
+The pump deck once ran at park and gave one slope and one offset, and the loop scaled the slope with the
+line's Icp(vctl). It now holds vctl at five points over the lock range, as bench pump does, so the model
+carries the pump's own current and null against vctl (pump_vctl_v, pump_current_ua, pump_offset_ps) and the
+capacitance on vctl from the ramp at the deck's start (pump_cap_ff). At tt (`signoff sim signoff/lane.toml
+model --corner tt`, working tree of branch pump, with the pmos pair beside the dump follower):
+
+| vctl (V) | 0.36 | 0.55 | 0.75 | 0.95 | 1.1 |
+|---|---|---|---|---|---|
+| pump current a detector update (uA) | 29.0 | 31.0 | 37.9 | 68.5 | 96.5 |
+| null (ps) | -20.1 | -14.2 | -17.9 | -17.5 | -10.0 |
+
+pump_cap_ff reads 384 fF. The model's figures at tt against commit 68acb4b (the same bench on an export of
+that commit):
+
+| Figure | 68acb4b | branch pump |
+|---|---|---|
+| relock_ui, its worst arrival (UI) | 0.0083, 0.827 | 0.0050, 0.815 |
+| loop_gain_short, loop_gain_long, loop_gain_max | 0.241, 0.126, 0.305 | 0.270, 0.154, 0.360 |
+| model_preamble_end_error_ui | 0.0090 | 0.0049 |
+| CPU seconds of the pump deck, of the whole bench | 17.2, 124 | 38.9, 161 |
+
+The gains rise by 12 to 22 %, because the scaled park slope understated the pump's current away from park,
+so the model's loop is faster than before against a transistor loop that was already slower than the
+model's (Preamble end against the transistors). The CPU seconds come from a machine shared with other runs.
+
 ## Failures met
 
 | What failed | Cause | Fix |
@@ -340,4 +369,6 @@ With park at 1.5 UI the model's loop_gain_long is 0.196, 0.158 and 0.226 (tt, ss
 planted fault (the pump mirror typed with four fingers for two, which doubles the gain) no longer crosses
 the row's 0.5 at any corner. The fault is now the loop capacitor typed with a side of 6.5 um for 13 um
 (tests/faults/circuit_loop_cap.patch), which gives loop_gain_long 0.604 at tt and 0.715 at ff on a
-patched copy (signoff sim, model bench).
+patched copy (signoff sim, model bench). Since the capacitor went to 12.5 um a side the patch types
+6.25 um, and the model now takes C from the ramp on vctl (about 140 of 380 fF left at tt), so the gain
+should rise about 2.7 times; that patch has not been run.
