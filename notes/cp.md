@@ -84,7 +84,26 @@ A corner took 52 to 62 CPU seconds, before and after, on a machine shared with o
 
 Before, the ss charges at 0.36 and 0.45 V did not bracket zero (-4.7 and -6.9 fC a cycle with data 40 ps late), so those nulls are extrapolated, and they were still drifting from cycle to cycle because dump had no follower. The step there was 0.022 and 0.021 fC/ps (0.034 at tt and 0.052 at ff at 0.36 V), half of what the pump delivers once dump follows.
 
-## What is left
+## Line and loop with the new follower
+
+bench dline (`signoff sim signoff/lane.toml dline --corner C`, working tree of branch pump) gives the same
+pump limits as on commit 68acb4b: vctl_pump_high_v 1.80, 1.71 and 1.89 V and vctl_pump_low_v a few
+microvolts at tt, ss and ff, and every line figure within 0.0002 UI of its value there.
+
+The loop bench (`signoff sim signoff/lane.toml loop --corner C`, extracted detector):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| static_offset_ps (main: 11.9, 16.4, 19.0) | 10.69 | 16.21 | 11.94 |
+| static_rising_ps, static_falling_ps | -0.74, -5.05 | 9.72, 5.50 | 4.18, -3.12 |
+| phase_end_worst_ps | 25.3 | 32.7 | 30.4 |
+| phase_end_0_ps to phase_end_7_ps | 21.8, -23.7, -25.3, -11.0, 0.5, 8.3, 12.4, 15.9 | -2.8, 13.0, 32.0, 0.4, 5.7, 11.4, 13.6, -32.7 | 4.0, -30.4, -14.7, 7.6, 1.2, -2.9, 5.6, 17.0 |
+| hold_updates, polarity_errors | 4, 0 | 4, 0 | 4, 0 |
+| vpark_v, park_delay_ui | 0.824, 1.436 | 0.916, 1.381 | 0.741, 1.433 |
+| CPU seconds | 657 | 654 | 598 |
+
+The main figures are those of the CI run on commit 50ba855 (doc/datasheet.md).
+
 
 The row still misses, by 0.3 ps at tt, 3.7 ps at ss and 8.2 ps at ff. The same bench with dump driven by an ideal copy of vctl (scratch copy of the deck at the sign-off's compatibility setting) bounds what any follower can give with this steering core (the bench's vpark then at 0.810, 0.893 and 0.726 V):
 

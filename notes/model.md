@@ -331,7 +331,10 @@ model --corner tt`, working tree of branch pump, with the pmos pair beside the d
 | pump current a detector update (uA) | 29.0 | 31.0 | 37.9 | 68.5 | 96.5 |
 | null (ps) | -20.1 | -14.2 | -17.9 | -17.5 | -10.0 |
 
-pump_cap_ff reads 384 fF. The model's figures at tt against commit 68acb4b (the same bench on an export of
+At ss the current reads 23.2, 24.5, 27.0, 47.9 and 71.8 uA and the null -18.6, -9.8, -20.4, -23.0 and
+-11.7 ps, at ff 37.5, 41.2, 56.9, 93.3 and 122.2 uA and -19.9, -11.8, -10.4, -6.2 and -2.0 ps. pump_cap_ff
+reads 384, 422 and 348 fF at tt, ss and ff. At ss and ff the bench met every model row, with
+loop_gain_max 0.278 and 0.464 and relock_ui 0.045 and 0.005. The model's figures at tt against commit 68acb4b (the same bench on an export of
 that commit):
 
 | Figure | 68acb4b | branch pump |
