@@ -223,7 +223,7 @@ def test_loop_gain_min_takes_the_dip_inside_the_range(depth, expected_min, expec
     params = linear_params(0.2)
     vctl = np.asarray(params.line_vctl_v)
     scale = 1.0 + depth * np.exp(-((vctl - 0.9) / 0.05) ** 2)
-    params = dataclasses.replace(params, line_icp_ua=(np.asarray(params.line_icp_ua) * scale).tolist())
+    params = dataclasses.replace(params, pump_current_ua=(np.asarray(params.pump_current_ua) * scale).tolist())
     holder = gain_holder(params)
     short, long = PortModel.loop_gains(holder)
     assert short == pytest.approx(0.2, rel=1e-3) and long == pytest.approx(0.2, rel=1e-3)
