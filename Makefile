@@ -82,32 +82,31 @@ sweep: layout
 # on each log without its figures, naming it
 ARRIVALS ?= 0.05 0.15 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95
 ARRIVAL_JOBS ?= 4
-ARRIVAL_RUNS = $(foreach corner,$(SWEEP_CORNERS),$(foreach arrival,$(ARRIVALS),build/arrival/$(corner).$(arrival)))
 # signoff/lane.toml holds tt, ss and ff alone, so the sweep's own five corners are not the default here
 arrival-sweep: arrival-coarse arrival-fine
 
+# lane runs into folder $(1), one for each corner and each value of setting $(2) in $(3)
+define lane_runs
+	mkdir -p $(1)
+	rm -f $(1)/figures.txt $(1)/failed.txt
+	for corner in $(SWEEP_CORNERS); do for value in $(3); do echo $$corner $$value; done; done | \
+	  xargs -P $(ARRIVAL_JOBS) -n 2 sh -c '$(2)=$$1 signoff sim signoff/lane.toml lane --corner $$0 \
+	    --out $(1)/$$0.$$1 > $(1)/$$0.$$1.log 2>&1 || echo "$$0 $$1" >> $(1)/failed.txt'
+	$(PYTHON) flows/arrival_figures.py --out $(1)/figures.txt \
+	  $(foreach corner,$(SWEEP_CORNERS),$(foreach value,$(3),$(1)/$(corner).$(value)))
+endef
+
 arrival-coarse: layout
-	mkdir -p build/arrival
-	rm -f build/arrival/figures.txt build/arrival/failed.txt
-	for corner in $(SWEEP_CORNERS); do for arrival in $(ARRIVALS); do echo $$corner $$arrival; done; done | \
-	  xargs -P $(ARRIVAL_JOBS) -n 2 sh -c 'LANE_ARRIVAL=$$1 signoff sim signoff/lane.toml lane --corner $$0 \
-	    --out build/arrival/$$0.$$1 > build/arrival/$$0.$$1.log 2>&1 || echo "$$0 $$1" >> build/arrival/failed.txt'
-	$(PYTHON) flows/arrival_figures.py --out build/arrival/figures.txt $(ARRIVAL_RUNS)
+	$(call lane_runs,build/arrival,LANE_ARRIVAL,$(ARRIVALS))
 
 # the same 0.02 UI apart from 0.1 UI below to 0.2 UI above each corner's own wrap, which the lane bench finds on
 # transistors: above it the lane locks at the window's top, below it at the window's low end
 PAST_WRAP ?= -0.10 -0.08 -0.06 -0.04 -0.02 0.00 0.02 0.04 0.06 0.08 0.10 0.12 0.14 0.16 0.18 0.20
-FINE_RUNS = $(foreach corner,$(SWEEP_CORNERS),$(foreach past,$(PAST_WRAP),build/arrival_fine/$(corner).$(past)))
 ifeq ($(origin SWEEP_CORNERS),file)
 arrival-coarse arrival-fine: SWEEP_CORNERS = tt ss ff
 endif
 arrival-fine: layout
-	mkdir -p build/arrival_fine
-	rm -f build/arrival_fine/figures.txt build/arrival_fine/failed.txt
-	for corner in $(SWEEP_CORNERS); do for past in $(PAST_WRAP); do echo $$corner $$past; done; done | \
-	  xargs -P $(ARRIVAL_JOBS) -n 2 sh -c 'LANE_PAST_WRAP=$$1 signoff sim signoff/lane.toml lane --corner $$0 \
-	    --out build/arrival_fine/$$0.$$1 > build/arrival_fine/$$0.$$1.log 2>&1 || echo "$$0 $$1" >> build/arrival_fine/failed.txt'
-	$(PYTHON) flows/arrival_figures.py --out build/arrival_fine/figures.txt $(FINE_RUNS)
+	$(call lane_runs,build/arrival_fine,LANE_PAST_WRAP,$(PAST_WRAP))
 
 # the lane at tt at its worst arrival on the specified channel and on two lossier ones, outside CI;
 # the channels are written to build/channel, never to spice/

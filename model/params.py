@@ -39,6 +39,17 @@ def park_vctl(vctl, delay_ps):
     return float(curve.solve(PARK_UI * UI_PS, extrapolate=False)[0])
 
 
+def read_json(path):
+    """The JSON of a parameter file, with a ParamsError naming the file when it cannot be read."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParamsError(f"{path}: parameter file not found")
+    try:
+        return json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ParamsError(f"{path}: not a readable JSON parameter file ({error})") from error
+
+
 @dataclasses.dataclass
 class Params:
     corner: str
@@ -184,14 +195,7 @@ class Params:
 
     @classmethod
     def load(cls, path):
-        path = Path(path)
-        if not path.is_file():
-            raise ParamsError(f"{path}: parameter file not found")
-        try:
-            data = json.loads(path.read_text())
-        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-            raise ParamsError(f"{path}: not a readable JSON parameter file ({error})") from error
-        return cls.from_dict(data, str(path))
+        return cls.from_dict(read_json(path), str(path))
 
     def check(self, where="params"):
         tables = [self.line_vctl_v, self.line_delay_ps, self.line_dhalf_ps, self.line_icp_ua]

@@ -1,7 +1,7 @@
 import json
 from pathlib import Path
 
-from model.params import Params, ParamsError
+from model.params import Params, ParamsError, read_json
 
 # the tt parameters that the bench closes its loops around when it is given no file
 GENERATED = Path(__file__).resolve().parent / "params_tt.json"
@@ -15,12 +15,7 @@ def load(path):
     that measured them.
     """
     path = Path(path)
-    if not path.is_file():
-        raise ParamsError(f"{path}: parameter file not found")
-    try:
-        data = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise ParamsError(f"{path}: not a readable JSON parameter file ({error})") from error
+    data = read_json(path)
     if not (isinstance(data, dict) and "params" in data):
         return Params.from_dict(data, str(path))
 
