@@ -109,7 +109,8 @@ set num_threads=1
 
 * accumulators, made before the first tran
 let ui = 625e-12
-let limit = 20e-12
+* at a 20 ps limit the amplifier's first-edge figure at ss read 10.3 ps against 8.8 at 10 ps and 8.9 at 5 ps
+let limit = 10e-12
 let piece = 20e-9
 let pieces = 0
 let settled = 0

@@ -607,6 +607,45 @@ if {[catch {exec python3 $root/flows/lanemeasure.py phase {*}$target \
     fail "no forwarded clock phase for the wanted arrival: $phase"
 }
 
+# vctl at a lane run's first preamble edge and at the first line input edge after a time
+proc vctl_at {folder vdd start} {
+    global root
+    if {[catch {exec python3 $root/flows/lanemeasure.py levels --waves $folder/waves.txt --vdd $vdd --start $start \
+            vctl 2>@1} text] || ![regexp {vctl = (\S+)} $text -> value]} {
+        fail "no vctl from $folder/waves.txt after $start s: $text"
+    }
+    return $value
+}
+
+# The replays' wrap can lie a few hundredths of a UI from the lane's own. Above the wrap, short lane
+# runs to 16 UI past the preamble confirm that the lane leaves park for the long side, and the arrival
+# moves up 0.02 UI at a time, up to three runs, until it does.
+set checks 0
+set long_side -1
+if {$wanted_arrival eq "" && $past_wrap > 0} {
+    set check_ui [expr {[lindex [burst_times] 2] / $ui + $burst(zeros) + 52}]
+    while {$checks < 3} {
+        set check $folder/check[incr checks]
+        file mkdir $check
+        lane_step $check $vdd $vpark $levels $phase $check_ui
+        set before [vctl_at $check [setting LANE_VDD_RX $vdd] $preamble_start]
+        set after [vctl_at $check [setting LANE_VDD_RX $vdd] [expr {($check_ui - 4) * $ui}]]
+        set long_side [expr {$after < $before}]
+        if {$long_side} {
+            break
+        }
+        if {$checks < 3} {
+            set wanted_wrap [expr {$wanted_wrap + 0.02}]
+            set past_wrap [expr {$past_wrap + 0.02}]
+            set moved [expr {$wanted_wrap - floor($wanted_wrap)}]
+            if {[catch {exec python3 $root/flows/lanemeasure.py phase --arrival $moved \
+                    --measured-phase $first_phase --measured-arrival $first_arrival 2>@1} phase]} {
+                fail "no forwarded clock phase for the wanted arrival: $phase"
+            }
+        }
+    }
+}
+
 lassign [lane_step $folder $vdd $vpark $levels $phase] seconds simulated_ui
 set arrival [arrival_step $folder [setting LANE_VDD_RX $vdd]]
 
@@ -636,6 +675,10 @@ if {$wanted_arrival ne ""} {
     puts "wanted_arrival_ui = $wanted_arrival"
 }
 puts "transistor_wrap_ui = [format %.4f $wrap]"
+puts "long_side_checks = $checks"
+if {$long_side >= 0} {
+    puts "long_side_confirmed = $long_side"
+}
 puts "transistor_wrap_bracket_ui = [format %.4f $wrap_width]"
 puts "wrap_replays = $wrap_runs"
 puts "arrival_past_wrap_ui = [format %.4f [expr {fmod($arrival - $wrap + 1.5, 1.0) - 0.5}]]"

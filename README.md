@@ -133,7 +133,10 @@ shortest bench at the crossed corners (outside CI), `make lane-split` the lane w
 redraws doc/pd_layout.png from it. `make flow` takes the logic through the stock OpenROAD flow into
 build/flow and prints its slack and route figures, and `make sweep` runs the lane and every block bench
 at the five corners of flows/sweep.toml into build/sweep (outside CI; the two skewed corners took
-45 minutes with three jobs at once).
+45 minutes with three jobs at once). `make arrival-sweep` runs the lane at every 0.1 UI of arrival
+(`arrival-coarse`) and every 0.02 UI from 0.1 UI below to 0.2 UI above each corner's own wrap
+(`arrival-fine`), and `make channel-margin` runs it at tt on channels of 6.0, 6.6 and 7.2 dB at 800 MHz,
+written to build/channel by the channel generator's `--loss-db`, all outside CI.
 `flows/plot_model.py --params build/.../params.json` draws the model's eye and bathtub from a model
 bench's parameters.
 

@@ -16,9 +16,11 @@ short ngspice runs of the blocks at the corner, the model built from them, and t
 around the model, which gives the offset code. It then locks the master DLL alone for the corner's
 vpark, simulates the whole transistor lane with the channel, both aggressors and that code, and compares
 the deserialised bytes with those sent. The receiver's enable, park and detector reset follow the
-sequencer's wake timing, and the forwarded clock is set so that the preamble reaches the line input at
-the arrival phase that the model of the same run finds worst (a short run to the preamble's middle
-measures the arrival, and the clock is moved by the difference). The figures below come from
+sequencer's wake timing, and the forwarded clock is set so that the preamble reaches the line input
+0.02 UI above the transistors' own wrap, where the lane leaves park for the long side and locks at the
+window's top. A short run to the preamble's middle measures the arrival, replays of its line input
+edges on the lane's loop alone (moved in time, from the lane's own vctl and vpark) bisect the wrap to
+0.015 UI, and the clock is moved by the difference (notes/lane.md). The figures below come from
 the lane bench of the CI run on commit 50ba855 (`signoff run signoff/lane.toml` from `.ci/run` on a clean
 clone with nothing else on the machine), with the extracted phase detector and every other block from its
 schematic. Each run compares 255 PRBS7 bits, which proves no low error rate.
@@ -258,6 +260,28 @@ ss_rc_low, ff_rc_high).
 | loop gain, largest over the window | 0.395 | 0.360 | 0.444 | 0.283 | 0.532 | 0.311 | 0.352 | 0.08 to 0.5 |
 | vpark_v | 0.810 | 0.893 | 0.726 | 0.832 | 0.802 | 0.759 | 0.815 | |
 
+The bench also drives the line with the lane's own data: 21 UI of the preamble's 1010 and one PRBS7
+period with the lane's seed behind the isolated edges, at park, at the top of the sweep, at the point
+that keeps the pulse longest and, for the 1010, over the points from the end of the flat floor to the
+first point below the window. reach_low_ui and reach_high_ui, and the reach margins and range_ui with
+them, take the worst pattern, and each pattern's reach is printed beside them (notes/dline.md, Reach on
+the lane's data). The figures below come from `signoff sim signoff/lane.toml dline --corner C` on
+commit c5a8eea (schematic), before the table above was taken again; the 1010 sets the long end at every
+corner, 0.011 to 0.068 UI below the isolated edges.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| reach_high_ui: isolated, 1010, PRBS7 (UI) | 2.255, 2.201, 2.221 | 2.238, 2.227, 2.231 | 2.212, 2.144, 2.167 |
+| reach_low_ui: isolated, 1010, PRBS7 (UI) | 0.690, 0.691, 0.691 | 0.898, 0.899, 0.899 | 0.577, 0.577, 0.577 |
+| reach_high_margin_ui, reach_low_margin_ui (worst pattern) | 0.191, 0.319 | 0.202, 0.125 | 0.150, 0.417 |
+| range_ui (worst pattern) | 1.510 | 1.327 | 1.567 |
+| park and Dhalf at park on the 1010 (UI) | 1.511, 0.494 | 1.508, 0.478 | 1.514, 0.512 |
+| loop gain over the window on the 1010, smallest and largest | 0.322, 0.398 | 0.227, 0.364 | 0.167, 0.445 |
+| narrowest single-UI pulse in the PRBS7 at the long end (UI) | 0.849 | 0.941 | 0.803 |
+| rise-fall split: isolated, 1010, PRBS7 (ps) | 5.8, 4.8, 4.8 | 4.7, 7.8, 6.5 | 5.4, 23.5, 11.6 |
+
+The 1010's rise-fall split at the ff floor (23.5 ps) has no row; line_rise_fall reads the isolated edges.
+
 The line splits its input into a true chain and a complement chain of eight current-starved inverters
 each, so every output and its complement leave small inverters of one size, except data and datab,
 whose inverters are 1.3 times as wide for the drawn detector's input wiring, and every edge crosses four
@@ -311,8 +335,32 @@ output pull-ups (4 um) are sized so that the detector is armed again before the 
 Middle edges come 2 UI apart, as in the preamble: bench `rearm` of signoff/pd.toml (bench/pd_rearm.sp)
 prints the largest Dhalf at which rmid stands at 90 % of vdd before the next Middle edge. pd_hold counts
 pd_rise's updates with a thermometer of four static flops after the detector reset falls and holds
-pd_fall in reset until the fourth. The pump runs at half of icp into about 345 fF of cap_mim_m3_1, with
-make-before-break steering and a dump node that follows vctl.
+pd_fall in reset until the fourth. The pump runs at half of icp into about 380 fF on vctl (a 12.5 um
+cap_mim_m3_1 and the follower's input gates), with make-before-break steering and a dump node that
+follows vctl through an nmos and a pmos input pair side by side, so that it follows vctl down to the
+line's floor as well as up to the top of the window.
+
+Bench `pump` (bench/pump_null.sp) holds vctl at 0.36, 0.45, 0.55, 0.7, 0.9 and 1.1 V, drives both
+extracted detectors through the line's split and buffers with data 0 and 40 ps either side of clk_b at
+the pins, and integrates the held source's current over two settled cycles. Its null at each point is
+the data time at which the charge a cycle is zero. The figures come from `signoff sim signoff/lane.toml
+pump --corner C` on commit e8f57a5, and the "before" rows from the same bench on the pump of commit
+68acb4b, whose nmos follower ran out of input range below about 0.55 V (DR-34); the nulls marked with a
+star did not bracket zero and were extrapolated (notes/cp.md).
+
+| Null (ps) at vctl (V) | 0.36 | 0.45 | 0.55 | 0.7 | 0.9 | 1.1 | spread | Row |
+|---|---|---|---|---|---|---|---|---|
+| tt before | 14.9 | -5.0 | -17.3 | -17.2 | -18.1 | -10.2 | 32.9 | |
+| tt | -19.9 | -14.8 | -14.3 | -15.3 | -17.3 | -9.5 | 10.3 | at most 10 (own row, open) |
+| ss before | 278.6* | 422.0* | 23.2 | -17.1 | -24.5 | -10.8 | 446.4 | |
+| ss | -18.4 | -11.6 | -10.9 | -17.0 | -24.2 | -10.6 | 13.7 | at most 10 (own row, open) |
+| ff before | -53.5 | -27.6 | -17.6 | -9.3 | -6.4 | -2.9 | 50.6 | |
+| ff | -19.7 | -14.4 | -10.8 | -5.8 | -4.5 | -1.5 | 18.2 | at most 10 (own row, open) |
+
+With dump driven by an ideal copy of vctl the spread is still 6.3, 11.8 and 7.9 ps (scratch deck), so
+the rest of the miss lies in the steering switches' timing over vctl, the down switch turning on later
+and off sooner as vctl rises at ss (notes/attempts/pump_null_1.md to _3.md). The model takes the pump's
+current and null from the same method at five points as tables against vctl.
 
 With the line's own buffers on middle and data the decision points lie 50 to 82 ps before
 coincidence, so every step inside the ±20 ps of pd_coincidence is a clean step, and around the decision

@@ -24,7 +24,7 @@ bench/loop.sp holds clk_dist, the line, pd_hold, both detectors, the pump and th
 | hold_updates | pd_rise's updates that start before pd_fall leaves reset in that case |
 | static_rising_ps, static_falling_ps | the mean offsets of each polarity over the eight phases |
 
-The cases run with a 20 ps step limit and `.option method=gear chgtol=1e-16 reltol=2e-3 trtol=14` (notes/ci_cost.md gives the comparison behind the charge and truncation tolerances), and every case stops half a UI after the latest point that its last transition can reach from park, so the hold case, which reads only the preamble's end and pd_hold, stops after the preamble. On case 0 at tt (bisection, wrap and case, schematic) the 20 ps limit with reltol 2e-3 took 179 CPU seconds against 265 at a 10 ps limit with the default reltol, and it moved the preamble end from -36.4 to -37.0 ps and the PRBS means from -8.6 and -11.2 ps to -9.4 and -12.0 ps (rising, falling). Earlier, a 5 ps limit had given the same 1 UI control voltage (0.9586 V), a wrap 0.19 ps earlier, and figures within 0.45 ps of the 10 ps run. A corner with the eight-stage line cost about 28 CPU minutes at 10 ps. bench/loop_wake.sp adds rx_term and rx_amp fed at the pad, enables them at the wake word clock, releases park and the detector reset 20 ns later and starts the preamble after 64 UI of static 0, with a transmitter latency of 0 and 15 UI. It runs at a 20 ps limit since the CI cost work (notes/ci_cost.md).
+The cases run with a 20 ps step limit and `.option method=gear chgtol=1e-16 reltol=2e-3 trtol=14` (notes/ci_cost.md gives the comparison behind the charge and truncation tolerances), and every case stops half a UI after the latest point that its last transition can reach from park, so the hold case, which reads only the preamble's end and pd_hold, stops after the preamble. On case 0 at tt (bisection, wrap and case, schematic) the 20 ps limit with reltol 2e-3 took 179 CPU seconds against 265 at a 10 ps limit with the default reltol, and it moved the preamble end from -36.4 to -37.0 ps and the PRBS means from -8.6 and -11.2 ps to -9.4 and -12.0 ps (rising, falling). Earlier, a 5 ps limit had given the same 1 UI control voltage (0.9586 V), a wrap 0.19 ps earlier, and figures within 0.45 ps of the 10 ps run. A corner with the eight-stage line cost about 28 CPU minutes at 10 ps. bench/loop_wake.sp adds rx_term and rx_amp fed at the pad, enables them at the wake word clock, releases park and the detector reset 20 ns later and starts the preamble after 64 UI of static 0, with a transmitter latency of 0 and 15 UI. It runs at a 10 ps limit: at 20 ps, on the pump with the pmos pair beside the dump follower, wake_settled read 10.3 ps at ss against 8.8 ps at 10 ps and 8.9 ps at 5 ps (the same deck, clean-clone run of commit 976aa47).
 
 ## Static offset
 
@@ -180,7 +180,7 @@ The first run with a per-case stop time read vctl at a stop time made after the 
 
 ## Wake case
 
-bench/loop_wake.sp puts rx_term and rx_amp in front of the loop bench's circuit and feeds the pad from a 50 ohm source. The source sits at the midpoint while the transmitter is high-impedance, drives static 0 from the wake plus the transmitter latency (0 or 15 UI, the two extreme divider phases) and sends the 32-UI preamble after 64 UI of static 0, at 0.9 Vpp with 40 ps edges and without a channel. The front end and the line are enabled at the wake word clock (3 ns), and park and the detector reset are released two word clocks later (23 ns), so the release falls inside the static 0 at both latencies. The master's park voltage and the wrap are found as in the loop bench, with the front end on from the start. The data then arrive 0.75 UI after the wrap, a quarter UI on the short-delay side of the lock point at park. The deck runs with a 20 ps step limit and `.option method=gear reltol=2e-3` (notes/ci_cost.md), and writes its waveforms only when the ngspice variable wake_waves is set (build/scratch/wake/wake.toml sets it through [spice] init).
+bench/loop_wake.sp puts rx_term and rx_amp in front of the loop bench's circuit and feeds the pad from a 50 ohm source. The source sits at the midpoint while the transmitter is high-impedance, drives static 0 from the wake plus the transmitter latency (0 or 15 UI, the two extreme divider phases) and sends the 32-UI preamble after 64 UI of static 0, at 0.9 Vpp with 40 ps edges and without a channel. The front end and the line are enabled at the wake word clock (3 ns), and park and the detector reset are released two word clocks later (23 ns), so the release falls inside the static 0 at both latencies. The master's park voltage and the wrap are found as in the loop bench, with the front end on from the start. The data then arrive 0.75 UI after the wrap, a quarter UI on the short-delay side of the lock point at park. The deck runs with a 10 ps step limit and `.option method=gear reltol=2e-3` (notes/ci_cost.md), and writes its waveforms only when the ngspice variable wake_waves is set (build/scratch/wake/wake.toml sets it through [spice] init).
 
 | Figure | Meaning |
 |---|---|
@@ -217,7 +217,7 @@ rx_amp's rising delay is 67 ps (tt), 106 ps (ss) and 39 ps (ff) longer than its 
 
 The line's out and outb both stay high for 4 to 7 ns after enable while its bias comes up. At ff with the 15 UI latency the amplifier's output goes high on the undriven pad, which sits a few millivolts above vref, and falls when the static 0 arrives. Both end before the release, so pd_hold never sees them.
 
-At tt (schematic), a 10 ps step limit with 20 ps in the bisection (loop.sp's earlier setting) moved wake_phase_end from -0.57 to 0.05 ps and vpark_v by one bisection step (0.9539 to 0.9586 V), and kept the other figures within 0.6 ps. It wrote 13 % fewer time points but saved no measurable time (8.7 and 10.0 CPU minutes in two runs, against 9.5 at 5 ps), because chgtol=1e-16 rather than the limit set the step. With the default chgtol the limit sets it, and 20 ps with reltol 2e-3 is the setting now (notes/ci_cost.md).
+At tt (schematic), a 10 ps step limit with 20 ps in the bisection (loop.sp's earlier setting) moved wake_phase_end from -0.57 to 0.05 ps and vpark_v by one bisection step (0.9539 to 0.9586 V), and kept the other figures within 0.6 ps. It wrote 13 % fewer time points but saved no measurable time (8.7 and 10.0 CPU minutes in two runs, against 9.5 at 5 ps), because chgtol=1e-16 rather than the limit set the step. With the default chgtol the limit sets it; the deck ran at 20 ps with reltol 2e-3 after the CI cost work (notes/ci_cost.md) and at 10 ps since the first-edge figure at ss read 1.5 ps high there.
 
 | Failure | Cause | Fix |
 |---|---|---|
