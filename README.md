@@ -22,53 +22,51 @@ Every transistor figure comes from hand-written SPICE with junction areas and es
 (ngspice 45, the PDK's combined models), except the phase detector's, which is drawn (layout/pd.tcl,
 signoff/pd.toml) and simulated from its extracted netlist wherever it is used. Model figures come
 from the statistical model built at the same corner from the block runs of the same bench. The lane
-figures below come from the lane bench of the CI run on commit 50ba855 (the same bench as `make lane
-CORNER=C`), which measures the blocks, builds the model, trains the offset code with
-the logic around the model, and then simulates the whole transistor lane with that code at the arrival
-phase that the model of the same run finds worst. Each lane run compares 255 PRBS7 bits, which proves
-no low error rate. The routed logic's rows come from the flow bench of the same run.
+figures below come from the lane bench of the clean-clone run of commit 976aa47 (the same bench as
+`make lane CORNER=C`), which measures the blocks, builds the model, trains the offset code with the logic
+around the model, finds the transistors' own wrap by replays of the lane's line input on its loop, and
+simulates the whole transistor lane 0.02 UI above it, where it locks at the window's top. Each lane run
+compares 255 PRBS7 bits, which proves no low error rate. The routed logic's rows come from the flow
+bench of the same run.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
 | errorfree_bits, PRBS7 after the preamble (bits) | 255 of 255 | 255 of 255 | 255 of 255 | at least 127 |
 | bit_errors, cycle_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 (own rows) |
-| phase_error_ps, worse polarity, last 127 bits | 36.1 | 48.3 | 33.7 | at most 50 |
-| rising and falling mean offsets from the locked Clk falling edge (ps) | -12.1, -36.1 | 48.3, 1.7 | -33.7, -22.9 | |
-| preamble_end_error_ui, transistors and model at the same arrival | 0.083, 0.009 | 0.044, 0.063 | 0.046, 0.010 | at most 0.15; within 0.03 (open at tt and ff) |
-| arrival at the line input, model's worst and lane (UI after clk_b) | 0.827, 0.828 | 0.773, 0.774 | 0.860, 0.859 | |
-| sampling_margin_ps, last 127 bits | 107 | 222 | 93 | |
-| energy_pj_per_bit, transmitter, receiver and 1/16 of the clock path | 20.6 | 17.3 | 25.3 | at most 36 at tt |
-| eye height at the sampler's inputs, lane and model (mV) | 3596, 3600 | 3419, 3420 | 3729, 3780 | within 20 % |
-| eye height at the amplifier's input, lane and model (mV) | 349.3, 341.1 | 346.7, 355.8 | 324.1, 316.9 | within 20 % |
-| offset code from the logic, front-end offset (mV) | -1, -0.00 | 0, -0.52 | -1, 0.44 | |
-| master DLL in the lane's clocks: replica delay (UI), lock flag | 1.487, 1 | 1.499, 1 | 1.487, 1 | 1.5 UI |
-| relock_ui (model, 64 start phases) | 0.008 | 0.049 | 0.009 | at most 0.15 |
-| detectors' window margins against the line's reach, low and high (model, UI) | 0.407, 0.163 | 0.260, 0.104 | 0.492, 0.127 | at least 0.1 each (own rows) |
-| lanes_locked, lanes_same_word_phase (model, 16 lanes) | 16, 1 | 16, 1 | 16, 1 | 16, 1 (own rows) |
+| phase_error_ps, worse polarity, last 127 bits | 2.7 (short side) | 56.4 | 10.2 (short side) | at most 50 (open) |
+| phase_error_ps at the window's top, other runs | 55.4, 49.7 | | | at most 50 (open) |
+| loop_movement_ps over the compared bits | 1.6 | 0.3 | 4.1 | at most 10 (own row) |
+| preamble_end_error_ui, transistors and model at the same arrival | 0.037, 0.002 | 0.086, 0.030 | 0.122, 0.003 | at most 0.15; within 0.03 (open) |
+| replays' wrap and lane arrival (UI after clk_b) | 0.741, 0.760 | 0.814, 0.834 | 0.790, 0.812 | |
+| sampling_margin_ps, last 127 bits | 239 | 117 | 229 | |
+| energy_pj_per_bit, transmitter, receiver and 1/16 of the clock path | 21.0 | 17.0 | 25.7 | at most 36 at tt |
+| eye height at the sampler's inputs and at the amplifier's input, model against lane (%) | 0.03, 0.81 | 0.11, 2.62 | 0.05, 1.04 | within 20 % |
+| master DLL in the lane's clocks: replica delay (UI), lock flag | 1.490, 1 | 1.500, 1 | 1.493, 1 | 1.5 UI |
+| relock_ui (model, 64 start phases) | 0.015 | 0.052 | 0.024 | at most 0.15 |
+| window margins on the line's worst-pattern reach, low and high (model, UI) | 0.492, 0.053 | 0.349, 0.069 | 0.584, 0.024 | at least 0.1 each (own rows, high open) |
+| loop gain over the lock range, smallest and largest (model) | 0.114, 0.362 | 0.079, 0.279 | 0.077, 0.463 | 0.08 to 0.5 (own rows, smallest open at ss, ff) |
+| pump null's spread over vctl 0.36 to 1.1 V (ps) | 10.3 | 13.7 | 18.2 | at most 10 (own row, open) |
+| lanes_locked, lanes_same_word_phase (model, 16 lanes, drifts of 0.2 and 0.24 UI each way) | 16, 1 | 16, 1 | 16, 1 | 16, 1 (own rows) |
 | training_word_clocks (logic around the model) | 180 | 180 | 180 | at most 2048 |
 | routed logic: setup and hold slack at the slow and fast corners, 5 % derate (ns) | 0.094, 0.107 | | | at least 0 |
 | routed logic: violations left after detailed routing | 0 | | | 0 |
 | eye_width_ui at an estimated 1e-12 (model, 2 ps rms random jitter) | 0.78 | 0.78 | 0.78 | at least 0.45 (stretch) |
-| CPU time of the lane (cpu_seconds_per_bit) | 1.22 | 1.27 | 1.23 | at most 4 (benchmark) |
 
 The lane sends 64 UI of static 0, the 32-UI 1010 preamble and 255 PRBS7 bits, with both aggressors
 driven by their own PRBS7, and drives the receiver's enable, park and detector reset with the
 sequencer's wake timing. The line parks at 1.5 UI, where the master DLL holds its replica, and its
-middle tap lies three stages before the output, so the window around park at coincidence (about 1.0
-to 2.0 UI) lies inside the line's reach with 0.17 UI or more to spare at each end at tt, ss and ff
-(notes/dline.md). The detectors decide 37 to 59 ps before coincidence and see Middle 14 to 27 ps late
-at their pins through the line's middle buffers, which are sized for the pins' load; that lifts the
-window they really give by 51 to 86 ps, and its top keeps 0.10 UI or more below the line's floor at tt,
-ss and ff (notes/window.md, notes/attempts/window_1.md). The model carries this, and at its worst
-arrival at each corner the transistor lane meets the phase error row, with 1.7 to 16.3 ps to spare;
-at tt and ff it locks near the line's floor, where its sampling margin is smallest, and at ff its rising
-edges were still moving at the end of the PRBS. The loop bench's static_offset_ps (11.9, 16.4 and 19.0
-ps) meets its row at every corner since the bench starts its master in a locked master's state
-(notes/loop.md). The detector's step near its own decision point misses its row and stands in
-signoff/pending as out of reach after its recorded attempts, with the detector's re-arming at the
-longest Dhalf at ss (rearm) and the other open items. The whole of CI took 212 CPU minutes and 36 minutes
-on 8 cores, over its budget of 180 CPU minutes and 30 minutes, and 92 minutes held to two cores
-(doc/datasheet.md, Simulation cost).
+middle tap lies three stages before the output. The line's reach is measured on isolated edges, the
+preamble's 1010 and a PRBS7 period, and the 1010 sets its long end at every corner (notes/dline.md). The
+preamble's first rising edges after the static 0 come up to 0.16 UI late while the channel settles, and
+pd_rise decides alone on them, so the window that the lane meets lies about 0.1 UI above the static one,
+and the lane locks at the line's floor just above its wrap: the specification's phase error misses there
+at tt (55.4 ps) and ss (56.4 ps), and the model's window margin and smallest loop gain at its top miss
+too (notes/window.md). With pd_fall leading the window lies 0.21 UI lower and the top meets the phase
+error at every corner, but the loop bench's static offset at ss then rises to 43.9 ps through the
+detector's re-arming (notes/attempts/window_3.md), so the tree keeps pd_rise leading. The pump's dump
+follower now has a pmos pair beside its nmos pair, which holds its null within 10 to 18 ps down to the
+line's floor (DR-34, notes/cp.md). These rows, the detector's step near its own decision point and the
+detector's re-arming at ss stand in signoff/pending with their figures.
 
 ![eye at the sampler's inputs at tt](doc/eye_sampler.png)
 

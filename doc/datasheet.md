@@ -20,54 +20,51 @@ sequencer's wake timing, and the forwarded clock is set so that the preamble rea
 0.02 UI above the transistors' own wrap, where the lane leaves park for the long side and locks at the
 window's top. A short run to the preamble's middle measures the arrival, replays of its line input
 edges on the lane's loop alone (moved in time, from the lane's own vctl and vpark) bisect the wrap to
-0.015 UI, and the clock is moved by the difference (notes/lane.md). The figures below come from
-the lane bench of the CI run on commit 50ba855 (`signoff run signoff/lane.toml` from `.ci/run` on a clean
-clone with nothing else on the machine), with the extracted phase detector and every other block from its
-schematic. Each run compares 255 PRBS7 bits, which proves no low error rate.
+0.015 UI, and the clock is moved by the difference (notes/lane.md). The figures below come from the lane bench of the clean-clone run of commit 976aa47 (`.ci/run` with
+`CI=true` and an empty HOME, three jobs of `make arrival-fine` beside it), with the extracted phase
+detector and every other block from its schematic. In that run the tt and ff lanes, set 0.02 UI above
+the replays' wrap, locked on the short side, so their wrap lay 0.02 to 0.06 UI below the lane's own;
+the bench has since confirmed the long side with short lane runs (up to three, each 0.02 UI later) before
+its whole run. Each run compares 255 PRBS7 bits, which proves no low error rate.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
 | errorfree_bits | 255 | 255 | 255 | at least 127 |
-| bit_errors | 0 | 0 | 0 | 0 (own row) |
-| cycle_slips | 0 | 0 | 0 | 0 (own row) |
-| phase_error_ps (last 127 bits) | 36.1 | 48.3 | 33.7 | at most 50 |
-| rising and falling means (ps) | -12.1, -36.1 | 48.3, 1.7 | -33.7, -22.9 | |
-| worse polarity, first and last 64 bits (ps) | 71.9, 25.1 | 67.2, 40.5 | 59.9, 52.1 | |
-| preamble_end_error_ui, rising and falling (UI) | 0.083 (-0.027, -0.083) | 0.044 (-0.022, -0.044) | 0.046 (0.015, -0.046) | at most 0.15 (own row) |
-| model_preamble_end_error_ui at the lane's arrival, difference (UI) | 0.009, 0.074 | 0.063, 0.018 | 0.010, 0.036 | within 0.03 (own row, open) |
-| arrival at the line input, model's worst and lane (UI after clk_b) | 0.827, 0.828 | 0.773, 0.774 | 0.860, 0.859 | |
-| line_delay_ui, line input to sampler input | 2.131 | 1.222 | 2.091 | |
-| forwarded clock phase used (UI) | 0.350 | 0.345 | 0.350 | |
-| sampling_margin_ps | 107 | 222 | 93 | |
-| clk_b_skew_ps | 0.7 | 7.0 | 0.9 | |
-| clk_pad_period_ps | 625.0 | 625.0 | 625.0 | 625 |
-| energy_pj_per_bit | 20.6 | 17.3 | 25.3 | at most 36 at tt |
-| eye_height_mv, sampler inputs (out - outb), lane | 3596 | 3419 | 3729 | |
-| eye_height_error_pct, model against lane | 0.12 | 0.02 | 1.38 | at most 20 |
-| pad_eye_mv, amplifier input, lane | 349.3 | 346.7 | 324.1 | |
-| pad_eye_error_pct, model against lane | 2.34 | 2.62 | 2.21 | at most 20 |
-| offset_code from the logic, frontend_offset_mv | -1, -0.00 | 0, -0.52 | -1, 0.44 | |
-| vpark_v, master_delay_ui, master_lock_flag | 0.818, 1.487, 1 | 0.898, 1.499, 1 | 0.737, 1.487, 1 | 1.5 UI |
-| cpu_seconds_per_bit | 1.22 | 1.27 | 1.23 | at most 4 (benchmark) |
+| bit_errors, cycle_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 (own rows) |
+| replays' wrap, arrival, arrival above the wrap (UI after clk_b) | 0.741, 0.760, 0.019 | 0.814, 0.834, 0.020 | 0.790, 0.812, 0.022 | |
+| side of the window, line_delay_ui | short, 1.218 | top, 2.085 | short, 1.162 | |
+| phase_error_ps (last 127 bits) | 2.7 | 56.4 | 10.2 | at most 50 (open) |
+| rising and falling means (ps) | 2.7, 0.5 | -1.8, -56.4 | 3.5, 10.2 | |
+| loop_movement_ps, vctl over the first and the last 64 compared bits (V) | 1.6, 0.882 to 0.881 | 0.3, 0.537 to 0.456 | 4.1, 0.814 to 0.812 | at most 10 (own row) |
+| offset_change_rising_ps, offset_change_falling_ps (no row) | -16.8, 11.3 | -22.5, 17.1 | -18.4, 14.6 | |
+| preamble_end_error_ui | 0.037 | 0.086 | 0.122 | at most 0.15 (own row) |
+| model_preamble_end_error_ui at the lane's arrival, difference (UI) | 0.002, 0.035 | 0.030, 0.055 | 0.003, 0.119 | within 0.03 (own row, open) |
+| model's worst arrival (UI) | 0.808 | 0.747 | 0.843 | |
+| sampling_margin_ps | 239 | 117 | 229 | |
+| energy_pj_per_bit | 21.0 | 17.0 | 25.7 | at most 36 at tt |
+| eye_height_mv, sampler inputs, and eye_height_error_pct | 3599, 0.03 | 3416, 0.11 | 3778, 0.05 | at most 20 |
+| pad_eye_mv and pad_eye_error_pct | 347.2, 0.81 | 371.2, 2.62 | 323.4, 1.04 | at most 20 |
+| offset_code, frontend_offset_mv | -1, -0.00 | 0, -0.52 | -1, 0.44 | |
+| vpark_v, master_delay_ui, master_lock_flag | 0.817, 1.490, 1 | 0.898, 1.500, 1 | 0.736, 1.493, 1 | 1.5 UI |
+| cpu_seconds_per_bit (three jobs beside the run) | 1.55 | 1.37 | 1.51 | at most 4 (benchmark) |
 
-The model's pump step is taken with its cycles on a clk_b edge since commit 4d89635, which moved its
-worst arrival by 0.012 to 0.026 UI from the run of commit 39136bc (0.813, 0.761 and 0.834 UI there, where
-the lane read 44.6, 48.7 and 47.7 ps). The specification's phase error is met at the new arrivals with
-13.9, 1.7 and 16.3 ps to spare. At tt and ff the lane locks with the line at 2.13 and 2.09 UI, near the
-floor, and its sampling margin is small there (107 and 93 ps, DR-28). At ff the rising edges moved from
-4.8 ps over the first 64 bits to -52.1 ps over the last 64, so that lane had not settled in 255 bits, and
-a longer run may read more than 50 ps. The lane's CPU seconds a UI come from the clean-clone CI run, with
-the other benches of that run beside it (3.29 to 3.37 in the run of commit 39136bc, which had other
-simulations beside it).
+At ss the lane locked at the window's top with the line at 2.085 UI, near its floor on 1010 (2.23 UI),
+and its falling edges sat 56.4 ps early: the specification's phase error misses there. vctl fell by 81 mV
+over the compared bits while the line's delay moved by 0.3 ps, because the line sits on its floor, where
+vctl no longer sets the delay. At tt the lane at 0.793 UI (0.019 UI above that run's replays' wrap of
+0.774, lane run on commit d278ed2 of this work) locked at 2.131 UI and read 55.4 ps, and the fine sweep
+(Arrival sweep) read 49.7 ps at 0.062 UI above the replays' wrap of commit 976aa47. The edges' offsets
+change by 11 to 23 ps between the two halves of the compared PRBS7 period with vctl steady, from the
+channel's and the line's pattern-dependent jitter, which is why loop_settled reads the line's delay at
+vctl instead (notes/lane.md). The window's placement and the attempt with the falling-edge detector
+leading are in notes/window.md and notes/attempts/window_3.md.
 
 energy_pj_per_bit counts the transmitter and receiver whole and one sixteenth of the clock path, from the
 four supplies over the last 127 bits. The phase error takes each data transition at the sampler's inputs
 against the Clk falling edge that the loop locked to, so a transition that drifts past half a UI counts
 as a cycle slip and never averages into a small mean. preamble_end_error_ui takes each polarity's last
 two preamble edges against the mean that polarity settles at over the last 127 bits, counted from the
-same locked Clk edge. In the lane's own clocks the master DLL parks its replica 0.004 to
-0.014 UI short of 1.5 UI with clk_dist's outputs matched (0.029 to 0.037 UI before, signoff/pending,
-mdll_lane_clocks), which the loop absorbs. The deck runs with reltol 2e-3, a 20 ps step limit and rshunt 1e12
+same locked Clk edge. The deck runs with reltol 2e-3, a 20 ps step limit and rshunt 1e12
 (notes/lane.md).
 
 ![lane trace at tt](lane_tt_trace.png)
@@ -85,47 +82,53 @@ transistor eye is out - outb folded on the lane's Clk rising edges over the same
 ## Rows of the specification
 
 Every row of signoff/lane.limits.toml and the project's own rows of signoff/lane.toml and signoff/pd.toml
-at each corner, worst value where a row has several, from the CI run on commit 50ba855 (extracted
-detector, every other block from its schematic), except the offset rows, which come from the 30
-mismatch samples at tt of that run. Rows that stand in signoff/pending are marked open.
+at each corner, worst value where a row has several, from the clean-clone run of commit 976aa47
+(extracted detector, every other block from its schematic), except the offset rows, which come from the
+30 mismatch samples at tt of that run, and wake_settled at ss, which comes from that run's deck at the
+10 ps step limit that the bench now uses (10.32 ps at 20 ps). Rows that stand in signoff/pending are
+marked open.
 
 | Row | tt | ss | ff | Limit | Unit | Status |
 |---|---|---|---|---|---|---|
 | prbs_typical | 255 | | | at least 127 | bits | met |
 | prbs_corners (extracted detector) | 255 | 255 | 255 | at least 127 | bits | met |
 | bit_errors, cycle_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | | met (own rows) |
-| phase_error (at the model's worst arrival) | 36.1 | 48.3 | 33.7 | at most 50 | ps | met |
-| energy | 20.6 | | | at most 36 | pJ/bit | met |
-| eye_agreement | 0.12 | 0.02 | 1.38 | at most 20 | % | met |
-| pad_eye_agreement | 2.34 | 2.62 | 2.21 | at most 20 | % | met |
-| line_range | 1.56 | 1.34 | 1.64 | at least 1.25 | UI | met |
+| phase_error (lane above the replays' wrap; short side at tt and ff) | 2.7 | 56.4 | 10.2 | at most 50 | ps | open |
+| loop_settled | 1.6 | 0.3 | 4.1 | at most 10 | ps | met (own row) |
+| energy | 21.0 | | | at most 36 | pJ/bit | met |
+| eye_agreement | 0.03 | 0.11 | 0.05 | at most 20 | % | met |
+| pad_eye_agreement | 0.81 | 2.62 | 1.04 | at most 20 | % | met |
+| line_range (worst pattern) | 1.510 | 1.327 | 1.567 | at least 1.25 | UI | met |
 | line_monotonic | 0 | 0 | 0 | 0 | steps | met |
 | line_pulse | 0.882 | 0.961 | 0.851 | at least 0.8 | UI | met |
 | line_rise_fall | 5.8 | 4.7 | 5.4 | at most 12 | ps | met |
-| line_reach_short | 0.320 | 0.126 | 0.417 | at least 0.1 | UI | met (own row) |
-| line_reach_long | 0.245 | 0.214 | 0.218 | at least 0.1 | UI | met (own row) |
+| line_reach_short (worst pattern) | 0.319 | 0.125 | 0.417 | at least 0.1 | UI | met (own row) |
+| line_reach_long (worst pattern) | 0.191 | 0.202 | 0.150 | at least 0.1 | UI | met (own row) |
 | amp_duty | 0.67 | 1.61 | 1.07 | at most 15 | ps | met |
 | offset_trimmed, 30 samples | 9.19 | | | at most 12 | mV | met |
 | offset_untrimmed_sigma | 8.42 | | | none | mV | measured |
-| pd_coincidence (extracted detector) | 1.47 | 2.28 | 1.49 | at most 10 | % | met |
-| pd_decision (extracted detector) | 63.2 | 119.8 | 31.8 | at most 10 | % | open, out of reach (own row) |
-| relock (model) | 0.008 | 0.049 | 0.009 | at most 0.15 | UI | met |
-| window_margin_short, window_margin_long (model) | 0.407, 0.163 | 0.260, 0.104 | 0.492, 0.127 | at least 0.1 | UI | met (own rows) |
-| preamble_end (transistors) | 0.083 | 0.044 | 0.046 | at most 0.15 | UI | met (own row) |
-| preamble_end_model, transistors against the model | 0.074 | 0.018 | 0.036 | at most 0.03 | UI | open at tt and ff (own row) |
-| lanes_locked, lanes_same_word_phase (model) | 16, 1 | 16, 1 | 16, 1 | 16, 1 | | met (own rows) |
-| static_offset | 11.9 | 16.4 | 19.0 | at most 20 | ps | met (own row) |
+| pd_coincidence (extracted detector) | 4.92 | 3.49 | 3.87 | at most 10 | % | met |
+| pd_decision (extracted detector) | 64.7 | 120.3 | 31.0 | at most 10 | % | open, out of reach (own row) |
+| pump_null (bench pump) | 10.3 | 13.7 | 18.2 | at most 10 | ps | open (own row) |
+| relock (model) | 0.015 | 0.052 | 0.024 | at most 0.15 | UI | met |
+| window_margin_short (model, the lane's reached lock range) | 0.492 | 0.349 | 0.584 | at least 0.1 | UI | met (own row) |
+| window_margin_long (model, the lane's reached lock range) | 0.053 | 0.069 | 0.024 | at least 0.1 | UI | open (own row) |
+| loop_gain (model, largest over the lock range) | 0.362 | 0.279 | 0.463 | at most 0.5 | per edge | met (own row) |
+| loop_gain_min (model, smallest over the lock range) | 0.114 | 0.079 | 0.077 | at least 0.08 | per edge | open at ss and ff (own row) |
+| preamble_end (transistors) | 0.037 | 0.086 | 0.122 | at most 0.15 | UI | met (own row) |
+| preamble_end_model, transistors against the model | 0.035 | 0.055 | 0.119 | at most 0.03 | UI | open (own row) |
+| lanes_locked, lanes_same_word_phase (model, worst of four drifts) | 16, 1 | 16, 1 | 16, 1 | 16, 1 | | met (own rows) |
+| static_offset | 10.7 | 16.2 | 11.9 | at most 20 | ps | met (own row) |
 | training (model and logic) | 180 | 180 | 180 | at most 2048 | word clocks | met |
 | eye_width (model estimate) | 0.78 | 0.78 | 0.78 | at least 0.45 | UI | met (stretch) |
-| loop_gain (model, largest over the lock range) | 0.305 | 0.237 | 0.403 | at most 0.5 | per edge | met (own row) |
-| wake_relock | 3.2 | 14.8 | 6.0 | at most 93.75 | ps | met (own row) |
-| wake_settled | 4.02 | 8.30 | 6.19 | at most 10 | ps | met (own row) |
+| wake_relock | 3.9 | 12.8 | 6.5 | at most 93.75 | ps | met (own row) |
+| wake_settled | 5.40 | 8.80 | 6.06 | at most 10 | ps | met (own row) |
 | wake_hold | 4 | 4 | 4 | exactly 4 | updates | met (own row) |
-| mdll_park (bench clocks) | 0.0092 | 0.0164 | 0.0058 | at most 0.03 | UI | met (own row) |
+| mdll_park (bench clocks) | 0.0072 | 0.0160 | 0.0004 | at most 0.03 | UI | met (own row) |
 | mdll_starts, mdll_lock_flag | 4, 1 | 4, 1 | 4, 1 | 4, 1 | | met (own rows) |
-| mdll_window_short, mdll_window_long | 0.052, 0.057 | 0.070, 0.070 | 0.043, 0.040 | at most 0.1 | UI | met (own rows) |
-| repark_error | 2.8 | 2.7 | 2.0 | at most 5 | mV | met (own row) |
-| logic_failures, logic_cases, logic_reset_unknowns | 0, 38, 0 | | | 0, at least 8, 0 | | met |
+| mdll_window_short, mdll_window_long | 0.052, 0.053 | 0.068, 0.068 | 0.041, 0.033 | at most 0.1 | UI | met (own rows) |
+| repark_error | 2.4 | 2.4 | 1.7 | at most 5 | mV | met (own row) |
+| logic_failures, logic_cases, logic_reset_unknowns | 0, 50, 0 | | | 0, at least 8, 0 | | met |
 | logic_slip_counted, logic_slip_flagged | 128, 1 | | | at least 1, at least 1 | bits, flag | met (own rows) |
 | setup_slack, hold_slack (flow, slow and fast corners) | 0.094, 0.107 | | | at least 0 | ns | met |
 | route_violations (flow) | 0 | | | 0 | violations | met |
@@ -613,10 +616,18 @@ devices and the time points. The master DLL, which the loop, wake and lane decks
 clocks, has 484 of the loop bench's 919 devices and about two thirds of its device load. The tolerances
 of each bench were set from a comparison with a converged run of the same deck (notes/ci_cost.md).
 
+The clean-clone run of commit 976aa47, with three lane runs of `make arrival-fine` beside it, took 42
+minutes and 209 CPU minutes (12431 s user, 124 s system): the lane 38.4 CPU minutes (with the replays
+that find its wrap, about 1.5 CPU minutes a corner), the loop 36.8, pdstep 21.8, mdll 19.3, flow 12.4,
+the two circuit faults 10.7 and 10.3, dline 10.4 (the 1010 and PRBS7 runs), the model 10.1, offset 9.3,
+wake 8.5, mdll_repark 7.9 and the new pump bench 2.6. Since then the wake bench runs at a 10 ps limit
+(about 1.8 times its CPU) and the lane checks the long side with up to three short lane runs a corner.
+The table below and its per-corner figures come from the quiet runs of commit 50ba855.
+
 | Bench | Step limit | Options |
 |---|---|---|
 | loop | 20 ps | gear, chgtol 1e-16, trtol 14, reltol 2e-3 |
-| wake | 20 ps | gear, reltol 2e-3 |
+| wake | 10 ps | gear, reltol 2e-3 |
 | mdll | 20 ps | gear, chgtol 1e-15, klu |
 | mdll_repark | 100 ps | gear, chgtol 1e-15 |
 | lane | 20 ps | klu, reltol 2e-3, rshunt 1e12 |
@@ -824,6 +835,26 @@ after a wake are 18.3 ps from their settled delay at fs_hot, against 10. None of
 `make arrival-sweep` runs the transistor lane at arrivals 0.1 UI apart over the whole UI at tt, ss and
 ff (the lane bench with LANE_ARRIVAL set) and collects its figures. Schematic blocks, extracted
 detector, 255 PRBS7 bits a run, no low error rate proved.
+
+### Around the transistors' wrap, commit 976aa47
+
+`make arrival-fine SWEEP_CORNERS="tt ss" PAST_WRAP="-0.04 0.06 0.12"` on commit 976aa47 (outside CI,
+three jobs at once, extracted detector): the lane at distances from its own replays' wrap. Every run
+carried its 255 bits without error or slip. The other points of the fine sweep, and ff, were not run.
+
+| Corner | wrap | arrival | above the wrap | phase_error_ps | loop_movement_ps | line_delay_ui | vctl at the end (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.741 | 0.700 | -0.041 | 3.0 | 1.0 | 1.278 | 0.864 |
+| tt | 0.741 | 0.803 | 0.062 | 49.7 | 0.5 | 2.130 | 0.295 |
+| tt | 0.741 | 0.863 | 0.122 | 17.4 | 0.8 | 2.123 | 0.544 |
+| ss | 0.814 | 0.774 | -0.040 | 48.2 | 3.8 | 1.222 | 0.968 |
+| ss | 0.814 | 0.874 | 0.060 | 32.3 | 2.0 | 2.086 | 0.577 |
+| ss | 0.814 | 0.934 | 0.120 | 40.5 | 0.3 | 2.053 | 0.703 |
+
+At tt the lane locks at the window's top from about 0.06 UI above the replays' wrap, at the line's floor
+(2.12 to 2.13 UI), where phase_error is largest just past the lane's own wrap (55.4 ps at 0.793 UI in
+the run on commit d278ed2). At ss the short side reads 48 ps, near the row, from the receive path's
+rise-fall split of about 47 ps (DR-28).
 
 ### On the circuits of commit 39136bc
 

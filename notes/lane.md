@@ -32,7 +32,17 @@ by 0.24 UI up to three times) and halves the bracket four times, to 0.015 UI, in
 about 40 UI each (about 80 CPU seconds at tt). The replays carry what moves the wrap in the lane and not
 in a static bench: the preamble's first edges after the static 0 come late (rising) and early (falling)
 by up to 0.16 UI while the channel's baseline settles, and the leading detector decides alone on them.
-LANE_PAST_WRAP moves the lane to another distance above the wrap, and LANE_ARRIVAL to a fixed arrival.
+The replays do not carry everything that the lane does (the clock amplifier's edges, the master's
+vpark ripple, the amplifier's own output edges), and in the clean-clone run of commit 976aa47 the tt and
+ff lanes 0.02 UI above the replays' wrap locked on the short side, so the replays' wrap lay 0.02 to
+0.06 UI below the lane's there, while at ss the lane locked at the top. The bench therefore runs the
+lane itself to 16 UI past the preamble at the chosen arrival and reads vctl at the preamble's first edge
+and at the end of that short run; while vctl ends above its start (the short side), the arrival moves up
+0.02 UI, up to three short runs, and the whole run takes the last arrival. A short run costs about a
+third of the whole run. long_side_checks and long_side_confirmed print how many short runs it took and
+whether the last one went to the long side.
+LANE_PAST_WRAP moves the lane to another distance above the wrap (no short runs below it), and
+LANE_ARRIVAL to a fixed arrival.
 
 Three settings serve design runs: LANE_CHANNEL (another channel subcircuit), LANE_VDD_TX and LANE_VDD_RX,
 which split the supplies, and LANE_ARRIVAL, which moves the arrival (see Arrival sweep).
@@ -73,6 +83,7 @@ are the last 127 of the 255 PRBS7 bits, after 128 bits of settling.
 | vctl_start_v, vctl_end_v | vctl averaged over the first and over the last 64 compared bits |
 | transistor_wrap_ui, transistor_wrap_bracket_ui, wrap_replays | the replays' wrap, the width of its last bracket and the replays run |
 | arrival_past_wrap_ui | arrival_ui less transistor_wrap_ui |
+| long_side_checks, long_side_confirmed | short lane runs taken to confirm the long side, and 1 when the last one went there |
 | wanted_arrival_ui | LANE_ARRIVAL, printed only where it is set |
 | energy_pj_per_bit | the transmitter and receiver supplies and one sixteenth of each clock supply, over the compared bits |
 | cpu_seconds_per_bit | ngspice's CPU time of the lane's transient divided by the simulated UI |
