@@ -417,13 +417,16 @@ arrivals and on a channel that CI does not run. The findings are DR-31 to DR-35.
        phase_error 51.7 ps. The window's top, recomputed with the lane's own edges, lies 0.24 UI (tt) and
        0.15 UI (ss) short of the 0.1 UI of margin asked, where the per-edge gain is 0.048 and 0.039.
      - blocker
-     - The line's delay, Dhalf and gain are measured with isolated edges, 1010 and PRBS7 runs, and the
-       reach ends and window margins take the worst. The preamble's first edges after the static 0 lie up
-       to 0.16 UI late (rising) or early (falling), and the detector that leads decides on them alone, so
-       the window that the lane meets lies 0.1 UI above the static one with pd_rise leading: pd_fall now
-       leads, which lowers the lane's window by 0.21 UI at tt and ss (notes/window.md).
-     - line_reach_long, line_reach_short, window_margin_long and window_margin_short on the worst
-       pattern, the own row loop_gain_min, and the lane at its own wrap (DR-32).
+     - Partly fixed. The line's delay, Dhalf and gain are measured with isolated edges, 1010 and PRBS7
+       runs, the reach ends take the worst (the 1010 at every corner), and the model's window margins and
+       loop gains are taken over the lock delays that its lane reaches from every start phase. The
+       preamble's first edges after the static 0 lie up to 0.16 UI late (rising) or early (falling), and
+       pd_rise decides alone on them, so the window that the lane meets lies about 0.1 UI above the
+       static one. With pd_fall leading it lay 0.21 UI lower and the top met the phase error at every
+       corner, but the loop bench's static offset at ss rose to 43.9 ps through the detector's re-arming,
+       so pd_rise still leads (notes/window.md, notes/attempts/window_3.md).
+     - line_reach_long and line_reach_short (met), window_margin_long and loop_gain_min (open in
+       signoff/pending), and the lane at its own wrap (DR-32).
    * - DR-32
      - The lane bench ran the model's worst arrival, which at ss locked on the short side, and the
        arrival sweep stepped 0.1 UI, so the band just past the transistors' wrap, where lanes locked at
@@ -431,11 +434,14 @@ arrivals and on a channel that CI does not run. The findings are DR-31 to DR-35.
      - blocker
      - The lane bench finds the wrap on transistors: replays of its own short run's line input edges on
        the lane's loop, moved in time and bisected to 0.015 UI, starting from the lane's own vctl and
-       vpark, and the lane runs 0.02 UI above it. make arrival-fine steps 0.02 UI from 0.1 UI below to
-       0.2 UI above the wrap at tt, ss and ff outside CI, and make channel-margin runs the lane on
-       channels of 6.0, 6.6 and 7.2 dB.
-     - phase_error, bit_errors, cycle_slips and loop_settled at the lane's own worst arrival at tt, ss
-       and ff; the fine sweep in doc/datasheet.md where run.
+       vpark, short lane runs confirm the long side 0.02 UI above it (moving 0.02 UI at a time, since the
+       replays' wrap lay 0.02 to 0.06 UI below the lane's at tt and ff), and the lane runs there. make
+       arrival-fine steps 0.02 UI from 0.1 UI below to 0.2 UI above the wrap at tt, ss and ff outside CI
+       (six of its points run), and make channel-margin runs the lane on channels of 6.0, 6.6 and 7.2 dB
+       (not run).
+     - phase_error (open: 56.4 ps at ss, 55.4 ps at tt in an earlier run), bit_errors, cycle_slips and
+       loop_settled at the lane's own worst arrival at tt, ss and ff; the fine sweep's points in
+       doc/datasheet.md.
    * - DR-33
      - phase_error at tt read 36.1 ps while vctl was still falling; at ff the rising edges moved by 47 ps
        from the first to the last 64 PRBS bits.
@@ -454,7 +460,9 @@ arrivals and on a channel that CI does not run. The findings are DR-31 to DR-35.
      - The dump follower's input range reaches the pump's lowest vctl, a pump bench holds vctl over
        the lock range and prints the null against it, and the model takes the pump's step and offset as
        a table against vctl.
-     - Own row pump_null (at most 10 ps over the lock range) at tt, ss and ff.
+     - Own row pump_null (at most 10 ps over the lock range) at tt, ss and ff, open at 10.3, 13.7 and
+       18.2 ps after three recorded attempts (32.9, 446.4 and 50.6 ps before): the steering switches'
+       timing over vctl leaves 6 to 12 ps even with an ideal follower (notes/cp.md).
    * - DR-35
      - The logic bench ran on nominal parameters with the detector's lead and Middle lag from before the
        middle buffers were sized (55 and 40 ps, against 40 and 21 ps measured at tt), on which bursts
