@@ -576,10 +576,11 @@ def read_line_table(path):
 
 
 def table_delay(table, vctl):
-    """The line's delay at vctl, linear between the table's points; outside them is an error."""
+    """The line's delay at vctl, linear between the table's points and held at its ends: the sweep starts
+    on the line's floor and ends at the pump's top, so a vctl beyond them gives the end's delay."""
     controls, delays = table
-    if not controls[0] <= vctl <= controls[-1]:
-        raise MeasureError(f"vctl {vctl:.4f} V lies outside the line table ({controls[0]:.3f} to {controls[-1]:.3f} V)")
+    if not np.isfinite(vctl):
+        raise MeasureError("vctl is not finite")
     return float(np.interp(vctl, controls, delays))
 
 
@@ -650,8 +651,11 @@ def lane_run(waves, words, power, model, predicted, sent, first, preamble, count
         if line_table is None:
             lost |= dict.fromkeys(MOVEMENT_FIGURES, "no line table given")
         else:
-            moved = table_delay(line_table, figures["vctl_end_v"]) - table_delay(line_table, figures["vctl_start_v"])
-            figures |= {"loop_movement_ps": abs(moved) * 1e12, "loop_movement_signed_ps": moved * 1e12}
+            try:
+                moved = table_delay(line_table, figures["vctl_end_v"]) - table_delay(line_table, figures["vctl_start_v"])
+                figures |= {"loop_movement_ps": abs(moved) * 1e12, "loop_movement_signed_ps": moved * 1e12}
+            except MeasureError as error:
+                lost |= dict.fromkeys(MOVEMENT_FIGURES, str(error))
     supplies = [(power[f"v_{name}"], power[f"i_{name}"], share) for name, share in SUPPLIES.items()]
     figures["energy_pj_per_bit"] = energy_per_bit(power["time"], supplies, start, stop) * 1e12
     for name in SUPPLIES:

@@ -863,8 +863,11 @@ def test_line_table_delay_between_points(tmp_path):
     table = lm.read_line_table(write_params(tmp_path, [0.3, 0.6, 0.9], [1400.0, 1000.0, 700.0]))
     assert lm.table_delay(table, 0.45) == pytest.approx(1200e-12)
     assert lm.table_delay(table, 0.75) == pytest.approx(850e-12)
-    with pytest.raises(lm.MeasureError, match="outside the line table"):
-        lm.table_delay(table, 0.95)
+    # below the sweep's first point the line sits on its floor, above its last at the pump's top
+    assert lm.table_delay(table, 0.25) == pytest.approx(1400e-12)
+    assert lm.table_delay(table, 0.95) == pytest.approx(700e-12)
+    with pytest.raises(lm.MeasureError, match="not finite"):
+        lm.table_delay(table, float("nan"))
 
 
 @pytest.mark.parametrize("vctl, delay, message", [

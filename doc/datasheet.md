@@ -25,7 +25,8 @@ edges on the lane's loop alone (moved in time, from the lane's own vctl and vpar
 detector and every other block from its schematic. In that run the tt and ff lanes, set 0.02 UI above
 the replays' wrap, locked on the short side, so their wrap lay 0.02 to 0.06 UI below the lane's own;
 the bench has since confirmed the long side with short lane runs (up to three, each 0.02 UI later) before
-its whole run. Each run compares 255 PRBS7 bits, which proves no low error rate.
+its whole run, and with them the tt and ff lanes of commit bd88ad8 locked at the top at 2.134 and 2.106 UI
+and read 61.8 and 44.7 ps (two short runs each). Each run compares 255 PRBS7 bits, which proves no low error rate.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
