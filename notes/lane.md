@@ -235,3 +235,18 @@ level is the fix that the loop and wake decks took.
 | A transistor lane at tt on a lossier channel, with wrong first PRBS bits, printed no figure ("no data edge at the start of the settled window"), so its rows read as unmeasured | the sampler's latency was the one with the longest error-free run from the first PRBS bit, and with the first bits wrong a run of a few bits at another latency won by chance. The sampling instants then sat one or more UI off, and the lock needed a data edge within half a UI of that one place. The transistor run was not repeated, and the synthetic case tests/cases/lane_late_lock gives the same stop on commit 0b315a2, where a latency one bit off gave a 13-bit run with 69 errors, against 6 bits and 3 errors at the true one | the latency is the one with the fewest errors, and the lock is voted by the first 16 edges of the compared bits (Figures) |
 | A lane with a closed eye printed no figure (the generator's slipping lane, on commit 0b315a2) | the eye agreement raised an error on a closed eye, and every figure went with it | a figure that the run does not give is named and left out, and the others are printed (exit 3) |
 | The CI run of commit f6ed8e5 ended with pdstep at tt and ss past its 30-minute time-out, and a loop run of the middle-buffer attempt passed 60 minutes with no figure | up to 13 simulations shared the 8 cores, and this machine ran every bench 1.4 to 1.7 times slower than the run of commit 0da3555 even with fewer; pdstep alone at tt had used 17.8 CPU minutes unfinished against 10.5 before | time-outs raised where the bench's figure does not change with them (pdstep 45, loop 90, wake 60, mdll 60, mdll_repark 45 minutes); the CI budget itself is not mended here |
+
+## The loop's movement failed on a lane at its floor
+With the lane at the window's top at tt, vctl fell to 0.25 V, below the model bench's line table (0.27 V
+and up), and lanemeasure stopped on it, so the lane gave no figure at all. The table now holds its end
+delays beyond its sweep, where the line sits on its floor, and a failed table look-up leaves only the
+movement figures out.
+
+## Replays on the wrong start state
+The first replays held vpark at the master's settled value and started vctl there. The lane's vctl
+stands some millivolts off vpark at the preamble (the lane's master then started from the operating
+point and was still settling, and vctl steps by about 8 mV every 8 UI before the preamble, not traced),
+and the replays' wrap at ss lay 0.055 UI or more below the lane's. The lane's master now starts in a
+locked master's state, the replays start from the lane's own vctl and vpark at its first preamble edge,
+and short lane runs confirm the long side.
+
