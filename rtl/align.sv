@@ -4,6 +4,7 @@ module align (
     input  logic [32:0] history,
     input  logic        search,
     input  logic        judge,
+    input  logic        reference,
     input  logic        long_side,
     output logic [4:0]  position,
     output logic        long_ref,
@@ -84,10 +85,11 @@ module align (
             at_first       <= position == 5'd0;
             found          <= search && match;
             found_position <= match_position;
-            if (found) begin
+            if (found)
                 position <= found_position;
+            else if (reference)
                 long_ref <= long_side;
-            end else if (judge && (parity_same || parity_changed)) begin
+            else if (judge && (parity_same || parity_changed)) begin
                 long_ref <= long_side;
                 if (wrong_side)
                     slip_error <= 1'b1;

@@ -10,10 +10,12 @@ module lane_logic (
     input  logic [15:0] tx_data,
     output logic [7:0]  tx_byte,
     output logic        tx_en,
+    output logic        clk_en,
 
     input  logic [7:0]  rx_byte,
     input  logic        lock_side,
     input  logic        mdll_lock,
+    output logic        side_en,
     output logic        rx_en,
     output logic        term_en,
     output logic        cal_en,
@@ -50,7 +52,8 @@ module lane_logic (
     logic        burst_start;
     logic [7:0]  latency;
     logic [15:0] train_time;
-    logic [4:0]  timeout_event;
+    logic [5:0]  timeout_event;
+    logic        side_reference;
 
     logic        power;
     logic        sleep_pulse;
@@ -66,7 +69,8 @@ module lane_logic (
     logic [15:0] timeout_sleep;
     logic [15:0] timeout_wake;
     logic [15:0] timeout_burst;
-    logic [6:0]  errors;
+    logic [15:0] timeout_lock;
+    logic [7:0]  errors;
 
     logic        cal_done;
     logic        cal_failed;
@@ -82,15 +86,38 @@ module lane_logic (
     logic [15:0] prbs_word;
     logic [15:0] prbs_errors;
     logic        lock_side_q;
+    logic        side_sample;
+    logic [1:0]  mdll_lock_sync;
+    logic        master_locked;
 
-    // lock_side comes from a sampler clocked by clk_word, so one flop retimes it; it reads 0 when vctl is
-    // below vpark, which is the long side of park
+    // side_en opens the side comparator's clock gate for the clk_word edge that ends its word clock, and the
+    // comparator holds that decision until its next gated edge. A warm burst's gated edge opens the
+    // judgement's own word clock, because the edge before can come ahead of the preamble's last bits, so the
+    // decision is taken on the falling edge in between. lock_side reads 0 when vctl is below vpark, the long
+    // side of park.
     always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n)
-            lock_side_q <= 1'b0;
+            side_sample <= 1'b0;
         else
+            side_sample <= side_en;
+    end
+
+    always_ff @(negedge clk_word or negedge rst_n) begin
+        if (!rst_n)
+            lock_side_q <= 1'b0;
+        else if (side_sample)
             lock_side_q <= lock_side;
     end
+
+    // master DLL lock flag, asynchronous to the word clock
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n)
+            mdll_lock_sync <= 2'b00;
+        else
+            mdll_lock_sync <= {mdll_lock_sync[0], mdll_lock};
+    end
+
+    assign master_locked = mdll_lock_sync[1];
 
     sequencer sequencer (
         .clk             (clk_word),
@@ -104,6 +131,8 @@ module lane_logic (
         .timeout_sleep   (timeout_sleep),
         .timeout_wake    (timeout_wake),
         .timeout_burst   (timeout_burst),
+        .timeout_lock    (timeout_lock),
+        .master_locked   (master_locked),
         .cal_done        (cal_done),
         .frame_found     (frame_found),
         .lock            (lock),
@@ -123,6 +152,9 @@ module lane_logic (
         .park            (park),
         .pdrst           (pdrst),
         .mdll_rst        (mdll_rst),
+        .clk_en          (clk_en),
+        .side_en         (side_en),
+        .side_reference  (side_reference),
         .latency         (latency),
         .done            (done),
         .train_time      (train_time),
@@ -171,6 +203,7 @@ module lane_logic (
         .history    (history),
         .search     (search),
         .judge      (judge),
+        .reference  (side_reference),
         .long_side  (!lock_side_q),
         .position   (position),
         .long_ref   (long_ref),
@@ -240,7 +273,7 @@ module lane_logic (
         .timeout_event    (timeout_event),
         .cal_failed_event (cal_done && cal_failed),
         .slip_error       (slip_error),
-        .mdll_lock        (mdll_lock),
+        .master_locked    (master_locked),
         .power            (power),
         .sleep_pulse      (sleep_pulse),
         .wake_pulse       (wake_pulse),
@@ -255,6 +288,7 @@ module lane_logic (
         .timeout_sleep    (timeout_sleep),
         .timeout_wake     (timeout_wake),
         .timeout_burst    (timeout_burst),
+        .timeout_lock     (timeout_lock),
         .errors           (errors)
     );
 

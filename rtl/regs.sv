@@ -16,10 +16,10 @@ module regs (
     input  logic [15:0] prbs_errors,
     input  logic [15:0] train_time,
     input  logic [5:0]  trim,
-    input  logic [4:0]  timeout_event,
+    input  logic [5:0]  timeout_event,
     input  logic        cal_failed_event,
     input  logic        slip_error,
-    input  logic        mdll_lock,
+    input  logic        master_locked,
 
     output logic        power,
     output logic        sleep_pulse,
@@ -35,7 +35,8 @@ module regs (
     output logic [15:0] timeout_sleep,
     output logic [15:0] timeout_wake,
     output logic [15:0] timeout_burst,
-    output logic [6:0]  errors
+    output logic [15:0] timeout_lock,
+    output logic [7:0]  errors
 );
 
     localparam logic [3:0] CONTROL         = 4'h0;
@@ -52,20 +53,11 @@ module regs (
     localparam logic [3:0] TIMEOUT_WAKE    = 4'hb;
     localparam logic [3:0] TIMEOUT_BURST   = 4'hc;
     localparam logic [3:0] TRAIN_TIME      = 4'hd;
+    localparam logic [3:0] TIMEOUT_LOCK    = 4'he;
 
     logic write;
 
     assign write = bus_we;
-
-    // master DLL lock flag, asynchronous to the word clock
-    logic [1:0] mdll_lock_sync;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            mdll_lock_sync <= 2'b00;
-        else
-            mdll_lock_sync <= {mdll_lock_sync[0], mdll_lock};
-    end
 
     // control and limits
     always_ff @(posedge clk or negedge rst_n) begin
@@ -84,6 +76,7 @@ module regs (
             timeout_sleep   <= 16'd0;
             timeout_wake    <= 16'd32;
             timeout_burst   <= 16'd16;
+            timeout_lock    <= 16'd64;
         end else begin
             sleep_pulse <= write && bus_addr == CONTROL && bus_wdata[1];
             wake_pulse  <= write && bus_addr == CONTROL && bus_wdata[2];
@@ -103,22 +96,23 @@ module regs (
                     TIMEOUT_SLEEP:   timeout_sleep   <= bus_wdata;
                     TIMEOUT_WAKE:    timeout_wake    <= bus_wdata;
                     TIMEOUT_BURST:   timeout_burst   <= bus_wdata;
+                    TIMEOUT_LOCK:    timeout_lock    <= bus_wdata;
                     default: ;
                 endcase
             end
         end
     end
 
-    // sticky error flags, written with ones to clear
-    logic [6:0] raised;
-    logic [6:0] cleared;
+    // sticky error flags, written with ones to clear; the lock wait's time-out came last, so it takes bit 7
+    logic [7:0] raised;
+    logic [7:0] cleared;
 
-    assign raised  = {slip_error, cal_failed_event, timeout_event};
-    assign cleared = (write && bus_addr == ERRORS) ? bus_wdata[6:0] : 7'd0;
+    assign raised  = {timeout_event[5], slip_error, cal_failed_event, timeout_event[4:0]};
+    assign cleared = (write && bus_addr == ERRORS) ? bus_wdata[7:0] : 8'd0;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            errors <= 7'd0;
+            errors <= 8'd0;
         else
             errors <= (errors & ~cleared) | raised;
     end
@@ -130,8 +124,8 @@ module regs (
         else if (bus_re) begin
             case (bus_addr)
                 CONTROL:         bus_rdata <= {9'd0, check_reference, mode, 3'd0, power};
-                STATUS:          bus_rdata <= {4'd0, position, long_ref, lock, done, mdll_lock_sync[1], state};
-                ERRORS:          bus_rdata <= {9'd0, errors};
+                STATUS:          bus_rdata <= {4'd0, position, long_ref, lock, done, master_locked, state};
+                ERRORS:          bus_rdata <= {8'd0, errors};
                 TRIM:            bus_rdata <= {10'd0, trim};
                 ALIGNMENT:       bus_rdata <= {latency, 3'd0, position};
                 PRBS_ERRORS:     bus_rdata <= prbs_errors;
@@ -143,6 +137,7 @@ module regs (
                 TIMEOUT_WAKE:    bus_rdata <= timeout_wake;
                 TIMEOUT_BURST:   bus_rdata <= timeout_burst;
                 TRAIN_TIME:      bus_rdata <= train_time;
+                TIMEOUT_LOCK:    bus_rdata <= timeout_lock;
                 default:         bus_rdata <= 16'h0000;
             endcase
         end

@@ -10,6 +10,8 @@ module sequencer (
     input  logic [15:0] timeout_sleep,
     input  logic [15:0] timeout_wake,
     input  logic [15:0] timeout_burst,
+    input  logic [15:0] timeout_lock,
+    input  logic        master_locked,
     input  logic        cal_done,
     input  logic        frame_found,
     input  logic        lock,
@@ -29,10 +31,13 @@ module sequencer (
     output logic        park,
     output logic        pdrst,
     output logic        mdll_rst,
+    output logic        clk_en,
+    output logic        side_en,
+    output logic        side_reference,
     output logic [7:0]  latency,
     output logic        done,
     output logic [15:0] train_time,
-    output logic [4:0]  timeout_event
+    output logic [5:0]  timeout_event
 );
 
     localparam logic [2:0] OFF     = 3'd0;
@@ -56,12 +61,19 @@ module sequencer (
     logic        retrain;
     logic        opening;
     logic        cold_phase;
+    logic        waiting;
+    logic [15:0] lock_wait;
+    logic [15:0] side_count;
     logic [15:0] judge_count;
     logic [15:0] wake_seed_count;
     logic [15:0] train_seed_count;
 
     assign opening          = (state == TRAIN) || (state == WAKE);
     assign cold_phase       = (state == POWERUP) || (state == CAL) || (state == TRAIN);
+
+    // the opening holds at count 2, before the release, until the master DLL is locked; the transmitter
+    // holds with it and sends static 0, so the preamble never leaves before the receiver can lock on it
+    assign waiting          = opening && (count == 16'd2) && !master_locked;
 
     // transmitted word: four words of static 0, two of preamble, the framing word and a 0 in training
     always_comb begin
@@ -92,7 +104,7 @@ module sequencer (
     // next state
     always_comb begin
         next_state    = state;
-        timeout_event = 5'd0;
+        timeout_event = 6'd0;
         cal_start     = 1'b0;
         case (state)
             OFF:
@@ -109,7 +121,10 @@ module sequencer (
             TRAIN:
                 if (seed)
                     next_state = BURST;
-                else if (count >= timeout_train) begin
+                else if (waiting && lock_wait >= timeout_lock) begin
+                    next_state       = FAIL;
+                    timeout_event[5] = 1'b1;
+                end else if (count >= timeout_train) begin
                     next_state       = FAIL;
                     timeout_event[1] = 1'b1;
                 end
@@ -128,7 +143,10 @@ module sequencer (
                     next_state = SLEEP;
                 else if (seed)
                     next_state = BURST;
-                else if (count >= timeout_wake) begin
+                else if (waiting && lock_wait >= timeout_lock) begin
+                    next_state       = SLEEP;
+                    timeout_event[5] = 1'b1;
+                end else if (count >= timeout_wake) begin
                     next_state       = SLEEP;
                     timeout_event[3] = 1'b1;
                 end
@@ -159,6 +177,8 @@ module sequencer (
             framed     <= 1'b0;
             retrain    <= 1'b0;
             latency    <= 8'd0;
+            lock_wait  <= 16'd0;
+            side_count       <= 16'd3;
             judge_count      <= 16'd5;
             wake_seed_count  <= 16'd6;
             train_seed_count <= 16'd8;
@@ -170,8 +190,13 @@ module sequencer (
             // the burst count restarts whenever lock is held, so it measures time without lock
             if (next_state != state || (state == BURST && lock))
                 count <= 16'd0;
-            else if (count != 16'hffff)
+            else if (!waiting && count != 16'hffff)
                 count <= count + 16'd1;
+
+            if (!waiting)
+                lock_wait <= 16'd0;
+            else if (lock_wait != 16'hffff)
+                lock_wait <= lock_wait + 16'd1;
 
             if (state == OFF)
                 cold <= 16'd0;
@@ -184,6 +209,7 @@ module sequencer (
                 framed  <= 1'b1;
                 latency <= 8'(count - 16'd7);
                 // strobe counts kept beside the latency, so no adder sits between it and the burst count
+                side_count       <= {8'd0, 8'(count - 16'd7)} + 16'd3;
                 judge_count      <= {8'd0, 8'(count - 16'd7)} + 16'd5;
                 wake_seed_count  <= {8'd0, 8'(count - 16'd7)} + 16'd6;
                 train_seed_count <= {8'd0, 8'(count - 16'd7)} + 16'd8;
@@ -206,7 +232,7 @@ module sequencer (
     // line controls, from flops
     logic line_open;
 
-    assign line_open = (state == BURST) || (opening && count >= 16'd2);
+    assign line_open = (state == BURST) || (opening && count >= 16'd2 && !waiting);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -216,6 +242,7 @@ module sequencer (
             park     <= 1'b1;
             pdrst    <= 1'b1;
             mdll_rst <= 1'b1;
+            clk_en   <= 1'b0;
         end else begin
             rx_en    <= (state != OFF) && (state != SLEEP) && (state != FAIL);
             term_en  <= tx_active;
@@ -223,6 +250,30 @@ module sequencer (
             park     <= !line_open;
             pdrst    <= !line_open;
             mdll_rst <= state == OFF;
+            // the clock driver stays on in fail: the receiving end's word clock and register bus, its
+            // dividers' word phase and the shared master DLL all run on the forwarded clock
+            clk_en   <= next_state != OFF;
+        end
+    end
+
+    // side comparator, clocked for one edge a burst: a warm burst's edge opens its judgement's word clock,
+    // and training's comes two word clocks after the frame is found, as the frame's arrival is not known ahead
+    logic train_request;
+    logic side_request;
+    logic train_side;
+
+    assign train_request = (state == TRAIN) && frame_found;
+    assign side_request  = train_request || ((state == WAKE) && (count == side_count));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            side_en        <= 1'b0;
+            train_side     <= 1'b0;
+            side_reference <= 1'b0;
+        end else begin
+            side_en        <= side_request;
+            train_side     <= train_request;
+            side_reference <= train_side;
         end
     end
 

@@ -17,14 +17,21 @@ PREAMBLE_WORDS = 2
 
 # register map
 CONTROL, STATUS, ERRORS, TRIM, ALIGNMENT, PRBS_ERRORS, LOCK_LIMIT, SETTLE = range(8)
-TIMEOUT_POWERUP, TIMEOUT_TRAIN, TIMEOUT_SLEEP, TIMEOUT_WAKE, TIMEOUT_BURST, TRAIN_TIME = range(8, 14)
+TIMEOUT_POWERUP, TIMEOUT_TRAIN, TIMEOUT_SLEEP, TIMEOUT_WAKE, TIMEOUT_BURST, TRAIN_TIME, TIMEOUT_LOCK = range(8, 15)
 
 # sequencer states
 OFF, POWERUP, CAL, TRAIN, BURST, SLEEP, WAKE, FAIL = range(8)
 STATE_NAMES = ["off", "powerup", "cal", "train", "burst", "sleep", "wake", "fail"]
 
 # error flags
-ERR_POWERUP, ERR_TRAIN, ERR_SLEEP, ERR_WAKE, ERR_BURST, ERR_CAL, ERR_ALIGN = (1 << n for n in range(7))
+ERR_POWERUP, ERR_TRAIN, ERR_SLEEP, ERR_WAKE, ERR_BURST, ERR_CAL, ERR_ALIGN, ERR_LOCK = (1 << n for n in range(8))
+ALL_ERRORS = 0xFF
+
+# word clocks from the clock's enable to the master DLL's lock flag, the slowest start of bench mdll (125 ns)
+MASTER_LOCK_CLOCKS = 13
+
+# UI from the master's lock flag to the park release it held: two synchronising flops and park's own
+RELEASE_AFTER_LOCK_UI = 48
 
 MODE_DATA, MODE_PRBS7, MODE_PRBS15 = 0, 1, 2
 CHECK_REFERENCE = 1 << 6
@@ -125,6 +132,7 @@ class Burst:
         self.rx_words = []
         self.enable_sample = None
         self.release_sample = None
+        self.lock_sample = None
         self.flips = set()
         self.slip_bit = None
         self.dead = False
@@ -134,8 +142,16 @@ class Burst:
         return sum(1 << (15 - n) for n in range(16) if first_bit + n in self.flips)
 
     @property
+    def zero_words(self):
+        """Words of static 0 before the preamble, four unless the opening waited for the master's lock."""
+        for n, (_, word, _) in enumerate(self.tx_words):
+            if word:
+                return n
+        return ZERO_WORDS
+
+    @property
     def preamble_bit(self):
-        return self.start_bit + 16 * ZERO_WORDS
+        return self.start_bit + 16 * self.zero_words
 
     @property
     def preamble_end_bit(self):
@@ -144,18 +160,19 @@ class Burst:
     @property
     def training(self):
         words = [word for _, word, _ in self.tx_words]
-        return len(words) > 7 and words[6] == FRAME and words[7] == 0
+        frame = self.zero_words + PREAMBLE_WORDS
+        return len(words) > frame + 1 and words[frame] == FRAME and words[frame + 1] == 0
 
     @property
     def payload(self):
-        first = ZERO_WORDS + PREAMBLE_WORDS + (2 if self.training else 0)
+        first = self.zero_words + PREAMBLE_WORDS + (2 if self.training else 0)
         return self.tx_words[first:]
 
 
 class LaneEnv:
     """The lane's analog side around the logic: serialiser, channel, loop and deserialiser as a bit stream."""
 
-    def __init__(self, dut, checks, phase=0, offset_mv=None, seed=1, trace=None):
+    def __init__(self, dut, checks, phase=0, offset_mv=None, seed=1, trace=None, master=True):
         self.dut = dut
         self.checks = checks
         port = bench_port()
@@ -188,6 +205,15 @@ class LaneEnv:
         self.user_data = False
         self.cal_pattern = None
         self.cal_codes = []
+        # the master DLL runs on the forwarded clock, so it locks only while clk_en is high and mdll_rst low;
+        # without a master the case drives mdll_lock itself
+        self.master = master
+        self.master_lock_clocks = MASTER_LOCK_CLOCKS
+        self.master_clocks = 0
+        self.lock_rise_sample = None
+        self.side_latch = 0
+        self.side_edges = []
+        self.controls = []
 
     # stimulus
 
@@ -199,6 +225,7 @@ class LaneEnv:
         burst = Burst(len(self.bursts), start_bit, self.word_index, self.arrival, lock,
                       self.latency_bits(self.arrival, lock))
         burst.enable_sample = self.enable_sample
+        burst.lock_sample = self.lock_rise_sample
         burst.flips = {start_bit + offset for offset in self.pending_flips}
         burst.dead = self.pending_dead
         if self.pending_side is not None:
@@ -259,6 +286,11 @@ class LaneEnv:
                 if self.trace is not None:
                     self.trace.append((self.word_index, int(dut.dut.state.value), code_value(int(dut.ofs.value)),
                                        int(dut.lock.value)))
+                self.controls.append((self.word_index, int(dut.dut.state.value), int(dut.clk_en.value), tx_en,
+                                      int(dut.park.value), int(dut.pdrst.value), int(dut.mdll_lock.value),
+                                      int(dut.side_en.value)))
+                if self.master:
+                    self.run_master()
 
             # received byte
             rx_en = int(dut.rx_en.value)
@@ -292,14 +324,39 @@ class LaneEnv:
             if cal_en and (not self.cal_codes or self.cal_codes[-1][1] != code):
                 self.cal_codes.append((self.word_index, code))
 
-            # lock side: the comparator settles once the preamble has passed the loop
-            # the comparator reads 0 on the long side of park (vctl below vpark)
-            if burst is not None and not park and first_sample - burst.latency > burst.preamble_end_bit:
-                self.side_value = int(not burst.side)
-            elif park:
-                self.side_value = self.random.getrandbits(1)
+            # lock side: the comparator's clock gate latches side_en while clk_word is low and passes the
+            # next rising edge; the comparator decides on that edge and holds its output until the next
+            # gated edge. vctl is settled once the preamble has passed the loop; before that, or parked, it
+            # sits near vpark and the decision is noise. It reads 0 on the long side (vctl below vpark).
+            if not word_high:
+                self.side_latch = int(dut.side_en.value)
+            elif self.side_latch:
+                margin = None
+                if burst is not None and not park and not burst.dead:
+                    margin = first_sample - burst.latency - burst.preamble_end_bit
+                settled = margin is not None and margin > 0
+                self.side_value = int(not burst.side) if settled else self.random.getrandbits(1)
+                self.side_edges.append((self.word_index, int(dut.dut.state.value), len(self.bursts) - 1, settled,
+                                        margin))
             dut.lock_side.value = self.side_value
             self.byte_index += 1
+
+    def run_master(self):
+        dut = self.dut
+        clocked = int(dut.clk_en.value) and not int(dut.mdll_rst.value)
+        self.master_clocks = self.master_clocks + 1 if clocked else 0
+        locked = self.master_lock_clocks is not None and self.master_clocks >= self.master_lock_clocks
+        if locked and not int(dut.mdll_lock.value):
+            self.lock_rise_sample = 8 * self.byte_index
+            if self.bursts and self.bursts[-1].release_sample is None:
+                self.bursts[-1].lock_sample = self.lock_rise_sample
+        dut.mdll_lock.value = int(locked)
+
+    def relock(self, clocks):
+        """The master drops its lock flag and sets it again after clocks word clocks, or never with None."""
+        self.master_clocks = 0
+        self.master_lock_clocks = clocks
+        self.dut.mdll_lock.value = 0
 
     def plant_slip(self):
         """A one-bit slip with lock_side unchanged: the receiver samples a UI later from the next byte on, for good."""
@@ -318,7 +375,7 @@ class LaneEnv:
         dut.rx_byte.value = 0
         dut.bus_addr.value = 0
         dut.bus_wdata.value = 0
-        dut.mdll_lock.value = 1
+        dut.mdll_lock.value = 0 if self.master else 1
         for _ in range(4):
             await FallingEdge(dut.clk_word)
         dut.rst_n.value = 1
@@ -405,9 +462,9 @@ class LaneEnv:
         if not checks.check(burst is not None, f"{what}: the burst opened"):
             return None
         words = [word for _, word, _ in burst.tx_words]
-        checks.check(words[:ZERO_WORDS] == [0] * ZERO_WORDS
-                     and words[ZERO_WORDS:ZERO_WORDS + PREAMBLE_WORDS] == [PREAMBLE] * PREAMBLE_WORDS,
-                     f"{what}: static 0 and preamble sent ({['%04x' % w for w in words[:8]]})")
+        zeros = burst.zero_words
+        checks.check(zeros >= ZERO_WORDS and words[zeros:zeros + PREAMBLE_WORDS] == [PREAMBLE] * PREAMBLE_WORDS,
+                     f"{what}: static 0 and preamble sent ({['%04x' % w for w in words[zeros - 4:zeros + 4]]})")
         payload = burst.payload
         received = burst.rx_words
         if not checks.check(len(received) >= min_words,
@@ -430,17 +487,29 @@ class LaneEnv:
         self.check_wake_timing(burst, what)
         return seen
 
+    def side_edges_of(self, burst):
+        return [edge for edge in self.side_edges if edge[2] == burst.index]
+
     def check_wake_timing(self, burst, what):
-        """Park and detector reset released inside the static 0, after the front end is enabled."""
+        """Park and detector reset released inside the static 0, after the front end is enabled and once the
+        master is locked; the side comparator clocked once in the burst, after the preamble."""
         checks = self.checks
+        edges = self.side_edges_of(burst)
+        checks.check(len(edges) == 1 and edges[0][3],
+                     f"{what}: side comparator clocked {len(edges)} times, "
+                     f"{sum(edge[3] for edge in edges)} of them after the preamble, once wanted")
         if burst.release_sample is None or burst.enable_sample is None:
             checks.check(False, f"{what}: front end enable and park release seen")
             return
         zeros_arrive = burst.start_bit + burst.latency
         preamble_arrives = burst.preamble_bit + burst.latency
         release = burst.release_sample
-        checks.check(release - burst.enable_sample == 32,
-                     f"{what}: park released {release - burst.enable_sample} UI after enable, 32 expected")
+        wanted = burst.enable_sample + 32
+        if burst.lock_sample is not None:
+            wanted = max(wanted, burst.lock_sample + RELEASE_AFTER_LOCK_UI)
+        checks.check(release == wanted,
+                     f"{what}: park released {release - burst.enable_sample} UI after enable, "
+                     f"{wanted - burst.enable_sample} expected")
         checks.check(zeros_arrive <= release < preamble_arrives,
                      f"{what}: release at UI {release}, static 0 arriving over [{zeros_arrive}, {preamble_arrives})")
         figures = checks.figures

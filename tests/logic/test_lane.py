@@ -4,13 +4,14 @@ import os
 import cocotb
 from cocotb.triggers import FallingEdge
 
-from lane_env import (ALIGNMENT, BURST, CAL, CHECK_REFERENCE, CONTROL, ERR_ALIGN, ERR_BURST, ERR_CAL, ERR_POWERUP,
-                      ERR_SLEEP, ERR_TRAIN, ERR_WAKE, ERRORS, FAIL, LOCK_LIMIT, MODE_DATA, MODE_PRBS7, MODE_PRBS15,
-                      OFF, POWERUP, PRBS_ERRORS, SETTLE, SLEEP, STATE_NAMES, STATUS, TIMEOUT_BURST, TIMEOUT_POWERUP,
-                      TIMEOUT_SLEEP, TIMEOUT_TRAIN, TIMEOUT_WAKE, TRAIN_TIME, TRIM, Checks, LaneEnv, code_value)
+from lane_env import (ALIGNMENT, ALL_ERRORS, BURST, CAL, CHECK_REFERENCE, CONTROL, ERR_ALIGN, ERR_BURST, ERR_CAL,
+                      ERR_LOCK, ERR_POWERUP, ERR_SLEEP, ERR_TRAIN, ERR_WAKE, ERRORS, FAIL, LOCK_LIMIT,
+                      MASTER_LOCK_CLOCKS, MODE_DATA, MODE_PRBS7, MODE_PRBS15, OFF, POWERUP, PRBS_ERRORS, SETTLE,
+                      SLEEP, STATE_NAMES, STATUS, TIMEOUT_BURST, TIMEOUT_LOCK, TIMEOUT_POWERUP, TIMEOUT_SLEEP,
+                      TIMEOUT_TRAIN, TIMEOUT_WAKE, TRAIN, TRAIN_TIME, TRIM, WAKE, Checks, LaneEnv, code_value)
 
-OUTPUTS = ["tx_byte", "tx_en", "rx_en", "term_en", "cal_en", "park", "pdrst", "mdll_rst", "ofs", "rx_data",
-           "rx_valid", "lock", "done", "error", "bus_rdata"]
+OUTPUTS = ["tx_byte", "tx_en", "clk_en", "side_en", "rx_en", "term_en", "cal_en", "park", "pdrst", "mdll_rst", "ofs",
+           "rx_data", "rx_valid", "lock", "done", "error", "bus_rdata"]
 
 # arrival phases in UI after the detector's wrap (LaneEnv.wrap_ui), the first burst's away from it
 COLD_ARRIVAL = -0.14
@@ -140,6 +141,9 @@ async def divider_phase(dut, phase):
         expected = position + burst.latency - training.latency
         checks.check(now == expected, f"burst at {arrival:+.2f} UI: position {now}, {expected} expected")
     checks.check(await env.read(ERRORS) == 0, "no error flag")
+    # UI from the preamble's last bit to the side decision, at the deserialiser's output
+    margins = [edge[4] for edge in env.side_edges if edge[4] is not None]
+    checks.figures["side_margin_ui"] = min(margins) if margins else None
     checks.finish()
 
 
@@ -419,7 +423,7 @@ async def timeout_wake(dut):
     await env.clocks(45)
     checks.check(env.state() == SLEEP, f"state {STATE_NAMES[env.state()]}, sleep expected")
     checks.check(await env.read(ERRORS) == ERR_WAKE, "wake flag alone")
-    await env.write(ERRORS, 0x7F)
+    await env.write(ERRORS, ALL_ERRORS)
     burst = await env.wake(COLD_ARRIVAL)
     env.check_burst(burst, "burst after the failed wake", latency)
     checks.check(await env.read(ERRORS) == 0, "no flag after a good wake")
@@ -522,7 +526,7 @@ async def framing_slip(dut, name, mode, reference):
     checks.figures["slip_burst_errors"] = count
 
     # next burst, judged at the stored boundary
-    await env.write(ERRORS, 0x7F)
+    await env.write(ERRORS, ALL_ERRORS)
     await env.pulse("wake_req")
     await env.wait_for(lambda: env.state() == BURST, 100)
     burst = await end_burst(env)
@@ -568,8 +572,9 @@ async def sleep_wake_keeps_state(dut):
     for arrival, sleep in ((-0.09, 50), (-0.19, 200), (-0.14, 8)):
         await env.pulse("sleep_req")
         await env.clocks(4)
-        line = [int(getattr(dut, name).value) for name in ("tx_en", "rx_en", "term_en", "cal_en", "park", "pdrst")]
-        checks.check(line == [0, 0, 0, 0, 1, 1], f"asleep: tx_en rx_en term_en cal_en park pdrst = {line}")
+        names = ("tx_en", "clk_en", "rx_en", "term_en", "cal_en", "park", "pdrst")
+        line = [int(getattr(dut, name).value) for name in names]
+        checks.check(line == [0, 1, 0, 0, 0, 1, 1], f"asleep: {' '.join(names)} = {line}")
         await env.clocks(sleep)
         burst = await env.wake(arrival)
         env.check_burst(burst, f"burst at {arrival:+.2f} UI after {sleep} word clocks asleep", latency)
@@ -586,15 +591,16 @@ async def sleep_wake_keeps_state(dut):
 @cocotb.test()
 async def registers(dut):
     """Reset values, read-back of every writable register, read-only and write-one-to-clear registers."""
-    env, checks = await start(dut, "registers")
+    env, checks = await start(dut, "registers", master=False)
     defaults = {CONTROL: 0x0010, STATUS: 0x0088, ERRORS: 0, TRIM: 0, ALIGNMENT: 0x0001, PRBS_ERRORS: 0,
                 LOCK_LIMIT: 8, SETTLE: 128, TIMEOUT_POWERUP: 2048, TIMEOUT_TRAIN: 64, TIMEOUT_SLEEP: 0,
-                TIMEOUT_WAKE: 32, TIMEOUT_BURST: 16, TRAIN_TIME: 0, 14: 0, 15: 0}
+                TIMEOUT_WAKE: 32, TIMEOUT_BURST: 16, TRAIN_TIME: 0, TIMEOUT_LOCK: 64, 15: 0}
     for address, value in defaults.items():
         read = await env.read(address)
         checks.check(read == value, f"register {address:#x} resets to {read:#06x}, {value:#06x} expected")
     writable = {LOCK_LIMIT: 0xFFFF, SETTLE: 0xFFFF, TIMEOUT_POWERUP: 0xFFFF, TIMEOUT_TRAIN: 0xFFFF,
-                TIMEOUT_SLEEP: 0xFFFF, TIMEOUT_WAKE: 0xFFFF, TIMEOUT_BURST: 0xFFFF, TRIM: 0x003F, CONTROL: 0x0071}
+                TIMEOUT_SLEEP: 0xFFFF, TIMEOUT_WAKE: 0xFFFF, TIMEOUT_BURST: 0xFFFF, TIMEOUT_LOCK: 0xFFFF, TRIM: 0x003F,
+                CONTROL: 0x0071}
     for pattern in (0xA5A5, 0x5A5A):
         for address, mask in writable.items():
             await env.write(address, pattern)
@@ -608,7 +614,7 @@ async def registers(dut):
         await env.write(address, 0x1234)
         checks.check(await env.read(address) == before, f"register {address:#x} ignores writes")
     for address, value in defaults.items():
-        if address not in (STATUS, ALIGNMENT, PRBS_ERRORS, TRAIN_TIME, ERRORS, 14, 15):
+        if address not in (STATUS, ALIGNMENT, PRBS_ERRORS, TRAIN_TIME, ERRORS, 15):
             await env.write(address, value)
     await env.write(TIMEOUT_POWERUP, 50)
     await env.write(CONTROL, mode_word(MODE_PRBS7))
@@ -631,7 +637,7 @@ async def registers(dut):
 @cocotb.test()
 async def master_lock_flag(dut):
     """The master DLL's lock flag reaches STATUS bit 3 through two flops, both ways."""
-    env, checks = await start(dut, "master_lock_flag")
+    env, checks = await start(dut, "master_lock_flag", master=False)
     checks.check(await env.read(STATUS) & 0x8 == 0x8, "a locked master reads 1")
     dut.mdll_lock.value = 0
     await env.clocks(1)
@@ -641,4 +647,178 @@ async def master_lock_flag(dut):
     dut.mdll_lock.value = 1
     await env.clocks(3)
     checks.check(await env.read(STATUS) & 0x8 == 0x8, "the flag returns with the lock")
+    checks.finish()
+
+
+# forwarded clock and the master's lock
+
+def word_clocks_in(env, states, settled=2):
+    """Recorded word clocks whose state, and the state of the settled word clocks before, lies in states."""
+    controls = env.controls
+    return [entry for n, entry in enumerate(controls)
+            if n >= settled and all(controls[n - k][1] in states for k in range(settled + 1))]
+
+
+@cocotb.test()
+async def clock_enable(dut):
+    """The clock driver's enable is high from power-up to power-off, through calibration, sleep, wake and fail,
+    while the data driver's enable is low outside bursts."""
+    env, checks = await start(dut, "clock_enable")
+    clocks, training, latency = await cold(env, checks)
+    await warm(env, checks, COLD_ARRIVAL, latency, "warm burst")
+    await env.sleep(40)
+    await warm(env, checks, -0.09, latency, "burst after a long sleep")
+    await env.sleep()
+    dut.power_req.value = 0
+    await env.clocks(8)
+    await env.write(TIMEOUT_POWERUP, 100)
+    dut.power_req.value = 1
+    await env.wait_for(lambda: env.state() == FAIL, 300)
+    await env.clocks(8)
+    dut.power_req.value = 0
+    await env.clocks(8)
+
+    wrong = [(index, STATE_NAMES[state], clk_en) for index, state, clk_en, *_ in env.controls
+             if clk_en != (state != OFF)]
+    checks.check(not wrong, f"clk_en differs from (state != off) at {len(wrong)} word clocks, first {wrong[:4]}")
+    seen = {state for _, state, clk_en, *_ in env.controls if clk_en}
+    checks.check(seen == set(range(1, 8)), f"clk_en seen high in {sorted(STATE_NAMES[state] for state in seen)}")
+    off = [entry for entry in word_clocks_in(env, (OFF,)) if entry[2]]
+    checks.check(not off and env.controls[-1][2] == 0, "clk_en low once the power request is withdrawn")
+    driving = [(index, STATE_NAMES[state]) for index, state, _, tx_en, *_ in
+               word_clocks_in(env, (POWERUP, CAL, SLEEP, FAIL)) if tx_en]
+    checks.check(not driving, f"tx_en high outside bursts at {driving[:4]}")
+    checks.figures["clock_gaps"] = len(wrong)
+    checks.finish()
+
+
+def check_held(env, checks, what):
+    """Park and the detector reset held at every word clock at which the master's flag was low."""
+    released = [index for index, state, _, _, park, pdrst, mdll_lock, _ in env.controls
+                if not mdll_lock and (not park or not pdrst)]
+    checks.check(not released, f"{what}: park or pdrst released with the master unlocked at {released[:4]}")
+
+
+@cocotb.test()
+async def lock_late_cold(dut):
+    """A master whose lock flag comes 3 us after the clock's enable holds the training burst's release."""
+    env, checks = await start(dut, "lock_late_cold")
+    env.master_lock_clocks = 300
+    await env.write(TIMEOUT_LOCK, 400)
+    clocks, training, latency = await cold(env, checks)
+    check_held(env, checks, "cold training")
+    waited = [index for index, state, *_ in env.controls if state == TRAIN]
+    checks.check(training is not None and training.lock_sample is not None
+                 and training.lock_sample > training.enable_sample, "the flag came after the training burst opened")
+    checks.check(len(waited) > 100, f"training lasted {len(waited)} word clocks, more than 100 wanted")
+    checks.check(await env.read(ERRORS) == 0, "no error flag")
+    if clocks is not None:
+        checks.check(await env.read(TRAIN_TIME) == clocks, "training time register counts the wait")
+    await warm(env, checks, COLD_ARRIVAL, latency, "warm burst after the late lock")
+    checks.figures["training_word_clocks"] = clocks
+    checks.finish()
+
+
+@cocotb.test()
+async def lock_late_wake(dut):
+    """A master that loses its lock in sleep and sets its flag 2 us after the wake holds the release for it."""
+    env, checks = await start(dut, "lock_late_wake")
+    clocks, training, latency = await cold(env, checks)
+    await env.write(TIMEOUT_LOCK, 300)
+    await env.sleep()
+    env.relock(200)
+    await env.clocks(4)
+    checks.check(await env.read(STATUS) & 0x8 == 0, "STATUS shows the master out of lock")
+    burst = await env.wake(COLD_ARRIVAL, limit=400)
+    env.check_burst(burst, "burst after the late lock", latency)
+    check_held(env, checks, "wake")
+    checks.check(burst is not None and burst.lock_sample is not None
+                 and burst.lock_sample - burst.enable_sample > 16 * 150,
+                 "the flag came more than 150 word clocks after the burst opened")
+    checks.check(await env.read(ERRORS) == 0, "no error flag")
+    await warm(env, checks, -0.09, latency, "next burst")
+    checks.finish()
+
+
+@cocotb.test()
+async def lock_timeout_wake(dut):
+    """A lock flag that never comes ends the wake in sleep with the lock flag alone, the line held parked."""
+    env, checks = await start(dut, "lock_timeout_wake")
+    clocks, training, latency = await cold(env, checks)
+    await env.sleep()
+    env.relock(None)
+    first = len(env.controls)
+    await env.pulse("wake_req")
+    await env.clocks(62)
+    checks.check(env.state() == WAKE, f"state {STATE_NAMES[env.state()]} before the time-out, wake expected")
+    await env.clocks(10)
+    checks.check(env.state() == SLEEP, f"state {STATE_NAMES[env.state()]}, sleep expected")
+    checks.check(await env.read(ERRORS) == ERR_LOCK, "lock flag alone")
+    checks.check(all(entry[4] and entry[5] for entry in env.controls[first:]), "park and pdrst held")
+    burst = env.bursts[-1]
+    sent = {word for _, word, _ in burst.tx_words}
+    checks.check(sent == {0}, f"the transmitter sent static 0 alone ({sorted(sent)[:4]})")
+    checks.check(not env.side_edges_of(burst), "side comparator not clocked")
+    env.relock(MASTER_LOCK_CLOCKS)
+    await env.clocks(20)
+    await env.write(ERRORS, ALL_ERRORS)
+    burst = await env.wake(COLD_ARRIVAL)
+    env.check_burst(burst, "burst once the master is locked", latency)
+    checks.check(await env.read(ERRORS) == 0, "no flag after a good wake")
+    checks.finish()
+
+
+@cocotb.test()
+async def lock_timeout_cold(dut):
+    """A lock flag that never comes fails cold training with the lock flag alone, the clock still enabled."""
+    env, checks = await start(dut, "lock_timeout_cold")
+    env.master_lock_clocks = None
+    clocks = await env.power_up(COLD_ARRIVAL, limit=400)
+    errors = await env.read(ERRORS)
+    checks.check(clocks is None, "training not done")
+    checks.check(env.state() == FAIL, f"state {STATE_NAMES[env.state()]}, fail expected")
+    checks.check(errors == ERR_LOCK, f"error flags {errors:#04x}, lock alone expected")
+    check_held(env, checks, "cold training")
+    checks.check(int(dut.clk_en.value) == 1, "clock enabled in fail")
+    waited = sum(1 for entry in env.controls if entry[1] == TRAIN)
+    checks.check(waited == 67, f"training lasted {waited} word clocks, 67 expected (2, then 65 waiting)")
+    checks.finish()
+
+
+# side comparator
+
+@cocotb.test()
+async def side_window(dut):
+    """The side comparator is clocked once a burst: in a warm burst on the edge that opens the judgement's
+    word clock, in training two word clocks after the frame is found, never asleep or in calibration."""
+    env, checks = await start(dut, "side_window", phase=3)
+    found = []
+    judged = []
+
+    async def strobes():
+        while True:
+            await FallingEdge(dut.clk_word)
+            if int(dut.dut.frame_found.value):
+                found.append(env.word_index)
+            if int(dut.dut.judge.value):
+                judged.append(env.word_index)
+
+    watch = cocotb.start_soon(strobes())
+    clocks, training, latency = await cold(env, checks)
+    for arrival, sleep in ((0.06, 6), (-0.34, 60), (-0.14, 6)):
+        await warm(env, checks, arrival, latency, f"burst at {arrival:+.2f} UI")
+        await env.sleep(sleep)
+    watch.cancel()
+
+    edges = env.side_edges
+    checks.check(len(edges) == len(env.bursts) == 4, f"{len(edges)} gated edges in {len(env.bursts)} bursts")
+    checks.check(all(settled for *_, settled in edges), "every decision after the preamble")
+    wanted = [found[0] + 2] + judged
+    seen = [index for index, *_ in edges]
+    checks.check(len(found) == 1 and seen == wanted, f"gated edges at word clocks {seen}, {wanted} wanted")
+    states = [STATE_NAMES[state] for _, state, *_ in edges]
+    checks.check(states == ["burst", "wake", "wake", "wake"], f"gated edges in {states}")
+    high = sum(entry[7] for entry in env.controls)
+    checks.check(high == len(edges), f"side_en high for {high} word clocks, {len(edges)} wanted")
+    checks.figures["side_edges"] = len(edges)
     checks.finish()
