@@ -532,7 +532,7 @@ The figures come from the model bench of the CI run on commit 39136bc (`signoff 
 
 ## Logic
 
-`lane_logic` (rtl/, SystemVerilog) holds both halves of the lane on clk_word (100 MHz) with the two gears on clk_byte (200 MHz), whose rising edges coincide with clk_word's. Every flop has an asynchronous active-low reset. The figures come from the logic testbench (`flows/logic_bench.py`, bench `logic`, cocotb 2.1 on Icarus 13) closed around the model at the parameters of the model bench's tt run (tests/logic/params_tt.json, generated from the run on commit 68acb4b): RTL simulation, no transistor corner. On the working tree of branch logic it ran 50 cases with 0 failures (the twelve drift cases at 0.24 UI a burst among them), 0 unknown outputs after reset and cold training in 180 word clocks (128 of settling, 36 of offset calibration, 16 of the training burst), and the same 50 cases passed at the ss and ff runs' parameters (notes/logic.md, Drift). On commit 68acb4b, around `Params.nominal()`, it ran 38 cases with 0 failures. `yosys read_slang; hierarchy -top lane_logic; proc; check -assert` passes.
+`lane_logic` (rtl/, SystemVerilog) holds both halves of the lane on clk_word (100 MHz) with the two gears on clk_byte (200 MHz), whose rising edges coincide with clk_word's. Every flop has an asynchronous active-low reset. The figures come from the logic testbench (`flows/logic_bench.py`, bench `logic`, cocotb 2.1 on Icarus 13) closed around the model at the parameters of the model bench's tt run (tests/logic/params_tt.json, generated from the run on commit 68acb4b): RTL simulation, no transistor corner. On commit b459e7d (`signoff sim signoff/lane.toml logic`) it ran 56 cases with 0 failures (the twelve drift cases at 0.24 UI a burst, the clock enable, the late and missing master lock and the side comparator's window among them), 0 unknown outputs after reset and cold training in 180 word clocks (128 of settling, 36 of offset calibration, 16 of the training burst). The 50 cases before the clock enable passed at the ss and ff runs' parameters as well (notes/logic.md, Drift). On commit 68acb4b, around `Params.nominal()`, it ran 38 cases with 0 failures. `yosys read_slang; hierarchy -top lane_logic; proc; check -assert` passes.
 
 | Port | Dir | Width | Clock | Function |
 |---|---|---|---|---|
@@ -540,9 +540,12 @@ The figures come from the model bench of the CI run on commit 39136bc (`signoff 
 | rst_n | in | 1 | async | reset, active low |
 | power_req, wake_req, sleep_req | in | 1 | clk_word | port requests, ORed with the CONTROL bits; wake and sleep reach both ends on one word clock |
 | tx_data | in | 16 | clk_word | payload when CONTROL selects data |
-| tx_byte, tx_en | out | 8, 1 | clk_byte | to tx_ser, bit 7 first on the line; driver enable aligned with the bytes |
+| tx_byte, tx_en | out | 8, 1 | clk_byte | to tx_ser, bit 7 first on the line; data driver's enable aligned with the bytes, high while a burst is open |
+| clk_en | out | 1 | clk_word | forwarded clock driver's enable, from the word clock that enters power-up to the one that enters off, fail included |
 | rx_byte | in | 8 | clk_byte | from deser, bit 7 the earliest |
-| lock_side | in | 1 | clk_word | side comparator, 0 when vctl is below vpark (long side of park) |
+| lock_side | in | 1 | clk_word | side comparator, 0 when vctl is below vpark (long side of park), taken on the falling edge after a gated edge |
+| side_en | out | 1 | clk_word | side comparator's clock gate enable, a flop on the rising edge, high for one word clock a burst |
+| mdll_lock | in | 1 | async | master DLL's lock flag, through two flops; the park release waits for it |
 | rx_en, term_en, cal_en, park, pdrst, mdll_rst | out | 1 | clk_word | front end, termination, pad to vref, park, detector reset, master DLL reset |
 | ofs | out | 6 | clk_word | offset DAC code to rx_amp ofs0 to ofs5, two's complement |
 | rx_data, rx_valid | out | 16, 1 | clk_word | received word (first bit in bit 15) and its valid |
@@ -554,7 +557,7 @@ The figures come from the model bench of the CI run on commit 39136bc (`signoff 
 |---|---|---|---|---|
 | 0x0 | CONTROL | rw | 0x0010 | bit 0 power (1 starts cold training, 0 turns the lane off), bit 1 sleep and bit 2 wake (write 1, read 0), bits 5:4 payload (0 tx_data, 1 PRBS7, 2 PRBS15), bit 6 PRBS checker mode (0 seeded from the first payload word, 1 against the transmitter's sequence from its start state) |
 | 0x1 | STATUS | ro | 0x0088 with the master locked | bits 2:0 state (0 off, 1 power-up, 2 calibration, 3 training, 4 burst, 5 sleep, 6 wake, 7 fail), bit 3 the master DLL's lock flag through two flops, bit 4 done, bit 5 lock, bit 6 long side at the last burst, bits 11:7 word boundary position (0 to 17) |
-| 0x2 | ERRORS | rw1c | 0 | sticky: bit 0 power-up time-out, 1 training time-out, 2 sleep time-out, 3 wake time-out, 4 burst time-out, 5 calibration failed, 6 alignment |
+| 0x2 | ERRORS | rw1c | 0 | sticky: bit 0 power-up time-out, 1 training time-out, 2 sleep time-out, 3 wake time-out, 4 burst time-out, 5 calibration failed, 6 alignment, 7 lock wait time-out |
 | 0x3 | TRIM | rw | 0 | bits 5:0 offset code, set by calibration; a write drives ofs when no calibration runs |
 | 0x4 | ALIGNMENT | ro | 0x0001 | bits 4:0 position, bits 15:8 word latency from training |
 | 0x5 | PRBS_ERRORS | ro | 0 | bit errors of the current or last burst, saturating, cleared when a burst opens |
@@ -563,11 +566,12 @@ The figures come from the model bench of the CI run on commit 39136bc (`signoff 
 | 0x8 | TIMEOUT_POWERUP | rw | 2048 | longest cold training, power request to done; then fail |
 | 0x9 | TIMEOUT_TRAIN | rw | 64 | longest training burst before the framing word; then fail |
 | 0xA | TIMEOUT_SLEEP | rw | 0 | longest sleep; past it the flag is set and the next wake trains again (0 disables) |
-| 0xB | TIMEOUT_WAKE | rw | 32 | longest wake before a clean preamble; then back to sleep |
+| 0xB | TIMEOUT_WAKE | rw | 32 | longest wake before a clean preamble, the lock wait left out; then back to sleep |
 | 0xC | TIMEOUT_BURST | rw | 16 | longest time without lock in a burst; then back to sleep |
 | 0xD | TRAIN_TIME | ro | 0 | word clocks of the last cold training |
+| 0xE | TIMEOUT_LOCK | rw | 64 | longest wait for the master DLL's lock flag before a burst's release; then training fails and a wake returns to sleep |
 
-Every burst opens with four words of static 0 and two of preamble (AAAA). The front end and termination are enabled on the word clock that loads the first 0, and park and the detector reset are released two word clocks (32 UI) later. In the testbench the static 0 reached the receiver at least 6 UI before the release, and the preamble at least 41 UI after it, at the nominal parameters and at the tt run's alike. A training burst follows the preamble with the framing word F628 and a 0 word, and align finds the boundary among positions 1 to 16. A warm burst reads the parity from the preamble's last byte with lock_side, and slips one position up (short side to long side) or down, or flags an alignment error. Offset calibration is the shared successive approximation, six word clocks a bit. A search that ends at code -32 or 31 sets the calibration flag and training goes on with that code.
+Every burst opens with four words of static 0 and two of preamble (AAAA). The front end and termination are enabled on the word clock that loads the first 0, and park and the detector reset are released two word clocks (32 UI) later if the master DLL's lock flag, through two flops, is high. Otherwise the opening holds before the release, the transmitter sending static 0, and goes on three word-clock edges after the flag rises. Both halves share the sequencer in this block, so a port whose ends run their own copies must give the transmitting end the receiver's flag or wake only while STATUS bit 3 reads 1. The forwarded clock's driver stays enabled from power-up to power-off, in sleep and fail too, because the receiving end's clocks, registers and dividers and the shared master DLL run on it. In the testbench the static 0 reached the receiver at least 6 UI before the release, and the preamble at least 41 UI after it, at the nominal parameters and at the tt run's alike. A training burst follows the preamble with the framing word F628 and a 0 word, and align finds the boundary among positions 1 to 16. A warm burst reads the parity from the preamble's last byte with lock_side, and slips one position up (short side to long side) or down, or flags an alignment error. The side comparator is clocked for one edge a burst. side_en is high in the word clock before it, and the gate's latch, transparent while clk_word is low, passes the rising edge that ends that word clock. In a warm burst that edge opens the judgement's word clock (count = latency + 5) and in training the first word clock of the burst state, two after the frame is found. lock_side is taken on the falling edge half a word clock later, and the comparator must hold its output between gated edges, as sampler_core's latch does. Offset calibration is the shared successive approximation, six word clocks a bit. A search that ends at code -32 or 31 sets the calibration flag and training goes on with that code.
 
 The PRBS checker counts into PRBS_ERRORS in one of two modes. Seeded (CONTROL bit 6 clear, the reset mode), it loads its state from the first payload word of each burst, so a word boundary that slipped by one bit counts nothing from the next burst on. Against the reference (bit 6 set), it restarts with the transmitter's generator when the burst opens and compares every payload word, the first included, with the word sent in its place. In the testbench a one-bit slip planted after lock set the alignment flag at the next preamble, and that burst counted at least 128 errors against the reference (PRBS7 and PRBS15) and 0 in the seeded mode (model, RTL).
 
@@ -608,6 +612,13 @@ seven, and registers position's neighbours, whose shared adder sat on the judgem
 timing exception stands in flows/logic.sdc: the path from align's position back through the word's
 select to position, long_ref and slip_error has two word clocks, because position changes only on a
 found frame in training and on the judgement in wake, never in successive word clocks.
+
+With the clock enable, the lock wait and the side comparator's gate (commit b459e7d), the flow bench
+(`signoff sim signoff/lane.toml flow`, three threads) gave a setup slack of 0.110 ns, a hold slack of
+0.121 ns and 0 violations, in 13.2 CPU minutes. The worst setup path is still the PRBS checker's
+saturating sum at the slow corner, where the flow's report after global routing read -0.18 ns. lock_side
+is taken by the one flop on the falling edge of clk_word, and its paths have half a word clock. The
+table, the cell counts and the picture above were not redrawn from that run.
 
 ## Simulation cost
 

@@ -31,13 +31,68 @@ host.
 
 The sequencer starts every burst with four words of static 0 and two of preamble. The front end and
 termination are enabled on the word clock that loads the first 0, and park and the detector reset are
-released two word clocks later. A training burst then sends the framing word and a zero word before the
+released two word clocks later, once the master DLL is locked (see Clocks and the master's lock below).
+A training burst then sends the framing word and a zero word before the
 payload, and its search sets the position and the word latency. The search's match over the sixteen
 positions is registered, so the position and the found flag come one word clock after the framing word
 and the latency is counted from seven rather than six. A warm burst judges the preamble at that latency
 and starts the PRBS checker on the next word. The checker's error count runs two word clocks behind the
 words it checks (the mismatch, its count of ones and the sum each take a register), which the lock
 detector and the bus see only as a later count.
+
+## Clocks and the master's lock
+
+| Port | Direction | Clock | Timing |
+|---|---|---|---|
+| clk_en | out | clk_word | forwarded clock driver's enable, a flop; rises on the word clock that enters power-up, one word clock before mdll_rst falls, and falls on the word clock that enters off |
+| mdll_lock | in | async | master DLL's lock flag, through two flops on clk_word (STATUS bit 3 and the lock wait) |
+| side_en | out | clk_word | side comparator's clock gate enable, a flop on the rising edge, high for one word clock a burst |
+
+clk_en is high in every state but off: power-up, calibration, training, burst, sleep, wake and fail.
+The sampler, the deserialiser's dividers and the master DLL run on the forwarded clock, so calibration
+needs it for its samples and sleep for vpark and the dividers' word phase. Fail keeps it as well. The
+receiving end's word clock and register bus run on that clock, so its error flags can be read only
+while it runs, and the master and vpark are shared with the port's other lanes. Power-off is the only
+way out of fail and stops the clock. tx_en gates the data driver alone and follows the open burst, a
+byte clock behind through tx_gear.
+
+The opening of every burst, training and warm, holds at its third word clock (count 2, the one whose
+line controls release park) until the synchronised lock flag is high. The count stands still during the
+wait, so the transmitter keeps sending static 0 and the release, the preamble and every later strobe
+keep their places against each other. Park and pdrst fall three word-clock edges after the flag rises,
+two in the synchroniser and one in their own flops. TIMEOUT_LOCK (0xE) bounds the wait: when it has
+lasted that many word clocks the sequencer sets ERRORS bit 7 and leaves as the state's other time-outs
+do, so a training burst fails and a wake returns to sleep. Its reset value of 64 word clocks is five
+times the slowest start of bench mdll (125 ns). The wake's own time-out leaves the wait out, because the
+count stands still. The flag is read only before the release, so a master that loses lock later in a
+burst shows in STATUS alone.
+
+Both halves of the lane share one sequencer in this block, so the wait holds the transmitter too. A
+port whose two ends run their own copies must bring the receiving end's flag to the transmitting end, or
+wake only once STATUS bit 3 reads 1, because a transmitter that does not wait sends its preamble into a
+parked receiver.
+
+## Side comparator
+
+The side comparator is sampler_core on a clock that a latch-based gate makes from clk_word and side_en.
+The gate's latch is transparent while clk_word is low, so it passes exactly the rising edge that ends a
+word clock in which side_en is high. The comparator evaluates on that edge, precharges while the gated
+clock is low, and its NAND latch holds the decision until its next gated edge. The logic takes
+lock_side on the falling edge of clk_word after the gated edge, half a word clock after it, with a flop
+enabled by side_en one word clock late.
+
+| Burst | side_en high | Gated edge | lock_side taken | Used |
+|---|---|---|---|---|
+| warm | count = latency + 4 | the one that opens the judgement's word clock (count = latency + 5) | falling edge of that word clock | by the judgement at its end |
+| training | the word clock after found (the seed's, the last of training) | the one that opens the first word clock of the burst state | falling edge of that word clock | long_ref, at its end |
+
+No other edge is passed, so the comparator is clocked once a burst and never in power-up, calibration,
+sleep or fail. A wake whose lock wait times out never reaches it. Training cannot know when its frame
+will arrive, so it takes the side two word clocks after found and holds the old long_ref until then.
+The warm burst's edge is the latest that the judgement can use. On the edge before it, the decision came
+7 UI before to 8 UI after the preamble's last bit reached the deserialiser's output, depending on the
+divider phase, and in the testbench the side was then noise at eight of the sixteen phases. On the
+judgement's own edge it came 9 to 26 UI after it (`side_margin_ui` of divider_phase_00 to 15).
 
 ## PRBS checker
 
@@ -67,6 +122,12 @@ PRBS_ERRORS.
 
 The flow (flows/logic_flow.mk, `python3 flows/logic_flow.py`) ran with one thread so that every run would place and route alike. Two runs with NUM_CORES = 3 on the RTL with the reference checker gave byte-identical reports at every stage (floorplan to finish, both route logs) and the same figures as the one-thread run of that RTL: setup slack 0.094369 ns, hold slack 0.107426 ns, 0 route violations. They took 547 and 522 s of wall time (1215 and 1146 CPU s) beside two other simulations, against 18 minutes for one thread in CI. The flow now runs with three threads.
 
+On commit b459e7d, with the clock enable, the lock wait and the side comparator's gate, `signoff sim
+signoff/lane.toml flow` gave setup slack 0.10972 ns, hold slack 0.12109 ns and 0 route violations, in
+352 s of wall time and 793 CPU s. The PRBS checker's saturating sum is still the worst setup path at
+the slow corner, where the flow's report after global routing read -0.18 ns, so that path has little
+room left.
+
 ## Testbench
 
 The testbench (`tests/logic`, run by `flows/logic_bench.py`) is cocotb 2.1 on Icarus 13. A small wrapper
@@ -76,6 +137,26 @@ phase is a delay of 0 to 15 UI added to the line. Each burst locks the model's l
 (`LaneModel.lock`) at that burst's arrival phase, which gives the burst's latency and lock_side, and the
 calibration reads `LaneModel.sample_at_vref` at the code that the logic drives. An undriven pad reads
 the same chatter as a pad on vref.
+
+The testbench also models the master DLL and the side comparator. The master sets its lock flag 13 word
+clocks after clk_en is high and mdll_rst low (bench mdll's slowest start, 125 ns, rounded up), and
+clears it when either drops, so a clock driver that stopped in sleep would hold every wake for the
+master. A case can make it lose its flag and set it again later, or never (`LaneEnv.relock`). The
+comparator decides only on the gated edges, with side_en latched while clk_word is low, and holds its
+output between them. It reads the burst's side once the preamble's last bit has reached the
+deserialiser's output, and a random bit before that or while parked, so a decision taken too early fails
+a burst at random. `check_burst` wants exactly one gated edge in every burst it checks, after the
+preamble, and a release 32 UI after the front end's enable, or 48 UI after the master's flag where that
+comes later.
+
+| Case | Checked |
+|---|---|
+| clock_enable | clk_en equals (state != off) at every word clock through training, two warm bursts, sleeps, a power-off, a power-up that times out to fail and a second power-off; tx_en low in power-up, calibration, sleep and fail |
+| lock_late_cold | the flag 300 word clocks (3 us) after the clock's enable, TIMEOUT_LOCK 400: training waits with park and pdrst held, releases 48 UI after the flag and trains, TRAIN_TIME counts the wait |
+| lock_late_wake | the flag lost asleep and set 200 word clocks (2 us) after it: the wake waits, releases 48 UI after the flag, every word arrives at the trained latency, no flag |
+| lock_timeout_wake | no flag: the wake returns to sleep after 64 word clocks of waiting with ERRORS bit 7 alone, park held, static 0 sent and the comparator never clocked; the next wake with the master locked passes |
+| lock_timeout_cold | no flag: training fails with ERRORS bit 7 alone after exactly 67 word clocks (two, then 65 waiting), clk_en still high |
+| side_window | four bursts, one gated edge each, at found + 2 in training and on the judgement's word clock when warm, each after the preamble; side_en high for four word clocks in all |
 
 The framing_slip cases plant a one-bit slip in the line after lock (`LaneEnv.plant_slip`). A few words
 into a warm burst, once lock is held and the count is still 0, the receiver starts to sample one UI
@@ -159,7 +240,10 @@ alone, that the steep cases change parity without a change of side at the same t
 direction when the tt detectors are made to decide 0.3 UI early, and never at the tt detectors.
 
 The bench took 13.3 CPU seconds for its 50 cases, against 10.9 for the 38 before (one run each, with
-other simulations on the machine).
+other simulations on the machine). With the clock enable, the lock wait and the side comparator's gate
+it ran 56 cases with 0 failed checks in 13.9 CPU seconds (`signoff sim signoff/lane.toml logic` on
+commit b459e7d, tt parameters, RTL around the model). The new cases were not run at the ss and ff
+parameters.
 
 ## Failures met
 
@@ -179,3 +263,5 @@ other simulations on the machine).
 | The routed logic missed setup by 0.288 ns at the slow corner after STATUS took the master DLL's lock flag | placement moved with the new flops and exposed the sequencer's path from latency through 5 + latency and its compare into the burst count | the judge and seed counts are registered beside the latency when the frame is found, which reads the same in every word clock; setup slack 0.220 ns |
 | Drift cases at 0.24 UI a burst lost the word boundary at three of six starts in each direction | the nominal parameters carried the detector's lead and Middle lag from before the middle buffers were sized for its pin, which lifted the window so that a step could wrap from long side to long side | the bench closes its loops around the parameters of the model bench at tt |
 | A drift case stopped with an exception when a lane that had lost its boundary never opened its next burst | the case read the latency of a burst that was not there | the case stops at the first burst that does not open, which its check already counts |
+| With the comparator clocked only on the edge before the judgement's word clock (the edge whose decision the retiming flop used to hand to the judgement), the side was noise at divider phases 6 to 13 and every drift case lost its boundary | that edge came up to 7 UI before the preamble's last bit reached the deserialiser's output | the gated edge opens the judgement's own word clock and lock_side is taken on its falling edge |
+| The late-lock cases saw every word wrong | the testbench took the preamble to follow exactly four words of static 0 | the testbench counts the words of static 0 that the burst sent before its preamble |
