@@ -3,6 +3,7 @@ import json
 import re
 import subprocess
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -85,6 +86,30 @@ def test_slip_figures_take_the_fewer_reference_errors_and_every_flag():
                                                "slip_flagged = 0"]
     with pytest.raises(logic_bench.BenchError, match="framing_slip_seeded gave no slip_errors"):
         logic_bench.slip_figures(cases[:2])
+
+
+def opening(words, start_bit=160):
+    burst = lane_env.Burst(0, start_bit, 10, 0.0, types.SimpleNamespace(long_side=True), 3)
+    burst.tx_words = [(10 + n, word, start_bit + 16 * n) for n, word in enumerate(words)]
+    return burst
+
+
+@pytest.mark.parametrize("zeros", [4, 7])
+def test_burst_finds_its_preamble_after_the_static_zero(zeros):
+    training = opening([0] * zeros + [0xAAAA, 0xAAAA, 0xF628, 0, 0x1234, 0x5678])
+    assert training.zero_words == zeros
+    assert training.preamble_bit == 160 + 16 * zeros
+    assert training.preamble_end_bit == 160 + 16 * zeros + 31
+    assert training.training
+    assert [word for _, word, _ in training.payload] == [0x1234, 0x5678]
+    warm = opening([0] * zeros + [0xAAAA, 0xAAAA, 0x1234])
+    assert not warm.training
+    assert [word for _, word, _ in warm.payload] == [0x1234]
+
+
+def test_burst_still_waiting_puts_its_preamble_past_every_zero_sent():
+    assert opening([0] * 2).zero_words == 4
+    assert opening([0] * 9).zero_words == 9
 
 
 def test_line_latency_known_answers():

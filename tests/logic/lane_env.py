@@ -1,3 +1,4 @@
+import collections
 import functools
 import json
 import math
@@ -27,7 +28,7 @@ STATE_NAMES = ["off", "powerup", "cal", "train", "burst", "sleep", "wake", "fail
 ERR_POWERUP, ERR_TRAIN, ERR_SLEEP, ERR_WAKE, ERR_BURST, ERR_CAL, ERR_ALIGN, ERR_LOCK = (1 << n for n in range(8))
 ALL_ERRORS = 0xFF
 
-# word clocks from the clock's enable to the master DLL's lock flag, the slowest start of bench mdll (125 ns)
+# word clocks from the clock's enable to the master DLL's lock flag, bench mdll's slowest start (125 ns) rounded up
 MASTER_LOCK_CLOCKS = 13
 
 # UI from the master's lock flag to the park release it held: two synchronising flops and park's own
@@ -35,6 +36,12 @@ RELEASE_AFTER_LOCK_UI = 48
 
 MODE_DATA, MODE_PRBS7, MODE_PRBS15 = 0, 1, 2
 CHECK_REFERENCE = 1 << 6
+
+# line controls read just after each word clock edge
+Controls = collections.namedtuple("Controls", "word state clk_en tx_en park pdrst mdll_lock side_en")
+
+# a rising edge passed by the side comparator's clock gate; margin is UI from the preamble's last bit
+SideEdge = collections.namedtuple("SideEdge", "word state burst settled margin")
 
 
 def bench_params():
@@ -147,7 +154,7 @@ class Burst:
         for n, (_, word, _) in enumerate(self.tx_words):
             if word:
                 return n
-        return ZERO_WORDS
+        return max(ZERO_WORDS, len(self.tx_words))
 
     @property
     def preamble_bit(self):
@@ -286,9 +293,9 @@ class LaneEnv:
                 if self.trace is not None:
                     self.trace.append((self.word_index, int(dut.dut.state.value), code_value(int(dut.ofs.value)),
                                        int(dut.lock.value)))
-                self.controls.append((self.word_index, int(dut.dut.state.value), int(dut.clk_en.value), tx_en,
-                                      int(dut.park.value), int(dut.pdrst.value), int(dut.mdll_lock.value),
-                                      int(dut.side_en.value)))
+                self.controls.append(Controls(self.word_index, int(dut.dut.state.value), int(dut.clk_en.value),
+                                              tx_en, int(dut.park.value), int(dut.pdrst.value),
+                                              int(dut.mdll_lock.value), int(dut.side_en.value)))
                 if self.master:
                     self.run_master()
 
@@ -336,8 +343,8 @@ class LaneEnv:
                     margin = first_sample - burst.latency - burst.preamble_end_bit
                 settled = margin is not None and margin > 0
                 self.side_value = int(not burst.side) if settled else self.random.getrandbits(1)
-                self.side_edges.append((self.word_index, int(dut.dut.state.value), len(self.bursts) - 1, settled,
-                                        margin))
+                self.side_edges.append(SideEdge(self.word_index, int(dut.dut.state.value), len(self.bursts) - 1,
+                                                settled, margin))
             dut.lock_side.value = self.side_value
             self.byte_index += 1
 
@@ -488,16 +495,16 @@ class LaneEnv:
         return seen
 
     def side_edges_of(self, burst):
-        return [edge for edge in self.side_edges if edge[2] == burst.index]
+        return [edge for edge in self.side_edges if edge.burst == burst.index]
 
     def check_wake_timing(self, burst, what):
         """Park and detector reset released inside the static 0, after the front end is enabled and once the
         master is locked; the side comparator clocked once in the burst, after the preamble."""
         checks = self.checks
         edges = self.side_edges_of(burst)
-        checks.check(len(edges) == 1 and edges[0][3],
+        checks.check(len(edges) == 1 and edges[0].settled,
                      f"{what}: side comparator clocked {len(edges)} times, "
-                     f"{sum(edge[3] for edge in edges)} of them after the preamble, once wanted")
+                     f"{sum(edge.settled for edge in edges)} of them after the preamble, once wanted")
         if burst.release_sample is None or burst.enable_sample is None:
             checks.check(False, f"{what}: front end enable and park release seen")
             return

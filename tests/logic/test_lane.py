@@ -142,7 +142,7 @@ async def divider_phase(dut, phase):
         checks.check(now == expected, f"burst at {arrival:+.2f} UI: position {now}, {expected} expected")
     checks.check(await env.read(ERRORS) == 0, "no error flag")
     # UI from the preamble's last bit to the side decision, at the deserialiser's output
-    margins = [edge[4] for edge in env.side_edges if edge[4] is not None]
+    margins = [edge.margin for edge in env.side_edges if edge.margin is not None]
     checks.figures["side_margin_ui"] = min(margins) if margins else None
     checks.finish()
 
@@ -656,7 +656,7 @@ def word_clocks_in(env, states, settled=2):
     """Recorded word clocks whose state, and the state of the settled word clocks before, lies in states."""
     controls = env.controls
     return [entry for n, entry in enumerate(controls)
-            if n >= settled and all(controls[n - k][1] in states for k in range(settled + 1))]
+            if n >= settled and all(controls[n - k].state in states for k in range(settled + 1))]
 
 
 @cocotb.test()
@@ -678,15 +678,15 @@ async def clock_enable(dut):
     dut.power_req.value = 0
     await env.clocks(8)
 
-    wrong = [(index, STATE_NAMES[state], clk_en) for index, state, clk_en, *_ in env.controls
-             if clk_en != (state != OFF)]
+    wrong = [(entry.word, STATE_NAMES[entry.state], entry.clk_en) for entry in env.controls
+             if entry.clk_en != (entry.state != OFF)]
     checks.check(not wrong, f"clk_en differs from (state != off) at {len(wrong)} word clocks, first {wrong[:4]}")
-    seen = {state for _, state, clk_en, *_ in env.controls if clk_en}
+    seen = {entry.state for entry in env.controls if entry.clk_en}
     checks.check(seen == set(range(1, 8)), f"clk_en seen high in {sorted(STATE_NAMES[state] for state in seen)}")
-    off = [entry for entry in word_clocks_in(env, (OFF,)) if entry[2]]
-    checks.check(not off and env.controls[-1][2] == 0, "clk_en low once the power request is withdrawn")
-    driving = [(index, STATE_NAMES[state]) for index, state, _, tx_en, *_ in
-               word_clocks_in(env, (POWERUP, CAL, SLEEP, FAIL)) if tx_en]
+    off = [entry for entry in word_clocks_in(env, (OFF,)) if entry.clk_en]
+    checks.check(not off and env.controls[-1].clk_en == 0, "clk_en low once the power request is withdrawn")
+    driving = [(entry.word, STATE_NAMES[entry.state]) for entry in word_clocks_in(env, (POWERUP, CAL, SLEEP, FAIL))
+               if entry.tx_en]
     checks.check(not driving, f"tx_en high outside bursts at {driving[:4]}")
     checks.figures["clock_gaps"] = len(wrong)
     checks.finish()
@@ -694,8 +694,7 @@ async def clock_enable(dut):
 
 def check_held(env, checks, what):
     """Park and the detector reset held at every word clock at which the master's flag was low."""
-    released = [index for index, state, _, _, park, pdrst, mdll_lock, _ in env.controls
-                if not mdll_lock and (not park or not pdrst)]
+    released = [entry.word for entry in env.controls if not entry.mdll_lock and (not entry.park or not entry.pdrst)]
     checks.check(not released, f"{what}: park or pdrst released with the master unlocked at {released[:4]}")
 
 
@@ -707,7 +706,7 @@ async def lock_late_cold(dut):
     await env.write(TIMEOUT_LOCK, 400)
     clocks, training, latency = await cold(env, checks)
     check_held(env, checks, "cold training")
-    waited = [index for index, state, *_ in env.controls if state == TRAIN]
+    waited = [entry.word for entry in env.controls if entry.state == TRAIN]
     checks.check(training is not None and training.lock_sample is not None
                  and training.lock_sample > training.enable_sample, "the flag came after the training burst opened")
     checks.check(len(waited) > 100, f"training lasted {len(waited)} word clocks, more than 100 wanted")
@@ -754,7 +753,7 @@ async def lock_timeout_wake(dut):
     await env.clocks(10)
     checks.check(env.state() == SLEEP, f"state {STATE_NAMES[env.state()]}, sleep expected")
     checks.check(await env.read(ERRORS) == ERR_LOCK, "lock flag alone")
-    checks.check(all(entry[4] and entry[5] for entry in env.controls[first:]), "park and pdrst held")
+    checks.check(all(entry.park and entry.pdrst for entry in env.controls[first:]), "park and pdrst held")
     burst = env.bursts[-1]
     sent = {word for _, word, _ in burst.tx_words}
     checks.check(sent == {0}, f"the transmitter sent static 0 alone ({sorted(sent)[:4]})")
@@ -780,7 +779,7 @@ async def lock_timeout_cold(dut):
     checks.check(errors == ERR_LOCK, f"error flags {errors:#04x}, lock alone expected")
     check_held(env, checks, "cold training")
     checks.check(int(dut.clk_en.value) == 1, "clock enabled in fail")
-    waited = sum(1 for entry in env.controls if entry[1] == TRAIN)
+    waited = sum(1 for entry in env.controls if entry.state == TRAIN)
     checks.check(waited == 67, f"training lasted {waited} word clocks, 67 expected (2, then 65 waiting)")
     checks.finish()
 
@@ -812,13 +811,13 @@ async def side_window(dut):
 
     edges = env.side_edges
     checks.check(len(edges) == len(env.bursts) == 4, f"{len(edges)} gated edges in {len(env.bursts)} bursts")
-    checks.check(all(settled for *_, settled in edges), "every decision after the preamble")
+    checks.check(all(edge.settled for edge in edges), "every decision after the preamble")
     wanted = [found[0] + 2] + judged
-    seen = [index for index, *_ in edges]
+    seen = [edge.word for edge in edges]
     checks.check(len(found) == 1 and seen == wanted, f"gated edges at word clocks {seen}, {wanted} wanted")
-    states = [STATE_NAMES[state] for _, state, *_ in edges]
+    states = [STATE_NAMES[edge.state] for edge in edges]
     checks.check(states == ["burst", "wake", "wake", "wake"], f"gated edges in {states}")
-    high = sum(entry[7] for entry in env.controls)
+    high = sum(entry.side_en for entry in env.controls)
     checks.check(high == len(edges), f"side_en high for {high} word clocks, {len(edges)} wanted")
     checks.figures["side_edges"] = len(edges)
     checks.finish()
