@@ -804,7 +804,7 @@ async def side_window(dut):
 
     watch = cocotb.start_soon(strobes())
     clocks, training, latency = await cold(env, checks)
-    for arrival, sleep in ((0.06, 6), (-0.34, 60), (-0.14, 6)):
+    for arrival, sleep in ((0.06, 6), (-0.14, 60), (-0.34, 6)):
         await warm(env, checks, arrival, latency, f"burst at {arrival:+.2f} UI")
         await env.sleep(sleep)
     watch.cancel()
