@@ -532,7 +532,7 @@ The figures come from the model bench of the CI run on commit 39136bc (`signoff 
 
 ## Logic
 
-`lane_logic` (rtl/, SystemVerilog) holds both halves of the lane on clk_word (100 MHz) with the two gears on clk_byte (200 MHz), whose rising edges coincide with clk_word's. Every flop has an asynchronous active-low reset. The figures come from the logic testbench (`flows/logic_bench.py`, bench `logic`, cocotb 2.1 on Icarus 13) closed around the model at the parameters of the model bench's tt run (tests/logic/params_tt.json, generated from the run on commit 68acb4b): RTL simulation, no transistor corner. On commit b459e7d (`signoff sim signoff/lane.toml logic`) it ran 56 cases with 0 failures (the twelve drift cases at 0.24 UI a burst, the clock enable, the late and missing master lock and the side comparator's window among them), 0 unknown outputs after reset and cold training in 180 word clocks (128 of settling, 36 of offset calibration, 16 of the training burst). The 50 cases before the clock enable passed at the ss and ff runs' parameters as well (notes/logic.md, Drift). On commit 68acb4b, around `Params.nominal()`, it ran 38 cases with 0 failures. `yosys read_slang; hierarchy -top lane_logic; proc; check -assert` passes.
+`lane_logic` (rtl/, SystemVerilog) holds both halves of the lane on clk_word (100 MHz) with the two gears on clk_byte (200 MHz), whose rising edges coincide with clk_word's. Every flop has an asynchronous active-low reset. The figures come from the logic testbench (`flows/logic_bench.py`, bench `logic`, cocotb 2.1 on Icarus 13) closed around the model at the parameters of the model bench's tt run (tests/logic/params_tt.json, generated from the run on commit 68acb4b): RTL simulation, no transistor corner. On commit 2fb735e (`signoff sim signoff/lane.toml logic`) it ran 56 cases with 0 failures (the twelve drift cases at 0.24 UI a burst, the clock enable, the late and missing master lock and the side comparator's window among them), 0 unknown outputs after reset and cold training in 180 word clocks (128 of settling, 36 of offset calibration, 16 of the training burst). The 50 cases before the clock enable passed at the ss and ff runs' parameters as well (notes/logic.md, Drift). On commit 68acb4b, around `Params.nominal()`, it ran 38 cases with 0 failures. `yosys read_slang; hierarchy -top lane_logic; proc; check -assert` passes.
 
 | Port | Dir | Width | Clock | Function |
 |---|---|---|---|---|
@@ -613,12 +613,12 @@ timing exception stands in flows/logic.sdc: the path from align's position back 
 select to position, long_ref and slip_error has two word clocks, because position changes only on a
 found frame in training and on the judgement in wake, never in successive word clocks.
 
-With the clock enable, the lock wait and the side comparator's gate (commit b459e7d), the flow bench
-(`signoff sim signoff/lane.toml flow`, three threads) gave a setup slack of 0.110 ns, a hold slack of
-0.121 ns and 0 violations, in 13.2 CPU minutes. The worst setup path is still the PRBS checker's
-saturating sum at the slow corner, where the flow's report after global routing read -0.18 ns. lock_side
-is taken by the one flop on the falling edge of clk_word, and its paths have half a word clock. The
-table, the cell counts and the picture above were not redrawn from that run.
+With the clock enable, the lock wait and the side comparator's gate (commit b459e7d, whose RTL commit
+2fb735e keeps), the flow bench (`signoff sim signoff/lane.toml flow`, three threads) gave a setup slack
+of 0.110 ns, a hold slack of 0.121 ns and 0 violations, in 13.2 CPU minutes. The worst setup path is
+still the PRBS checker's saturating sum at the slow corner, where the flow's report after global routing
+read -0.18 ns. lock_side is taken by the one flop on the falling edge of clk_word, and its paths have
+half a word clock. The table, the cell counts and the picture above were not redrawn from that run.
 
 ## Simulation cost
 

@@ -92,7 +92,8 @@ will arrive, so it takes the side two word clocks after found and holds the old 
 The warm burst's edge is the latest that the judgement can use. On the edge before it, the decision came
 7 UI before to 8 UI after the preamble's last bit reached the deserialiser's output, depending on the
 divider phase, and in the testbench the side was then noise at eight of the sixteen phases. On the
-judgement's own edge it came 9 to 26 UI after it (`side_margin_ui` of divider_phase_00 to 15).
+judgement's own edge it came at least 9 UI after it at every phase (`side_margin_ui`, the least of
+each divider_phase case, 9 to 24 UI on commit 2fb735e).
 
 ## PRBS checker
 
@@ -241,9 +242,10 @@ direction when the tt detectors are made to decide 0.3 UI early, and never at th
 
 The bench took 13.3 CPU seconds for its 50 cases, against 10.9 for the 38 before (one run each, with
 other simulations on the machine). With the clock enable, the lock wait and the side comparator's gate
-it ran 56 cases with 0 failed checks in 13.9 CPU seconds (`signoff sim signoff/lane.toml logic` on
-commit b459e7d, tt parameters, RTL around the model). The new cases were not run at the ss and ff
-parameters.
+it ran 56 cases with 0 failed checks in 17.3 CPU seconds (`signoff sim signoff/lane.toml logic` on
+commit 2fb735e, tt parameters, RTL around the model). On the nominal parameters the same commit failed
+the same six drift cases with the same 56 checks as before, and the six new cases passed. The new cases
+were not run at the ss and ff parameters.
 
 ## Failures met
 
