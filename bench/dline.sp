@@ -72,7 +72,7 @@ vdown down 0 {downon * vdd}
 vparkin parkin 0 pwl(0 {vdd} {tpark} {vdd} {tpark + 20p} 0)
 vsweep vpark 0 {vsweep}
 vicp icppump icp 0
-xpump up down up down icppump parkin vpark vctl vdd 0 cp
+xpump up down up down icppump parkin vpark vctl park_out vdd 0 cp
 
 .control
 set num_threads=1

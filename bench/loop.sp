@@ -110,7 +110,7 @@ xline in vctl en out outb data datab middle middleb icp vpark vdd 0 dline
 xhold up_r dn_r pdrst pdrst_f vdd 0 pd_hold
 xpd_rise clk_b data middle pdrst up_r dn_r vdd 0 pd
 xpd_fall clk_b datab middleb pdrst_f up_f dn_f vdd 0 pd
-xpump up_r dn_r up_f dn_f icp park vpark vctl vdd 0 cp
+xpump up_r dn_r up_f dn_f icp park vpark vctl park_out vdd 0 cp
 xsampler out outb clk q vdd 0 sampler
 
 * deserialiser loads: clk gates of its 20 flops, and the first flop's d

@@ -81,7 +81,7 @@ rvpark vpark_s vpark 1k
 * detectors and pump
 xpd_rise clk_b data middle rst up_r dn_r vdd 0 pd
 xpd_fall clk_b datab middleb rst up_f dn_f vdd 0 pd
-xpump up_r dn_r up_f dn_f icp park vpark vctl vdd 0 cp
+xpump up_r dn_r up_f dn_f icp park vpark vctl park_out vdd 0 cp
 
 .control
 * vectors made after a tran vanish with its plot, so every accumulator is made here first

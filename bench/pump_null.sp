@@ -62,7 +62,7 @@ xbias vctl en vn vp icp vpark vdd 0 dl_bias
 * detectors and pump
 xpd_rise clk_b data middle rst up_r dn_r vdd 0 pd
 xpd_fall clk_b datab middleb rst up_f dn_f vdd 0 pd
-xpump up_r dn_r up_f dn_f icp park vpark vctl vdd 0 cp
+xpump up_r dn_r up_f dn_f icp park vpark vctl park_out vdd 0 cp
 
 .option method=gear chgtol=1e-16
 .save v(vdd) v(clk_b) v(data) v(datab) i(vhold)

@@ -1,4 +1,4 @@
-.subckt cp up_r dn_r up_f dn_f icp park vpark vctl vdd vss
+.subckt cp up_r dn_r up_f dn_f icp park vpark vctl park_out vdd vss
 
 * Every kit device line carries its m, because ngspice multiplies only a written m when a bench
 * stands one instance with m=N in for N lanes.

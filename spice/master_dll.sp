@@ -61,7 +61,7 @@ xarm1_n arm_b b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 xarm2_p arm arm_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the detector's six um of arming gates
 xarm2_n arm arm_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpd ref data arm pd_rst up dn vdd vss pd
-xpump up dn up dn icp rst vdd vpark vdd vss cp
+xpump up dn up dn icp rst vdd vpark pump_park_out vdd vss cp
 xfilter vpark vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ about 1.6 pf, for a per-update gain near 0.15 now that the parked lanes hang only gates on vpark
 
 * no-edge reset
