@@ -111,7 +111,7 @@ proc run_ngspice {deck log} {
 proc includes {{channel ""}} {
     global root
     set lines [list ".include [need_env SIGNOFF_HEADER]" ".include [need_env SIGNOFF_NETLIST]"]
-    foreach parent {tx_ser clk_drv dline deser master_dll tx_lane rx_lane} {
+    foreach parent {tx_ser clk_drv dline deser master_dll tx_lane side_comparator rx_lane} {
         lappend lines ".include $root/spice/$parent.sp"
     }
     if {$channel ne ""} {
@@ -288,7 +288,7 @@ xline sliced vctl en out outb data datab middle middleb icp vpark vdd 0 dline
 xhold up_r dn_r pdrst pdrst_f vdd 0 pd_hold
 xpd_rise clk_b data middle pdrst up_r dn_r vdd 0 pd
 xpd_fall clk_b datab middleb pdrst_f up_f dn_f vdd 0 pd
-xpump up_r dn_r up_f dn_f icp park vpark vctl vdd 0 cp
+xpump up_r dn_r up_f dn_f icp park vpark vctl park_out vdd 0 cp
 xsampler out outb clk q vdd 0 sampler
 xdeserclk_n 0 clk 0 0 sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 m=20 ad=0.51 as=0.51 pd=4.08 ps=4.08
 xdeserclk_p vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.04 l=0.15 m=20 ad=0.59 as=0.59 pd=4.66 ps=4.66
@@ -477,10 +477,12 @@ vpark park_source 0 pwl(0 $supply(rx) [spice_time $unpark] $supply(rx) [spice_ti
 rpark park_source park 1k
 vcal cal_source 0 0
 rcal cal_source cal_en 1k
+* no side judgement in this bench, so the side comparator stays unclocked
+vside_en side_en 0 0
 
 xtx byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 clk_tx clk_fwd tx_rst tx_en pad_tx clk_pad_tx tx_byte tx_word vdd_tx vdd_txclk 0 tx_lane
 xchannel pad_tx pad_rx agg_a_tx agg_a_rx agg_b_tx agg_b_rx clk_pad_tx clk_pad_rx 0 channel
-xrx pad_rx clk_pad_rx rx_rst park park 0 rx_en rx_en cal_en ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 rx_byte0 rx_byte1 rx_byte2 rx_byte3 rx_byte4 rx_byte5 rx_byte6 rx_byte7 rx_clk_byte rx_clk_word lock_side mdll_lock vdd_rx vdd_rxclk 0 rx_lane
+xrx pad_rx clk_pad_rx rx_rst park park 0 rx_en rx_en cal_en ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 rx_byte0 rx_byte1 rx_byte2 rx_byte3 rx_byte4 rx_byte5 rx_byte6 rx_byte7 rx_clk_byte rx_clk_word side_en lock_side mdll_lock vdd_rx vdd_rxclk 0 rx_lane
 
 .ic v(xrx.vpark)=$vpark v(xrx.vctl)=$vpark
 * the master starts in a locked master's state, as in bench mdll_repark, so that no start-up kick
