@@ -156,12 +156,14 @@ Every block has vdd and vss as its last two ports. Enables, resets, park and cal
 | dline | in vctl en out outb data datab middle middleb icp vpark |
 | pd | clk_b data middle rst up dn |
 | pd_hold | up_r dn_r rst rst_f (rst_f holds pd_fall) |
-| cp | up_r dn_r up_f dn_f icp park vpark vctl |
+| cp | up_r dn_r up_f dn_f icp park vpark vctl park_out (park_out is the park follower's output, biased in and out of park) |
 | sampler, sampler_core | inp inn clk q (sampler_core is the latch alone) |
+| side_comparator | vctl park_out clk lock_side (sampler_core with park_out through a 100 kohm, 320 fF filter as its reference) |
+| clock_gate | clk en gclk (clk while en, latched while clk is low, was high) |
 | deser | din clk rst byte0 to byte7 clk_byte clk_word (byte7 the earliest bit) |
 | master_dll | clk clk_b rst vpark lock |
 | tx_lane | byte0 to byte7, clk, clk_fwd, rst, en, pad, clk_pad, clk_byte, clk_word, then vdd, vdd_clk, vss |
-| rx_lane | pad, clk_pad, rst, park, pdrst, mdll_rst, en, term_en, cal_en, ofs0 to ofs5, byte0 to byte7, clk_byte, clk_word, lock_side, mdll_lock, then vdd, vdd_clk, vss |
+| rx_lane | pad, clk_pad, rst, park, pdrst, mdll_rst, en, term_en, cal_en, ofs0 to ofs5, byte0 to byte7, clk_byte, clk_word, side_en, lock_side, mdll_lock, then vdd, vdd_clk, vss |
 
 ## Transmitter
 
@@ -331,6 +333,22 @@ drives the detector through the line's output buffers, with the pump current fro
 | mdll_repark: lanes' vctl at the release against vpark (mV) | 9.1 | 54.7 | 7.1 | |
 | master DLL in the lane's master step: replica delay (UI), lock flag | 1.487, 1 | 1.496, 1 | 1.486, 1 | 1.5 UI |
 
+The mdll_repark rows above are of the bench before it carried 16 lanes and their side comparators.
+With them (`signoff sim signoff/lane.toml mdll_repark --corner C` on commit 76c78e1, schematic blocks
+with the extracted detector) it reads:
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| side_vpark_ripple_mv, vpark over the judge window, update averages | 0.24 | 0.76 | 0.10 | at most 2 (own row) |
+| side_vpark_step_mv, largest step at a comparator clock edge | 0.05 | 0.14 | 0.06 | at most 2 (own row) |
+| side_decisions, groups reading their own side | 2 | 2 | 2 | 2 (own row) |
+| side_lock_flag, high from the release to the end | 1 | 1 | 1 | 1 (own row) |
+| repark_error_mv | 2.36 | 2.65 | 1.75 | at most 5 (own row) |
+| repark_lock_return_ns, flag high again after the park | 20.5 | 20.5 | 20.5 | |
+
+With the comparators on vpark and clocked every word clock, as before, vpark steps by 21 mV at every
+clk_word edge and the master's flag does not set (scratch copy of the tt deck, notes/park.md).
+
 The detector follows the three-input circuit of "A phase detector for burst-mode data recovery"
 (Circuit description), with M1 and M2 on rUp, M3 and M4 on the down branch, and a reset. Its reset
 path (rmid, iedge, rup, iup, up) is sized for 0.4 UI on the extracted netlist at ss, so its devices are
@@ -396,9 +414,10 @@ master settled at 0.774 UI there. Each lane's pump carries a unity-gain follower
 vpark while parked, so the 16 lanes hang only gates on vpark. The follower stays biased outside park
 (about 16 uA a lane), because tails that switched on at park drew the input devices' channel charge
 from vpark in every lane at once. Bench `mdll` starts the master from both
-ends of vpark and from the lock point plus and minus 0.3 V, and bench `mdll_repark` parks 15 lanes at
-once (eight at the long end of their locked range and seven at the short end, each group one instance
-with the ngspice multiplier) and reads vpark at the next release, 30 ns later.
+ends of vpark and from the lock point plus and minus 0.3 V, and bench `mdll_repark` parks 16 lanes at
+once (nine at the long end of their locked range and seven at the short end, each group one instance
+with the ngspice multiplier), reads vpark at the next release, 30 ns later, and follows it through a
+burst in which every lane's side comparator judges the side.
 
 The wake case (bench/loop_wake.sp, bench `wake`) adds rx_term and rx_amp fed at the pad to the loop,
 enables the front end on the wake word clock, releases park and the detector reset two word clocks
@@ -498,7 +517,8 @@ Benches `sampler` (bench/sampler.sp) and `deser` (bench/deser.sp), schematic.
 
 Two small inverters buffer each sampler input, the first a copy of the detector's first data inverter,
 so the latch's precharge kickback stays off the line's outputs (out against data within 0.02 ps). The
-lock-side comparator is the latch alone. The deserialiser's byte and word clocks come from five divider
+lock-side comparator is the latch with the lane's park_out through a filter as its reference, clocked
+through a clock gate only while the logic judges the side (notes/park.md). The deserialiser's byte and word clocks come from five divider
 flops. The side comparator does not resolve 20 mV at 0.6 V of common mode at ss.
 
 ## Model

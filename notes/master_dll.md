@@ -102,7 +102,7 @@ The bench drives clk and clk_b from a pair of equal inverters. In the lane's mas
 
 ## Re-park
 
-Bench mdll_repark (bench/master_repark.sp) parks 15 lanes on the master at once and follows vpark while they stay parked. Each lane is its cp and its line's dl_bias, whose floor device hangs its gate on vpark. Eight lanes start 0.14 V below vpark and seven 0.2 V above, which covers the line's 2 UI and 1 UI, the ends of the locked range (park plus and minus 0.5 UI), at tt, ss and ff, taken about the master's vpark or about the line's own 1.5 UI point (bench dline: 0.696 and 0.958 V at tt, 0.777 and 1.087 V at ss, 0.597 and 0.865 V at ff). Park, the detector reset and rx_en follow the sequencer's shortest sleep (rtl/sequencer.sv, 10 ns word clock). Park rises with rx_en falling on one word clock, rx_en rises on the next, and park falls two word clocks later, so the next release comes 30 ns after the park. The bench holds park for 60 ns to see the whole recovery and reads the release figures at 30 ns.
+Bench mdll_repark (bench/master_repark.sp) parks 16 lanes on the master at once, follows vpark while they stay parked, and releases them into a burst in which their side comparators judge the side (notes/park.md). Each lane is its cp and its line's dl_bias, whose floor device hangs its gate on vpark, with its side comparator and its clock gate. Nine lanes start 0.14 V below vpark and seven 0.2 V above, which covers the line's 2 UI and 1 UI, the ends of the locked range (park plus and minus 0.5 UI), at tt, ss and ff, taken about the master's vpark or about the line's own 1.5 UI point (bench dline: 0.696 and 0.958 V at tt, 0.777 and 1.087 V at ss, 0.597 and 0.865 V at ff). Park, the detector reset and rx_en follow the sequencer's shortest sleep (rtl/sequencer.sv, 10 ns word clock). Park rises with rx_en falling on one word clock, rx_en rises on the next, and park falls two word clocks later, so the next release comes 30 ns after the park. The bench releases park there and reads the release figures at that point. Until the bench carried the side judgement it held park for 60 ns and scanned the recovery back from the end of that hold. It now scans back from the release, so a recovery that takes longer than 27.5 ns reads 1000.
 
 The master starts from its settled vpark and not from reset, with its counter flops, arming, Up, Down and no-edge flag set by .ic. From the operating point alone the detector was armed with no start pulse behind it, the first update was taken as a lost edge, and the kick lifted vpark by 160 mV at tt. One 30 ns piece from 0.81 V finds the lock point within a few millivolts, and the park run starts there and parks at 70 ns. At ss its first update is still a long Up (about 23 mV), which takes some 60 ns to die away.
 
@@ -111,13 +111,14 @@ The master starts from its settled vpark and not from reset, with its counter fl
 | repark_vpark_v | vpark averaged over the four updates before the park (the settled value) |
 | repark_settle_drift_mv | change between the two halves of that window (above 1 mV, every figure below reads 1000) |
 | repark_disturbance_mv | farthest point of vpark from the settled value while parked |
-| repark_recovery_ns | time from the park until vpark, averaged over one update period (2.5 ns), stays within 5 mV of the settled value |
+| repark_recovery_ns | time from the park until vpark, averaged over one update period (2.5 ns), stays within 5 mV of the settled value up to the release |
 | repark_error_mv | vpark averaged over the update period before the release, against the settled value |
 | repark_follow_mv | the worse group's vctl at the release against that vpark |
+| repark_lock_return_ns | time from the park until the lock flag is high for good, 0 when it never fell, 1000 when it is low at the release |
 
 ### Lanes as one instance with m
 
-The lanes of one group are one instance with the instance multiplier (m=8 and m=7). ngspice 45 multiplies only an m that a kit device line already carries, and leaves kit devices without one at m=1, the mim capacitors included (a lone nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt or cap_mim_m3_1 in a subcircuit under m=3 draws 1.00 times the current or charge of m=1, and 3.00 times with m=1 on its line). In the tree 8 of cp's 83 device lines and none of dl_bias's 13 carry an m, so the form needs m=1 on every other device line of both, which changes no circuit.
+The lanes of one group are one instance with the instance multiplier (m=9 and m=7 since the bench carries 16 lanes, m=8 and m=7 in the runs below). ngspice 45 multiplies only an m that a kit device line already carries, and leaves kit devices without one at m=1, the mim capacitors included (a lone nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt or cap_mim_m3_1 in a subcircuit under m=3 draws 1.00 times the current or charge of m=1, and 3.00 times with m=1 on its line). In the tree 8 of cp's 83 device lines and none of dl_bias's 13 carry an m, so the form needs m=1 on every other device line of both, which changes no circuit.
 
 A scratch deck (master, tt, lanes at 1.2 V and 0.55 V, park at 10 ns, 40 ns, signoff's .spiceinit) compared one cp instance of m=3 for each group with three separate instances:
 
@@ -127,7 +128,7 @@ A scratch deck (master, tt, lanes at 1.2 V and 0.55 V, park at 10 ns, 40 ns, sig
 | every device line with m=1 | 0.036 | 0.034 / 0.030 | 177 |
 | three separate instances | reference | reference | 352 |
 
-The bench checks the multiplier at its operating point: the two groups' supply currents must stand as 8 to 7 within 0.1 %, or every figure reads 1000 and ngspice exits 1. With the tree's netlists they stand at 0.879 of it, so the figures below come from copies of cp.sp and dl_bias.sp with m=1 added (build/explicit_m, through a copy of signoff/lane.toml that points the library there).
+The bench checks the multiplier at its operating point: the two groups' supply currents must stand as 9 to 7 (8 to 7 before the bench carried 16 lanes) within 0.1 %, or every figure reads 1000 and ngspice exits 1. With the tree's netlists they stand at 0.879 of it, so the figures below come from copies of cp.sp and dl_bias.sp with m=1 added (build/explicit_m, through a copy of signoff/lane.toml that points the library there).
 
 ### Figures
 
@@ -161,6 +162,8 @@ From the CI run on commit 0da3555 (bench mdll_repark, extracted detector, matche
 | repark_follow_mv | 9.1 | 54.7 | 7.1 |
 
 The row is met at every corner. The lanes' vctl at ss still lie 55 mV from vpark at the release, because the follower slews slowly there, and the wake bench's relock covers that offset (wake_relock 3.7, 14.5 and 5.8 ps in the same run). Scratch runs made first on a working copy whose detector layout was stale (built before commit b2edbb5) gave 2.8, 2.2 and 1.6 mV, and a wake relock of 77.9 ps at ss, and are not used here.
+
+With 16 lanes, their side comparators and the release into a burst, the bench's figures are those of notes/park.md (Figures). The release error there is 2.36, 2.65 and 1.75 mV at tt, ss and ff.
 
 ## Design failures
 
