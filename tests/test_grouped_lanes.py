@@ -1,5 +1,6 @@
 """Benches stand one instance with m=N in for N lanes, and ngspice multiplies only an m that an
-instance line carries, so every instance line of a grouped block must carry one."""
+instance line carries, so every instance line of a grouped block must carry one, and no line may name
+a kit wrapper whose own inner line carries none (the fixed-width poly resistors)."""
 
 import re
 from pathlib import Path
@@ -18,8 +19,11 @@ GROUPED = [
 ]
 
 
+WRAPPERS = re.compile(r"sky130_fd_pr__res_\w+_[0-9]p[0-9]+\b")
+
+
 def unmultiplied(text, subckt):
-    """Names of the instance lines of subckt that carry no m."""
+    """Names of the instance lines of subckt that carry no m, or name a wrapper that drops it."""
     lines = text.splitlines()
     start = None
     for number, line in enumerate(lines):
@@ -36,7 +40,7 @@ def unmultiplied(text, subckt):
         body = line.split("$", 1)[0]
         if not body.lower().startswith("x"):
             continue
-        if not re.search(r"(^|\s)m\s*=", body):
+        if not re.search(r"(^|\s)m\s*=", body) or WRAPPERS.search(body):
             missing.append(body.split()[0])
     raise ValueError(f"subckt {subckt} has no .ends")
 
@@ -48,7 +52,7 @@ def test_grouped_blocks_carry_m(path, subckt):
 
 def test_finds_the_lines_without_m():
     text = (CASES / "grouped_missing_m.sp").read_text()
-    assert unmultiplied(text, "grouped") == ["xsecond", "xinner"]
+    assert unmultiplied(text, "grouped") == ["xsecond", "xinner", "xwrapped"]
     assert unmultiplied(text, "other") == ["xlone"]
 
 
