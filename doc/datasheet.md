@@ -334,17 +334,17 @@ drives the detector through the line's output buffers, with the pump current fro
 | master DLL in the lane's master step: replica delay (UI), lock flag | 1.487, 1 | 1.496, 1 | 1.486, 1 | 1.5 UI |
 
 The mdll_repark rows above are of the bench before it carried 16 lanes and their side comparators.
-With them (`signoff sim signoff/lane.toml mdll_repark --corner C` on commit 76c78e1, schematic blocks
+With them (`signoff sim signoff/lane.toml mdll_repark --corner C` on commit c1f9341, schematic blocks
 with the extracted detector) it reads:
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| side_vpark_ripple_mv, vpark over the judge window, update averages | 0.24 | 0.76 | 0.10 | at most 2 (own row) |
-| side_vpark_step_mv, largest step at a comparator clock edge | 0.05 | 0.14 | 0.06 | at most 2 (own row) |
+| side_vpark_ripple_mv, vpark over the judge window, update averages | 0.33 | 0.80 | 0.34 | at most 2 (own row) |
+| side_vpark_step_mv, largest step at a comparator clock edge | 0.23 | 0.26 | 0.24 | at most 2 (own row) |
 | side_decisions, groups reading their own side | 2 | 2 | 2 | 2 (own row) |
 | side_lock_flag, high from the release to the end | 1 | 1 | 1 | 1 (own row) |
-| repark_error_mv | 2.36 | 2.65 | 1.75 | at most 5 (own row) |
-| repark_lock_return_ns, flag high again after the park | 20.5 | 20.5 | 20.5 | |
+| repark_error_mv | 2.31 | 2.59 | 1.78 | at most 5 (own row) |
+| repark_lock_return_ns, flag high again after the park | 20.5 | 0 | 20.5 | |
 
 With the comparators on vpark and clocked every word clock, as before, vpark steps by 21 mV at every
 clk_word edge and the master's flag does not set (scratch copy of the tt deck, notes/park.md).

@@ -163,7 +163,7 @@ From the CI run on commit 0da3555 (bench mdll_repark, extracted detector, matche
 
 The row is met at every corner. The lanes' vctl at ss still lie 55 mV from vpark at the release, because the follower slews slowly there, and the wake bench's relock covers that offset (wake_relock 3.7, 14.5 and 5.8 ps in the same run). Scratch runs made first on a working copy whose detector layout was stale (built before commit b2edbb5) gave 2.8, 2.2 and 1.6 mV, and a wake relock of 77.9 ps at ss, and are not used here.
 
-With 16 lanes, their side comparators and the release into a burst, the bench's figures are those of notes/park.md (Figures). The release error there is 2.36, 2.65 and 1.75 mV at tt, ss and ff.
+With 16 lanes, their side comparators and the release into a burst, the bench's figures are those of notes/park.md (Figures). The release error there is 2.31, 2.59 and 1.78 mV at tt, ss and ff.
 
 ## Design failures
 

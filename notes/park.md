@@ -15,7 +15,7 @@ Every lane judges the side of park with its own StrongARM latch (sampler_core), 
 
 The latch kicks both of its inputs at every clock edge, by about 3.5 fC at tt: vctl moves by -9.3 mV as the clock rises and by +7.6 mV as it falls, which leaves -1.4 mV an evaluation. park_out alone carries some 40 fF, so the same kick moved it by 94 mV, and with 30 mV between the inputs the latch decided the wrong side (Design failures). The reference node therefore carries a mim capacitor of the loop capacitor's size (12.5 um a side), so both inputs move alike and the threshold stays within about 1.5 mV at tt.
 
-The follower's input pair passes whatever moves park_out to its tail, and the tail reaches vpark through the other input's gate. A capacitor on park_out itself still passed 1.2 mV to vpark for 16 lanes kicking together. A 100 kohm high-resistance poly resistor (0.35 um by 100 um) between park_out and the capacitor holds that to 0.23 mV. The filter settles in about 32 ns, well inside any park, and carries no DC current, so the reference is park_out's DC value, the follower's offset included (about 1.4 mV at ss in the deck below).
+The follower's input pair passes whatever moves park_out to its tail, and the tail reaches vpark through the other input's gate. A capacitor on park_out itself still passed 1.2 mV to vpark for 16 lanes kicking together. A 100 kohm high-resistance poly resistor (0.35 um by 100 um, in the kit's whole-width form, which a bench's m reaches) between park_out and the capacitor holds that to 0.23 mV. The filter settles in about 32 ns, well inside any park, and carries no DC current, so the reference is park_out's DC value, the follower's offset included (about 1.4 mV at ss in the deck below).
 
 ### Clock gate
 
@@ -53,23 +53,23 @@ The averages leave out the master pump's own sawtooth of about 3 mV within each 
 
 ### Figures
 
-Schematic blocks with the extracted detector, `signoff sim signoff/lane.toml mdll_repark --corner C` on commit 76c78e1.
+Schematic blocks with the extracted detector, `signoff sim signoff/lane.toml mdll_repark --corner C` on commit c1f9341.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| side_vpark_ripple_mv | 0.24 | 0.76 | 0.10 | at most 2 |
-| side_vpark_step_mv | 0.05 | 0.14 | 0.06 | at most 2 |
+| side_vpark_ripple_mv | 0.33 | 0.80 | 0.34 | at most 2 |
+| side_vpark_step_mv | 0.23 | 0.26 | 0.24 | at most 2 |
 | side_decisions | 2 | 2 | 2 | at least 2 |
 | side_lock_flag | 1 | 1 | 1 | at least 1 |
-| repark_error_mv | 2.36 | 2.65 | 1.75 | at most 5 |
-| repark_vpark_v (V) | 0.8172 | 0.9002 | 0.7350 | |
-| repark_disturbance_mv | 14.9 | 12.7 | 14.4 | |
-| repark_recovery_ns | 19.25 | 9.75 | 18.25 | |
-| repark_follow_mv | 3.9 | 59.4 | 8.0 | |
-| repark_lock_return_ns | 20.5 | 20.5 | 20.5 | |
-| CPU minutes | 3.6 | 3.2 | 3.4 | |
+| repark_error_mv | 2.31 | 2.59 | 1.78 | at most 5 |
+| repark_vpark_v (V) | 0.8171 | 0.9001 | 0.7350 | |
+| repark_disturbance_mv | 14.7 | 12.6 | 14.1 | |
+| repark_recovery_ns | 18.75 | 9.75 | 18.25 | |
+| repark_follow_mv | 0.9 | 59.3 | 4.8 | |
+| repark_lock_return_ns | 20.5 | 0 | 20.5 | |
+| CPU minutes | 3.7 | 3.4 | 3.9 | |
 
-The CPU minutes were read with /usr/bin/time beside two to eight other ngspice runs on the machine, so a quiet machine will take less. The same bench on commit f15d7a2 (15 lanes, no comparator, park held 60 ns) took 2.5 CPU minutes at tt and read repark_error_mv 2.44, repark_disturbance_mv 14.8 and repark_recovery_ns 19.25.
+The steps agree with the one-lane deck's 0.24, 0.21 and 0.28 mV. A scratch copy of the ss deck with side_en held low, so that no comparator is clocked, reads a ripple of 0.70 mV and steps of 0.11 mV, so most of the ripple at ss is the master's own settling after the park, which the window still holds. The CPU minutes were read with /usr/bin/time beside two to eight other ngspice runs on the machine (load average between 4 and 5 on 8 cores), so a quiet machine will take less. The same bench on commit f15d7a2 (15 lanes, no comparator, park held 60 ns) took 2.5 CPU minutes at tt and read repark_error_mv 2.44, repark_disturbance_mv 14.8 and repark_recovery_ns 19.25. Runs on commit 76c78e1, whose grouped filter kept one lane's resistor (Design failures), read steps of 0.05 to 0.14 mV and are not used.
 
 ### The arrangement it replaces
 
@@ -77,7 +77,7 @@ A scratch copy of the tt deck with each group's comparator on vpark (sampler_cor
 
 ### Flag at the park
 
-The park itself takes the flag low for about 15 ns at tt: vpark rises by up to 15 mV within 5 ns of the park, outside the flag's window of about 7 mV each side, and the flag returns after four updates back in the window, 20.5 ns after the park at every corner. That is before the release at 30 ns, so the sequencer, which holds the release for the flag, is not delayed at these corners. It comes from the followers at park and not from the comparators, and no row covers the flag while parked.
+The park itself takes the flag low for about 15 ns at tt and ff: vpark rises by up to 15 mV within 5 ns of the park, outside the flag's window of about 7 mV each side, and the flag returns after four updates back in the window, 20.5 ns after the park. At ss it stayed high on commit c1f9341 and fell for the same time on commit 76c78e1, so it lies near the window's edge there. That is before the release at 30 ns, so the sequencer, which holds the release for the flag, is not delayed at these corners. It comes from the followers at park and not from the comparators, and no row covers the flag while parked.
 
 ## Design failures
 
@@ -86,6 +86,7 @@ The park itself takes the flag low for about 15 ns at tt: vpark rises by up to 1
 | Latch on park_out decided vctl 30 mV below the reference as above it | the kick moved park_out, about 40 fF, by 94 mV at the rising clock edge, against 9.7 mV on vctl | a capacitor of the loop capacitor's size on the reference node |
 | The capacitor on park_out passed 1.2 mV to vpark for 16 lanes at tt | the follower's input pair passes park_out's kick to its tail and through the other gate to vpark | 100 kohm between park_out and the capacitor, 0.23 mV |
 | side_clk followed clk_word outside the window in the first scratch run | the latch's input pass devices were written with gate and source swapped | pass devices with clk_b and clk on their gates and en on their sources |
+| A group of three lanes as one instance with m=3 moved vpark by 0.10 mV at a clock edge, against 0.24 mV for three instances (one-lane deck at tt) | the fixed-width resistor (res_high_po_0p35) passes no m to its inner line, so a group kept one lane's 100 kohm in front of m lanes' capacitors, and the bench's figures on commit 76c78e1 understated the kick | the whole-width form (res_high_po, w=0.35), with which m=3 and three instances agree within 0.003 mV; tests/test_grouped_lanes.py rejects the fixed-width forms in the grouped blocks |
 | Groups' supply currents stood at 0.971 of 9 to 7 at the operating point | the short group's set-reset latch sat at its balance point in the operating point and drew about 30 uA a lane | comparators and gates on a supply of their own |
 | Old arrangement: vpark stepped 21 mV every 5 ns and the flag never set | each of 16 latches on vpark kicked it together at every word clock edge | reference on park_out through the filter, clocked only in the judge window |
 
