@@ -4,7 +4,7 @@
 * instance with m=N in for N lanes.
 
 * reference filter
-* The core kicks both inputs by about 3 fC at each clock edge. Its reference node carries the same
+* The core kicks both inputs by about 3.5 fC at each clock edge at tt. Its reference node carries the same
 * capacitance as vctl, so both inputs move alike and the decision keeps its threshold, and the resistor
 * keeps that kick off the park follower, whose input pair would pass it to vpark in every lane at once.
 xref_r park_out reference vss sky130_fd_pr__res_high_po w=0.35 l=100 m=1 $ about 100 kohm, so the kick reaches vpark at a fifth of what the capacitor alone on park_out passes at tt; not the fixed-width form, whose inner line drops a bench's m

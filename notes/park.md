@@ -31,13 +31,14 @@ A one-lane scratch deck (cp, dl_bias and side_comparator, vpark on 131 fF, a six
 | released | ss | -7.4 / +6.3 | -1.3 | -0.21 / +0.20 | right |
 | released | ff | -11.6 / +9.6 | -2.4 | -0.28 / +0.25 | right |
 | parked | tt | -8.3 / +7.6 | -7.9 | -1.00 / +0.93 | not judged |
+| parked | ss | -7.1 / +6.3 | -4.7 | -0.68 / +0.63 | not judged |
 | parked | ff | -10.1 / +9.2 | -9.8 | -1.06 / +0.96 | not judged |
 
-Released, park_out is cut off from vctl by the park switch, so a kick on park_out never reaches vctl, and vctl keeps the latch's own kick of -1.5 to -1.9 mV an evaluation, which the loop takes out. Parked, park_out and vctl are one node through the switch and the follower pulls both back. The logic never judges a parked lane, so the parked case does not occur while side_clk runs, and even then it moves vpark by about 1 mV.
+Released, park_out is cut off from vctl by the park switch, so a kick on park_out never reaches vctl, and vctl keeps what is left of the latch's own kick, -0.9 to -1.9 mV an evaluation, which the loop takes out. Parked, park_out and vctl are one node through the switch and the follower pulls both back. The logic never judges a parked lane, and a parked lane that were clocked would move vpark by about 1 mV.
 
 ## Port bench
 
-Bench mdll_repark (bench/master_repark.sp, notes/master_dll.md, Re-park) carries the master DLL and 16 lanes in two groups with m, nine at the long end of the locked range and seven at the short end. Each lane is its cp, its dl_bias, its clock gate and its side comparator. The comparators and gates take a supply of their own, because a latch can sit at its balance point in the operating point and draw about 30 uA a lane, which spoilt the groups' 9 to 7 check of m. A pytest (tests/test_grouped_lanes.py) checks that every instance line of the five grouped subcircuits carries its m.
+Bench mdll_repark (bench/master_repark.sp, notes/master_dll.md, Re-park) carries the master DLL and 16 lanes in two groups with m, nine at the long end of the locked range and seven at the short end. Each lane is its cp, its dl_bias, its clock gate and its side comparator. The comparators and gates take a supply of their own, because a latch can sit at its balance point in the operating point and draw about 30 uA a lane, which spoilt the groups' 9 to 7 check of m. A pytest (tests/test_grouped_lanes.py) checks that every instance line of the five grouped subcircuits carries its m and names no fixed-width resistor.
 
 The run follows the master's settling piece with one run of 140 ns. The lanes park at 70 ns, rx_en is low for one word clock, and park falls at 100 ns (the sequencer's shortest sleep). At 102 ns each group's pump takes a 0.6 ns pulse, the long group's sink and the short group's source, so that its vctl leaves vpark as a relock would. clk_word is a source of 10 ns period whose rising edges come 100 ps after every sixteenth clk rising edge, and side_en rises 100 ps after the edge at 111.1 ns and falls 100 ps after the edge at 131.1 ns, so side_clk pulses at 121.1 and 131.1 ns and the latches see four edges.
 
@@ -69,15 +70,19 @@ Schematic blocks with the extracted detector, `signoff sim signoff/lane.toml mdl
 | repark_lock_return_ns | 20.5 | 0 | 20.5 | |
 | CPU minutes | 3.7 | 3.4 | 3.9 | |
 
-The steps agree with the one-lane deck's 0.24, 0.21 and 0.28 mV. A scratch copy of the ss deck with side_en held low, so that no comparator is clocked, reads a ripple of 0.70 mV and steps of 0.11 mV, so most of the ripple at ss is the master's own settling after the park, which the window still holds. The CPU minutes were read with /usr/bin/time beside two to eight other ngspice runs on the machine (load average between 4 and 5 on 8 cores), so a quiet machine will take less. The same bench on commit f15d7a2 (15 lanes, no comparator, park held 60 ns) took 2.5 CPU minutes at tt and read repark_error_mv 2.44, repark_disturbance_mv 14.8 and repark_recovery_ns 19.25. Runs on commit 76c78e1, whose grouped filter kept one lane's resistor (Design failures), read steps of 0.05 to 0.14 mV and are not used.
+The steps agree with the one-lane deck's 0.24, 0.21 and 0.28 mV. A scratch copy of the ss deck with side_en held low, so that no comparator is clocked, reads a ripple of 0.70 mV and steps of 0.11 mV, so most of the ripple at ss is the master's own settling after the park, which the window still holds. The CPU minutes were read with /usr/bin/time beside two to eight other ngspice runs on the machine (load average between 4 and 5 on 8 cores), so a quiet machine will take less. The same bench on commit f15d7a2 (15 lanes, no comparator, park held 60 ns) read repark_error_mv 2.44, repark_disturbance_mv 14.8 and repark_recovery_ns 19.25 at tt. Run side by side at tt under the same load, it took 2.5 CPU minutes against 3.0 for this bench on commit c1f9341, which printed the same figures as above. The extra 10 ns of run and the four grouped blocks cost about 0.5 CPU minutes a corner, 1.5 in CI's three corners. Runs on commit 76c78e1, whose grouped filter kept one lane's resistor (Design failures), read steps of 0.05 to 0.14 mV and are not used.
 
 ### The arrangement it replaces
 
-A scratch copy of the tt deck with each group's comparator on vpark (sampler_core with no filter) and clocked by clk_word on every word clock reads side_vpark_step_mv 21.0 and side_vpark_ripple_mv 21.7. vpark falls by about 21 mV at every rising clk_word edge and rises back at the falling one, every 5 ns. The master's flag is never high in the 140 ns run, the settle drift reads 10.7 mV, so the bench's own figures read 1000 in that form, and repark_error_mv reads 7.9 with the guard taken out.
+A scratch copy of the tt deck (the bench as on commit 76c78e1, the flag read from its waves) with each group's comparator on vpark (sampler_core with no filter) and clocked by clk_word on every word clock reads side_vpark_step_mv 21.0 and side_vpark_ripple_mv 21.7. vpark falls by about 21 mV at every rising clk_word edge and rises back at the falling one, every 5 ns. The master's flag is never high in the 140 ns run, the settle drift reads 10.7 mV, so the bench's own figures read 1000 in that form, and repark_error_mv reads 7.9 with the guard taken out.
 
 ### Flag at the park
 
 The park itself takes the flag low for about 15 ns at tt and ff: vpark rises by up to 15 mV within 5 ns of the park, outside the flag's window of about 7 mV each side, and the flag returns after four updates back in the window, 20.5 ns after the park. At ss it stayed high on commit c1f9341 and fell for the same time on commit 76c78e1, so it lies near the window's edge there. That is before the release at 30 ns, so the sequencer, which holds the release for the flag, is not delayed at these corners. It comes from the followers at park and not from the comparators, and no row covers the flag while parked.
+
+## Pump and line with the new port
+
+cp's new port changes no device, and the benches that carry cp alone read the same. Bench pump and bench dline at tt on commit 76c78e1 (`signoff sim signoff/lane.toml pump --corner tt`, and dline) printed every figure to the digit as on commit f15d7a2: pump_null_spread_ps 10.33 (nulls -19.87 to -9.54 ps over the six points, buffer_lead_ps 53.9) and, of the line's 41 figures, park_ui 1.5003, range_ui 1.510, pulse_width_ui 0.882, reach_low_margin_ui 0.319, reach_high_margin_ui 0.191, rise_fall_ps 5.83, loop_gain_min 0.326 and loop_gain_max 0.399. They took 1.1 and 3.9 CPU minutes. The loop, wake and pdstep benches were not rerun.
 
 ## Design failures
 
