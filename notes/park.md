@@ -80,9 +80,9 @@ A scratch copy of the tt deck (the bench as on commit 76c78e1, the flag read fro
 
 The park itself takes the flag low for about 15 ns at tt and ff: vpark rises by up to 15 mV within 5 ns of the park, outside the flag's window of about 7 mV each side, and the flag returns after four updates back in the window, 20.5 ns after the park. At ss it stayed high on commit c1f9341 and fell for the same time on commit 76c78e1, so it lies near the window's edge there. That is before the release at 30 ns, so the sequencer, which holds the release for the flag, is not delayed at these corners. It comes from the followers at park and not from the comparators, and no row covers the flag while parked.
 
-## Pump and line with the new port
+## Pump, line and sampler with the new ports
 
-cp's new port changes no device, and the benches that carry cp alone read the same. Bench pump and bench dline at tt on commit 76c78e1 (`signoff sim signoff/lane.toml pump --corner tt`, and dline) printed every figure to the digit as on commit f15d7a2: pump_null_spread_ps 10.33 (nulls -19.87 to -9.54 ps over the six points, buffer_lead_ps 53.9) and, of the line's 41 figures, park_ui 1.5003, range_ui 1.510, pulse_width_ui 0.882, reach_low_margin_ui 0.319, reach_high_margin_ui 0.191, rise_fall_ps 5.83, loop_gain_min 0.326 and loop_gain_max 0.399. They took 1.1 and 3.9 CPU minutes. The loop, wake and pdstep benches were not rerun.
+cp's new port and the m written on sampler_core's lines change no device, and the benches that carry those blocks alone read the same. Bench pump and bench dline at tt on commit 76c78e1 (`signoff sim signoff/lane.toml pump --corner tt`, and dline) printed every figure to the digit as on commit f15d7a2: pump_null_spread_ps 10.33 (nulls -19.87 to -9.54 ps over the six points, buffer_lead_ps 53.9) and, of the line's 41 figures, park_ui 1.5003, range_ui 1.510, pulse_width_ui 0.882, reach_low_margin_ui 0.319, reach_high_margin_ui 0.191, rise_fall_ps 5.83, loop_gain_min 0.326 and loop_gain_max 0.399. They took 1.1 and 3.9 CPU minutes. Bench sampler at tt on commit a8c7408 read resolve_time_ps 139.13, sampler_ok 1 and cmp_ok 1, as on commit f15d7a2, in 0.2 CPU minutes. The loop, wake, pdstep, mdll and lane benches were not rerun.
 
 ## Design failures
 
