@@ -466,6 +466,8 @@ vtx_reset tx_reset_source 0 pwl(0 $supply(tx) [spice_time $release] $supply(tx) 
 rtx_reset tx_reset_source tx_rst 1k
 vtx_enable tx_enable_source 0 $supply(tx)
 rtx_enable tx_enable_source tx_en 1k
+vclock_enable clock_enable_source 0 $supply(tx)
+rclock_enable clock_enable_source clk_en 1k
 [join $sources \n]
 
 * receiver control, held by the logic in the product
@@ -478,7 +480,7 @@ rpark park_source park 1k
 vcal cal_source 0 0
 rcal cal_source cal_en 1k
 
-xtx byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 clk_tx clk_fwd tx_rst tx_en pad_tx clk_pad_tx tx_byte tx_word vdd_tx vdd_txclk 0 tx_lane
+xtx byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 clk_tx clk_fwd tx_rst tx_en clk_en pad_tx clk_pad_tx tx_byte tx_word vdd_tx vdd_txclk 0 tx_lane
 xchannel pad_tx pad_rx agg_a_tx agg_a_rx agg_b_tx agg_b_rx clk_pad_tx clk_pad_rx 0 channel
 xrx pad_rx clk_pad_rx rx_rst park park 0 rx_en rx_en cal_en ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 rx_byte0 rx_byte1 rx_byte2 rx_byte3 rx_byte4 rx_byte5 rx_byte6 rx_byte7 rx_clk_byte rx_clk_word lock_side mdll_lock vdd_rx vdd_rxclk 0 rx_lane
 

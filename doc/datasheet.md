@@ -160,7 +160,7 @@ Every block has vdd and vss as its last two ports. Enables, resets, park and cal
 | sampler, sampler_core | inp inn clk q (sampler_core is the latch alone) |
 | deser | din clk rst byte0 to byte7 clk_byte clk_word (byte7 the earliest bit) |
 | master_dll | clk clk_b rst vpark lock |
-| tx_lane | byte0 to byte7, clk, clk_fwd, rst, en, pad, clk_pad, clk_byte, clk_word, then vdd, vdd_clk, vss |
+| tx_lane | byte0 to byte7, clk, clk_fwd, rst, en (serialiser and data driver), clk_en (clock driver), pad, clk_pad, clk_byte, clk_word, then vdd, vdd_clk, vss |
 | rx_lane | pad, clk_pad, rst, park, pdrst, mdll_rst, en, term_en, cal_en, ofs0 to ofs5, byte0 to byte7, clk_byte, clk_word, lock_side, mdll_lock, then vdd, vdd_clk, vss |
 
 ## Transmitter
