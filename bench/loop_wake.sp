@@ -1,8 +1,9 @@
-loop wake: front end enabled at the wake word clock, park and detector reset released 20 ns later
+loop wake: the sequencer's shortest sleep from a burst's end, then a wake with the release held for the master's lock flag
 .include spice/dline.sp
 .include spice/master_dll.sp
 
-.param ui=625p edge=40p start=0.5n arrival=0 vpark_start=0.81 wake=2n latency=0 zeros=64 awake=0 release=1
+.param ui=625p edge=40p start=0.5n arrival=0 vpark_start=0.81 vctl_start=0.81 word=10n sleep=3n wake=13n latency=0 zeros=64
+.param burst=0 opening=1 tx_off=1 tx_on=2
 
 vsupply vdd 0 {vdd}
 
@@ -13,6 +14,8 @@ vsupply vdd 0 {vdd}
 .func ramp(x) {min(1, max(0, x))}
 .func wrapped(t, delay, period) {max(t - delay, 0) - period * floor(max(t - delay, 0) / period)}
 .func trapezoid(t, delay, period, rise) {ramp(wrapped(t, delay, period) / rise) - ramp((wrapped(t, delay, period) - period / 2) / rise)}
+.func rising(t, at, rise) {ramp((t - at) / rise)}
+.func quiet(t, gate, from, to, rise) {gate * (rising(t, from, rise) - rising(t, to, rise))}
 bclock_p clock_a 0 v={vdd} * (1 - trapezoid(time, {start+ui/2-edge/2}, {ui}, {edge}))
 bclock_n clock_b 0 v={vdd} * trapezoid(time, {start+ui/2-edge/2}, {ui}, {edge})
 rclock_p clock_a clock_pin 50
@@ -23,10 +26,13 @@ xclockn_p clk_n clock_nin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=
 xclockn_n clk_n clock_nin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdist clk_p clk_n clk clk_b vdd 0 clk_dist
 
-* pad: the transmitter is high-impedance until its static 0, here a source at the midpoint
-* through the driver's 50 ohm; 64 UI of static 0 and the 32-UI preamble follow
+* pad: the burst ends in static 0, the transmitter is high-impedance for one word clock as tx_gear
+* holds tx_en low, and 64 UI of static 0 and the 32-UI preamble follow
+* The driver is the pattern through 50 ohm, scaled by tx_en, so a low tx_en leaves the pad undriven.
 * The last point holds the level, because a B source's pwl extends its last segment past it.
-bpattern pattern 0 v=pwl(time, 0, {vdd/2}, {wake+latency*ui}, {vdd/2}, {wake+latency*ui+edge}, 0,
+btransmit tx_en 0 v={vdd} * (1 - quiet(time, {burst}, {tx_off}, {tx_on}, {edge}))
+bdriver pattern pad i=(v(pattern) - v(pad)) * v(tx_en) / ({vdd} * 50)
+bpattern pattern 0 v=pwl(time, 0, 0,
 + {wake+(latency+zeros+0)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+0)*ui+arrival+edge/2}, {vdd},
 + {wake+(latency+zeros+1)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+1)*ui+arrival+edge/2}, 0,
 + {wake+(latency+zeros+2)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+2)*ui+arrival+edge/2}, {vdd},
@@ -59,7 +65,6 @@ bpattern pattern 0 v=pwl(time, 0, {vdd/2}, {wake+latency*ui}, {vdd/2}, {wake+lat
 + {wake+(latency+zeros+29)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+29)*ui+arrival+edge/2}, 0,
 + {wake+(latency+zeros+30)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+30)*ui+arrival+edge/2}, {vdd},
 + {wake+(latency+zeros+31)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+31)*ui+arrival+edge/2}, 0, 1, 0)
-rpattern pattern pad 50
 vreference reference_source 0 {vdd/2}
 rreference reference_source vref 1k
 creference vref 0 1p
@@ -68,21 +73,35 @@ rcode code_source code 1k
 vcal cal_source 0 0
 rcal cal_source cal_en 1k
 
-* sequencer: front end and line on at the wake word clock, park and reset two word clocks later
-vwake enable_source 0 pwl(0 {vdd*awake} {wake} {vdd*awake} {wake+edge} {vdd})
+* sequencer
+* The sleep's word clock raises park and turns the front end and line off, the wake's turns them on,
+* and park and the detector reset fall on the first word clock after the count reaches two at which
+* the master's lock flag, through two flops, is high. Without a burst the lane stays parked with its
+* front end on. The detectors start in reset, so the operating point makes no update.
+bword word_clock 0 v={vdd} * trapezoid(time, {sleep-edge/2}, {word}, {edge})
+benable enable_source 0 v={vdd} * (1 - quiet(time, {burst}, {sleep}, {wake}, {edge}))
 renable enable_source en 1k
-vrelease release_source 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0)
-rreset release_source pdrst 150
-rpark release_source park 150
+xsync_first master_lock word_clock lock_first vdd 0 tspc_dff
+xsync_second lock_first word_clock lock_synced vdd 0 tspc_dff
+bline_open release_d 0 v={vdd} * (1 - rising(time, {opening}, {edge}) * ramp(2 * v(lock_synced) / {vdd} - 0.5))
+xrelease release_d word_clock release_q vdd 0 tspc_dff
+.ic v(release_q)={vdd} v(xrelease.qb)=0
+breset reset_source 0 v=v(release_q)
+rreset reset_source pdrst 150
+bpark park_source 0 v=v(release_q) * (1 - quiet(time, {burst}, -1, {sleep}, {edge}))
+rpark park_source park 150
 
 * master dll on the lane's clocks, on through sleep as in rx_lane
 * Every run starts vpark at vpark_start, which the control section sets to the settled park voltage,
-* with the counter's flops and the detector in the state of a locked master, as in the loop bench.
+* with the counter's flops, the detector and the lock flag's flops in the state of a locked master.
 vmaster_reset master_reset_source 0 0
 rmaster_reset master_reset_source master_reset 1k
 xmaster clk clk_b master_reset vpark master_lock vdd 0 master_dll
-.ic v(vpark)={vpark_start}
+.ic v(vpark)={vpark_start} v(vctl)={vctl_start}
 .ic v(xmaster.a)=0 v(xmaster.b)=0 v(xmaster.arm)=0 v(xmaster.up)=0 v(xmaster.dn)=0 v(xmaster.stuck)=0
+.ic v(xmaster.early)=0 v(xmaster.xearly.qb)={vdd} v(xmaster.late)={vdd} v(xmaster.xlate.qb)=0
+.ic v(xmaster.history1)={vdd} v(xmaster.history2)={vdd} v(xmaster.history3)={vdd} v(xmaster.history4)={vdd}
+.ic v(xmaster.xhistory1.qb)=0 v(xmaster.xhistory2.qb)=0 v(xmaster.xhistory3.qb)=0 v(xmaster.xhistory4.qb)=0
 
 * front end and loop as in rx_lane
 xterm pad vref en cal_en vdd 0 rx_term
@@ -103,12 +122,14 @@ xdeserd_p vdd q vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 p
 .option method=gear reltol=2e-3
 .save v(pad) v(sliced) v(out) v(outb) v(data) v(middle) v(clk) v(clk_b) v(vctl) v(vdd)
 .save v(en) v(park) v(up_r) v(dn_r) v(pdrst_f) v(vpark)
+.save v(master_lock) v(xmaster.start) v(xmaster.data)
 
 .control
 set num_threads=1
 
 * accumulators, made before the first tran
 let ui = 625e-12
+let word = 10e-9
 * at a 20 ps limit the amplifier's first-edge figure at ss read 10.3 ps against 8.8 at 10 ps and 8.9 at 5 ps
 let limit = 10e-12
 let piece = 20e-9
@@ -128,10 +149,14 @@ let case = 0
 let worst = 0
 let bad_edges = 0
 let missing = 0
-let wake_time = 3e-9
-let release_time = 3e-9 + 20e-9
+let sleep_time = 3e-9
+let wake_time = sleep_time + word
+let release_due = wake_time + 2 * word
+let release_time = 0
+let releases = 0
 let arrival_now = 0
 let latency = 0
+let vctl_now = 0
 let preamble_start = 0
 let stop_time = 0
 let crossings = 0
@@ -139,16 +164,30 @@ let slices = 0
 let end_ps = 0
 let first_ps = 0
 let updates = 0
+let starts = 0
+let data_edges = 0
+let update_error = 0
+let park_error = 0
+let park_worst = 0
+let flag = 0
+let flags = 1
+let late_ns = 0
+let vctl_off_mv = 0
 compose latencies values 0 15
+* the sleep starts from either end of the locked range, 0.2 V above and 0.14 V below vpark (bench mdll_repark)
+let vctl_offsets = vector(2)
+let vctl_offsets[0] = 0.2
+let vctl_offsets[1] = 0 - 0.14
 
 * park voltage from the master with the front end on and the loop parked, in pieces of 20 ns until
 * a piece ends within 2 mV of the vpark that it started from, as in the loop bench
-alterparam awake = 1
+alterparam burst = 0
 alterparam zeros = 4
 alterparam wake = 0.5n
 while settled eq 0 & pieces lt 12
   if pieces gt 0
     alterparam vpark_start = $&vpark_now
+    alterparam vctl_start = $&vpark_now
   end
   reset
   tran 20p $&piece 0 20p
@@ -175,6 +214,7 @@ echo vpark_v = $&vpark_now
 
 * delay at park and the arrival phase that puts middle on a clk_b rising edge
 alterparam vpark_start = $&vpark_now
+alterparam vctl_start = $&vpark_now
 reset
 tran $&limit 6n 0 $&limit
 let half = v(vdd)[0] / 2
@@ -190,18 +230,27 @@ let wrap = wrap - ui * floor(wrap / ui)
 let wrap_ps = wrap / 1e-12
 echo wrap_arrival_ps = $&wrap_ps
 
-* wake at the two extreme divider phases, data a quarter UI from the lock point at park
-* wake sits a whole number of UI after the clock's start, so the wrap found above still holds
-alterparam awake = 0
+* sleep and wake at the two extreme divider phases, data a quarter UI from the lock point at park
+* The sleep's word clock sits a whole number of UI after the clock's start, so the wrap found above
+* still holds. The transmitter's enable is low for the word clock before its static 0.
+alterparam burst = 1
 alterparam zeros = 64
-alterparam wake = 3n
-alterparam release = $&release_time
+alterparam sleep = $&sleep_time
+alterparam wake = $&wake_time
+let opening_time = wake_time + 1.5 * word
+alterparam opening = $&opening_time
 let arrival_now = wrap + 0.75 * ui
 let arrival_now = arrival_now - ui * floor(arrival_now / ui)
 alterparam arrival = $&arrival_now
 while case lt 2
   let latency = latencies[case]
   alterparam latency = $&latency
+  let tx_on = wake_time + latency * ui
+  let tx_off = tx_on - word
+  alterparam tx_on = $&tx_on
+  alterparam tx_off = $&tx_off
+  let vctl_now = vpark_now + vctl_offsets[case]
+  alterparam vctl_start = $&vctl_now
   let preamble_start = wake_time + (latency + 64) * ui + arrival_now
   * The arrival adds up to one UI and the lock lies within half a UI of park. Stop times are whole
   * picoseconds and the end values are read 2 ps before them, where a find cannot miss.
@@ -214,10 +263,76 @@ while case lt 2
   end
   let half = v(vdd)[0] / 2
   let dif = v(out) - v(outb)
+  let points = length(time)
+  let read_at = stop_time - 2e-12
+
+  * release: park's fall after the wake, counted on the vectors first, or the run's end without one
+  let park_high = v(park) gt half
+  let after_wake = time[1,points-1] gt wake_time
+  let releases = floor(mean(((park_high[0,points-2] - park_high[1,points-1]) gt 0) * after_wake) * (points - 1) + 0.5)
+  let release_time = read_at
+  if releases ge 1
+    meas tran release_found when v(park)=$&half fall=1 td=$&wake_time
+    let release_time = release_found
+  end
+  let late_ns = (release_time - release_due) / 1e-9
+  echo wake_release_late_{$&latency}ui_ns = $&late_ns
+
+  * master at the release: its lock flag, and the worst replica delay against 1.5 UI over the updates
+  * launched in the word clock before it, 1 UI when a data edge is missing
+  let flag = 0
+  let park_error = 1
+  let window_from = release_time - word
+  let after_window = time[1,points-1] gt window_from
+  let start_high = v(xmaster.start) gt half
+  let data_high = v(xmaster.data) gt half
+  let starts = floor(mean(((start_high[1,points-1] - start_high[0,points-2]) gt 0) * after_window) * (points - 1) + 0.5)
+  let data_edges = floor(mean(((data_high[1,points-1] - data_high[0,points-2]) gt 0) * after_window) * (points - 1) + 0.5)
+  if releases ge 1
+    meas tran flag_found find v(master_lock) at=$&release_time
+    if flag_found gt half
+      let flag = 1
+    end
+    if starts ge 5 & data_edges ge 5
+      let park_error = 0
+      let n = 1
+      while n le 4
+        meas tran launch when v(xmaster.start)=$&half rise=$&n td=$&window_from
+        meas tran replica_edge when v(xmaster.data)=$&half rise=1 td=$&launch
+        let update_error = abs((replica_edge - launch) / ui - 1.5)
+        if update_error gt park_error
+          let park_error = update_error
+        end
+        let n = n + 1
+      end
+    end
+  end
+  if flag eq 0
+    let flags = 0
+  end
+
+  * the same error at the case's first update, launched before the sleep's word clock, 1 UI without one
+  let before_error = 1
+  let before_sleep = time[1,points-1] lt sleep_time
+  let early_starts = floor(mean(((start_high[1,points-1] - start_high[0,points-2]) gt 0) * before_sleep) * (points - 1) + 0.5)
+  if early_starts ge 1 & data_edges ge 1
+    meas tran launch when v(xmaster.start)=$&half rise=1
+    meas tran replica_edge when v(xmaster.data)=$&half rise=1 td=$&launch
+    let before_error = abs((replica_edge - launch) / ui - 1.5)
+  end
+  echo wake_master_park_before_{$&latency}ui_ui = $&before_error
+  if park_error gt park_worst
+    let park_worst = park_error
+  end
+  meas tran vctl_release find v(vctl) at=$&release_time
+  meas tran vpark_release find v(vpark) at=$&release_time
+  let vctl_off_mv = abs(vctl_release - vpark_release) * 1000
+  echo wake_master_park_{$&latency}ui_ui = $&park_error
+  echo wake_master_lock_{$&latency}ui = $&flag
+  echo wake_vctl_release_{$&latency}ui_mv = $&vctl_off_mv
 
   * A lost edge would make a cross= measure fail and void the run, so the crossings are
   * counted on the vectors first and the measures run only when they are all there.
-  let points = length(time)
   let after_release = time[1,points-1] gt release_time
   let after_start = time[1,points-1] gt preamble_start
   let positive = dif gt 0
@@ -280,7 +395,6 @@ while case lt 2
   else
     let missing = missing + 32 - crossings
   end
-  let read_at = stop_time - 2e-12
   meas tran vctl_end find v(vctl) at=$&read_at
   meas tran vpark_end find v(vpark) at=$&read_at
   if abs(vpark_end - vpark_now) gt drift
@@ -290,7 +404,7 @@ while case lt 2
   if peak gt excursion
     let excursion = peak
   end
-  echo latency $&latency crossings $&crossings amplifier_edges $&slices rising_ps $&rising_ps falling_ps $&falling_ps vctl $&vctl_end vpark $&vpark_end
+  echo latency $&latency vctl_start $&vctl_now crossings $&crossings amplifier_edges $&slices rising_ps $&rising_ps falling_ps $&falling_ps vctl $&vctl_end vpark $&vpark_end
   echo wake_phase_end_{$&latency}ui_ps = $&end_ps
   if abs(end_ps) gt worst
     let worst = abs(end_ps)
@@ -302,6 +416,10 @@ end
 if bad_edges gt 0 | settled eq 0
   let worst = 1000
 end
+if settled eq 0
+  let park_worst = 1
+  let flags = 0
+end
 let drift_mv = drift * 1000
 let excursion_mv = excursion * 1000
 echo vpark_drift_mv = $&drift_mv
@@ -309,5 +427,7 @@ echo vpark_excursion_mv = $&excursion_mv
 echo missing_crossings = $&missing
 echo polarity_errors = $&bad_edges
 echo wake_phase_end_worst_ps = $&worst
+echo wake_master_park_worst_ui = $&park_worst
+echo wake_master_lock = $&flags
 .endc
 .end
