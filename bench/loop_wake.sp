@@ -169,6 +169,9 @@ let data_edges = 0
 let update_error = 0
 let park_error = 0
 let park_worst = 0
+let move_worst = 0
+let release_delay = 0
+let before_delay = 0
 let flag = 0
 let flags = 1
 let late_ns = 0
@@ -295,13 +298,15 @@ while case lt 2
     end
     if starts ge 5 & data_edges ge 5
       let park_error = 0
+      let release_delay = 0
       let n = 1
       while n le 4
         meas tran launch when v(xmaster.start)=$&half rise=$&n td=$&window_from
         meas tran replica_edge when v(xmaster.data)=$&half rise=1 td=$&launch
-        let update_error = abs((replica_edge - launch) / ui - 1.5)
-        if update_error gt park_error
-          let park_error = update_error
+        let update_delay = (replica_edge - launch) / ui
+        let release_delay = release_delay + update_delay / 4
+        if abs(update_delay - 1.5) gt park_error
+          let park_error = abs(update_delay - 1.5)
         end
         let n = n + 1
       end
@@ -311,16 +316,26 @@ while case lt 2
     let flags = 0
   end
 
-  * the same error at the case's first update, launched before the sleep's word clock, 1 UI without one
+  * the same error at the case's first update, launched before the sleep's word clock, and the move of
+  * the mean delay from it to the four updates before the release, 1 UI without them
   let before_error = 1
+  let master_move = 1
   let before_sleep = time[1,points-1] lt sleep_time
   let early_starts = floor(mean(((start_high[1,points-1] - start_high[0,points-2]) gt 0) * before_sleep) * (points - 1) + 0.5)
   if early_starts ge 1 & data_edges ge 1
     meas tran launch when v(xmaster.start)=$&half rise=1
     meas tran replica_edge when v(xmaster.data)=$&half rise=1 td=$&launch
-    let before_error = abs((replica_edge - launch) / ui - 1.5)
+    let before_delay = (replica_edge - launch) / ui
+    let before_error = abs(before_delay - 1.5)
+    if park_error lt 1
+      let master_move = abs(release_delay - before_delay)
+    end
+  end
+  if master_move gt move_worst
+    let move_worst = master_move
   end
   echo wake_master_park_before_{$&latency}ui_ui = $&before_error
+  echo wake_master_shift_{$&latency}ui_ui = $&master_move
   if park_error gt park_worst
     let park_worst = park_error
   end
@@ -418,6 +433,7 @@ if bad_edges gt 0 | settled eq 0
 end
 if settled eq 0
   let park_worst = 1
+  let move_worst = 1
   let flags = 0
 end
 let drift_mv = drift * 1000
@@ -428,6 +444,7 @@ echo missing_crossings = $&missing
 echo polarity_errors = $&bad_edges
 echo wake_phase_end_worst_ps = $&worst
 echo wake_master_park_worst_ui = $&park_worst
+echo wake_master_shift_worst_ui = $&move_worst
 echo wake_master_lock = $&flags
 .endc
 .end
