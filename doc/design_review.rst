@@ -341,8 +341,8 @@ Review of the lane at park 1.5 UI, as one of sixteen
 ----------------------------------------------------
 
 The lane at park 1.5 UI was read again with its netlists, benches and measured figures, and transistor
-lanes were run at arrivals that CI does not run. DR-29 and DR-30 concern the detector's window and DR-27
-the cost of CI; the others of that review are not in this table yet.
+lanes were run at arrivals that CI does not run. DR-24 concerns the forwarded clock in sleep, DR-29 and
+DR-30 the detector's window and DR-27 the cost of CI. The others of that review are not in this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -353,6 +353,21 @@ the cost of CI; the others of that review are not in this table yet.
      - Severity
      - Fix
      - Covered by
+   * - DR-24
+     - tx_lane gave clk_drv the transmitter's enable, which is low in power-up, calibration and sleep, so
+       the sampler, the deserialiser's dividers and the master DLL lost their clock there, and on a wake
+       park was released about 15 ns after the clock returned while the master needs 25 to 125 ns to lock.
+     - blocker
+     - clk_drv has an enable of its own (clk_en, a port of tx_lane), high from power-up until the port is
+       off, and tx_en gates the serialiser and the data driver alone. The sequencer holds the park and
+       detector reset release until the master's lock flag, synchronised to the word clock by two flops,
+       is high, with a time-out.
+     - Bench wake: the sequencer's shortest sleep from a burst's end with the clock and the master running,
+       tx_en low for a word clock, and the release held for the synchronised flag, at tt, ss and ff (own
+       rows wake_master_park, wake_master_shift, wake_master_lock, wake_polarity and wake_crossings,
+       notes/loop.md). wake_master_park is open on the bench's clocks (signoff/pending). Not yet
+       covered: the hold in rtl/sequencer.sv and the logic bench case with the clock enable through
+       calibration and sleep.
    * - DR-27
      - CI took 63.3 minutes and 412 CPU minutes on 8 cores on commit 0da3555, and 43.2 minutes and 255
        CPU minutes on 8 quiet cores on commit 4d89635, where held to two cores it was still in its

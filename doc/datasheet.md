@@ -86,8 +86,9 @@ Every row of signoff/lane.limits.toml and the project's own rows of signoff/lane
 at each corner, worst value where a row has several, from the clean-clone run of commit 976aa47
 (extracted detector, every other block from its schematic), except the offset rows, which come from the
 30 mismatch samples at tt of that run, and wake_settled at ss, which comes from that run's deck at the
-10 ps step limit that the bench now uses (10.32 ps at 20 ps). Rows that stand in signoff/pending are
-marked open.
+10 ps step limit that the bench now uses (10.32 ps at 20 ps), and the rows on the wake bench's sleep
+(wake_master_park to wake_crossings), which come from `signoff sim` runs of bench wake on commit 4eee0b3.
+Rows that stand in signoff/pending are marked open.
 
 | Row | tt | ss | ff | Limit | Unit | Status |
 |---|---|---|---|---|---|---|
@@ -125,6 +126,9 @@ marked open.
 | wake_relock | 3.9 | 12.8 | 6.5 | at most 93.75 | ps | met (own row) |
 | wake_settled | 5.40 | 8.80 | 6.06 | at most 10 | ps | met (own row) |
 | wake_hold | 4 | 4 | 4 | exactly 4 | updates | met (own row) |
+| wake_master_park (the lane's clocks, after the shortest sleep) | 0.061 | 0.094 | 0.043 | at most 0.03 | UI | open (own row) |
+| wake_master_shift (over the shortest sleep) | 0.018 | 0.021 | 0.026 | at most 0.03 | UI | met (own row) |
+| wake_master_lock, wake_polarity, wake_crossings | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | | met (own rows) |
 | mdll_park (bench clocks) | 0.0072 | 0.0160 | 0.0004 | at most 0.03 | UI | met (own row) |
 | mdll_starts, mdll_lock_flag | 4, 1 | 4, 1 | 4, 1 | 4, 1 | | met (own rows) |
 | mdll_window_short, mdll_window_long | 0.052, 0.053 | 0.068, 0.068 | 0.041, 0.033 | at most 0.1 | UI | met (own rows) |
@@ -400,10 +404,13 @@ ends of vpark and from the lock point plus and minus 0.3 V, and bench `mdll_repa
 once (eight at the long end of their locked range and seven at the short end, each group one instance
 with the ngspice multiplier) and reads vpark at the next release, 30 ns later.
 
-The wake case (bench/loop_wake.sp, bench `wake`) adds rx_term and rx_amp fed at the pad to the loop,
-enables the front end on the wake word clock, releases park and the detector reset two word clocks
-(20 ns) later, and starts the preamble after 64 UI of static 0, at transmitter latencies of 0 and 15 UI,
-with vpark from the master DLL in the deck.
+The wake case (bench/loop_wake.sp, bench `wake`) adds rx_term and rx_amp fed at the pad to the loop and
+runs the sequencer's shortest sleep from the end of a burst, with the forwarded clock and the master DLL
+running throughout. Park rises and the front end turns off on the sleep's word clock, tx_en is low for
+one word clock, the front end turns on again on the wake's word clock, and park and the detector reset
+fall two word clocks (20 ns) later, or on a later word clock if the master's lock flag, synchronised by
+two flops, is not yet high. The preamble follows 64 UI of static 0, at transmitter latencies of 0 and
+15 UI, with vpark from the master DLL in the deck.
 
 ## Phase detector layout
 

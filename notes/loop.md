@@ -180,20 +180,82 @@ The first run with a per-case stop time read vctl at a stop time made after the 
 
 ## Wake case
 
-bench/loop_wake.sp puts rx_term and rx_amp in front of the loop bench's circuit and feeds the pad from a 50 ohm source. The source sits at the midpoint while the transmitter is high-impedance, drives static 0 from the wake plus the transmitter latency (0 or 15 UI, the two extreme divider phases) and sends the 32-UI preamble after 64 UI of static 0, at 0.9 Vpp with 40 ps edges and without a channel. The front end and the line are enabled at the wake word clock (3 ns), and park and the detector reset are released two word clocks later (23 ns), so the release falls inside the static 0 at both latencies. The master's park voltage and the wrap are found as in the loop bench, with the front end on from the start. The data then arrive 0.75 UI after the wrap, a quarter UI on the short-delay side of the lock point at park. The deck runs with a 10 ps step limit and `.option method=gear reltol=2e-3` (notes/ci_cost.md), and writes its waveforms only when the ngspice variable wake_waves is set (build/scratch/wake/wake.toml sets it through [spice] init).
+bench/loop_wake.sp puts rx_term and rx_amp in front of the loop bench's circuit and feeds the pad from a 50 ohm source. Each case runs the sequencer's shortest sleep from the end of a burst and then a wake on the sequencer's timing, at a transmitter latency of 0 and of 15 UI (the two extreme divider phases). The forwarded clock and the master DLL run throughout, since the clock driver keeps its own enable (clk_en) through sleep, and the bench's clock sources stand for clk_drv with clk_en high. The master's park voltage and the wrap are found as in the loop bench, with the lane parked and its front end on. The data then arrive 0.75 UI after the wrap, a quarter UI on the short-delay side of the lock point at park, at 0.9 Vpp with 40 ps edges and without a channel. The deck runs with a 10 ps step limit and `.option method=gear reltol=2e-3` (notes/ci_cost.md), and writes its waveforms only when the ngspice variable wake_waves is set (build/scratch/wake/wake.toml sets it through [spice] init).
+
+The sequencer's timing is taken from rtl/sequencer.sv and rtl/tx_gear.sv on the 10 ns word clock. A sleep request in BURST gives one word clock of SLEEP when the wake request comes on the next word clock, which is the shortest sleep. Park and the detector reset rise on the first word clock of the sleep, rx_en is low for that one word clock, and park falls two word clocks after the wake, once the count has reached two. tx_gear holds tx_en low for exactly one word clock, and the half word before it is static 0. The bench drives static 0 from the case's start, so at latency 15 UI the last 7 UI of payload that would still arrive after park rises are zeros, which the front end, off by then, does not see. The release waits for the master's lock flag. Two tspc_dff flops on an ideal word clock (word_clock) synchronise master_lock, and a third, standing for the sequencer's park flop, takes the NAND of the count-two window and the synchronised flag, so park falls on the first word clock after the wake's second at which the flag sampled two word clocks earlier was high. Park and pdrst are driven from that flop through 150 ohm. The bench has no time-out. Without the flag the lane stays parked and its phase figures read 1000.
+
+| Time in a case | Event |
+|---|---|
+| 0 to 3 ns | the burst's end: front end and line on, park low, detectors in reset, pad driven to static 0, vctl at one end of the locked range |
+| 3 ns, the sleep's word clock | park rises, front end and line off, and at latency 0 tx_en falls |
+| wake + latency - 10 ns | tx_en falls, so the pad is undriven |
+| 13 ns, the wake's word clock | front end and line on |
+| wake + latency | tx_en rises and 64 UI of static 0 begin |
+| 33 ns, or a later word clock | park and the detector reset fall, if the synchronised flag is high |
+| wake + latency + 64 UI | the 32-UI preamble |
+
+The driver is the pattern through 50 ohm scaled by tx_en, so a low tx_en leaves the pad to rx_term alone. vctl starts 0.2 V above vpark at latency 0 and 0.14 V below it at latency 15 UI, the ends of the locked range that bench mdll_repark uses, so the park follower's slew is covered in both directions over the three word clocks of park. The detectors start in reset, so the operating point makes no update. The master starts in a locked master's state, its counter, detector and lock flag's flops included, since it has run locked through the burst. The sleep adds exactly its one word clock of simulated time to each case.
 
 | Figure | Meaning |
 |---|---|
 | wake_phase_end_0ui_ps, wake_phase_end_15ui_ps | mean offset of the last four preamble transitions at out and outb from the nearest Clk falling edge, 1000 when a crossing is missing |
 | wake_phase_end_worst_ps | the larger magnitude of the two, 1000 on a missing crossing or a polarity error |
-| missing_crossings | preamble crossings of out and outb not found after the release |
-| polarity_errors | crossings 29 to 32 whose direction is wrong, as a lost or extra edge would make them |
+| missing_crossings | preamble crossings of out and outb not found after the release, both latencies |
+| polarity_errors | crossings 29 to 32 whose direction is wrong, as a lost or extra edge would make them, both latencies |
 | wake_hold_updates_0ui, wake_hold_updates_15ui | pd_rise's updates that start before pd_fall leaves reset |
 | wake_first_edges_0ui_ps, wake_first_edges_15ui_ps | the largest difference of rx_amp's delay on preamble edges 1 to 4 from its delay on edges 29 to 32, 1000 when an amplifier edge is missing |
+| wake_release_late_0ui_ns, wake_release_late_15ui_ns | park's fall after the sequencer's own release time (two word clocks after the wake), about 10 ns for each word clock that the flag held it back, and the run's end when park never falls |
+| wake_master_park_0ui_ui, wake_master_park_15ui_ui | the largest distance of the master's replica delay (start to data) from 1.5 UI over the four updates launched in the word clock before the release, 1 UI when there is no release or a data edge is missing |
+| wake_master_park_before_0ui_ui, wake_master_park_before_15ui_ui | the same distance at the case's first update, launched before the sleep |
+| wake_master_shift_0ui_ui, wake_master_shift_15ui_ui | the move of the master's mean delay over those four updates from the first update |
+| wake_master_lock_0ui, wake_master_lock_15ui | 1 when master_lock is high at the release |
+| wake_vctl_release_0ui_mv, wake_vctl_release_15ui_mv | vctl's distance from vpark at the release |
+| wake_master_park_worst_ui, wake_master_shift_worst_ui, wake_master_lock | the worse of the two latencies (the flag 1 only when both are 1) |
 
-### Wake case results
+### Results with the sleep
 
-Schematic, the deck as it now stands in signoff/lane.toml as bench `wake` (run from a scratch configuration of the same corners, `signoff sim ... wake --corner C`), with rx_term's ESD diodes at rs_int = 0. CPU time is for the whole run on a shared machine with six to eight other simulations running.
+Schematic blocks with the extracted detector, `signoff sim signoff/lane.toml wake --corner C` on commit 4eee0b3. The runs before the sleep are of commit f15d7a2, the deck before it. Offsets in ps are positive when the data transitions come after the Clk falling edge.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vpark_v (V), master_pieces | 0.826, 3 | 0.915, 4 | 0.743, 3 |
+| park_delay_ui (amplifier output to data) | 1.419 | 1.371 | 1.425 |
+| wake_release_late_ns, 0 and 15 UI | 0.08, 0.08 | 10.10, 10.10 | 0.07, 0.07 |
+| wake_master_park_before_ui, first update | 0.076 | 0.113 | 0.067 |
+| wake_master_park_ui, 0 and 15 UI (row wake_master_park: at most 0.03) | 0.059, 0.061 | 0.094, 0.094 | 0.042, 0.043 |
+| wake_master_shift_ui, 0 and 15 UI (row wake_master_shift: at most 0.03) | 0.018, 0.015 | 0.021, 0.020 | 0.026, 0.024 |
+| wake_master_lock (row: 1) | 1 | 1 | 1 |
+| wake_vctl_release_mv, 0 and 15 UI | 3.4, 3.8 | 38.1, 6.4 | 1.9, 10.0 |
+| wake_phase_end_ps, 0 and 15 UI | 3.84, 1.55 | 12.63, 15.42 | -7.49, -9.25 |
+| wake_phase_end_worst_ps (row wake_relock: at most 93.75) | 3.84 | 15.42 | 9.25 |
+| wake_first_edges_ps, 0 and 15 UI (row wake_settled: at most 10 at 0 UI) | 3.86, 4.27 | 8.92, 8.85 | 5.73, 6.15 |
+| wake_hold_updates, 0 and 15 UI (row wake_hold: exactly 4 at 15 UI) | 4, 4 | 4, 4 | 4, 4 |
+| rising, falling at the preamble's end, 0 UI | 40.1, -32.4 | 68.7, -43.5 | 16.4, -31.4 |
+| missing_crossings, polarity_errors (rows wake_crossings, wake_polarity: 0) | 0, 0 | 0, 0 | 0, 0 |
+| vpark_drift_mv, vpark_excursion_mv | 1.03, 3.51 | 3.41, 8.05 | 1.77, 4.00 |
+| before the sleep: wake_relock, wake_settled (ps), wake_hold | 6.69, 3.97, 4 | 16.06, 8.86, 4 | 5.79, 5.91, 4 |
+| CPU minutes, the deck before the sleep and this one side by side | 3.65, 4.47 | 4.38, 5.30 | 3.75, 4.17 |
+
+The three rows that the deck had are met at every corner, within 3.5 ps of the deck without the sleep, and the wake after the sleep locks as the wake from park did. Every new row but wake_master_park is met. The master's lock flag stays high through the sleep at tt and ff, and the release comes on the sequencer's own word clock there (0.07 to 0.08 ns is the park flop's clock to output delay). At ss the flag is low when the wake's word clock samples it, so the release waits one word clock (43 ns), which still leaves 48 UI of static 0 after it at latency 0 and the four hold updates in place.
+
+wake_master_park misses because of where the master settles on this bench's clocks, not because of the sleep. Before the sleep the master's replica already sits 0.076 UI (tt), 0.113 UI (ss) and 0.067 UI (ff) short of 1.5 UI. In a scratch copy at tt its reference edge came 1.449 UI after its launch, because clk_dist here is driven by the stand-in inverters and carries the deserialiser's 20 flop clock inputs on clk, so the launch on clk lags the reference on clk_b. Bench mdll on equal clocks reads 0.0004 to 0.016 UI. The sleep moves the master by 0.015 to 0.026 UI, towards 1.5 UI at both ends of vctl, so the park follower's slew does not set it. In a scratch copy at tt (latency 0) vpark rose by 1.7 mV within 1 ns of the sleep's word clock, where park rises and the line turns off, and fell by 1.3 mV within 0.6 ns of the wake's, where only the line turns on, with the master partly correcting in between. That points to dl_bias, whose floor device has its gate on vpark, and it was not separated further. Sixteen lanes that sleep together would put sixteen times that charge on vpark. bench mdll_repark parks fifteen lanes at once and holds its own row on it.
+
+From the top of the locked range the park follower brings vctl to within 3.4 mV (tt) and 1.9 mV (ff) of vpark by the release, but at ss it leaves 38 mV after 40 ns. The loop then starts its preamble 38 mV from park, which costs nothing at this arrival (wake_relock 12.6 ps at latency 0).
+
+The sleep adds its one word clock to each case, 20 ns of the deck's 224 ns of simulated time, and 11 to 22 % of its CPU time (13.9 against 11.8 CPU minutes over the three corners), because the cases run at a 10 ps step limit and the master's settling at 20 ps. The side-by-side runs shared the machine with two to four other simulations, so the minutes compare only with each other.
+
+Two scratch copies of the tt case at latency 0 checked the release logic. With the synchroniser's input held low until 20 ns, park fell at 43 ns (wake_release_late 10.08 ns) and the phase and first-edge figures moved by 0.5 ps or less. With it held low throughout, park never fell, and the deck printed wake_master_lock 0, wake_master_park 1 UI, 32 missing crossings, no hold updates and wake_phase_end 1000, with no failed measure.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| wake_master_park reads 0.043 to 0.094 UI against 0.03 | the master settles 0.067 to 0.113 UI short of 1.5 UI on this bench's clocks before any sleep | not fixed, on signoff/pending, with wake_master_shift as the sleep's own share |
+| at ss the release comes one word clock late | the master's flag is low at the wake's word clock, at the edge of its lock window on these clocks | not fixed, the release still falls inside the static 0 |
+| at ss vctl is 38 mV from vpark at the release after a sleep from the top of the locked range | the park follower's slew at ss cold | not fixed, the relock row is met |
+| a scratch copy of the deck lost the master's first update, whose no-edge reset lifted vpark by 190 mV and cleared the flag until 30 ns | the copy ran without the ngspice start-up file that signoff writes (ngbehavior=hsa among others) | scratch copies run with SPICE_USERINIT_DIR set to a signoff run's spice folder, and then give the signoff figures |
+
+### Results before the sleep
+
+Schematic, the deck before the sleep was added, as it then stood in signoff/lane.toml as bench `wake` (run from a scratch configuration of the same corners, `signoff sim ... wake --corner C`), with rx_term's ESD diodes at rs_int = 0. CPU time is for the whole run on a shared machine with six to eight other simulations running.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
