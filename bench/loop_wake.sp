@@ -29,9 +29,9 @@ xdist clk_p clk_n clk clk_b vdd 0 clk_dist
 * pad: the burst ends in static 0, the transmitter is high-impedance for one word clock as tx_gear
 * holds tx_en low, and 64 UI of static 0 and the 32-UI preamble follow
 * The driver is the pattern through 50 ohm, scaled by tx_en, so a low tx_en leaves the pad undriven.
-* The last point holds the level, because a B source's pwl extends its last segment past it.
 btransmit tx_en 0 v={vdd} * (1 - quiet(time, {burst}, {tx_off}, {tx_on}, {edge}))
 bdriver pattern pad i=(v(pattern) - v(pad)) * v(tx_en) / ({vdd} * 50)
+* The last point holds the level, because a B source's pwl extends its last segment past it.
 bpattern pattern 0 v=pwl(time, 0, 0,
 + {wake+(latency+zeros+0)*ui+arrival-edge/2}, 0, {wake+(latency+zeros+0)*ui+arrival+edge/2}, {vdd},
 + {wake+(latency+zeros+1)*ui+arrival-edge/2}, {vdd}, {wake+(latency+zeros+1)*ui+arrival+edge/2}, 0,
@@ -94,11 +94,14 @@ rpark park_source park 150
 * master dll on the lane's clocks, on through sleep as in rx_lane
 * Every run starts vpark at vpark_start, which the control section sets to the settled park voltage,
 * with the counter's flops, the detector and the lock flag's flops in the state of a locked master.
+* Each flop set here has its internal qb set too. With q alone, at ss the counter and the no-edge
+* flop flipped at the start and a spurious reference cleared the lock flag.
 vmaster_reset master_reset_source 0 0
 rmaster_reset master_reset_source master_reset 1k
 xmaster clk clk_b master_reset vpark master_lock vdd 0 master_dll
 .ic v(vpark)={vpark_start} v(vctl)={vctl_start}
 .ic v(xmaster.a)=0 v(xmaster.b)=0 v(xmaster.arm)=0 v(xmaster.up)=0 v(xmaster.dn)=0 v(xmaster.stuck)=0
+.ic v(xmaster.xcount_a.qb)={vdd} v(xmaster.xcount_b.qb)={vdd} v(xmaster.xstuck.qb)={vdd}
 .ic v(xmaster.early)=0 v(xmaster.xearly.qb)={vdd} v(xmaster.late)={vdd} v(xmaster.xlate.qb)=0
 .ic v(xmaster.history1)={vdd} v(xmaster.history2)={vdd} v(xmaster.history3)={vdd} v(xmaster.history4)={vdd}
 .ic v(xmaster.xhistory1.qb)=0 v(xmaster.xhistory2.qb)=0 v(xmaster.xhistory3.qb)=0 v(xmaster.xhistory4.qb)=0
@@ -166,7 +169,6 @@ let first_ps = 0
 let updates = 0
 let starts = 0
 let data_edges = 0
-let update_error = 0
 let park_error = 0
 let park_worst = 0
 let move_worst = 0
