@@ -87,7 +87,7 @@ at each corner, worst value where a row has several, from the clean-clone run of
 (extracted detector, every other block from its schematic), except the offset rows, which come from the
 30 mismatch samples at tt of that run, and wake_settled at ss, which comes from that run's deck at the
 10 ps step limit that the bench now uses (10.32 ps at 20 ps), and the rows on the wake bench's sleep
-(wake_master_park to wake_crossings), which come from `signoff sim` runs of bench wake on commit 4eee0b3.
+(wake_master_park to wake_crossings), which come from `signoff sim` runs of bench wake on commit bc42dff.
 Rows that stand in signoff/pending are marked open.
 
 | Row | tt | ss | ff | Limit | Unit | Status |
@@ -126,8 +126,8 @@ Rows that stand in signoff/pending are marked open.
 | wake_relock | 3.9 | 12.8 | 6.5 | at most 93.75 | ps | met (own row) |
 | wake_settled | 5.40 | 8.80 | 6.06 | at most 10 | ps | met (own row) |
 | wake_hold | 4 | 4 | 4 | exactly 4 | updates | met (own row) |
-| wake_master_park (the lane's clocks, after the shortest sleep) | 0.061 | 0.094 | 0.043 | at most 0.03 | UI | open (own row) |
-| wake_master_shift (over the shortest sleep) | 0.018 | 0.021 | 0.026 | at most 0.03 | UI | met (own row) |
+| wake_master_park (the bench's clocks, after the shortest sleep) | 0.061 | 0.085 | 0.043 | at most 0.03 | UI | open (own row) |
+| wake_master_shift (over the shortest sleep) | 0.018 | 0.004 | 0.026 | at most 0.03 | UI | met (own row) |
 | wake_master_lock, wake_polarity, wake_crossings | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | | met (own rows) |
 | mdll_park (bench clocks) | 0.0072 | 0.0160 | 0.0004 | at most 0.03 | UI | met (own row) |
 | mdll_starts, mdll_lock_flag | 4, 1 | 4, 1 | 4, 1 | 4, 1 | | met (own rows) |

@@ -214,43 +214,42 @@ The driver is the pattern through 50 ohm scaled by tx_en, so a low tx_en leaves 
 
 ### Results with the sleep
 
-Schematic blocks with the extracted detector, `signoff sim signoff/lane.toml wake --corner C` on commit 4eee0b3. The runs before the sleep are of commit f15d7a2, the deck before it. Offsets in ps are positive when the data transitions come after the Clk falling edge.
+Schematic blocks with the extracted detector, `signoff sim signoff/lane.toml wake --corner C` on commit bc42dff. The runs before the sleep are of commit f15d7a2, the deck before it. Offsets in ps are positive when the data transitions come after the Clk falling edge.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| vpark_v (V), master_pieces | 0.826, 3 | 0.915, 4 | 0.743, 3 |
-| park_delay_ui (amplifier output to data) | 1.419 | 1.371 | 1.425 |
-| wake_release_late_ns, 0 and 15 UI | 0.08, 0.08 | 10.10, 10.10 | 0.07, 0.07 |
-| wake_master_park_before_ui, first update | 0.076 | 0.113 | 0.067 |
-| wake_master_park_ui, 0 and 15 UI (row wake_master_park: at most 0.03) | 0.059, 0.061 | 0.094, 0.094 | 0.042, 0.043 |
-| wake_master_shift_ui, 0 and 15 UI (row wake_master_shift: at most 0.03) | 0.018, 0.015 | 0.021, 0.020 | 0.026, 0.024 |
+| vpark_v (V), master_pieces | 0.826, 3 | 0.911, 4 | 0.743, 3 |
+| park_delay_ui (amplifier output to data) | 1.419 | 1.407 | 1.425 |
+| wake_release_late_ns, 0 and 15 UI | 0.08, 0.08 | 0.10, 0.10 | 0.07, 0.07 |
+| wake_master_park_before_ui, first update | 0.076 | 0.087 | 0.067 |
+| wake_master_park_ui, 0 and 15 UI (row wake_master_park: at most 0.03) | 0.059, 0.061 | 0.084, 0.085 | 0.042, 0.043 |
+| wake_master_shift_ui, 0 and 15 UI (row wake_master_shift: at most 0.03) | 0.018, 0.015 | 0.004, 0.003 | 0.026, 0.024 |
 | wake_master_lock (row: 1) | 1 | 1 | 1 |
-| wake_vctl_release_mv, 0 and 15 UI | 3.4, 3.8 | 38.1, 6.4 | 1.9, 10.0 |
-| wake_phase_end_ps, 0 and 15 UI | 3.84, 1.55 | 12.63, 15.42 | -7.49, -9.25 |
-| wake_phase_end_worst_ps (row wake_relock: at most 93.75) | 3.84 | 15.42 | 9.25 |
-| wake_first_edges_ps, 0 and 15 UI (row wake_settled: at most 10 at 0 UI) | 3.86, 4.27 | 8.92, 8.85 | 5.73, 6.15 |
+| wake_vctl_release_mv, 0 and 15 UI | 3.4, 3.8 | 56.5, 11.5 | 1.9, 10.0 |
+| wake_phase_end_ps, 0 and 15 UI | 3.84, 1.55 | 9.84, 15.33 | -7.49, -9.25 |
+| wake_phase_end_worst_ps (row wake_relock: at most 93.75) | 3.84 | 15.33 | 9.25 |
+| wake_first_edges_ps, 0 and 15 UI (row wake_settled: at most 10 at 0 UI) | 3.86, 4.27 | 8.84, 8.91 | 5.73, 6.15 |
 | wake_hold_updates, 0 and 15 UI (row wake_hold: exactly 4 at 15 UI) | 4, 4 | 4, 4 | 4, 4 |
-| rising, falling at the preamble's end, 0 UI | 40.1, -32.4 | 68.7, -43.5 | 16.4, -31.4 |
 | missing_crossings, polarity_errors (rows wake_crossings, wake_polarity: 0) | 0, 0 | 0, 0 | 0, 0 |
-| vpark_drift_mv, vpark_excursion_mv | 1.03, 3.51 | 3.41, 8.05 | 1.77, 4.00 |
+| vpark_drift_mv, vpark_excursion_mv | 1.03, 3.51 | 0.69, 2.22 | 1.77, 4.00 |
 | before the sleep: wake_relock, wake_settled (ps), wake_hold | 6.69, 3.97, 4 | 16.06, 8.86, 4 | 5.79, 5.91, 4 |
-| CPU minutes, the deck before the sleep and this one side by side | 3.65, 4.47 | 4.38, 5.30 | 3.75, 4.17 |
+| CPU minutes, the deck before the sleep and this one side by side | 3.38, 3.74 | 3.85, 4.54 | 3.40, 3.89 |
 
-The three rows that the deck had are met at every corner, within 3.5 ps of the deck without the sleep, and the wake after the sleep locks as the wake from park did. Every new row but wake_master_park is met. The master's lock flag stays high through the sleep at tt and ff, and the release comes on the sequencer's own word clock there (0.07 to 0.08 ns is the park flop's clock to output delay). At ss the flag is low when the wake's word clock samples it, so the release waits one word clock (43 ns), which still leaves 48 UI of static 0 after it at latency 0 and the four hold updates in place.
+The three rows that the deck had are met at every corner, within 3.5 ps of the deck without the sleep, and the wake after the sleep locks as the wake from park did. Every new row but wake_master_park is met. The master's lock flag stays high through the sleep, and the release comes on the sequencer's own word clock at every corner (0.07 to 0.10 ns is the park flop's delay).
 
-wake_master_park misses because of where the master settles on this bench's clocks, not because of the sleep. Before the sleep the master's replica already sits 0.076 UI (tt), 0.113 UI (ss) and 0.067 UI (ff) short of 1.5 UI. In a scratch copy at tt its reference edge came 1.449 UI after its launch, because clk_dist here is driven by the stand-in inverters and carries the deserialiser's 20 flop clock inputs on clk, so the launch on clk lags the reference on clk_b. Bench mdll on equal clocks reads 0.0004 to 0.016 UI. The sleep moves the master by 0.015 to 0.026 UI, towards 1.5 UI at both ends of vctl, so the park follower's slew does not set it. In a scratch copy at tt (latency 0) vpark rose by 1.7 mV within 1 ns of the sleep's word clock, where park rises and the line turns off, and fell by 1.3 mV within 0.6 ns of the wake's, where only the line turns on, with the master partly correcting in between. That points to dl_bias, whose floor device has its gate on vpark, and it was not separated further. Sixteen lanes that sleep together would put sixteen times that charge on vpark. bench mdll_repark parks fifteen lanes at once and holds its own row on it.
+wake_master_park misses because of where the master settles on this bench's clocks, not because of the sleep. Before the sleep the master's replica already sits 0.076 UI (tt), 0.087 UI (ss) and 0.067 UI (ff) short of 1.5 UI. In a scratch copy at tt its reference edge came 1.449 UI after its launch, because clk_dist here is driven by the stand-in inverters and carries the deserialiser's 20 flop clock inputs on clk, so the launch on clk lags the reference on clk_b. Bench mdll on equal clocks reads 0.0004 to 0.016 UI. The sleep moves the master by 0.003 to 0.026 UI, towards 1.5 UI at both ends of vctl, so the park follower's slew does not set it. In a scratch copy at tt (latency 0) vpark rose by 1.7 mV within 1 ns of the sleep's word clock, where park rises and the line turns off, and fell by 1.3 mV within 0.6 ns of the wake's, where only the line turns on, with the master partly correcting in between. That points to dl_bias, whose floor device has its gate on vpark, and it was not separated further. Sixteen lanes that sleep together would put sixteen times that charge on vpark. bench mdll_repark parks fifteen lanes at once and holds its own row on it.
 
-From the top of the locked range the park follower brings vctl to within 3.4 mV (tt) and 1.9 mV (ff) of vpark by the release, but at ss it leaves 38 mV after 40 ns. The loop then starts its preamble 38 mV from park, which costs nothing at this arrival (wake_relock 12.6 ps at latency 0).
+From the top of the locked range the park follower brings vctl to within 3.4 mV (tt) and 1.9 mV (ff) of vpark by the release, but at ss it leaves 56 mV after 30 ns, and 11 mV from the bottom. The loop then starts its preamble that far from park, which costs nothing at this arrival (wake_relock 9.8 ps at latency 0). Other arrivals were not run after a sleep.
 
-The sleep adds its one word clock to each case, 20 ns of the deck's 224 ns of simulated time, and 11 to 22 % of its CPU time (13.9 against 11.8 CPU minutes over the three corners), because the cases run at a 10 ps step limit and the master's settling at 20 ps. The side-by-side runs shared the machine with two to four other simulations, so the minutes compare only with each other.
+The sleep adds its one word clock to each case, 20 ns of the deck's 224 ns of simulated time at tt, and 10 to 18 % of its CPU time (12.2 against 10.6 CPU minutes over the three corners), because the cases run at a 10 ps step limit and the master's settling at 20 ps. The side-by-side runs shared the machine with other simulations, so the minutes compare only with each other.
 
-Two scratch copies of the tt case at latency 0 checked the release logic. With the synchroniser's input held low until 20 ns, park fell at 43 ns (wake_release_late 10.08 ns) and the phase and first-edge figures moved by 0.5 ps or less. With it held low throughout, park never fell, and the deck printed wake_master_lock 0, wake_master_park 1 UI, 32 missing crossings, no hold updates and wake_phase_end 1000, with no failed measure.
+Two scratch copies of the tt case at latency 0 (commit 4eee0b3, whose tt figures this deck repeats) checked the release logic. With the synchroniser's input held low until 20 ns, park fell at 43 ns (wake_release_late 10.08 ns) and the phase and first-edge figures moved by 0.5 ps or less. With it held low throughout, park never fell, and the deck printed wake_master_lock 0, wake_master_park 1 UI, 32 missing crossings, no hold updates and wake_phase_end 1000, with no failed measure.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| wake_master_park reads 0.043 to 0.094 UI against 0.03 | the master settles 0.067 to 0.113 UI short of 1.5 UI on this bench's clocks before any sleep | not fixed, on signoff/pending, with wake_master_shift as the sleep's own share |
-| at ss the release comes one word clock late | the master's flag is low at the wake's word clock, at the edge of its lock window on these clocks | not fixed, the release still falls inside the static 0 |
-| at ss vctl is 38 mV from vpark at the release after a sleep from the top of the locked range | the park follower's slew at ss cold | not fixed, the relock row is met |
+| wake_master_park reads 0.043 to 0.085 UI against 0.03 | the master settles 0.067 to 0.087 UI short of 1.5 UI on this bench's clocks before any sleep | not fixed, on signoff/pending, with wake_master_shift as the sleep's own share |
+| at ss the master's lock flag fell 3 ns into every case, so the release came one word clock late (43 ns, commit 4eee0b3) | the master's counter and no-edge flops started with q set but not their internal qb, so at ss stuck and the counter flipped at the start, and a spurious reference clocked the flag's window flop before any replica edge | their qb nodes are set as well, and the flag stays high. bench/loop.sp and flows/lane.tcl start their masters with the same q-only lines and were not checked |
+| at ss vctl is still 56 mV from vpark at the release after a sleep from the top of the locked range | the park follower's slew at ss cold | not fixed, the relock row is met |
 | a scratch copy of the deck lost the master's first update, whose no-edge reset lifted vpark by 190 mV and cleared the flag until 30 ns | the copy ran without the ngspice start-up file that signoff writes (ngbehavior=hsa among others) | scratch copies run with SPICE_USERINIT_DIR set to a signoff run's spice folder, and then give the signoff figures |
 
 ### Results before the sleep
