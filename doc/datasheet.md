@@ -86,8 +86,9 @@ Every row of signoff/lane.limits.toml and the project's own rows of signoff/lane
 at each corner, worst value where a row has several, from the clean-clone run of commit 976aa47
 (extracted detector, every other block from its schematic), except the offset rows, which come from the
 30 mismatch samples at tt of that run, and wake_settled at ss, which comes from that run's deck at the
-10 ps step limit that the bench now uses (10.32 ps at 20 ps). Rows that stand in signoff/pending are
-marked open.
+10 ps step limit that the bench now uses (10.32 ps at 20 ps), and the rows on the wake bench's sleep
+(wake_master_park to wake_crossings), which come from `signoff sim` runs of bench wake on commit bc42dff.
+Rows that stand in signoff/pending are marked open.
 
 | Row | tt | ss | ff | Limit | Unit | Status |
 |---|---|---|---|---|---|---|
@@ -125,6 +126,9 @@ marked open.
 | wake_relock | 3.9 | 12.8 | 6.5 | at most 93.75 | ps | met (own row) |
 | wake_settled | 5.40 | 8.80 | 6.06 | at most 10 | ps | met (own row) |
 | wake_hold | 4 | 4 | 4 | exactly 4 | updates | met (own row) |
+| wake_master_park (the bench's clocks, after the shortest sleep) | 0.061 | 0.085 | 0.043 | at most 0.03 | UI | open (own row) |
+| wake_master_shift (over the shortest sleep) | 0.018 | 0.004 | 0.026 | at most 0.03 | UI | met (own row) |
+| wake_master_lock, wake_polarity, wake_crossings | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | | met (own rows) |
 | mdll_park (bench clocks) | 0.0072 | 0.0160 | 0.0004 | at most 0.03 | UI | met (own row) |
 | mdll_starts, mdll_lock_flag | 4, 1 | 4, 1 | 4, 1 | 4, 1 | | met (own rows) |
 | mdll_window_short, mdll_window_long | 0.052, 0.053 | 0.068, 0.068 | 0.041, 0.033 | at most 0.1 | UI | met (own rows) |
@@ -162,7 +166,7 @@ Every block has vdd and vss as its last two ports. Enables, resets, park and cal
 | clock_gate | clk en gclk (clk while en, latched while clk is low, was high) |
 | deser | din clk rst byte0 to byte7 clk_byte clk_word (byte7 the earliest bit) |
 | master_dll | clk clk_b rst vpark lock |
-| tx_lane | byte0 to byte7, clk, clk_fwd, rst, en, pad, clk_pad, clk_byte, clk_word, then vdd, vdd_clk, vss |
+| tx_lane | byte0 to byte7, clk, clk_fwd, rst, en (serialiser and data driver), clk_en (clock driver), pad, clk_pad, clk_byte, clk_word, then vdd, vdd_clk, vss |
 | rx_lane | pad, clk_pad, rst, park, pdrst, mdll_rst, en, term_en, cal_en, ofs0 to ofs5, byte0 to byte7, clk_byte, clk_word, side_en, lock_side, mdll_lock, then vdd, vdd_clk, vss |
 
 ## Transmitter
@@ -419,10 +423,13 @@ once (nine at the long end of their locked range and seven at the short end, eac
 with the ngspice multiplier), reads vpark at the next release, 30 ns later, and follows it through a
 burst in which every lane's side comparator judges the side.
 
-The wake case (bench/loop_wake.sp, bench `wake`) adds rx_term and rx_amp fed at the pad to the loop,
-enables the front end on the wake word clock, releases park and the detector reset two word clocks
-(20 ns) later, and starts the preamble after 64 UI of static 0, at transmitter latencies of 0 and 15 UI,
-with vpark from the master DLL in the deck.
+The wake case (bench/loop_wake.sp, bench `wake`) adds rx_term and rx_amp fed at the pad to the loop and
+runs the sequencer's shortest sleep from the end of a burst, with the forwarded clock and the master DLL
+running throughout. Park rises and the front end turns off on the sleep's word clock, tx_en is low for
+one word clock, the front end turns on again on the wake's word clock, and park and the detector reset
+fall two word clocks (20 ns) later, or on a later word clock if the master's lock flag, synchronised by
+two flops, is not yet high. The preamble follows 64 UI of static 0, at transmitter latencies of 0 and
+15 UI, with vpark from the master DLL in the deck.
 
 ## Phase detector layout
 
