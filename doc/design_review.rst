@@ -341,8 +341,8 @@ Review of the lane at park 1.5 UI, as one of sixteen
 ----------------------------------------------------
 
 The lane at park 1.5 UI was read again with its netlists, benches and measured figures, and transistor
-lanes were run at arrivals that CI does not run. DR-24 concerns the forwarded clock in sleep, DR-29 and
-DR-30 the detector's window and DR-27 the cost of CI. The others of that review are not in this table yet.
+lanes were run at arrivals that CI does not run. DR-24 to DR-26 concern the lane as one of sixteen,
+DR-27 the cost of CI, and DR-29 and DR-30 the detector's window. DR-28 is not in this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -365,9 +365,25 @@ DR-30 the detector's window and DR-27 the cost of CI. The others of that review 
      - Bench wake: the sequencer's shortest sleep from a burst's end with the clock and the master running,
        tx_en low for a word clock, and the release held for the synchronised flag, at tt, ss and ff (own
        rows wake_master_park, wake_master_shift, wake_master_lock, wake_polarity and wake_crossings,
-       notes/loop.md). wake_master_park is open on the bench's clocks (signoff/pending). Not yet
-       covered: the hold in rtl/sequencer.sv and the logic bench case with the clock enable through
-       calibration and sleep.
+       notes/loop.md). wake_master_park is open on the bench's clocks (signoff/pending). The logic
+       bench's cases clock_enable, lock_late_cold, lock_late_wake, lock_timeout_wake and
+       lock_timeout_cold hold the clock enable through calibration, sleep and wake, the release for a
+       late flag, and the time-out with its sticky flag (ERRORS bit 7, notes/logic.md).
+   * - DR-26
+     - Each lane's side comparator, a StrongARM latch, compared vctl with vpark on every clk_word edge.
+       Sixteen lanes whose dividers share a reset kicked vpark by about 21 mV every 5 ns, 0.16 UI of
+       replica delay and outside the master's lock window.
+     - major
+     - The comparator (side_comparator) takes the lane's own park follower output park_out through a
+       100 kohm, 320 fF filter as its reference, and its clock is clk_word through a latch clock gate
+       (clock_gate) on the logic's side_en, which is high for one word clock a burst (notes/park.md,
+       notes/logic.md).
+     - Bench mdll_repark with the master and 16 lanes' followers, floor devices, gates and comparators
+       through a park, a release and a burst: own rows side_vpark_ripple, side_vpark_step,
+       side_decisions and side_lock_flag at tt, ss and ff (vpark steps 0.23 to 0.26 mV at a comparator
+       edge, runs on commit c1f9341; 21.0 mV in the arrangement it replaces). The logic bench's case
+       side_window checks that the comparator is clocked once a burst, after the preamble. No lane run
+       clocks the comparator, because the lane bench judges no side.
    * - DR-27
      - CI took 63.3 minutes and 412 CPU minutes on 8 cores on commit 0da3555, and 43.2 minutes and 255
        CPU minutes on 8 quiet cores on commit 4d89635, where held to two cores it was still in its
