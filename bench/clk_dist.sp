@@ -6,17 +6,18 @@ clkdist: clock distribution skew with the lane's clock loads, from two drives
 
 vsupply vdd 0 {vdd}
 
-* lane loads on clk and clk_b
+* this lane's loads on clk and clk_b
 * The master DLL is held in reset, which parks it at its short end but leaves its flops clocked.
-* The detectors are held in reset too, their clock chains toggle regardless.
+* The detectors are held in reset too, their clock chains toggle regardless. The deserialiser's 13 flop
+* clock inputs on clk stand as gates alone, since one lane of 16 moves the edges by well under a ps.
 .subckt lane_clock_loads clk clk_b vdd vss
 rmaster_reset vdd master_reset 1k
 xmaster clk clk_b master_reset vpark master_lock vdd vss master_dll
 xpd_rise clk_b vss vss vdd up_r dn_r vdd vss pd
 xpd_fall clk_b vdd vdd vdd up_f dn_f vdd vss pd
 xsampler vdd vss clk q vdd vss sampler
-xdeserclk_n vss clk vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 m=20 ad=0.51 as=0.51 pd=4.08 ps=4.08
-xdeserclk_p vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.04 l=0.15 m=20 ad=0.59 as=0.59 pd=4.66 ps=4.66
+xdeserclk_n vss clk vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 m=13 ad=0.51 as=0.51 pd=4.08 ps=4.08
+xdeserclk_p vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.04 l=0.15 m=13 ad=0.59 as=0.59 pd=4.66 ps=4.66
 xdeserd_n vss q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdeserd_p vdd q vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 .ends lane_clock_loads
@@ -59,10 +60,21 @@ let rise_skew_sum = 0
 let fall_skew_sum = 0
 let front_rise_skew_sum = 0
 let front_fall_skew_sum = 0
+let skew_worst = 0
+let clk_high = 99
+let clk_low = -99
+let clk_b_high = 99
+let clk_b_low = -99
+let front_clk_high = 99
+let front_clk_low = -99
+let front_clk_b_high = 99
+let front_clk_b_low = -99
 let clk_fall = sentinel
 let clk_rise = sentinel
 let clkb_rise = sentinel
 let clkb_fall = sentinel
+let peak = 0
+let trough = 0
 
 tran 1p 12n 0 2p
 
@@ -88,6 +100,7 @@ while n le cycles
   end
   let rise_skew_sum = rise_skew_sum + clkb_rise - clk_fall
   let fall_skew_sum = fall_skew_sum + clkb_fall - clk_rise
+  let skew_worst = max(skew_worst, max(abs(clkb_rise - clk_fall), abs(clkb_fall - clk_rise)))
 
   let clk_fall = sentinel
   let clk_rise = sentinel
@@ -104,6 +117,27 @@ while n le cycles
   end
   let front_rise_skew_sum = front_rise_skew_sum + clkb_rise - clk_fall
   let front_fall_skew_sum = front_fall_skew_sum + clkb_fall - clk_rise
+  let skew_worst = max(skew_worst, max(abs(clkb_rise - clk_fall), abs(clkb_fall - clk_rise)))
+
+  * levels, each cycle's peak and trough
+  let from = 6n + (n - 1) * ui
+  let to = from + ui
+  meas tran peak max v(clk) from=$&from to=$&to
+  meas tran trough min v(clk) from=$&from to=$&to
+  let clk_high = min(clk_high, peak)
+  let clk_low = max(clk_low, trough)
+  meas tran peak max v(clk_b) from=$&from to=$&to
+  meas tran trough min v(clk_b) from=$&from to=$&to
+  let clk_b_high = min(clk_b_high, peak)
+  let clk_b_low = max(clk_b_low, trough)
+  meas tran peak max v(front_clk) from=$&from to=$&to
+  meas tran trough min v(front_clk) from=$&from to=$&to
+  let front_clk_high = min(front_clk_high, peak)
+  let front_clk_low = max(front_clk_low, trough)
+  meas tran peak max v(front_clk_b) from=$&from to=$&to
+  meas tran trough min v(front_clk_b) from=$&from to=$&to
+  let front_clk_b_high = min(front_clk_b_high, peak)
+  let front_clk_b_low = max(front_clk_b_low, trough)
   let n = n + 1
 end
 
@@ -144,16 +178,24 @@ if t_low lt 0 | t_high lt 0
   let rate_failed = 1
 end
 
+* level error, the worst net and rail of both drives
+let supply = v(vdd)[0]
+let level_error = max(max(abs(supply - clk_high), abs(clk_low)), max(abs(supply - clk_b_high), abs(clk_b_low)))
+let front_level_error = max(max(abs(supply - front_clk_high), abs(front_clk_low)), max(abs(supply - front_clk_b_high), abs(front_clk_b_low)))
+let clk_level_error_pct = 100 * max(level_error, front_level_error) / supply
+
 * a lost edge leaves no figure
 let clk_b_skew_ps = rise_skew_sum / cycles / 1e-12
 let clk_b_fall_skew_ps = fall_skew_sum / cycles / 1e-12
 let front_clk_b_skew_ps = front_rise_skew_sum / cycles / 1e-12
 let front_clk_b_fall_skew_ps = front_fall_skew_sum / cycles / 1e-12
+let clk_b_skew_worst_ps = skew_worst / 1e-12
 if failed eq 1
   let clk_b_skew_ps = 9999
   let clk_b_fall_skew_ps = 9999
   let front_clk_b_skew_ps = 9999
   let front_clk_b_fall_skew_ps = 9999
+  let clk_b_skew_worst_ps = 9999
 end
 if rate_failed eq 1
   let clk_rise_time_ps = 9999
@@ -165,6 +207,16 @@ echo clk_b_skew_ps = $&clk_b_skew_ps
 echo clk_b_fall_skew_ps = $&clk_b_fall_skew_ps
 echo front_clk_b_skew_ps = $&front_clk_b_skew_ps
 echo front_clk_b_fall_skew_ps = $&front_clk_b_fall_skew_ps
+echo clk_b_skew_worst_ps = $&clk_b_skew_worst_ps
+echo clk_high_v = $&clk_high
+echo clk_low_v = $&clk_low
+echo clk_b_high_v = $&clk_b_high
+echo clk_b_low_v = $&clk_b_low
+echo front_clk_high_v = $&front_clk_high
+echo front_clk_low_v = $&front_clk_low
+echo front_clk_b_high_v = $&front_clk_b_high
+echo front_clk_b_low_v = $&front_clk_b_low
+echo clk_level_error_pct = $&clk_level_error_pct
 echo clk_rise_time_ps = $&clk_rise_time_ps
 echo clk_fall_time_ps = $&clk_fall_time_ps
 echo clk_b_rise_time_ps = $&clk_b_rise_time_ps
