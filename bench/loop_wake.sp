@@ -94,9 +94,9 @@ xpd_fall clk_b datab middleb pdrst_f up_f dn_f vdd 0 pd
 xpump up_r dn_r up_f dn_f icp park vpark vctl vdd 0 cp
 xsampler out outb clk q vdd 0 sampler
 
-* deserialiser loads: clk gates of its 20 flops, and the first flop's d
-xdeserclk_n 0 clk 0 0 sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 m=20 ad=0.51 as=0.51 pd=4.08 ps=4.08
-xdeserclk_p vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.04 l=0.15 m=20 ad=0.59 as=0.59 pd=4.66 ps=4.66
+* deserialiser loads: clk gates of its 13 flops on clk, and the first flop's d
+xdeserclk_n 0 clk 0 0 sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 m=13 ad=0.51 as=0.51 pd=4.08 ps=4.08
+xdeserclk_p vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.04 l=0.15 m=13 ad=0.59 as=0.59 pd=4.66 ps=4.66
 xdeserd_n 0 q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdeserd_p vdd q vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 

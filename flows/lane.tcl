@@ -290,8 +290,8 @@ xpd_rise clk_b data middle pdrst up_r dn_r vdd 0 pd
 xpd_fall clk_b datab middleb pdrst_f up_f dn_f vdd 0 pd
 xpump up_r dn_r up_f dn_f icp park vpark vctl vdd 0 cp
 xsampler out outb clk q vdd 0 sampler
-xdeserclk_n 0 clk 0 0 sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 m=20 ad=0.51 as=0.51 pd=4.08 ps=4.08
-xdeserclk_p vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.04 l=0.15 m=20 ad=0.59 as=0.59 pd=4.66 ps=4.66
+xdeserclk_n 0 clk 0 0 sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 m=13 ad=0.51 as=0.51 pd=4.08 ps=4.08
+xdeserclk_p vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.04 l=0.15 m=13 ad=0.59 as=0.59 pd=4.66 ps=4.66
 .ic v(vctl)=$vctl_start
 .option $lane_options
 .save v(sliced) v(clk_b) v(vctl)
