@@ -90,7 +90,8 @@ in [doc/datasheet.md](doc/datasheet.md), and the review of the plan in
 | rx_term | leaf | res_high_po Thevenin termination, ESD diodes, calibration switch |
 | vref_gen | leaf | vref as the low-pass filtered clock pad |
 | rx_amp | leaf | amplifier against vref with a 6-bit signed offset DAC (tied off in the clock copy) |
-| clk_dist | leaf | clk and clk_b from one complementary stage, with the load of 16 lanes |
+| clk_dist | leaf | clk and clk_b from one complementary stage, with 15 other lanes' clock pins and a matched dummy |
+| lane_clock_load | leaf | one lane's gates on clk and clk_b (sampler core, deserialiser flops, detectors' clock inputs), held in clk_dist |
 | dl_stage, dl_bias, dline | leaf, leaf, parent | current-starved delay line, its bias and the pump current |
 | pd | leaf | three-input burst-mode phase detector with reset |
 | pd_hold | leaf | holds the falling-edge detector in reset until the rising one has made four updates |
