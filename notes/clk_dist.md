@@ -52,7 +52,7 @@ A lost edge prints 9999 for the skews. The bench took 1.9, 1.7 and 1.8 CPU minut
 
 ## Results
 
-From `signoff sim signoff/lane.toml clkdist --corner C` on the tree of commit ff415fc (schematic, extracted detector).
+From `signoff sim signoff/lane.toml clkdist --corner C` on the tree of commit 5245b91 (schematic, extracted detector).
 
 | Corner | clk_b_skew_ps | clk_b_fall_skew_ps | front_clk_b_skew_ps | front_clk_b_fall_skew_ps | clk_b_skew_worst_ps | clk_level_error_pct |
 |---|---|---|---|---|---|---|
