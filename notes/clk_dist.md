@@ -86,4 +86,4 @@ The lane bench was not run on this clk_dist, nor were bench wake, the model benc
 | first stage at 0.7 times (5.6 and 2.8 um) with the resized stages | its fanout of about 7 left clk_b's path with about 25 ps more pmos delay on the rising pair and about 40 ps less on the falling pair than clk's, so clk_b_skew_worst_ps read 5.1 ps at tt and 13.95 ps at ss (front_clk_b_fall_skew_ps -13.9; bench clkdist on the tree of commit f15d7a2 with these sizes, not committed) | first stage back at 8 and 4 um, and xb2_p at 5.8 um |
 | output pmos of clk at 10 um a finger to speed clk's rising edge (scratch deck) | it loaded a2, whose slower rise moved clk_b_skew_ps by -9 ps at tt, as widening xa3_p had done in the first cut | kept at 8 um |
 | scratch decks run with plain ngspice gave edges up to 40 % faster than signoff's runs and sizes that pointed the wrong way | signoff runs ngspice with the kit's HSPICE compatibility (set ngbehavior=hsa in its .spiceinit), which a plain run leaves out | scratch decks run with the same .spiceinit through SPICE_USERINIT_DIR |
-| bench rxfront with lane_clock_load for its own lane beside clk_dist stopped at once (ngspice exit -11, tt) | signoff writes a cell that a deck holds both itself and through another cell twice into the deck's cells, and ngspice ignores the second definition and then fails | rxfront keeps its bare-gate clock loads; only clk_dist holds lane_clock_load |
+| bench rxfront with lane_clock_load for its own lane beside clk_dist stopped at once (ngspice exit -11, tt) | signoff writes a cell that a deck holds both itself and through another cell twice into the deck's cells, and ngspice ignores the second definition and then fails | rxfront keeps its bare-gate clock loads, and the lane and model benches list clk_dist without lane_clock_load, whose schematic signoff already writes into clk_dist's; only clk_dist holds lane_clock_load |
