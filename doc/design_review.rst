@@ -369,6 +369,22 @@ DR-27 the cost of CI, and DR-29 and DR-30 the detector's window. DR-28 is not in
        bench's cases clock_enable, lock_late_cold, lock_late_wake, lock_timeout_wake and
        lock_timeout_cold hold the clock enable through calibration, sleep and wake, the release for a
        late flag, and the time-out with its sticky flag (ERRORS bit 7, notes/logic.md).
+   * - DR-25
+     - clk_dist modelled each of the other 15 lanes as 24 um of gate on clk, while a lane puts its
+       deserialiser's clocked flops and the sampler there. With the missing gate added at ss, clk peaked
+       at 1.17 V of 1.71 V and clk_b_skew_ps moved from -1.1 to 47.4 ps.
+     - blocker
+     - A lane's clock pins are a cell of their own (lane_clock_load: the sampler core's clocked devices
+       and the 13 deserialiser flops on clk, both detectors' first clock inverters on clk_b). clk_dist
+       carries 15 of them and, with clk and clk_b swapped, 16 as its dummy, so both outputs see the same
+       load, and its output stage is 2.25 times and its second stage 3 times what it was
+       (notes/clk_dist.md).
+     - Bench clkdist, own rows clk_levels (2.03, 2.43 and 1.56 % at tt, ss and ff) and clk_b_skew (4.95,
+       5.24 and 2.13 ps), runs on commit 5245b91; the loop's static_offset 11.5, 14.0 and 12.7 ps (runs on
+       commit 5a7d283); the lane at its window top on commit 4bc8bb8, 255 of 255 bits error-free at
+       tt, ss and ff, phase_error 59.8, 42.6 and 51.6 ps (open), and one cycle slip at ff, where clk
+       falls 12 ps later with the 16-lane load and the lane reaches the line's floor (signoff/pending,
+       cycle_slips).
    * - DR-26
      - Each lane's side comparator, a StrongARM latch, compared vctl with vpark on every clk_word edge.
        Sixteen lanes whose dividers share a reset kicked vpark by about 21 mV every 5 ns, 0.16 UI of

@@ -86,8 +86,11 @@ Every row of signoff/lane.limits.toml and the project's own rows of signoff/lane
 at each corner, worst value where a row has several, from the clean-clone run of commit 976aa47
 (extracted detector, every other block from its schematic), except the offset rows, which come from the
 30 mismatch samples at tt of that run, and wake_settled at ss, which comes from that run's deck at the
-10 ps step limit that the bench now uses (10.32 ps at 20 ps), and the rows on the wake bench's sleep
-(wake_master_park to wake_crossings), which come from `signoff sim` runs of bench wake on commit bc42dff.
+10 ps step limit that the bench now uses (10.32 ps at 20 ps). The rows of the clock enable, the lock wait,
+clk_dist's 16-lane load and the side comparators come from `signoff sim` runs after those changes: bench
+wake (wake rows) on commit 4bc8bb8, static_offset, clk_levels and clk_b_skew on commit 5a7d283, the side
+rows and repark_error on commit c1f9341, the logic rows on commit 2fb735e and the flow rows on commit
+b459e7d, whose logic is the same.
 Rows that stand in signoff/pending are marked open.
 
 | Row | tt | ss | ff | Limit | Unit | Status |
@@ -120,22 +123,26 @@ Rows that stand in signoff/pending are marked open.
 | preamble_end (transistors) | 0.037 | 0.086 | 0.122 | at most 0.15 | UI | met (own row) |
 | preamble_end_model, transistors against the model | 0.035 | 0.055 | 0.119 | at most 0.03 | UI | open (own row) |
 | lanes_locked, lanes_same_word_phase (model, worst of four drifts) | 16, 1 | 16, 1 | 16, 1 | 16, 1 | | met (own rows) |
-| static_offset | 10.7 | 16.2 | 11.9 | at most 20 | ps | met (own row) |
+| static_offset | 11.5 | 14.0 | 12.7 | at most 20 | ps | met (own row) |
+| clk_levels (clkdist, 16 lanes' clock pins) | 2.03 | 2.43 | 1.56 | at most 5 | % | met (own row) |
+| clk_b_skew (clkdist, worst edge pair of both drives) | 4.95 | 5.24 | 2.13 | at most 10 | ps | met (own row) |
 | training (model and logic) | 180 | 180 | 180 | at most 2048 | word clocks | met |
 | eye_width (model estimate) | 0.78 | 0.78 | 0.78 | at least 0.45 | UI | met (stretch) |
-| wake_relock | 3.9 | 12.8 | 6.5 | at most 93.75 | ps | met (own row) |
-| wake_settled | 5.40 | 8.80 | 6.06 | at most 10 | ps | met (own row) |
+| wake_relock | 3.1 | 14.0 | 10.4 | at most 93.75 | ps | met (own row) |
+| wake_settled | 3.92 | 8.83 | 5.88 | at most 10 | ps | met (own row) |
 | wake_hold | 4 | 4 | 4 | exactly 4 | updates | met (own row) |
-| wake_master_park (the bench's clocks, after the shortest sleep) | 0.061 | 0.085 | 0.043 | at most 0.03 | UI | open (own row) |
-| wake_master_shift (over the shortest sleep) | 0.018 | 0.004 | 0.026 | at most 0.03 | UI | met (own row) |
+| wake_master_park (the bench's clocks, after the shortest sleep) | 0.038 | 0.053 | 0.024 | at most 0.03 | UI | open at tt and ss (own row) |
+| wake_master_shift (over the shortest sleep) | 0.011 | 0.010 | 0.022 | at most 0.03 | UI | met (own row) |
 | wake_master_lock, wake_polarity, wake_crossings | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | | met (own rows) |
 | mdll_park (bench clocks) | 0.0072 | 0.0160 | 0.0004 | at most 0.03 | UI | met (own row) |
 | mdll_starts, mdll_lock_flag | 4, 1 | 4, 1 | 4, 1 | 4, 1 | | met (own rows) |
 | mdll_window_short, mdll_window_long | 0.052, 0.053 | 0.068, 0.068 | 0.041, 0.033 | at most 0.1 | UI | met (own rows) |
-| repark_error | 2.4 | 2.4 | 1.7 | at most 5 | mV | met (own row) |
-| logic_failures, logic_cases, logic_reset_unknowns | 0, 50, 0 | | | 0, at least 8, 0 | | met |
+| repark_error | 2.3 | 2.6 | 1.8 | at most 5 | mV | met (own row) |
+| side_vpark_ripple, side_vpark_step (16 lanes' side comparators) | 0.33, 0.23 | 0.80, 0.26 | 0.34, 0.24 | at most 2, 2 | mV | met (own rows) |
+| side_decisions, side_lock_flag | 2, 1 | 2, 1 | 2, 1 | at least 2, 1 | | met (own rows) |
+| logic_failures, logic_cases, logic_reset_unknowns | 0, 56, 0 | | | 0, at least 8, 0 | | met |
 | logic_slip_counted, logic_slip_flagged | 128, 1 | | | at least 1, at least 1 | bits, flag | met (own rows) |
-| setup_slack, hold_slack (flow, slow and fast corners) | 0.094, 0.107 | | | at least 0 | ns | met |
+| setup_slack, hold_slack (flow, slow and fast corners) | 0.110, 0.121 | | | at least 0 | ns | met |
 | route_violations (flow) | 0 | | | 0 | violations | met |
 | reset_path (signoff/pd.toml, extracted) | 181 | 227 | 154 | at most 250 | ps | met (own row) |
 | rearm (signoff/pd.toml, extracted) | 500 | 345.5 | 500 | at least 375 | ps | open (own row) |

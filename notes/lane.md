@@ -250,3 +250,29 @@ and the replays' wrap at ss lay 0.055 UI or more below the lane's. The lane's ma
 locked master's state, the replays start from the lane's own vctl and vpark at its first preamble edge,
 and short lane runs confirm the long side.
 
+
+## The lane as one of sixteen at ff
+The lane deck carries rx_lane, so it now holds the side comparator behind its clock gate, with side_en
+low, and clk_dist with 16 lanes' clock pins. The vctl steps of about 8 mV every 8 UI before the preamble
+were the side comparator's kick on every word clock (about 7 mV an evaluation on the lane's own vctl);
+with the comparator unclocked they are gone. Lane runs on commit 4bc8bb8 (`signoff sim signoff/lane.toml
+lane --corner C`, each at its confirmed window top) read 255 of 255 bits error-free at tt, ss and ff and
+phase_error 59.8, 42.6 and 51.6 ps, with one cycle slip at ff.
+
+| Figure | tt | ss | ff | ff, commit 7f7d35e |
+|---|---|---|---|---|
+| arrival, above the replays' wrap (UI) | | | 0.813, 0.023 | 0.810, 0.020 |
+| line_delay_ui | | | 2.125 | 2.106 |
+| vctl over the compared bits (V) | | | 0.267 to 0.247 | 0.256 to 0.228 |
+| rising mean, first and last 64 bits (ps) | | | -12, -70 | -23, -77 |
+| phase_error_ps | 59.8 | 42.6 | 51.6 | 58.4 |
+| cycle_slips | 0 | 0 | 1 | 0 |
+| preamble_end_error_ui | 0.107 | 0.088 | 0.054 | 0.256 |
+
+Commit 7f7d35e has the side comparator unclocked but the former clk_dist. At ff both lanes sit on the
+line's floor and are still moving: the window's top lies above the line's dense-data reach there
+(window_margin_long 0.024 UI in the model), and with the 16-lane load clk falls 12 ps later at ff. The
+slip is the second PRBS7 edge, 332 ps early. loop_movement_ps reads 0 on both, because it converts vctl
+to delay through the line table, which holds the floor's delay below its sweep, while the edges
+themselves move by 54 to 58 ps. That figure is blind on the floor, and the edges' own movement is the
+measure that it needs.
