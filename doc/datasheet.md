@@ -86,7 +86,8 @@ Every row of signoff/lane.limits.toml and the project's own rows of signoff/lane
 at each corner, worst value where a row has several, from the clean-clone run of commit 976aa47
 (extracted detector, every other block from its schematic), except the offset rows, which come from the
 30 mismatch samples at tt of that run, and wake_settled at ss, which comes from that run's deck at the
-10 ps step limit that the bench now uses (10.32 ps at 20 ps). The rows of the clock enable, the lock wait,
+10 ps step limit that the bench now uses (10.32 ps at 20 ps). The lane rows (prbs to preamble_end_model)
+come from lane runs on commit 4bc8bb8, the lane as one of sixteen (notes/lane.md). The rows of the clock enable, the lock wait,
 clk_dist's 16-lane load and the side comparators come from `signoff sim` runs after those changes: bench
 wake (wake rows) on commit 4bc8bb8, static_offset, clk_levels and clk_b_skew on commit 5a7d283, the side
 rows and repark_error on commit c1f9341, the logic rows on commit 2fb735e and the flow rows on commit
@@ -97,12 +98,12 @@ Rows that stand in signoff/pending are marked open.
 |---|---|---|---|---|---|---|
 | prbs_typical | 255 | | | at least 127 | bits | met |
 | prbs_corners (extracted detector) | 255 | 255 | 255 | at least 127 | bits | met |
-| bit_errors, cycle_slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | | met (own rows) |
-| phase_error (lane above the replays' wrap; short side at tt and ff) | 2.7 | 56.4 | 10.2 | at most 50 | ps | open |
-| loop_settled | 1.6 | 0.3 | 4.1 | at most 10 | ps | met (own row) |
-| energy | 21.0 | | | at most 36 | pJ/bit | met |
-| eye_agreement | 0.03 | 0.11 | 0.05 | at most 20 | % | met |
-| pad_eye_agreement | 0.81 | 2.62 | 1.04 | at most 20 | % | met |
+| bit_errors, cycle_slips | 0, 0 | 0, 0 | 0, 1 | 0, 0 | | bit_errors met, cycle_slips open at ff (own rows) |
+| phase_error (lane at its confirmed window top) | 59.8 | 42.6 | 51.6 | at most 50 | ps | open |
+| loop_settled (blind on the line's floor, notes/lane.md) | 0.6 | 0.6 | 0.0 | at most 10 | ps | met (own row) |
+| energy | 21.8 | | | at most 36 | pJ/bit | met |
+| eye_agreement | 0.11 | 0.14 | 6.74 | at most 20 | % | met |
+| pad_eye_agreement | 1.87 | 2.31 | 1.87 | at most 20 | % | met |
 | line_range (worst pattern) | 1.510 | 1.327 | 1.567 | at least 1.25 | UI | met |
 | line_monotonic | 0 | 0 | 0 | 0 | steps | met |
 | line_pulse | 0.882 | 0.961 | 0.851 | at least 0.8 | UI | met |
@@ -120,8 +121,8 @@ Rows that stand in signoff/pending are marked open.
 | window_margin_long (model, the lane's reached lock range) | 0.053 | 0.069 | 0.024 | at least 0.1 | UI | open (own row) |
 | loop_gain (model, largest over the lock range) | 0.362 | 0.279 | 0.463 | at most 0.5 | per edge | met (own row) |
 | loop_gain_min (model, smallest over the lock range) | 0.114 | 0.079 | 0.077 | at least 0.08 | per edge | open at ss and ff (own row) |
-| preamble_end (transistors) | 0.037 | 0.086 | 0.122 | at most 0.15 | UI | met (own row) |
-| preamble_end_model, transistors against the model | 0.035 | 0.055 | 0.119 | at most 0.03 | UI | open (own row) |
+| preamble_end (transistors) | 0.107 | 0.088 | 0.054 | at most 0.15 | UI | met (own row) |
+| preamble_end_model, transistors against the model | 0.105 | 0.059 | 0.051 | at most 0.03 | UI | open (own row) |
 | lanes_locked, lanes_same_word_phase (model, worst of four drifts) | 16, 1 | 16, 1 | 16, 1 | 16, 1 | | met (own rows) |
 | static_offset | 11.5 | 14.0 | 12.7 | at most 20 | ps | met (own row) |
 | clk_levels (clkdist, 16 lanes' clock pins) | 2.03 | 2.43 | 1.56 | at most 5 | % | met (own row) |
