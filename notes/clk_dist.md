@@ -87,3 +87,4 @@ The lane bench was not run on this clk_dist, nor were bench wake, the model benc
 | output pmos of clk at 10 um a finger to speed clk's rising edge (scratch deck) | it loaded a2, whose slower rise moved clk_b_skew_ps by -9 ps at tt, as widening xa3_p had done in the first cut | kept at 8 um |
 | scratch decks run with plain ngspice gave edges up to 40 % faster than signoff's runs and sizes that pointed the wrong way | signoff runs ngspice with the kit's HSPICE compatibility (set ngbehavior=hsa in its .spiceinit), which a plain run leaves out | scratch decks run with the same .spiceinit through SPICE_USERINIT_DIR |
 | bench rxfront with lane_clock_load for its own lane beside clk_dist stopped at once (ngspice exit -11, tt) | signoff writes a cell that a deck holds both itself and through another cell twice into the deck's cells, and ngspice ignores the second definition and then fails | rxfront keeps its bare-gate clock loads, and the lane and model benches list clk_dist without lane_clock_load, whose schematic signoff already writes into clk_dist's; only clk_dist holds lane_clock_load |
+| clk falls 12 ps later at ff with the 16-lane load (6.357 against 6.344 ns, bench clkdist), and the lane at its window top at ff then reached the line's floor with one cycle slip (lane run on commit 4bc8bb8) | the second stage now drives three times the gate, so stage one and two carry more of the insertion delay | a first stage 1.5 and 2 times as wide (scratch copies, bench clkdist at tt, ss and ff) moved clk's fall by 3 ps or less and raised clk_b_skew to 11.2 and 15.7 ps at ss, so neither was kept; the slip stands on signoff/pending with the window's top (notes/lane.md) |

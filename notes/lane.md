@@ -276,3 +276,16 @@ slip is the second PRBS7 edge, 332 ps early. loop_movement_ps reads 0 on both, b
 to delay through the line table, which holds the floor's delay below its sweep, while the edges
 themselves move by 54 to 58 ps. That figure is blind on the floor, and the edges' own movement is the
 measure that it needs.
+
+## What loop_settled does not see
+loop_movement_ps is the line table's delay at vctl over the compared bits' last 64 less that over their
+first 64. On the floor the table holds one delay, so the figure reads near 0 while vctl still falls: in
+the clean-clone run of commit 02ffa4e vctl fell from 0.356 to 0.286 V at tt, 0.603 to 0.558 V at ss and
+0.267 to 0.247 V at ff over the compared bits, and loop_settled read 0.6, 0.6 and 0 ps. There the line
+cannot lengthen, so the edges' settled place is the floor's and the phase error is the window's top
+(signoff/pending). The edges' own means move by -32 and +28 ps (tt), -21 and +19 (ss) and -43 and +31
+(ff) between the compared bits' halves, of which about -17 and +11 ps is the two halves' different
+PRBS7 patterns (the short-side lanes of the run of commit 976aa47, whose vctl held within 2 mV). The
+figure that the row describes is the edges' movement with the pattern taken out: each edge of the
+first PRBS7 period against the same edge of the second, 127 bits later, averaged for each polarity.
+That measurement is not built yet.
