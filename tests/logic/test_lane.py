@@ -367,16 +367,21 @@ async def calibration_votes(dut):
 
 # time-outs
 
+async def cold_fail(env, checks, limit, flag, name):
+    """Cold training that ends in FAIL with one error flag alone."""
+    clocks = await env.power_up(COLD_ARRIVAL, limit=limit)
+    errors = await env.read(ERRORS)
+    checks.check(clocks is None, "training not done")
+    checks.check(env.state() == FAIL, f"state {STATE_NAMES[env.state()]}, fail expected")
+    checks.check(errors == flag, f"error flags {errors:#04x}, {name} alone expected")
+
+
 @cocotb.test()
 async def timeout_powerup(dut):
     """Cold training longer than its time-out fails with the power-up flag."""
     env, checks = await start(dut, "timeout_powerup")
     await env.write(TIMEOUT_POWERUP, 100)
-    clocks = await env.power_up(COLD_ARRIVAL, limit=300)
-    errors = await env.read(ERRORS)
-    checks.check(clocks is None, "training not done")
-    checks.check(env.state() == FAIL, f"state {STATE_NAMES[env.state()]}, fail expected")
-    checks.check(errors == ERR_POWERUP, f"error flags {errors:#04x}, power-up alone expected")
+    await cold_fail(env, checks, 300, ERR_POWERUP, "power-up")
     checks.check(int(dut.park.value) and int(dut.pdrst.value) and not int(dut.tx_en.value), "line off")
     checks.finish()
 
@@ -386,11 +391,7 @@ async def timeout_train(dut):
     """A training burst that never shows its framing word fails with the training flag."""
     env, checks = await start(dut, "timeout_train")
     env.pending_dead = True
-    clocks = await env.power_up(COLD_ARRIVAL, limit=400)
-    errors = await env.read(ERRORS)
-    checks.check(clocks is None, "training not done")
-    checks.check(env.state() == FAIL, f"state {STATE_NAMES[env.state()]}, fail expected")
-    checks.check(errors == ERR_TRAIN, f"error flags {errors:#04x}, training alone expected")
+    await cold_fail(env, checks, 400, ERR_TRAIN, "training")
     checks.finish()
 
 
@@ -772,11 +773,7 @@ async def lock_timeout_cold(dut):
     """A lock flag that never comes fails cold training with the lock flag alone, the clock still enabled."""
     env, checks = await start(dut, "lock_timeout_cold")
     env.master_lock_clocks = None
-    clocks = await env.power_up(COLD_ARRIVAL, limit=400)
-    errors = await env.read(ERRORS)
-    checks.check(clocks is None, "training not done")
-    checks.check(env.state() == FAIL, f"state {STATE_NAMES[env.state()]}, fail expected")
-    checks.check(errors == ERR_LOCK, f"error flags {errors:#04x}, lock alone expected")
+    await cold_fail(env, checks, 400, ERR_LOCK, "lock")
     check_held(env, checks, "cold training")
     checks.check(int(dut.clk_en.value) == 1, "clock enabled in fail")
     waited = sum(1 for entry in env.controls if entry.state == TRAIN)
