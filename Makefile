@@ -10,7 +10,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout plot-layout channel check-channel test lane lane-corners lane-split benches crossed sweep arrival-sweep arrival-coarse arrival-fine channel-margin logic flow plot-flow model signoff plot-lane clean
+.PHONY: all build layout plot-layout channel check-channel test lane lane-corners lane-split benches crossed offset-long sweep arrival-sweep arrival-coarse arrival-fine channel-margin logic flow plot-flow model signoff plot-lane clean
 
 all: build test
 
@@ -61,6 +61,12 @@ crossed:
 	for bench in $(CROSSED_BENCHES); do \
 	  for corner in $(CROSSED_CORNERS); do \
 	    signoff sim flows/crossed.toml $$bench --corner $$corner || echo "crossed: $$bench failed at $$corner"; done; done
+
+# the offset search over a longer fixed-seed mismatch run than CI's 30 samples, outside CI;
+# rows offset_trimmed and offset_carry print how many of the samples fall outside
+OFFSET_SAMPLES ?= 200
+offset-long:
+	signoff sim signoff/lane.toml offset --corner tt --samples $(OFFSET_SAMPLES) -j $$(nproc) --out build/signoff/offset-long
 
 # the logic's self-checking bench around the model at the tt run's parameters
 logic:

@@ -42,7 +42,7 @@ vfront_source front_source 0 sin({vtx/2} 0.33 1.6g)
 rfront_source front_source front_pad 50
 xfront_term front_pad front_vref vdd 0 vdd 0 rx_term
 xfront_vref front_pad front_vref vdd 0 vref_gen
-xfront_amp front_pad front_vref vdd 0 0 0 0 0 0 front_clk_p front_clk_n vdd 0 rx_amp
+xfront_amp front_pad front_vref vdd 0 0 0 0 0 0 0 front_clk_p front_clk_n vdd 0 rx_amp
 xfront_dist front_clk_p front_clk_n front_clk front_clk_b vdd 0 clk_dist
 xfront_loads front_clk front_clk_b vdd 0 lane_clock_loads
 

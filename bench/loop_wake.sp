@@ -108,7 +108,7 @@ xmaster clk clk_b master_reset vpark master_lock vdd 0 master_dll
 
 * front end and loop as in rx_lane
 xterm pad vref en cal_en vdd 0 rx_term
-xamp pad vref en code code code code code code sliced sliced_b vdd 0 rx_amp
+xamp pad vref en cal_en code code code code code code sliced sliced_b vdd 0 rx_amp
 xline sliced vctl en out outb data datab middle middleb icp vpark vdd 0 dline
 xhold up_r dn_r pdrst pdrst_f vdd 0 pd_hold
 xpd_rise clk_b data middle pdrst up_r dn_r vdd 0 pd

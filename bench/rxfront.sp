@@ -19,7 +19,7 @@ vclk_source clk_source 0 sin({vtx/2} 0.33 1.6g)
 rclk_source clk_source clk_pad 50
 xterm_clk clk_pad vref vdd 0 vdd 0 rx_term
 xvref clk_pad vref vdd 0 vref_gen
-xamp_clk clk_pad vref vdd 0 0 0 0 0 0 clk_p clk_n vdd 0 rx_amp
+xamp_clk clk_pad vref vdd 0 0 0 0 0 0 0 clk_p clk_n vdd 0 rx_amp
 xdist clk_p clk_n clk clk_b vdd 0 clk_dist
 
 * this lane's clock loads
@@ -34,7 +34,7 @@ cload_clkb clk_b 0 20f
 vdata_source data_source 0 pulse({vtx/2-0.45} {vtx/2+0.45} 0 410p 410p 215p 1250p)
 rdata_source data_source data_pad 50
 xterm_data data_pad vref vdd 0 vdd 0 rx_term
-xamp_data data_pad vref vdd 0 0 0 0 0 0 dout doutb vdd 0 rx_amp
+xamp_data data_pad vref vdd 0 0 0 0 0 0 0 dout doutb vdd 0 rx_amp
 
 * delay line input as load
 xload_dout_n 0 dout 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -49,11 +49,11 @@ vramp ramp_source 0 pwl(0 {ramp_lo} 1n {ramp_lo} 9n {ramp_hi})
 rramp ramp_source ramp 50
 vfixed fixed_source 0 {vdd/2}
 rfixed fixed_source fixed 50
-xcode_0 ramp fixed vdd 0 0 0 0 0 0 q_zero qb_zero vdd 0 rx_amp
-xcode_p1 ramp fixed vdd vdd 0 0 0 0 0 q_plus1 qb_plus1 vdd 0 rx_amp
-xcode_m1 ramp fixed vdd vdd vdd vdd vdd vdd vdd q_minus1 qb_minus1 vdd 0 rx_amp
-xcode_p31 ramp fixed vdd vdd vdd vdd vdd vdd 0 q_plus31 qb_plus31 vdd 0 rx_amp
-xcode_m32 ramp fixed vdd 0 0 0 0 0 vdd q_minus32 qb_minus32 vdd 0 rx_amp
+xcode_0 ramp fixed vdd 0 0 0 0 0 0 0 q_zero qb_zero vdd 0 rx_amp
+xcode_p1 ramp fixed vdd 0 vdd 0 0 0 0 0 q_plus1 qb_plus1 vdd 0 rx_amp
+xcode_m1 ramp fixed vdd 0 vdd vdd vdd vdd vdd vdd q_minus1 qb_minus1 vdd 0 rx_amp
+xcode_p31 ramp fixed vdd 0 vdd vdd vdd vdd vdd 0 q_plus31 qb_plus31 vdd 0 rx_amp
+xcode_m32 ramp fixed vdd 0 0 0 0 0 0 vdd q_minus32 qb_minus32 vdd 0 rx_amp
 cload_zero q_zero 0 5f
 cload_plus1 q_plus1 0 5f
 cload_minus1 q_minus1 0 5f
@@ -70,7 +70,7 @@ renable enable_source enable 1k
 vstart_vref start_vref_source 0 {vtx/4+vdd/4}
 rstart_vref start_vref_source start_vref 5k
 cstart_vref start_vref 0 5p
-xamp_start start_pad start_vref enable 0 0 0 0 0 0 start_out start_outb vdd 0 rx_amp
+xamp_start start_pad start_vref enable 0 0 0 0 0 0 0 start_out start_outb vdd 0 rx_amp
 xload_start_n 0 start_out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xload_start_p vdd start_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 cload_start start_out 0 3f

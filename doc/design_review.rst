@@ -273,7 +273,7 @@ Review of the operating point at 1.5 UI
 The move of park to 1.5 UI, the master DLL and the park follower were reviewed once against the
 specification and the changed notes (dline, master_dll, model, loop, pdstep, lane) alone, before the
 lane and loop runs of commit edd2556. The table keeps the faults that review showed and what became of
-each.
+each. OR-8 was found later, in the offset search.
 
 .. list-table::
    :header-rows: 1
@@ -336,6 +336,12 @@ each.
      - The master in the tree keeps the weaker kick (0.84 um by 1 um); the lane, loop and wake decks
        start it near lock.
      - The loop and wake benches' vpark_excursion_mv and vpark_drift_mv.
+   * - OR-8
+     - The offset search ended a major carry below the better code (a 32-unit sign source) or kept the
+       latch's last state.
+     - major
+     - Fifteen four-unit segments; calibration switches the latch off.
+     - offset_trimmed, offset_carry; search in one transient.
 
 Review of the lane at park 1.5 UI, as one of sixteen
 ----------------------------------------------------

@@ -4,13 +4,13 @@
 * clock path, shared by 16 lanes and on in sleep
 xclock_term clk_pad vref vdd_clk vss vdd_clk vss rx_term
 xvref clk_pad vref vdd vss vref_gen
-xclock_amp clk_pad vref vdd_clk vss vss vss vss vss vss clk_p clk_n vdd_clk vss rx_amp
+xclock_amp clk_pad vref vdd_clk vss vss vss vss vss vss vss clk_p clk_n vdd_clk vss rx_amp
 xdist clk_p clk_n clk clk_b vdd_clk vss clk_dist
 xmaster clk clk_b mdll_rst vpark mdll_lock vdd_clk vss master_dll
 
 * data path
 xterm pad vref term_en cal_en vdd vss rx_term
-xamp pad vref en ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 sliced sliced_b vdd vss rx_amp
+xamp pad vref en cal_en ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 sliced sliced_b vdd vss rx_amp
 xline sliced vctl en out outb data datab middle middleb icp vpark vdd vss dline
 
 * loop

@@ -12,15 +12,15 @@ cref vref 0 5p
 vramp ramp_source 0 pwl(0 @RAMP_LOW@ 0.5n @RAMP_LOW@ 6.5n @RAMP_HIGH@ 7n @RAMP_HIGH@ 13n @RAMP_LOW@)
 rramp ramp_source pad 50
 xterm pad vref vdd 0 vdd 0 rx_term
-xamp_zero pad vref vdd 0 0 0 0 0 0 q_zero qb_zero vdd 0 rx_amp
-xamp_plus pad vref vdd vdd vdd vdd vdd vdd 0 q_plus qb_plus vdd 0 rx_amp
-xamp_minus pad vref vdd 0 0 0 0 0 vdd q_minus qb_minus vdd 0 rx_amp
+xamp_zero pad vref vdd 0 0 0 0 0 0 0 q_zero qb_zero vdd 0 rx_amp
+xamp_plus pad vref vdd 0 vdd vdd vdd vdd vdd 0 q_plus qb_plus vdd 0 rx_amp
+xamp_minus pad vref vdd 0 0 0 0 0 0 vdd q_minus qb_minus vdd 0 rx_amp
 
 * 1010 at 800 mhz, 0.45 vpp at the pad, for 4 ns
 vdata data_source 0 pulse(@DATA_LOW@ @DATA_HIGH@ 0 410p 410p 215p 1250p 4)
 rdata data_source data_pad 50
 xterm_data data_pad vref vdd 0 vdd 0 rx_term
-xamp_data data_pad vref vdd 0 0 0 0 0 0 dout doutb vdd 0 rx_amp
+xamp_data data_pad vref vdd 0 0 0 0 0 0 0 dout doutb vdd 0 rx_amp
 
 * line inputs as loads
 xload_zero_n 0 q_zero 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15

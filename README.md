@@ -126,7 +126,8 @@ make test               # the tests of the project's own measurements and genera
 
 `make benches` runs every block bench at every corner, `make model` the block measurements, model and
 trained logic at one corner, `make logic` the logic's self-checking bench, `make crossed` each block's
-shortest bench at the crossed corners (outside CI), `make lane-split` the lane with the transmitter at
+shortest bench at the crossed corners (outside CI), `make offset-long` the offset search on 200
+fixed-seed mismatch samples at tt (outside CI), `make lane-split` the lane with the transmitter at
 1.89 V and the receiver at 1.71 V, and `make channel` regenerates the channel and its loss plot.
 `make layout` draws the phase detector into build/layout (part of `make build`), and `make plot-layout`
 redraws doc/pd_layout.png from it. `make flow` takes the logic through the stock OpenROAD flow into

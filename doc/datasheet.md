@@ -84,8 +84,9 @@ transistor eye is out - outb folded on the lane's Clk rising edges over the same
 
 Every row of signoff/lane.limits.toml and the project's own rows of signoff/lane.toml and signoff/pd.toml
 at each corner, worst value where a row has several, from the clean-clone run of commit 976aa47
-(extracted detector, every other block from its schematic), except the offset rows, which come from the
-30 mismatch samples at tt of that run, and wake_settled at ss, which comes from that run's deck at the
+(extracted detector, every other block from its schematic), except the offset rows and amp_duty, which
+come from `signoff sim` runs of benches offset (30 mismatch samples at tt) and rxfront on the tree that
+segmented the offset DAC, and wake_settled at ss, which comes from that run's deck at the
 10 ps step limit that the bench now uses (10.32 ps at 20 ps). The lane rows (prbs to preamble_end_model)
 come from lane runs on commit 4bc8bb8, the lane as one of sixteen (notes/lane.md). The rows of the clock enable, the lock wait,
 clk_dist's 16-lane load and the side comparators come from `signoff sim` runs after those changes: bench
@@ -110,9 +111,10 @@ Rows that stand in signoff/pending are marked open.
 | line_rise_fall | 5.8 | 4.7 | 5.4 | at most 12 | ps | met |
 | line_reach_short (worst pattern) | 0.319 | 0.125 | 0.417 | at least 0.1 | UI | met (own row) |
 | line_reach_long (worst pattern) | 0.191 | 0.202 | 0.150 | at least 0.1 | UI | met (own row) |
-| amp_duty | 0.67 | 1.61 | 1.07 | at most 15 | ps | met |
-| offset_trimmed, 30 samples | 9.19 | | | at most 12 | mV | met |
-| offset_untrimmed_sigma | 8.42 | | | none | mV | measured |
+| amp_duty | 2.25 | 3.35 | 0.30 | at most 15 | ps | met |
+| offset_trimmed, 30 samples | 4.74 | | | at most 12 | mV | met |
+| offset_untrimmed_sigma | 11.35 | | | none | mV | measured |
+| offset_carry, 30 samples | -1.71 to 5.72 | | | within 6 either way | mV | met (own row) |
 | pd_coincidence (extracted detector) | 4.92 | 3.49 | 3.87 | at most 10 | % | met |
 | pd_decision (extracted detector) | 64.7 | 120.3 | 31.0 | at most 10 | % | open, out of reach (own row) |
 | pump_null (bench pump) | 10.3 | 13.7 | 18.2 | at most 10 | ps | open (own row) |
@@ -161,7 +163,7 @@ Every block has vdd and vss as its last two ports. Enables, resets, park and cal
 | channel | tx rx agg_a_tx agg_a_rx agg_b_tx agg_b_rx clk_tx clk_rx (vss last) |
 | rx_term | pad vref term_en cal_en |
 | vref_gen | clk_pad vref |
-| rx_amp | in vref en ofs0 to ofs5 (two's complement, ofs5 the sign) out outb |
+| rx_amp | in vref en cal ofs0 to ofs5 (two's complement, ofs5 the sign) out outb (cal high switches the output latch off while the offset is calibrated) |
 | clk_dist | clk_p clk_n clk clk_b |
 | dl_stage | in out vn vp |
 | dl_bias | vctl en vn vp icp vpark (icp sinks the pump's current, vpark sets the floor) |
@@ -225,7 +227,8 @@ the 8.5 to 11 dB of the budget.
 ## Receiver front end
 
 Bench `rxfront` (bench/rxfront.sp), schematic, with the transmitter source at 1.8 V at every corner,
-from the CI run on commit 0da3555.
+from `signoff sim signoff/lane.toml rxfront --corner tt,ss,ff` on the tree that segmented the offset DAC
+and switched the output latch (the same bench on the tree before read amp_duty_error_ps 0.67 ps at tt).
 amp_duty_error_ps is the falling delay less the rising delay of the data copy, each from the pad's
 crossing of vref, so vref's own error is kept out of it.
 
@@ -234,21 +237,25 @@ crossing of vref, so vref's own error is kept out of it.
 | termination (term_ohm) | 49.9 | 55.1 | 45.0 | 50 |
 | termination midpoint (term_mid_v) | 0.899 | 0.848 | 0.955 | vdd/2 |
 | vref against the clock pad's mean (vref_error_mv) | 0.54 | 0.46 | 0.61 | 2 |
-| vref ripple (vref_ripple_mv) | 2.20 | 2.06 | 2.29 | under 1 |
-| rx_amp delay, data copy (amp_delay_ps) | 339 | 409 | 293 | |
-| rx_amp duty error, data copy (amp_duty_error_ps) | 0.7 | 1.6 | 1.1 | at most 15 (own row) |
+| vref ripple (vref_ripple_mv) | 2.20 | 2.07 | 2.30 | under 1 |
+| rx_amp delay, data copy (amp_delay_ps) | 337 | 408 | 291 | |
+| rx_amp duty error, data copy (amp_duty_error_ps) | 2.25 | 3.35 | 0.30 | at most 15 (own row) |
 | rx_amp start-up after enable (amp_startup_ns) | 11.4 | 14.0 | 10.1 | under 20 |
-| clk_b against the Clk falling edge, bench loads (clk_skew_ps) | 3.9 | 6.6 | 5.1 | under 7 |
-| clock duty error after clk_dist (clk_duty_error_ps) | 22.5 | 39.7 | 20.5 | under 31 |
+| clk_b against the Clk falling edge, bench loads (clk_skew_ps) | 3.0 | 1.3 | 0.8 | under 7 |
+| clock duty error after clk_dist (clk_duty_error_ps) | 7.2 | 21.0 | 9.4 | under 31 |
 | offset DAC step at the pad (dac_step_mv) | 2.19 | 1.77 | 2.71 | under 3 |
-| offset DAC range at the pad, positive and negative (mV) | 67.4, 70.7 | 54.3, 57.4 | 83.5, 87.2 | at least 60 |
+| offset DAC range at the pad, positive and negative (mV) | 67.4, 70.7 | 54.2, 57.4 | 83.5, 87.2 | at least 60 |
 
 rx_term has four 372 ohm res_high_po units an arm behind 7 ohm switches at the rail ends, ESD diodes
 and a calibration switch of about 100 ohm to vref. vref_gen filters the clock pad in two RC sections,
 so vref is the clock pad's own mean. rx_amp is an lvt nfet pair against vref, whose tail stays a
 current source over the whole pad swing, a resistor-loaded gain stage and a converter to complementary
 CMOS outputs. Its offset DAC steers 64 units of 2.1 uA between the first-stage loads, and a positive
-code raises the pad threshold. The front end's split between polarities from the driver to rx_amp's
+code raises the pad threshold. The two low bits are binary sources, and the rest are fifteen four-unit
+segments that a static decoder turns on in thermometer order, so every carry trades one four-unit
+source against three units. The output's cross-coupled inverters, which pull its two edges together,
+are switched off by cal while the offset is calibrated, so no search trial keeps the state of the one
+before. The front end's split between polarities from the driver to rx_amp's
 output over PRBS7 through the channel is -17.8 ps at tt, -21.3 ps at ss and 13.1 ps at ff (scratch
 deck, vref not fully settled in its 120 ns), within the 30 ps budget. Open: the DAC range at ss, vref's
 ripple, and the clock duty at ss. clk_skew_ps here is taken with the bench's own loads; with the
@@ -494,29 +501,34 @@ comes from `make plot-layout` (flows/plot_layout.py with the klayout module of $
 
 Bench `offset` (bench/offset.sp), schematic, with rx_term, vref_gen, both rx_amp copies, the line and
 the sampler. signoff runs it on 30 fixed-seed mismatch samples at tt. Each sample runs the offset_cal
-search inside the deck (successive approximation over the 6-bit code, the pad switched to vref with the
-termination off, 16 sampler decisions a trial, a vote of 9), then takes the pad threshold at that code
-from a slow ramp with the termination on, against the termination's own midpoint.
+search as the chip runs it, in one transient (successive approximation over the 6-bit code, the pad
+switched to vref with the termination off and cal high, 16 sampler decisions a trial, a vote of 9, the
+amplifier keeping its state from trial to trial from the low state that park leaves), then takes the
+pad thresholds at that code, at code 0 and at code -1 from ramps with the termination on and the latch
+on, against the termination's own midpoint. Code 0 less code -1 is the major carry's step.
 
-| Figure (30 samples at tt) | Value | Row |
-|---|---|---|
-| trimmed_mv, worst sample | 9.19 (sample 11) | at most 12 on every sample |
-| samples within 12 mV | 30 of 30 | |
-| untrimmed_mv, sigma | 8.42 | printed |
-| codes picked | -12 to +8 | -32 to +31 |
-| midpoint_vref_mv, range | -3.70 to +1.67 | |
-| nominal run: code, trimmed, untrimmed (mV) | -1, 0.74, 1.33 | |
-| CPU time a sample | 40 to 66 s | |
+| Figure (tt) | 30 samples | 200 samples | Row |
+|---|---|---|---|
+| trimmed_mv, worst sample | 4.74 (sample 11) | 10.12 (sample 31) | at most 12 on every sample (offset_trimmed) |
+| untrimmed_mv, sigma | 11.35 | 8.99 | printed (offset_untrimmed_sigma) |
+| carry_step_mv, range | -1.71 to 5.72 | -1.71 to 5.73 | within 6 either way on every sample (offset_carry) |
+| carry_step_mv, sigma | 1.51 | 1.26 | |
+| codes picked | -16 to +8 | -16 to +10 | -32 to +31 |
+| midpoint_vref_mv, range | -4.27 to +1.33 | -6.28 to +4.00 | |
+| nominal run: code, trimmed, untrimmed, carry (mV) | -1, 0.70, 1.36, 2.06 | | |
+| CPU time a sample | about 45 s | | |
 
-The figures come from `signoff sim signoff/lane.toml offset --corner tt --samples 30` on the final
-rx_term. Earlier runs trimmed as badly as 34.4 mV and stalled three samples, because the kit's ESD diode
-subcircuits carry a series resistance of rs_int divided by the area (about 1e-11 ohm here), whose
-rounding error drove microamps of current that does not exist into the open pad during the search.
-Both diodes now set rs_int to zero. What is left comes from the DAC's major carry, which varies widely
-under mismatch (18.7 mV on sample 11), and about 9 mV of static hysteresis at the amplifier's input.
-The kit scales mismatch by the subcircuit parameter mult and not by the instance multiplier m, so the
-project's multiplied devices are simulated with about the square root of m times their mismatch, which
-makes the untrimmed sigma and the carry step pessimistic.
+The 30-sample column comes from `signoff sim signoff/lane.toml offset --corner tt --samples 30`, and the
+200-sample column from the first 200 samples of a `--samples 400` run, the samples of `make offset-long`
+(outside CI), both on the segmented DAC. On the circuit before, with a binary sign source of 32 units and
+the latch on during the search, the same bench read 14.36 mV on sample 8 of the 30 and missed 12 mV on 8
+of 400 samples (worst 18.18 mV), with a carry step from -26.2 to +37.1 mV. The DAC's low two bits are
+binary and the rest are fifteen four-unit segments, so at every carry one four-unit source trades
+against three units. The worst of the 200 comes from the termination midpoint (4.0 mV from vref) and
+the distance between the amplifier's thresholds with its latch off, where the search decides, and on,
+where the lane runs (1.3 mV nominal, 3.9 to 6.1 mV on that sample). The kit scales mismatch by the
+subcircuit parameter mult and not by the instance multiplier m, so each multiplied device is simulated
+with the mismatch of one unit, which makes the untrimmed sigma and the carry step pessimistic.
 
 ## Sampler and deserialiser
 

@@ -8,7 +8,7 @@ rx_term has four 372 ohm res_high_po units (5.73 um by 5.28 um) in each arm, so 
 
 vref_gen is a two-section RC filter of the clock pad (21 kohm and 0.29 pF, then 5 kohm and 5 pF). It carries no dc current, so vref is the mean of the clock pad. The second capacitor is large because the two amplifiers' input pairs kick charge into vref on every edge.
 
-rx_amp is an lvt nfet pair (16 um by 0.35 um) with 1.2 kohm loads, a resistor-loaded gain stage, and a symmetric converter whose two pair currents each pull one output up and, through a second mirror, the other output down. Weak cross-coupled inverters join the two output paths. The pad drives the tail node through a 300 fF MIM capacitor, which supplies the charge that the tail capacitance takes as it follows the single-ended input. The converter's pull-down mirrors are 15 % wider than their diodes, so an output falls through two mirrors as fast as it rises through one. The bias is 80 uA from a res_high_po resistor into 32 diode units, which charges the mirror gates within the settling time that the wake sequence allows. The offset DAC steers 64 current units of 2.1 uA between the two first-stage loads. Every unit always flows into one load, so the load current does not change with the code. A positive code raises the pad threshold.
+rx_amp is an lvt nfet pair (16 um by 0.35 um) with 1.2 kohm loads, a resistor-loaded gain stage, and a symmetric converter whose two pair currents each pull one output up and, through a second mirror, the other output down. Weak cross-coupled inverters join the two output paths; each has its own supply switches, which the cal input opens while the offset is calibrated, so a search trial's decision does not depend on the output state that the trial before left. The pad drives the tail node through a 300 fF MIM capacitor, which supplies the charge that the tail capacitance takes as it follows the single-ended input. The converter's pull-down mirrors are 15 % wider than their diodes, so an output falls through two mirrors as fast as it rises through one. The bias is 80 uA from a res_high_po resistor into 32 diode units, which charges the mirror gates within the settling time that the wake sequence allows. The offset DAC steers 64 current units of 2.1 uA between the two first-stage loads. Every unit always flows into one load, so the load current does not change with the code. A positive code raises the pad threshold. The two low bits are binary sources of one and two units, and the rest are fifteen segments of four units, which a static decoder in rx_amp turns on in thermometer order from the code's four top bits. Each instance line is one draw of the kit's mismatch, so at every carry one four-unit source trades against three units, and no carry swaps a large source for the sum of the small ones.
 
 | Code | Units to the vref-side load | Units to the input-side load |
 |---|---|---|
@@ -37,6 +37,10 @@ clk_dist is three inverter stages for each output, the first two cross-coupled i
 | an offset bench search trial with the clock source stopped took 264 s against 20 s with it running | the clock copy sat at its own threshold with vref on the clock pad, and its chatter forced short steps | the clock runs during the search as it does in the lane |
 | the first offset bench run started all 30 mismatch samples on every core | `signoff sim` runs the samples of a row with samples = 30 unless told otherwise | single runs use `--samples 0`, sample runs `-j 1` |
 | the offset search ended up to 22 codes away from the ramp's threshold, trimmed offsets reached 34 mV, and three of 30 offset samples stalled | the kit diodes' default series resistance (rs_int) comes to about 1e-11 ohm at area 50, and the rounding error across it drove 10 to 20 uA of current that does not exist into the pad, which became 24 mV between pad and vref across the calibration switch on sample 1 | rs_int=0 on both ESD diodes (see the third attempt below) |
+| the offset search ended one major carry below the better code: 14.4 mV on sample 8 of the 30, and 8 of 400 samples over 12 mV (worst 18.2 mV), once the search ran in one transient with the amplifier keeping its state | a binary sign source of 32 units, one mismatch draw, against the 31 units of the five lower bits made the major carry's step 0.3 mV on average with a sigma of 8.4 mV (-26 to +37 mV over 400 samples); a search that drops the sign bit ends on code -1 whatever the step | fifteen four-unit segments in thermometer order and two binary bits: the carry's sigma is 1.5 mV over the 30 samples |
+| the search's trials kept the output of the trial before whenever their threshold lay within a few millivolts of vref | the cross-coupled output inverters give 4.4 to 8.7 mV of static hysteresis at the pad (30 samples, 40 ns ramps), and the pad sits on vref during calibration; the earlier bench started every trial from a new operating point, so it never saw this | the latch inverters have supply switches that cal opens during calibration; the residual hysteresis on a 40 ns ramp is 2.3 mV at tt, most of it the ramp's own delay |
+| seven segments of eight units and three binary bits left the major carry's sigma at 3.2 mV over the 30 samples (largest 10.5 mV) | at each carry an eight-unit source, one draw, traded against seven units | four-unit segments, sigma 1.5 mV (largest 5.7 mV) |
+| the first latch switch was one header and one footer shared by both latch inverters, and the latch-off threshold sat 24 mV off | the shared nodes joined qa and qb through two latch devices in series | one header and one footer an inverter |
 | the ESD diodes' perimeter was not applied | the kit's diode subcircuits take perim, and pj was ignored without a warning | perim=30 |
 
 ## Results
@@ -48,15 +52,17 @@ Figures from bench/rxfront.sp through `signoff sim signoff/lane.toml rxfront`, s
 | term_ohm | 49.9 | 55.1 | 45.0 |
 | term_mid_v | 0.899 | 0.848 | 0.955 |
 | vref_error_mv | 0.54 | 0.46 | 0.61 |
-| vref_ripple_mv | 2.20 | 2.06 | 2.29 |
-| amp_delay_ps | 339 | 409 | 293 |
-| amp_duty_error_ps | 0.7 | 1.6 | 1.1 |
+| vref_ripple_mv | 2.20 | 2.07 | 2.30 |
+| amp_delay_ps | 337 | 408 | 291 |
+| amp_duty_error_ps | 2.25 | 3.35 | 0.30 |
 | amp_startup_ns | 11.4 | 14.0 | 10.1 |
-| clk_skew_ps | 0.8 | 10.0 | 2.7 |
-| clk_duty_error_ps | 21.6 | 47.7 | 13.2 |
+| clk_skew_ps | 3.0 | 1.3 | 0.8 |
+| clk_duty_error_ps | 7.2 | 21.0 | 9.4 |
 | dac_step_mv (larger of the mean step and the steps either side of 0) | 2.19 | 1.77 | 2.71 |
-| dac_range_pos_mv | 67.4 | 54.3 | 83.5 |
+| dac_range_pos_mv | 67.4 | 54.2 | 83.5 |
 | dac_range_neg_mv | 70.7 | 57.4 | 87.2 |
+
+The table comes from `signoff sim signoff/lane.toml rxfront --corner tt,ss,ff` on the segmented DAC with the switched latch. The latch's supply switches moved amp_duty_error_ps from 0.67 to 2.25 ps at tt (the same bench on the circuit before them), and the clock copy's figures by 0.3 ps or less.
 
 ## Polarity split of the front end
 
@@ -73,7 +79,7 @@ The pad's own mean sits 3.5 mV above the midpoint because PRBS7 has one more one
 
 ## Offset testbench
 
-bench/offset.sp contains rx_term, vref_gen on a clock pad driven through 50 ohm, both rx_amp copies, dline at a fixed control voltage and the sampler with a flop as its load. It runs the offset_cal search in the control section: for each of the six trials it sets the code, holds the pad on vref through the calibration switch with the termination off, and counts the sampler's decisions on 16 clk rising edges, keeping the bit when 9 or more are ones. The code is applied before each trial's operating point, so the amplifier starts settled and the two word clocks of settling are not simulated. The threshold is then taken with the termination on, from a ramp that runs up and back down through 50 ohm, as the mean of the two pad voltages at which the data copy's output crosses vdd/2. The termination's own midpoint is the pad voltage at which the pad equals its source, because no current then flows in the source resistor. A sample takes about 1 CPU minute (40 to 66 s at tt).
+bench/offset.sp contains rx_term, vref_gen on a clock pad driven through 50 ohm, both rx_amp copies, dline at a fixed control voltage and the sampler with a flop as its load. It runs the offset_cal search as the chip runs it, in one transient: the pad sits on vref through the calibration switch with the termination off and cal high, the output latch starts in the state that park leaves (out low, set by .ic and released at the start), and each of the six trials applies its code to the running circuit, so the amplifier keeps its state from trial to trial. A trial counts the sampler's decisions on 16 clk rising edges after three clock periods of settling and keeps its bit when 9 or more are ones. The chip's two word clocks of settling and its skipped word are not simulated. The thresholds at the search's code, at code 0 and at code -1 are then taken with the termination on and cal low, each from a ramp that runs up and back down through 50 ohm, as the mean of the two pad voltages at which the data copy's output crosses vdd/2. The termination's own midpoint is the pad voltage at which the pad equals its source, because no current then flows in the source resistor. A sample takes about 45 CPU seconds at tt, and the deck echoes each trial's code and count of ones.
 
 | Figure | Meaning |
 |---|---|
@@ -81,10 +87,69 @@ bench/offset.sp contains rx_term, vref_gen on a clock pad driven through 50 ohm,
 | cal_failed | 1 when the search ends at either end of the range |
 | trimmed_mv | magnitude of the threshold at offset_code against the termination midpoint |
 | untrimmed_mv | the same at code 0, signed |
+| carry_step_mv | threshold at code 0 less that at code -1, the major carry's step (row offset_carry) |
 | midpoint_vref_mv | termination midpoint less vref |
 | clock_duty_error_ps | clock copy's output high time against half the period |
 
-The figures of the nominal and 30-sample runs are given under the third attempt at the trimmed offset below.
+The figures of the 30-sample and longer runs are under Offset results below.
+
+## Offset results
+
+Bench offset, schematic, at tt, from `signoff sim signoff/lane.toml offset --corner tt --samples 30` (the fixed seeds of the sign-off run) and a `--samples 400` run stopped after its first 200 samples (the samples of `make offset-long`, whose first 30 are the same), on the segmented DAC with the latch switched off during calibration. A whole `--samples 400` run of the circuit before (binary DAC, latch on during the search), with the same bench, is beside it, over its first 200 samples and over all 400.
+
+| Figure | 30 samples | 200 samples | before, 200 samples | before, 400 samples |
+|---|---|---|---|---|
+| trimmed_mv, worst sample | 4.74 (sample 11) | 10.12 (sample 31) | 17.08 (sample 179) | 18.18 (sample 226) |
+| samples over 12 mV (offset_trimmed) | 0 | 0 | 2 | 8 |
+| untrimmed_mv, sigma | 11.35 | 8.99 | 9.79 | 9.90 |
+| carry_step_mv, mean and sigma | 2.29, 1.51 | 2.22, 1.26 | 1.78, 9.77 | 1.79, 9.79 |
+| carry_step_mv, range | -1.71 to 5.72 | -1.71 to 5.73 | -26.24 to 37.06 | -26.24 to 37.06 |
+| samples with a carry over 6 mV either way (offset_carry) | 0 | 0 | 109 | 213 |
+| samples with a carry over 24 mV either way | 0 | 0 | 4 | 8 |
+| codes picked | -16 to +8 | -16 to +10 | -17 to +12 | -17 to +12 |
+| midpoint_vref_mv, range | -4.27 to +1.33 | -6.28 to +4.00 | -5.87 to +2.73 | -6.05 to +2.81 |
+| search ending at either end of the range | 0 | 0 | 0 | 0 |
+
+The worst of the 200, sample 31, sums its parts: the termination midpoint lies 4.0 mV above vref, and the search ends on code 1 because code 2 read low, so its threshold with the latch off lies 3.9 to 6.1 mV above the one with the latch on; the 1.3 mV of the nominal circuit (Open problems) spreads that far under mismatch. The untrimmed sigma of the 30 samples differs from the 200's because the new DAC's instance lines take the seeded draws in another order.
+
+The nominal run (`--samples 0`) ends on code -1 with trimmed_mv 0.70, untrimmed_mv 1.36, carry_step_mv 2.06, midpoint_vref_mv -1.10 and clock_duty_error_ps 5.9. Every trial of it counts 0 or 16 ones.
+
+The 30 samples one by one:
+
+| Sample | offset_code | trimmed_mv | untrimmed_mv | carry_step_mv | midpoint_vref_mv | clock_duty_error_ps |
+|---|---|---|---|---|---|---|
+| 1 | -8 | 2.22 | 11.20 | 1.39 | -2.35 | 33.4 |
+| 2 | -1 | 4.25 | -1.30 | 2.95 | 1.28 | 64.6 |
+| 3 | 2 | 2.91 | -1.79 | 0.25 | -3.67 | 34.6 |
+| 4 | -4 | 3.38 | 3.63 | 0.76 | -0.95 | 22.6 |
+| 5 | 1 | 2.38 | -4.66 | 1.80 | -1.85 | 11.6 |
+| 6 | 4 | 1.84 | -8.76 | 3.17 | -1.01 | 20.0 |
+| 7 | -5 | 1.05 | 12.19 | 2.94 | -3.75 | 94.3 |
+| 8 | 0 | 0.96 | 0.96 | 2.18 | -3.57 | 26.3 |
+| 9 | -3 | 2.15 | 4.76 | 2.63 | 0.97 | 9.6 |
+| 10 | 0 | 2.89 | 2.89 | -1.71 | -4.17 | 48.2 |
+| 11 | -2 | 4.74 | 0.58 | 3.63 | -0.45 | 8.8 |
+| 12 | 8 | 1.43 | -16.05 | 3.50 | -2.62 | 52.8 |
+| 13 | -1 | 2.61 | -0.85 | 1.75 | 1.18 | 54.8 |
+| 14 | -16 | 1.61 | 34.44 | 2.48 | -3.02 | 40.9 |
+| 15 | 3 | 1.04 | -7.74 | 1.41 | -0.66 | 74.9 |
+| 16 | 8 | 3.91 | -24.82 | 1.40 | 1.33 | 19.2 |
+| 17 | -4 | 2.19 | 5.73 | 1.10 | -1.15 | 10.1 |
+| 18 | 3 | 2.56 | -2.88 | 2.15 | -0.26 | 44.6 |
+| 19 | 1 | 0.71 | -1.93 | -0.29 | -1.85 | 54.8 |
+| 20 | -2 | 4.54 | 3.36 | 5.72 | 0.29 | 15.4 |
+| 21 | -7 | 2.17 | 17.36 | 5.08 | 0.74 | 6.9 |
+| 22 | 6 | 1.73 | -11.08 | 1.76 | -2.10 | 9.9 |
+| 23 | -2 | 1.59 | 4.92 | 4.40 | -1.72 | 10.1 |
+| 24 | 6 | 0.29 | -13.16 | 2.05 | -0.84 | 49.1 |
+| 25 | -4 | 3.32 | 13.01 | 2.84 | -4.27 | 19.0 |
+| 26 | 6 | 1.27 | -10.97 | 3.77 | -0.17 | 21.3 |
+| 27 | -2 | 2.31 | 1.27 | 1.66 | -0.71 | 33.8 |
+| 28 | -1 | 2.40 | 5.14 | 2.75 | -3.02 | 64.0 |
+| 29 | -4 | 1.96 | 5.62 | 2.54 | 0.82 | 31.6 |
+| 30 | -6 | 1.22 | 14.41 | 2.72 | -1.57 | 57.3 |
+
+With the latch off, 3 of the 180 trials of the 30 samples counted neither 0 nor 16 ones (1, 2 and 15): their thresholds lie within the pad's ripple of about 0.5 mV either way from the clock, and the vote of 9 decides them.
 
 ## Crossed corners
 
@@ -113,15 +178,13 @@ Against the block targets of the architecture, vref ripple stays above 1 mV at e
 
 At full swing the data amplifier splits its edges far more than on the front-end bench. The wake deck drives the pad through 50 ohm from a 0 to 1.8 V square with 40 ps edges and no channel, which gives 0.9 Vpp at the pad, and there the rising delay is 67 ps (tt), 106 ps (ss) and 39 ps (ff) longer than the falling one. A scratch deck of rx_term and rx_amp alone at tt gave 33 ps at 0.9 Vpp and 13 ps at 0.45 Vpp, with the first stage's tail node falling to about 6 mV while the pad is low. The front-end bench (0.45 Vpp, slow edges) reads 0.7 to 1.7 ps and the lane's pad eye is about 350 mV, so the lane does not reach this region, but a shorter channel would. It is not fixed.
 
-clk_duty_error_ps is 47 ps at ss. With ideal complementary square waves at its inputs, clk_dist alone gives clk a high time of 293.6 ps at tt and 274.7 ps at ss, and the first rx_amp's own skew between out and outb had hidden this. On the 1.6 GHz clock sine the clock copy's out is high for 296 ps (tt) and 288 ps (ss).
+clk_duty_error_ps is 21.0 ps at ss (47.7 ps in an earlier run of this bench, before the later clk_dist changes). With ideal complementary square waves at its inputs, clk_dist alone gives clk a high time of 293.6 ps at tt and 274.7 ps at ss, and the first rx_amp's own skew between out and outb had hidden this. On the 1.6 GHz clock sine the clock copy's out is high for 296 ps (tt) and 288 ps (ss).
 
 The DAC range at ss is 54 mV and 57 mV against the 60 mV needed, while the step at ff is 2.71 mV. The step follows the pair's overdrive, which the resistor-fed bias lets rise from ss to ff, and only a bias that holds the overdrive constant leaves room for both.
 
 vref ripple is 2.1 mV at ss, above the 1 mV target, since the lvt pair kicks more charge into vref.
 
-The data amplifier has static hysteresis at the pad. On sample 1 at code 0 a ramp 64 times slower than the offset bench's crossed at 15.6 mV going up and 6.8 mV going down. A search trial can therefore resolve either way while the pad lies inside that window, and the trimmed offset carries up to half of it besides the DAC step and the midpoint error. The cross-coupled output inverters are the likely source, which has not been checked.
-
-The DAC's major carry (code -1 to 0) varies widely under mismatch. On sample 11 it is 18.7 mV, so that sample trims to 9.2 mV at best. The search ends on the highest code whose threshold lies below vref, so on sample 20 it leaves 8.5 mV at code -1 where code 0 would leave 3.0 mV.
+With its latch off the data amplifier's threshold lies 1.3 mV above its threshold with the latch on (tt, nominal, 40 ns ramps: centre +1.24 mV against -0.03 mV), because out then follows pa alone and the converter's pull-down mirrors are 15 % wider than their diodes. Calibration trims the latch-off threshold, so each lane keeps about that much besides the search's residual. Under mismatch it spreads to several millivolts (3.9 to 6.1 mV on sample 31 of the 200-sample run, Offset results), and it is the largest part of the worst trimmed offset there besides the termination midpoint. It is left.
 
 The kit scales a transistor's mismatch by its subcircuit parameter mult and not by the instance multiplier m, so an instance with m=32 is drawn with the mismatch of one unit. Adding mult=4 to the data amplifier's m=4 input device halved its delvto on sample 1 (-1.70 mV to -0.85 mV). Every multiplied device in the project is thus simulated with about sqrt(m) times its mismatch, which overstates the untrimmed sigma and the carry step, and probably the spread of the clock copy's duty error. The netlists have not been changed, because the convention covers every block.
 
@@ -148,37 +211,4 @@ With rs_int=0 the two causes suspected before are small. During the search trial
 
 The fix is rs_int=0 on both ESD diodes in spice/rx_term.sp, with perim=30 in place of pj=30, which the kit's subcircuits ignore. The diodes carry no current in normal operation, and the perimeter adds about 3 fF at the pad (both diodes at 0.9 V reverse). An offset sample now takes 40 to 66 CPU seconds and none stalls. The rxfront bench takes about 2.5 CPU minutes a corner against about 8, and its figures moved by at most 0.6 ohm (term_ohm at ss) and 0.2 ps (amp_duty_error_ps). Its amp_duty_error_ps is 0.7 ps (tt), 1.6 ps (ss) and 1.1 ps (ff).
 
-The 30-sample run of bench/offset.sp at tt (schematic) meets offset_trimmed. The worst trimmed_mv is 9.19 (sample 11), every sample is within 12 mV, the untrimmed sigma is 8.42 mV, and no sample stalled. Before the fix the same run gave 34.4 mV at worst over 27 samples, 17 samples within 12 mV, and samples 11, 22 and 28 timed out. The nominal run (`--samples 0`) ends on code -1 with trimmed_mv 0.74, untrimmed_mv 1.33, midpoint_vref_mv -1.10 and clock_duty_error_ps 5.9.
-
-| Sample | offset_code | trimmed_mv | untrimmed_mv | midpoint_vref_mv | clock_duty_error_ps |
-|---|---|---|---|---|---|
-| 1 | -7 | 4.24 | 12.40 | 0.16 | 13.7 |
-| 2 | -2 | 1.95 | -0.49 | -0.32 | 6.7 |
-| 3 | 2 | 0.29 | -5.09 | -2.43 | 41.6 |
-| 4 | 5 | 0.97 | -11.24 | -1.33 | 45.9 |
-| 5 | 0 | 3.30 | 3.30 | -2.87 | 37.3 |
-| 6 | -3 | 2.34 | 5.68 | 0.02 | 29.4 |
-| 7 | -9 | 5.79 | 9.76 | 0.58 | 13.7 |
-| 8 | 0 | 0.35 | -0.35 | -1.32 | 3.6 |
-| 9 | 4 | 4.42 | -12.00 | 1.49 | 0.2 |
-| 10 | 0 | 1.55 | 1.55 | -2.13 | 1.0 |
-| 11 | -1 | 9.19 | 9.54 | -1.05 | 30.7 |
-| 12 | -8 | 0.72 | 13.20 | -2.74 | 23.5 |
-| 13 | -1 | 0.45 | 6.25 | -1.58 | 89.7 |
-| 14 | 2 | 0.12 | -2.82 | -1.63 | 88.8 |
-| 15 | -12 | 3.18 | 3.77 | 1.67 | 39.8 |
-| 16 | 1 | 1.37 | -3.74 | 0.71 | 5.2 |
-| 17 | -6 | 1.34 | 10.69 | -1.16 | 7.7 |
-| 18 | 3 | 0.18 | -6.53 | -1.43 | 9.7 |
-| 19 | -10 | 0.59 | 7.60 | -2.40 | 20.7 |
-| 20 | -1 | 8.46 | 3.04 | -0.73 | 25.5 |
-| 21 | 2 | 4.33 | -9.82 | 0.70 | 19.8 |
-| 22 | 8 | 1.21 | -15.99 | -3.70 | 20.7 |
-| 23 | 8 | 2.10 | -12.62 | -3.07 | 3.5 |
-| 24 | 3 | 0.29 | -7.87 | -1.21 | 42.4 |
-| 25 | -1 | 2.10 | 5.40 | -1.27 | 52.8 |
-| 26 | 4 | 1.08 | -11.23 | -2.09 | 2.8 |
-| 27 | 0 | 1.97 | -1.97 | 1.66 | 15.5 |
-| 28 | 0 | 3.40 | -3.40 | 0.27 | 2.4 |
-| 29 | -5 | 4.53 | 4.27 | 1.06 | 19.1 |
-| 30 | -5 | 3.82 | 11.87 | 0.17 | 55.5 |
+That 30-sample run read 9.19 mV at worst, but it started every search trial from a new operating point and so never saw the output latch's hysteresis; the faithful search and the DAC that replaced the binary sign source are in Design failures and Offset results.
