@@ -41,6 +41,8 @@ clk_dist is three inverter stages for each output, the first two cross-coupled i
 | the search's trials kept the output of the trial before whenever their threshold lay within a few millivolts of vref | the cross-coupled output inverters give 4.4 to 8.7 mV of static hysteresis at the pad (30 samples, 40 ns ramps), and the pad sits on vref during calibration; the earlier bench started every trial from a new operating point, so it never saw this | the latch inverters have supply switches that cal opens during calibration; the residual hysteresis on a 40 ns ramp is 2.3 mV at tt, most of it the ramp's own delay |
 | seven segments of eight units and three binary bits left the major carry's sigma at 3.2 mV over the 30 samples (largest 10.5 mV) | at each carry an eight-unit source, one draw, traded against seven units | four-unit segments, sigma 1.5 mV (largest 5.7 mV) |
 | the first latch switch was one header and one footer shared by both latch inverters, and the latch-off threshold sat 24 mV off | the shared nodes joined qa and qb through two latch devices in series | one header and one footer an inverter |
+| the first one-transient offset bench raised en at its start and counted 3 to 15 ones in its first trial on several samples | switching the bias on pulled the open pad 118 mV down through the tail capacitor and vref 30 mV down through the calibration switch, and both were still settling 20 ns later, where the chip waits 128 word clocks | the transient starts from an operating point with the amplifier enabled and the latch set to park's state by .ic |
+| a .nodeset on the latch left sample 8 in the high state | ngspice's gmin stepping lost the nodeset | .ic, which holds the nodes through the operating point and releases them at the start |
 | the ESD diodes' perimeter was not applied | the kit's diode subcircuits take perim, and pj was ignored without a warning | perim=30 |
 
 ## Results
