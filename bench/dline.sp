@@ -1,6 +1,6 @@
 dline delay, range, pulse width and rise-fall difference over the pump's reach
 .include spice/dline.sp
-.param tpark=1n upon=0 downon=0 vsweep=0.9 vparkset=0.9 pon=0
+.param tpark=1n upon=0 downon=0 vsweep=0.9 vparkset=0.9 pon=0 parkui=1.5
 
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
@@ -42,9 +42,11 @@ xampn in drive 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
 * park voltage
 * The line's floor follows vpark, so vpark is found first as the vctl at which the line gives
 * exactly 1.5 UI with vpark equal to vctl, as the master DLL holds it, and is then fed to the line
-* through the routing resistance of the shared net.
+* through the routing resistance of the shared net. A corner may set parkui to the delay at which
+* the master settles on the lane's own clock path, which differs from 1.5 UI of this bench's drive.
 vparkref parkref 0 {vparkset}
 rparkline parkref vparkline 2k
+vparkui parkuiref 0 {parkui}
 
 xline in vctl en out outb data datab middle middleb icp vparkline vdd 0 dline
 
@@ -79,12 +81,14 @@ set num_threads=1
 op
 let supply = v(vdd)
 set supplyvalue = "$&supply"
+let parktarget = v(parkuiref)
+set parktargetvalue = "$&parktarget"
 setplot const
 let vsup = $supplyvalue
 let half = vsup / 2
 set halfvalue = "$&half"
 let ui = 625e-12
-let parkdelay = 1.5 * ui
+let parkdelay = $parktargetvalue * ui
 let cloop = 520e-15
 
 * park search
@@ -650,6 +654,17 @@ while n lt 3
     let reachhigh = highends[n]
   end
   let n = n + 1
+end
+
+* the prbs's single-ui pulses at the long end count with the isolated ones, and a lost edge there
+* loses the pulse
+if longest ge 0
+  if patterns[26] lt pulse
+    let pulse = patterns[26]
+  end
+  if patterns[25] gt 0
+    let pulse = 0
+  end
 end
 
 let range = (reachhigh - reachlow) / ui

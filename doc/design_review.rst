@@ -273,7 +273,7 @@ Review of the operating point at 1.5 UI
 The move of park to 1.5 UI, the master DLL and the park follower were reviewed once against the
 specification and the changed notes (dline, master_dll, model, loop, pdstep, lane) alone, before the
 lane and loop runs of commit edd2556. The table keeps the faults that review showed and what became of
-each. OR-8 was found later, in the offset search.
+each. OR-8 was found later, in the offset search, and OR-9 at the crossed corners.
 
 .. list-table::
    :header-rows: 1
@@ -342,6 +342,11 @@ each. OR-8 was found later, in the offset search.
      - major
      - Fifteen four-unit segments; calibration switches the latch off.
      - offset_trimmed, offset_carry; search in one transient.
+   * - OR-9
+     - At the master's park, line range 1.198 UI at ss_hot and PRBS7 pulse 0.798 UI at ff_cold.
+     - major
+     - A fully-on long nmos beside the floor device.
+     - Line rows in flows/crossed.toml, run outside CI.
 
 Review of the lane at park 1.5 UI, as one of sixteen
 ----------------------------------------------------

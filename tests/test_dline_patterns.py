@@ -144,7 +144,7 @@ def test_a_lost_pulse_is_counted(tmp_path, first, lost1010, lostprbs):
 # the reduction: the bench's own code on a sweep of known delays
 
 def run_reduction(tmp_path, isolated_ps, preamble_ps, prbs, lost=(0, 0), widths_ps=None, splits_ps=None,
-                  prbs_splits_ps=(0.0, 0.0, 0.0)):
+                  prbs_splits_ps=(0.0, 0.0, 0.0), prbs_pulse_ps=0.85 * UI_PS):
     """Five sweep points from 0 to 1 V at 100 ua of pump current, park at 1.5 UI with Dhalf 0.5 UI
     (window 1.0 to 2.0 UI); the 1010 timed at every point, the PRBS at the top and the long end."""
     points = len(isolated_ps)
@@ -154,7 +154,7 @@ def run_reduction(tmp_path, isolated_ps, preamble_ps, prbs, lost=(0, 0), widths_
     patterns[0:2] = [1.5 * UI, 0.5 * UI]
     patterns[4:6] = [1.5 * UI, 0.5 * UI]
     patterns[9 + 4], patterns[9 + 7] = prbs[0] * 1e-12, lost[0]
-    patterns[18 + 4], patterns[18 + 7], patterns[18 + 8] = prbs[1] * 1e-12, lost[1], 0.85 * UI
+    patterns[18 + 4], patterns[18 + 7], patterns[18 + 8] = prbs[1] * 1e-12, lost[1], prbs_pulse_ps * 1e-12
     for slot, split in enumerate(prbs_splits_ps):
         patterns[9 * slot + 6] = split * 1e-12
     splits_ps = splits_ps or [0.0] * points
@@ -249,3 +249,17 @@ def test_largest_rise_fall_difference_of_each_pattern(tmp_path, order):
                                prbs_splits_ps=prbs_splits)
     assert figures["rise_fall_1010_ps"] == pytest.approx(7.0, abs=1e-6)
     assert figures["rise_fall_prbs_ps"] == pytest.approx(9.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("isolated_pulse, prbs_pulse", [(0.82, 0.9), (0.9, 0.82)])
+def test_narrowest_pulse_of_isolated_and_prbs(tmp_path, isolated_pulse, prbs_pulse):
+    widths = [UI_PS, isolated_pulse * UI_PS, UI_PS, 0.95 * UI_PS, UI_PS]
+    figures, _ = run_reduction(tmp_path, ISOLATED, ISOLATED, prbs=(430.0, 1400.0), widths_ps=widths,
+                               prbs_pulse_ps=prbs_pulse * UI_PS)
+    assert figures["pulse_width_ui"] == pytest.approx(0.82, abs=1e-6)
+    assert figures["pulse_width_prbs_ui"] == pytest.approx(prbs_pulse, abs=1e-6)
+
+
+def test_prbs_edge_lost_at_the_long_end_loses_the_pulse(tmp_path):
+    figures, _ = run_reduction(tmp_path, ISOLATED, ISOLATED, prbs=(430.0, 1400.0), lost=(0, 1))
+    assert figures["pulse_width_ui"] == 0

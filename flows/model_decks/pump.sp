@@ -56,6 +56,8 @@ xcp up_r dn_r up_f dn_f icp park vpark vctl park_out vdd 0 cp
 .control
 set wr_singlescale
 set wr_vecnames
+* a breakpoint of the vctl steps can cut the step below a femtosecond, which eight digits do not resolve
+set numdgt=12
 save v(clk_b) v(data) v(datab) v(vctl) i(vhold)
 tran 5p @STOP@ 0 5p
 let clock = v(clk_b)

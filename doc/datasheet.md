@@ -266,24 +266,25 @@ lane's loads bench clkdist reads -1.5, 5.4 and -1.2 ps from the front end (notes
 Bench `dline` (bench/dline.sp), schematic. The bench first finds the pump's vctl limits with up and then
 down held on, finds vpark by bisection with vctl on vpark (the line's 1.5 UI point, as the master DLL
 holds it), and sweeps 31 control voltages over everything the pump reaches, with vpark fed from that
-point through 2 kohm. The tt, ss and ff columns come from the CI run on commit 96915f9, with the wider
-data buffers, and the four crossings from `signoff sim` with flows/crossed.toml and flows/sweep.toml on
-the sources of commit b2edbb5 (the same line), run once outside CI. At the other four crossings of
-flows/crossed.toml every row is met as well: range 1.346 to 1.632 UI, pulse 0.864 UI or more, rise_fall
-8.04 ps or less, reach margins 0.167 UI or more, loop gain at most 0.445 (ff_hot_low, tt_rc_high,
-ss_rc_low, ff_rc_high).
+point through 2 kohm. At ss_hot and ff_cold the bisection aims at 1.415 and 1.469 UI, the line's delay at
+the vpark where the master settles on the lane's own clock path there (parkui in flows/crossed.toml,
+notes/dline.md). pulse_width_ui is the narrowest single-UI pulse of the isolated pulses over the sweep
+and of the PRBS7 at the long end. The figures come from `signoff sim signoff/lane.toml dline --corner C`
+(tt, ss, ff) and `signoff sim flows/crossed.toml dline --corner C` (the six crossings) on the tree that
+added xspeed to dl_bias, run outside CI. flows/crossed.toml holds line_range, line_monotonic and
+line_pulse for the crossings. sf_hot and fs_hot were not run on this floor.
 
-| Figure | tt | ss | ff | ss_hot | ff_cold | sf_hot | fs_hot | Row |
-|---|---|---|---|---|---|---|---|---|
-| range_ui | 1.564 | 1.348 | 1.630 | 1.352 | 1.634 | 1.555 | 1.439 | at least 1.25 |
-| reversals | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| pulse_width_ui, narrowest over the sweep | 0.888 | 0.967 | 0.865 | 0.932 | 0.829 | 0.855 | 0.915 | at least 0.8 |
-| rise_fall_ps | 5.02 | 6.29 | 8.23 | 5.53 | 9.08 | 8.11 | 5.59 | at most 12 (own row) |
-| reach_low_margin_ui | 0.355 | 0.167 | 0.446 | 0.144 | 0.499 | 0.250 | 0.269 | at least 0.1 (own row) |
-| reach_high_margin_ui | 0.209 | 0.181 | 0.185 | 0.207 | 0.135 | 0.305 | 0.171 | at least 0.1 (own row) |
-| delay at the floor (UI) | 2.242 | 2.230 | 2.196 | 2.259 | 2.147 | 2.335 | 2.215 | |
-| loop gain, largest over the window | 0.395 | 0.360 | 0.444 | 0.283 | 0.532 | 0.311 | 0.352 | 0.08 to 0.5 |
-| vpark_v | 0.810 | 0.893 | 0.726 | 0.832 | 0.802 | 0.759 | 0.815 | |
+| Figure | tt | ss | ff | ss_hot | ff_cold | ff_hot_low | tt_rc_high | ss_rc_low | ff_rc_high | Row |
+|---|---|---|---|---|---|---|---|---|---|---|
+| range_ui (worst pattern) | 1.532 | 1.375 | 1.568 | 1.290 | 1.497 | 1.550 | 1.531 | 1.377 | 1.566 | at least 1.25 |
+| reversals | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| pulse_width_ui | 0.834 | 0.929 | 0.802 | 0.903 | 0.827 | 0.801 | 0.835 | 0.925 | 0.809 | at least 0.8 |
+| rise_fall_ps | 6.03 | 5.36 | 5.39 | 5.16 | 16.41 | 5.55 | 6.03 | 5.34 | 5.39 | at most 12 at tt, ss, ff (own row) |
+| reach_low_margin_ui | 0.319 | 0.125 | 0.417 | 0.042 | 0.452 | 0.336 | 0.319 | 0.125 | 0.417 | at least 0.1 at tt, ss, ff (own row) |
+| reach_high_margin_ui | 0.212 | 0.250 | 0.152 | 0.248 | 0.046 | 0.214 | 0.211 | 0.252 | 0.149 | at least 0.1 at tt, ss, ff (own row) |
+| delay at the floor, isolated and 1010 (UI) | 2.284, 2.223 | 2.293, 2.274 | 2.214, 2.145 | 2.251, 2.214 | 2.085, 2.021 | 2.288, 2.218 | 2.285, 2.221 | 2.292, 2.277 | 2.217, 2.143 | |
+| loop gain, largest over the window | 0.404 | 0.371 | 0.450 | 0.284 | 0.525 | 0.391 | 0.405 | 0.371 | 0.452 | 0.08 to 0.5 (model) |
+| vpark_v | 0.816 | 0.901 | 0.731 | 0.864 | 0.805 | 0.748 | 0.816 | 0.901 | 0.731 | |
 
 The bench also drives the line with the lane's own data: 21 UI of the preamble's 1010 and one PRBS7
 period with the lane's seed behind the isolated edges, at park, at the top of the sweep, at the point
@@ -313,11 +314,14 @@ whose inverters are 1.3 times as wide for the drawn detector's input wiring, and
 n-starved and four p-starved nodes. The middle tap is taken three stages before the output, so Dhalf is
 0.45 to 0.49 UI at park and the detector's window around park runs from park less Dhalf to 1 UI past
 that, about 1.0 to 2.0 UI. dl_bias turns vctl into the stage current, mirrors it to the n side, and
-sinks two thirds of a stage's current as icp for the pump. The floor device (nfet_01v8_lvt, 1.4 um by
-0.75 um, gate on vpark) carries a share of the park current that falls from cold to hot, which holds the
-longest delay between 2.15 and 2.33 UI over the seven corners, past the window's top and inside the
-delay at which a single-UI pulse is kept. The reach margins are taken from the bench's own park and
-Dhalf. The loop gain at ff_cold (0.532) passes the model's 0.5 (signoff/pending, crossed_corners).
+sinks two thirds of a stage's current as icp for the pump. The floor device (nfet_01v8_lvt, 1.875 um by
+1.5 um, gate on vpark) carries a share of the park current that falls from cold to hot, and xspeed
+(nfet_01v8, 0.42 um by 14 um, fully on) adds a current that follows the unstarved gates' speed, which
+raises the share from slow to fast transistors. Together they hold the longest delay between 2.09 and
+2.29 UI over the nine corners, past the window's top and inside the delay at which a single-UI pulse is
+kept. The reach margins are taken from the bench's own park and Dhalf. ff_cold keeps 0.046 UI between the
+window's top and its floor, and its loop gain (0.525) passes the model's 0.5 (signoff/pending,
+crossed_corners).
 
 ## Phase detector, pump, pd_hold and master DLL
 
@@ -1013,7 +1017,8 @@ and every one above 1.8 UI less than 200 ps (DR-28).
 
 ### On the operating point at 1.5 UI
 
-The dline bench was run at all six crossings on commit b2edbb5 and meets every row there (Delay line).
+The dline bench was run at all six crossings on the tree that added xspeed to dl_bias and meets line_range,
+line_monotonic and line_pulse there, with the master's park at ss_hot and ff_cold (Delay line).
 The master DLL's bench was run once at each crossing on the sources of commit 22f0657 (`signoff sim
 flows/crossed.toml mdll --corner C`, schematic, the detector included). It locks from all four starts with the flag high at
 every crossing, but its lock window reaches 0.125 and 0.120 UI at ss_hot and 0.115 UI (short side) at

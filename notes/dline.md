@@ -41,7 +41,7 @@ The line splits its input into a true chain, which starts through a pass gate, a
 
 dl_bias turns vctl into the stage current through one nmos (xctl, 2 um by 0.3 um) into the p diode, which is mirrored to the n diode. Every starver is three fingers of its diode's width. The mirror into the n diode is 1.6 um against the 2 um diode (see Rise-fall difference at long delay). The third branch (icp) is two fingers of the n diode.
 
-The floor device (nfet_01v8_lvt, 1.4 um by 0.75 um) has its gate on vpark, the master DLL's park voltage shared by all lanes. In the master's replica vctl equals vpark, so the floor carries a fixed share of the park current at each corner, and the longest delay is the delay at that share. At park it carries 1.14 times xctl's current at tt, 0.89 times at ss_hot and 1.52 times at ff_cold, which puts the longest delay at 2.14 to 2.33 UI over the seven corners. The pump reaches vctl from within a few microvolts of vss to vdd (bench dline, Up or Down held for 150 ns), and the bench sweeps that whole span.
+The floor has two devices beside xctl. The floor device (nfet_01v8_lvt, 1.875 um by 1.5 um) has its gate on vpark, the master DLL's park voltage shared by all lanes. In the master's replica vctl equals vpark, so it carries a fixed share of the park current at each corner, and that share falls from cold to hot. xspeed (nfet_01v8, 0.42 um by 14 um, gate on en) is fully on and adds a current that follows the unstarved gates' speed, which raises the floor's share from slow to fast transistors and from low to high supply. The longest delay is the delay at the floor's share, which lies between 2.09 and 2.29 UI on the isolated edges over tt, ss, ff and the six crossings (see Floor at the master's park on the lane's clock). The pump reaches vctl from within a few microvolts of vss to vdd (bench dline, Up or Down held for 150 ns), and the bench sweeps that whole span.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -159,6 +159,64 @@ At 0.3 um the ss and ff floors part by about 0.2 in r, while at 0.75 um tt, ss a
 Against the copy, tt gives up 0.015 UI of range_ui and reach_high_margin_ui and ff gives up 0.052 UI of both (ff floor 2.177 against 2.230 UI), for 0.007 and 0.026 UI more pulse width. ss gains 0.014 UI of range for 0.002 UI of pulse width and 0.09 ps of rise_fall_ps. The ff floor stays 0.037 UI above the ff_cold floor, and ff_cold's pulse limit holds it under about 2.22 UI. A 3 um device keeps ff closer to tt (0.98 against 1.02 in the table above) but moves ss further from it (1.06 against 0.99) and sf_hot down (0.81 against 0.85), so it would shorten the ss floor and lengthen the sf_hot floor, already the longest (2.332 UI, pulse 0.849 UI). The spread over process also changes between width bins at one length (ff 0.96 at 4.25 um against 0.99 at 2 um, both 3 um long, at the new vpark values), so no mix of lengths was tried on the bench.
 
 The ff_cold loop gain falls with the floor share, because Kdl rests on xctl's part of the park current alone, but not below 0.5. Icp is two of the n diode's 0.75 um fingers, and the next exact ratio below two thirds is one third, which would take the ss_hot gain at 1 UI to about 0.06. Fingers of 0.675 um gave 0.75 to 0.84 of the present icp, spread over the corners by the narrow-width threshold, so icp was left as it is.
+
+## Floor at the master's park on the lane's clock
+
+The master DLL on the lane's own clock path (clk_drv from a 50 % clock through 50 ohm, the channel's clock trace, rx_term, vref_gen, the clock rx_amp, clk_dist) was read settled 240 ns from the start at vpark 0.857 V at ss_hot and 0.809 V at ff_cold, on circuits the same as commit c4d161a's, where the line gives 1.5 UI on the bench's drive at 0.838 and 0.806 V. At the master's values the line gives 1.415 and 1.469 UI on the bench's drive, so the clock path moves the master's park short of 1.5 UI. A scratch deck of that path (the whole rx_lane, parked, data static) started with the master in a locked master's state held 0.850 V at ss_hot over 240 ns with the lock flag low, and moved from 0.81 to 0.818 V at ff_cold with the flag high. It was not traced further, and the bench keeps the earlier figures. The dline bench takes the master's delay as the corner parameter parkui (flows/crossed.toml) and finds vpark by the same bisection, which carries the master's park over a change of dl_bias at equal park current. The other crossings and the CI corners park at 1.5 UI.
+
+pulse_width_ui now also takes the narrowest single-UI pulse of the PRBS7 at the long end (pulse_width_prbs_ui), which is narrower than the isolated pulses at every corner. flows/crossed.toml carries the specification's line rows (line_range, line_monotonic, line_pulse), so `make crossed` judges them at every crossing.
+
+### Misses on the circuits of commit c4d161a
+
+`signoff sim flows/crossed.toml dline --corner C`, schematic, on the bench above:
+
+| Figure | ss_hot | ff_cold | Row |
+|---|---|---|---|
+| vpark_v (V), park_ui | 0.857, 1.415 | 0.809, 1.470 | |
+| range_ui (1010), range_isolated_ui | **1.198**, 1.220 | 1.532, 1.608 | at least 1.25 |
+| reach_low_ui, reach_high_ui on the 1010 (UI) | 0.924, 2.122 | 0.523, 2.055 | |
+| pulse_width_ui (PRBS7), isolated pulse | 0.934, 0.953 | **0.798**, 0.840 | at least 0.8 |
+| reversals | 0 | 0 | 0 |
+| reach_low_margin_ui, reach_high_margin_ui | 0.042, 0.156 | 0.452, 0.080 | at least 0.1 at tt, ss and ff |
+| rise_fall_ps | 5.17 | 17.23 | at most 12 at tt, ss and ff |
+| loop gain over the window, smallest and largest | 0.092, 0.269 | 0.320, 0.534 | |
+
+At ss_hot the higher vpark gives the floor device more current than at the line's own 1.5 UI point, and the floor on the 1010 (2.122 UI) lies 1.198 UI above the short end, which the slow, hot stages keep at 0.924 UI. At ff_cold the floor (2.132 UI isolated) lies past the delay at which a single-UI pulse keeps 0.8 UI in the PRBS7. The falling outputs come 17 ps after the rising ones there, so the low pulse is the narrow one (0.840 against 0.891 UI isolated).
+
+### What the floor must do
+
+A DC run of dl_bias alone (a scratch deck, `signoff sim` at each corner) reproduces the bench's icp within 0.5 %: 49.3 uA at the floor and 72.8 uA at park at tt against 49.1 and about 73 uA in the bench. Since the master holds the park delay, a new bias keeps the park current, and the floor current that follows at the new vpark maps onto the bench's delay and pulse against icp at each corner. Read that way, the floor current had to change by:
+
+- ss_hot: at least 3 % less (range 1.25 UI on the 1010).
+- ff_cold: at least 0.3 % more (single-UI pulse of 0.8 UI in the PRBS7).
+- ff: nothing. Its floor sets window_margin_long (0.017 UI at ff, pending) and its PRBS7 pulse (0.803 UI) meets line_pulse by 0.003 UI, so the floor may move neither way.
+- tt: no more than about 2 % less (PRBS7 pulse 0.849 UI). ss: no more than 4 % more (range 1.327 UI).
+
+The lvt floor device alone cannot do this. Its share falls from cold to hot against xctl, which also shortens the ff floor, and it rises from fast to slow. A current that follows the unstarved gates' speed, from a long nmos fully on, falls from fast to slow and from high to low supply, and a little from cold to hot, so it lengthens the ss_hot floor against ff. Pinned at ff, it lengthens tt by about 2 % for each 6 % at ss_hot with the 0.75 um floor device, and gives ff_cold only 0.2 to 0.5 % on ff. A 1.5 um floor device with it gave ff_cold 1.2 to 1.6 % on ff and tt 1 to 2 %, and a 3 um one moved ss past its 4 %.
+
+### Attempts
+
+- Attempt 1: floor device 1.1 um by 0.75 um with xspeed 0.42 um by 12 um. ss_hot range_ui 1.307 and ff_cold pulse 0.836 UI met, but the ff floor on the 1010 came 0.033 UI shorter (2.111 UI, reach_high_margin_ui 0.150 to 0.117) and tt's PRBS7 pulse fell to 0.829 UI. The model bench at ff (`signoff sim signoff/lane.toml model --corner ff`, run beside the same bench on commit c4d161a) read window_high_margin_ui 0.0088 against 0.0174 UI and loop_gain_min 0.039 against 0.077, both pending rows worse by far more than a tenth, so it was left out.
+- Floor device 1.78 um by 1.5 um with xspeed 0.42 um by 12 um: every row met, but the ff pulse kept only 0.0006 UI over 0.8 (0.8006 UI).
+- Floor device 1.875 um by 1.5 um with xspeed 0.42 um by 14 um: kept (figures below).
+
+### Figures
+
+`signoff sim signoff/lane.toml dline --corner C` (tt, ss, ff) and `signoff sim flows/crossed.toml dline --corner C`, schematic, before on the circuits of commit c4d161a (tt, ss and ff from the clean-clone CI run of commit 3f71ae4, the same circuits, with pulse_width_ui taken as the narrower of its isolated and PRBS7 pulses) and after on the tree that added xspeed.
+
+| Figure, before and after | tt | ss | ff | ss_hot | ff_cold | ff_hot_low | tt_rc_high | ss_rc_low | ff_rc_high | Row |
+|---|---|---|---|---|---|---|---|---|---|---|
+| range_ui, worst pattern | 1.510, 1.532 | 1.327, 1.375 | 1.567, 1.568 | 1.198, 1.290 | 1.532, 1.497 | 1.498, 1.550 | 1.509, 1.531 | 1.330, 1.377 | 1.563, 1.566 | at least 1.25 |
+| pulse_width_ui, isolated and PRBS7 | 0.849, 0.834 | 0.941, 0.929 | 0.803, 0.802 | 0.934, 0.903 | 0.798, 0.827 | 0.840, 0.801 | 0.851, 0.835 | 0.937, 0.925 | 0.811, 0.809 | at least 0.8 |
+| reversals | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
+| reach_high_margin_ui | 0.191, 0.212 | 0.202, 0.250 | 0.150, 0.152 | 0.156, 0.248 | 0.080, 0.046 | 0.162, 0.214 | 0.189, 0.211 | 0.205, 0.252 | 0.146, 0.149 | at least 0.1 at tt, ss, ff |
+| delay at the floor, isolated (UI) | 2.255, 2.284 | 2.238, 2.293 | 2.212, 2.214 | 2.144, 2.251 | 2.132, 2.085 | 2.221, 2.288 | 2.256, 2.285 | 2.238, 2.292 | 2.213, 2.217 |  |
+| delay at the floor, 1010 (UI) | 2.201, 2.223 | 2.227, 2.274 | 2.144, 2.145 | 2.122, 2.214 | 2.055, 2.021 | 2.166, 2.218 | 2.200, 2.221 | 2.229, 2.277 | 2.140, 2.143 |  |
+| rise_fall_ps | 5.8, 6.0 | 4.7, 5.4 | 5.4, 5.4 | 5.2, 5.2 | 17.2, 16.4 | 5.5, 5.5 | 5.8, 6.0 | 4.7, 5.3 | 5.4, 5.4 | at most 12 at tt, ss, ff |
+| loop gain, largest over the window | 0.399, 0.404 | 0.362, 0.371 | 0.448, 0.450 | 0.269, 0.284 | 0.534, 0.525 | 0.380, 0.391 | 0.399, 0.405 | 0.362, 0.371 | 0.449, 0.452 |  |
+| vpark_v (V) | 0.815, 0.816 | 0.898, 0.901 | 0.731, 0.731 | 0.857, 0.864 | 0.809, 0.805 | 0.745, 0.748 | 0.815, 0.816 | 0.898, 0.901 | 0.732, 0.731 |  |
+
+Every row of the line holds at the nine corners run. The ss_hot floor moved out by 0.09 UI, the ff_cold floor in by 0.03 to 0.05 UI, and ff stays within 0.002 UI of where it was. reach_low_margin_ui does not change (0.042 UI at ss_hot, where the master's short park and the slow stages leave the short end near the window, as before). ff_cold's reach_high_margin_ui falls from 0.080 to 0.046 UI, because its floor now sits closer to the window's top, and its falling outputs still lag the rising ones by 16.4 ps at the floor. ff_hot_low's pulse falls from 0.840 to 0.801 UI, as xspeed carries less at 1.71 V. The loop gain at ff_cold (0.525) still passes the model's 0.5. sf_hot and fs_hot (flows/sweep.toml) were not run on this floor.
 
 ## Floor attempts at 1.5 UI
 
