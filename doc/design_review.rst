@@ -345,8 +345,8 @@ each. OR-8 was found later, in the offset search, and OR-9 at the crossed corner
    * - OR-9
      - At the master's park, line range 1.198 UI at ss_hot and PRBS7 pulse 0.798 UI at ff_cold.
      - major
-     - A fully-on long nmos beside the floor device.
-     - Line rows in flows/crossed.toml, run outside CI.
+     - Open: three dl_bias sizings met both but broke other rows.
+     - Line rows in flows/crossed.toml, outside CI; pending.
 
 Review of the lane at park 1.5 UI, as one of sixteen
 ----------------------------------------------------

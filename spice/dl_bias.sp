@@ -10,14 +10,11 @@ xctl vp vctl tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 
 xtail tail en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ a few millivolts at full current
 
 * floor
-* xctl's gate sits near its threshold, so its current at vpark rises from cold to hot, while the
-* lvt floor device at that gate voltage sits near its zero-temperature-coefficient point, so the
-* floor's share of the park current falls from cold to hot. xspeed is fully on, so its current
-* follows the unstarved gates' speed and lifts the share from slow to fast transistors, where the
-* stages' own delay is shorter. Together they hold the longest delay above the range at ss hot and
-* under the pulse limit at ff and ff cold.
-xfloor vp vpark tail vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=1.5 ad=0.5437 as=0.5437 pd=4.33 ps=4.33 m=1 $ 1.5 um rather than 0.75: beside xspeed, ff cold then gains more on ff and tt loses less; the width holds the ff floor, pinned between the window's top and the pulse limit
-xspeed vp en tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ 7 % of the floor current at ss hot, 11 % at tt and 14 % at ff cold
+* xctl's gate sits near its threshold, so its current at vpark rises from cold to hot, while an
+* lvt device at 0.75 um sits near its zero-temperature-coefficient point. The floor's share of
+* the park current then falls from cold to hot, which keeps the longest delay under the pulse
+* limit at ff cold and above the detector's window at ss hot.
+xfloor vp vpark tail vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.75 ad=0.406 as=0.406 pd=3.38 ps=3.38 m=1 $ 1.14 of xctl's current at park at tt, 0.89 at ss hot, 1.52 at ff cold, mid-bin in w and l
 
 * mirrors
 xpdiode vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ one finger of the stage p starver

@@ -86,7 +86,8 @@ Every row of signoff/lane.limits.toml and the project's own rows of signoff/lane
 at each corner, worst value where a row has several, from the clean-clone run of commit 976aa47
 (extracted detector, every other block from its schematic), except the offset rows and amp_duty, which
 come from `signoff sim` runs of benches offset (30 mismatch samples at tt) and rxfront on the tree that
-segmented the offset DAC, and wake_settled at ss, which comes from that run's deck at the
+segmented the offset DAC, line_pulse, which takes the PRBS7 pulse of the dline runs of the clean-clone
+run of commit 3f71ae4, and wake_settled at ss, which comes from that run's deck at the
 10 ps step limit that the bench now uses (10.32 ps at 20 ps). The lane rows (prbs to preamble_end_model)
 come from lane runs on commit 4bc8bb8, the lane as one of sixteen (notes/lane.md). The rows of the clock enable, the lock wait,
 clk_dist's 16-lane load and the side comparators come from `signoff sim` runs after those changes: bench
@@ -107,7 +108,7 @@ Rows that stand in signoff/pending are marked open.
 | pad_eye_agreement | 1.87 | 2.31 | 1.87 | at most 20 | % | met |
 | line_range (worst pattern) | 1.510 | 1.327 | 1.567 | at least 1.25 | UI | met |
 | line_monotonic | 0 | 0 | 0 | 0 | steps | met |
-| line_pulse | 0.882 | 0.961 | 0.851 | at least 0.8 | UI | met |
+| line_pulse (isolated and PRBS7) | 0.849 | 0.941 | 0.803 | at least 0.8 | UI | met |
 | line_rise_fall | 5.8 | 4.7 | 5.4 | at most 12 | ps | met |
 | line_reach_short (worst pattern) | 0.319 | 0.125 | 0.417 | at least 0.1 | UI | met (own row) |
 | line_reach_long (worst pattern) | 0.191 | 0.202 | 0.150 | at least 0.1 | UI | met (own row) |
@@ -269,22 +270,30 @@ holds it), and sweeps 31 control voltages over everything the pump reaches, with
 point through 2 kohm. At ss_hot and ff_cold the bisection aims at 1.415 and 1.469 UI, the line's delay at
 the vpark where the master settles on the lane's own clock path there (parkui in flows/crossed.toml,
 notes/dline.md). pulse_width_ui is the narrowest single-UI pulse of the isolated pulses over the sweep
-and of the PRBS7 at the long end. The figures come from `signoff sim signoff/lane.toml dline --corner C`
-(tt, ss, ff) and `signoff sim flows/crossed.toml dline --corner C` (the six crossings) on the tree that
-added xspeed to dl_bias, run outside CI. flows/crossed.toml holds line_range, line_monotonic and
-line_pulse for the crossings. sf_hot and fs_hot were not run on this floor.
+and of the PRBS7 at the long end. The tt, ss and ff columns come from the clean-clone CI run of commit
+3f71ae4, whose bench printed the PRBS7 pulse apart (pulse_width_prbs_ui), and the six crossings from
+`signoff sim flows/crossed.toml dline --corner C` on the sources of commit c4d161a with this bench, run
+outside CI. flows/crossed.toml holds line_range, line_monotonic and line_pulse for the crossings. sf_hot
+and fs_hot were not run with this bench.
 
 | Figure | tt | ss | ff | ss_hot | ff_cold | ff_hot_low | tt_rc_high | ss_rc_low | ff_rc_high | Row |
 |---|---|---|---|---|---|---|---|---|---|---|
-| range_ui (worst pattern) | 1.532 | 1.375 | 1.568 | 1.290 | 1.497 | 1.550 | 1.531 | 1.377 | 1.566 | at least 1.25 |
+| range_ui (worst pattern) | 1.510 | 1.327 | 1.567 | **1.198** | 1.532 | 1.498 | 1.509 | 1.330 | 1.563 | at least 1.25 |
 | reversals | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| pulse_width_ui | 0.834 | 0.929 | 0.802 | 0.903 | 0.827 | 0.801 | 0.835 | 0.925 | 0.809 | at least 0.8 |
-| rise_fall_ps | 6.03 | 5.36 | 5.39 | 5.16 | 16.41 | 5.55 | 6.03 | 5.34 | 5.39 | at most 12 at tt, ss, ff (own row) |
+| pulse_width_ui | 0.849 | 0.941 | 0.803 | 0.934 | **0.798** | 0.840 | 0.851 | 0.937 | 0.811 | at least 0.8 |
+| rise_fall_ps | 5.83 | 4.71 | 5.39 | 5.17 | 17.23 | 5.54 | 5.82 | 4.70 | 5.39 | at most 12 at tt, ss, ff (own row) |
 | reach_low_margin_ui | 0.319 | 0.125 | 0.417 | 0.042 | 0.452 | 0.336 | 0.319 | 0.125 | 0.417 | at least 0.1 at tt, ss, ff (own row) |
-| reach_high_margin_ui | 0.212 | 0.250 | 0.152 | 0.248 | 0.046 | 0.214 | 0.211 | 0.252 | 0.149 | at least 0.1 at tt, ss, ff (own row) |
-| delay at the floor, isolated and 1010 (UI) | 2.284, 2.223 | 2.293, 2.274 | 2.214, 2.145 | 2.251, 2.214 | 2.085, 2.021 | 2.288, 2.218 | 2.285, 2.221 | 2.292, 2.277 | 2.217, 2.143 | |
-| loop gain, largest over the window | 0.404 | 0.371 | 0.450 | 0.284 | 0.525 | 0.391 | 0.405 | 0.371 | 0.452 | 0.08 to 0.5 (model) |
-| vpark_v | 0.816 | 0.901 | 0.731 | 0.864 | 0.805 | 0.748 | 0.816 | 0.901 | 0.731 | |
+| reach_high_margin_ui | 0.191 | 0.202 | 0.150 | 0.156 | 0.080 | 0.162 | 0.189 | 0.205 | 0.146 | at least 0.1 at tt, ss, ff (own row) |
+| delay at the floor, isolated and 1010 (UI) | 2.255, 2.201 | 2.238, 2.227 | 2.212, 2.144 | 2.144, 2.122 | 2.132, 2.055 | 2.221, 2.166 | 2.256, 2.200 | 2.238, 2.229 | 2.213, 2.140 | |
+| loop gain, largest over the window | 0.399 | 0.362 | 0.448 | 0.269 | 0.534 | 0.380 | 0.399 | 0.362 | 0.449 | 0.08 to 0.5 (model) |
+| vpark_v | 0.815 | 0.898 | 0.731 | 0.857 | 0.809 | 0.745 | 0.815 | 0.898 | 0.732 | |
+
+The line misses line_range at ss_hot and line_pulse at ff_cold (signoff/pending, crossed_corners). At
+ss_hot the master's park 0.085 UI short of 1.5 UI raises vpark, and the floor device's extra current
+leaves the longest delay on the 1010 1.198 UI above the short end. At ff_cold the falling outputs come
+17 ps after the rising ones at the floor, so the PRBS7's single-UI low pulse is the narrow one. Three
+sizings of dl_bias that met both broke other rows (notes/dline.md, Floor at the master's park on the
+lane's clock).
 
 The bench also drives the line with the lane's own data: 21 UI of the preamble's 1010 and one PRBS7
 period with the lane's seed behind the isolated edges, at park, at the top of the sweep, at the point
@@ -314,14 +323,11 @@ whose inverters are 1.3 times as wide for the drawn detector's input wiring, and
 n-starved and four p-starved nodes. The middle tap is taken three stages before the output, so Dhalf is
 0.45 to 0.49 UI at park and the detector's window around park runs from park less Dhalf to 1 UI past
 that, about 1.0 to 2.0 UI. dl_bias turns vctl into the stage current, mirrors it to the n side, and
-sinks two thirds of a stage's current as icp for the pump. The floor device (nfet_01v8_lvt, 1.875 um by
-1.5 um, gate on vpark) carries a share of the park current that falls from cold to hot, and xspeed
-(nfet_01v8, 0.42 um by 14 um, fully on) adds a current that follows the unstarved gates' speed, which
-raises the share from slow to fast transistors. Together they hold the longest delay between 2.09 and
-2.29 UI over the nine corners, past the window's top and inside the delay at which a single-UI pulse is
-kept. The reach margins are taken from the bench's own park and Dhalf. ff_cold keeps 0.046 UI between the
-window's top and its floor, and its loop gain (0.525) passes the model's 0.5 (signoff/pending,
-crossed_corners).
+sinks two thirds of a stage's current as icp for the pump. The floor device (nfet_01v8_lvt, 1.4 um by
+0.75 um, gate on vpark) carries a share of the park current that falls from cold to hot, which holds the
+longest delay between 2.13 and 2.26 UI over tt, ss, ff and the six crossings, past the window's top and,
+except at ff_cold, inside the delay at which a single-UI pulse is kept. The reach margins are taken from
+the bench's own park and Dhalf. The loop gain at ff_cold (0.534) passes the model's 0.5 (signoff/pending, crossed_corners).
 
 ## Phase detector, pump, pd_hold and master DLL
 
@@ -1017,8 +1023,9 @@ and every one above 1.8 UI less than 200 ps (DR-28).
 
 ### On the operating point at 1.5 UI
 
-The dline bench was run at all six crossings on the tree that added xspeed to dl_bias and meets line_range,
-line_monotonic and line_pulse there, with the master's park at ss_hot and ff_cold (Delay line).
+The dline bench was run at all six crossings on the sources of commit c4d161a, with ss_hot and ff_cold at
+the master's park on the lane's clock path, and misses line_range at ss_hot and line_pulse at ff_cold
+(Delay line).
 The master DLL's bench was run once at each crossing on the sources of commit 22f0657 (`signoff sim
 flows/crossed.toml mdll --corner C`, schematic, the detector included). It locks from all four starts with the flag high at
 every crossing, but its lock window reaches 0.125 and 0.120 UI at ss_hot and 0.115 UI (short side) at

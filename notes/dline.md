@@ -41,7 +41,7 @@ The line splits its input into a true chain, which starts through a pass gate, a
 
 dl_bias turns vctl into the stage current through one nmos (xctl, 2 um by 0.3 um) into the p diode, which is mirrored to the n diode. Every starver is three fingers of its diode's width. The mirror into the n diode is 1.6 um against the 2 um diode (see Rise-fall difference at long delay). The third branch (icp) is two fingers of the n diode.
 
-The floor has two devices beside xctl. The floor device (nfet_01v8_lvt, 1.875 um by 1.5 um) has its gate on vpark, the master DLL's park voltage shared by all lanes. In the master's replica vctl equals vpark, so it carries a fixed share of the park current at each corner, and that share falls from cold to hot. xspeed (nfet_01v8, 0.42 um by 14 um, gate on en) is fully on and adds a current that follows the unstarved gates' speed, which raises the floor's share from slow to fast transistors and from low to high supply. The longest delay is the delay at the floor's share, which lies between 2.09 and 2.29 UI on the isolated edges over tt, ss, ff and the six crossings (see Floor at the master's park on the lane's clock). The pump reaches vctl from within a few microvolts of vss to vdd (bench dline, Up or Down held for 150 ns), and the bench sweeps that whole span.
+The floor device (nfet_01v8_lvt, 1.4 um by 0.75 um) has its gate on vpark, the master DLL's park voltage shared by all lanes. In the master's replica vctl equals vpark, so the floor carries a fixed share of the park current at each corner, and the longest delay is the delay at that share. At park it carries 1.14 times xctl's current at tt, 0.89 times at ss_hot and 1.52 times at ff_cold, which puts the longest delay at 2.14 to 2.33 UI over the seven corners. The pump reaches vctl from within a few microvolts of vss to vdd (bench dline, Up or Down held for 150 ns), and the bench sweeps that whole span.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -166,9 +166,9 @@ The master DLL on the lane's own clock path (clk_drv from a 50 % clock through 5
 
 pulse_width_ui now also takes the narrowest single-UI pulse of the PRBS7 at the long end (pulse_width_prbs_ui), which is narrower than the isolated pulses at every corner. flows/crossed.toml carries the specification's line rows (line_range, line_monotonic, line_pulse), so `make crossed` judges them at every crossing.
 
-### Misses on the circuits of commit c4d161a
+### Misses
 
-`signoff sim flows/crossed.toml dline --corner C`, schematic, on the bench above:
+`signoff sim flows/crossed.toml dline --corner C`, schematic, on the sources of commit c4d161a with the bench above (the datasheet's Delay line table holds every corner):
 
 | Figure | ss_hot | ff_cold | Row |
 |---|---|---|---|
@@ -181,7 +181,7 @@ pulse_width_ui now also takes the narrowest single-UI pulse of the PRBS7 at the 
 | rise_fall_ps | 5.17 | 17.23 | at most 12 at tt, ss and ff |
 | loop gain over the window, smallest and largest | 0.092, 0.269 | 0.320, 0.534 | |
 
-At ss_hot the higher vpark gives the floor device more current than at the line's own 1.5 UI point, and the floor on the 1010 (2.122 UI) lies 1.198 UI above the short end, which the slow, hot stages keep at 0.924 UI. At ff_cold the floor (2.132 UI isolated) lies past the delay at which a single-UI pulse keeps 0.8 UI in the PRBS7. The falling outputs come 17 ps after the rising ones there, so the low pulse is the narrow one (0.840 against 0.891 UI isolated).
+At ss_hot the higher vpark gives the floor device more current than at the line's own 1.5 UI point, and the floor on the 1010 (2.122 UI) lies 1.198 UI above the short end, which the slow, hot stages keep at 0.924 UI. With its own park the line read range_ui 1.352 UI there on commit b2edbb5, on that commit's bench. At ff_cold the floor (2.132 UI isolated) lies past the delay at which a single-UI pulse keeps 0.8 UI in the PRBS7. The falling outputs come 17 ps after the rising ones there, so the low pulse is the narrow one (0.840 against 0.891 UI isolated).
 
 ### What the floor must do
 
@@ -192,31 +192,17 @@ A DC run of dl_bias alone (a scratch deck, `signoff sim` at each corner) reprodu
 - ff: nothing. Its floor sets window_margin_long (0.017 UI at ff, pending) and its PRBS7 pulse (0.803 UI) meets line_pulse by 0.003 UI, so the floor may move neither way.
 - tt: no more than about 2 % less (PRBS7 pulse 0.849 UI). ss: no more than 4 % more (range 1.327 UI).
 
-The lvt floor device alone cannot do this. Its share falls from cold to hot against xctl, which also shortens the ff floor, and it rises from fast to slow. A current that follows the unstarved gates' speed, from a long nmos fully on, falls from fast to slow and from high to low supply, and a little from cold to hot, so it lengthens the ss_hot floor against ff. Pinned at ff, it lengthens tt by about 2 % for each 6 % at ss_hot with the 0.75 um floor device, and gives ff_cold only 0.2 to 0.5 % on ff. A 1.5 um floor device with it gave ff_cold 1.2 to 1.6 % on ff and tt 1 to 2 %, and a 3 um one moved ss past its 4 %.
+The lvt floor device alone cannot do this. Its share falls from cold to hot against xctl, which also shortens the ff floor, and it rises from fast to slow. A current that follows the unstarved gates' speed, from a long nmos fully on beside it, falls from fast to slow and from high to low supply, so it lengthens the ss_hot floor against ff, but it separates ff_cold from ff by only 0.1 to 1.9 % and lengthens tt at the same time. Three sizings of that pair were run (notes/attempts/line_crossed_1.md to _3.md):
 
-### Attempts
+| Attempt | Floor device, xspeed | ss_hot range | ff_cold pulse | What broke |
+|---|---|---|---|---|
+| 1 | 1.1 by 0.75 um, 0.42 by 12 um | 1.307 | 0.836 | ff floor 0.033 UI shorter: model window_high_margin_ui 0.0174 to 0.0088 UI and loop_gain_min 0.077 to 0.039 at ff |
+| 2 | 1.875 by 1.5 um, 0.42 by 14 um | 1.290 | 0.827 | vpark disturbance in bench mdll_repark 31 mV against 13 to 15: repark_error 5.77 mV and side_lock_flag 0 at tt and ff; the loop's case 1 at ss drifted, static_offset 96.0 ps |
+| 3 | 1.3 by 1 um, 0.42 by 12 um | 1.332 | 0.824 | line_pulse 0.797 UI at ff_hot_low (0.840 before); the loop's case 1 at ss again drifted, its falling edges 44.8 ps off |
 
-- Attempt 1: floor device 1.1 um by 0.75 um with xspeed 0.42 um by 12 um. ss_hot range_ui 1.307 and ff_cold pulse 0.836 UI met, but the ff floor on the 1010 came 0.033 UI shorter (2.111 UI, reach_high_margin_ui 0.150 to 0.117) and tt's PRBS7 pulse fell to 0.829 UI. The model bench at ff (`signoff sim signoff/lane.toml model --corner ff`, run beside the same bench on commit c4d161a) read window_high_margin_ui 0.0088 against 0.0174 UI and loop_gain_min 0.039 against 0.077, both pending rows worse by far more than a tenth, so it was left out.
-- Floor device 1.78 um by 1.5 um with xspeed 0.42 um by 12 um: every row met, but the ff pulse kept only 0.0006 UI over 0.8 (0.8006 UI).
-- Floor device 1.875 um by 1.5 um with xspeed 0.42 um by 14 um: kept (figures below).
+Every attempt met both misses, and attempt 2 moved the lane's phase_error to 40.1, 35.0 and 36.4 ps and met window_margin_long at ss and loop_gain_min at every corner (clean-clone CI run of commit e19f412). Attempt 1 worsened two pending rows' figures by far more than a tenth, and attempts 2 and 3 broke rows that hold now, so none is kept, and the floor is that of commit c4d161a.
 
-### Figures
-
-`signoff sim signoff/lane.toml dline --corner C` (tt, ss, ff) and `signoff sim flows/crossed.toml dline --corner C`, schematic, before on the circuits of commit c4d161a (tt, ss and ff from the clean-clone CI run of commit 3f71ae4, the same circuits, with pulse_width_ui taken as the narrower of its isolated and PRBS7 pulses) and after on the tree that added xspeed.
-
-| Figure, before and after | tt | ss | ff | ss_hot | ff_cold | ff_hot_low | tt_rc_high | ss_rc_low | ff_rc_high | Row |
-|---|---|---|---|---|---|---|---|---|---|---|
-| range_ui, worst pattern | 1.510, 1.532 | 1.327, 1.375 | 1.567, 1.568 | 1.198, 1.290 | 1.532, 1.497 | 1.498, 1.550 | 1.509, 1.531 | 1.330, 1.377 | 1.563, 1.566 | at least 1.25 |
-| pulse_width_ui, isolated and PRBS7 | 0.849, 0.834 | 0.941, 0.929 | 0.803, 0.802 | 0.934, 0.903 | 0.798, 0.827 | 0.840, 0.801 | 0.851, 0.835 | 0.937, 0.925 | 0.811, 0.809 | at least 0.8 |
-| reversals | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
-| reach_high_margin_ui | 0.191, 0.212 | 0.202, 0.250 | 0.150, 0.152 | 0.156, 0.248 | 0.080, 0.046 | 0.162, 0.214 | 0.189, 0.211 | 0.205, 0.252 | 0.146, 0.149 | at least 0.1 at tt, ss, ff |
-| delay at the floor, isolated (UI) | 2.255, 2.284 | 2.238, 2.293 | 2.212, 2.214 | 2.144, 2.251 | 2.132, 2.085 | 2.221, 2.288 | 2.256, 2.285 | 2.238, 2.292 | 2.213, 2.217 |  |
-| delay at the floor, 1010 (UI) | 2.201, 2.223 | 2.227, 2.274 | 2.144, 2.145 | 2.122, 2.214 | 2.055, 2.021 | 2.166, 2.218 | 2.200, 2.221 | 2.229, 2.277 | 2.140, 2.143 |  |
-| rise_fall_ps | 5.8, 6.0 | 4.7, 5.4 | 5.4, 5.4 | 5.2, 5.2 | 17.2, 16.4 | 5.5, 5.5 | 5.8, 6.0 | 4.7, 5.3 | 5.4, 5.4 | at most 12 at tt, ss, ff |
-| loop gain, largest over the window | 0.399, 0.404 | 0.362, 0.371 | 0.448, 0.450 | 0.269, 0.284 | 0.534, 0.525 | 0.380, 0.391 | 0.399, 0.405 | 0.362, 0.371 | 0.449, 0.452 |  |
-| vpark_v (V) | 0.815, 0.816 | 0.898, 0.901 | 0.731, 0.731 | 0.857, 0.864 | 0.809, 0.805 | 0.745, 0.748 | 0.815, 0.816 | 0.898, 0.901 | 0.732, 0.731 |  |
-
-Every row of the line holds at the nine corners run. The ss_hot floor moved out by 0.09 UI, the ff_cold floor in by 0.03 to 0.05 UI, and ff stays within 0.002 UI of where it was. reach_low_margin_ui does not change (0.042 UI at ss_hot, where the master's short park and the slow stages leave the short end near the window, as before). ff_cold's reach_high_margin_ui falls from 0.080 to 0.046 UI, because its floor now sits closer to the window's top, and its falling outputs still lag the rising ones by 16.4 ps at the floor. ff_hot_low's pulse falls from 0.840 to 0.801 UI, as xspeed carries less at 1.71 V. The loop gain at ff_cold (0.525) still passes the model's 0.5. sf_hot and fs_hot (flows/sweep.toml) were not run on this floor.
+Both misses come from above the floor. The ss_hot range is lost to the master's park 0.085 UI short of 1.5 UI on the lane's clock path (signoff/pending, mdll_lane_clocks and wake_master_park), and the ff_cold pulse to the line's own rise-fall split at the floor, which the mirror sets and which turns sign from hot to cold (see Rise-fall difference at long delay). The loop's case 1 at ss drifts whenever vpark at ss moves by a few millivolts, which is the detector's re-arming race (pd:spec:rearm, notes/loop.md), so any floor that moves the split of the park current at ss waits on the detector's re-arming.
 
 ## Floor attempts at 1.5 UI
 
