@@ -200,7 +200,10 @@ eighth edge after it. byte7 leaves first. rst must be held for four clk cycles w
 byte inputs must be stable from 250 ps before to 50 ps after each load edge (an estimate from the flop's
 setup, not a measured window). The driver's output stage is four matched segments of lvt devices behind
 res_high_po resistors that carry about 70 % of the 50 ohm, which keeps the pull-up and pull-down matched
-across corners. clk_drv copies the flop's output stage, with no flop in the clock path.
+across corners. clk_drv copies the flop's output stage, with no flop in the clock path. clk_fwd must reach
+the pin with a 50 % duty cycle, as in every bench here. vref follows the clock pad's mean, so a duty error
+of clk_fwd moves the data threshold, and a clk_fwd above 50 %, as a kit clock buffer gives from a 50 %
+pulse, was seen to cause bit errors at ss.
 
 ## Channel
 
