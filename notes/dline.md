@@ -204,6 +204,10 @@ Every attempt met both misses, and attempt 2 moved the lane's phase_error to 40.
 
 Both misses come from above the floor. The ss_hot range is lost to the master's park 0.085 UI short of 1.5 UI on the lane's clock path (signoff/pending, mdll_lane_clocks and wake_master_park), and the ff_cold pulse to the line's own rise-fall split at the floor, which the mirror sets and which turns sign from hot to cold (see Rise-fall difference at long delay). The loop's case 1 at ss drifts whenever vpark at ss moves by a few millivolts, which is the detector's re-arming race (pd:spec:rearm, notes/loop.md), so any floor that moves the split of the park current at ss waits on the detector's re-arming.
 
+## Park target read as a node voltage
+
+The first bench with parkui set its target from a source on a node named parkdelay, the same name as the control section's target vector. In every tran plot after the first, parkdelay then read the node's 1.415 V as seconds, every trial counted as fast, and the search ran to its lower bound (park_ui 2.99 UI at ss_hot). The source now drives a node of its own name (parkuiref). The runs recorded here read park_ui 1.4150 and 1.4698 against parkui 1.415 and 1.469, read by hand from their logs. The bench itself does not yet flag a park_ui that misses parkui.
+
 ## Floor attempts at 1.5 UI
 
 - Two copies of xctl (r = 2, w=2 l=0.3 m=2), bench dline at tt. The floor came to 1.876 UI, range_ui 1.219 and reach_high_margin_ui -0.153, as the analysis above predicts from F of about 0.75 UI. A large fraction of the park current fails.
